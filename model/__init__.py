@@ -1,0 +1,1 @@
+"""Grulock lane model: channel, measurements and the statistical eye."""

@@ -1,0 +1,307 @@
+"""Measurements on simulated waveforms and sweeps.
+
+Every function raises ValueError when its input cannot give the figure (too short, out of range,
+missing a band or a level), so a bench never reports a number it did not measure.
+"""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+
+def _arrays(*vectors):
+    out = [np.asarray(v, dtype=float) for v in vectors]
+    n = len(out[0])
+    for v in out:
+        if v.ndim != 1 or len(v) != n:
+            raise ValueError("waveform vectors must be one-dimensional and of equal length")
+        if not np.all(np.isfinite(v)):
+            raise ValueError("waveform holds a non-finite value")
+    if n < 2:
+        raise ValueError("waveform has fewer than two points")
+    if np.any(np.diff(out[0]) <= 0):
+        raise ValueError("time must increase")
+    return out
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level, linearly interpolated, rising or falling."""
+    t, v = _arrays(t, v)
+    above = v >= level
+    if rising:
+        idx = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        idx = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1, v0, v1 = t[idx], t[idx + 1], v[idx], v[idx + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def mid_level(v):
+    v = np.asarray(v, dtype=float)
+    lo, hi = np.min(v), np.max(v)
+    if hi - lo <= 0:
+        raise ValueError("waveform does not swing")
+    return 0.5 * (lo + hi)
+
+
+def ring_frequency(t, v, start=None, min_periods=3):
+    """Frequency of a periodic waveform from its rising crossings of mid-swing after start."""
+    t, v = _arrays(t, v)
+    if start is not None:
+        keep = t >= start
+        t, v = t[keep], v[keep]
+        if len(t) < 2:
+            raise ValueError("no waveform after the start time")
+    edges = crossings(t, v, mid_level(v))
+    if len(edges) < min_periods + 1:
+        raise ValueError(f"only {len(edges)} rising edges, need {min_periods + 1}")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+# Frequency-domain figures
+
+def _gain_at(freq, h, f_at):
+    freq = np.asarray(freq, dtype=float)
+    mag = np.abs(np.asarray(h))
+    if not (freq[0] <= f_at <= freq[-1]):
+        raise ValueError(f"{f_at:g} Hz lies outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
+    return np.interp(np.log(f_at), np.log(freq), mag)
+
+
+def boost_db(freq, h, f_boost=625e6, f_dc_max=1e6):
+    """Gain at f_boost over the gain at the sweep's lowest frequency (which must be DC-like)."""
+    freq = np.asarray(freq, dtype=float)
+    if len(freq) < 2 or np.any(np.diff(freq) <= 0):
+        raise ValueError("frequencies must increase")
+    if freq[0] > f_dc_max:
+        raise ValueError(f"sweep starts at {freq[0]:g} Hz, above {f_dc_max:g} Hz, so it has no DC gain")
+    dc = np.abs(np.asarray(h)[0])
+    if dc <= 0:
+        raise ValueError("zero DC gain")
+    return 20 * np.log10(_gain_at(freq, h, f_boost) / dc)
+
+
+def return_loss_db(freq, v_pad, f_lo=50e6, f_hi=625e6, v_source=1.0):
+    """Worst differential S11 in dB over f_lo..f_hi for a 100 ohm port of open-circuit voltage v_source.
+
+    With a matched source, the port voltage is v_source * (1 + S11) / 2.
+    """
+    freq = np.asarray(freq, dtype=float)
+    v_pad = np.asarray(v_pad)
+    if len(freq) < 2 or np.any(np.diff(freq) <= 0):
+        raise ValueError("frequencies must increase")
+    if freq[0] > f_lo or freq[-1] < f_hi:
+        raise ValueError(f"sweep {freq[0]:g} to {freq[-1]:g} Hz does not cover {f_lo:g} to {f_hi:g} Hz")
+    band = (freq >= f_lo) & (freq <= f_hi)
+    if np.count_nonzero(band) < 5:
+        raise ValueError("fewer than five points in the band")
+    s11 = 2 * v_pad[band] / v_source - 1
+    return float(np.max(20 * np.log10(np.abs(s11))))
+
+
+# Slicer
+
+def clocked_decisions(t, vin, clk, q, settle_fraction=0.9):
+    """Input at each clock rising edge and the decision held just before the next one.
+
+    Returns (input values, decisions as 0/1) for every edge that has a following edge.
+    """
+    t, vin, clk, q = _arrays(t, vin, clk, q)
+    level = mid_level(clk)
+    edges = crossings(t, clk, level)
+    if len(edges) < 3:
+        raise ValueError("fewer than three clock edges")
+    period = np.median(np.diff(edges))
+    at = edges[:-1] + settle_fraction * period
+    v_at = np.interp(edges[:-1], t, vin)
+    q_at = np.interp(at, t, q)
+    q_level = mid_level(q) if np.ptp(q) > 0.2 * np.ptp(clk) else level
+    return v_at, (q_at > q_level).astype(int)
+
+
+def switching_point(values, decisions):
+    """Input at which decisions switch from 0 to 1: the split that misclassifies fewest samples.
+
+    Needs both decisions present; the answer is the midpoint between the two samples at the split.
+    """
+    values = np.asarray(values, dtype=float)
+    decisions = np.asarray(decisions, dtype=int)
+    if len(values) != len(decisions) or len(values) < 2:
+        raise ValueError("need equal, non-trivial lists of inputs and decisions")
+    if decisions.min() == decisions.max():
+        raise ValueError("decisions never switch over the input range")
+    order = np.argsort(values, kind="stable")
+    v, d = values[order], decisions[order]
+    ones_below = np.concatenate([[0], np.cumsum(d)])
+    zeros_above = np.concatenate([np.cumsum((1 - d)[::-1])[::-1], [0]])
+    cost = ones_below + zeros_above
+    k = int(np.argmin(cost))
+    if k == 0 or k == len(v):
+        raise ValueError("switching point at the end of the input range")
+    return 0.5 * (v[k - 1] + v[k])
+
+
+def slicer_offset(t, vin, clk, q):
+    v, d = clocked_decisions(t, vin, clk, q)
+    return switching_point(v, d)
+
+
+# VCO bands
+
+VCO_FILE = re.compile(r"vco_b(\d)_v(\d+)\.txt$")
+
+
+def band_table(freqs):
+    """freqs: {(band, vctrl_v): Hz}. Checks the grid is whole and returns (bands, vctrls, MHz array)."""
+    bands = sorted({b for b, _ in freqs})
+    vctrls = sorted({v for _, v in freqs})
+    if len(bands) < 2 or len(vctrls) < 2:
+        raise ValueError("need at least two bands and two control voltages")
+    table = np.full((len(bands), len(vctrls)), np.nan)
+    for (b, v), f in freqs.items():
+        table[bands.index(b), vctrls.index(v)] = f / 1e6
+    if np.isnan(table).any():
+        raise ValueError("the band and control-voltage grid has holes")
+    return bands, vctrls, table
+
+
+def vco_figures(freqs, band_lo=560.0, band_hi=690.0, targets=(562.5, 687.5), mid=0.9):
+    """Reach, least overlap and the holding band for each target frequency, from a band table.
+
+    Overlap is taken over adjacent bands whose ranges reach into band_lo..band_hi. The holding
+    band of a target is the band whose control voltage for it lies nearest mid.
+    """
+    bands, vctrls, mhz = band_table(freqs)
+    lo = mhz.min(axis=1)
+    hi = mhz.max(axis=1)
+    fig = {"low_reach_mhz": float(lo[0]), "high_reach_mhz": float(hi[-1])}
+    if np.any(np.diff(lo) <= 0) or np.any(np.diff(hi) <= 0):
+        raise ValueError("bands are not in rising order of frequency")
+    overlaps = []
+    for i in range(len(bands) - 1):
+        reach = (hi[i] >= band_lo and lo[i] <= band_hi) or (hi[i + 1] >= band_lo and lo[i + 1] <= band_hi)
+        if reach:
+            overlaps.append(hi[i] - lo[i + 1])
+    if not overlaps:
+        raise ValueError(f"no band reaches into {band_lo} to {band_hi} MHz")
+    fig["overlap_mhz"] = float(min(overlaps))
+    for target in targets:
+        best = None
+        for i, b in enumerate(bands):
+            row = mhz[i]
+            if not (row.min() <= target <= row.max()) or np.any(np.diff(row) <= 0):
+                continue
+            v = float(np.interp(target, row, vctrls))
+            if best is None or abs(v - mid) < abs(best[1] - mid):
+                best = (b, v)
+        tag = f"{target:g}".replace(".", "p")
+        fig[f"hold_band_{tag}"] = best[0] if best else -1
+        fig[f"hold_vctrl_{tag}_v"] = best[1] if best else float("nan")
+    return fig
+
+
+def read_vco_folder(folder, reader):
+    """Ring frequency of every vco_b<B>_v<MV>.txt in folder; reader(path) gives (t, ck0)."""
+    freqs = {}
+    for path in sorted(Path(folder).glob("vco_b*_v*.txt")):
+        m = VCO_FILE.search(path.name)
+        if not m:
+            continue
+        t, v = reader(path)
+        freqs[(int(m.group(1)), int(m.group(2)) / 1000)] = ring_frequency(t, v, start=t[0] + 0.3 * (t[-1] - t[0]))
+    if not freqs:
+        raise ValueError(f"no vco_b*_v*.txt files in {folder}")
+    return freqs
+
+
+# Lane
+
+def align(received, sent, min_overlap, lags=None, parity=None):
+    """Lag L (received[i] against sent[i + L]) with the fewest mismatches.
+
+    Lags are those given (by default all), that leave at least min_overlap bits in common, and,
+    with parity 0 or 1, only even or odd ones. A periodic pattern such as PRBS7 matches at lags
+    one period apart, so a caller that needs the true lag passes a window narrower than a period.
+    Returns (lag, mismatches over the overlap); ties go to the smallest lag.
+    """
+    r = np.asarray(received, dtype=int)
+    s = np.asarray(sent, dtype=int)
+    if len(r) < min_overlap or len(s) < min_overlap:
+        raise ValueError("too few bits to align")
+    if lags is None:
+        lags = range(-len(r) + min_overlap, len(s) - min_overlap + 1)
+    best = None
+    for lag in lags:
+        if parity is not None and lag % 2 != parity:
+            continue
+        i0 = max(0, -lag)
+        i1 = min(len(r), len(s) - lag)
+        if i1 - i0 < min_overlap:
+            continue
+        errors = int(np.count_nonzero(r[i0:i1] != s[i0 + lag:i1 + lag]))
+        if best is None or errors < best[1]:
+            best = (lag, errors)
+    if best is None:
+        raise ValueError("no lag leaves enough bits in common")
+    return best
+
+
+def count_errors(received, sent, lag, first, count):
+    """Mismatches over sent indices first..first+count-1, and how many of them received covers."""
+    r = np.asarray(received, dtype=int)
+    s = np.asarray(sent, dtype=int)
+    if first < 0 or first + count > len(s):
+        raise ValueError("checked range lies outside the sent bits")
+    errors = checked = 0
+    for j in range(first, first + count):
+        i = j - lag
+        if 0 <= i < len(r):
+            checked += 1
+            errors += int(r[i] != s[j])
+    return errors, checked
+
+
+def eye_height(values, bits):
+    """Inner eye: lowest sample of the 1s less the highest sample of the 0s (negative if closed)."""
+    values = np.asarray(values, dtype=float)
+    bits = np.asarray(bits, dtype=int)
+    if len(values) != len(bits) or len(values) == 0:
+        raise ValueError("need one bit for every sample")
+    ones, zeros = values[bits == 1], values[bits == 0]
+    if len(ones) == 0 or len(zeros) == 0:
+        raise ValueError("the eye needs both ones and zeros")
+    return float(ones.min() - zeros.max())
+
+
+def energy_per_bit(t, i_supply, vdd, t0, t1, bits):
+    """Supply energy over t0..t1 per bit, with i_supply the current drawn from the supply."""
+    t, i_supply = _arrays(t, i_supply)
+    if bits <= 0:
+        raise ValueError("no bits")
+    if t0 < t[0] or t1 > t[-1] or t1 <= t0:
+        raise ValueError("energy window lies outside the waveform")
+    grid = np.linspace(t0, t1, max(2, int((t1 - t0) / np.min(np.diff(t)))) + 1)
+    current = np.interp(grid, t, i_supply)
+    return float(vdd * np.trapezoid(current, grid) / bits)
+
+
+def words_to_bits(words):
+    """Words as lists of bit values, dout0 first (oldest), into one bit stream."""
+    return np.asarray([b for w in words for b in w], dtype=int)
+
+
+def sample_words(t, clk, lines, settle=0.0):
+    """Sample each line at every rising edge of clk (plus settle); lines is a list of waveforms
+    (dout0 first). Returns an array (edges, lines) of 0/1 using each line's own mid-swing."""
+    t, clk = _arrays(t, clk)
+    level = mid_level(clk)
+    edges = crossings(t, clk, level) + settle
+    edges = edges[edges <= t[-1]]
+    if len(edges) == 0:
+        raise ValueError("no clock edges")
+    out = []
+    for v in lines:
+        _, v = _arrays(t, v)
+        out.append(np.interp(edges, t, v) > level)
+    return edges, np.array(out, dtype=int).T

@@ -1,0 +1,63 @@
+"""Figures from the raw data that the row benches write, for signoff's post step.
+
+    python -m model.post ctle|rx_input|slicer|vco [folder]
+
+The folder defaults to $SIGNOFF_DIR. Figures are printed as name = number; any missing or
+unreadable input exits non-zero with the reason.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+from model import measure
+from model.spice import read_wrdata
+
+
+def ctle(folder):
+    f, h = read_wrdata(folder / "ctle_ac.txt", 1)
+    return {"boost_db": measure.boost_db(f, h[:, 0])}
+
+
+def rx_input(folder):
+    f, v = read_wrdata(folder / "rx_input_ac.txt", 1)
+    return {"s11_max_db": measure.return_loss_db(f, v[:, 0])}
+
+
+def slicer(folder):
+    t, cols = read_wrdata(folder / "slicer_tran.txt", 3)
+    offset = measure.slicer_offset(t, cols[:, 0], cols[:, 1], cols[:, 2])
+    return {"offset_mv": offset * 1e3}
+
+
+def vco(folder):
+    def reader(path):
+        t, cols = read_wrdata(path, 2)
+        return t, cols[:, 0]
+
+    return measure.vco_figures(measure.read_vco_folder(folder, reader))
+
+
+BENCHES = {"ctle": ctle, "rx_input": rx_input, "slicer": slicer, "vco": vco}
+
+
+def main(argv):
+    if not argv or argv[0] not in BENCHES:
+        print(f"usage: python -m model.post {{{'|'.join(BENCHES)}}} [folder]", file=sys.stderr)
+        return 2
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[0]](Path(folder))
+    except (ValueError, FileNotFoundError) as exc:
+        print(f"{argv[0]}: {exc}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,161 @@
+"""The lane bench's measurements on synthetic waveforms with known answers."""
+
+import numpy as np
+import pytest
+
+from benches import lane
+from model.prbs import prbs7
+
+UI = lane.UI
+PERIOD = 2 * UI
+VDD = 1.8
+DT = 5e-12
+T_ARRIVE = 9.3e-9
+CK0 = 0.3e-9           # first ck0 rising edge
+LATENCY_PAIRS = 7      # pairs between a decision and its word's load
+
+
+def clock(t, delay):
+    return np.where(((t - delay) % PERIOD) < UI, VDD, 0.0)
+
+
+def held(t, times, values, delay=150e-12):
+    out = np.zeros_like(t)
+    for when, value in zip(times, values):
+        out[t >= when + delay] = VDD * value
+    return out
+
+
+def build(flip_decision=None, swap_layout=False, squeeze_eye=None, extra_fup=None):
+    sent = prbs7(lane.SETTLE_BITS + lane.CHECK_BITS + lane.TAIL_BITS)
+    n_edges = int((T_ARRIVE + len(sent) * UI) / PERIOD) + 2
+    t = np.arange(0, CK0 + n_edges * PERIOD, DT)
+
+    # bit j occupies the CTLE output from ck2-aligned boundary b0 + j UI
+    b0 = T_ARRIVE + 0.4e-9
+    b0 = CK0 + 0.4e-9 + np.ceil((b0 - CK0 - 0.4e-9) / UI) * UI
+
+    def bit_at(x):
+        j = np.floor((x - b0) / UI).astype(int)
+        ok = (j >= 0) & (j < len(sent))
+        return np.where(ok, sent[np.clip(j, 0, len(sent) - 1)], 0), ok
+
+    level = lambda x: np.where(bit_at(x)[1], np.where(bit_at(x)[0] == 1, 0.2, -0.2), 0.0)
+    summer = level(t)
+    ctle = np.interp(t, t, summer)
+
+    even_edges = CK0 + PERIOD * np.arange(n_edges)
+    odd_edges = even_edges + UI
+    even_dec = (level(even_edges) > 0).astype(int)
+    odd_dec = (level(odd_edges) > 0).astype(int)
+    if flip_decision is not None:
+        even_dec[flip_decision] ^= 1
+    sample_e = level(even_edges)
+    if squeeze_eye is not None:
+        k = squeeze_eye
+        summer = summer.copy()
+        near = np.abs(t - even_edges[k]) < 2 * DT
+        summer[near] = np.sign(sample_e[k]) * 0.05
+
+    # pairs (even k, odd k) loaded into words of four pairs at every fourth ck0
+    pairs_even = even_dec.copy()
+    pairs_odd = odd_dec.copy()
+    if swap_layout:
+        pairs_even = np.roll(even_dec, -1)
+    words, loads = [], []
+    for m in range(n_edges // 4):
+        load = even_edges[0] + (4 * m + 4 + LATENCY_PAIRS) * PERIOD
+        first = 4 * m + 1
+        if first + 4 > n_edges:
+            break
+        bits = []
+        for k in range(first, first + 4):
+            bits += [pairs_even[k], pairs_odd[k]]
+        words.append(bits)
+        loads.append(load)
+    words = np.array(words)
+    dout = [held(t, loads, words[:, i], delay=300e-12) for i in range(8)]
+    errs = words[:, 0:8:2] & np.arange(len(words))[:, None] % 2
+    eout = [held(t, loads, errs[:, i], delay=300e-12) for i in range(4)]
+    clk_word = np.where(((t - (loads[0] + 0.3e-9 + 3.2e-9)) % (4 * PERIOD)) < 2 * PERIOD, VDD, 0.0)
+
+    wave = {
+        "v(ck0)": clock(t, CK0), "v(ck2)": clock(t, CK0 + 0.4e-9), "v(ck4)": clock(t, CK0 + UI),
+        "v(ck6)": clock(t, CK0 + 1.2e-9),
+        "v(xlane.ctlep)-v(xlane.ctlen)": ctle,
+        "v(xlane.sumep)-v(xlane.sumen)": summer, "v(xlane.sumop)-v(xlane.sumon)": level(t),
+        "v(xlane.vctrl)": np.full_like(t, 0.9), "v(xlane.xcp.vc1)": np.full_like(t, 0.9),
+        "v(xlane.up)": np.zeros_like(t), "v(xlane.dn)": np.zeros_like(t),
+        "v(xlane.fup)": np.zeros_like(t), "v(xlane.fdn)": np.zeros_like(t),
+        "v(xlane.d0q)": held(t, even_edges, even_dec), "v(xlane.d1q)": held(t, odd_edges, odd_dec),
+        "v(xlane.erq)": np.zeros_like(t), "v(clk_word)": clk_word,
+        "i(vdd)": np.full_like(t, -10e-3),
+    }
+    if extra_fup is not None:
+        wave["v(xlane.fup)"] = np.where(np.abs(t - extra_fup) < 0.8e-9, VDD, 0.0)
+    for i in range(8):
+        wave[f"v(dout{i})"] = dout[i]
+    for i in range(4):
+        wave[f"v(eout{i})"] = eout[i]
+    t_arrive = b0
+    return t, wave, sent, t_arrive, even_edges
+
+
+def test_clean_lane_figures():
+    t, wave, sent, t_arrive, _ = build()
+    fig = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)
+    assert fig["bit_errors"] == 0
+    assert fig["checked_bits"] == lane.CHECK_BITS
+    assert fig["slicer_errors"] == 0
+    assert fig["eye_height_mv"] == pytest.approx(400, abs=1)
+    assert fig["word_layout_errors"] == 0
+    assert fig["error_sample_violations"] == 0
+    assert fig["fd_events"] == 0
+    assert fig["ring_mhz"] == pytest.approx(625, rel=1e-3)
+    assert fig["energy_pj_per_bit"] == pytest.approx(1.8 * 10e-3 * UI * 1e12, rel=1e-3)
+
+
+def test_one_wrong_decision_is_one_error():
+    t, wave, sent, t_arrive, edges = build()
+    k = int(np.searchsorted(edges, t_arrive + 100 * UI))
+    t, wave, sent, t_arrive, _ = build(flip_decision=k)
+    fig = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)
+    assert fig["bit_errors"] == 1
+    assert fig["slicer_errors"] == 1
+
+
+def test_even_bits_in_odd_places_fail_the_layout():
+    t, wave, sent, t_arrive, _ = build(swap_layout=True)
+    fig = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)
+    assert fig["word_layout_errors"] > 20
+    assert fig["bit_errors"] > 20
+
+
+def test_eye_takes_the_worst_sample():
+    t, wave, sent, t_arrive, edges = build()
+    k = int(np.searchsorted(edges, t_arrive + 120 * UI))
+    t, wave, sent, t_arrive, _ = build(squeeze_eye=k)
+    fig = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)
+    assert fig["eye_even_mv"] == pytest.approx(250, abs=1)
+    assert fig["eye_odd_mv"] == pytest.approx(400, abs=1)
+    assert fig["eye_height_mv"] == pytest.approx(250, abs=1)
+
+
+def test_fd_events_are_counted_in_the_check_window():
+    t, wave, sent, t_arrive, _ = build(extra_fup=9.3e-9 + 120 * UI)
+    fig = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)
+    assert fig["fd_events"] == 1
+
+
+def test_missing_waveform_fails():
+    t, wave, sent, t_arrive, _ = build()
+    del wave["v(xlane.d1q)"]
+    with pytest.raises(KeyError):
+        lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)
+
+
+def test_dead_lane_fails():
+    t, wave, sent, t_arrive, _ = build()
+    wave["v(ck0)"] = np.zeros_like(t)
+    with pytest.raises(ValueError):
+        lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)

@@ -1,0 +1,220 @@
+import numpy as np
+import pytest
+
+from model import measure
+from model.prbs import prbs7
+
+PERIOD = 1.6e-9
+
+
+def square(freq, t, duty=0.5, lo=0.0, hi=1.8, delay=0.0):
+    phase = ((t - delay) * freq) % 1.0
+    return np.where(phase < duty, hi, lo)
+
+
+def test_crossings_rising_and_falling_of_a_sine():
+    t = np.linspace(0, 1.9e-9, 3801)
+    v = np.sin(2 * np.pi * 1e9 * t)
+    rise = measure.crossings(t, v, 0.0, rising=True)
+    fall = measure.crossings(t, v, 0.0, rising=False)
+    assert rise == pytest.approx([1e-9], abs=1e-13)
+    assert fall == pytest.approx([0.5e-9, 1.5e-9], abs=1e-13)
+
+
+def test_ring_frequency_of_a_625_mhz_clock():
+    t = np.arange(0, 40e-9, 2e-12)
+    f = measure.ring_frequency(t, square(625e6, t))
+    assert f == pytest.approx(625e6, rel=1e-3)
+    assert measure.ring_frequency(t, square(312.5e6, t)) == pytest.approx(312.5e6, rel=1e-3)
+
+
+def test_ring_frequency_refuses_a_flat_or_short_waveform():
+    t = np.arange(0, 4e-9, 2e-12)
+    with pytest.raises(ValueError):
+        measure.ring_frequency(t, np.zeros_like(t))
+    with pytest.raises(ValueError):
+        measure.ring_frequency(t, square(625e6, t))
+    bad = square(625e6, np.arange(0, 40e-9, 2e-12))
+    bad[10] = np.nan
+    with pytest.raises(ValueError):
+        measure.ring_frequency(np.arange(0, 40e-9, 2e-12), bad)
+
+
+def ctle_response(f, fz=200e6, fp=1.6e9, dc=0.8):
+    return dc * (1 + 1j * f / fz) / (1 + 1j * f / fp)
+
+
+def test_boost_of_a_known_zero_and_pole():
+    f = np.geomspace(1e5, 1e10, 401)
+    h = ctle_response(f)
+    expect = 20 * np.log10(abs((1 + 1j * 625 / 200) / (1 + 1j * 625 / 1600)))
+    assert measure.boost_db(f, h) == pytest.approx(expect, abs=0.05)
+    assert expect == pytest.approx(9.70, abs=0.01)
+
+
+def test_boost_needs_a_dc_point_and_625_mhz():
+    f = np.geomspace(1e7, 1e10, 101)
+    with pytest.raises(ValueError):
+        measure.boost_db(f, ctle_response(f))
+    f = np.geomspace(1e5, 5e8, 101)
+    with pytest.raises(ValueError):
+        measure.boost_db(f, ctle_response(f))
+
+
+def port_voltage(s11):
+    return (1 + s11) / 2
+
+
+def test_return_loss_of_a_flat_match():
+    f = np.geomspace(1e7, 1e9, 201)
+    s11 = np.full(len(f), 10 ** (-20 / 20), dtype=complex)
+    assert measure.return_loss_db(f, port_voltage(s11)) == pytest.approx(-20, abs=1e-6)
+
+
+def test_return_loss_picks_the_worst_in_band_in_either_order():
+    f = np.geomspace(1e7, 1e9, 201)
+    band = (f >= 50e6) & (f <= 625e6)
+    rising = np.where(band, np.interp(np.log(f), np.log([50e6, 625e6]), [0.03, 0.2]), 0.9)
+    falling = rising.copy()
+    falling[band] = rising[band][::-1]
+    worst = 20 * np.log10(rising[band].max())
+    assert worst == pytest.approx(20 * np.log10(0.2), abs=0.1)
+    for s11 in (rising, falling):
+        assert measure.return_loss_db(f, port_voltage(s11)) == pytest.approx(worst, abs=1e-9)
+
+
+def test_return_loss_refuses_a_short_sweep():
+    f = np.geomspace(1e8, 1e9, 201)
+    with pytest.raises(ValueError):
+        measure.return_loss_db(f, port_voltage(np.full(len(f), 0.1)))
+
+
+def slicer_waveforms(threshold, v_from=-0.04, v_to=0.04, cycles=100, sign=1):
+    dt = 5e-12
+    t = np.arange(0, (cycles + 1) * PERIOD, dt)
+    vin = v_from + (v_to - v_from) * t / t[-1]
+    clk = square(1 / PERIOD, t, delay=0.2e-9)
+    edges = 0.2e-9 + PERIOD * np.arange(cycles + 1)
+    q = np.zeros_like(t)
+    for e in edges:
+        decide = float(np.interp(e, t, vin)) > threshold
+        q[t >= e + 200e-12] = 1.8 if decide == (sign > 0) else 0.0
+    return t, vin, clk, q
+
+
+@pytest.mark.parametrize("threshold", [0.003, -0.0065])
+def test_slicer_offset_of_a_known_threshold(threshold):
+    t, vin, clk, q = slicer_waveforms(threshold)
+    assert measure.slicer_offset(t, vin, clk, q) == pytest.approx(threshold, abs=0.5e-3)
+
+
+def test_slicer_offset_with_a_falling_ramp():
+    t, vin, clk, q = slicer_waveforms(0.003, v_from=0.04, v_to=-0.04)
+    assert measure.slicer_offset(t, vin, clk, q) == pytest.approx(0.003, abs=0.5e-3)
+
+
+def test_slicer_offset_refuses_a_slicer_that_never_switches():
+    t, vin, clk, q = slicer_waveforms(0.08)
+    with pytest.raises(ValueError):
+        measure.slicer_offset(t, vin, clk, q)
+
+
+def test_switching_point_tolerates_one_stray_decision():
+    v = np.arange(-10, 11) * 1e-3
+    d = (v > 2.5e-3).astype(int)
+    d[3] = 1
+    assert measure.switching_point(v, d) == pytest.approx(2.5e-3)
+
+
+def band_grid(centres, kvco=250.0, vctrls=(0.45, 0.9, 1.35)):
+    return {(b, v): (c + kvco * (v - 0.9)) * 1e6 for b, c in enumerate(centres) for v in vctrls}
+
+
+def test_vco_reach_and_overlap():
+    centres = [530, 570, 610, 650, 690, 730, 770, 810]
+    fig = measure.vco_figures(band_grid(centres))
+    assert fig["low_reach_mhz"] == pytest.approx(530 - 112.5)
+    assert fig["high_reach_mhz"] == pytest.approx(810 + 112.5)
+    assert fig["overlap_mhz"] == pytest.approx(225 - 40)
+    assert fig["hold_band_562p5"] == 1
+    assert fig["hold_vctrl_562p5_v"] == pytest.approx(0.9 + (562.5 - 570) / 250)
+
+
+def test_vco_overlap_takes_the_least_in_either_order():
+    narrow = [560, 600, 700, 740, 780, 820, 860, 900]
+    grid = band_grid(narrow, kvco=100.0)
+    assert measure.vco_figures(grid)["overlap_mhz"] == pytest.approx(90 - 100)
+    wide_first = [500, 540, 580, 620, 660, 760, 800, 840]
+    assert measure.vco_figures(band_grid(wide_first, kvco=100.0))["overlap_mhz"] == pytest.approx(90 - 100)
+
+
+def test_vco_refuses_holes_and_unordered_bands():
+    grid = band_grid([530, 570, 610, 650, 690, 730, 770, 810])
+    del grid[(3, 0.9)]
+    with pytest.raises(ValueError):
+        measure.vco_figures(grid)
+    with pytest.raises(ValueError):
+        measure.vco_figures(band_grid([570, 530, 610, 650, 690, 730, 770, 810]))
+
+
+def test_align_finds_lag_and_errors():
+    sent = prbs7(300)
+    received = sent[5:250].copy()
+    received[[20, 40]] ^= 1
+    lag, errors = measure.align(received, sent, 127)
+    assert (lag, errors) == (5, 2)
+    errors, checked = measure.count_errors(received, sent, lag, 64, 127)
+    assert (errors, checked) == (0, 127)
+    received[100] ^= 1
+    assert measure.count_errors(received, sent, lag, 64, 127) == (1, 127)
+
+
+def test_align_by_parity():
+    sent = prbs7(300)
+    received = sent[5:250]
+    window = range(-40, 41)
+    assert measure.align(received, sent, 127, lags=window, parity=1) == (5, 0)
+    lag, errors = measure.align(received, sent, 127, lags=window, parity=0)
+    assert lag % 2 == 0 and errors > 30
+    assert measure.align(received, sent, 127, lags=range(100, 141)) == (132, 0)
+    with pytest.raises(ValueError):
+        measure.align(received, sent, 127, lags=range(500, 510))
+
+
+def test_count_errors_reports_uncovered_bits():
+    sent = prbs7(300)
+    received = sent[:150]
+    assert measure.count_errors(received, sent, 0, 64, 127)[1] == 150 - 64
+
+
+def test_eye_height_known_and_closed():
+    bits = np.array([1, 0, 1, 0, 1])
+    assert measure.eye_height([0.2, -0.1, 0.15, -0.12, 0.3], bits) == pytest.approx(0.25)
+    assert measure.eye_height([0.3, -0.12, 0.15, -0.1, 0.2], bits) == pytest.approx(0.25)
+    assert measure.eye_height([0.2, 0.25, 0.3, -0.1, 0.2], bits) < 0
+    with pytest.raises(ValueError):
+        measure.eye_height([0.1, 0.2], [1, 1])
+
+
+def test_energy_per_bit_of_a_constant_current():
+    t = np.linspace(0, 200e-9, 2001)
+    i = np.full_like(t, 10e-3)
+    e = measure.energy_per_bit(t, i, 1.8, 50e-9, 50e-9 + 127 * 0.8e-9, 127)
+    assert e == pytest.approx(1.8 * 10e-3 * 0.8e-9, rel=1e-6)
+    with pytest.raises(ValueError):
+        measure.energy_per_bit(t, i, 1.8, 150e-9, 250e-9, 127)
+
+
+def test_sample_words_reads_lines_at_clock_edges():
+    t = np.arange(0, 64e-9, 5e-12)
+    clk = square(1 / 6.4e-9, t, delay=3.2e-9)
+    pattern = [[1, 0, 0, 1], [0, 1, 1, 0], [1, 1, 0, 0]]
+    lines = []
+    for bit in range(4):
+        v = np.zeros_like(t)
+        for k, word in enumerate(pattern):
+            v[(t >= 1.0e-9 + k * 6.4e-9)] = 1.8 * word[bit]
+        lines.append(v)
+    edges, words = measure.sample_words(t, clk, lines)
+    assert words[:3].tolist() == pattern
+    assert measure.words_to_bits(words[:2]).tolist() == [1, 0, 0, 1, 0, 1, 1, 0]
