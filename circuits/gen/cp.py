@@ -1,0 +1,151 @@
+#!/usr/bin/env python3
+"""Writes circuits/cp.sp, the charge pump with its loop filter and Vctrl comparators."""
+from netlist import NMOS, PMOS, inv, m, mim, nand, nor, res, save, tg, wires
+
+L = []
+def c(text):
+    L.append("")
+    L.append("* " + text)
+def add(lines):
+    L.extend(lines if isinstance(lines, list) else [lines])
+
+L.append("* Grulock charge pump, loop filter, preset and Vctrl window comparators")
+L.append(".subckt cp up dn fup fdn fd_en vc_preset vc_narrow vctrl vc_hi vc_lo ib vdd vss")
+
+c("NMOS bias, low-voltage cascode from ib; Rbn puts the cascode gate 0.2 V above vbn")
+add(res("Rbn", "ib", "vbn", 0.35, 9.8, "10 kohm, 0.2 V at 20 uA"))
+add(m("Mnc0", "vbn", "ib", "nbs", "vss", NMOS, 4, 0.5, 4, "1 um fingers, as every NMOS cascode"))
+add(m("Mn0", "nbs", "vbn", "vss", "vss", NMOS, 8, 1, 4, "2 um fingers, 5 uA each, long L for matching"))
+
+c("PMOS reference, 20 uA taken from the NMOS mirror")
+add(m("Mn3", "sn3", "vbn", "vss", "vss", NMOS, 8, 1, 4))
+add(m("Mnc3", "vbpc", "ib", "sn3", "vss", NMOS, 4, 0.5, 4))
+add(res("Rbp", "vbp", "vbpc", 0.35, 9.8, "same 0.2 V for the PMOS cascodes"))
+add(m("Mpc0", "vbp", "vbpc", "pbs", "vdd", PMOS, 20, 0.5, 4, "5 um fingers, as every PMOS cascode"))
+add(m("Mp0", "pbs", "vbp", "vdd", "vdd", PMOS, 40, 1, 4, "10 um fingers, 5 uA each, low Vov for headroom"))
+
+c("PD up source, 15 uA, cascoded for matching to 1.35 V")
+add(m("Mp1", "sp1", "vbp", "vdd", "vdd", PMOS, 30, 1, 3, "3 units"))
+add(m("Mpc1", "xp", "vbpc", "sp1", "vdd", PMOS, 15, 0.5, 3))
+c("PD down source, 15 uA, cascoded for matching to 0.45 V")
+add(m("Mn1", "sn1", "vbn", "vss", "vss", NMOS, 6, 1, 3, "3 units"))
+add(m("Mnc1", "xn", "ib", "sn1", "vss", NMOS, 3, 0.5, 3))
+
+c("PD switches, current steered to vdum while idle")
+add(m("Msu", "vctrl", "upb", "xp", "vdd", PMOS, 2, 0.15, note="small for low charge injection"))
+add(m("Msus", "vdum", "upe", "xp", "vdd", PMOS, 2, 0.15))
+add(m("Msd", "vctrl", "dne", "xn", "vss", NMOS, 1, 0.15))
+add(m("Msds", "vdum", "dnb", "xn", "vss", NMOS, 1, 0.15))
+
+c("FD up source, 40 uA")
+add(m("Mp2", "sp2", "vbp", "vdd", "vdd", PMOS, 80, 1, 8, "8 units"))
+add(m("Mpc2", "xfp", "vbpc", "sp2", "vdd", PMOS, 40, 0.5, 8))
+c("FD down source, 40 uA")
+add(m("Mn2", "sn2", "vbn", "vss", "vss", NMOS, 16, 1, 8, "8 units"))
+add(m("Mnc2", "xfn", "ib", "sn2", "vss", NMOS, 8, 0.5, 8))
+
+c("FD switches")
+add(m("Msfu", "vctrl", "fupb", "xfp", "vdd", PMOS, 4, 0.15, note="twice the PD switch for 40 uA"))
+add(m("Msfus", "vdum", "fupe", "xfp", "vdd", PMOS, 4, 0.15))
+add(m("Msfd", "vctrl", "fdne", "xfn", "vss", NMOS, 2, 0.15))
+add(m("Msfds", "vdum", "fdnb", "xfn", "vss", NMOS, 2, 0.15))
+
+c("switch drive; preset overrides both legs, the clamps stop the leg that would push")
+L.append("* Vctrl further out, and fd_en gates the FD leg")
+add(nor("Gupen", ["vc_preset", "clamphi"], "upen", wn=0.5, wp=1))
+add(nor("Gdnen", ["vc_preset", "clamplo"], "dnen", wn=0.5, wp=1))
+c("each switch pair is driven by an inverter and an always-on pass gate, so both")
+L.append("* gates move together; the PMOS drivers fall fast and rise slowly, the NMOS ones the")
+L.append("* reverse, so the steering switch always makes before the main one breaks")
+add(nand("Gup", ["up", "upen"], "upn", wn=2, wp=0.42))
+add(tg("Tup", "upn", "upb", "vdd", "vss", wn=1, wp=1))
+add(inv("Iup", "upn", "upe", wn=1, wp=0.42))
+add(nand("Gdn", ["dn", "dnen"], "dnn", wn=0.42, wp=2))
+add(tg("Tdn", "dnn", "dnb", "vdd", "vss", wn=1, wp=1))
+add(inv("Idn", "dnn", "dne", wn=0.42, wp=2))
+add(nand("Gfup", ["fup", "fd_en", "upen"], "fupn", wn=3, wp=0.42))
+add(tg("Tfup", "fupn", "fupb", "vdd", "vss", wn=1, wp=1))
+add(inv("Ifup", "fupn", "fupe", wn=1, wp=0.42))
+add(nand("Gfdn", ["fdn", "fd_en", "dnen"], "fdnn", wn=0.42, wp=2))
+add(tg("Tfdn", "fdnn", "fdnb", "vdd", "vss", wn=1, wp=1))
+add(inv("Ifdn", "fdnn", "fdne", wn=0.42, wp=2))
+
+c("mid-rail for the idle current and the preset, 45 uA divider with decoupling")
+add(res("Rdh", "vdd", "vdum", 0.35, 20.5, "20 kohm, holds vdum against the steered current"))
+add(res("Rdl", "vdum", "vss", 0.35, 20.5))
+add(mim("Cdum", "vdum", "vss", 32, 32, "2 pF"))
+
+c("preset holds C1 at vdum")
+add(inv("Ipre", "vc_preset", "presetb"))
+add(tg("Tpre", "vdum", "vc1", "vc_preset", "presetb", wn=2, wp=4, note="wide, C1 settles in about 0.3 us"))
+
+c("loop filter")
+add(res("Rz", "vctrl", "vc1", 1, 11.1, "4 kohm, 60 mV proportional step at 15 uA"))
+for i in range(4):
+    add(mim(f"C1{'abcd'[i]}", "vc1", "vss", 50, 50, "5 pF each" if i == 0 else ""))
+add(mim("C2", "vctrl", "vss", 6.5, 6.5, "0.09 pF, about 0.15 pF with the VCO input, so R C2 stays under one UI at ss"))
+
+c("references, 24 equal 12.5 kohm units: window at 1.35, 1.05, 0.75 and 0.45 V, clamps at 1.425 and 0.375 V")
+taps = {5: "r1425", 6: "r135", 10: "r105", 14: "r075", 18: "r045", 19: "r0375"}
+prev = "vdd"
+ladder = []
+for i in range(1, 25):
+    nxt = "vss" if i == 24 else taps.get(i, f"rl{i}")
+    add(res(f"Rl{i}", prev, nxt, 0.35, 12.6, "equal units for ratio accuracy" if i == 1 else ""))
+    if nxt != "vss":
+        ladder.append(nxt)
+    prev = nxt
+
+c("window select")
+add(inv("Inar", "vc_narrow", "narrowb"))
+add(tg("Th1", "r105", "refh", "vc_narrow", "narrowb"))
+add(tg("Th2", "r135", "refh", "narrowb", "vc_narrow"))
+add(tg("Tl1", "r075", "refl", "vc_narrow", "narrowb"))
+add(tg("Tl2", "r045", "refl", "narrowb", "vc_narrow"))
+
+c("high comparator, NMOS pair for references near 1.05 to 1.35 V, 5 uA tail")
+add(m("Mht", "ht", "vbn", "vss", "vss", NMOS, 2, 1, note="one unit, 5 uA"))
+add(m("Mh1", "ha", "vc1", "ht", "vss", NMOS, 2, 0.5, note="L 0.5 for offset"))
+add(m("Mh2", "hb", "refh", "ht", "vss", NMOS, 2, 0.5))
+add(m("Mh3", "ha", "ha", "vdd", "vdd", PMOS, 2, 0.5))
+add(m("Mh4", "hb", "ha", "vdd", "vdd", PMOS, 2, 0.5))
+add(inv("Ih1", "hb", "hbn"))
+add(inv("Ih2", "hbn", "vc_hi", wn=1, wp=2))
+
+c("low comparator, PMOS pair for references near 0.45 to 0.75 V, 5 uA tail")
+add(m("Mlt", "lt", "vbp", "vdd", "vdd", PMOS, 10, 1, note="one unit, 5 uA"))
+add(m("Ml1", "la", "vc1", "lt", "vdd", PMOS, 4, 0.5, note="L 0.5 for offset"))
+add(m("Ml2", "lb", "refl", "lt", "vdd", PMOS, 4, 0.5))
+add(m("Ml3", "lb", "lb", "vss", "vss", NMOS, 1, 0.5))
+add(m("Ml4", "la", "lb", "vss", "vss", NMOS, 1, 0.5))
+add(inv("Il1", "la", "lan"))
+add(inv("Il2", "lan", "vc_lo", wn=1, wp=2))
+
+nets = ["vbn", "nbs", "sn3", "vbpc", "vbp", "pbs", "sp1", "xp", "sn1", "xn",
+        "sp2", "xfp", "sn2", "xfn", "presetb", "upen", "dnen", "Gupen_0", "Gdnen_0",
+        "upn", "dnn", "fupn", "fdnn", "upb", "upe", "dnb", "dne",
+        "fupb", "fupe", "fdnb", "fdne", "Gup_0", "Gdn_0", "Gfup_0", "Gfup_1",
+        "Gfdn_0", "Gfdn_1", "vdum", "vc1"] + ladder + [
+        "narrowb", "refh", "refl", "ht", "ha", "hb", "hbn", "lt", "la", "lb", "lan",
+        "ct", "ca", "cb", "cbn", "clamphi", "kt", "ka", "kb", "kan", "clamplo"]
+c("Vctrl clamps, the same comparators on Vctrl against 1.425 and 0.375 V")
+add(m("Mct", "ct", "vbn", "vss", "vss", NMOS, 2, 1, note="one unit, 5 uA"))
+add(m("Mc1", "ca", "vctrl", "ct", "vss", NMOS, 2, 0.5))
+add(m("Mc2", "cb", "r1425", "ct", "vss", NMOS, 2, 0.5))
+add(m("Mc3", "ca", "ca", "vdd", "vdd", PMOS, 2, 0.5))
+add(m("Mc4", "cb", "ca", "vdd", "vdd", PMOS, 2, 0.5))
+add(inv("Ic1", "cb", "cbn"))
+add(inv("Ic2", "cbn", "clamphi"))
+add(m("Mkt", "kt", "vbp", "vdd", "vdd", PMOS, 10, 1, note="one unit, 5 uA"))
+add(m("Mk1", "ka", "vctrl", "kt", "vdd", PMOS, 4, 0.5))
+add(m("Mk2", "kb", "r0375", "kt", "vdd", PMOS, 4, 0.5))
+add(m("Mk3", "kb", "kb", "vss", "vss", NMOS, 1, 0.5))
+add(m("Mk4", "ka", "kb", "vss", "vss", NMOS, 1, 0.5))
+add(inv("Ik1", "ka", "kan"))
+add(inv("Ik2", "kan", "clamplo"))
+
+c("wire load estimates")
+add(wires(nets, 2, {"vc1": 10, "vdum": 5, "vbn": 5, "vbp": 5, "vbpc": 5}))
+L.append("")
+L.append(".ends cp")
+save(L, "circuits/cp.sp", __file__)

@@ -1,0 +1,99 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix. Figures are from the
+block benches at tt unless the entry says otherwise.
+
+## Channel
+
+- **The ngspice ladder's pulse ran 120 ps early and its first post-cursor was 8% of the peak high.**
+  The dielectric branches lowered the line's capacitance at high frequency, while the reference
+  model kept a constant permittivity with a constant loss tangent, which is not causal. The
+  reference now uses a wideband Debye permittivity, and the ladder is fitted on both its
+  conductance and its susceptance.
+- **The ladder's precursor stayed 5% of the peak above the FFT's with 50 ps sections.**
+  The LC sections' own dispersion near their cut-off. Sections are now 30 ps long and the
+  branches are fitted up to 12 GHz.
+
+## Lane bench
+
+- **The first idle run of the whole lane took over 3 minutes for 18 ns.** The channel ladder
+  makes the matrix large and sparse, and the time step was held at 5 ps. The decks use KLU and let
+  the step grow to 20 ps, which made a 3 ns run 2.6 times faster.
+
+## rx_term
+
+- **The operating point did not converge with the ESD diodes in.** The kit gives these diodes a
+  series resistance of about 1e-11 ohm, which leaves microamps of rounding error on the pads. The
+  instances take `rs_int=0`, as the kit's own ESD wrapper does.
+
+## dbuf
+
+- **The delay was 310 to 400 ps.** The converter's output slewed at about 100 uA into 20 fF. One
+  limiter stage now feeds a converter with a 300 uA tail and 2x mirror copies.
+- **Source followers into inverters, and PMOS devices driven from the limiter, both failed as
+  converters.** The inverters fought themselves, and the NMOS mirror diodes turned off too slowly.
+  Both were dropped.
+- **Rise and fall delays differed by 34 ps.** The falling path goes through one more mirror. The
+  output inverter's PMOS was made stronger.
+
+## ctle
+
+- **DC gain spread from -3.1 to -0.6 dB over corners.** The L = 0.5 tails were near triode and the
+  L = 0.15 pair's output resistance set the gain. Tails moved to L = 1 and the pair to L = 0.25.
+- **The load came out at twice its value.** The res_high_po model ignores `mult`. Parallel
+  resistors are separate instances.
+
+## dfe_summer and thr_dac
+
+- **The summer showed 3 dB of peaking at 5.6 GHz.** Large L = 1 tails loaded the degenerated
+  sources and put a zero below the output pole. Tails went to L = 0.5 with an lvt input pair.
+- **At ss the summer's common mode sat 100 mV below thr_dac's.** The kit scales its threshold shift
+  with 1/W, so wide tails and a narrow `ib` diode drifted apart. Tails, diode and DAC are now one
+  w = 0.42, l = 0.5 unit, and the two common modes agree within 1 mV at all three corners.
+- **thr_dac had a 19.5 mV offset at code 0 and 0.70 LSB DNL.** Unequal switch drops between the code
+  sources and the offset source. Switches are scaled per unit and run saturated as cascodes.
+
+## slicer
+
+- **Clock to q was 429 ps at tt.** A NAND latch's second stage drove the other 20 fF output. The
+  StrongARM outputs now set and reset each side directly, with a tapered buffer and a weak keeper.
+- **Offset sigma was 6.81 mV.** The input pair was 1.8 um2 at L = 0.3 and the latch NMOS mismatch
+  reached the input at a gain of about 0.38. Input pair 10/0.3 and latch NMOS 3.5/0.18 give 4.84 mV.
+
+## vco
+
+- **Some multi-finger devices aborted the models.** The kit's bin for the finger width did not
+  fit. One unit (W = 8, L = 2) serves every mirror and switches use nf = 1.
+- **The first ring ran at 4.9 GHz.** Too much current for its node capacitance. About 50 uA a stage
+  and MOS gate capacitance on each node.
+- **Supply sensitivity was -2.3% for a 5% drop.** Channel-length modulation in the PMOS mirror and
+  short tails. The band current now runs straight from `ib` into L = 2 tails (-0.78%).
+- **Top-band tuning was only -9/+15%.** The tuning current was added on top of the band current. It
+  now scales with the band units.
+- **Duty cycle was 43 to 45%, and the buffers latched at ff, -40 C near 1 GHz.** Unequal rise and
+  fall delay, then a cross-coupled trim pair as strong as the first inverter. The trim pair is
+  about a third of the inverter.
+- **Process and corner spread was about 1.67 to 1.** res_high_po and MIM corners added up. MOS gate
+  capacitance now loads the nodes.
+- **The VCO's frequency followed a Vctrl step with a 45 ns time constant.** Found by the cp_pulse
+  bench (0.19% frequency step for 60 mV, against about 3.5%). See the vco entry that follows it.
+
+## cp and bbpd
+
+- **Up and down currents differed by 3.6%.** Mirror devices had different single-finger widths.
+  Equal-width finger units give 0.8%.
+- **Charge per 800 ps pulse was 11.3 fC up and 13.0 fC down.** The main and steering switches were
+  both open for a moment at turn-off. Unequal rise and fall sizing of the switch drivers makes the
+  steering switch close first (12.0 fC each way).
+- **R times C2 was 993 ps at ss.** The VCO input adds about 50 fF. The MIM part of C2 went from
+  0.13 to 0.09 pF (761 ps at ss).
+- **up and dn overlapped 5.6 ps at ff.** Symmetric output edges. The output inverters fall faster
+  than they rise.
+
+## deser
+
+- **Rank A switched before rank B had closed.** Rank B waits for the ck0 tree (about 190 ps). Two
+  inverters of delay sit between rank A and rank B.
+- **c0b lagged c0 by 130 ps, so master and slave could be open together.** c0b came from c0 through
+  a loaded inverter. A phase splitter with an always-on pass gate matched to an inverter.
+- **A 6 um nfet split into four fingers hit a model bin with a negative Drout.** Two fingers.
