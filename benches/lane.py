@@ -27,6 +27,9 @@ TARGET_HZ = 0.5 / UI
 TUNE_TOLERANCE = 1e-3
 KVCO_GUESS = 250e6
 DESER_LATENCY = 12e-9   # decision to word at clk_word, rough, for the alignment window
+# The equalised data crossings lead the channel's pulse peak less half a UI by this much: the lane
+# at tt measured its first crossings 0.21 UI ahead of ck2 without it.
+EDGE_LEAD = 130e-12
 
 # Start codes, chosen from the block benches at tt until the model and the logic hand them over
 START_BAND = 3
@@ -42,7 +45,7 @@ SAVED = ["v(ck0)", "v(ck2)", "v(ck4)", "v(ck6)",
          "v(xlane.sumop)-v(xlane.sumon)", "v(xlane.vctrl)", "v(xlane.xcp.vc1)",
          "v(xlane.up)", "v(xlane.dn)", "v(xlane.fup)", "v(xlane.fdn)",
          "v(xlane.d0q)", "v(xlane.d1q)", "v(xlane.erq)",
-         ] + [f"v({n})" for n in OUTPUTS[:14]] + ["i(vdd)"]
+         ] + [f"v({n})" for n in OUTPUTS[:15]] + ["i(vdd)"]
 
 
 def log(message):
@@ -103,11 +106,15 @@ def snapshot(folder):
                 return data[:, idx[key]]
         raise KeyError(f"{node} not saved")
 
+    # The channel and pads are left to the operating point: forcing both ends of an inductor
+    # drives a large current through it at the start and rings the whole ladder.
     state = {}
     for name, k in idx.items():
         if name == "time" or "#" in name or name.startswith("i("):
             continue
         node = name[2:-1] if name.startswith("v(") else name
+        if node.startswith(("xch.", "tx", "pad")):
+            continue
         state[node] = data[-1, k]
     return time, wave, state
 
@@ -118,11 +125,11 @@ def idle_run(folder, vdd, band, vctrl, state, settle):
     ic = dict(state) if state else kick()
     ic["xlane.xcp.vc1"] = vctrl
     ic["xlane.vctrl"] = vctrl
-    window = 2.2 * PERIOD
+    window = 6 * PERIOD
     tstop = settle + window
     spice.run(deck(vdd, band, ic, None, tstop, settle, True, "lane, transmitter idle"), folder, "idle")
     time, wave, state = snapshot(folder)
-    freq = measure.ring_frequency(time, wave("ck0"), min_periods=2)
+    freq = measure.ring_frequency(time, wave("ck0"), min_periods=4)
     ck2_rises = measure.crossings(time, wave("ck2"), vdd / 2)
     if len(ck2_rises) == 0:
         raise ValueError("no ck2 edge in the idle window")
@@ -135,7 +142,8 @@ def tune(folder, vdd, target):
     band, vctrl, state = START_BAND, START_VCTRL, None
     history = []
     for attempt in range(8):
-        settle = 12e-9 if state is None else 3e-9
+        # the ring's amplitude and replica loop take a few ns after each restart
+        settle = 12e-9 if state is None else 10e-9
         freq, phase, state = idle_run(folder, vdd, band, vctrl, state, settle)
         history.append((band, vctrl, freq))
         log(f"idle run {attempt}: band {band} vctrl {vctrl:.4f} V ring {freq / 1e6:.3f} MHz")
@@ -174,8 +182,7 @@ def main():
 
     # first ck2 edge of the main run, and the transmitter start that puts a bit boundary on it
     first_ck2 = period - phase
-    ctle_delay = 40e-12
-    t_tx = first_ck2 - flight - ctle_delay + phase_offset_ui * UI
+    t_tx = first_ck2 - flight + EDGE_LEAD + phase_offset_ui * UI
     t_tx += np.ceil((0.5e-9 - t_tx) / UI) * UI
     n_bits = SETTLE_BITS + CHECK_BITS + TAIL_BITS
     sent = prbs.prbs7(n_bits)

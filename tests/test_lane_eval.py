@@ -101,6 +101,11 @@ def build(flip_decision=None, swap_layout=False, squeeze_eye=None, extra_fup=Non
     return t, wave, sent, t_arrive, even_edges
 
 
+def test_lane_saves_every_waveform_it_measures():
+    _, wave, _, _, _ = build(extra_fup=20e-9)
+    assert set(wave) <= set(lane.SAVED)
+
+
 def test_clean_lane_figures():
     t, wave, sent, t_arrive, _ = build()
     fig = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)
