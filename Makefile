@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/grulock.toml
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv test lane lane-phase-offset signoff channel-plot clean
+.PHONY: all venv test lane lane-phase-offset signoff channel-plot benches clean
 
 all: test
 
@@ -36,3 +36,8 @@ channel-plot: venv
 
 clean:
 	rm -rf build
+
+# every block bench at the typical corner, for the datasheet
+BLOCK_BENCHES := bias rx_input ctle dfe_summer thr_dac slicer_timing dbuf vco bbpd cp cp_pulse dqfd fd_pull deser
+benches: venv
+	signoff sim $(CONFIG) $(BLOCK_BENCHES) --corner tt

@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import channel, measure, prbs, rawfile, spice  # noqa: E402
+from model import channel, measure, prbs, spice  # noqa: E402
 
 UI = 800e-12
 PERIOD = 2 * UI
@@ -26,6 +26,7 @@ TX_EDGE = 80e-12 / 0.6  # 20 to 80% in 80 ps with linear edges
 TARGET_HZ = 0.5 / UI
 TUNE_TOLERANCE = 1e-3
 KVCO_GUESS = 250e6
+IDLE_SETTLE = 12e-9     # ring start-up from its kick, and the replica loop
 DESER_LATENCY = 12e-9   # decision to word at clk_word, rough, for the alignment window
 # The equalised data crossings lead the channel's pulse peak less half a UI by this much: the lane
 # at tt measured its first crossings 0.21 UI ahead of ck2 without it.
@@ -56,7 +57,7 @@ def code_sources(name, value, bits, vdd):
     return "".join(f"V{name}{i} {name}{i} 0 {vdd if (value >> i) & 1 else 0}\n" for i in range(bits))
 
 
-def deck(vdd, band, ic, tx_pwl, tstop, tstart, save_all, title):
+def deck(vdd, band, vctrl, tx_pwl, tstop, tstart, saved, out, title):
     ports = (["padp", "padn", "band0", "band1", "band2"] + [f"tap{i}" for i in range(6)]
              + [f"thr{i}" for i in range(6)] + ["vc_preset", "vc_narrow", "fd_en"] + OUTPUTS[:16]
              + ["vc_hi", "vc_lo"] + [f"ck{i}" for i in range(8)] + ["vdd", "0"])
@@ -78,78 +79,46 @@ def deck(vdd, band, ic, tx_pwl, tstop, tstart, save_all, title):
     text.append("Xlane " + " ".join(ports) + " lane\n")
     for n in OUTPUTS:
         text.append(f"Cload_{n} {n} 0 10f\n")
-    for node, value in ic.items():
-        text.append(f".ic v({node})={value:.6g}\n")
+
+    # the ring is unbalanced at its first stage, so it does not rest at its metastable point
+    text.append(f".ic v(xlane.xvco.a1)=1.7 v(xlane.xvco.b1)=1.2 v(xlane.xcp.vc1)={vctrl:.6g} "
+                f"v(xlane.vctrl)={vctrl:.6g}\n")
+
     # KLU: the channel ladder makes the matrix large and sparse, and KLU runs it 2.6 times faster
     text.append(f".options klu\n.tran 10p {tstop:.6g} {tstart:.6g} 20p\n.control\nrun\n")
-    if save_all:
-        text.append("set filetype=ascii\nwrite snap.raw\n")
-    else:
-        text.append("set wr_singlescale\nwrdata lane.txt " + " ".join(SAVED) + "\n")
-    text.append(".endc\n.end\n")
+    text.append(f"set wr_singlescale\nwrdata {out} " + " ".join(saved) + "\n.endc\n.end\n")
     return "".join(text)
 
 
-def kick():
-    """Unbalance the ring at the first start, so it does not rest at its metastable point."""
-    return {"xlane.xvco.a1": 1.7, "xlane.xvco.b1": 1.2}
+def idle_run(folder, vdd, band, vctrl):
+    """Lane with the transmitter idle, started afresh: the ring's frequency at this band and control
+    voltage with the lane's own loads, and its ck2 edges after IDLE_SETTLE.
 
-
-def snapshot(folder):
-    names, data = rawfile.read_ascii_raw(folder / "snap.raw")
-    idx = {n.lower(): k for k, n in enumerate(names)}
-    time = data[:, idx["time"]]
-
-    def wave(node):
-        for key in (node, f"v({node})"):
-            if key in idx:
-                return data[:, idx[key]]
-        raise KeyError(f"{node} not saved")
-
-    # The channel and pads are left to the operating point: forcing both ends of an inductor
-    # drives a large current through it at the start and rings the whole ladder.
-    state = {}
-    for name, k in idx.items():
-        if name == "time" or "#" in name or name.startswith("i("):
-            continue
-        node = name[2:-1] if name.startswith("v(") else name
-        if node.startswith(("xch.", "tx", "pad")):
-            continue
-        state[node] = data[-1, k]
-    return time, wave, state
-
-
-def idle_run(folder, vdd, band, vctrl, state, settle):
-    """Lane with the transmitter idle: the ring's frequency at this band and control voltage with
-    the lane's own loads, and the whole lane's state at the end, for the next start."""
-    ic = dict(state) if state else kick()
-    ic["xlane.xcp.vc1"] = vctrl
-    ic["xlane.vctrl"] = vctrl
-    window = 6 * PERIOD
-    tstop = settle + window
-    spice.run(deck(vdd, band, ic, None, tstop, settle, True, "lane, transmitter idle"), folder, "idle")
-    time, wave, state = snapshot(folder)
-    freq = measure.ring_frequency(time, wave("ck0"), min_periods=4)
-    ck2_rises = measure.crossings(time, wave("ck2"), vdd / 2)
-    if len(ck2_rises) == 0:
+    The main run starts from the same state, so its ring keeps these edges until the data arrive.
+    """
+    tstop = IDLE_SETTLE + 6 * PERIOD
+    spice.run(deck(vdd, band, vctrl, None, tstop, IDLE_SETTLE, ["v(ck0)", "v(ck2)"], "idle.txt",
+                   "lane, transmitter idle"), folder, "idle")
+    t, cols = spice.read_wrdata(folder / "idle.txt", 2)
+    freq = measure.ring_frequency(t, cols[:, 0], min_periods=4)
+    ck2 = measure.crossings(t, cols[:, 1], vdd / 2)
+    if len(ck2) == 0:
         raise ValueError("no ck2 edge in the idle window")
-    return freq, time[-1] - ck2_rises[-1], state
+    return freq, ck2
 
 
 def tune(folder, vdd, target):
     """Band and control voltage that put the ring within TUNE_TOLERANCE of target, measured on
     the idle lane (a secant search on vctrl, stepping the band at the ends of its range)."""
-    band, vctrl, state = START_BAND, START_VCTRL, None
+    band, vctrl = START_BAND, START_VCTRL
     history = []
     for attempt in range(8):
-        # the ring's amplitude and replica loop take a few ns after each restart
-        settle = 12e-9 if state is None else 10e-9
-        freq, phase, state = idle_run(folder, vdd, band, vctrl, state, settle)
+        freq, ck2 = idle_run(folder, vdd, band, vctrl)
         history.append((band, vctrl, freq))
         log(f"idle run {attempt}: band {band} vctrl {vctrl:.4f} V ring {freq / 1e6:.3f} MHz")
         error = freq / target - 1
         if abs(error) < TUNE_TOLERANCE:
-            return band, vctrl, freq, phase, state
+            return band, vctrl, freq, ck2
         same = [h for h in history if h[0] == band]
         if len(same) >= 2 and same[-1][1] != same[-2][1]:
             slope = (same[-1][2] - same[-2][2]) / (same[-1][1] - same[-2][1])
@@ -177,13 +146,10 @@ def main():
     channel.write_subckt(folder / "channel.sp")
     flight = channel.flight_time(UI, edge=TX_EDGE)
 
-    band, vctrl, ring_start, phase, state = tune(folder, vdd, TARGET_HZ * (1 + freq_offset))
-    period = 1 / ring_start
+    band, vctrl, ring_start, ck2 = tune(folder, vdd, TARGET_HZ * (1 + freq_offset))
 
-    # first ck2 edge of the main run, and the transmitter start that puts a bit boundary on it
-    first_ck2 = period - phase
-    t_tx = first_ck2 - flight + EDGE_LEAD + phase_offset_ui * UI
-    t_tx += np.ceil((0.5e-9 - t_tx) / UI) * UI
+    # the transmitter start that puts the first bit boundary on a settled ck2 edge
+    t_tx = ck2[0] - flight + EDGE_LEAD + phase_offset_ui * UI
     n_bits = SETTLE_BITS + CHECK_BITS + TAIL_BITS
     sent = prbs.prbs7(n_bits)
     tx = prbs.nrz_pwl(sent, UI, TX_EDGE, TX_SWING, start=t_tx, idle=0.0)
@@ -192,7 +158,7 @@ def main():
     log(f"band {band}, vctrl {vctrl:.4f} V, ring {ring_start / 1e6:.3f} MHz, transmitter starts at "
         f"{t_tx * 1e9:.3f} ns, first bit at the pads at {t_arrive * 1e9:.3f} ns, stop {tstop * 1e9:.1f} ns")
 
-    spice.run(deck(vdd, band, state, tx, tstop, 0.0, False, "lane, PRBS7 through the channel"),
+    spice.run(deck(vdd, band, vctrl, tx, tstop, 0.0, SAVED, "lane.txt", "lane, PRBS7 through the channel"),
               folder, "lane", timeout=4 * 3600)
     t, cols = spice.read_wrdata(folder / "lane.txt", len(SAVED))
     wave = {name: cols[:, k] for k, name in enumerate(SAVED)}

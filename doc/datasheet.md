@@ -1,0 +1,86 @@
+# Grulock datasheet
+
+Grulock receives 1.25 Gb/s NRZ over a 14 dB host channel and delivers 8-bit words at 156.25 MHz
+(16-bit words once the gearbox is built), with no reference clock. It runs from one 1.8 V supply
+(1.71 to 1.89 V) from -40 to 105 C junction.
+
+Every figure here comes from the schematic: transistor netlists with junction areas and estimated
+wire loads, simulated in ngspice 45 with the SKY130 models. Nothing is drawn or extracted yet, and the
+model is not built, so no figure here comes from either. The block figures were printed by
+`make benches` (`signoff sim signoff/grulock.toml ... --corner tt`) on 2026-12-19; the lane figures
+by `signoff sim signoff/grulock.toml lane` at each corner on the same day.
+
+## Lane
+
+LANE_TABLE
+
+The lane's start (band and control voltage) comes from its own idle runs, and its tap code (16)
+and threshold code (24) were picked from the block benches at tt; the model and the logic will
+hand these over once they exist. 231 bits are simulated at each corner, so the error count says
+nothing about rates below about 1 in 127.
+
+## Pins
+
+| Pin | Direction | Level | Meaning |
+|---|---|---|---|
+| padp, padn | in | 1.0 V common mode, AC coupled at the host | Line input, 50 ohm a side |
+| band0..band2 | in | CMOS, static | VCO band, band 7 the fastest |
+| tap0..tap5 | in | CMOS, static | DFE tap weight, about 3.4 mV a code at the summer |
+| thr0..thr5 | in | CMOS, static | Error slicer threshold, about 4.1 mV a code at the summer input |
+| vc_preset, vc_narrow, fd_en | in | CMOS, static | Hold Vctrl at mid-rail, narrow window, frequency detector pump on |
+| dout0..dout7 | out | CMOS, change after clk_word falls | Recovered bits, dout0 the oldest and an even (D0) decision |
+| eout0..eout3 | out | CMOS | Error sample taken with dout[2i] |
+| fact_up, fact_dn | out | CMOS | A frequency detector event up or down during this word |
+| clk_word, clk_core | out | CMOS | ck0 divided by 4 and by 8, rising together |
+| vc_hi, vc_lo | out | CMOS, asynchronous | C1 above or below the selected window |
+| vdd, vss | supply | 1.8 V | |
+
+## Blocks at tt
+
+| Block | Figure | Value |
+|---|---|---|
+| rx_term | Worst differential return loss, 50 to 625 MHz, with the CTLE behind it | -28.6 dB |
+| bias | Each of seven outputs, 2 us after a 1 us supply ramp | 20.15 uA |
+| bias | Supply current | 182 uA |
+| ctle | Boost at 625 MHz over DC | 10.0 dB |
+| ctle | DC gain | -1.5 dB |
+| ctle | Peak gain frequency | 2.37 GHz |
+| ctle | Output common mode, supply current | 1.33 V, 2.65 mA |
+| dfe_summer | DC gain, bandwidth with the slicers as load | 0.45 dB, 2.48 GHz |
+| dfe_summer | Tap LSB, full scale, settling to 90% | 3.41 mV, 214.8 mV, 126 ps |
+| dfe_summer | Output common mode, supply current | 1.30 V, 0.89 mA |
+| thr_dac | LSB, full scale, worst DNL | 7.92 mV, 499 mV, 0.003 LSB |
+| slicer | Offset sigma, 30 mismatch samples | 4.84 mV |
+| slicer | Clock to q for 10 mV and 200 mV | 250 ps, 208 ps |
+| slicer | Threshold gain, supply current at 625 MHz | 0.519, 137 uA |
+| dbuf | Delay rising and falling | 208 ps, 204 ps |
+| dbuf | Supply current | 1.05 mA |
+| vco | Lowest and highest frequency over all bands, -40 and 105 C | 426 to 902 MHz |
+| vco | Least overlap of adjacent bands | 100 MHz |
+| vco | Band and Vctrl holding 562.5 MHz (-40 C) | band 1, 0.95 V |
+| vco | Band and Vctrl holding 687.5 MHz (-40 C) | band 4, 0.88 V |
+| vco | Frequency step for one 48.6 mV pump step (band 3) | 2.50% |
+| vco | Supply current, -40 and 105 C | 2.59 mA, 2.98 mA |
+| cp | PD pump up and down at Vctrl 0.9 V | 14.89 uA, 15.01 uA |
+| cp | FD pump up and down | 39.7 uA, 40.0 uA |
+| cp | Narrow window, wide window | 0.743 to 1.054 V, 0.427 to 1.358 V |
+| cp | Vctrl step and settling for one 800 ps up pulse | 48.6 mV, 538 ps |
+| cp | Supply current | 146 uA |
+| bbpd | Late gives up, early gives dn, no transition is quiet | all three hold |
+| bbpd | Up share with a transition every other UI | 0.489 |
+| bbpd | Supply current | 107 uA |
+| dqfd | Silent window against ck2, dbuf in front | -375 to +325 ps |
+| dqfd | Margin from the lock point | 325 ps |
+| dqfd + dbuf | Net up events per 1000 bits at +5%, -5%, +20%, -20% | +45.6, -49.4, +61.0, -68.5 |
+| deser | Word errors over 6 words, flags right | 0, yes |
+| deser | clk_word, clk_core | 156.25 MHz, 78.125 MHz |
+| deser | Rank A hold margin | 137 ps |
+| deser | Supply current | 0.57 mA |
+
+## Channel
+
+The host channel is the project's own scikit-rf model: 100 nF coupling at the host, 1.24 m of
+FR-4 stripline, an edge connector and 25 mm of module trace, 14.0 dB loss at 625 MHz. Its pulse in
+ngspice matches the FFT of its S21 within 2% at the peak and 4% of the peak at each cursor.
+
+![Channel loss](channel_loss.png)
