@@ -53,8 +53,8 @@ added cases S1 to S5. The plan was fixed as the table says, and no requirement w
        0.3% with the lane's own clock loads.
      - Built: the lane prints ring_mhz beside ring_start_mhz, start_phase_ui, and the BBPD's up
        and down time over the last 16 settling bits. ``make lane-phase-offset`` starts the ring
-       0.5 UI off. The start comes from the idle lane itself until the model hands it over
-       (pending).
+       0.5 UI off (no error at tt). The start comes from the idle lane itself until the model
+       hands it over (pending).
    * - R5
      - dbuf's delay put the frequency detector's lock point 100 ps from its boundary at ss, so it
        fired in lock and Track declared loss of lock.
@@ -92,8 +92,10 @@ added cases S1 to S5. The plan was fixed as the table says, and no requirement w
        detector passed every row.
      - Blocks acquisition on silicon
      - A transistor bench of dbuf and dqfd with PRBS7 at both signs of a small and a 20% error.
-     - Built: the ``fd_pull`` bench prints the net up events per 1000 bits at +-5% and +-20%
-       at every corner. Feeding that pull to the model is pending.
+     - Built: the ``fd_pull`` bench prints the net up events per 1000 bits at +-5% and +-20%,
+       and the rows fd_pull_up_5pct, fd_pull_up_20pct, fd_pull_down_5pct and fd_pull_down_20pct of
+       the project's own configuration hold them to 12.5 with the right sign at every corner.
+       Feeding that pull to the model is pending.
    * - S2
      - The ramp moved the ring with temperature but held the signal path, so a frozen LMS would
        pass.

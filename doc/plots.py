@@ -43,7 +43,7 @@ def eye_plot(folder, out, ui=800e-12):
     from model import measure
     edges = measure.crossings(t, ck0, mid)
     edges = edges[len(edges) // 3:-4]
-    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
+    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=80)
     for name, colour in (("v(xlane.sumep)-v(xlane.sumen)", "C0"), ("v(xlane.sumop)-v(xlane.sumon)", "C1")):
         offset = 0 if "sume" in name else ui
         for e in edges:

@@ -25,7 +25,33 @@ Every block is a hand-written SPICE subcircuit on the kit's devices, in `circuit
 
 ## Results
 
-RESULTS_TABLE
+| Row of the specification | Limit | Figure | Corners | Source | Run |
+|---|---|---|---|---|---|
+| 1. PRBS7 errors through the channel | 0 | 0 of 127 checked bits (231 simulated) | tt, ss | schematic | lane |
+| 1. PRBS7 errors, ff | 0 | no figure: the lane's start-up run crawls at ff (pending) | ff | | lane |
+| 2. Inner eye at the summer output | at least 100 mV | 288 mV (tt), 425 mV (ss) | tt, ss | schematic; the row needs the extracted VCO (pending) | lane |
+| 3. VCO reach, lowest band's bottom | at most 560 MHz | 400 to 476 MHz | every corner, -40 and 105 C | schematic; the row needs the extracted VCO (pending) | vco |
+| 3. VCO reach, highest band's top | at least 690 MHz | 771 to 1016 MHz | every corner, -40 and 105 C | schematic (as above) | vco |
+| 3. Least overlap of adjacent bands | at least 0 | 93 MHz | every corner, -40 and 105 C | schematic (as above) | vco |
+| 4. Slicer offset sigma, untrimmed | at most 8 mV | 4.84 mV | tt, 30 mismatch samples | schematic | slicer |
+| 5. CTLE boost at 625 MHz over DC | at least 7 dB | 8.4 (ff) to 11.1 dB (ss) | every corner | schematic | ctle |
+| 6. Differential return loss, 50 to 625 MHz | below -12 dB | -20.1 dB (ss) to -28.6 dB (tt) | every corner | schematic | rx_input |
+| 7. Band search and lock | under 40 us | not built (model and logic) | | | |
+| 8. Temperature and supply ramp | 0 errors, no band change, no loss of lock | not built (model) | | | |
+| Model against transistors, eye height | within 20% | not built (model) | | | |
+| Energy per bit (stretch) | at most 40 pJ | 13.8 pJ (tt), 12.5 pJ (ss) | tt, ss | schematic | lane |
+| Model BER estimate (stretch) | 1e-12 | not built (model) | | | |
+| Frequency detector pull, data 5% and 20% fast and slow (the project's own row) | at least 12.5 net events per 1000 bits, with the right sign | +45.6, +61.0, -49.4, -68.5 at tt | every corner | schematic | fd_pull |
+
+Each run is the named bench of `signoff run signoff/grulock.toml` in a fresh clone on
+2026-12-19. The lane also printed, at tt: no frequency detector events over the checked bits, the
+BBPD up for 3.6 UI and down for 4.0 UI over the last 16 settling bits, the ring at 624.69 MHz
+while checking against 625.04 MHz at its start, the first data crossings 0.09 UI ahead of ck2, no
+word layout error and no error sample set on a 0 bit. Started half a UI off the data
+(`make lane-phase-offset`, the first crossings 0.41 UI off), the lane at tt still checked 127 bits
+with no error and a 283 mV eye.
+
+![Summer outputs at tt](doc/eye_tt.png)
 
 "Schematic" means the transistor netlists with junction areas and estimated wire loads, simulated
 in ngspice. Nothing is drawn yet, so no figure comes from an extracted layout, and no figure comes

@@ -12,7 +12,19 @@ by `signoff sim signoff/grulock.toml lane` at each corner on the same day.
 
 ## Lane
 
-LANE_TABLE
+| Figure | tt | ss |
+|---|---|---|
+| PRBS7 errors, checked bits | 0 of 127 | 0 of 127 |
+| Inner eye at the summer outputs, even and odd | 304 mV, 288 mV | 425 mV, 440 mV |
+| Energy per bit over the checked bits | 13.8 pJ | 12.5 pJ |
+| Band and Vctrl at the start | 3, 0.789 V | 3, 1.151 V |
+| Ring while checking, at the start | 624.69 MHz, 625.04 MHz | 625.07 MHz, 624.97 MHz |
+| First data crossings against ck2 | -0.09 UI | -0.07 UI |
+| BBPD up and down over the last 16 settling bits | 3.6 UI, 4.0 UI | 1.9 UI, 5.7 UI |
+| Frequency detector events while checking | 0 | 0 |
+| Word layout errors, error samples on a 0 bit | 0, 0 | 0, 0 |
+
+At ff the lane gives no figure yet: its idle start-up run at band 2 and Vctrl 0.67 V crawls.
 
 The lane's start (band and control voltage) comes from its own idle runs, and its tap code (16)
 and threshold code (24) were picked from the block benches at tt; the model and the logic will

@@ -97,3 +97,34 @@ block benches at tt unless the entry says otherwise.
 - **c0b lagged c0 by 130 ps, so master and slave could be open together.** c0b came from c0 through
   a loaded inverter. A phase splitter with an always-on pass gate matched to an inverter.
 - **A 6 um nfet split into four fingers hit a model bin with a negative Drout.** Two fingers.
+
+## Lane, whole
+
+- **The ring's frequency, measured on the idle lane after a restart from a saved state, wandered by
+  2% between runs.** After a restart the ring's amplitude and replica loop take several ns to settle,
+  and the VCO then followed Vctrl with a 45 ns time constant. The VCO's tuning path was rebuilt (see
+  vco), and every idle run now starts afresh from the same kick.
+- **Restarting the lane from a saved state of every node was 25 times slower than a fresh start at
+  ss.** Forcing both ends of the channel's inductors drove large currents at the start, and even
+  without the channel the forced state left a slow, stiff transient. The main run now starts from the
+  same kick and control voltage as the last idle run, so its ring follows the same path, and the
+  transmitter is timed from the idle run's ck2 edges.
+- **The first transistor lane put the first data crossings 0.21 UI ahead of ck2.** The equalised
+  crossings lead the channel's pulse peak less half a UI by about 130 ps. The bench adds that lead
+  (-0.09 UI at tt and -0.07 UI at ss afterwards).
+- **At ff, -40 C, the idle run at band 2 and Vctrl 0.67 V crawls** (3 ns of simulation in over 10
+  minutes, where band 2 at 0.9 V ran normally). Not yet understood; prbs_errors and prbs_checked stay
+  pending at ff.
+
+## vco, tuning path
+
+- **A Vctrl step moved the frequency with a 45 ns time constant, so the pump's proportional step did
+  nothing (0.19% for 60 mV).** The Vctrl current went through a diode feeding five L = 2 mirrors, about
+  12 pF of gate, and the triode loads' resistance is only changed by the slow replica loop. The ring
+  now tunes by steering a fixed stage current between the main pair and a skip pair fed from two
+  stages back, from a fast L = 0.25 mirror chain with a small lead network (2.50% for 48.6 mV, 90%
+  within about 1.1 ns).
+- **L = 0.15 fast mirrors gave copies 30 to 65% high at 105 C and nearly stopped band 0.** Short-channel
+  effects at unequal drain voltages. L = 0.25.
+- **The ring stalled at ff, -40 C in bands 0 and 3 at 1.35 V.** The steered share was too high where
+  the gain is low. A current ceiling and a 0.56 V swing.
