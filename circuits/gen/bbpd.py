@@ -1,14 +1,11 @@
 #!/usr/bin/env python3
 """Writes circuits/bbpd.sp, the half-rate Alexander phase detector."""
-from netlist import NMOS, PMOS, inv, m, nor, save, tg, wires
+from netlist import NMOS, PMOS, Lines, inv, m, nor, save, tg, wires
 
-L = []
+L = Lines()
 nets = []
-def c(text):
-    L.append("")
-    L.append("* " + text)
-def add(lines):
-    L.extend(lines if isinstance(lines, list) else [lines])
+c = L.comment
+add = L.add
 
 def aoi22(name, a, b, c_, d, y, wn=1.0, wp=2.0):
     # y = !(a b + c d)

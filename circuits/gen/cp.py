@@ -1,13 +1,10 @@
 #!/usr/bin/env python3
 """Writes circuits/cp.sp, the charge pump with its loop filter and Vctrl comparators."""
-from netlist import NMOS, PMOS, inv, m, mim, nand, nor, res, save, tg, wires
+from netlist import NMOS, PMOS, Lines, inv, m, mim, nand, nor, res, save, tg, wires
 
-L = []
-def c(text):
-    L.append("")
-    L.append("* " + text)
-def add(lines):
-    L.extend(lines if isinstance(lines, list) else [lines])
+L = Lines()
+c = L.comment
+add = L.add
 
 L.append("* Grulock charge pump, loop filter, preset and Vctrl window comparators")
 L.append(".subckt cp up dn fup fdn fd_en vc_preset vc_narrow vctrl vc_hi vc_lo ib vdd vss")
