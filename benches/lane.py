@@ -24,9 +24,16 @@ TAIL_BITS = 40
 TX_SWING = 0.4          # each side, behind 50 ohm: 1.6 Vppd open, 800 mVppd into 100 ohm
 TX_EDGE = 80e-12 / 0.6  # 20 to 80% in 80 ps with linear edges
 TARGET_HZ = 0.5 / UI
-TUNE_TOLERANCE = 1e-3
+# The BBPD's proportional step alone moves the ring about 2%, and its integral path pulls 0.3% in
+# about 13 bits, well inside the settling bits.
+TUNE_TOLERANCE = 3e-3
+# ngspice's operating point with the ring kicked and C1 held is not always found (ff, band 2,
+# 0.67 V failed by every stepping method); a 1 mV step of the held voltage, 0.04% of frequency,
+# gives Newton another start
+OP_TRIES = 3
+OP_STEP_V = 1e-3
 KVCO_GUESS = 250e6
-IDLE_SETTLE = 12e-9     # ring start-up from its kick, and the replica loop
+IDLE_SETTLE = 9.6e-9    # ring start-up from its kick: at tt its period is within 0.05% by 8 ns
 DESER_LATENCY = 12e-9   # decision to word at clk_word, rough, for the alignment window
 # The equalised data crossings lead the channel's pulse peak less half a UI by this much: the lane
 # at tt measured its first crossings 0.21 UI ahead of ck2 without it.
@@ -80,12 +87,16 @@ def deck(vdd, band, vctrl, tx_pwl, tstop, tstart, saved, out, title):
     for n in OUTPUTS:
         text.append(f"Cload_{n} {n} 0 10f\n")
 
-    # the ring is unbalanced at its first stage, so it does not rest at its metastable point
-    text.append(f".ic v(xlane.xvco.a1)=1.7 v(xlane.xvco.b1)=1.2 v(xlane.xcp.vc1)={vctrl:.6g} "
-                f"v(xlane.vctrl)={vctrl:.6g}\n")
+    # One output of the ring's first stage is held high for the operating point, so the ring does not
+    # rest at its metastable point. Holding both outputs (1.7 and 1.2 V) left ngspice without an
+    # operating point at ff, -40 C, band 2 and 0.67 V by every stepping method; one held output
+    # converged there by dynamic gmin stepping in 867 iterations.
+    text.append(f".ic v(xlane.xvco.a1)=1.7 v(xlane.xcp.vc1)={vctrl:.6g} v(xlane.vctrl)={vctrl:.6g}\n")
 
-    # KLU: the channel ladder makes the matrix large and sparse, and KLU runs it 2.6 times faster
-    text.append(f".options klu\n.tran 10p {tstop:.6g} {tstart:.6g} 20p\n.control\nrun\n")
+    # KLU: the channel ladder makes the matrix large and sparse, and KLU runs it 2.6 times faster.
+    # abstol 1 nA, three orders below the lane's microamp bias currents and the pump's 15 uA, took 18%
+    # of the Newton iterations away on a 5 ns idle run at tt.
+    text.append(f".options klu abstol=1e-9\n.tran 10p {tstop:.6g} {tstart:.6g} 20p\n.control\nrun\n")
     text.append(f"set wr_singlescale\nwrdata {out} " + " ".join(saved) + "\n.endc\n.end\n")
     return "".join(text)
 
@@ -95,16 +106,26 @@ def idle_run(folder, vdd, band, vctrl):
     voltage with the lane's own loads, and its ck2 edges after IDLE_SETTLE.
 
     The main run starts from the same state, so its ring keeps these edges until the data arrive.
+    Where ngspice finds no operating point, the held voltage steps by OP_STEP_V, at most OP_TRIES
+    times; the voltage that was run is returned.
     """
     tstop = IDLE_SETTLE + 6 * PERIOD
-    spice.run(deck(vdd, band, vctrl, None, tstop, IDLE_SETTLE, ["v(ck0)", "v(ck2)"], "idle.txt",
-                   "lane, transmitter idle"), folder, "idle")
+    for attempt in range(OP_TRIES):
+        try:
+            spice.run(deck(vdd, band, vctrl, None, tstop, IDLE_SETTLE, ["v(ck0)", "v(ck2)"], "idle.txt",
+                           "lane, transmitter idle"), folder, "idle")
+            break
+        except spice.OperatingPointError:
+            log(f"no operating point at band {band}, vctrl {vctrl:.4f} V")
+            if attempt + 1 == OP_TRIES:
+                raise
+            vctrl += OP_STEP_V
     t, cols = spice.read_wrdata(folder / "idle.txt", 2)
     freq = measure.ring_frequency(t, cols[:, 0], min_periods=4)
     ck2 = measure.crossings(t, cols[:, 1], vdd / 2)
     if len(ck2) == 0:
         raise ValueError("no ck2 edge in the idle window")
-    return freq, ck2
+    return vctrl, freq, ck2
 
 
 def tune(folder, vdd, target):
@@ -113,7 +134,7 @@ def tune(folder, vdd, target):
     band, vctrl = START_BAND, START_VCTRL
     history = []
     for attempt in range(8):
-        freq, ck2 = idle_run(folder, vdd, band, vctrl)
+        vctrl, freq, ck2 = idle_run(folder, vdd, band, vctrl)
         history.append((band, vctrl, freq))
         log(f"idle run {attempt}: band {band} vctrl {vctrl:.4f} V ring {freq / 1e6:.3f} MHz")
         error = freq / target - 1
@@ -149,6 +170,10 @@ def main():
     band, vctrl, ring_start, ck2 = tune(folder, vdd, TARGET_HZ * (1 + freq_offset))
 
     # the transmitter start that puts the first bit boundary on a settled ck2 edge
+    # (the first ck2 edge late enough for the transmitter to start at or after zero)
+    ck2 = ck2[ck2 - flight + EDGE_LEAD + phase_offset_ui * UI >= 0]
+    if len(ck2) == 0:
+        raise ValueError("no ck2 edge in the idle window lets the transmitter start at or after zero")
     t_tx = ck2[0] - flight + EDGE_LEAD + phase_offset_ui * UI
     n_bits = SETTLE_BITS + CHECK_BITS + TAIL_BITS
     sent = prbs.prbs7(n_bits)
@@ -159,7 +184,7 @@ def main():
         f"{t_tx * 1e9:.3f} ns, first bit at the pads at {t_arrive * 1e9:.3f} ns, stop {tstop * 1e9:.1f} ns")
 
     spice.run(deck(vdd, band, vctrl, tx, tstop, 0.0, SAVED, "lane.txt", "lane, PRBS7 through the channel"),
-              folder, "lane", timeout=4 * 3600)
+              folder, "lane")
     t, cols = spice.read_wrdata(folder / "lane.txt", len(SAVED))
     wave = {name: cols[:, k] for k, name in enumerate(SAVED)}
     figures = evaluate(t, wave, sent, vdd, t_arrive, ring_start)
@@ -231,7 +256,12 @@ def evaluate(t, wave, sent, vdd, t_arrive, ring_start):
 
     err_lines = [wave[f"v(eout{i})"] for i in range(4)]
     _, err_words = measure.sample_words(t, wave["v(clk_word)"], err_lines)
-    fig["error_sample_violations"] = int(np.count_nonzero(err_words & (1 - words[:, 0:8:2])))
+    # an error sample set on a 0 bit, over the words that hold checked bits (the first words carry
+    # the deserialiser's start-up state, from before any data)
+    first_sent = 8 * np.arange(len(words)) + lag_w
+    in_window = ((first_sent + 7 >= SETTLE_BITS) & (first_sent < SETTLE_BITS + CHECK_BITS))
+    violations = err_words & (1 - words[:, 0:8:2])
+    fig["error_sample_violations"] = int(np.count_nonzero(violations[in_window]))
 
     # frequency detector activity and phase detector balance
     in_check = lambda x: x[(x >= settle_end) & (x <= check_end)]

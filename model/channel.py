@@ -113,9 +113,12 @@ def fit_length():
 
 # Ladder for ngspice
 
-SKIN_CORNERS = (2e6, 12e6, 60e6, 350e6, 2e9, 8e9, 30e9)
-DIEL_CORNERS = (20e6, 120e6, 700e6, 4e9, 20e9)
-FIT_BAND = (1e6, 12e9)
+# Five skin and three dielectric branches fitted from 3 MHz, below PRBS7's first line at 9.8 MHz,
+# to 10 GHz: against seven and five to 12 GHz, the pulse still meets its check against the FFT
+# (peak -0.6%, cursors within 2.4% of the peak) and a 5 ns run of the lane takes 12% less time.
+SKIN_CORNERS = (3e6, 25e6, 200e6, 1.5e9, 10e9)
+DIEL_CORNERS = (30e6, 400e6, 5e9)
+FIT_BAND = (3e6, 10e9)
 SECTION_DELAY = 30e-12
 LOSS_GROUP = 3
 

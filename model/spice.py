@@ -17,10 +17,24 @@ class SimulationError(RuntimeError):
     pass
 
 
-def run(deck_text, folder, name="run", timeout=3600):
+class OperatingPointError(SimulationError):
+    """ngspice found no operating point by Newton iteration, gmin stepping or source stepping.
+
+    Its last resort, a transient from zero over microseconds, is not let run: for the lane it would
+    simulate the oscillating ring for hours, and what it ends on is no operating point.
+    """
+
+
+# the line ngspice prints when gmin and source stepping have both failed
+OP_FALLBACK = "transient op started"
+POLL_SECONDS = 0.5  # how often the log is read while ngspice runs; no limit hangs on it
+
+
+def run(deck_text, folder, name="run"):
     """Write deck_text to folder/name.sp, run ngspice in batch there, return the log text.
 
-    Any ngspice error or a non-zero exit raises SimulationError with the log's tail.
+    Any ngspice error or a non-zero exit raises SimulationError with the log's tail, and a failed
+    operating point raises OperatingPointError as soon as ngspice says so.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -28,15 +42,35 @@ def run(deck_text, folder, name="run", timeout=3600):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
-    with open(log, "w") as fh:
-        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=fh,
-                              stderr=subprocess.STDOUT, timeout=timeout)
+    op_failed = False
+    with open(log, "w") as fh, open(log, errors="replace") as reader:
+        proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=fh,
+                                stderr=subprocess.STDOUT)
+        pending = ""
+        while True:
+            try:
+                proc.wait(timeout=POLL_SECONDS)
+                done = True
+            except subprocess.TimeoutExpired:
+                done = False
+            pending += reader.read()
+            lines = pending.split("\n")
+            pending = lines.pop()
+            if any(OP_FALLBACK in ln.lower() for ln in lines):
+                op_failed = True
+                proc.kill()
+                proc.wait()
+                break
+            if done:
+                break
     text = log.read_text(errors="replace")
+    tail = "\n".join(text.splitlines()[-30:])
+    if op_failed:
+        raise OperatingPointError(f"ngspice found no operating point in {folder}:\n{tail}")
     bad = [ln for ln in text.splitlines()
            if ln.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in ln.lower()
            or "timestep too small" in ln.lower()]
     if proc.returncode != 0 or bad:
-        tail = "\n".join(text.splitlines()[-30:])
         raise SimulationError(f"ngspice failed in {folder} (exit {proc.returncode}):\n{tail}")
     return text
 

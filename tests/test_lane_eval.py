@@ -26,7 +26,7 @@ def held(t, times, values, delay=150e-12):
     return out
 
 
-def build(flip_decision=None, swap_layout=False, squeeze_eye=None, extra_fup=None):
+def build(flip_decision=None, swap_layout=False, squeeze_eye=None, extra_fup=None, error_on_zero=()):
     sent = prbs7(lane.SETTLE_BITS + lane.CHECK_BITS + lane.TAIL_BITS)
     n_edges = int((T_ARRIVE + len(sent) * UI) / PERIOD) + 2
     t = np.arange(0, CK0 + n_edges * PERIOD, DT)
@@ -76,6 +76,11 @@ def build(flip_decision=None, swap_layout=False, squeeze_eye=None, extra_fup=Non
     words = np.array(words)
     dout = [held(t, loads, words[:, i], delay=300e-12) for i in range(8)]
     errs = words[:, 0:8:2] & np.arange(len(words))[:, None] % 2
+    for m in error_on_zero:
+        # an error sample set beside a 0 bit of word m
+        i = int(np.argmax(words[m, 0:8:2] == 0))
+        assert words[m, 2 * i] == 0
+        errs[m, i] = 1
     eout = [held(t, loads, errs[:, i], delay=300e-12) for i in range(4)]
     clk_word = np.where(((t - (loads[0] + 0.3e-9 + 3.2e-9)) % (4 * PERIOD)) < 2 * PERIOD, VDD, 0.0)
 
@@ -164,3 +169,16 @@ def test_dead_lane_fails():
     wave["v(ck0)"] = np.zeros_like(t)
     with pytest.raises(ValueError):
         lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)
+
+
+def test_error_sample_on_a_zero_is_counted_in_checked_words_only():
+    t, wave, sent, t_arrive, _ = build()
+    fig = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)
+    assert fig["error_sample_violations"] == 0
+    # word 0 is loaded before any data; words 15 and 16 hold checked bits
+    t, wave, sent, t_arrive, _ = build(error_on_zero=(0,))
+    assert lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)["error_sample_violations"] == 0
+    t, wave, sent, t_arrive, _ = build(error_on_zero=(15,))
+    assert lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)["error_sample_violations"] == 1
+    t, wave, sent, t_arrive, _ = build(error_on_zero=(0, 15, 16))
+    assert lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)["error_sample_violations"] == 2

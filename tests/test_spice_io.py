@@ -1,5 +1,7 @@
+import os
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -47,3 +49,37 @@ def test_post_fails_on_missing_data(tmp_path):
     for bench in ("ctle", "rx_input", "slicer", "vco"):
         assert post_main([bench, str(tmp_path)]) == 1
     assert post_main(["nosuch", str(tmp_path)]) == 2
+
+
+def _fake_ngspice(tmp_path, body):
+    """A stand-in ngspice on PATH that prints what a real one prints and then waits."""
+    bindir = tmp_path / "bin"
+    bindir.mkdir()
+    exe = bindir / "ngspice"
+    exe.write_text("#!/bin/sh\n" + body)
+    exe.chmod(0o755)
+    return f"{bindir}:"
+
+
+def test_run_stops_at_a_failed_operating_point(tmp_path, monkeypatch):
+    pid_file = tmp_path / "pid"
+    path = _fake_ngspice(tmp_path, f"echo $$ > {pid_file}\n"
+                                   "echo 'Warning: source stepping failed'\n"
+                                   "echo 'Note: Transient op started'\nexec sleep 600\n")
+    monkeypatch.setenv("PATH", path + os.environ["PATH"])
+    with pytest.raises(spice.OperatingPointError):
+        spice.run("deck\n.end\n", tmp_path / "run")
+    # the stand-in was ended, not waited for
+    pid = int(pid_file.read_text())
+    assert not Path(f"/proc/{pid}").exists()
+
+
+def test_run_passes_a_clean_log(tmp_path, monkeypatch):
+    path = _fake_ngspice(tmp_path, "echo 'Note: Dynamic gmin stepping completed'\necho done\n")
+    monkeypatch.setenv("PATH", path + os.environ["PATH"])
+    assert "done" in spice.run("deck\n.end\n", tmp_path / "run")
+
+
+def test_run_passes_a_real_operating_point(tmp_path):
+    text = spice.run("divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.op\n.end\n", tmp_path)
+    assert "transient op" not in text.lower()

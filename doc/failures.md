@@ -112,9 +112,23 @@ block benches at tt unless the entry says otherwise.
 - **The first transistor lane put the first data crossings 0.21 UI ahead of ck2.** The equalised
   crossings lead the channel's pulse peak less half a UI by about 130 ps. The bench adds that lead
   (-0.09 UI at tt and -0.07 UI at ss afterwards).
-- **At ff, -40 C, the idle run at band 2 and Vctrl 0.67 V crawls** (3 ns of simulation in over 10
-  minutes, where band 2 at 0.9 V ran normally). Not yet understood; prbs_errors and prbs_checked stay
-  pending at ff.
+- **In CI the fault's run of the lane at tt passed the bench's 30 minutes**, where it had taken
+  about 20 minutes on the development machine. The lane spent about a quarter of its time on three
+  idle runs and about half of every step on the channel ladder. The ring is now tuned to within
+  0.3% (two idle runs at tt), the idle runs settle for 9.6 ns instead of 12, the ladder has five skin
+  and three dielectric branches instead of seven and five, and abstol is 1 nA. The bench's limit is
+  60 minutes.
+- **At ss the lane counted one error sample on a 0 bit**, in the second word, loaded before the
+  first data bit reached the pads: the check counted the words that carry the deserialiser's
+  start-up state. It now counts the words that hold checked bits.
+- **At ff, -40 C, the idle run at band 2 and Vctrl 0.67 V crawled** (3 ns of simulation in over 10
+  minutes, where band 2 at 0.9 V ran normally). With both outputs of the ring's first stage held
+  (1.7 and 1.2 V) and C1 held at 0.67 V, ngspice found no operating point by Newton iteration, gmin
+  stepping or source stepping, and fell back to its transient operating point: a 10 us transient
+  of the whole lane from zero. Holding either alone converged, and 1 mV steps of the held voltage
+  did not help. The lane now holds one output of the first stage only (867 iterations there), and
+  the ngspice runner stops a run at that fallback, so a failed operating point is an error at once;
+  the idle run then steps the held voltage by 1 mV, at most three times.
 
 ## vco, tuning path
 
