@@ -235,20 +235,23 @@ C.append("print fact_ok")
 
 C.append("")
 C.append("* word clock frequencies over four clk_word periods from 8 ns, and clk_core skew")
-C += edge_time("v(clk_word)", "8n", "15n", "tw1")
-C += edge_time("v(clk_word)", "tw1 + 4*6.4n - 1n", "tw1 + 4*6.4n + 2n", "tw2")
-C.append("let i1 = floor(tw1/dt) + 1")
-C.append("let i2 = floor(tw2/dt) + 1")
-C.append("let r = (v(clk_word)[i1,i2-1] lt hv) * (v(clk_word)[i1+1,i2] ge hv)")
-C.append("let clk_word_mhz = mean(r)*length(r)/(tw2 - tw1)/1e6")
-C.append("print clk_word_mhz")
-C += edge_time("v(clk_core)", "8n", "22n", "tc1")
-C += edge_time("v(clk_core)", "tc1 + 2*12.8n - 1n", "tc1 + 2*12.8n + 2n", "tc2")
-C.append("let i1 = floor(tc1/dt) + 1")
-C.append("let i2 = floor(tc2/dt) + 1")
-C.append("let r = (v(clk_core)[i1,i2-1] lt hv) * (v(clk_core)[i1+1,i2] ge hv)")
-C.append("let clk_core_mhz = mean(r)*length(r)/(tc2 - tc1)/1e6")
-C.append("print clk_core_mhz")
+
+
+def clock_mhz(clock, first_by, span, tag):
+    """Rising edges of clock over span from its first edge between 8 ns and first_by, in MHz."""
+    vec, t1, t2 = f"v({clock})", f"{tag}1", f"{tag}2"
+    out = edge_time(vec, "8n", first_by, t1)
+    out += edge_time(vec, f"{t1} + {span} - 1n", f"{t1} + {span} + 2n", t2)
+    out += [f"let i1 = floor({t1}/dt) + 1",
+            f"let i2 = floor({t2}/dt) + 1",
+            f"let r = ({vec}[i1,i2-1] lt hv) * ({vec}[i1+1,i2] ge hv)",
+            f"let {clock}_mhz = mean(r)*length(r)/({t2} - {t1})/1e6",
+            f"print {clock}_mhz"]
+    return out
+
+
+C += clock_mhz("clk_word", "15n", "4*6.4n", "tw")
+C += clock_mhz("clk_core", "22n", "2*12.8n", "tc")
 C += edge_time("v(clk_word)", "tc1 - 0.5n", "tc1 + 0.5n", "tws")
 C.append("let clk_skew_ps = (tc1 - tws)*1e12")
 C.append("print clk_skew_ps")

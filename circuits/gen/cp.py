@@ -21,31 +21,36 @@ add(res("Rbp", "vbp", "vbpc", 0.35, 9.8, "same 0.2 V for the PMOS cascodes"))
 add(m("Mpc0", "vbp", "vbpc", "pbs", "vdd", PMOS, 20, 0.5, 4, "5 um fingers, as every PMOS cascode"))
 add(m("Mp0", "pbs", "vbp", "vdd", "vdd", PMOS, 40, 1, 4, "10 um fingers, 5 uA each, low Vov for headroom"))
 
-c("PD up source, 15 uA, cascoded for matching to 1.35 V")
-add(m("Mp1", "sp1", "vbp", "vdd", "vdd", PMOS, 30, 1, 3, "3 units"))
-add(m("Mpc1", "xp", "vbpc", "sp1", "vdd", PMOS, 15, 0.5, 3))
-c("PD down source, 15 uA, cascoded for matching to 0.45 V")
-add(m("Mn1", "sn1", "vbn", "vss", "vss", NMOS, 6, 1, 3, "3 units"))
-add(m("Mnc1", "xn", "ib", "sn1", "vss", NMOS, 3, 0.5, 3))
 
-c("PD switches, current steered to vdum while idle")
-add(m("Msu", "vctrl", "upb", "xp", "vdd", PMOS, 2, 0.15, note="small for low charge injection"))
-add(m("Msus", "vdum", "upe", "xp", "vdd", PMOS, 2, 0.15))
-add(m("Msd", "vctrl", "dne", "xn", "vss", NMOS, 1, 0.15))
-add(m("Msds", "vdum", "dnb", "xn", "vss", NMOS, 1, 0.15))
 
-c("FD up source, 40 uA")
-add(m("Mp2", "sp2", "vbp", "vdd", "vdd", PMOS, 80, 1, 8, "8 units"))
-add(m("Mpc2", "xfp", "vbpc", "sp2", "vdd", PMOS, 40, 0.5, 8))
-c("FD down source, 40 uA")
-add(m("Mn2", "sn2", "vbn", "vss", "vss", NMOS, 16, 1, 8, "8 units"))
-add(m("Mnc2", "xfn", "ib", "sn2", "vss", NMOS, 8, 0.5, 8))
+def pump_leg(k, units, sources, switches):
+    """One pump leg: cascoded up and down sources of `units` 5 uA units (PMOS 10 um, NMOS 2 um a
+    unit, cascodes half), and its switches, each with a twin that steers the idle current to vdum.
 
-c("FD switches")
-add(m("Msfu", "vctrl", "fupb", "xfp", "vdd", PMOS, 4, 0.15, note="twice the PD switch for 40 uA"))
-add(m("Msfus", "vdum", "fupe", "xfp", "vdd", PMOS, 4, 0.15))
-add(m("Msfd", "vctrl", "fdne", "xfn", "vss", NMOS, 2, 0.15))
-add(m("Msfds", "vdum", "fdnb", "xfn", "vss", NMOS, 2, 0.15))
+    sources: (up comment, up node, down comment, down node); switches: (comment, up gate, up twin
+    gate, down gate, down twin gate, PMOS width, note on the up switch).
+    """
+    up_note, xp, dn_note, xn = sources
+    c(up_note)
+    add(m(f"Mp{k}", f"sp{k}", "vbp", "vdd", "vdd", PMOS, 10 * units, 1, units, f"{units} units"))
+    add(m(f"Mpc{k}", xp, "vbpc", f"sp{k}", "vdd", PMOS, 5 * units, 0.5, units))
+    c(dn_note)
+    add(m(f"Mn{k}", f"sn{k}", "vbn", "vss", "vss", NMOS, 2 * units, 1, units, f"{units} units"))
+    add(m(f"Mnc{k}", xn, "ib", f"sn{k}", "vss", NMOS, units, 0.5, units))
+    note, upg, upt, dng, dnt, wsw, sw_note, tag = switches
+    c(note)
+    add(m(f"Ms{tag}u", "vctrl", upg, xp, "vdd", PMOS, wsw, 0.15, note=sw_note))
+    add(m(f"Ms{tag}us", "vdum", upt, xp, "vdd", PMOS, wsw, 0.15))
+    add(m(f"Ms{tag}d", "vctrl", dng, xn, "vss", NMOS, wsw / 2, 0.15))
+    add(m(f"Ms{tag}ds", "vdum", dnt, xn, "vss", NMOS, wsw / 2, 0.15))
+
+
+pump_leg(1, 3, ("PD up source, 15 uA, cascoded for matching to 1.35 V", "xp",
+                "PD down source, 15 uA, cascoded for matching to 0.45 V", "xn"),
+         ("PD switches, current steered to vdum while idle", "upb", "upe", "dne", "dnb", 2,
+          "small for low charge injection", ""))
+pump_leg(2, 8, ("FD up source, 40 uA", "xfp", "FD down source, 40 uA", "xfn"),
+         ("FD switches", "fupb", "fupe", "fdne", "fdnb", 4, "twice the PD switch for 40 uA", "f"))
 
 c("switch drive; preset overrides both legs, the clamps stop the leg that would push")
 L.append("* Vctrl further out, and fd_en gates the FD leg")
@@ -100,23 +105,35 @@ add(tg("Th2", "r135", "refh", "narrowb", "vc_narrow"))
 add(tg("Tl1", "r075", "refl", "vc_narrow", "narrowb"))
 add(tg("Tl2", "r045", "refl", "narrowb", "vc_narrow"))
 
+
+
+def comparator(t, nmos_pair, inp, ref, out, pair_note=None, out_size=None):
+    """A 5 uA comparator of inp against ref with a mirror load and two inverters to out.
+
+    An NMOS pair (2/0.5 on a 2/1 tail, PMOS mirror diode on the inp side) serves references near
+    the top of the window, a PMOS pair (4/0.5 on a 10/1 tail, NMOS mirror diode on the ref side)
+    those near the bottom; either way out goes high when inp passes ref away from mid-rail.
+    """
+    a, b, tail = f"{t}a", f"{t}b", f"{t}t"
+    if nmos_pair:
+        pair, load, rail, bias, w_pair, w_load, w_tail, diode, sense = NMOS, PMOS, "vss", "vbn", 2, 2, 2, a, b
+    else:
+        pair, load, rail, bias, w_pair, w_load, w_tail, diode, sense = PMOS, NMOS, "vdd", "vbp", 4, 1, 10, b, a
+    other = "vdd" if rail == "vss" else "vss"
+    add(m(f"M{t}t", tail, bias, rail, rail, pair, w_tail, 1, note="one unit, 5 uA"))
+    add(m(f"M{t}1", a, inp, tail, rail, pair, w_pair, 0.5, note=pair_note))
+    add(m(f"M{t}2", b, ref, tail, rail, pair, w_pair, 0.5))
+    add(m(f"M{t}3", diode, diode, other, other, load, w_load, 0.5))
+    add(m(f"M{t}4", a if diode == b else b, diode, other, other, load, w_load, 0.5))
+    add(inv(f"I{t}1", sense, f"{sense}n"))
+    add(inv(f"I{t}2", f"{sense}n", out, **(out_size or {})))
+
+
 c("high comparator, NMOS pair for references near 1.05 to 1.35 V, 5 uA tail")
-add(m("Mht", "ht", "vbn", "vss", "vss", NMOS, 2, 1, note="one unit, 5 uA"))
-add(m("Mh1", "ha", "vc1", "ht", "vss", NMOS, 2, 0.5, note="L 0.5 for offset"))
-add(m("Mh2", "hb", "refh", "ht", "vss", NMOS, 2, 0.5))
-add(m("Mh3", "ha", "ha", "vdd", "vdd", PMOS, 2, 0.5))
-add(m("Mh4", "hb", "ha", "vdd", "vdd", PMOS, 2, 0.5))
-add(inv("Ih1", "hb", "hbn"))
-add(inv("Ih2", "hbn", "vc_hi", wn=1, wp=2))
+comparator("h", True, "vc1", "refh", "vc_hi", "L 0.5 for offset", {"wn": 1, "wp": 2})
 
 c("low comparator, PMOS pair for references near 0.45 to 0.75 V, 5 uA tail")
-add(m("Mlt", "lt", "vbp", "vdd", "vdd", PMOS, 10, 1, note="one unit, 5 uA"))
-add(m("Ml1", "la", "vc1", "lt", "vdd", PMOS, 4, 0.5, note="L 0.5 for offset"))
-add(m("Ml2", "lb", "refl", "lt", "vdd", PMOS, 4, 0.5))
-add(m("Ml3", "lb", "lb", "vss", "vss", NMOS, 1, 0.5))
-add(m("Ml4", "la", "lb", "vss", "vss", NMOS, 1, 0.5))
-add(inv("Il1", "la", "lan"))
-add(inv("Il2", "lan", "vc_lo", wn=1, wp=2))
+comparator("l", False, "vc1", "refl", "vc_lo", "L 0.5 for offset", {"wn": 1, "wp": 2})
 
 nets = ["vbn", "nbs", "sn3", "vbpc", "vbp", "pbs", "sp1", "xp", "sn1", "xn",
         "sp2", "xfp", "sn2", "xfn", "presetb", "upen", "dnen", "Gupen_0", "Gdnen_0",
@@ -126,20 +143,8 @@ nets = ["vbn", "nbs", "sn3", "vbpc", "vbp", "pbs", "sp1", "xp", "sn1", "xn",
         "narrowb", "refh", "refl", "ht", "ha", "hb", "hbn", "lt", "la", "lb", "lan",
         "ct", "ca", "cb", "cbn", "clamphi", "kt", "ka", "kb", "kan", "clamplo"]
 c("Vctrl clamps, the same comparators on Vctrl against 1.425 and 0.375 V")
-add(m("Mct", "ct", "vbn", "vss", "vss", NMOS, 2, 1, note="one unit, 5 uA"))
-add(m("Mc1", "ca", "vctrl", "ct", "vss", NMOS, 2, 0.5))
-add(m("Mc2", "cb", "r1425", "ct", "vss", NMOS, 2, 0.5))
-add(m("Mc3", "ca", "ca", "vdd", "vdd", PMOS, 2, 0.5))
-add(m("Mc4", "cb", "ca", "vdd", "vdd", PMOS, 2, 0.5))
-add(inv("Ic1", "cb", "cbn"))
-add(inv("Ic2", "cbn", "clamphi"))
-add(m("Mkt", "kt", "vbp", "vdd", "vdd", PMOS, 10, 1, note="one unit, 5 uA"))
-add(m("Mk1", "ka", "vctrl", "kt", "vdd", PMOS, 4, 0.5))
-add(m("Mk2", "kb", "r0375", "kt", "vdd", PMOS, 4, 0.5))
-add(m("Mk3", "kb", "kb", "vss", "vss", NMOS, 1, 0.5))
-add(m("Mk4", "ka", "kb", "vss", "vss", NMOS, 1, 0.5))
-add(inv("Ik1", "ka", "kan"))
-add(inv("Ik2", "kan", "clamplo"))
+comparator("c", True, "vctrl", "r1425", "clamphi")
+comparator("k", False, "vctrl", "r0375", "clamplo")
 
 c("wire load estimates")
 add(wires(nets, 2, {"vc1": 10, "vdum": 5, "vbn": 5, "vbp": 5, "vbpc": 5}))

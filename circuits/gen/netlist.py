@@ -41,28 +41,29 @@ def inv(name, a, y, wn=0.5, wp=1.0, note=""):
             m(f"{name}p", y, a, "vdd", "vdd", PMOS, wp, 0.15)]
 
 
-def nand(name, ins, y, wn=1.0, wp=1.0):
+def _gate(name, ins, y, series, parallel):
+    """A static CMOS gate: series devices stacked from their rail to y, parallel ones rail to y.
+
+    series and parallel are (letter, model, rail, width): NMOS in series makes a NAND, PMOS a NOR.
+    """
+    (s_tag, s_model, s_rail, s_w), (p_tag, p_model, p_rail, p_w) = series, parallel
     out = []
-    node = "vss"
+    node = s_rail
     for i, a in enumerate(ins):
-        top = y if i == len(ins) - 1 else f"{name}_{i}"
-        out.append(m(f"{name}n{i}", top, a, node, "vss", NMOS, wn, 0.15))
-        node = top
+        nxt = y if i == len(ins) - 1 else f"{name}_{i}"
+        out.append(m(f"{name}{s_tag}{i}", nxt, a, node, s_rail, s_model, s_w, 0.15))
+        node = nxt
     for i, a in enumerate(ins):
-        out.append(m(f"{name}p{i}", y, a, "vdd", "vdd", PMOS, wp, 0.15))
+        out.append(m(f"{name}{p_tag}{i}", y, a, p_rail, p_rail, p_model, p_w, 0.15))
     return out
+
+
+def nand(name, ins, y, wn=1.0, wp=1.0):
+    return _gate(name, ins, y, ("n", NMOS, "vss", wn), ("p", PMOS, "vdd", wp))
 
 
 def nor(name, ins, y, wn=0.5, wp=2.0):
-    out = []
-    node = "vdd"
-    for i, a in enumerate(ins):
-        bot = y if i == len(ins) - 1 else f"{name}_{i}"
-        out.append(m(f"{name}p{i}", bot, a, node, "vdd", PMOS, wp, 0.15))
-        node = bot
-    for i, a in enumerate(ins):
-        out.append(m(f"{name}n{i}", y, a, "vss", "vss", NMOS, wn, 0.15))
-    return out
+    return _gate(name, ins, y, ("p", PMOS, "vdd", wp), ("n", NMOS, "vss", wn))
 
 
 def tg(name, a, b, en, enb, wn=0.5, wp=1.0, note=""):
