@@ -27,9 +27,8 @@ Every block is a hand-written SPICE subcircuit on the kit's devices, in `circuit
 
 | Row of the specification | Limit | Figure | Corners | Source | Run |
 |---|---|---|---|---|---|
-| 1. PRBS7 errors through the channel | 0 | 0 of 127 checked bits (231 simulated) | tt, ss | schematic | lane |
-| 1. PRBS7 errors, ff | 0 | no figure: the lane's start-up run crawls at ff (pending) | ff | | lane |
-| 2. Inner eye at the summer output | at least 100 mV | 288 mV (tt), 425 mV (ss) | tt, ss | schematic; the row needs the extracted VCO (pending) | lane |
+| 1. PRBS7 errors through the channel | 0 | 0 of 127 checked bits (231 simulated) | tt, ss, ff | schematic | lane |
+| 2. Inner eye at the summer output | at least 100 mV | 281 mV (tt), 427 mV (ss), 186 mV (ff) | tt, ss, ff | schematic; the row needs the extracted VCO (pending) | lane |
 | 3. VCO reach, lowest band's bottom | at most 560 MHz | 400 to 476 MHz | every corner, -40 and 105 C | schematic; the row needs the extracted VCO (pending) | vco |
 | 3. VCO reach, highest band's top | at least 690 MHz | 771 to 1016 MHz | every corner, -40 and 105 C | schematic (as above) | vco |
 | 3. Least overlap of adjacent bands | at least 0 | 93 MHz | every corner, -40 and 105 C | schematic (as above) | vco |
@@ -39,19 +38,23 @@ Every block is a hand-written SPICE subcircuit on the kit's devices, in `circuit
 | 7. Band search and lock | under 40 us | not built (model and logic) | | | |
 | 8. Temperature and supply ramp | 0 errors, no band change, no loss of lock | not built (model) | | | |
 | Model against transistors, eye height | within 20% | not built (model) | | | |
-| Energy per bit (stretch) | at most 40 pJ | 13.8 pJ (tt), 12.5 pJ (ss) | tt, ss | schematic | lane |
+| Energy per bit (stretch) | at most 40 pJ | 13.8 pJ (tt), 12.5 pJ (ss), 15.7 pJ (ff) | tt, ss, ff | schematic | lane |
 | Model BER estimate (stretch) | 1e-12 | not built (model) | | | |
-| Frequency detector pull, data 5% and 20% fast and slow (the project's own row) | at least 12.5 net events per 1000 bits, with the right sign | +45.6, +61.0, -49.4, -68.5 at tt | every corner | schematic | fd_pull |
+| Frequency detector pull, data 5% and 20% fast and slow (the project's own row) | at least 12.5 net events per 1000 bits, with the right sign | +45.6, +61.0, -49.4, -68.5 at tt; the worst of the corners +45.6, +57.0, -41.9, -49.4 | every corner | schematic | fd_pull |
 
 Each run is the named bench of `signoff run signoff/grulock.toml` in a fresh clone on
-2026-12-19. The lane also printed, at tt: no frequency detector events over the checked bits, the
-BBPD up for 3.6 UI and down for 4.0 UI over the last 16 settling bits, the ring at 624.69 MHz
-while checking against 625.04 MHz at its start, the first data crossings 0.09 UI ahead of ck2, no
-word layout error and no error sample set on a 0 bit. Started half a UI off the data
-(`make lane-phase-offset`, the first crossings 0.41 UI off), the lane at tt still checked 127 bits
-with no error and a 283 mV eye.
+2026-12-20, where the whole of `.ci/run` took 46 minutes. The lane also printed, at tt: no
+frequency detector events over the checked bits, the BBPD up for 4.0 UI and down for 3.7 UI over
+the last 16 settling bits, the ring at 625.15 MHz while checking against 626.59 MHz at its start,
+the first data crossings 0.05 UI ahead of ck2, no word layout error and no error sample set on a 0
+bit. Started half a UI off the data (`make lane-phase-offset`, the same day and code, the first
+crossings 0.45 UI off), the lane at tt still checked 127 bits with no error and a 280 mV eye; its
+BBPD was still down for 7.4 of the last 16 settling bits.
 
 ![Summer outputs at tt](doc/eye_tt.png)
+
+The summer outputs of that lane run at tt (schematic), folded on the sampling clocks from the
+third of the run on; `python doc/plots.py eye RUN_FOLDER doc/eye_tt.png` draws them.
 
 "Schematic" means the transistor netlists with junction areas and estimated wire loads, simulated
 in ngspice. Nothing is drawn yet, so no figure comes from an extracted layout, and no figure comes
@@ -66,7 +69,7 @@ tool, on the PATH, along with ngspice and Python 3.11 with `venv`.
 
 | Command | What it does |
 |---|---|
-| `make lane` | Builds the Python environment and runs the whole transistor lane at the typical corner: PRBS7 through the channel, 64 settling and 127 checked bits |
+| `make lane` | Builds the Python environment and runs the whole transistor lane at the typical corner: PRBS7 through the channel, 64 settling and 127 checked bits (about 17 minutes of one core) |
 | `make test` | Builds the Python environment and runs the project's tests |
 
 `make signoff` runs every check of `signoff/grulock.toml` at every corner, as CI does; only its last

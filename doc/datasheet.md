@@ -8,27 +8,25 @@ Every figure here comes from the schematic: transistor netlists with junction ar
 wire loads, simulated in ngspice 45 with the SKY130 models. Nothing is drawn or extracted yet, and the
 model is not built, so no figure here comes from either. The block figures were printed by
 `make benches` (`signoff sim signoff/grulock.toml ... --corner tt`) on 2026-12-19; the lane figures
-by `signoff sim signoff/grulock.toml lane` at each corner on the same day.
+by `signoff run signoff/grulock.toml` in a fresh clone on 2026-12-20.
 
 ## Lane
 
-| Figure | tt | ss |
-|---|---|---|
-| PRBS7 errors, checked bits | 0 of 127 | 0 of 127 |
-| Inner eye at the summer outputs, even and odd | 304 mV, 288 mV | 425 mV, 440 mV |
-| Energy per bit over the checked bits | 13.8 pJ | 12.5 pJ |
-| Band and Vctrl at the start | 3, 0.789 V | 3, 1.151 V |
-| Ring while checking, at the start | 624.69 MHz, 625.04 MHz | 625.07 MHz, 624.97 MHz |
-| First data crossings against ck2 | -0.09 UI | -0.07 UI |
-| BBPD up and down over the last 16 settling bits | 3.6 UI, 4.0 UI | 1.9 UI, 5.7 UI |
-| Frequency detector events while checking | 0 | 0 |
-| Word layout errors, error samples on a 0 bit | 0, 0 | 0, 0 |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| PRBS7 errors, checked bits | 0 of 127 | 0 of 127 | 0 of 127 |
+| Inner eye at the summer outputs, even and odd | 294 mV, 281 mV | 437 mV, 427 mV | 197 mV, 186 mV |
+| Energy per bit over the checked bits | 13.8 pJ | 12.5 pJ | 15.7 pJ |
+| Band and Vctrl at the start | 3, 0.795 V | 3, 1.150 V | 2, 0.657 V |
+| Ring while checking, at the start | 625.15 MHz, 626.59 MHz | 625.08 MHz, 624.97 MHz | 625.12 MHz, 625.23 MHz |
+| First data crossings against ck2 | -0.05 UI | -0.09 UI | -0.08 UI |
+| BBPD up and down over the last 16 settling bits | 4.0 UI, 3.7 UI | 3.9 UI, 3.8 UI | 3.0 UI, 4.5 UI |
+| Frequency detector events while checking | 0 | 0 | 0 |
+| Word layout errors, error samples on a 0 bit | 0, 0 | 0, 0 | 0, 0 |
 
-At ff the lane gives no figure yet: its idle start-up run at band 2 and Vctrl 0.67 V crawls.
-
-The lane's start (band and control voltage) comes from its own idle runs, and its tap code (16)
-and threshold code (24) were picked from the block benches at tt; the model and the logic will
-hand these over once they exist. 231 bits are simulated at each corner, so the error count says
+The lane's start (band and control voltage) comes from its own idle runs, which tune the ring to
+within 0.3% of 625 MHz, and its tap code (16) and threshold code (24) were picked from the block
+benches at tt; the model and the logic will hand these over once they exist. 231 bits are simulated at each corner, so the error count says
 nothing about rates below about 1 in 127.
 
 ## Pins
