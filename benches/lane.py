@@ -24,12 +24,12 @@ TAIL_BITS = 40
 TX_SWING = 0.4          # each side, behind 50 ohm: 1.6 Vppd open, 800 mVppd into 100 ohm
 TX_EDGE = 80e-12 / 0.6  # 20 to 80% in 80 ps with linear edges
 TARGET_HZ = 0.5 / UI
-# The BBPD's proportional step alone moves the ring about 2%, and its integral path pulls 0.3% in
-# about 13 bits, well inside the settling bits.
+# Estimated from the pump's 15 uA, Rz, C1 and the VCO's gain: the BBPD's proportional step alone
+# moves the ring about 2%, and its integral path pulls 0.3% in about 13 bits, well inside the
+# settling bits.
 TUNE_TOLERANCE = 3e-3
-# ngspice's operating point with the ring kicked and C1 held is not always found (ff, band 2,
-# 0.67 V failed by every stepping method); a 1 mV step of the held voltage, 0.04% of frequency,
-# gives Newton another start
+# Where ngspice finds no operating point with the ring kicked and C1 held, a 1 mV step of the held
+# voltage, 0.04% of frequency, gives Newton another start (a second resort: see the kick in deck())
 OP_TRIES = 3
 OP_STEP_V = 1e-3
 KVCO_GUESS = 250e6
