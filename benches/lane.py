@@ -169,12 +169,13 @@ def main():
 
     band, vctrl, ring_start, ck2 = tune(folder, vdd, TARGET_HZ * (1 + freq_offset))
 
-    # the transmitter start that puts the first bit boundary on a settled ck2 edge
-    # (the first ck2 edge late enough for the transmitter to start at or after zero)
-    ck2 = ck2[ck2 - flight + EDGE_LEAD + phase_offset_ui * UI >= 0]
-    if len(ck2) == 0:
+    # the transmitter start that puts the first bit boundary on a settled ck2 edge, the first such
+    # edge late enough for the transmitter to start at or after zero
+    starts = ck2 - flight + EDGE_LEAD + phase_offset_ui * UI
+    starts = starts[starts >= 0]
+    if len(starts) == 0:
         raise ValueError("no ck2 edge in the idle window lets the transmitter start at or after zero")
-    t_tx = ck2[0] - flight + EDGE_LEAD + phase_offset_ui * UI
+    t_tx = starts[0]
     n_bits = SETTLE_BITS + CHECK_BITS + TAIL_BITS
     sent = prbs.prbs7(n_bits)
     tx = prbs.nrz_pwl(sent, UI, TX_EDGE, TX_SWING, start=t_tx, idle=0.0)

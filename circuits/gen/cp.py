@@ -124,7 +124,7 @@ def comparator(t, nmos_pair, inp, ref, out, pair_note=None, out_size=None):
     add(m(f"M{t}1", a, inp, tail, rail, pair, w_pair, 0.5, note=pair_note))
     add(m(f"M{t}2", b, ref, tail, rail, pair, w_pair, 0.5))
     add(m(f"M{t}3", diode, diode, other, other, load, w_load, 0.5))
-    add(m(f"M{t}4", a if diode == b else b, diode, other, other, load, w_load, 0.5))
+    add(m(f"M{t}4", sense, diode, other, other, load, w_load, 0.5))
     add(inv(f"I{t}1", sense, f"{sense}n"))
     add(inv(f"I{t}2", f"{sense}n", out, **(out_size or {})))
 

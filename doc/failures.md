@@ -14,6 +14,12 @@ block benches at tt unless the entry says otherwise.
   The LC sections' own dispersion near their cut-off. Sections are now 30 ps long and the
   branches are fitted up to 12 GHz.
 
+- **Two cheaper ladders failed.** Loss networks every 15 sections instead of every 3 kept the pulse
+  within its check but made a 5 ns run of the lane 66% slower: the larger lumps forced more and
+  rejected time steps. Lossless T lines for the stretches between loss networks stopped with
+  "timestep too small" for 6 and 15 sections a stretch. The ladder keeps its 30 ps LC sections and
+  a loss network every 3; only its branch count fell (see Lane bench).
+
 ## Lane bench
 
 - **The first idle run of the whole lane took over 3 minutes for 18 ns.** The channel ladder
