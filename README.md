@@ -43,7 +43,7 @@ Every block is a hand-written SPICE subcircuit on the kit's devices, in `circuit
 | Frequency detector pull, data 5% and 20% fast and slow (the project's own row) | at least 12.5 net events per 1000 bits, with the right sign | +45.6, +61.0, -49.4, -68.5 at tt; the worst of the corners +45.6, +57.0, -41.9, -49.4 | every corner | schematic | fd_pull |
 
 Each run is the named bench of `signoff run signoff/grulock.toml` in a fresh clone on
-2026-12-20, where the whole of `.ci/run` took 46 minutes. The lane also printed, at tt: no
+2026-12-20, where the whole of `.ci/run` took 43 minutes. The lane also printed, at tt: no
 frequency detector events over the checked bits, the BBPD up for 4.0 UI and down for 3.7 UI over
 the last 16 settling bits, the ring at 625.15 MHz while checking against 626.59 MHz at its start,
 the first data crossings 0.05 UI ahead of ck2, no word layout error and no error sample set on a 0

@@ -17,8 +17,8 @@ block benches at tt unless the entry says otherwise.
 - **Two cheaper ladders failed.** Loss networks every 15 sections instead of every 3 kept the pulse
   within its check but made a 5 ns run of the lane 66% slower: the larger lumps forced more and
   rejected time steps. Lossless T lines for the stretches between loss networks stopped with
-  "timestep too small" for 6 and 15 sections a stretch. The ladder keeps its 30 ps LC sections and
-  a loss network every 3; only its branch count fell (see Lane bench).
+  "timestep too small" for 6 and 15 sections a stretch (30 ran). The ladder keeps its 30 ps LC
+  sections and a loss network every 3; only its branch count fell (see Lane bench).
 
 ## Lane bench
 
