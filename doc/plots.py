@@ -2,6 +2,7 @@
 
     python doc/plots.py channel doc/channel_loss.png
     python doc/plots.py eye RUN_FOLDER doc/eye_tt.png
+    python doc/plots.py bathtub PARAMS_JSON OUT RJ_PS DITHER_PP_PS
 """
 
 import sys
@@ -15,7 +16,8 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import channel, spice  # noqa: E402
+from model import channel, eye, spice  # noqa: E402
+from model.params import LaneParams  # noqa: E402
 
 
 def channel_plot(out):
@@ -57,10 +59,41 @@ def eye_plot(folder, out, ui=800e-12):
     fig.savefig(out)
 
 
+def bathtub_plot(params_path, out, rj_ps, dither_pp_ps, tap=None, tap_sign=None, ui=eye.UI_S):
+    """Model bathtub at the corner's own temperature and supply, noise alone and with the stated jitter.
+
+    Without a tap setting it uses the code nearest the first post-cursor at the reference phase.
+    """
+    params = LaneParams.from_json(params_path)
+    pulse = params.pulse_at(params.temp_c, params.vdd_v)
+    if tap is None:
+        tap, tap_sign = eye.tap_code(eye.optimal_tap_value(pulse), params.tap_step_v)
+    tap_v = eye.tap_value(tap, tap_sign, params.tap_step_v)
+    jitter = eye.Jitter(random_rms_ui=rj_ps * 1e-12 / ui, dither_pp_ui=dither_pp_ps * 1e-12 / ui)
+    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for label, assumed in (("noise only", eye.NO_JITTER), (f"{rj_ps:g} ps rms + {dither_pp_ps:g} ps pp", jitter)):
+        tub = eye.bathtub(pulse, tap_v, params.noise_v_rms, assumed)
+        opening = tub.opening_ui(-12) * ui * 1e12
+        ax.plot(tub.phases_ui * ui * 1e12, tub.log10_ber, label=f"{label}, {opening:.0f} ps at 1e-12")
+    ax.axhline(-12, color="grey", lw=0.8, ls="--")
+    ax.set_ylim(eye.LOG10_FLOOR - 1, 0.5)
+    ax.set_xlabel("sampling phase from the reference instant (ps)")
+    ax.set_ylabel("log10 BER (floored at -30)")
+    sign = "-" if tap_sign else "+"
+    ax.set_title(f"Model bathtub, {params.corner}, tap {sign}{tap}, noise {params.noise_v_rms * 1e3:g} mV rms",
+                 fontsize=9)
+    ax.legend(fontsize=7, loc="upper center")
+    ax.grid(True, lw=0.3)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
 if __name__ == "__main__":
     if len(sys.argv) >= 3 and sys.argv[1] == "channel":
         channel_plot(sys.argv[2])
     elif len(sys.argv) >= 4 and sys.argv[1] == "eye":
         eye_plot(sys.argv[2], sys.argv[3])
+    elif len(sys.argv) >= 6 and sys.argv[1] == "bathtub":
+        bathtub_plot(sys.argv[2], sys.argv[3], float(sys.argv[4]), float(sys.argv[5]))
     else:
         sys.exit(__doc__)

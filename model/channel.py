@@ -6,7 +6,6 @@ so the differential channel sees 100 ohm and its S21 equals a leg's.
 
 import numpy as np
 import skrf
-from scipy.optimize import nnls
 
 C0 = 299792458.0
 
@@ -111,129 +110,257 @@ def fit_length():
     return 0.5 * (lo + hi)
 
 
-# Ladder for ngspice
+# Rational fit behind a lossless line, for ngspice
 
-# Five skin and three dielectric branches fitted from 3 MHz, below PRBS7's first line at 9.8 MHz,
-# to 10 GHz: against seven and five to 12 GHz, the pulse still meets its check against the FFT
-# (peak -0.6%, cursors within 2.4% of the peak) and a 5 ns run of the lane takes 12% less time.
-SKIN_CORNERS = (3e6, 25e6, 200e6, 1.5e9, 10e9)
-DIEL_CORNERS = (30e6, 400e6, 5e9)
-FIT_BAND = (3e6, 10e9)
-SECTION_DELAY = 30e-12
-LOSS_GROUP = 3
+# The fit's fastest pole lands near the top of its range: poles up to 19 GHz (a 20 GHz range) made
+# ngspice reject every sixth step at the lane's 20 ps steps.
+FIT_RANGE = (1e5, 5e9)
+FIT_POINTS = 400
+FIT_PAIRS = 10
+FIT_ITERATIONS = 20
+# S21 carries the signal and the transmitter is matched, so its end's reflection counts least
+FIT_WEIGHTS = {(0, 0): 0.1, (1, 0): 1.0, (1, 1): 0.3}
+W_NORM = 2 * np.pi * 1e9
+# The bulk delay is the traces' delay at BULK_FREQ, where the loss leaves nothing to see. Taken
+# lower, the fit would have to lead above that frequency, and a causal fit cannot.
+BULK_FREQ = 20e9
+# S11 is split in time at -SPLIT_AT, band-limited to SPLIT_BAND so that its step at t = 0 stays clear
+SPLIT_POINTS = 2 ** 15
+SPLIT_STEP = 50e-12
+SPLIT_BAND = 4e9
+SPLIT_AT = 0.25e-9
 
 
-def _corner_shape(f, corners):
-    return np.array([(1j * f / fk) / (1 + 1j * f / fk) for fk in corners]).T
+def bulk_line():
+    """Delay and impedance of the lossless line ahead of the fit: host and module traces at BULK_FREQ."""
+    gamma = np.sqrt(series_z(BULK_FREQ) * shunt_y(BULK_FREQ))
+    zc = np.sqrt(series_z(BULK_FREQ) / shunt_y(BULK_FREQ))
+    return float(gamma.imag * (HOST_LEN + MODULE_LEN) / (2 * np.pi * BULK_FREQ)), float(zc.real)
 
 
-def fit_branches():
-    """Foster branches per metre: series R||L for the skin term, shunt R-C for the dielectric loss.
+def lossless_abcd(f, z0, delay):
+    theta = 2 * np.pi * np.asarray(f, dtype=float) * delay
+    out = np.empty((len(theta), 2, 2), dtype=complex)
+    out[:, 0, 0] = out[:, 1, 1] = np.cos(theta)
+    out[:, 0, 1] = 1j * z0 * np.sin(theta)
+    out[:, 1, 0] = 1j * np.sin(theta) / z0
+    return out
 
-    A branch with corner fk behaves as jf/fk/(1 + jf/fk) times its resistance (or conductance),
-    so both fits are linear in the branch values and nnls keeps them positive. Each is fitted on
-    relative weights: the skin term on its resistance and internal reactance, the dielectric on its
-    conductance and susceptance together with the lossless capacitance.
+
+def remainder(f):
+    """S of one leg after its coupling capacitor, with the bulk line taken off the transmitter end."""
+    f = np.where(np.asarray(f, dtype=float) > 0, f, 1e-3)
+    freq = skrf.Frequency.from_f(f, unit="Hz")
+    m = lumped(freq)
+    conn = m.shunt_capacitor(CONN_C) ** m.inductor(CONN_L) ** m.shunt_capacitor(CONN_C)
+    leg = line(freq, HOST_LEN) ** conn ** line(freq, MODULE_LEN)
+    delay, z0 = bulk_line()
+    return skrf.network.a2s(np.linalg.inv(lossless_abcd(f, z0, delay)) @ leg.a, Z0)
+
+
+def fit_target(f):
+    """S11, S21 and S22 of the remainder for the fit, keyed by (row, column), with f from DC.
+
+    Below 100 MHz the host line's impedance rises well above the bulk line's. Taking the bulk line
+    off therefore leaves an S11 whose reflection from the transmitter end comes a round trip early,
+    which no causal fit can hold. We move that part a round trip late instead: the transmitter then
+    sees its own end's reflection late, and since the transmitter is matched the pads never see it.
+    At DC the trace is its resistance, exactly.
     """
-    f = np.geomspace(*FIT_BAND, 300)
+    delay, _ = bulk_line()
+    grid = np.fft.rfftfreq(SPLIT_POINTS, SPLIT_STEP)
+    band = np.exp(-(grid / SPLIT_BAND) ** 2)
+    response = np.fft.irfft(remainder(grid)[:, 0, 0] * band, SPLIT_POINTS)
+    t = np.fft.fftfreq(SPLIT_POINTS, 1 / (SPLIT_POINTS * SPLIT_STEP))
+    early = np.fft.rfft(np.where(t < -SPLIT_AT, response, 0))
+    early = np.interp(f, grid, early.real) + 1j * np.interp(f, grid, early.imag)
 
-    shape = _corner_shape(f, SKIN_CORNERS)
-    target = K_SKIN * np.sqrt(f)
-    a = np.vstack([shape.real / target[:, None], shape.imag / target[:, None]])
-    skin_r, _ = nnls(a, np.ones(2 * len(f)))
-
-    _, c = per_metre()
-    omega = 2 * np.pi * f
-    shape = np.hstack([np.c_[1j * omega], _corner_shape(f, DIEL_CORNERS)])
-    y = shunt_y(f)
-    g_target = y.real
-    b_target = y.imag
-    a = np.vstack([shape.real / g_target[:, None], shape.imag / b_target[:, None]])
-    sol, _ = nnls(a, np.ones(2 * len(f)))
-    return skin_r, sol[0], sol[1:]
-
-
-def ladder_sections(length):
-    n = int(np.ceil(length * np.sqrt(EPS_R) / C0 / SECTION_DELAY))
-    return LOSS_GROUP * max(1, int(np.ceil(n / LOSS_GROUP)))
+    s = remainder(f)
+    target = {(0, 0): s[:, 0, 0] + (np.exp(-4j * np.pi * f * delay) - 1) * early,
+              (1, 0): s[:, 1, 0], (1, 1): s[:, 1, 1]}
+    r = R_DC * (HOST_LEN + MODULE_LEN)
+    dc = {(0, 0): r / (r + 2 * Z0), (1, 0): 2 * Z0 / (r + 2 * Z0), (1, 1): r / (r + 2 * Z0)}
+    for key in target:
+        target[key] = np.where(np.asarray(f) == 0, dc[key], target[key])
+    return target
 
 
-def _loss_zy(f, d):
-    jw = 2j * np.pi * f
-    skin_r, c_inf, diel_g = fit_branches()
-    z = R_DC * d + (_corner_shape(f, SKIN_CORNERS) @ skin_r) * d
-    y = (_corner_shape(f, DIEL_CORNERS) @ diel_g) * d
-    return z, y, c_inf
+def _basis(s, poles):
+    """Partial fractions with real coefficients: a column for a real pole, two for a complex pair."""
+    columns = []
+    for p in poles:
+        if p.imag == 0:
+            columns.append(1 / (s - p.real))
+        else:
+            columns += [1 / (s - p) + 1 / (s - p.conjugate()), 1j / (s - p) - 1j / (s - p.conjugate())]
+    return np.array(columns).T
 
 
-def ladder_abcd(f, length):
-    """ABCD of one leg's ladder as written for ngspice, for the fit check."""
-    l_ext, _ = per_metre()
-    n = ladder_sections(length)
-    d = length / n
-    jw = 2j * np.pi * f
-    zl, yl, c_inf = _loss_zy(f, d * LOSS_GROUP)
-    one = np.ones_like(f, dtype=complex)
-    zero = np.zeros_like(f, dtype=complex)
-
-    def mat(a, b, c, e):
-        return np.array([[a, b], [c, e]]).transpose(2, 0, 1)
-
-    lc = mat(one, jw * l_ext * d, zero, one) @ mat(one, zero, jw * c_inf * d, one)
-    loss = mat(one, zl, zero, one) @ mat(one, zero, yl, one)
-    total = np.tile(np.eye(2, dtype=complex), (len(f), 1, 1))
-    for i in range(n):
-        total = total @ lc
-        if (i + 1) % LOSS_GROUP == 0:
-            total = total @ loss
-    return total
+def _pole_states(poles):
+    """State matrix and input vector that realise _basis."""
+    n = sum(1 if p.imag == 0 else 2 for p in poles)
+    a, b = np.zeros((n, n)), np.zeros(n)
+    k = 0
+    for p in poles:
+        if p.imag == 0:
+            a[k, k], b[k] = p.real, 1
+            k += 1
+        else:
+            a[k:k + 2, k:k + 2] = [[p.real, p.imag], [-p.imag, p.real]]
+            b[k] = 2
+            k += 2
+    return a, b
 
 
-def write_ladder(fh, length, prefix):
-    """One leg as an RLGC ladder: LC sections, and every LOSS_GROUP sections a series DC and skin
-    network and a shunt dielectric network that carry that stretch's loss."""
-    l_ext, _ = per_metre()
-    skin_r, c_inf, diel_g = fit_branches()
-    n = ladder_sections(length)
-    d = length / n
-    dl = d * LOSS_GROUP
-    fh.write(f"* {length * 1e3:.1f} mm in {n} sections\n")
-    node = f"{prefix}0"
-    for i in range(n):
-        nxt = f"{prefix}{i + 1}"
-        fh.write(f"L{prefix}{i} {node} {nxt} {l_ext * d:.6g}\n")
-        fh.write(f"C{prefix}{i} {nxt} 0 {c_inf * d:.6g}\n")
-        node = nxt
-        if (i + 1) % LOSS_GROUP:
-            continue
-        tag = f"{prefix}x{i}"
-        fh.write(f"R{tag} {node} {tag}s0 {R_DC * dl:.6g}\n")
-        for k, (r, fk) in enumerate(zip(skin_r, SKIN_CORNERS)):
-            nxt = f"{tag}s{k + 1}"
-            fh.write(f"R{tag}k{k} {tag}s{k} {nxt} {r * dl:.6g}\n")
-            fh.write(f"L{tag}k{k} {tag}s{k} {nxt} {r * dl / (2 * np.pi * fk):.6g}\n")
-        node = f"{tag}s{len(skin_r)}"
-        for k, (g, fk) in enumerate(zip(diel_g, DIEL_CORNERS)):
-            if g <= 0:
-                continue
-            fh.write(f"R{tag}g{k} {node} {tag}g{k} {1 / (g * dl):.6g}\n")
-            fh.write(f"C{tag}g{k} {tag}g{k} 0 {g * dl / (2 * np.pi * fk):.6g}\n")
-    return node
+def _stack(m):
+    return np.vstack([m.real, m.imag])
+
+
+def relocate_poles(s, responses, weights, poles, iterations):
+    """Vector fitting with relaxed sigma (Gustavsen): poles common to all responses."""
+    for _ in range(iterations):
+        phi = np.hstack([_basis(s, poles), np.ones((len(s), 1))])
+        width = phi.shape[1]
+        rows = []
+        for h, w in zip(responses, weights):
+            r = np.linalg.qr(_stack(np.hstack([phi * w[:, None], -phi * (w * h)[:, None]])), mode="r")
+            rows.append(r[width:, width:])
+        # relaxation: sigma sums to the sample count
+        scale = np.sqrt(sum(np.sum(np.abs(w * h) ** 2) for h, w in zip(responses, weights))) / len(s)
+        rows.append(scale * np.sum(phi, axis=0).real[None, :])
+        rhs = np.zeros(sum(len(r) for r in rows))
+        rhs[-1] = scale * len(s)
+        sigma = np.linalg.lstsq(np.vstack(rows), rhs, rcond=None)[0]
+
+        a, b = _pole_states(poles)
+        zeros = np.linalg.eigvals(a - np.outer(b, sigma[:-1]) / sigma[-1])
+        zeros = -np.abs(zeros.real) + 1j * zeros.imag
+        real = np.abs(zeros.imag) < 1e-9 * np.abs(zeros)
+        poles = np.concatenate([zeros[real].real + 0j, zeros[~real & (zeros.imag > 0)]])
+    return poles
+
+
+def fit_residues(s, h, w, poles, dc):
+    """Residues and constant for fixed poles by weighted least squares, the DC value held exactly."""
+    at_dc = _basis(np.array([0j]), poles)[0].real
+    a = _stack((_basis(s, poles) - at_dc) * w[:, None])
+    c = np.linalg.lstsq(a, _stack((w * (h - dc))[:, None])[:, 0], rcond=None)[0]
+    return c, dc - at_dc @ c
+
+
+def fit_leg():
+    """Common-pole fit of the remainder's S11, S21 (= S12) and S22, frequencies in units of W_NORM.
+
+    Returns the poles, and the residues and constants keyed like fit_target.
+    """
+    f = np.concatenate([[0.0], np.geomspace(*FIT_RANGE, FIT_POINTS)])
+    target = fit_target(f)
+    s = 1j * 2 * np.pi * f[1:] / W_NORM
+    keys = list(FIT_WEIGHTS)
+    responses = [target[k][1:] for k in keys]
+    weights = [np.full(len(s), FIT_WEIGHTS[k]) for k in keys]
+    beta = np.geomspace(*(2 * np.pi * np.array(FIT_RANGE) / W_NORM), FIT_PAIRS)
+    poles = relocate_poles(s, responses, weights, -beta / 100 + 1j * beta, FIT_ITERATIONS)
+    residues, constants = {}, {}
+    for k, h, w in zip(keys, responses, weights):
+        residues[k], constants[k] = fit_residues(s, h, w, poles, target[k][0].real)
+    return poles, residues, constants
+
+
+def fit_state_space(fit):
+    """A, B, C, D of the fitted two-port, a set of states for each port's incident wave."""
+    poles, residues, constants = fit
+    a, b = _pole_states(poles)
+    c = np.block([[residues[(0, 0)], residues[(1, 0)]], [residues[(1, 0)], residues[(1, 1)]]])
+    d = np.array([[constants[(0, 0)], constants[(1, 0)]], [constants[(1, 0)], constants[(1, 1)]]])
+    return np.kron(np.eye(2), a), np.kron(np.eye(2), b[:, None]), c, d
+
+
+def fit_s(fit, f):
+    """S of the fitted two-port at frequencies f (Hz)."""
+    a, b, c, d = fit_state_space(fit)
+    eye = np.eye(len(a))
+    return np.array([c @ np.linalg.solve(sk * eye - a, b) + d
+                     for sk in 1j * 2 * np.pi * np.asarray(f, dtype=float) / W_NORM])
+
+
+def passivity_violations(fit, sweep=4000):
+    """Frequencies (Hz) where the fit's largest singular value exceeds 1, where it would add energy.
+
+    The Hamiltonian matrix has an imaginary eigenvalue wherever a singular value crosses 1. We check
+    the singular values beside each crossing and on a sweep from DC to 1 THz. At DC the trace is a
+    series resistance, whose largest singular value is 1 exactly.
+    """
+    a, b, c, d = fit_state_space(fit)
+    if np.linalg.svd(d, compute_uv=False)[0] >= 1:
+        return [np.inf]
+    eye = np.eye(2)
+    r = np.linalg.inv(d.T @ d - eye)
+    q = np.linalg.inv(d @ d.T - eye)
+    hamiltonian = np.block([[a - b @ r @ d.T @ c, -b @ r @ b.T],
+                            [c.T @ q @ c, -a.T + c.T @ d @ r @ b.T]])
+    ev = np.linalg.eigvals(hamiltonian)
+    crossings = np.abs(ev[np.abs(ev.real) < 1e-7 * np.abs(ev)].imag) * W_NORM / (2 * np.pi)
+    f = np.unique(np.concatenate([[0.0], np.geomspace(1.0, 1e12, sweep),
+                                  crossings * (1 - 1e-4), crossings * (1 + 1e-4)]))
+    largest = np.linalg.svd(fit_s(fit, f), compute_uv=False)[:, 0]
+    return list(f[largest > 1 + 1e-9])
+
+
+def write_leg_fit(fh, fit, name):
+    """The fit as a subcircuit of controlled sources, port 1 towards the bulk line.
+
+    A port carries V = a + b and a - b = Z0 I: a Z0 resistor to a source of 2b, and a = V - b.
+    Each state is scaled by its pole's magnitude, so it follows its port's incident wave in volts.
+    """
+    poles, residues, constants = fit
+    a, b = _pole_states(poles)
+    scale = np.concatenate([[abs(p)] * (1 if p.imag == 0 else 2) for p in poles])
+    fh.write(f".subckt {name} near pad\n")
+    for k, port in ((1, "near"), (2, "pad")):
+        fh.write(f"Rport{k} {port} src{k} {Z0:g}\n")
+        fh.write(f"Esrc{k} src{k} 0 b{k} 0 2\n")
+        fh.write(f"Ein{k} a{k} 0 {port} b{k} 1\n")
+        fh.write(f"Rout{k} b{k} 0 1\n")
+
+    fh.write("* outgoing waves\n")
+    for (i, j), key in {(1, 1): (0, 0), (1, 2): (1, 0), (2, 1): (1, 0), (2, 2): (1, 1)}.items():
+        fh.write(f"Gd{i}{j} 0 b{i} a{j} 0 {constants[key]:.9g}\n")
+        for n, (residue, size) in enumerate(zip(residues[key], scale)):
+            fh.write(f"Gc{i}{j}_{n} 0 b{i} x{j}_{n} 0 {residue / size:.9g}\n")
+
+    for j in (1, 2):
+        fh.write(f"* states of port {j}\n")
+        for n, size in enumerate(scale):
+            x = f"x{j}_{n}"
+            fh.write(f"C{x} {x} 0 {1 / (size * W_NORM):.9g}\n")
+            fh.write(f"R{x} {x} 0 {size / -a[n, n]:.9g}\n")
+            if b[n]:
+                fh.write(f"G{x} 0 {x} a{j} 0 {b[n]:g}\n")
+            for k in np.flatnonzero(a[n]):
+                if k != n:
+                    fh.write(f"G{x}_{k} 0 {x} x{j}_{k} 0 {a[n, k] / size:.9g}\n")
+    fh.write(f".ends {name}\n")
 
 
 def write_subckt(path):
-    """subckt channel txp txn padp padn: both legs, coupling, connector and module trace."""
+    """subckt channel txp txn padp padn: each leg its coupling capacitor, the bulk line and the fit.
+
+    Raises ValueError if the fit would add energy.
+    """
+    fit = fit_leg()
+    bad = passivity_violations(fit)
+    if bad:
+        raise ValueError(f"channel fit adds energy at {len(bad)} frequencies from {min(bad):.4g} Hz")
+    delay, z0 = bulk_line()
     with open(path, "w") as fh:
-        fh.write("* Host channel, an RLGC ladder a leg; generated by model/channel.py\n")
+        fh.write("* Host channel, a rational fit behind a lossless line a leg; generated by model/channel.py\n")
+        write_leg_fit(fh, fit, "channel_fit")
         fh.write(".subckt channel txp txn padp padn\n")
         for leg, tx, pad in (("p", "txp", "padp"), ("n", "txn", "padn")):
-            fh.write(f"Ccouple{leg} {tx} h{leg}0 {C_COUPLE:g}\n")
-            host_end = write_ladder(fh, HOST_LEN, f"h{leg}")
-            fh.write(f"Cconn{leg}a {host_end} 0 {CONN_C:g}\n")
-            fh.write(f"Lconn{leg} {host_end} m{leg}0 {CONN_L:g}\n")
-            fh.write(f"Cconn{leg}b m{leg}0 0 {CONN_C:g}\n")
-            mod_end = write_ladder(fh, MODULE_LEN, f"m{leg}")
-            fh.write(f"Rpad{leg} {mod_end} {pad} 1m\n")
+            fh.write(f"Ccouple{leg} {tx} h{leg} {C_COUPLE:g}\n")
+            fh.write(f"Tbulk{leg} h{leg} 0 f{leg} 0 z0={z0:.6g} td={delay:.6g} rel=10\n")
+            fh.write(f"Xfit{leg} f{leg} {pad} channel_fit\n")
         fh.write(".ends channel\n")
 
 
@@ -263,3 +390,5 @@ def flight_time(bit_time=800e-12, dt=4e-12, n_time=2 ** 16, edge=133e-12):
     t, y = pulse_fft(bit_time, dt, n_time, edge=edge)
     early = t < 0.5 * n_time * dt
     return float(t[early][np.argmax(y[early])] - 0.5 * bit_time)
+
+

@@ -1,0 +1,347 @@
+"""Self-checking cases of the lane logic in closed loop around the loop model."""
+
+import argparse
+import copy
+import dataclasses
+import json
+import os
+import sys
+import traceback
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from benches.logic import harness  # noqa: E402
+from model.params import LaneParams  # noqa: E402
+
+LOCK_LIMIT_US = 40.0
+NOMINAL_VC1 = 0.9
+COARSE_CYCLES = 136          # settle and 256 words
+FINE_DWELL_US = 3
+LATE_DATA_S = 1e-3
+
+
+# parameter copies
+
+def band_centres(params):
+    """Each band's frequency at 0.9 V on C1 at the corner's own temperature and supply."""
+    return [params.bands.freq(b, NOMINAL_VC1, params.temp_c, params.vdd_v) for b in params.bands.bands]
+
+
+def with_band_centres(params, centres_hz):
+    """A copy whose band curves are scaled, band by band, to the given centres."""
+    result = copy.deepcopy(params)
+    table = np.asarray(result.bands.freq_hz, dtype=float)
+    for b, (old, new) in enumerate(zip(band_centres(params), centres_hz)):
+        table[:, :, b, :] *= new / old
+    result.bands = dataclasses.replace(result.bands, freq_hz=table.tolist())
+    result.sources = {**result.sources, "bands": "scaled for a logic bench case"}
+    return result
+
+
+def first_post_cursor_v(params):
+    pulse = params.pulse_at(params.temp_c, params.vdd_v)
+    return float(pulse.at(0.0)[pulse.precursors + 1])
+
+
+# checks, each returning the list of what failed
+
+def lock_checks(result, lock_limit_us=LOCK_LIMIT_US, errors_allowed=False):
+    failed = []
+    final = result["final"]
+    if result["lock_time_us"] is None:
+        return ["never locked"]
+    after_data = result["lock_time_after_data_us"]
+    if after_data > lock_limit_us:
+        failed.append(f"lock {after_data:.1f} us after the data, above {lock_limit_us} us")
+    if final["state"] != "track":
+        failed.append(f"ends in {final['state']}, not track")
+    if result["lock_losses"] != result["lock_losses_register"]:
+        failed.append("loss-of-lock register disagrees with the lock output")
+    if result["checker_bits"] <= 0:
+        failed.append("the checker counted no bits")
+    elif result["checker_errors"] != 0 and not errors_allowed:
+        failed.append(f"{result['checker_errors']} checker errors in lock")
+    return failed
+
+
+def clean_lock_checks(result):
+    failed = lock_checks(result)
+    if result["lock_time_us"] is None:
+        return failed
+    if result["final"]["cal_fail"]:
+        failed.append("cal_fail set at the end")
+    if any(value for _, value in result["cal_fail_history"]):
+        failed.append("cal_fail was raised")
+    if result["lock_losses"]:
+        failed.append(f"{result['lock_losses']} losses of lock")
+    if bands_after(result, result["lock_time_us"]) != [result["final"]["band"]]:
+        failed.append("band changed after lock")
+    return failed
+
+
+def dwell_checks(result):
+    """Search dwells are whole budgets of clk_core cycles at their own band's rate."""
+    failed = []
+    table = result["core_cycles_per_us"]
+    for k, dwell in enumerate(result["dwells"]):
+        cycles, per_us = dwell["core_cycles"], table[dwell["band"]]
+        if dwell["state"] == "coarse" and k > 0 and abs(cycles - COARSE_CYCLES) > 1:
+            failed.append(f"coarse dwell in band {dwell['band']} of {cycles} cycles")
+        if dwell["state"] == "fine":
+            windows = cycles / per_us
+            if windows < FINE_DWELL_US - 0.02 or abs(windows - round(windows)) > 0.02:
+                failed.append(f"fine dwell in band {dwell['band']} of {cycles} cycles, {per_us} a microsecond")
+        if dwell["state"] == "acquire" and abs(cycles / per_us - round(cycles / per_us)) > 0.02:
+            failed.append(f"acquire in band {dwell['band']} of {cycles} cycles, {per_us} a microsecond")
+    return failed
+
+
+def bands_after(result, time_us):
+    """Bands in use from time_us on."""
+    history = result["band_history"]
+    bands = [band for t, band in history if t > time_us]
+    before = [band for t, band in history if t <= time_us]
+    return ([before[-1]] if before else []) + bands
+
+
+def fine_dwells(result):
+    return [d for d in result["dwells"] if d["state"] == "fine" and d["start_us"] < result["lock_time_us"]]
+
+
+def cal_fail_between(result, t0_us, t1_us):
+    """Whether cal_fail was high for the whole of [t0_us, t1_us]."""
+    history = result["cal_fail_history"]
+    at_start = [value for t, value in history if t <= t0_us]
+    return bool(at_start and at_start[-1]) and all(value for t, value in history if t0_us < t <= t1_us)
+
+
+# cases: each gives parameters, a scenario and its checks
+
+def case_lock(error):
+    def make(params):
+        scenario = {"data_rate_error": error, "stop_on": "track", "hold_s": 4e-6, "stop_words": 40000}
+        return params, scenario, lambda r: clean_lock_checks(r) + dwell_checks(r)
+    return make
+
+
+def case_negative_tap(params):
+    def checks(r):
+        failed = clean_lock_checks(r)
+        tap, thr = r["final"]["tap"], r["final"]["thr"]
+        if tap >= 0:
+            failed.append(f"tap {tap} is not negative")
+        if thr in (0, 63):
+            failed.append(f"threshold at its end ({thr})")
+        return failed
+    if first_post_cursor_v(params) >= 0:
+        raise ValueError("the pulse response's first post-cursor is not negative, so this case shows nothing")
+    scenario = {"data_rate_error": 0.0, "stop_on": "track", "hold_s": 20e-6, "stop_words": 40000}
+    return params, scenario, checks
+
+
+def case_slow_start(params):
+    # band 0 at half the data rate and the ring started there at the bottom of its range
+    target = 625e6 * 1.1
+    ratio = (1.05 / 0.5) ** (1 / 7)
+    scaled = with_band_centres(params, [0.5 * target * ratio ** b for b in range(8)])
+    scenario = {"data_rate_error": 0.1, "band": 0, "vc1": scaled.wide_v[0], "stop_on": "track",
+                "hold_s": 4e-6, "stop_words": 40000}
+    return scaled, scenario, clean_lock_checks
+
+
+def case_band_sweep(offset):
+    # 5% band steps placed so that coarse search stops at least three bands above the one kept
+    def make(params):
+        scaled = with_band_centres(params, [625e6 * 1.05 ** (b - offset) for b in range(8)])
+        scenario = {"data_rate_error": 0.0, "stop_on": "track", "hold_s": 4e-6, "stop_words": 40000}
+
+        def checks(r):
+            failed = clean_lock_checks(r) + dwell_checks(r)
+            if r["lock_time_us"] is not None and len(fine_dwells(r)) < 3:
+                failed.append(f"only {len(fine_dwells(r))} fine dwells, so the case does not test S3")
+            return failed
+        return scaled, scenario, checks
+    return make
+
+
+def case_ladder_end(error, vc1_v):
+    # the end band needs C1 outside the narrow window for the data rate
+    def make(params):
+        centres = band_centres(params)
+        end = 7 if error > 0 else 0
+        curve = [params.bands.freq(end, v, params.temp_c, params.vdd_v) for v in (NOMINAL_VC1, vc1_v)]
+        scale = 625e6 * (1 + error) / curve[1]
+        scaled = with_band_centres(params, [c * scale for c in centres])
+        scenario = {"data_rate_error": error, "stop_on": "track", "hold_s": 4e-6, "stop_words": 40000}
+
+        def checks(r):
+            failed = clean_lock_checks(r)
+            if r["final"]["band"] != end:
+                failed.append(f"kept band {r['final']['band']}, not the end band {end}")
+            return failed
+        return scaled, scenario, checks
+    return make
+
+
+def case_late_data(params):
+    start = LATE_DATA_S
+    scenario = {"data_rate_error": 0.05, "data_start_s": start, "stop_on": "track", "hold_s": 4e-6,
+                "stop_words": 400000, "trace_every": 4096}
+
+    def checks(r):
+        failed = lock_checks(r)
+        if not idle_line_flagged(r):
+            failed.append("cal_fail not high while the line was idle")
+        if r["final"]["cal_fail"]:
+            failed.append("cal_fail still set after lock")
+        return failed
+    return params, scenario, checks
+
+
+def case_cannot_train(params):
+    # a first post-cursor of a quarter of the main cursor and a tap of half that full scale
+    scaled = copy.deepcopy(params)
+    for pulse in scaled.pulse:
+        main = pulse.at(0.0)[pulse.precursors]
+        shift = 0.25 * main - pulse.at(0.0)[pulse.precursors + 1]
+        for row in pulse.cursors_v:
+            row[pulse.precursors + 1] += shift
+    scaled.tap_step_v = 0.5 * first_post_cursor_v(scaled) / 63
+    scaled.sources = {**scaled.sources, "pulse": "first post-cursor raised for a logic bench case",
+                      "tap_step_v": "reduced for a logic bench case"}
+    timeout_us, write_us = 10, 75
+    scenario = {"data_rate_error": 0.05, "stop_on": "lock", "hold_s": (write_us + 2) * 1e-6,
+                "stop_words": 60000, "schedule_from": "lock", "writes": [[write_us * 1e-6, 0, 0x10]]}
+
+    def checks(r):
+        failed = lock_checks(r)
+        if r["lock_time_us"] is None:
+            return failed
+        lock_us = r["lock_time_us"]
+        if bands_after(r, lock_us) != [r["final"]["band"]]:
+            failed.append("band changed after the first lock")
+        if r["lock_losses"]:
+            failed.append(f"{r['lock_losses']} losses of lock")
+        if r["final"]["tap"] != 63:
+            failed.append(f"tap {r['final']['tap']} not held at its end")
+        raised = [t for t, v in r["cal_fail_history"] if v]
+        write_at = lock_us + write_us
+        if not raised or write_at - raised[0] < 3 * timeout_us:
+            failed.append("cal_fail not raised three time-outs before the register write")
+        elif not cal_fail_between(r, raised[0], write_at - 0.1):
+            failed.append("cal_fail not held high until the register write")
+        if r["final"]["cal_fail"]:
+            failed.append("cal_fail not cleared by the register write")
+        return failed
+    return scaled, scenario, checks
+
+
+def case_relock(params):
+    # In Track the band is forced to 0, out of the data's reach, and then released
+    # with a restart of the search.
+    force_band, release_us = 0, 8
+    scenario = {"data_rate_error": 0.1, "stop_on": "track", "hold_s": 50e-6, "stop_words": 60000,
+                "schedule_from": "track",
+                "writes": [[2e-6, 2, 1 | force_band << 8], [release_us * 1e-6, 2, 0], [(release_us + 0.1) * 1e-6, 3, 1]]}
+
+    def checks(r):
+        failed = lock_checks(r, errors_allowed=True)
+        if r["lock_time_us"] is None or r["track_time_us"] is None:
+            return failed
+        if r["lock_losses"] != 1:
+            failed.append(f"{r['lock_losses']} losses of lock, not 1")
+        lost = [t for t, v in r["lock_history"] if not v and t > 0]
+        if lost and lost[0] > r["track_time_us"] + release_us:
+            failed.append("loss of lock declared only after the band was released")
+        if r["final"]["cal_fail"]:
+            failed.append("cal_fail set at the end")
+        if r["final"]["lock"] != 1:
+            failed.append("not locked again")
+        first_band = bands_after(r, r["lock_time_us"])[0]
+        if r["final"]["band"] != first_band:
+            failed.append(f"locked again in band {r['final']['band']}, first in {first_band}")
+        return failed
+    return params, scenario, checks
+
+
+CASES = {
+    "lock_plus10": case_lock(0.1),
+    "lock_minus10": case_lock(-0.1),
+    "negative_tap": case_negative_tap,
+    "slow_start": case_slow_start,
+    "band_sweep_a": case_band_sweep(0.6),
+    "band_sweep_b": case_band_sweep(1.5),
+    "band_sweep_c": case_band_sweep(2.4),
+    "ladder_top": case_ladder_end(0.1, 1.2),
+    "ladder_bottom": case_ladder_end(-0.1, 0.6),
+    "late_data": case_late_data,
+    "cannot_train": case_cannot_train,
+    "relock": case_relock,
+}
+
+
+def idle_line_flagged(r):
+    return cal_fail_between(r, 20.0, LATE_DATA_S * 1e6)
+
+
+def training_failure_flagged(r):
+    raised = [t for t, v in r["cal_fail_history"] if v]
+    return bool(raised) and r["lock_time_us"] is not None and cal_fail_between(r, raised[0], raised[0] + 30.0)
+
+
+# cases where calibration cannot succeed, for a while or at all, and whether the flag showed it
+CANNOT_CALIBRATE = {"late_data": idle_line_flagged, "cannot_train": training_failure_flagged}
+
+
+def run_case(name, make, params, run_dir, model, python_path):
+    case_params, scenario, checks = make(params)
+    params_json = run_dir / f"{name}.params.json"
+    case_params.to_json(params_json)
+    result = harness.run(scenario, params_json, run_dir / f"{name}.json", model=model,
+                         build_dir=run_dir / "sim_build", python_path=python_path)
+    return result, checks(result)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--params", default=str(ROOT / "tests" / "cases" / "params_tt.json"))
+    parser.add_argument("--model", default="model.loop", help="module holding LoopModel and Controls")
+    parser.add_argument("--python-path", action="append", default=[])
+    parser.add_argument("--case", action="append", choices=list(CASES), help="run only these cases")
+    args = parser.parse_args()
+
+    run_dir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs" / "logic")).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    params = LaneParams.from_json(args.params)
+    harness.build(run_dir / "sim_build")
+
+    names = args.case or list(CASES)
+    summary, failures, flagged = {}, 0, 0
+    for name in names:
+        try:
+            result, failed = run_case(name, CASES[name], params, run_dir, args.model, args.python_path)
+            figures = {k: result[k] for k in ("lock_time_us", "lock_time_after_data_us", "track_time_us",
+                                               "lock_losses", "checker_errors", "checker_bits", "cpu_s")}
+            figures["final"] = result["final"]
+            if name in CANNOT_CALIBRATE and CANNOT_CALIBRATE[name](result):
+                flagged += 1
+        except Exception:
+            failed, figures = ["crashed: " + traceback.format_exc(limit=3)], {}
+        failures += bool(failed)
+        summary[name] = {"failed": failed, **figures}
+        print(f"case_{name}_pass = {int(not failed)}", flush=True)
+        for line in failed:
+            print(f"# {name}: {line.splitlines()[0]}", flush=True)
+
+    (run_dir / "summary.json").write_text(json.dumps(summary, indent=1))
+    print(f"failures = {failures}")
+    print(f"cases = {len(names)}")
+    print(f"cal_fail_flagged = {flagged}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,119 @@
+"""Lane parameters that the model takes from the block decks at one corner."""
+
+import json
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+
+@dataclass
+class BandCurves:
+    """Ring frequency f(band, V(C1)) on a grid of temperature and supply; frequency in Hz at half rate."""
+
+    bands: list
+    vctrl_v: list
+    temps_c: list
+    vdds_v: list
+    freq_hz: list  # [temp][vdd][band][vctrl]
+
+    def freq(self, band, vc1, temp_c, vdd):
+        """Linear interpolation in V(C1), temperature and supply; held at the grid's ends."""
+        table = np.asarray(self.freq_hz, dtype=float)
+        if band not in self.bands:
+            raise ValueError(f"band {band} is not in the curves")
+        b = self.bands.index(band)
+        row = _interp_axis(table[:, :, b, :], self.temps_c, temp_c, axis=0)
+        row = _interp_axis(row, self.vdds_v, vdd, axis=0)
+        return float(np.interp(vc1, self.vctrl_v, row))
+
+
+def _interp_axis(table, grid, x, axis):
+    grid = np.asarray(grid, dtype=float)
+    if len(grid) == 1:
+        return np.take(table, 0, axis=axis)
+    x = min(max(x, grid[0]), grid[-1])
+    k = int(np.clip(np.searchsorted(grid, x) - 1, 0, len(grid) - 2))
+    w = (x - grid[k]) / (grid[k + 1] - grid[k])
+    return (1 - w) * np.take(table, k, axis=axis) + w * np.take(table, k + 1, axis=axis)
+
+
+@dataclass
+class PulseResponse:
+    """Summer output (differential, V) for a single 1 bit of the transmitter, tap off.
+
+    cursors_v[p][k] is the response at sampling phase phases_ui[p] (UI from the main cursor's
+    reference instant) and cursor k - precursors; row p = phases_ui.index(0.0) holds the
+    reference sampling instant. A 0 bit gives the negative of a 1 bit's response.
+    """
+
+    phases_ui: list
+    precursors: int
+    cursors_v: list
+    temp_c: float
+    vdd_v: float
+
+    def at(self, phase_ui):
+        table = np.asarray(self.cursors_v, dtype=float)
+        return np.array([np.interp(phase_ui, self.phases_ui, table[:, k]) for k in range(table.shape[1])])
+
+
+@dataclass
+class LaneParams:
+    corner: str
+    temp_c: float
+    vdd_v: float
+    # signal path at the corner's own temperature and supply; more conditions for the ramp
+    pulse: list                       # of PulseResponse
+    tap_step_v: float                 # summer output per tap code, at a full decision
+    thr_step_v: float                 # error threshold per code, referred to the summer output
+    thr_zero_v: float                 # threshold at code 0, referred to the summer output
+    noise_v_rms: float                # front end's noise at the summer output
+    # pump and filter
+    i_pd_up_a: float
+    i_pd_dn_a: float
+    i_fd_up_a: float
+    i_fd_dn_a: float
+    r_ohm: float
+    c1_f: float
+    c2_f: float
+    narrow_v: tuple
+    wide_v: tuple
+    preset_v: float
+    # ring
+    bands: BandCurves
+    # frequency detector
+    fd_pull_per_kbit: dict            # data rate error (e.g. 0.05) -> net up events per 1000 bits
+    fd_window_s: tuple                # silent window of edge arrival against ck2, dbuf included
+    dbuf_delay_s: float
+    sources: dict = field(default_factory=dict)   # figure -> deck that made it
+    # from the transmitter's bit start to the even summer's peak, at the corner's own conditions
+    summer_peak_delay_s: float = None
+    # the slicer's aperture after its clock edge, from the slicer bench's reading
+    aperture_s: float = None
+
+    def pulse_at(self, temp_c, vdd):
+        """Pulse response nearest the given temperature and supply (the ramp interpolates between two)."""
+        return min(self.pulse, key=lambda p: (abs(p.temp_c - temp_c), abs(p.vdd_v - vdd)))
+
+    def to_json(self, path):
+        Path(path).write_text(json.dumps(asdict(self), indent=1))
+
+    @classmethod
+    def from_json(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise FileNotFoundError(f"no parameter file {path}")
+        try:
+            raw = json.loads(path.read_text())
+        except json.JSONDecodeError as exc:
+            raise ValueError(f"{path}: not JSON ({exc})") from None
+        try:
+            raw["pulse"] = [PulseResponse(**p) for p in raw["pulse"]]
+            raw["bands"] = BandCurves(**raw["bands"])
+            raw["fd_pull_per_kbit"] = {float(k): float(v) for k, v in raw["fd_pull_per_kbit"].items()}
+            for key in ("narrow_v", "wide_v", "fd_window_s"):
+                raw[key] = tuple(raw[key])
+            return cls(**raw)
+        except (KeyError, TypeError) as exc:
+            raise ValueError(f"{path}: missing or unknown parameter ({exc})") from None

@@ -1,0 +1,17 @@
+`timescale 1ns / 1ps
+
+// Two-flop synchroniser for a level from another clock domain
+module grulock_sync (
+  input  logic clk,
+  input  logic rst_n,
+  input  logic d,
+  output logic q
+);
+
+  logic meta;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) {q, meta} <= 2'b00;
+    else        {q, meta} <= {meta, d};
+
+endmodule

@@ -1,0 +1,242 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.stats import norm
+
+from model import eye
+from model.params import LaneParams, PulseResponse
+
+PHASES = [round(x, 4) for x in np.arange(-0.5, 0.5001, 1 / 16)]
+TT = Path(__file__).parent / "cases" / "params_tt.json"
+
+
+def flat(cursors, precursors=0, phases=(-0.5, 0.0, 0.5)):
+    """Same cursors at every phase."""
+    return PulseResponse(phases_ui=list(phases), precursors=precursors,
+                         cursors_v=[list(cursors) for _ in phases], temp_c=27.0, vdd_v=1.8)
+
+
+def shaped(shape, precursors=1, postcursors=1, phases=PHASES):
+    """Cursors sampled from a pulse shape(t), t in UI from the main cursor's reference instant."""
+    rows = [[shape(k + p) for k in range(-precursors, postcursors + 1)] for p in phases]
+    return PulseResponse(phases_ui=list(phases), precursors=precursors, cursors_v=rows, temp_c=27.0, vdd_v=1.8)
+
+
+def triangle(height):
+    return shaped(lambda t: height * max(0.0, 1 - abs(t)))
+
+
+def log10_q(x):
+    return norm.logsf(x) / np.log(10)
+
+
+# Inner eye
+
+def test_main_cursor_alone_gives_twice_its_height():
+    for pulse in (flat([0.1]), flat([0.0, 0.1, 0.0], precursors=1)):
+        assert eye.eye_prbs7(pulse) == pytest.approx(0.2, abs=1e-12)
+        assert eye.eye_bound(pulse) == pytest.approx(0.2, abs=1e-12)
+
+
+def test_negative_tap_cancels_a_negative_first_postcursor():
+    pulse = flat([0.1, -0.02])
+    assert eye.optimal_tap_value(pulse) == pytest.approx(-0.02)
+    tap, sign = eye.tap_code(eye.optimal_tap_value(pulse), 2e-3)
+    assert (tap, sign) == (10, 1)
+    right = eye.tap_value(tap, sign, 2e-3)
+    swapped = eye.tap_value(tap, 1 - sign, 2e-3)
+    assert right == pytest.approx(-0.02)
+    for rule in (eye.eye_prbs7, eye.eye_bound):
+        assert rule(pulse, 0.0) == pytest.approx(0.16, abs=1e-9)
+        assert rule(pulse, right) == pytest.approx(0.2, abs=1e-9)
+        assert rule(pulse, swapped) == pytest.approx(0.2 - 4 * 0.02, abs=1e-9)
+
+
+def test_pattern_eye_is_the_lanes_rule_and_bound_covers_every_pattern():
+    # PRBS7 never holds eight equal bits, so a long tail of equal cursors opens its eye past the bound
+    pulse = flat([0.1] + [0.005] * 8)
+    assert eye.eye_bound(pulse) == pytest.approx(0.12, abs=1e-9)
+    assert eye.eye_prbs7(pulse) > eye.eye_bound(pulse) + 0.005
+    levels, bits = eye.pattern_levels(pulse)
+    assert len(levels) == 127 and bits.sum() == 64
+    assert eye.eye_prbs7(pulse) == pytest.approx(levels[bits == 1].min() - levels[bits == 0].max())
+
+
+def test_pattern_levels_put_post_cursors_after_the_bit():
+    levels, _ = eye.pattern_levels(flat([0.1, 0.02]), bits=[1, 0, 0, 0])
+    assert levels == pytest.approx([0.08, -0.08, -0.12, -0.12])
+    levels, _ = eye.pattern_levels(flat([0.01, 0.1], precursors=1), bits=[1, 0, 0, 0])
+    assert levels == pytest.approx([0.09, -0.11, -0.11, -0.09])
+
+
+def test_tap_codes():
+    assert eye.tap_value(5, 0, 3.41e-3) == pytest.approx(17.05e-3)
+    assert eye.tap_value(5, 1, 3.41e-3) == pytest.approx(-17.05e-3)
+    assert eye.tap_code(-17e-3, 3.41e-3) == (5, 1)
+    assert eye.tap_code(17e-3, 3.41e-3) == (5, 0)
+    assert eye.threshold_code(0.325, 4.1e-3) == 79
+    with pytest.raises(ValueError):
+        eye.tap_value(5, 2, 3.41e-3)
+    with pytest.raises(ValueError):
+        eye.tap_code(0.01, 0.0)
+
+
+def test_phase_beyond_the_table_reads_the_neighbouring_cursors():
+    pulse = LaneParams.from_json(TT).pulse[0]
+    late = eye.cursors_at(pulse, 0.5625)
+    early = eye.cursors_at(pulse, -0.4375)
+    assert late[:-1] == pytest.approx(early[1:])
+    assert late[-1] == 0.0
+    assert eye.cursors_at(pulse, -0.5625)[1:] == pytest.approx(eye.cursors_at(pulse, 0.4375)[:-1])
+    with pytest.raises(ValueError):
+        eye.cursors_at(flat([0.1], phases=(-0.25, 0.0, 0.25)), 0.3)
+
+
+# Worst over an aperture
+
+def test_worst_over_a_window_in_either_order():
+    main = [0.05, 0.08, 0.1, 0.09, 0.06]
+    phases = [-0.5, -0.25, 0.0, 0.25, 0.5]
+    pulse = PulseResponse(phases_ui=phases, precursors=0, cursors_v=[[m] for m in main], temp_c=27.0, vdd_v=1.8)
+    for window in ((0.0, 0.25), (0.25, 0.0)):
+        assert eye.eye_worst(pulse, 0.0, window) == pytest.approx((0.18, 0.25))
+    for window in ((-0.25, 0.0), (0.0, -0.25)):
+        assert eye.eye_worst(pulse, 0.0, window) == pytest.approx((0.16, -0.25))
+        assert eye.eye_worst(pulse, 0.0, window, bound=True) == pytest.approx((0.16, -0.25))
+
+
+def test_worst_finds_a_dip_between_the_window_ends():
+    rows = [[0.1], [0.1], [0.05], [0.1], [0.1]]
+    pulse = PulseResponse(phases_ui=[-0.5, -0.25, 0.0, 0.25, 0.5], precursors=0, cursors_v=rows, temp_c=27.0, vdd_v=1.8)
+    assert eye.eye_worst(pulse, 0.0, (-0.1, 0.1)) == pytest.approx((0.1, 0.0))
+    assert eye.eye_worst(pulse, 0.0, (0.1, -0.1)) == pytest.approx((0.1, 0.0))
+
+
+def test_aperture_window_in_ui():
+    assert eye.aperture_window(0.0, 0.0, 60e-12) == pytest.approx((0.0, 0.075))
+    assert eye.aperture_window(0.1, -20e-12, 40e-12, ui_s=400e-12) == pytest.approx((0.05, 0.2))
+
+
+# Error rate
+
+def test_noise_gives_q_of_the_margin():
+    rate = eye.error_rate(flat([0.02]), 0.0, 0.0, 2e-3)
+    assert rate.log10_ber == pytest.approx(log10_q(10), rel=0.02)
+    assert not rate.floored
+    assert rate.noise_v_rms == 2e-3 and rate.jitter == eye.NO_JITTER
+
+    # one post-cursor: half the bits see 80 mV, half 120 mV
+    rate = eye.error_rate(flat([0.1, 0.02]), 0.0, 0.0, 10e-3)
+    expected = np.log10(0.5 * (norm.sf(8) + norm.sf(12)))
+    assert rate.log10_ber == pytest.approx(expected, rel=0.02)
+    assert eye.error_rate(flat([0.1, 0.02]), 0.02, 0.0, 10e-3).log10_ber == pytest.approx(log10_q(10), rel=0.02)
+
+
+def test_floor_for_an_open_noiseless_eye_and_half_for_a_closed_one():
+    rate = eye.error_rate(flat([0.1, 0.02]), 0.0, 0.0, 0.0)
+    assert rate.floored and rate.log10_ber == eye.LOG10_FLOOR
+    deep = eye.error_rate(flat([0.014]), 0.0, 0.0, 1e-3)
+    assert deep.floored and deep.log10_ber == eye.LOG10_FLOOR
+    closed = eye.error_rate(flat([0.01, 0.02]), 0.0, 0.0, 0.0)
+    assert closed.log10_ber == pytest.approx(np.log10(0.5))
+    assert not closed.floored
+
+
+def test_random_jitter_on_a_sloped_cursor_adds_in_quadrature():
+    # main cursor a + b*phase: with Gaussian jitter the margin's spread is sqrt(noise^2 + (b*rj)^2)
+    a, b, noise, rj = 0.05, 0.1, 5e-3, 0.05
+    pulse = shaped(lambda t: a + b * t if abs(t) <= 0.5 else 0.0, precursors=0, postcursors=0)
+    rate = eye.error_rate(pulse, 0.0, 0.0, noise, eye.Jitter(random_rms_ui=rj))
+    assert rate.log10_ber == pytest.approx(log10_q(a / np.hypot(noise, b * rj)), rel=0.02)
+    assert eye.error_rate(pulse, 0.0, 0.0, noise).log10_ber == pytest.approx(log10_q(a / noise), rel=0.02)
+
+
+def test_dither_uniform_or_given():
+    # noiseless: the main cursor a + b*phase is negative for phases below -a/b
+    pulse = shaped(lambda t: 0.01 + 0.1 * t if abs(t) <= 0.5 else 0.0, precursors=0, postcursors=0)
+    rate = eye.error_rate(pulse, 0.0, 0.0, 0.0, eye.Jitter(dither_pp_ui=0.4))
+    assert rate.log10_ber == pytest.approx(np.log10(0.25), rel=0.02)
+    given = eye.Jitter(dither_offsets_ui=(-0.25, 0.25), dither_weights=(1.0, 3.0))
+    noisy = [eye.error_rate(pulse, 0.0, p, 5e-3).ber for p in (-0.25, 0.25)]
+    expected = 0.25 * noisy[0] + 0.75 * noisy[1]
+    assert eye.error_rate(pulse, 0.0, 0.0, 5e-3, given).ber == pytest.approx(expected, rel=1e-6)
+
+
+def test_bathtub_of_a_triangle_pulse():
+    # cursors of a 100 mV triangle: at phase p the main cursor is 100 mV (1 - |p|) and one neighbour 100 mV |p|
+    pulse, noise = triangle(0.1), 10e-3
+    tub = eye.bathtub(pulse, 0.0, noise)
+    expected = np.log10(0.5 * norm.sf(10) + 0.5 * norm.sf(10 * (1 - 2 * np.abs(tub.phases_ui))))
+    assert tub.log10_ber == pytest.approx(np.maximum(expected, eye.LOG10_FLOOR), rel=0.02, abs=1e-3)
+    assert tub.best().phase_ui == pytest.approx(0.0)
+    width = 1 - norm.isf(2e-12 - norm.sf(10)) / 10
+    assert tub.opening_ui(-12) == pytest.approx(width, abs=2e-3)
+    assert tub.log10_ber[0] == pytest.approx(np.log10(0.25), abs=1e-3)
+
+
+def test_bathtub_best_phase_follows_the_open_side():
+    # a triangle peaking 1/8 UI late or early (on a table row, where the interpolated pulse peaks)
+    for sign in (1, -1):
+        pulse = shaped(lambda t: 0.1 * max(0.0, 1 - abs(t - sign * 0.125)), precursors=1, postcursors=1)
+        best = eye.bathtub(pulse, 0.0, 10e-3).best()
+        assert best.phase_ui == pytest.approx(sign * 0.125, abs=0.01)
+
+
+def test_density_agrees_with_the_error_rate():
+    pulse, noise = triangle(0.1), 10e-3
+    jitter = eye.Jitter(random_rms_ui=0.02)
+    volts, probability = eye.summer_density(pulse, 0.0, 0.3, noise, jitter)
+    assert probability.sum() == pytest.approx(1.0, abs=1e-6)
+    below = probability[volts < 0].sum() + 0.5 * probability[volts == 0].sum()
+    assert below == pytest.approx(eye.error_rate(pulse, 0.0, 0.3, noise, jitter).ber, rel=0.03)
+
+
+# Refused inputs
+
+@pytest.mark.parametrize("change", [
+    {"cursors_v": []},
+    {"phases_ui": []},
+    {"cursors_v": [[0.0, 0.1], [0.0]]},
+    {"cursors_v": [[0.0, float("nan")], [0.0, 0.1]]},
+    {"precursors": 2},
+    {"phases_ui": [0.0, -0.5]},
+    {"phases_ui": [0.0, 0.0]},
+    {"cursors_v": [[0.0, -0.1], [0.0, -0.1]]},
+])
+def test_garbled_or_empty_pulse_raises(change):
+    fields = {"phases_ui": [-0.5, 0.0], "precursors": 1, "cursors_v": [[0.0, 0.1], [0.0, 0.1]],
+              "temp_c": 27.0, "vdd_v": 1.8}
+    fields.update(change)
+    pulse = PulseResponse(**fields)
+    for call in (lambda: eye.eye_prbs7(pulse), lambda: eye.error_rate(pulse, 0.0, 0.0, 1e-3)):
+        with pytest.raises(ValueError):
+            call()
+
+
+def test_bad_noise_jitter_or_pattern_raises():
+    pulse = flat([0.1, 0.01])
+    with pytest.raises(ValueError):
+        eye.error_rate(pulse, 0.0, 0.0, -1e-3)
+    with pytest.raises(ValueError):
+        eye.error_rate(pulse, 0.0, 0.0, float("nan"))
+    with pytest.raises(ValueError):
+        eye.error_rate(pulse, 0.0, 0.0, 1e-3, eye.Jitter(random_rms_ui=-0.01))
+    with pytest.raises(ValueError):
+        eye.error_rate(pulse, 0.0, 0.0, 1e-3, eye.Jitter(dither_offsets_ui=(0.1,), dither_weights=()))
+    with pytest.raises(ValueError):
+        eye.pattern_levels(pulse, bits=[0, 1, 2, 1])
+    with pytest.raises(ValueError):
+        eye.eye_prbs7(None)
+
+
+# Stand-in tt figures
+
+def test_tt_stand_in_trains_a_negative_tap():
+    params = LaneParams.from_json(TT)
+    pulse = params.pulse[0]
+    tap, sign = eye.tap_code(eye.optimal_tap_value(pulse), params.tap_step_v)
+    assert (tap, sign) == (5, 1)
+    assert eye.threshold_code(eye.threshold_target(pulse), params.thr_step_v, params.thr_zero_v) == 59
+    right = eye.tap_value(tap, sign, params.tap_step_v)
+    assert eye.eye_prbs7(pulse, right) > eye.eye_prbs7(pulse, 0.0) > eye.eye_prbs7(pulse, -right)

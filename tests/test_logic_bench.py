@@ -1,0 +1,157 @@
+import copy
+from pathlib import Path
+
+import pytest
+
+from benches.logic import bench, harness
+from benches.logic.closed_loop import Schedule, decode
+from model.params import LaneParams
+
+CASES = Path(__file__).with_name("cases")
+
+
+@pytest.fixture(scope="module")
+def params():
+    return LaneParams.from_json(CASES / "params_tt.json")
+
+
+def record(**changes):
+    result = {
+        "lock_time_us": 14.0, "lock_time_after_data_us": 14.0, "track_time_us": 24.0,
+        "final": {"state": "track", "band": 4, "tap": -3, "thr": 59, "lock": 1, "cal_fail": 0},
+        "lock_losses": 0, "lock_losses_register": 0, "checker_errors": 0, "checker_bits": 1000,
+        "cal_fail_history": [[0.0, 0]], "band_history": [[0.0, 7], [3.0, 5], [9.0, 4]],
+        "core_cycles_per_us": [63, 69, 74, 80, 85, 91, 97, 102], "dwells": [],
+    }
+    result.update(changes)
+    return result
+
+
+# closed-loop readings
+
+def test_observe_vector_decodes_a_negative_tap():
+    observe = 5 | 1 << 5 | 9 << 6 | 1 << 12 | 47 << 13 | 1 << 19 | 5 << 21
+    fields = decode(observe)
+    assert (fields["band"], fields["fd_en"], fields["vc_preset"]) == (5, True, False)
+    assert (fields["tap"], fields["tap_sign"], fields["tap_signed"], fields["thr"]) == (9, 1, -9, 47)
+    assert (fields["lock"], fields["cal_fail"], fields["state"]) == (1, 0, 5)
+    assert decode(observe & ~(1 << 12))["tap_signed"] == 9
+
+
+def test_schedule_interpolates_and_steps():
+    schedule = Schedule([[0.0, 27.0, 1.8], [1e-3, 105.0, 1.8], [1.5e-3, 105.0, 1.8], [1.5e-3 + 10e-9, 105.0, 1.71]])
+    assert schedule.at(0.5e-3) == pytest.approx((66.0, 1.8))
+    assert schedule.at(1.5e-3 + 5e-9) == pytest.approx((105.0, 1.755))
+    assert schedule.at(2e-3) == pytest.approx((105.0, 1.71))
+    assert schedule.at(0.25e-3) == pytest.approx((46.5, 1.8))
+    assert schedule.at(-1.0) == pytest.approx((27.0, 1.8))
+
+
+@pytest.mark.parametrize("points", [[], [[0.0, 27.0]], [[1.0, 27.0, 1.8], [0.0, 105.0, 1.8]]])
+def test_garbled_schedule_raises(points):
+    with pytest.raises(ValueError):
+        Schedule(points)
+
+
+@pytest.mark.parametrize("scenario", [{"stop_on": "locked"}, {"stop_words": 10, "dat_rate_error": 0.1},
+                                      {"data_rate_error": 0.1}, {"stop_s": 1e-6, "schedule_from": "end"}, []])
+def test_garbled_scenario_raises(scenario):
+    with pytest.raises(ValueError):
+        harness.check_scenario(scenario)
+
+
+def test_missing_params_file_raises(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        harness.run({"stop_words": 10}, tmp_path / "none.json", tmp_path / "out.json")
+
+
+# parameter copies
+
+def test_band_centres_move_to_their_targets(params):
+    targets = [500e6 + 30e6 * b for b in range(8)]
+    scaled = bench.with_band_centres(params, targets)
+    assert bench.band_centres(scaled) == pytest.approx(targets, rel=1e-9)
+    ratio = scaled.bands.freq(3, 1.2, 105.0, 1.71) / params.bands.freq(3, 1.2, 105.0, 1.71)
+    assert ratio == pytest.approx(590e6 / params.bands.freq(3, 0.9, 27.0, 1.8), rel=1e-9)
+    assert bench.band_centres(params)[3] == pytest.approx(635e6, rel=1e-9)
+
+
+def test_first_post_cursor_is_the_cursor_after_the_main(params):
+    assert bench.first_post_cursor_v(params) == pytest.approx(-0.017, abs=1e-6)
+
+
+# judging
+
+def test_clean_lock_passes_and_each_fault_is_named():
+    assert bench.clean_lock_checks(record()) == []
+    assert bench.clean_lock_checks(record(lock_time_us=None)) == ["never locked"]
+    assert any("checker errors" in f for f in bench.clean_lock_checks(record(checker_errors=3)))
+    assert any("no bits" in f for f in bench.clean_lock_checks(record(checker_bits=0)))
+    assert any("above 40" in f for f in bench.clean_lock_checks(record(lock_time_after_data_us=41.0)))
+    assert any("band changed" in f for f in bench.clean_lock_checks(record(band_history=[[0.0, 7], [9.0, 4], [20.0, 5]])))
+    assert any("cal_fail was raised" in f for f in bench.clean_lock_checks(record(cal_fail_history=[[0.0, 0], [2.0, 1], [14.0, 0]])))
+
+
+def test_bands_after_lock_include_the_band_held_at_lock():
+    assert bench.bands_after(record(), 14.0) == [4]
+    assert bench.bands_after(record(), 5.0) == [5, 4]
+    assert bench.bands_after(record(), 1.0) == [7, 5, 4]
+
+
+def test_cal_fail_between_needs_the_flag_over_the_whole_span():
+    history = {"cal_fail_history": [[0.0, 0], [10.0, 1], [40.0, 0], [45.0, 1]]}
+    assert bench.cal_fail_between(history, 10.0, 39.9)
+    assert not bench.cal_fail_between(history, 9.9, 30.0)
+    assert not bench.cal_fail_between(history, 30.0, 41.0)
+    assert bench.cal_fail_between(history, 46.0, 50.0)
+
+
+def test_dwell_checks_count_cycles_in_the_band_of_each_dwell():
+    good = [{"state": "coarse", "band": 7, "core_cycles": 142.5}, {"state": "coarse", "band": 6, "core_cycles": 136.0},
+            {"state": "fine", "band": 6, "core_cycles": 291.0}, {"state": "fine", "band": 5, "core_cycles": 364.0},
+            {"state": "acquire", "band": 5, "core_cycles": 182.0}]
+    assert bench.dwell_checks(record(dwells=good)) == []
+    wrong_band = copy.deepcopy(good)
+    wrong_band[2]["band"] = 5
+    assert len(bench.dwell_checks(record(dwells=wrong_band))) == 1
+    short = copy.deepcopy(good)
+    short[3]["core_cycles"] = 182.0
+    assert len(bench.dwell_checks(record(dwells=short))) == 1
+    long_coarse = copy.deepcopy(good)
+    long_coarse[1]["core_cycles"] = 272.0
+    assert len(bench.dwell_checks(record(dwells=long_coarse))) == 1
+
+
+# the RTL in closed loop
+
+def test_coarse_search_steps_down_on_slow_data(tmp_path):
+    result = harness.run({"data_rate_error": -0.1, "stop_words": 1400}, CASES / "params_tt.json",
+                         tmp_path / "coarse.json")
+    coarse = [d for d in result["dwells"] if d["state"] == "coarse"]
+    assert [d["band"] for d in coarse[:4]] == [7, 6, 5, 4]
+    assert [d["core_cycles"] for d in coarse[1:4]] == [136.0, 136.0, 136.0]
+    assert coarse[1]["length_us"] == pytest.approx(136 * 8 / 770, rel=0.02)
+    assert result["lock_time_us"] is None
+
+
+def test_ramp_figures_count_from_the_origin_only():
+    result = record(at_origin={"time_us": 24.0, "checker_errors": 5, "checker_bits": 1000,
+                               "model_bit_errors": 400, "model_checked_bits": 30000},
+                    checker_errors=7, checker_bits=3751000, model_bit_errors=402, model_checked_bits=3780000,
+                    band_history=[[0.0, 7], [9.0, 4], [30.0, 5]],
+                    lock_history=[[0.0, 0], [14.0, 1], [40.0, 0], [60.0, 1]])
+    figures = harness.since_origin(result)
+    assert figures == {"bit_errors": 2, "checked_bits": 3750000, "band_changes": 1, "lock_losses": 1,
+                       "model_bit_errors": 2, "model_checked_bits": 3750000}
+    result["lock_history"] = [[0.0, 0], [14.0, 1], [20.0, 0], [22.0, 1]]
+    assert harness.since_origin(result)["lock_losses"] == 0
+    with pytest.raises(ValueError):
+        harness.since_origin(record(at_origin=None))
+
+
+def test_training_failure_counts_as_flagged_only_when_the_flag_holds():
+    held = record(cal_fail_history=[[0.0, 0], [40.0, 1]])
+    dropped = record(cal_fail_history=[[0.0, 0], [40.0, 1], [55.0, 0]])
+    assert bench.training_failure_flagged(held)
+    assert not bench.training_failure_flagged(dropped)
+    assert not bench.training_failure_flagged(record())

@@ -1,0 +1,254 @@
+import copy
+import json
+from pathlib import Path
+
+import pytest
+
+from model.loop import PATTERN, ConditionBlend, Controls, LoopModel
+from model.params import LaneParams, PulseResponse
+
+CASES = Path(__file__).with_name("cases")
+
+
+@pytest.fixture(scope="module")
+def params():
+    return LaneParams.from_json(CASES / "params_tt.json")
+
+
+def vc1_for(params, band, freq_hz, temp_c=27.0, vdd=1.8):
+    low, high = 0.45, 1.35
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if params.bands.freq(band, middle, temp_c, vdd) < freq_hz:
+            low = middle
+        else:
+            high = middle
+    return middle
+
+
+def run(model, controls, words):
+    return [model.step_word(controls) for _ in range(words)]
+
+
+# ring
+
+@pytest.mark.parametrize("band, vc1, temp_c, vdd", [(5, 1.0, 27.0, 1.8), (2, 0.62, 105.0, 1.71), (7, 1.3, -40.0, 1.85)])
+def test_ring_runs_at_the_band_curve_at_a_fixed_vc1(params, band, vc1, temp_c, vdd):
+    model = LoopModel(params, band=band, vc1=vc1, temp_c=temp_c, vdd=vdd, data_start_s=1.0, noise=False)
+    expect = params.bands.freq(band, vc1, temp_c, vdd)
+    for out in run(model, Controls(band=band), 5):
+        assert out.duration_s == pytest.approx(4.0 / expect, rel=1e-12)
+        assert out.vc1_v == vc1
+
+    model.set_conditions(temp_c + 20.0, vdd)
+    out = model.step_word(Controls(band=band))
+    assert out.duration_s == pytest.approx(4.0 / params.bands.freq(band, vc1, temp_c + 20.0, vdd), rel=1e-12)
+
+
+def test_preset_holds_c1_and_the_ring_with_noise_on(params):
+    model = LoopModel(params, band=4, vc1=1.2, data_start_s=1.0)
+    expect = params.bands.freq(4, params.preset_v, 27.0, 1.8)
+    for out in run(model, Controls(band=4, vc_preset=True), 20):
+        assert out.vc1_v == params.preset_v
+        assert out.duration_s == pytest.approx(4.0 / expect, rel=1e-12)
+
+
+# loops
+
+def locked_tail(outs):
+    # data sampled mid-eye, so the crossings sit on ck2 and ck6
+    for out in outs:
+        assert out.slips == 0 and out.errors == 0
+        assert not (out.fact_up or out.fact_dn)
+        assert abs(out.phase_error_ui) < 0.2
+    assert abs(sum(out.phase_error_ui for out in outs) / len(outs)) < 0.12
+
+
+@pytest.mark.parametrize("error", [0.01, 0.05])
+def test_fast_data_raises_c1_and_locks(params, error):
+    start = vc1_for(params, 3, 625e6)
+    target = vc1_for(params, 3, 625e6 * (1 + error))
+    model = LoopModel(params, data_rate_error=error, band=3, vc1=start, noise=False, seed=4)
+    outs = run(model, Controls(band=3, fd_en=True), 3000)
+    locked_tail(outs[-800:])
+    assert sum(out.vc1_v for out in outs[-800:]) / 800 == pytest.approx(target, abs=0.006)
+    if error > 0.02:
+        assert sum(out.fact_up for out in outs) > 3 * sum(out.fact_dn for out in outs)
+
+
+def test_slow_data_lowers_c1_and_locks(params):
+    start = vc1_for(params, 3, 625e6)
+    target = vc1_for(params, 3, 625e6 * 0.95)
+    model = LoopModel(params, data_rate_error=-0.05, band=3, vc1=start, noise=False, seed=4)
+    outs = run(model, Controls(band=3, fd_en=True), 3000)
+    locked_tail(outs[-800:])
+    assert sum(out.vc1_v for out in outs[-800:]) / 800 == pytest.approx(target, abs=0.006)
+    assert sum(out.fact_dn for out in outs) > 3 * sum(out.fact_up for out in outs)
+
+
+def test_lock_holds_with_noise_and_jitter(params):
+    start = vc1_for(params, 3, 625e6 * 1.01)
+    model = LoopModel(params, data_rate_error=0.01, band=3, vc1=start, seed=7, jitter_rms_s=8e-12)
+    outs = run(model, Controls(band=3, fd_en=True), 2500)
+    locked_tail(outs[-1500:])
+
+
+def test_fd_pull_follows_the_bench_table(params):
+    ring = params.bands.freq(3, params.preset_v, 27.0, 1.8)
+    for error in (-0.2, -0.05, 0.05, 0.2):
+        model = LoopModel(params, data_rate_error=(1 + error) * ring / 625e6 - 1, band=3, seed=2)
+        outs = run(model, Controls(band=3, vc_preset=True, fd_en=True), 2500)
+        per_kbit = 1000.0 * model.fd_net_pull / (outs[-1].time_s / model.ui_s)
+        assert per_kbit == pytest.approx(params.fd_pull_per_kbit[error], rel=0.06)
+
+
+def test_swapped_fd_pulls_the_wrong_way(params):
+    swapped = copy.deepcopy(params)
+    swapped.fd_pull_per_kbit = {error: -pull for error, pull in params.fd_pull_per_kbit.items()}
+    start = vc1_for(params, 3, 625e6)
+    moves = {}
+    for label, table in (("right", params), ("swapped", swapped)):
+        model = LoopModel(table, data_rate_error=0.05, band=3, vc1=start, seed=4)
+        outs = run(model, Controls(band=3, fd_en=True), 200)
+        moves[label] = outs[-1].vc1_v - start
+        flags = (sum(out.fact_up for out in outs), sum(out.fact_dn for out in outs))
+        assert flags[0] > flags[1] if label == "right" else flags[1] > flags[0]
+    assert moves["right"] > 0.05
+    assert moves["swapped"] < -0.05
+
+
+def test_fd_off_leaves_c1_to_the_phase_detector(params):
+    start = vc1_for(params, 3, 625e6)
+    model = LoopModel(params, data_rate_error=0.2, band=3, vc1=start, noise=False)
+    outs = run(model, Controls(band=3, fd_en=False), 200)
+    assert any(out.fact_up for out in outs)
+    assert abs(outs[-1].vc1_v - start) < 0.02
+
+
+# decisions
+
+def matched_model(params):
+    ring = params.bands.freq(3, params.preset_v, 27.0, 1.8)
+    ui = 1.0 / (2.0 * ring)
+    # decision h at h * ui samples bit h - 1 exactly at its reference instant
+    return LoopModel(params, data_rate_error=2.0 * ring / 1.25e9 - 1.0, band=3, noise=False,
+                     jitter_rms_s=0.0, data_start_s=0.5 * ui)
+
+
+@pytest.mark.parametrize("tap_sign, tap_v", [(0, 10 * 0.00341), (1, -10 * 0.00341)])
+def test_summer_is_the_cursor_sum_less_the_tap(params, tap_sign, tap_v):
+    model = matched_model(params)
+    controls = Controls(band=3, vc_preset=True, tap=10, tap_sign=tap_sign, thr=50)
+    outs = run(model, controls, 40)
+    b = [2 * bit - 1 for bit in PATTERN]
+    checked = 0
+    for w, out in enumerate(outs[2:], start=2):
+        assert out.dout == out.sent
+        for i, value in enumerate(out.summer_v):
+            j = 8 * w + i - 1
+            expect = (0.012 * b[(j + 1) % 127] + 0.243 * b[j % 127] - 0.017 * b[(j - 1) % 127]
+                      - 0.006 * b[(j - 2) % 127] - 0.002 * b[(j - 3) % 127] - tap_v * b[(j - 1) % 127])
+            assert value == pytest.approx(expect, abs=1e-9)
+            checked += 1
+        assert out.eout == [int(out.summer_v[2 * i] > 50 * 0.0041) for i in range(4)]
+    assert checked == 304
+
+
+def test_summer_on_the_run_of_seven_ones(params):
+    run_start = next(j for j in range(127) if all(PATTERN[(j + k) % 127] for k in range(7)))
+    values = {}
+    for tap_sign in (0, 1):
+        model = matched_model(params)
+        outs = run(model, Controls(band=3, vc_preset=True, tap=10, tap_sign=tap_sign), 40)
+        summer = [v for out in outs for v in out.summer_v]
+        values[tap_sign] = summer[127 + run_start + 5 + 1]
+    assert values[0] == pytest.approx(0.012 + 0.243 - 0.017 - 0.006 - 0.002 - 0.0341, abs=1e-9)
+    assert values[1] == pytest.approx(0.012 + 0.243 - 0.017 - 0.006 - 0.002 + 0.0341, abs=1e-9)
+
+
+# window comparators
+
+@pytest.mark.parametrize("vc1, narrow, hi, lo", [
+    (1.10, True, True, False), (1.10, False, False, False),
+    (0.70, True, False, True), (0.70, False, False, False),
+    (1.40, False, True, False), (0.40, False, False, True),
+    (0.90, True, False, False), (0.90, False, False, False)])
+def test_window_comparators_watch_c1(params, vc1, narrow, hi, lo):
+    for noise in (False, True):
+        model = LoopModel(params, band=4, vc1=vc1, data_start_s=1.0, noise=noise)
+        out = model.step_word(Controls(band=4, vc_narrow=narrow))
+        assert (out.vc_hi, out.vc_lo) == (hi, lo)
+
+
+# conditions
+
+def test_condition_weights_blend_temperature_and_supply():
+    conditions = [(27.0, 1.8), (-40.0, 1.8), (105.0, 1.8), (27.0, 1.71), (27.0, 1.89)]
+    blend = ConditionBlend(conditions, 27.0, 1.8)
+    assert blend.weights(66.0, 1.845) == pytest.approx([0.0, 0.0, 0.5, 0.0, 0.5])
+    assert blend.weights(-40.0, 1.71) == pytest.approx([-1.0, 1.0, 0.0, 1.0, 0.0])
+    assert blend.weights(1.0, 1.8) == pytest.approx([1 - 26 / 67, 26 / 67, 0.0, 0.0, 0.0])
+    assert ConditionBlend(conditions[:1], 27.0, 1.8).weights(80.0, 1.7) == [1.0]
+    hot_corner = ConditionBlend(conditions + [(100.0, 1.8)], 100.0, 1.8)
+    assert hot_corner.weights(100.0, 1.755) == pytest.approx([-0.5, 0.0, 0.0, 0.5, 0.0, 1.0])
+    with pytest.raises(ValueError):
+        ConditionBlend(conditions[1:], 27.0, 1.8)
+    with pytest.raises(ValueError):
+        ConditionBlend(conditions + [(105.0, 1.8)], 27.0, 1.8)
+
+
+def test_pulse_moves_with_temperature(params):
+    hot = copy.deepcopy(params)
+    warm = hot.pulse[0]
+    hot.pulse.append(PulseResponse(phases_ui=warm.phases_ui, precursors=warm.precursors,
+                                   cursors_v=[[0.8 * c for c in row] for row in warm.cursors_v],
+                                   temp_c=105.0, vdd_v=1.8))
+    model = LoopModel(hot)
+    cold = model.signal_v(200, 0.0)
+    model.set_conditions(66.0, 1.8)
+    assert model.signal_v(200, 0.0) == pytest.approx(0.9 * cold, rel=1e-12)
+    model.set_conditions(150.0, 1.8)
+    assert model.signal_v(200, 0.0) == pytest.approx(0.8 * cold, rel=1e-12)
+
+
+# inputs that must fail
+
+def test_garbled_params_file_raises(tmp_path, params):
+    text = (CASES / "params_tt.json").read_text()
+    broken = tmp_path / "broken.json"
+    broken.write_text(text[: len(text) // 2])
+    with pytest.raises(ValueError):
+        LaneParams.from_json(broken)
+    raw = json.loads(text)
+    del raw["bands"]
+    broken.write_text(json.dumps(raw))
+    with pytest.raises(ValueError):
+        LaneParams.from_json(broken)
+    with pytest.raises(FileNotFoundError):
+        LaneParams.from_json(tmp_path / "absent.json")
+
+
+@pytest.mark.parametrize("garble", ["short_row", "narrow_phases", "one_pull", "band_missing", "negative_pump",
+                                    "wide_fd_window"])
+def test_params_the_model_cannot_run_from_raise(params, garble):
+    bad = copy.deepcopy(params)
+    if garble == "short_row":
+        bad.pulse[0].cursors_v[3] = bad.pulse[0].cursors_v[3][:-1]
+    elif garble == "narrow_phases":
+        bad.pulse[0].phases_ui = [p * 0.5 for p in bad.pulse[0].phases_ui]
+    elif garble == "one_pull":
+        bad.fd_pull_per_kbit = {0.05: 45.6}
+    elif garble == "band_missing":
+        bad.bands.bands = [0, 1, 2, 3, 4, 5, 6, 9]
+    elif garble == "negative_pump":
+        bad.i_pd_dn_a = -15e-6
+    elif garble == "wide_fd_window":
+        bad.fd_window_s = (-500e-12, 400e-12)
+    with pytest.raises(ValueError):
+        LoopModel(bad)
+
+
+def test_band_out_of_range_raises(params):
+    model = LoopModel(params)
+    with pytest.raises(ValueError):
+        model.step_word(Controls(band=8))
