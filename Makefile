@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/grulock.toml
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv test lane lane-phase-offset signoff channel-plot benches clean
+.PHONY: all venv test lane lane-phase-offset lane-vctrl-offset ramp-edges signoff channel-plot benches clean
 
 all: test
 
@@ -28,6 +28,15 @@ lane: venv
 lane-phase-offset: venv
 	LANE_PHASE_OFFSET_UI=0.5 signoff sim $(CONFIG) lane --corner tt
 
+# the design review's R4 case: C1 handed over 1% off
+lane-vctrl-offset: venv
+	LANE_VCTRL_OFFSET_PCT=1 signoff sim $(CONFIG) lane --corner tt
+
+# the design review's R3 case: the ramp's supply step with a sharp and a slow edge
+ramp-edges: venv
+	RAMP_STEP_EDGE_S=0 signoff sim $(CONFIG) ramp --corner tt
+	RAMP_STEP_EDGE_S=1e-6 signoff sim $(CONFIG) ramp --corner tt
+
 signoff: venv
 	signoff run $(CONFIG)
 
@@ -38,6 +47,6 @@ clean:
 	rm -rf build
 
 # every block bench at the typical corner, for the datasheet
-BLOCK_BENCHES := bias rx_input ctle dfe_summer thr_dac slicer_timing dbuf vco bbpd cp cp_pulse dqfd fd_pull deser
+BLOCK_BENCHES := bias rx_input ctle dfe_summer thr_dac slicer_timing dbuf vco vco_drift bbpd cp cp_pulse dqfd fd_pull deser
 benches: venv
 	signoff sim $(CONFIG) $(BLOCK_BENCHES) --corner tt

@@ -1,5 +1,4 @@
 Grulock bias reference bench
-.param vdd=1.8
 
 * supply ramps 0 to vdd in 1 us to check start-up
 Vdd vdd 0 pwl(0 0 1u {vdd})

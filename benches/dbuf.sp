@@ -1,5 +1,4 @@
 Grulock data buffer delay and duty
-.param vdd=1.8
 * amp is half the differential swing, 0.05 gives +-100 mV
 .param amp=0.05
 

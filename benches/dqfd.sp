@@ -1,5 +1,5 @@
 * dqfd silent window against the lock point
-.param vdd=1.8 off=0
+.param off=0
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0

@@ -1,5 +1,5 @@
 * dqfd pull against a data rate error, PRBS7
-.param vdd=1.8 err=0.05 fbit={1.25e9*(1+err)}
+.param err=0.05 fbit={1.25e9*(1+err)}
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0

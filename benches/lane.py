@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Whole transistor lane: PRBS7 from the bench transmitter through the channel, pads to word.
 
-Runs under signoff as the command bench `lane` (it reads SIGNOFF_HEADER, SIGNOFF_NETLIST,
-SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_CORNER) and prints its figures as name = number.
+The lane starts from the band, codes and C1 voltage that the logic found on the model at the same
+corner, so the bench first runs the block decks and the logic around the loop model.
 """
 
+import json
 import os
 import sys
 from pathlib import Path
@@ -14,7 +15,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import channel, measure, prbs, spice  # noqa: E402
+from benches import bringup, train  # noqa: E402
+from model import channel, eye, measure, prbs, spice  # noqa: E402
 
 UI = 800e-12
 PERIOD = 2 * UI
@@ -23,27 +25,13 @@ CHECK_BITS = 127
 TAIL_BITS = 40
 TX_SWING = 0.4          # each side, behind 50 ohm: 1.6 Vppd open, 800 mVppd into 100 ohm
 TX_EDGE = 80e-12 / 0.6  # 20 to 80% in 80 ps with linear edges
-TARGET_HZ = 0.5 / UI
-# Estimated from the pump's 15 uA, Rz, C1 and the VCO's gain: the BBPD's proportional step alone
-# moves the ring about 2%, and its integral path pulls 0.3% in about 13 bits, well inside the
-# settling bits.
-TUNE_TOLERANCE = 3e-3
 # Where ngspice finds no operating point with the ring kicked and C1 held, a 1 mV step of the held
 # voltage, 0.04% of frequency, gives Newton another start (a second resort: see the kick in deck())
 OP_TRIES = 3
 OP_STEP_V = 1e-3
-KVCO_GUESS = 250e6
 IDLE_SETTLE = 9.6e-9    # ring start-up from its kick: at tt its period is within 0.05% by 8 ns
 DESER_LATENCY = 12e-9   # decision to word at clk_word, rough, for the alignment window
-# The equalised data crossings lead the channel's pulse peak less half a UI by this much: the lane
-# at tt measured its first crossings 0.21 UI ahead of ck2 without it.
-EDGE_LEAD = 130e-12
-
-# Start codes, chosen from the block benches at tt until the model and the logic hand them over
-START_BAND = 3
-START_VCTRL = 0.90
-TAP_CODE = 16
-THR_CODE = 24
+APERTURE_POINTS = 7
 
 OUTPUTS = [f"dout{i}" for i in range(8)] + [f"eout{i}" for i in range(4)] + [
     "fact_up", "fact_dn", "clk_word", "clk_core", "vc_hi", "vc_lo"]
@@ -64,8 +52,8 @@ def code_sources(name, value, bits, vdd):
     return "".join(f"V{name}{i} {name}{i} 0 {vdd if (value >> i) & 1 else 0}\n" for i in range(bits))
 
 
-def deck(vdd, band, vctrl, tx_pwl, tstop, tstart, saved, out, title):
-    ports = (["padp", "padn", "band0", "band1", "band2"] + [f"tap{i}" for i in range(6)]
+def deck(vdd, start, vctrl, tx_pwl, tstop, tstart, saved, out, title):
+    ports = (["padp", "padn", "band0", "band1", "band2"] + [f"tap{i}" for i in range(6)] + ["tap_sign"]
              + [f"thr{i}" for i in range(6)] + ["vc_preset", "vc_narrow", "fd_en"] + OUTPUTS[:16]
              + ["vc_hi", "vc_lo"] + [f"ck{i}" for i in range(8)] + ["vdd", "0"])
     text = [f"* {title}\n", spice.header_from_env(), f".include {ROOT}/circuits/lane.sp\n",
@@ -79,9 +67,10 @@ def deck(vdd, band, vctrl, tx_pwl, tstop, tstart, saved, out, title):
             text.append(f"Vtx{leg} tx{leg}s 0 pwl({pairs})\n")
         text.append(f"Rtx{leg} tx{leg}s tx{leg} 50\n")
     text.append("Xch txp txn padp padn channel\n")
-    text.append(code_sources("band", band, 3, vdd))
-    text.append(code_sources("tap", TAP_CODE, 6, vdd))
-    text.append(code_sources("thr", THR_CODE, 6, vdd))
+    text.append(code_sources("band", start["band"], 3, vdd))
+    text.append(code_sources("tap", start["tap"], 6, vdd))
+    text.append(f"Vtap_sign tap_sign 0 {vdd if start['tap_sign'] else 0}\n")
+    text.append(code_sources("thr", start["thr"], 6, vdd))
     text.append(f"Vpreset vc_preset 0 0\nVnarrow vc_narrow 0 0\nVfden fd_en 0 {vdd}\n")
     text.append("Xlane " + " ".join(ports) + " lane\n")
     for n in OUTPUTS:
@@ -101,9 +90,9 @@ def deck(vdd, band, vctrl, tx_pwl, tstop, tstart, saved, out, title):
     return "".join(text)
 
 
-def idle_run(folder, vdd, band, vctrl):
-    """Lane with the transmitter idle, started afresh: the ring's frequency at this band and control
-    voltage with the lane's own loads, and its ck2 edges after IDLE_SETTLE.
+def idle_run(folder, vdd, start, vctrl):
+    """Lane with the transmitter idle, started afresh: the ring's frequency at the handed-over band
+    and control voltage with the lane's own loads, and its ck2 edges after IDLE_SETTLE.
 
     The main run starts from the same state, so its ring keeps these edges until the data arrive.
     Where ngspice finds no operating point, the held voltage steps by OP_STEP_V, at most OP_TRIES
@@ -112,11 +101,11 @@ def idle_run(folder, vdd, band, vctrl):
     tstop = IDLE_SETTLE + 6 * PERIOD
     for attempt in range(OP_TRIES):
         try:
-            spice.run(deck(vdd, band, vctrl, None, tstop, IDLE_SETTLE, ["v(ck0)", "v(ck2)"], "idle.txt",
+            spice.run(deck(vdd, start, vctrl, None, tstop, IDLE_SETTLE, ["v(ck0)", "v(ck2)"], "idle.txt",
                            "lane, transmitter idle"), folder, "idle")
             break
         except spice.OperatingPointError:
-            log(f"no operating point at band {band}, vctrl {vctrl:.4f} V")
+            log(f"no operating point at band {start['band']}, vctrl {vctrl:.4f} V")
             if attempt + 1 == OP_TRIES:
                 raise
             vctrl += OP_STEP_V
@@ -128,50 +117,32 @@ def idle_run(folder, vdd, band, vctrl):
     return vctrl, freq, ck2
 
 
-def tune(folder, vdd, target):
-    """Band and control voltage that put the ring within TUNE_TOLERANCE of target, measured on
-    the idle lane (a secant search on vctrl, stepping the band at the ends of its range)."""
-    band, vctrl = START_BAND, START_VCTRL
-    history = []
-    for attempt in range(8):
-        vctrl, freq, ck2 = idle_run(folder, vdd, band, vctrl)
-        history.append((band, vctrl, freq))
-        log(f"idle run {attempt}: band {band} vctrl {vctrl:.4f} V ring {freq / 1e6:.3f} MHz")
-        error = freq / target - 1
-        if abs(error) < TUNE_TOLERANCE:
-            return band, vctrl, freq, ck2
-        same = [h for h in history if h[0] == band]
-        if len(same) >= 2 and same[-1][1] != same[-2][1]:
-            slope = (same[-1][2] - same[-2][2]) / (same[-1][1] - same[-2][1])
-        else:
-            slope = KVCO_GUESS
-        if slope <= 0:
-            raise ValueError(f"ring frequency does not rise with vctrl (slope {slope:g} Hz/V)")
-        vctrl = vctrl + (target - freq) / slope
-        if vctrl > 1.35:
-            band, vctrl = band + 1, 0.9
-        elif vctrl < 0.45:
-            band, vctrl = band - 1, 0.9
-        if not 0 <= band <= 7:
-            raise ValueError(f"no band reaches {target / 1e6:.1f} MHz")
-    raise ValueError(f"ring not within {TUNE_TOLERANCE:.1%} of {target / 1e6:.1f} MHz after {attempt + 1} runs")
-
-
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/runs/lane"))
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = bringup.run_folder("lane")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     phase_offset_ui = float(os.environ.get("LANE_PHASE_OFFSET_UI", "0"))
-    freq_offset = float(os.environ.get("LANE_FREQ_OFFSET_PCT", "0")) / 100
+    vctrl_offset = float(os.environ.get("LANE_VCTRL_OFFSET_PCT", "0")) / 100
+
+    # the logic's start on the model at this corner
+    model_folder = folder / "model"
+    model_folder.mkdir(exist_ok=True)
+    params, params_json = bringup.corner_params(model_folder)
+    record = bringup.closed_loop({"train": train.SCENARIO}, params_json, model_folder)["train"]
+    if record["track_time_us"] is None:
+        raise ValueError("the logic never reached Track on the model, so there is no start to hand over")
+    start = train.handover(params, record)
+    (folder / "handover.json").write_text(json.dumps(start, indent=1))
+    log(f"handed over: band {start['band']}, tap {'-' if start['tap_sign'] else '+'}{start['tap']}, "
+        f"thr {start['thr']}, C1 {start['vc1_v']:.4f} V, phase {start['phase_ui']:+.3f} UI")
 
     channel.write_subckt(folder / "channel.sp")
     flight = channel.flight_time(UI, edge=TX_EDGE)
+    vctrl, ring_idle, ck2 = idle_run(folder, vdd, start, start["vc1_v"] * (1 + vctrl_offset))
+    log(f"idle ring {ring_idle / 1e6:.3f} MHz, model {start['ring_hz'] / 1e6:.3f} MHz")
 
-    band, vctrl, ring_start, ck2 = tune(folder, vdd, TARGET_HZ * (1 + freq_offset))
-
-    # the transmitter start that puts the first bit boundary on a settled ck2 edge, the first such
-    # edge late enough for the transmitter to start at or after zero
-    starts = ck2 - flight + EDGE_LEAD + phase_offset_ui * UI
+    # the transmitter start that puts the model's sampling phase of the first bit on a ck0 edge,
+    # half a UI before a settled ck2 edge, the first such edge late enough for a start at or after zero
+    starts = ck2 - 0.5 * UI - params.summer_peak_delay_s - (start["phase_ui"] + phase_offset_ui) * UI
     starts = starts[starts >= 0]
     if len(starts) == 0:
         raise ValueError("no ck2 edge in the idle window lets the transmitter start at or after zero")
@@ -181,22 +152,40 @@ def main():
     tx = prbs.nrz_pwl(sent, UI, TX_EDGE, TX_SWING, start=t_tx, idle=0.0)
     t_arrive = t_tx + flight
     tstop = t_arrive + n_bits * UI
-    log(f"band {band}, vctrl {vctrl:.4f} V, ring {ring_start / 1e6:.3f} MHz, transmitter starts at "
-        f"{t_tx * 1e9:.3f} ns, first bit at the pads at {t_arrive * 1e9:.3f} ns, stop {tstop * 1e9:.1f} ns")
+    log(f"transmitter starts at {t_tx * 1e9:.3f} ns, first bit at the pads at {t_arrive * 1e9:.3f} ns, "
+        f"stop {tstop * 1e9:.1f} ns")
 
-    spice.run(deck(vdd, band, vctrl, tx, tstop, 0.0, SAVED, "lane.txt", "lane, PRBS7 through the channel"),
+    spice.run(deck(vdd, start, vctrl, tx, tstop, 0.0, SAVED, "lane.txt", "lane, PRBS7 through the channel"),
               folder, "lane")
     t, cols = spice.read_wrdata(folder / "lane.txt", len(SAVED))
     wave = {name: cols[:, k] for k, name in enumerate(SAVED)}
-    figures = evaluate(t, wave, sent, vdd, t_arrive, ring_start)
+    figures = evaluate(t, wave, sent, vdd, t_arrive, ring_idle, aperture_s=params.aperture_s,
+                       first_peak=t_tx + params.summer_peak_delay_s)
+
+    # the model's noiseless eye over the slicer's aperture, at the lane's tap and sampling phase
+    pulse = params.pulse_at(params.temp_c, params.vdd_v)
+    tap_v = eye.tap_value(start["tap"], start["tap_sign"], params.tap_step_v)
+    window = eye.aperture_window(figures["phase_ui"], *params.aperture_s)
+    model_eye, _ = eye.eye_worst(pulse, tap_v, window)
+    figures["model_eye_aperture_mv"] = model_eye * 1e3
+    figures["eye_agreement_pct"] = abs(model_eye * 1e3 / figures["eye_aperture_mv"] - 1) * 100
+    figures["model_dither_pp_ps"] = start["dither_pp_ui"] * UI * 1e12
+    figures["model_phase_ui"] = start["phase_ui"]
+
     figures["sim_bits"] = n_bits
-    figures["band"] = band
+    figures["band"] = start["band"]
+    figures["tap_signed"] = -start["tap"] if start["tap_sign"] else start["tap"]
+    figures["thr"] = start["thr"]
     figures["vctrl_start_v"] = vctrl
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    figures["ring_model_mhz"] = params.bands.freq(start["band"], vctrl, params.temp_c, params.vdd_v) / 1e6
+    figures["ring_model_error_pct"] = (figures["ring_model_mhz"] / figures["ring_start_mhz"] - 1) * 100
+    bringup.print_figures(figures)
 
 
-def evaluate(t, wave, sent, vdd, t_arrive, ring_start):
+def evaluate(t, wave, sent, vdd, t_arrive, ring_start, aperture_s=None, first_peak=None):
+    """Figures of a lane run. aperture_s, a (start, end) window against each sampling edge, reads the
+    eye as the worst over the slicer's aperture; first_peak, the time of the first sent bit's peak at
+    the even summer, gives the sampling phase against it."""
     mid = vdd / 2
     settle_end = t_arrive + SETTLE_BITS * UI
     check_end = settle_end + CHECK_BITS * UI
@@ -226,16 +215,38 @@ def evaluate(t, wave, sent, vdd, t_arrive, ring_start):
     lag, _ = measure.align(bits[first_live:], sent, CHECK_BITS, lags=range(expect - 12, expect + 13))
     sent_index = np.arange(len(bits)) - first_live + lag
 
-    # inner eye at each summer's sampling instants over the checked bits
+    # inner eye at each summer's sampling instants over the checked bits, and over the aperture
     checked = (sent_index >= SETTLE_BITS) & (sent_index < SETTLE_BITS + CHECK_BITS)
-    eyes = []
+    parities = np.array([d[3] for d in decisions])
+    summers = {0: wave["v(xlane.sumep)-v(xlane.sumen)"], 1: wave["v(xlane.sumop)-v(xlane.sumon)"]}
+    offsets = np.unique(np.r_[0.0, np.linspace(*aperture_s, APERTURE_POINTS)]) if aperture_s else np.zeros(1)
+    eyes = np.empty((len(offsets), 2))
     for parity in (0, 1):
-        pick = checked & (np.array([d[3] for d in decisions]) == parity)
-        values = np.array([d[2] for d in decisions])[pick]
-        eyes.append(measure.eye_height(values, sent[sent_index[pick]]) * 1e3)
-    fig["eye_even_mv"], fig["eye_odd_mv"] = eyes
-    fig["eye_height_mv"] = min(eyes)
+        pick = checked & (parities == parity)
+        for k, offset in enumerate(offsets):
+            values = np.interp(times[pick] + offset, t, summers[parity])
+            eyes[k, parity] = measure.eye_height(values, sent[sent_index[pick]]) * 1e3
+    edge = int(np.argmin(np.abs(offsets)))
+    fig["eye_even_mv"], fig["eye_odd_mv"] = eyes[edge]
+    fig["eye_edge_mv"] = eyes[edge].min()
+    fig["eye_aperture_mv"] = eyes.min()
+    fig["eye_height_mv"] = fig["eye_aperture_mv"]
+    fig["eye_dip_pct"] = (1 - fig["eye_aperture_mv"] / fig["eye_edge_mv"]) * 100
     fig["slicer_errors"] = int(np.count_nonzero(bits[checked] != sent[sent_index[checked]]))
+
+    # cursors on the current and three previous bits, at the summers (with the tap) and the CTLE
+    first = sent_index[checked][0]
+    if not np.array_equal(sent_index[checked], np.arange(first, first + np.count_nonzero(checked))) or first < 3:
+        raise ValueError("the checked decisions are not one unbroken run of bits")
+    history = sent[first - 3:first + np.count_nonzero(checked)]
+    samples = np.array([d[2] for d in decisions])[checked]
+    ctle = np.interp(times[checked], t, wave["v(xlane.ctlep)-v(xlane.ctlen)"])
+    for name, values in (("summer", samples), ("ctle", ctle)):
+        cursors, _ = measure.fit_cursors(values, history)
+        fig[f"{name}_main_mv"], fig[f"{name}_post1_mv"] = cursors[0] * 1e3, cursors[1] * 1e3
+        fig[f"{name}_post2_mv"] = cursors[2] * 1e3
+    if first_peak is not None:
+        fig["phase_ui"] = float(np.mean((times[checked] - first_peak - sent_index[checked] * UI) / UI))
 
     # deserialised words against the slicer decisions, in a window narrower than a PRBS period
     lines = [wave[f"v(dout{i})"] for i in range(8)]
@@ -273,10 +284,12 @@ def evaluate(t, wave, sent, vdd, t_arrive, ring_start):
         high = np.interp(grid, t, wave[node]) > mid
         fig[name] = float(np.mean(high) * 16)
 
-    # ring frequency while checking, against the start
+    # ring frequency while checking, against the start, and its time-interval error
     keep = (t >= settle_end) & (t <= check_end)
     fig["ring_mhz"] = measure.ring_frequency(t[keep], wave["v(ck0)"][keep]) / 1e6
     fig["ring_start_mhz"] = ring_start / 1e6
+    ck0 = measure.crossings(t[keep], wave["v(ck0)"][keep], mid)
+    fig["tie_pp_ps"], fig["tie_rms_ps"] = (x * 1e12 for x in measure.time_interval_error(ck0, PERIOD))
 
     # phase of the first data crossings at the CTLE output against ck2 and ck6
     crossings = np.sort(np.concatenate([

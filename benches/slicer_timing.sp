@@ -1,6 +1,7 @@
-* slicer clock to q, supply current and threshold ratio
+* slicer clock to q, supply current, kickback, threshold gain and aperture
 .param vcm=1.3 tstep=1.6n t0=1.6n
 .param amp=10m rlo=0 rhi=0 thcm=0 thd=0 rsrc=50
+.param sa=0 sd=0 sdel=0 svern=0
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -12,8 +13,11 @@ Rclk clksrc clk 50
 * alternating +-amp flips the decision every cycle, the ramp finds the threshold
 Vsqp sqp 0 PULSE({vcm-amp/2} {vcm+amp/2} {t0+tstep/2} 50p 50p {tstep-50p} {2*tstep})
 Vsqn sqn 0 PULSE({vcm+amp/2} {vcm-amp/2} {t0+tstep/2} 50p 50p {tstep-50p} {2*tstep})
-Vrampp inpsrc sqp PWL(0 {rlo/2} {t0} {rlo/2} {t0+80*tstep} {rhi/2})
-Vrampn innsrc sqn PWL(0 {-rlo/2} {t0} {-rlo/2} {t0+80*tstep} {-rhi/2})
+* a step from sd-sa to sd+sa that comes svern later against the clock in every cycle
+Vstepp stepp sqp PULSE({(sd-sa)/2} {(sd+sa)/2} {t0+sdel} 20p 20p 880p {tstep+svern})
+Vstepn stepn sqn PULSE({(sa-sd)/2} {-(sd+sa)/2} {t0+sdel} 20p 20p 880p {tstep+svern})
+Vrampp inpsrc stepp PWL(0 {rlo/2} {t0} {rlo/2} {t0+80*tstep} {rhi/2})
+Vrampn innsrc stepn PWL(0 {-rlo/2} {t0} {-rlo/2} {t0+80*tstep} {-rhi/2})
 Rinp inpsrc inp {rsrc}
 Rinn innsrc inn {rsrc}
 
@@ -58,11 +62,11 @@ meas tran kmax max kick from=9.5n to=10.4n > /dev/null
 let kickback_mv = kmax
 print kickback_mv
 
-* threshold 100 mV at 1.3 V, input ramp 20 to 80 mV over 80 cycles
+* threshold 100 mV at 1.3 V, input ramp 70 to 130 mV over 80 cycles
 alterparam amp=0
 alterparam rsrc=50
-alterparam rlo=20m
-alterparam rhi=80m
+alterparam rlo=70m
+alterparam rhi=130m
 alterparam thcm=1.3
 alterparam thd=100m
 reset
@@ -70,9 +74,54 @@ tran 2p 133n
 let vhalf = v(vdd)[0]/2
 meas tran tswitch when v(q)=$&vhalf rise=1 from=3n > /dev/null
 let edge = floor((tswitch - 1.6n)/1.6n)
-let thr_offset_mv = 20 + 0.75*edge - 0.375
+let thr_offset_mv = 70 + 0.75*edge - 0.375
 let thr_ratio = thr_offset_mv/100
 print thr_offset_mv
 print thr_ratio
+
+* threshold 600 mV, about the DAC's full scale, input ramp 510 to 690 mV
+alterparam rlo=510m
+alterparam rhi=690m
+alterparam thd=600m
+reset
+tran 2p 133n
+let vhalf = v(vdd)[0]/2
+meas tran tswitch when v(q)=$&vhalf rise=1 from=3n > /dev/null
+let edge = floor((tswitch - 1.6n)/1.6n)
+let thr_full_mv = 510 + 2.25*edge - 1.125
+let thr_full_ratio = thr_full_mv/600
+print thr_full_mv
+print thr_full_ratio
+
+* aperture: a 40 mV step comes 2 ps later in each cycle, from 100 ps before the clock's
+* midpoint, on an offset of +16 mV and then -16 mV. The decision turns negative once less
+* than 10% (then 90%) of the slicer's weight falls after the step, so the two turning points
+* bound the window that holds 80% of it.
+alterparam rlo=0
+alterparam rhi=0
+alterparam thcm=0
+alterparam thd=0
+alterparam sa=20m
+alterparam sd=16m
+alterparam sdel=-110p
+alterparam svern=2p
+reset
+tran 2p 168n
+let vhalf = v(vdd)[0]/2
+meas tran tlate when v(q)=$&vhalf fall=1 from=2.4n > /dev/null
+let late = floor((tlate - 1.6n)/1.6n)
+set late = $&late
+alterparam sd=-16m
+reset
+tran 2p 168n
+let vhalf = v(vdd)[0]/2
+meas tran tearly when v(q)=$&vhalf fall=1 from=2.4n > /dev/null
+let early = floor((tearly - 1.6n)/1.6n)
+let aperture_start_ps = -100 + 2*(early - 0.5)
+let aperture_end_ps = -100 + 2*($late - 0.5)
+let aperture_ps = aperture_end_ps - aperture_start_ps
+print aperture_start_ps
+print aperture_end_ps
+print aperture_ps
 .endc
 .end

@@ -13,9 +13,9 @@ Vt5 thr5 0 dc 0 pwl(0 0 10n 0 10.06n {vdd})
 
 X1 thr0 thr1 thr2 thr3 thr4 thr5 thp thn ib vdd vss thr_dac
 
-* threshold pair gates of the error slicer, estimated until its cell settles
-Clp thp 0 5f
-Cln thn 0 5f
+* threshold pair gates of the error slicer, 10/0.3 with overlaps
+Clp thp 0 30f
+Cln thn 0 30f
 
 .control
 op

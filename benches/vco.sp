@@ -1,10 +1,17 @@
-* vco: band curves over vctrl, 40 fF on every phase
+* vco: band curves over vctrl, fed by the bias block, with the lane's clock loads
 .param vc=0.9 b0=0 b1=0 b2=0
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-* bias block mirror output
-Iib vdd ib 20u
+
+* reference, the other outputs into diode loads as in the bias bench
+Xbias ib_ctle ib_sum0 ib_sum1 ib_thr ib_dbuf ib_cp ib_vco vdd vss bias
+XLib_ctle ib_ctle ib_ctle vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLib_sum0 ib_sum0 ib_sum0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLib_sum1 ib_sum1 ib_sum1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLib_thr ib_thr ib_thr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLib_dbuf ib_dbuf ib_dbuf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLib_cp ib_cp ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * loop filter node and static band code
 Vctrl vctrl 0 {vc}
@@ -12,20 +19,28 @@ Vb0 band0 0 {b0*vdd}
 Vb1 band1 0 {b1*vdd}
 Vb2 band2 0 {b2*vdd}
 
-Xvco vctrl band0 band1 band2 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ib vdd vss vco
+Xvco vctrl band0 band1 band2 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ib_vco vdd vss vco
 
-* lane loads are 10 to 40 fF, so every phase gets the heaviest
-C0 ck0 0 40f
-C1 ck1 0 40f
-C2 ck2 0 40f
-C3 ck3 0 40f
-C4 ck4 0 40f
-C5 ck5 0 40f
-C6 ck6 0 40f
-C7 ck7 0 40f
+* lane clock loads, wires and the consumers' gate charge
+Cw_ck0 ck0 vss 15f
+Cg_ck0 ck0 vss 103.5f  $ slicers D0 and ER, bbpd, deser
+Cw_ck1 ck1 vss 10f
+Cg_ck1 ck1 vss 5.5f  $ dqfd
+Cw_ck2 ck2 vss 10f
+Cg_ck2 ck2 vss 46.5f  $ slicer E0, dqfd
+Cw_ck3 ck3 vss 10f
+Cg_ck3 ck3 vss 2.5f  $ dqfd
+Cw_ck4 ck4 vss 15f
+Cg_ck4 ck4 vss 56f  $ slicer D1, bbpd, dqfd, deser
+Cw_ck5 ck5 vss 5f
+Cw_ck6 ck6 vss 10f
+Cg_ck6 ck6 vss 44f  $ slicer E1
+Cw_ck7 ck7 vss 5f
 
-* kick the first stage so the ring leaves its balanced point
-.ic v(xvco.a1)={vdd} v(xvco.b1)={vdd-0.5}
+* The first stage is kicked so the ring leaves its balanced point. The reference's start-up node
+* is held low for the operating point only: below about -10 C the start-up clamps the reference
+* near 1 uA, and ngspice's operating point lands there.
+.ic v(xvco.a1)={vdd} v(xvco.b1)={vdd-0.5} v(xbias.kick)=0
 .save v(ck0) v(ck4) i(vdd)
 
 .control

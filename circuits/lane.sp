@@ -1,5 +1,5 @@
 * Grulock lane: the leaves wired together, included by the lane decks
-.subckt lane padp padn band0 band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 thr0 thr1 thr2 thr3 thr4 thr5
+.subckt lane padp padn band0 band1 band2 tap0 tap1 tap2 tap3 tap4 tap5 tap_sign thr0 thr1 thr2 thr3 thr4 thr5
 + vc_preset vc_narrow fd_en dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 eout0 eout1 eout2 eout3
 + fact_up fact_dn clk_word clk_core vc_hi vc_lo ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vdd vss
 
@@ -9,8 +9,8 @@ xbias ib_ctle ib_sum0 ib_sum1 ib_thr ib_dbuf ib_cp ib_vco vdd vss bias
 
 * equaliser
 xctle padp padn ctlep ctlen ib_ctle vdd vss ctle
-xsume ctlep ctlen d1q d1qb tap0 tap1 tap2 tap3 tap4 tap5 sumep sumen ib_sum0 vdd vss dfe_summer
-xsumo ctlep ctlen d0q d0qb tap0 tap1 tap2 tap3 tap4 tap5 sumop sumon ib_sum1 vdd vss dfe_summer
+xsume ctlep ctlen d1q d1qb tap0 tap1 tap2 tap3 tap4 tap5 tap_sign sumep sumen ib_sum0 vdd vss dfe_summer
+xsumo ctlep ctlen d0q d0qb tap0 tap1 tap2 tap3 tap4 tap5 tap_sign sumop sumon ib_sum1 vdd vss dfe_summer
 xthr thr0 thr1 thr2 thr3 thr4 thr5 thp thn ib_thr vdd vss thr_dac
 
 * slicers

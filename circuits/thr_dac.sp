@@ -4,10 +4,14 @@
 * loads
 * The 63-unit offset in thn and the steered code units keep 126 uA in the shared resistor at every
 * code, so the common mode stays put while thp-thn runs from 0 to 2 R times the code current.
-XRC1 vdd com vss sky130_fd_pr__res_high_po w=1 l=10.75    $ pair gives R/2 shared
-XRC2 vdd com vss sky130_fd_pr__res_high_po w=1 l=10.75
-XRP com thp vss sky130_fd_pr__res_high_po w=1 l=10.75    $ 4k, 8 mV per code
-XRN com thn vss sky130_fd_pr__res_high_po w=1 l=10.75    $ 4k, 8 mV per code
+* Every resistor is one 1.55k unit, so the common mode keeps tracking the summer's loads.
+XRC vdd com vss sky130_fd_pr__res_high_po w=2 l=8.25    $ shared unit, 195 mV at 126 uA
+XRP1 com thpa vss sky130_fd_pr__res_high_po w=2 l=8.25    $ three units, 4.65k, 9.4 mV per code
+XRP2 thpa thpb vss sky130_fd_pr__res_high_po w=2 l=8.25
+XRP3 thpb thp vss sky130_fd_pr__res_high_po w=2 l=8.25
+XRN1 com thna vss sky130_fd_pr__res_high_po w=2 l=8.25
+XRN2 thna thnb vss sky130_fd_pr__res_high_po w=2 l=8.25
+XRN3 thnb thn vss sky130_fd_pr__res_high_po w=2 l=8.25
 
 * bias
 XMB ib ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=20    $ 20 units, 1 uA each
@@ -58,6 +62,10 @@ XMIN5 thrb5 thr5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 Cw_thp thp vss 5f    $ run to the error slicer
 Cw_thn thn vss 5f
 Cw_com com vss 2f
+Cw_thpa thpa vss 1f
+Cw_thpb thpb vss 1f
+Cw_thna thna vss 1f
+Cw_thnb thnb vss 1f
 Cw_celloff celloff vss 2f
 Cw_ib ib vss 5f
 Cw_cell0 cell0 vss 1f

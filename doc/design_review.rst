@@ -4,7 +4,9 @@ Design review
 The plan was read by reviewers who had no part in it and were given only the requirements and the
 plan. They worked concrete cases through it by hand and with small phase models, and reported the
 faults below, each with its failing case. A second reading of the plan and the specification
-added cases S1 to S5. The plan was fixed as the table says, and no requirement was eased.
+added cases S1 to S5. The first transistor lane was then read against the plan's next stage (logic,
+model, hand-over and run budget), which added L1 to L8, and design work found D1 and D2. The plan
+was fixed as the table says, and no requirement was eased.
 
 "Built" means the named test or run exists and is run; "pending" means it stands in
 ``signoff/pending`` until the part it needs is built.
@@ -25,24 +27,24 @@ added cases S1 to S5. The plan was fixed as the table says, and no requirement w
      - Blocks lock_time
      - Coarse search from band 7 down on the transition density of the recovered bits (step down
        while below 0.42), then a fine search on the frequency detector with steps both ways.
-     - Model lock_time at ss and ff with +-10% data; a logic case with the ring 50% slow.
-       Pending (model and logic).
+     - Built: ``acquire`` (row lock_time) at every corner with +-10% data; logic case
+       ``slow_start`` with the ring 50% slow.
    * - R2
      - Waits counted in cycles of the ring being searched last 5.9 us in the slowest band at ss;
        the search took 36 to 42 us against 40 us.
      - Eats lock_time margin
      - Every wait is budgeted in real time at its band's own frequency (24 us worst case).
-     - Model lock_time prints each dwell in us; the logic bench checks the dwell counts.
-       Pending (model and logic).
+     - Built: ``acquire`` logs each dwell in us and prints the longest; the logic bench checks
+       that every fine dwell lasts 3 us in real time.
    * - R3
      - A 5% supply step drifted the ring 2.5% while the bang-bang path corrected 0.8% on average;
        the phase ran about 1.9 UI and slipped cycles.
      - Blocks ramp rows
      - Ring drift at most 1% for a 5% step (replica loop and tails from the constant-gm bias),
        pump step raised to 2.4%, and the ramp prints peak phase error with the step's edge.
-     - VCO supply step at each corner and temperature end; ramp runs with 0, 10 ns and 1 us
-       edges. Pending (model). The VCO's supply sensitivity at tt is -0.78% for -5%, from the
-       block bench at one point.
+     - Built: row ``vco_supply_step`` of ``vco_drift`` at every corner (unmet, see the pending
+       list); ``ramp`` prints its peak phase error with the 10 ns edge, and ``make ramp-edges``
+       runs 0 and 1 us.
    * - R4
      - The transistor lane could not settle from the state it was handed: coupling capacitors
        started 400 mV off, the channel's flight ate the settling bits, and a 1% ring error put the
@@ -51,10 +53,10 @@ added cases S1 to S5. The plan was fixed as the table says, and no requirement w
      - Transmitter at 0 V differential for the operating point; settling counted from the first
        arrival at the pads; ring started with ck2 on the first data edge; start frequency within
        0.3% with the lane's own clock loads.
-     - Built: the lane prints ring_mhz beside ring_start_mhz, start_phase_ui, and the BBPD's up
-       and down time over the last 16 settling bits. ``make lane-phase-offset`` starts the ring
-       0.5 UI off (no error at tt). The start comes from the idle lane itself until the model
-       hands it over (pending).
+     - Built: the lane starts from the model's hand-over and prints ring_model_mhz beside
+       ring_start_mhz, start_phase_ui, and the BBPD's up and down time over the last 16 settling
+       bits. ``make lane-phase-offset`` starts the ring 0.5 UI off and ``make lane-vctrl-offset``
+       hands C1 over 1% off.
    * - R5
      - dbuf's delay put the frequency detector's lock point 100 ps from its boundary at ss, so it
        fired in lock and Track declared loss of lock.
@@ -69,7 +71,7 @@ added cases S1 to S5. The plan was fixed as the table says, and no requirement w
      - Eats prbs and ramp margin
      - C2 about 0.15 pF in total, so R times C2 is under one UI.
      - Built: the ``cp_pulse`` bench gives Vctrl's step, its settling and the VCO's frequency step
-       for one pump pulse. The model's locked dither is pending.
+       for one pump pulse; the ``model`` bench prints the loop model's locked dither.
    * - R7
      - A natural deserialiser build put even bits in dout[1,3,5,7]; LMS then gated the threshold on
        the wrong bit and raised cal_fail while no row saw it.
@@ -77,8 +79,8 @@ added cases S1 to S5. The plan was fixed as the table says, and no requirement w
      - The word layout is stated: dout0 is the oldest bit and a D0 decision, eout[i] goes with
        dout[2i].
      - Built: the lane prints word_layout_errors and error_sample_violations; the fault
-       ``tests/faults/deser_d0_on_ck4.patch`` clocks the D0 register on ck4 and must fail
-       prbs_errors_tt.
+       ``tests/faults/deser_d0_on_ck4.patch`` clocks the D0 register on ck4 and must fail the
+       ``deser`` bench's word check (row deser_word_errors).
    * - R8
      - The ends of the ladder: a top band just reaching 690 MHz needs Vctrl at 1.34 V for
        687.5 MHz, where ripple trips the window and loss of lock chatters.
@@ -86,7 +88,8 @@ added cases S1 to S5. The plan was fixed as the table says, and no requirement w
      - Band 7 centred at 649 MHz or above at ss, 105 C; band 0 at 598 MHz or below at ff, -40 C;
        the end bands acquire on the wide window; comparators watch C1.
      - Built: the ``vco`` bench prints the band and Vctrl that hold 562.5 and 687.5 MHz at each
-       corner and temperature end. Model lock_time at those cases is pending.
+       corner and temperature end; ``acquire`` at ss (105 C, +10%) and ff (-40 C, -10%), and
+       the logic cases ``ladder_top`` and ``ladder_bottom``.
    * - S1
      - No bench gave the transistor frequency detector a frequency error, so a swapped or dead
        detector passed every row.
@@ -95,30 +98,101 @@ added cases S1 to S5. The plan was fixed as the table says, and no requirement w
      - Built: the ``fd_pull`` bench prints the net up events per 1000 bits at +-5% and +-20%,
        and the rows fd_pull_up_5pct, fd_pull_up_20pct, fd_pull_down_5pct and fd_pull_down_20pct of
        the project's own configuration hold them to 12.5 with the right sign at every corner.
-       Feeding that pull to the model is pending.
+       The model takes its pull from the same decks, and the fault
+       ``tests/faults/dqfd_outputs_swapped.patch`` must fail lock_time.
    * - S2
      - The ramp moved the ring with temperature but held the signal path, so a frozen LMS would
        pass.
      - Hides ramp errors
      - Pulse response, code steps and pump currents taken at the same temperatures and supplies as
        the band curves and interpolated through the ramp with LMS running.
-     - Pending (model).
+     - Built: ``ramp`` takes pulse responses at -40, 27 and 105 C and +-5% supply and band curves
+       over the same grid; tap and threshold steps and pump currents are taken at the corner only.
    * - S3
      - With 5% band steps, two fine steps can end short of a usable band and raise cal_fail on a
        good part.
      - False cal_fail
      - Fine search steps on until a band is kept or the ladder ends, bounded by a time-out, and the
        extra dwells are budgeted within 40 us.
-     - Logic bench sweep of band centres. Pending (logic).
+     - Built: logic cases ``band_sweep_a`` to ``band_sweep_c``.
    * - S4
      - Locked at -40 C with C1 at 1.05 V, heating to 105 C can take C1 past the wide window.
      - Loss of lock in service
      - Total drift from -40 to 105 C with supply held to 10%; ramps that lock at each temperature
        end near each narrow-window edge.
-     - Pending (VCO drift figure and model ramps).
+     - Built: rows ``vco_drift_heat`` and ``vco_drift_span``. The ramps locked at each temperature
+       end are not built yet (pending).
    * - S5
      - With the host silent at power-up, cal_fail is raised and no state leads out of it.
      - Dead lane until reset
      - Bring-up continues until first lock: after cal_fail, wait for transitions, restart coarse
        search from band 7 and clear the flag on success.
-     - Logic case with late data. Pending (logic).
+     - Built: logic case ``late_data`` (data 1 ms after power-up).
+   * - L1
+     - At tt the CTLE's first post-cursor is -17 mV (-23 mV at ss): it over-equalises, so the
+       unsigned tap at code 16 added about 105 mV of ISI and LMS would pin it at code 0.
+     - Blocks logic_failures and the ramp rows
+     - A signed tap: ``tap_sign`` steers the tap current into a crossed copy of the tap pair, and
+       LMS trains the tap through zero.
+     - The lane prints the fitted cursors at the CTLE and the summer (``ctle_post1_mv``,
+       ``summer_post1_mv``); the logic case ``negative_tap`` trains a negative tap on the tt
+       parameters with cal_fail low.
+   * - L2
+     - The threshold trains to the main cursor (243 mV at tt, 325 mV at ss), beyond the threshold
+       DAC's 260 mV full scale at ss.
+     - Blocks logic_failures at ss
+     - Threshold full scale at least 4/3 of the largest main cursor.
+     - The ``model`` bench prints the trained codes and their room to each end (``thr_room_top``,
+       ``thr_room_bottom``, ``tap_room``) at every corner.
+   * - L3
+     - After a training failure the search restarted and re-selected the band on every time-out,
+       clearing cal_fail each time.
+     - Breaks logic_cal_fail and ramp_band_changes
+     - Only a search failure restarts bring-up; a training failure holds its end code, tracks and
+       keeps cal_fail and the band until reset or a register write.
+     - Logic case ``cannot_train``, run for three time-outs; case ``late_data`` still locks.
+   * - L4
+     - The summer outputs dip after each sampling edge while the StrongARMs resolve, so an eye read
+       at the edge hides a third of it and a model with idle slicers reads no dip at all.
+     - Blocks eye_agreement
+     - The model's pulse responses are taken with the slicers clocked at the lane's phases; both
+       eyes are read as the worst over the slicer's aperture.
+     - The lane prints ``eye_edge_mv``, ``eye_aperture_mv``, ``eye_dip_pct`` and
+       ``eye_agreement_pct``.
+   * - L5
+     - CI took 43 to 48 minutes, and the R7 fault reran the whole tt lane.
+     - Misses the 30-minute aim
+     - The R7 fault fails the ``deser`` bench's word check; the lane starts from the model with one
+       idle run; command benches run their decks in parallel; the channel is a rational fit behind
+       a lossless line.
+     - CI prints each bench's wall time (``.ci/walltimes.py``).
+   * - L6
+     - The VCO bench fed the ring from an ideal 20 uA source with 40 fF on every phase.
+     - Blocks the hand-over and the drift rows
+     - Every VCO deck takes its current from ``bias`` and carries the lane's clock loads (wire loads
+       of the lane and the consumers' gate charge, equal to the real blocks within 0.001%).
+     - ``vco_drift`` rows at every corner; the lane prints ``ring_model_error_pct``.
+   * - L7
+     - The lane's own search started band 3 everywhere, a start the sequencer would not choose.
+     - Lane figures from a start never handed over
+     - The lane starts from the band, codes and C1 voltage of the logic's run on the model.
+     - The lane writes ``handover.json`` and prints the band, codes and start voltage.
+   * - L8
+     - Five netlists are written by programs.
+     - Style
+     - Hand-written netlists with block-named subcircuits.
+     - Pending (VCO with its layout, the rest afterwards).
+   * - D1
+     - With noise and no slicer offset, an idle line toggles the data slicers like data, and the
+       sequencer locked on noise at band 7.
+     - False lock on an idle line
+     - Data count as present only when one even sample in sixteen is a 1 above the error
+       threshold; the threshold starts at code 16.
+     - Logic case ``late_data``.
+   * - D2
+     - The bias reference stayed near 1.4 uA below about -10 C after a 1 us supply ramp: its start-up
+       device tied the PMOS gate to the NMOS gate, and at cold the shut-off device never overcame
+       the pull-up.
+     - Dead lane at cold
+     - The start-up device pulls the PMOS gates to ground until the core conducts.
+     - Row ``bias_start`` of the project's configuration at -40 and 105 C at every corner.

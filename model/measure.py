@@ -305,3 +305,89 @@ def sample_words(t, clk, lines, settle=0.0):
         _, v = _arrays(t, v)
         out.append(np.interp(edges, t, v) > level)
     return edges, np.array(out, dtype=int).T
+
+
+def fit_cursors(values, bits, postcursors=3):
+    """Least-squares cursors of sampled values on the current and previous bits (as +-1).
+
+    values[i] ~ offset + h0 * b[i] + h1 * b[i-1] + ... + hN * b[i-N]; bits[i] is the bit that
+    values[i] samples, so bits must hold postcursors more bits before the first sample.
+    Returns (array [h0, h1, ..., hN], offset).
+    """
+    values = np.asarray(values, dtype=float)
+    bits = np.asarray(bits, dtype=int)
+    n = postcursors
+    if len(bits) != len(values) + n:
+        raise ValueError(f"need {n} bits before the first sample: {len(bits)} bits for {len(values)} samples")
+    if not np.all(np.isfinite(values)) or not set(np.unique(bits)) <= {0, 1}:
+        raise ValueError("values must be finite and bits 0 or 1")
+    if len(values) < 4 * (n + 2):
+        raise ValueError("too few samples for the fit")
+    signs = 2.0 * bits - 1
+    a = np.column_stack([signs[n - k:len(signs) - k] for k in range(n + 1)] + [np.ones(len(values))])
+    if np.linalg.matrix_rank(a) < a.shape[1]:
+        raise ValueError("the bit pattern cannot separate the cursors")
+    solution, *_ = np.linalg.lstsq(a, values, rcond=None)
+    return solution[:-1], float(solution[-1])
+
+
+def time_interval_error(edges, period):
+    """Peak-to-peak and rms time-interval error of clock edges against an ideal clock of period.
+
+    The ideal clock's phase is the edges' mean, so only the wander about it counts.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 3 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("need at least three rising edges in order")
+    if period <= 0:
+        raise ValueError("period must be positive")
+    index = np.round((edges - edges[0]) / period)
+    if np.any(np.diff(index) != 1):
+        raise ValueError("an edge is missing or extra against the period")
+    error = edges - edges[0] - index * period
+    error -= error.mean()
+    return float(np.ptp(error)), float(np.sqrt(np.mean(error ** 2)))
+
+
+# VCO drift
+
+def holding_band(freqs, target_hz):
+    """Band whose frequency at one control voltage lies nearest target_hz (as a ratio);
+    freqs: {band: Hz}."""
+    if not freqs:
+        raise ValueError("no bands")
+    values = np.asarray(list(freqs.values()), dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0) or target_hz <= 0:
+        raise ValueError("frequencies must be finite and positive")
+    return min(freqs, key=lambda b: abs(np.log(freqs[b] / target_hz)))
+
+
+def _grid_index(grid, value, what):
+    hits = [i for i, g in enumerate(grid) if abs(g - value) <= 1e-6 * max(1.0, abs(value))]
+    if not hits:
+        raise ValueError(f"no {what} {value:g} in the grid {list(grid)}")
+    return hits[0]
+
+
+def vco_drift(curves, vdd, vctrl_v=0.9, step=0.05, cold_c=-40.0, room_c=27.0, hot_c=105.0):
+    """Ring drift at a fixed control voltage, in %, worst over the curves' bands.
+
+    heat: room to hot at vdd. span: hot against cold with the supply stepped apart, either way.
+    supply step: vdd to vdd * (1 -+ step), either way, at each of the three temperatures.
+    curves is a BandCurves whose grid holds the three temperatures and the three supplies.
+    """
+    table = np.asarray(curves.freq_hz, dtype=float)
+    shape = (len(curves.temps_c), len(curves.vdds_v), len(curves.bands), len(curves.vctrl_v))
+    if table.shape != shape:
+        raise ValueError(f"frequency table is {table.shape}, the grid {shape}")
+    if not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise ValueError("frequencies must be finite and positive")
+    cold, room, hot = (_grid_index(curves.temps_c, t, "temperature") for t in (cold_c, room_c, hot_c))
+    low, mid, high = (_grid_index(curves.vdds_v, vdd * s, "supply") for s in (1 - step, 1, 1 + step))
+    f = table[:, :, :, _grid_index(curves.vctrl_v, vctrl_v, "control voltage")]
+    heat = np.abs(f[hot, mid] / f[room, mid] - 1)
+    span = np.maximum(np.abs(f[hot, low] / f[cold, high] - 1), np.abs(f[hot, high] / f[cold, low] - 1))
+    supply = np.max([np.abs(f[t, s] / f[t, mid] - 1)
+                     for t in (cold, room, hot) for s in (low, high)], axis=0)
+    return {"drift_heat_pct": 100 * float(heat.max()), "drift_span_pct": 100 * float(span.max()),
+            "supply_step_pct": 100 * float(supply.max())}

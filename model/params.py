@@ -89,8 +89,8 @@ class LaneParams:
     sources: dict = field(default_factory=dict)   # figure -> deck that made it
     # from the transmitter's bit start to the even summer's peak, at the corner's own conditions
     summer_peak_delay_s: float = None
-    # the slicer's aperture after its clock edge, from the slicer bench's reading
-    aperture_s: float = None
+    # the window about the sampling edge that holds 80% of the slicer's weight, from its bench
+    aperture_s: tuple = None
 
     def pulse_at(self, temp_c, vdd):
         """Pulse response nearest the given temperature and supply (the ramp interpolates between two)."""
@@ -112,8 +112,9 @@ class LaneParams:
             raw["pulse"] = [PulseResponse(**p) for p in raw["pulse"]]
             raw["bands"] = BandCurves(**raw["bands"])
             raw["fd_pull_per_kbit"] = {float(k): float(v) for k, v in raw["fd_pull_per_kbit"].items()}
-            for key in ("narrow_v", "wide_v", "fd_window_s"):
-                raw[key] = tuple(raw[key])
+            for key in ("narrow_v", "wide_v", "fd_window_s", "aperture_s"):
+                if raw.get(key) is not None:
+                    raw[key] = tuple(raw[key])
             return cls(**raw)
         except (KeyError, TypeError) as exc:
             raise ValueError(f"{path}: missing or unknown parameter ({exc})") from None

@@ -182,3 +182,37 @@ def test_error_sample_on_a_zero_is_counted_in_checked_words_only():
     assert lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)["error_sample_violations"] == 1
     t, wave, sent, t_arrive, _ = build(error_on_zero=(0, 15, 16))
     assert lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)["error_sample_violations"] == 2
+
+
+def test_aperture_eye_takes_a_dip_after_the_edge():
+    t, wave, sent, t_arrive, edges = build()
+    k = int(np.searchsorted(edges, t_arrive + 120 * UI))
+    summer = wave["v(xlane.sumep)-v(xlane.sumen)"].copy()
+    dip = (t > edges[k] + 40e-12) & (t < edges[k] + 60e-12)
+    summer[dip] *= 0.25
+    wave["v(xlane.sumep)-v(xlane.sumen)"] = summer
+    fig = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6, aperture_s=(-20e-12, 60e-12))
+    assert fig["eye_edge_mv"] == pytest.approx(400, abs=1)
+    assert fig["eye_aperture_mv"] == pytest.approx(250, abs=1)
+    assert fig["eye_height_mv"] == fig["eye_aperture_mv"]
+    assert fig["eye_dip_pct"] == pytest.approx(37.5, abs=0.5)
+    # a dip after the aperture does not count
+    fig = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6, aperture_s=(-20e-12, 30e-12))
+    assert fig["eye_aperture_mv"] == pytest.approx(400, abs=1)
+
+
+def test_cursors_and_time_interval_error_of_a_clean_lane():
+    t, wave, sent, t_arrive, _ = build()
+    fig = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)
+    assert fig["summer_main_mv"] == pytest.approx(200, abs=0.5)
+    assert fig["summer_post1_mv"] == pytest.approx(0, abs=0.5)
+    assert fig["ctle_main_mv"] == pytest.approx(200, abs=0.5)
+    # the synthetic clock's edges sit on the 5 ps grid, so one grid step is all the wander there is
+    assert fig["tie_pp_ps"] <= DT * 1e12 + 0.1
+
+
+def test_sampling_phase_against_the_first_peak_both_ways():
+    t, wave, sent, t_arrive, _ = build()
+    for shift, phase in ((0.0, 0.0), (-0.1e-9, 0.125), (0.1e-9, -0.125)):
+        fig = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6, first_peak=t_arrive + 0.5 * UI + shift)
+        assert fig["phase_ui"] == pytest.approx(phase, abs=0.01)

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from model import measure
+from model.params import BandCurves
 from model.prbs import prbs7
 
 PERIOD = 1.6e-9
@@ -218,3 +219,121 @@ def test_sample_words_reads_lines_at_clock_edges():
     edges, words = measure.sample_words(t, clk, lines)
     assert words[:3].tolist() == pattern
     assert measure.words_to_bits(words[:2]).tolist() == [1, 0, 0, 1, 0, 1, 1, 0]
+
+
+def test_fit_cursors_recovers_known_cursors():
+    bits = prbs7(130)
+    signs = 2.0 * bits - 1
+    h = [0.25, -0.02, 0.008, -0.003]
+    values = sum(h[k] * signs[3 - k:130 - k] for k in range(4)) + 0.01
+    found, offset = measure.fit_cursors(values, bits)
+    assert found == pytest.approx(h, abs=1e-9)
+    assert offset == pytest.approx(0.01, abs=1e-9)
+    flipped, _ = measure.fit_cursors(values, 1 - bits)
+    assert flipped == pytest.approx([-x for x in h], abs=1e-9)
+
+
+def test_fit_cursors_refuses_short_or_garbled_input():
+    bits = prbs7(40)
+    with pytest.raises(ValueError):
+        measure.fit_cursors(np.zeros(40), bits)
+    with pytest.raises(ValueError):
+        measure.fit_cursors(np.zeros(37), np.ones(40, dtype=int))
+    values = np.zeros(37)
+    values[3] = np.nan
+    with pytest.raises(ValueError):
+        measure.fit_cursors(values, bits)
+
+
+def test_time_interval_error_of_a_known_wander():
+    period = 1.6e-9
+    k = np.arange(200)
+    wander = 20e-12 * np.sin(2 * np.pi * k / 50)
+    pp, rms = measure.time_interval_error(5e-9 + k * period + wander, period)
+    assert pp == pytest.approx(40e-12, rel=0.01)
+    assert rms == pytest.approx(20e-12 / np.sqrt(2), rel=0.01)
+    pp, rms = measure.time_interval_error(5e-9 + k * period, period)
+    assert pp == pytest.approx(0, abs=1e-15)
+
+
+def test_time_interval_error_refuses_a_missing_edge():
+    edges = 1.6e-9 * np.array([0, 1, 2, 4, 5], dtype=float)
+    with pytest.raises(ValueError):
+        measure.time_interval_error(edges, 1.6e-9)
+    with pytest.raises(ValueError):
+        measure.time_interval_error(edges[:2], 1.6e-9)
+
+
+def drift_curves(freq, vdd=1.8, bands=(2, 3)):
+    """BandCurves at 0.9 V from freq(temp, supply scale, band) in MHz."""
+    temps = [-40.0, 27.0, 105.0]
+    scales = [0.95, 1.0, 1.05]
+    table = [[[[freq(t, s, b) * 1e6] for b in bands] for s in scales] for t in temps]
+    return BandCurves(bands=list(bands), vctrl_v=[0.9], temps_c=temps, vdds_v=[vdd * s for s in scales],
+                      freq_hz=table)
+
+
+def test_vco_drift_of_a_known_ring():
+    # 600 MHz at 27 C, -2% at 105 C, +1.5% at -40 C; 0.8% per 5% of supply
+    temp = {-40.0: 1.015, 27.0: 1.0, 105.0: 0.98}
+    fig = measure.vco_drift(drift_curves(lambda t, s, b: 600 * temp[t] * (1 + 0.16 * (s - 1))), 1.8)
+    assert fig["drift_heat_pct"] == pytest.approx(2.0)
+    assert fig["supply_step_pct"] == pytest.approx(0.8)
+    assert fig["drift_span_pct"] == pytest.approx(100 * (1 - 0.98 * 0.992 / (1.015 * 1.008)))
+
+
+@pytest.mark.parametrize("worst", [2, 3])
+def test_vco_drift_takes_the_worst_band(worst):
+    def freq(t, s, b):
+        heat = 0.95 if (t == 105.0 and b == worst) else 0.99 if t == 105.0 else 1.0
+        return (500 + 50 * b) * heat
+    assert measure.vco_drift(drift_curves(freq), 1.8)["drift_heat_pct"] == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("hot_high", [True, False])
+def test_vco_drift_takes_the_worse_span_pairing(hot_high):
+    # hot with the supply up and cold with it down is the wide pairing, or the reverse
+    def freq(t, s, b):
+        slope = 0.4 if hot_high else -0.4
+        return 600 * (1 + slope * (s - 1)) if t != 27.0 else 600.0
+    span = measure.vco_drift(drift_curves(freq), 1.8)["drift_span_pct"]
+    assert span == pytest.approx(100 * (1.02 / 0.98 - 1))
+
+
+@pytest.mark.parametrize("temp", [-40.0, 27.0, 105.0])
+@pytest.mark.parametrize("direction", [0.95, 1.05])
+def test_vco_drift_takes_the_worst_supply_step(temp, direction):
+    def freq(t, s, b):
+        return 600 * (1.012 if (t == temp and s == direction) else 1.0 + 0.005 * (s - 1) / 0.05)
+    assert measure.vco_drift(drift_curves(freq), 1.8)["supply_step_pct"] == pytest.approx(1.2)
+
+
+def test_vco_drift_refuses_a_missing_condition_or_bad_value():
+    good = drift_curves(lambda t, s, b: 600.0)
+    with pytest.raises(ValueError):
+        measure.vco_drift(good, 1.71)
+    with pytest.raises(ValueError):
+        measure.vco_drift(good, 1.8, vctrl_v=0.75)
+    short = drift_curves(lambda t, s, b: 600.0)
+    short.temps_c = [-20.0, 27.0, 105.0]
+    with pytest.raises(ValueError):
+        measure.vco_drift(short, 1.8)
+    for bad in (float("nan"), 0.0):
+        curves = drift_curves(lambda t, s, b: 600.0)
+        curves.freq_hz[1][1][0][0] = bad
+        with pytest.raises(ValueError):
+            measure.vco_drift(curves, 1.8)
+    ragged = drift_curves(lambda t, s, b: 600.0)
+    ragged.freq_hz[0].pop()
+    with pytest.raises(ValueError):
+        measure.vco_drift(ragged, 1.8)
+
+
+def test_holding_band_nearest_in_ratio():
+    assert measure.holding_band({2: 609e6, 3: 651e6}, 625e6) == 2
+    assert measure.holding_band({2: 590e6, 3: 640e6}, 625e6) == 3
+    assert measure.holding_band({3: 640e6, 2: 590e6}, 625e6) == 3
+    with pytest.raises(ValueError):
+        measure.holding_band({}, 625e6)
+    with pytest.raises(ValueError):
+        measure.holding_band({2: float("nan"), 3: 640e6}, 625e6)

@@ -1,0 +1,171 @@
+"""Ring VCO decks as the lane sees the ring, and the band curves they give."""
+
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from model import measure, spice
+from model.params import BandCurves
+
+# lane.sp's wire loads on ck0..ck7
+CLOCK_WIRES_F = (15, 10, 10, 10, 15, 5, 10, 5)
+# Gate charge of the lane's consumers over a full swing, as capacitance on ck0..ck7. Taken at tt,
+# 27 C, band 3 and 0.9 V from the charge through each phase into the real slicers, bbpd, dqfd and
+# deser with idle inputs; with these the ring ran within 0.001% of the ring driving the blocks. The
+# slicer's clock load then grew from 12.7 to 44 fF (its drain switches and tail follower), so each
+# slicer's phase carries 31.5 fF more than that extraction gave.
+CLOCK_GATES_F = (103.5, 5.5, 46.5, 2.5, 56, 0, 44, 0)
+CONSUMERS = ("slicers D0 and ER, bbpd, deser", "dqfd", "slicer E0, dqfd", "dqfd",
+             "slicer D1, bbpd, dqfd, deser", "", "slicer E1", "")
+BIAS_OUTPUTS = ("ib_ctle", "ib_sum0", "ib_sum1", "ib_thr", "ib_dbuf", "ib_cp")
+
+VCTRL_V = (0.45, 0.6, 0.75, 0.9, 1.05, 1.2, 1.35)
+STEP = 10e-12           # 20 ps steps read the ring 0.07% slow at tt, 10 ps 0.02%
+SKIP_PERIODS = 2        # the first period runs 1% short and the second 0.1%
+MEASURED_PERIODS = 8
+# A run lasts this many periods of the last point, an upper bound on its own: the first edge comes
+# about 1.5 periods after the kick, then SKIP_PERIODS and MEASURED_PERIODS.
+RUN_PERIODS = 12.5
+RUN_EXTRA = 0.5e-9
+DATA_FILE = "vco_b{band}_v{mv}.txt"
+TEMP_LINE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
+
+
+def fixture(vdd):
+    """The ring fed by the bias block, its other outputs into diode loads, and the lane's clock loads."""
+    lines = ["* reference, the other outputs into diode loads as in the bias bench\n",
+             "Xbias " + " ".join(BIAS_OUTPUTS) + " ib_vco vdd vss bias\n"]
+    for name in BIAS_OUTPUTS:
+        lines.append(f"XL{name} {name} {name} vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 "
+                     "ad=0.58 as=0.58 pd=4.58 ps=4.58\n")
+    lines.append("\nXvco vctrl band0 band1 band2 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ib_vco vdd vss vco\n")
+    lines.append("\n* lane clock loads, wires and the consumers' gate charge\n")
+    for k, (wire, gate, who) in enumerate(zip(CLOCK_WIRES_F, CLOCK_GATES_F, CONSUMERS)):
+        lines.append(f"Cw_ck{k} ck{k} vss {wire:g}f\n")
+        if gate:
+            lines.append(f"Cg_ck{k} ck{k} vss {gate:g}f  $ {who}\n")
+    # The first stage is kicked so the ring leaves its balanced point. The reference's start-up node
+    # is held low for the operating point only: below about -10 C the start-up clamps the reference
+    # near 1 uA, and ngspice's operating point lands there.
+    lines.append(f"\n.ic v(xvco.a1)={vdd:g} v(xbias.kick)=0\n")
+    return "".join(lines)
+
+
+def slowest_hz(band, vctrl):
+    """A frequency below the ring's at any corner: about 0.85 of the slowest measured
+    (ss, 105 C, 1.62 V, where band 0 at 0.45 V ran at 394 MHz)."""
+    return 340e6 * 1.07 ** band * (1 + 0.25 * (vctrl - 0.45))
+
+
+def condition_deck(header, temp_c, vdd, bands, vctrl_v):
+    """One deck for one temperature and supply: a transient for each band and control voltage.
+
+    Bands and voltages run in rising order of frequency, so each run is sized from the period of
+    the run before it (for a new band, from the first run of the band below).
+    """
+    bands = sorted(bands)
+    vctrl_v = sorted(vctrl_v)
+    text = [f"* vco band curves at {temp_c:g} C, {vdd:g} V\n", header,
+            f".temp {temp_c:g}\n\n",
+            f"Vdd vdd 0 {vdd:g}\nVss vss 0 0\nVctrl vctrl 0 {vctrl_v[0]:g}\n",
+            "Vb0 band0 0 0\nVb1 band1 0 0\nVb2 band2 0 0\n\n",
+            fixture(vdd), ".save v(ck0)\n\n.control\nset wr_singlescale\n",
+            f"let pband = {1 / slowest_hz(bands[0], vctrl_v[0]):.6g}\n"]
+    for band in bands:
+        text.append(f"\n* band {band}\n")
+        for bit in range(3):
+            text.append(f"alter vb{bit} dc={vdd if (band >> bit) & 1 else 0:g}\n")
+        for k, vc in enumerate(vctrl_v):
+            if k == 0:
+                text.append("let plast = pband\n")
+            mv = int(round(vc * 1000))
+            text += [f"alter vctrl dc={vc:g}\n",
+                     f"let tstop = {RUN_EXTRA:g} + {RUN_PERIODS:g} * plast\n",
+                     f"tran {STEP:g} $&tstop\n",
+                     f"meas tran e_first when v(ck0)={vdd / 2:g} rise={SKIP_PERIODS + 1}\n",
+                     f"meas tran e_last when v(ck0)={vdd / 2:g} rise={SKIP_PERIODS + MEASURED_PERIODS + 1}\n",
+                     f"let plast = (e_last - e_first) / {MEASURED_PERIODS}\n"]
+            if k == 0:
+                text.append("let pband = plast\n")
+            text.append(f"wrdata {DATA_FILE.format(band=band, mv=mv)} v(ck0)\n")
+    text.append(".endc\n.end\n")
+    return "".join(text)
+
+
+def settled_frequency(t, v):
+    """Ring frequency over the rising edges after the first SKIP_PERIODS periods, at least
+    MEASURED_PERIODS of them."""
+    edges = measure.crossings(t, v, measure.mid_level(v))
+    if len(edges) < SKIP_PERIODS + MEASURED_PERIODS + 1:
+        raise ValueError(f"{len(edges)} rising edges, need {SKIP_PERIODS + MEASURED_PERIODS + 1}")
+    start = 0.5 * (edges[SKIP_PERIODS - 1] + edges[SKIP_PERIODS])
+    return measure.ring_frequency(t, v, start=start, min_periods=MEASURED_PERIODS)
+
+
+def check_temperature(log_text, temp_c, runs):
+    """Every analysis in the log ran at temp_c, and there were at least runs of them."""
+    temps = [float(x) for x in TEMP_LINE.findall(log_text)]
+    if len(temps) < runs:
+        raise spice.SimulationError(f"the log shows {len(temps)} analyses, expected {runs}")
+    wrong = sorted({x for x in temps if abs(x - temp_c) > 1e-6})
+    if wrong:
+        raise spice.SimulationError(f"analyses ran at {wrong} C, not at {temp_c:g} C")
+
+
+def read_condition(folder, bands, vctrl_v):
+    """{(band, vctrl): Hz} from one condition's folder; every point must be there."""
+    freqs = {}
+    for band in bands:
+        for vc in vctrl_v:
+            path = Path(folder) / DATA_FILE.format(band=band, mv=int(round(vc * 1000)))
+            t, cols = spice.read_wrdata(path, 1)
+            try:
+                freqs[(band, vc)] = settled_frequency(t, cols[:, 0])
+            except ValueError as exc:
+                raise ValueError(f"{path}: {exc}") from None
+    return freqs
+
+
+def condition_folder(folder, temp_c, vdd):
+    return Path(folder) / f"t{temp_c:g}_v{vdd * 1000:.1f}".replace("-", "m")
+
+
+def run_condition(folder, header, temp_c, vdd, bands, vctrl_v):
+    where = condition_folder(folder, temp_c, vdd)
+    log = spice.run(condition_deck(header, temp_c, vdd, bands, vctrl_v), where, "vco")
+    check_temperature(log, temp_c, len(bands) * len(vctrl_v))
+    return read_condition(where, bands, vctrl_v)
+
+
+def band_curves(folder, temps_c, vdds_v, bands=range(8), vctrl_v=VCTRL_V, workers=2):
+    """Band curves on the grid of temperatures and supplies, one ngspice process for each pair.
+
+    The decks include $SIGNOFF_HEADER and $SIGNOFF_NETLIST and then set their own temperature and
+    supply. Any failed run or missing point raises.
+    """
+    temps_c = sorted(float(x) for x in temps_c)
+    vdds_v = sorted(float(x) for x in vdds_v)
+    bands = sorted(int(b) for b in bands)
+    vctrl_v = sorted(float(x) for x in vctrl_v)
+    if not (temps_c and vdds_v and bands and vctrl_v):
+        raise ValueError("band curves need at least one temperature, supply, band and control voltage")
+    header = spice.header_from_env()
+    conditions = [(t, v) for t in temps_c for v in vdds_v]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = {c: pool.submit(run_condition, folder, header, c[0], c[1], bands, vctrl_v)
+                for c in conditions}
+        try:
+            results = {c: job.result() for c, job in jobs.items()}
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
+    table = np.empty((len(temps_c), len(vdds_v), len(bands), len(vctrl_v)))
+    for i, t in enumerate(temps_c):
+        for j, v in enumerate(vdds_v):
+            for k, b in enumerate(bands):
+                for m, vc in enumerate(vctrl_v):
+                    table[i, j, k, m] = results[(t, v)][(b, vc)]
+    return BandCurves(bands=bands, vctrl_v=vctrl_v, temps_c=temps_c, vdds_v=vdds_v,
+                      freq_hz=table.tolist())

@@ -1,0 +1,172 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import spice, vco_decks
+
+ROOT = Path(__file__).resolve().parents[1]
+HEADER = ".include /kit/header.spice\n.include /run/cells.spice\n"
+
+
+def square(freq, t, delay=0.2e-9):
+    phase = ((t - delay) * freq) % 1.0
+    return np.where((phase < 0.5) & (t >= delay), 1.8, 0.0)
+
+
+def clock(t, periods, delay=0.2e-9):
+    """A clock high for the first half of each period in turn, rising first at delay."""
+    edges = delay + np.concatenate([[0], np.cumsum(periods)])
+    k = np.clip(np.searchsorted(edges, t, side="right") - 1, 0, len(periods) - 1)
+    high = (t >= delay) & (t - edges[k] < 0.5 * np.asarray(periods)[k])
+    return np.where(high, 1.8, 0.0)
+
+
+def element_values(text, prefix):
+    """{name: value in fF} of the capacitors whose names start with prefix."""
+    found = {}
+    for line in text.splitlines():
+        m = re.match(rf"({prefix}\S*)\s+\S+\s+\S+\s+([0-9.]+)f\b", line)
+        if m:
+            found[m.group(1)] = float(m.group(2))
+    return found
+
+
+def test_deck_sets_its_own_temperature_and_supply_after_the_header():
+    deck = vco_decks.condition_deck(HEADER, -40, 1.7955, [4, 3], [0.9, 0.45])
+    lines = deck.splitlines()
+    assert lines[0].startswith("*")
+    assert lines.index(".temp -40") > lines.index(".include /run/cells.spice")
+    assert "Vdd vdd 0 1.7955" in lines
+    assert "alter vb0 dc=1.7955" in lines and "alter vb2 dc=1.7955" in lines
+    # bands and control voltages run upward, so each run is sized from a slower one
+    order = [(m.group(1), m.group(2)) for m in re.finditer(r"wrdata vco_b(\d)_v(\d+)\.txt", deck)]
+    assert order == [("3", "450"), ("3", "900"), ("4", "450"), ("4", "900")]
+    assert len([ln for ln in lines if ln.startswith("tran ")]) == 4
+    assert "ib_vco vdd vss vco" in deck and "Iib" not in deck
+
+
+def test_clock_wires_are_the_lanes():
+    lane = element_values((ROOT / "circuits/lane.sp").read_text(), "Cw_ck")
+    assert lane == {f"Cw_ck{k}": float(c) for k, c in enumerate(vco_decks.CLOCK_WIRES_F)}
+
+
+def test_row_bench_carries_the_same_ring_and_loads():
+    bench = (ROOT / "benches/vco.sp").read_text()
+    fixture = vco_decks.fixture(1.8)
+    for prefix in ("Cw_ck", "Cg_ck"):
+        assert element_values(bench, prefix) == element_values(fixture, prefix)
+        assert element_values(fixture, prefix)
+    devices = lambda text: sorted(re.sub(r"\s+\$.*", "", ln).split(None, 1)[1]
+                                  for ln in text.splitlines() if re.match(r"X(bias|L|vco)", ln))
+    assert devices(bench) == devices(fixture)
+    assert "v(xbias.kick)=0" in bench and "v(xbias.kick)=0" in fixture
+
+
+def test_settled_frequency_leaves_out_the_start():
+    t = np.arange(0, 20e-9, 2e-12)
+    # two short periods as the ring starts, then 625 MHz
+    v = clock(t, [1.4e-9, 1.55e-9] + [1.6e-9] * 10)
+    assert vco_decks.settled_frequency(t, v) == pytest.approx(625e6, rel=1e-4)
+    v = clock(t, [1.4e-9, 1.55e-9, 1.5e-9] + [1.6e-9] * 10)
+    assert vco_decks.settled_frequency(t, v) == pytest.approx(10 / (1.5e-9 + 9 * 1.6e-9), rel=1e-4)
+    t = np.arange(0, 30e-9, 2e-12)
+    assert vco_decks.settled_frequency(t, square(400e6, t)) == pytest.approx(400e6, rel=1e-4)
+
+
+def test_settled_frequency_needs_ten_periods():
+    t = np.arange(0, 15e-9, 2e-12)
+    with pytest.raises(ValueError):
+        vco_decks.settled_frequency(t, square(625e6, t))
+    with pytest.raises(ValueError):
+        vco_decks.settled_frequency(t, np.zeros_like(t))
+
+
+def test_temperature_check_reads_every_analysis():
+    line = "Doing analysis at TEMP = {:f} and TNOM = 27.000000\n"
+    vco_decks.check_temperature(line.format(-40) * 3, -40, 3)
+    with pytest.raises(spice.SimulationError):
+        vco_decks.check_temperature(line.format(-40) * 2 + line.format(105), -40, 3)
+    with pytest.raises(spice.SimulationError):
+        vco_decks.check_temperature(line.format(-40) * 2, -40, 3)
+    with pytest.raises(spice.SimulationError):
+        vco_decks.check_temperature("no analysis\n", 27, 1)
+
+
+FAKE = '''
+import re, sys
+import numpy as np
+mode = "{mode}"
+deck = open(sys.argv[-1]).read()
+temp = float(re.search(r"^\\.temp (\\S+)", deck, re.M).group(1))
+vdd = float(re.search(r"^Vdd vdd 0 (\\S+)", deck, re.M).group(1))
+if mode == "error":
+    print("Error: measure  e_last  when(WHEN) : out of interval")
+    sys.exit(0)
+bits, vc = [0, 0, 0], 0.0
+for line in deck.splitlines():
+    m = re.match(r"alter vb(\\d) dc=(\\S+)", line)
+    if m:
+        bits[int(m.group(1))] = float(m.group(2)) > vdd / 2
+    m = re.match(r"alter vctrl dc=(\\S+)", line)
+    if m:
+        vc = float(m.group(1))
+    if line.startswith("tran "):
+        print(f"Doing analysis at TEMP = {{27.0 if mode == 'temp' else temp:f}} and TNOM = 27.000000")
+    m = re.match(r"wrdata (\\S+)", line)
+    if m and mode != "nodata":
+        band = bits[0] + 2 * bits[1] + 4 * bits[2]
+        f = 1e6 * (500 + 40 * band + 200 * (vc - 0.9) - 0.1 * temp + 100 * (vdd - 1.8))
+        t = np.arange(0, 12.5 / f, 2e-12)
+        v = np.where(((t - 0.2e-9) * f) % 1.0 < 0.5, vdd, 0.0)
+        np.savetxt(m.group(1), np.c_[t, v])
+'''
+
+
+@pytest.fixture
+def stand_in(tmp_path, monkeypatch):
+    """An ngspice on PATH that writes square waves at a known frequency, or fails as told."""
+    def install(mode="ok"):
+        bindir = tmp_path / "bin"
+        bindir.mkdir(exist_ok=True)
+        exe = bindir / "ngspice"
+        exe.write_text(f"#!{sys.executable}\n" + FAKE.format(mode=mode))
+        exe.chmod(0o755)
+        monkeypatch.setenv("PATH", f"{bindir}:{os.environ['PATH']}")
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            path = tmp_path / f"{name}.spice"
+            path.write_text("* stand-in\n")
+            monkeypatch.setenv(name, str(path))
+        return tmp_path / "runs"
+    return install
+
+
+def test_band_curves_fills_the_grid_in_order(stand_in):
+    folder = stand_in()
+    curves = vco_decks.band_curves(folder, [105, -40], [1.89, 1.71], bands=[5, 2], vctrl_v=[1.2, 0.6])
+    assert curves.temps_c == [-40, 105] and curves.vdds_v == [1.71, 1.89]
+    assert curves.bands == [2, 5] and curves.vctrl_v == [0.6, 1.2]
+    table = np.asarray(curves.freq_hz)
+    assert table.shape == (2, 2, 2, 2)
+    expect = 1e6 * (500 + 40 * 5 + 200 * (0.6 - 0.9) + 4 + 100 * (1.89 - 1.8))
+    assert table[0, 1, 1, 0] == pytest.approx(expect, rel=2e-4)
+    assert curves.freq(2, 1.2, 105, 1.71) == pytest.approx(
+        1e6 * (500 + 80 + 60 - 10.5 - 9), rel=2e-4)
+
+
+@pytest.mark.parametrize("mode, error", [("error", spice.SimulationError),
+                                         ("temp", spice.SimulationError),
+                                         ("nodata", FileNotFoundError)])
+def test_band_curves_refuses_a_failed_run(stand_in, mode, error):
+    folder = stand_in(mode)
+    with pytest.raises(error):
+        vco_decks.band_curves(folder, [105], [1.8], bands=[3], vctrl_v=[0.9])
+
+
+def test_band_curves_needs_the_signoff_files(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(RuntimeError):
+        vco_decks.band_curves(tmp_path, [27], [1.8], bands=[3], vctrl_v=[0.9])

@@ -87,6 +87,45 @@ nothing about rates below about 1 in 127.
 | deser | Rank A hold margin | 137 ps |
 | deser | Supply current | 0.57 mA |
 
+## Logic
+
+The logic is synthesisable SystemVerilog in `rtl/`, top `grulock_logic`. It runs from the
+deserialiser's clocks, so before lock it runs at whatever rate the band under search gives. The
+gearbox packs two 8-bit words into the 16-bit word, a self-synchronising PRBS7 checker counts errors
+on it while the lane is locked, and the sequencer runs band search, acquisition, training and
+tracking as below. Yosys synthesises it to 2249 generic cells, 337 of them flip-flops (not yet
+through the OpenROAD flow).
+
+| Signal | Direction | Meaning |
+|---|---|---|
+| clk_word, clk_core | in | From the deserialiser, rising together |
+| rst_n | in | Asserted asynchronously, released through a synchroniser in each clock domain |
+| dout[7:0], eout[3:0], fact_up, fact_dn | in, clk_word | As the lane's pins |
+| vc_hi, vc_lo | in, asynchronous | Through two-flop synchronisers |
+| band[2:0], vc_preset, vc_narrow, fd_en | out, registered | To the lane's pins of the same names |
+| tap[5:0], tap_sign, thr[5:0] | out, registered | DFE tap magnitude and sign, error threshold |
+| word[15:0], word_valid, lock, cal_fail | out, clk_core | Recovered word and status |
+| reg_addr[3:0], reg_wdata[31:0], reg_write, reg_rdata[31:0] | clk_core | Register port, read data one cycle after the address |
+
+Every wait is a count of 1 us windows, and a window lasts the band's own number of clk_core cycles
+(63 to 102 for bands 0 to 7, from (500 + 45 x band) MHz / 8). Coarse search steps down from band 7
+while fewer than 42% of adjacent bits differ over 256 words. Fine search dwells 3 us with the
+frequency detector's pump on and the narrow window, steps toward the comparator that tripped, and
+keeps a band once C1 stays inside with the detector quiet. Acquisition waits for two quiet windows.
+Data count as present only when one even sample in sixteen is a 1 above the error threshold, so a
+silent line whose slicers toggle on noise is not taken for data. Training runs sign-sign LMS on
+the signed tap and the threshold for ten windows, and Track goes on at a quarter of the rate. Two
+active frequency-detector windows, or C1 outside the wide window for 1 us, declare loss of lock and
+restart the search. A code held at either end for ten windows sets cal_fail and keeps the band.
+
+| Address | Register | Fields |
+|---|---|---|
+| 0 | status | [2:0] state (0 coarse, 1 fine, 2 acquire, 3 wait for data, 4 train, 5 track), [3] lock, [4] cal_fail (write 1 to clear), [5] search failure, [6] training failure, [7] word_valid, [10:8] band |
+| 1 | codes | [5:0] tap, [6] tap_sign, [13:8] thr, [18:16] band |
+| 2 | overrides | enables [0] band, [1] tap, [2] thr; values [10:8] band, [21:16] tap, [22] tap_sign, [29:24] thr |
+| 3 | command | [0] restart search, [1] clear counters |
+| 4, 5, 6 | counters | checker errors, checked bits, declared losses of lock |
+
 ## Channel
 
 The host channel is the project's own scikit-rf model: 100 nF coupling at the host, 1.24 m of

@@ -19,12 +19,36 @@ block benches at tt unless the entry says otherwise.
   rejected time steps. Lossless T lines for the stretches between loss networks stopped with
   "timestep too small" for 6 and 15 sections a stretch (30 ran). The ladder keeps its 30 ps LC
   sections and a loss network every 3; only its branch count fell (see Lane bench).
+- **The first rational fit missed the precursor by up to 4.6% of the peak.** It fitted all of
+  one leg's S-parameters behind the lossless line with scikit-rf's VectorFitting (28 poles), and
+  the FFT of the fitted S21 was checked in Python. The host line's impedance rises well above the
+  lossless line's below 100 MHz, so its S11 held the transmitter end's reflection a round trip
+  early. No causal fit can hold that, and with shared poles S21 paid for it. We now move that part
+  of S11 a round trip late (the transmitter is matched, so the pads never see it) and fit with our
+  own weights, S21 first.
+- **A fit up to 20 GHz made ngspice reject time steps.** Its poles reached 19 GHz. A 74-bit PRBS7
+  deck at the lane's 20 ps step took 4742 time points, 758 of them rejected (the ladder took
+  3190), and a 20 ns PRBS7 run of the lane at tt was only 8% faster than with the ladder. The fit
+  now stops at 5 GHz, its fastest pole is at 4.5 GHz, and no step is rejected.
+- **With the bulk delay taken at the top of a 3 GHz fit range, the fitted pulse peak was 4% high.**
+  Above that frequency what the bulk line leaves has to lead, which a causal fit cannot follow:
+  its S21 rose to 0.07 at 4 GHz and 0.15 at 10 GHz, where the channel passes less than 0.005. The
+  bulk delay is now taken at 20 GHz whatever the fit's range, and the fit stays within 0.003 of
+  S21 from 10 MHz to 10 GHz.
 
 ## Lane bench
 
 - **The first idle run of the whole lane took over 3 minutes for 18 ns.** The channel ladder
   makes the matrix large and sparse, and the time step was held at 5 ps. The decks use KLU and let
   the step grow to 20 ps, which made a 3 ns run 2.6 times faster.
+
+## bias
+
+- **The reference stayed near 1.4 uA at -40 C after a 1 us supply ramp** (tt and ss, below about
+  -10 C). The start-up device pulled the PMOS gate onto the NMOS gate, and at cold the shut-off
+  device never overcame the weak pull-up, so start-up held the core in a low state. The start-up
+  device now pulls the PMOS gates to ground until the core conducts: 16.7 uA at tt, -40 C and
+  20.15 uA at 27 C, as before.
 
 ## rx_term
 
@@ -58,6 +82,10 @@ block benches at tt unless the entry says otherwise.
   w = 0.42, l = 0.5 unit, and the two common modes agree within 1 mV at all three corners.
 - **thr_dac had a 19.5 mV offset at code 0 and 0.70 LSB DNL.** Unequal switch drops between the code
   sources and the offset source. Switches are scaled per unit and run saturated as cascodes.
+- **With 1 um wide, 3.6 um long load units the wider thr_dac's common mode spread 6.4 mV against
+  the summer's over corners.** End resistance is a fifth of so short a unit, and it moves
+  differently from the summer's 2 um wide loads. Units 2 um wide and 8.25 um long stay within
+  3.4 mV at tt, ss and ff.
 
 ## slicer
 
@@ -65,6 +93,24 @@ block benches at tt unless the entry says otherwise.
   StrongARM outputs now set and reset each side directly, with a tapered buffer and a weak keeper.
 - **Offset sigma was 6.81 mV.** The input pair was 1.8 um2 at L = 0.3 and the latch NMOS mismatch
   reached the input at a gain of about 0.38. Input pair 10/0.3 and latch NMOS 3.5/0.18 give 4.84 mV.
+- **In the first lane the summer outputs fell by 30% of the eye after each ck0 edge.** In reset
+  the tail floated up to the higher input less a threshold, which left the other input device off,
+  and at the edge both pairs drew a channel charge that grows with the signal. A block deck of the
+  summer and both even slicers showed 35% at tt. Shrinking the input pair alone reached 15% only at
+  1.2 um2, with about 7 mV of offset and 35 ps more clock to q. Switches now cut the pair's drains
+  from the latch in reset while a follower holds the tail near 0.45 V, so both devices stay
+  inverted: 8% at tt, 4.55 mV offset.
+- **Holding the pair's drains and tail at 0 V in reset left 2% of kick but an offset sigma above
+  12 mV.** The pair started each decision in deep triode, so the latch and the drain switches
+  reached the input at a gain of about 2. The tail level in reset is now about 0.8 V below the
+  input common mode, which brings that gain down to 0.4.
+- **A local clock buffer meant to keep the larger clocked devices off ck0 latched up, then ran
+  100 ps slower.** The tail follower's drain sat on the buffer's first inverter, and with the tail
+  low it held that inverter's output low. With the follower on its own inverter the buffered
+  clock still added about 100 ps of clock to q at tt. The clocked devices stay on clk.
+- **Clocked varactors driven from a local buffer took the dip only from 30% to 21%.** Their clock
+  rose 100 ps after the tail had fallen. Even on clk itself they had to match the input pair in
+  size to reach 9%, which adds 50 fF to the clock and gains nothing in offset or speed.
 
 ## vco
 
@@ -148,3 +194,18 @@ block benches at tt unless the entry says otherwise.
   effects at unequal drain voltages. L = 0.25.
 - **The ring stalled at ff, -40 C in bands 0 and 3 at 1.35 V.** The steered share was too high where
   the gain is low. A current ceiling and a 0.56 V swing.
+
+## vco, supply step
+
+- **With the ring fed from `bias` and carrying the lane's clock loads, a 5% supply step moves it
+  1.17% at tt, 1.63% at ss and 1.21% at ff** (band holding 625 MHz, 0.9 V on C1, worst of -40, 27
+  and 105 C), against the budget's 1%. Stepping each group of supplies alone at tt, band 3: the ring
+  loads, replica half cell and swing resistor give -2.92%, the tuning PMOS -0.52%, the replica
+  amplifier +0.29%, the band-switch gate drive +0.98% and `bias` -0.11%. The ring core's common mode
+  follows vdd while its tails and switches are referred to ground. Five variants were tried at tt
+  and each fell short: skip tails four times longer (-1.04%), that and the tuning input twice as
+  long (-1.01%), tuning PMOS twice as long (-1.01%), every ib mirror twice as long (-0.96%, too
+  small over corners), and a 220 kohm feed-forward from the swing node (0.68%, but 11.8% over the
+  temperature span against 10%). The fix that analysis points to is a local regulated rail of about
+  1.5 V for the ring core and the band-switch drive; with an ideal 1.5 V rail the step gives -0.12%
+  at tt. It is not built, and the row stays open.
