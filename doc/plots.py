@@ -2,8 +2,11 @@
 
     python doc/plots.py channel doc/channel_loss.png
     python doc/plots.py eye RUN_FOLDER doc/eye_tt.png
-    python doc/plots.py bathtub PARAMS_JSON OUT RJ_PS DITHER_PP_PS
+    python doc/plots.py bathtub PARAMS_JSON OUT RJ_PS DITHER_PP_PS [TAP TAP_SIGN]
+    python doc/plots.py training RUN_FOLDER doc/training_tt.png
 """
+
+import json
 
 import sys
 from pathlib import Path
@@ -88,12 +91,40 @@ def bathtub_plot(params_path, out, rj_ps, dither_pp_ps, tap=None, tap_sign=None,
     fig.savefig(out)
 
 
+def training_plot(folder, out):
+    """Tap, threshold and C1 against time in the model bench's training run (train.json)."""
+    record = json.loads((Path(folder) / "train.json").read_text())
+    trace = record["trace"]
+    t = np.asarray(trace["time_us"])
+    fig, axes = plt.subplots(3, 1, figsize=(5, 4.2), dpi=100, sharex=True)
+    axes[0].step(t, trace["tap"], where="post")
+    axes[0].set_ylabel("tap (code)")
+    axes[1].step(t, trace["thr"], where="post")
+    axes[1].set_ylabel("threshold (code)")
+    axes[2].plot(t, trace["vc1_v"])
+    axes[2].set_ylabel("C1 (V)")
+    axes[2].set_xlabel("time (us)")
+    for ax in axes:
+        ax.grid(True, lw=0.3)
+        for name, when in (("lock", record["lock_time_us"]), ("track", record["track_time_us"])):
+            if when is not None:
+                ax.axvline(when, color="grey", lw=0.8, ls="--")
+    axes[0].set_title("Model bench: search, lock and training, logic in closed loop", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
 if __name__ == "__main__":
     if len(sys.argv) >= 3 and sys.argv[1] == "channel":
         channel_plot(sys.argv[2])
     elif len(sys.argv) >= 4 and sys.argv[1] == "eye":
         eye_plot(sys.argv[2], sys.argv[3])
-    elif len(sys.argv) >= 6 and sys.argv[1] == "bathtub":
+    elif len(sys.argv) == 8 and sys.argv[1] == "bathtub":
+        bathtub_plot(sys.argv[2], sys.argv[3], float(sys.argv[4]), float(sys.argv[5]), int(sys.argv[6]),
+                     int(sys.argv[7]))
+    elif len(sys.argv) == 6 and sys.argv[1] == "bathtub":
         bathtub_plot(sys.argv[2], sys.argv[3], float(sys.argv[4]), float(sys.argv[5]))
+    elif len(sys.argv) >= 4 and sys.argv[1] == "training":
+        training_plot(sys.argv[2], sys.argv[3])
     else:
         sys.exit(__doc__)

@@ -46,11 +46,13 @@ RAMP_SUPPLY = (0.95, 1.05)
 
 # tap and threshold
 TAP_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
-THR_CODES = (0, 24, 48)
+THR_CODES = (0, 16, 32)
 SUMMER_INPUT_CM = 1.3   # CTLE output common mode, as the dfe_summer bench takes it
 THR_WINDOW_V = (-0.2, 0.8)   # first search window at the summer input, all codes
 THR_LEVELS = 20
-THR_ROUNDS = 3
+# A third round of 0.5 mV steps lost the trip: it moves by several mV with the staircase's step size,
+# as the error slicer kicks back into the threshold lines. Two rounds resolve it to about 3 mV.
+THR_ROUNDS = 2
 THR_LEAD_CYCLES = 2
 
 # noise
@@ -1009,7 +1011,7 @@ SOURCES = {
     "pulse": "pulse_<condition>: bench transmitter, channel, rx_term, ctle, both dfe_summers, thr_dac, dbuf "
              "and five slicers clocked at the lane's phases; half of a lone 1 bit's run less a zeros run",
     "tap_step_v": "tap: front end at DC, tap codes with the decision held both ways, mean of both signs",
-    "thr_step_v": "threshold_<round>: error slicer trip points on the even summer at codes 0, 24 and 48, "
+    "thr_step_v": "threshold_<round>: error slicer trip points on the even summer at codes 0, 16 and 32, "
                   "times the summer's DC gain (summer_gain)",
     "thr_zero_v": "threshold_<round>: the trip points' line at code 0",
     "noise_v_rms": "noise: .noise of the front end at the even summer output, 1 MHz to 5 GHz",
@@ -1054,7 +1056,7 @@ def measure(folder, corner, temp_c, vdd, ramp=False, workers=None, report=None):
     return params
 
 
-# the ramp's band curves: the trained band and its neighbours at every temperature and supply
+# the ramp's band curves: the trained band at every temperature and supply
 def task_ramp_bands(folder, temp_c, vdd, bands):
     from model import vco_decks
 
@@ -1096,13 +1098,16 @@ def fill_bands(own, parts):
 
 def ramp_params(folder, params, band, workers=None):
     """The corner's parameters extended for the ramp: pulse responses at its other temperatures and
-    supplies, and band curves over the whole grid of them, measured for band and its neighbours.
+    supplies, and band curves over the whole grid of them, measured for the trained band.
+
+    The ramp is run in that band (a band change fails its row), so the other bands, which the
+    training at 27 C searches through, take their corner curves scaled by its drift.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     flight = channel.flight_time(UI, edge=TX_EDGE)
     own = (params.temp_c, params.vdd_v)
-    bands = [b for b in (band - 1, band, band + 1) if 0 <= b <= 7]
+    bands = [band]
     tasks = [(task_ramp_bands, (folder, t, v, bands)) for t, v in band_conditions(*own, ramp=True)]
     tasks += [(task_pulse, (folder, t, v, flight)) for t, v in conditions(*own, ramp=True) if (t, v) != own]
     pulses, parts = list(params.pulse), []

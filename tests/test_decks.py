@@ -194,7 +194,7 @@ def write_threshold_waves(path, trips, windows):
 
 
 def test_read_threshold_round(tmp_path):
-    trips = {0: -0.03, 24: 0.11, 48: 0.26}
+    trips = dict(zip(decks.THR_CODES, (-0.03, 0.11, 0.26)))
     windows = {code: decks.THR_WINDOW_V for code in decks.THR_CODES}
     write_threshold_waves(tmp_path / "threshold.txt", trips, windows)
     found, following = decks.read_threshold_round(tmp_path / "threshold.txt", windows)
