@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/grulock.toml
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv test lane lane-phase-offset lane-vctrl-offset ramp-edges signoff channel-plot benches clean
+.PHONY: all venv test lane lane-phase-offset lane-vctrl-offset ramp-edges crossed-corners signoff channel-plot benches clean
 
 all: test
 
@@ -50,3 +50,12 @@ clean:
 BLOCK_BENCHES := bias rx_input ctle dfe_summer thr_dac slicer_timing dbuf vco vco_drift bbpd cp cp_pulse dqfd fd_pull deser
 benches: venv
 	signoff sim $(CONFIG) $(BLOCK_BENCHES) --corner tt
+
+# each block's shortest bench at slow and cold, and fast and hot at low supply (not in CI); the
+# passives against the transistors need corners of their own (see doc/crossed_corners.md)
+CROSSED_BENCHES := bias ctle rx_input dbuf thr_dac dfe_summer slicer_timing cp cp_pulse bbpd dqfd deser vco
+crossed-corners: venv
+	for b in $(CROSSED_BENCHES); do \
+	  signoff sim $(CONFIG) $$b --corner ss --at temp=-40 --at vdd=1.71 --out build/crossed/slow_cold/$$b || exit 1; \
+	  signoff sim $(CONFIG) $$b --corner ff --at temp=105 --at vdd=1.71 --out build/crossed/fast_hot/$$b || exit 1; \
+	done

@@ -82,7 +82,8 @@ def deck(vdd, start, vctrl, tx_pwl, tstop, tstart, saved, out, title):
     # converged there by dynamic gmin stepping in 867 iterations.
     text.append(f".ic v(xlane.xvco.a1)=1.7 v(xlane.xcp.vc1)={vctrl:.6g} v(xlane.vctrl)={vctrl:.6g}\n")
 
-    # KLU: the channel ladder makes the matrix large and sparse, and KLU runs it 2.6 times faster.
+    # KLU: the lane's matrix is large and sparse (with the channel's old RLGC ladder it ran 2.6 times
+    # faster; it was not timed again with the rational fit).
     # abstol 1 nA, three orders below the lane's microamp bias currents and the pump's 15 uA, took 18%
     # of the Newton iterations away on a 5 ns idle run at tt.
     text.append(f".options klu abstol=1e-9\n.tran 10p {tstop:.6g} {tstart:.6g} 20p\n.control\nrun\n")

@@ -462,7 +462,7 @@ def pulse_deck(temp_c, vdd, flight):
         text.append(front_end(tag) + _hold(tag, vdd) + _clocks(tag, vdd, t_peak % PERIOD))
     saved = ["v(sumep_p)-v(sumen_p)", "v(sumep_q)-v(sumen_q)", "v(sumop_p)-v(sumon_p)",
              "v(sumop_q)-v(sumon_q)", "v(ck0_p)"]
-    # KLU for the channel ladders, as in the lane
+    # KLU, as in the lane
     text.append(f".options klu abstol=1e-9\n.tran 10p {tstop:.6g} {tstart:.6g} 10p\n.control\nrun\n"
                 f"set wr_singlescale\nwrdata pulse.txt {' '.join(saved)}\n.endc\n.end\n")
     return "".join(text)

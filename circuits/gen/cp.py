@@ -110,13 +110,14 @@ add(tg("Tl2", "r045", "refl", "narrowb", "vc_narrow"))
 def comparator(t, nmos_pair, inp, ref, out, pair_note=None, out_size=None):
     """A 5 uA comparator of inp against ref with a mirror load and two inverters to out.
 
-    An NMOS pair (2/0.5 on a 2/1 tail, PMOS mirror diode on the inp side) serves references near
+    An NMOS pair (2/0.5 on a 2/1 tail, 8/0.5 PMOS mirror diode on the inp side) serves references near
     the top of the window, a PMOS pair (4/0.5 on a 10/1 tail, NMOS mirror diode on the ref side)
     those near the bottom; either way out goes high when inp passes ref away from mid-rail.
     """
     a, b, tail = f"{t}a", f"{t}b", f"{t}t"
     if nmos_pair:
-        pair, load, rail, bias, w_pair, w_load, w_tail, diode, sense = NMOS, PMOS, "vss", "vbn", 2, 2, 2, a, b
+        # 8/0.5 loads: at ss and -40 C a 2/0.5 diode took 1.19 V and left the pair in triode
+        pair, load, rail, bias, w_pair, w_load, w_tail, diode, sense = NMOS, PMOS, "vss", "vbn", 2, 8, 2, a, b
     else:
         pair, load, rail, bias, w_pair, w_load, w_tail, diode, sense = PMOS, NMOS, "vdd", "vbp", 4, 1, 10, b, a
     other = "vdd" if rail == "vss" else "vss"

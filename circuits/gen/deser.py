@@ -165,8 +165,8 @@ inv("b1_q", "clk_word", wn=1.5, wp=3, note="drives the logic clock pin")
 inv("b2_q", "clk_core", wn=1.5, wp=3, note="same as clk_word to match delay")
 
 comment("word load on the edge where clk_word falls, b1 b0 = 01")
-nor2("b1_q", "b0_n", "load", "load_x", note="3x pmos for the stack")
-inv("load", "load_n", wn=0.84, wp=1.68, note="drives 14 mux gates")
+nor2("b1_q", "b0_n", "load", "load_x", wp=3.78, note="wide pmos stack, the load must settle within a ck0 period at ss, -40 C")
+inv("load", "load_n", wn=1.68, wp=3.36, note="drives 14 mux gates")
 
 comment("word register")
 word = [("dout0", "s3e"), ("dout1", "s3o"), ("dout2", "s2e"), ("dout3", "s2o"),

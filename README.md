@@ -7,8 +7,13 @@ quadricorrelator frequency detector pulls the ring onto the data, and a half-rat
 detector then tracks it, both through one charge pump. A one-tap direct DFE after a
 source-degenerated CTLE opens the eye of a 14 dB channel.
 
-Every block is a hand-written SPICE subcircuit on the kit's devices, in `circuits/`. The lane
-(`circuits/lane.sp`) only wires them together.
+Every block is a SPICE subcircuit on the kit's devices, one a file in `circuits/`, and the lane
+(`circuits/lane.sp`) only wires them together. Seven are written by hand; `deser`, `dqfd`, `bbpd`,
+`cp` and `vco` are still written by the generators in `circuits/gen/` and are to be rewritten by
+hand. The logic that searches the band, declares lock and trains the DFE is SystemVerilog in
+`rtl/`. A Python model in `model/` takes its parameters from short ngspice decks of the blocks at
+each corner, and the logic runs in Icarus around it (cocotb) to find the band, tap, threshold and
+control voltage from which the transistor lane starts.
 
 ```
               ck0..ck7 (625 MHz, 45 deg apart)
@@ -65,30 +70,35 @@ in `signoff/pending`, which CI prints.
 ## Use
 
 Two commands set up a fresh machine and run the work. Both need `signoff`, the project's sign-off
-tool, on the PATH, along with ngspice and Python 3.11 with `venv`.
+tool, on the PATH, along with ngspice, Icarus Verilog, Python 3.11 with `venv`, and for the tests
+Verilator and Yosys (with `read_slang`). Only the last line of a `signoff` run, `SIGNOFF PASS`,
+is a sign-off.
 
 | Command | What it does |
 |---|---|
-| `make lane` | Builds the Python environment and runs the whole transistor lane at the typical corner: PRBS7 through the channel, 64 settling and 127 checked bits (about 17 minutes of one core) |
+| `make lane` | Builds the Python environment and runs the lane at the typical corner: the block decks, the logic around the model, then the whole transistor lane from the logic's start with PRBS7 through the channel, 64 settling and 127 checked bits (about 17 minutes, 28 CPU-minutes) |
 | `make test` | Builds the Python environment and runs the project's tests |
 
 `make signoff` runs every check of `signoff/grulock.toml` at every corner, as CI does; only its last
 line `SIGNOFF PASS` is a sign-off, and today it ends in `SIGNOFF OPEN` because of the pending list.
-`make lane-phase-offset` starts the ring half a UI off the data (the design review's R4 case).
-`signoff sim signoff/grulock.toml BENCH --corner tt` runs one block bench while designing.
+`make lane-phase-offset` starts the ring half a UI off the data and `make lane-vctrl-offset`
+hands C1 over 1% off (the design review's R4 cases); `make ramp-edges` runs the ramp with the
+supply step's edge at 0 and 1 us (R3). `signoff sim signoff/grulock.toml BENCH --corner tt` runs one
+bench while designing.
 
 The Python environment lives in `build/venv` and takes the versions in `requirements.txt`
-(numpy, scipy, scikit-rf, matplotlib, pytest).
+(numpy, scipy, scikit-rf, matplotlib, pytest, cocotb).
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
 | `circuits/` | One leaf block a file, and `lane.sp`, which wires them; `circuits/gen/` holds the generators of the netlists that say they are generated |
-| `benches/` | One ngspice deck a block bench, and `lane.py`, the lane bench |
-| `model/` | The channel (scikit-rf), the measurements, and the ngspice runner |
+| `rtl/` | The logic: gearbox, PRBS7 checker, registers, sequencer and LMS, top `grulock_logic` |
+| `benches/` | One ngspice deck a block bench; `lane.py`, `acquire.py`, `train.py` (bench `model`), `ramp.py` and `vco_drift.py`, the command benches; `logic/`, the logic's closed-loop harness, its bench and reset test |
+| `model/` | The channel (scikit-rf), the block decks and their readings, the loop model, the statistical eye, the measurements and the ngspice runner |
 | `signoff/` | The sign-off configuration, its locked limits and the pending list |
-| `tests/` | Tests of the measurements, the channel and the generators; `tests/faults/` holds planted faults |
+| `tests/` | Tests of the measurements, the model, the logic and the generators; `tests/cases/` holds the stand-in parameters, `tests/faults/` the planted faults |
 | `doc/` | Datasheet, design review table, design failures and plots |
 
 ## Channel
@@ -96,9 +106,9 @@ The Python environment lives in `build/venv` and takes the versions in `requirem
 The channel is the project's own scikit-rf model of each leg: 100 nF AC coupling at the host,
 1.24 m of FR-4 stripline (50 ohm, wideband Debye dielectric with a loss tangent of 0.022 at 1 GHz,
 skin-effect conductor), an edge connector (0.3 pF, 1.2 nH, 0.3 pF) and 25 mm of module trace. Its
-loss at 625 MHz is 14.0 dB. ngspice gets it as an RLGC ladder with 30 ps LC sections and Foster
-branches for the skin and dielectric loss; a test checks the ladder's pulse in ngspice against the
-FFT of the model's S21 (peak within 2%, cursors within 4% of the peak). No compliance with any
-standard is claimed.
+loss at 625 MHz is 14.0 dB. ngspice gets each leg as the coupling capacitor, a lossless line that
+carries the bulk delay, and a 13-pole rational fit of the rest, checked for passivity; a test
+checks its pulse in ngspice against the FFT of the model's S21 (peak within 2%, cursors within 4%
+of the peak; the fit gives 0.3% and 0.4%). No compliance with any standard is claimed.
 
 ![Channel loss](doc/channel_loss.png)
