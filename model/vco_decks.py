@@ -59,7 +59,7 @@ def slowest_hz(band, vctrl):
     return 340e6 * 1.07 ** band * (1 + 0.25 * (vctrl - 0.45))
 
 
-def condition_deck(header, temp_c, vdd, bands, vctrl_v):
+def condition_deck(header, temp_c, vdd, bands, vctrl_v, gear=False):
     """One deck for one temperature and supply: a transient for each band and control voltage.
 
     Bands and voltages run in rising order of frequency, so each run is sized from the period of
@@ -71,7 +71,7 @@ def condition_deck(header, temp_c, vdd, bands, vctrl_v):
             f".temp {temp_c:g}\n\n",
             f"Vdd vdd 0 {vdd:g}\nVss vss 0 0\nVctrl vctrl 0 {vctrl_v[0]:g}\n",
             "Vb0 band0 0 0\nVb1 band1 0 0\nVb2 band2 0 0\n\n",
-            fixture(vdd), ".save v(ck0)\n\n.control\nset wr_singlescale\n",
+            fixture(vdd), ".options method=gear\n" if gear else "", ".save v(ck0)\n\n.control\nset wr_singlescale\n",
             f"let pband = {1 / slowest_hz(bands[0], vctrl_v[0]):.6g}\n"]
     for band in bands:
         text.append(f"\n* band {band}\n")
@@ -134,7 +134,14 @@ def condition_folder(folder, temp_c, vdd):
 
 def run_condition(folder, header, temp_c, vdd, bands, vctrl_v):
     where = condition_folder(folder, temp_c, vdd)
-    log = spice.run(condition_deck(header, temp_c, vdd, bands, vctrl_v), where, "vco")
+    try:
+        log = spice.run(condition_deck(header, temp_c, vdd, bands, vctrl_v), where, "vco")
+    except spice.SimulationError:
+        # At ff, -40 C one run of a whole deck stopped on "timestep too small" at a band switch's
+        # source, where the same point alone ran clean; the deck is run once more with Gear.
+        if "timestep too small" not in (where / "vco.log").read_text(errors="replace").lower():
+            raise
+        log = spice.run(condition_deck(header, temp_c, vdd, bands, vctrl_v, gear=True), where, "vco_gear")
     check_temperature(log, temp_c, len(bands) * len(vctrl_v))
     return read_condition(where, bands, vctrl_v)
 
