@@ -32,40 +32,81 @@ control voltage from which the transistor lane starts.
 
 | Row of the specification | Limit | Figure | Corners | Source | Run |
 |---|---|---|---|---|---|
-| 1. PRBS7 errors through the channel | 0 | 0 of 127 checked bits (231 simulated) | tt, ss, ff | schematic | lane |
-| 2. Inner eye at the summer output | at least 100 mV | 281 mV (tt), 427 mV (ss), 186 mV (ff) | tt, ss, ff | schematic; the row needs the extracted VCO (pending) | lane |
-| 3. VCO reach, lowest band's bottom | at most 560 MHz | 400 to 476 MHz | every corner, -40 and 105 C | schematic; the row needs the extracted VCO (pending) | vco |
-| 3. VCO reach, highest band's top | at least 690 MHz | 771 to 1016 MHz | every corner, -40 and 105 C | schematic (as above) | vco |
-| 3. Least overlap of adjacent bands | at least 0 | 93 MHz | every corner, -40 and 105 C | schematic (as above) | vco |
-| 4. Slicer offset sigma, untrimmed | at most 8 mV | 4.84 mV | tt, 30 mismatch samples | schematic | slicer |
+| 1. PRBS7 errors through the channel | 0 | 0 of 127 checked bits (231 simulated) at tt and ss; ff in the run below | tt, ss, ff | schematic | lane |
+| 2. Inner eye at the summer output, worst over the slicer's aperture | at least 100 mV | 312 mV (tt), 428 mV (ss); at the sampling edge 395 and 544 mV | tt, ss, ff | schematic; the row needs the extracted VCO (pending) | lane |
+| 3. VCO reach, lowest band's bottom | at most 560 MHz | 391 to 509 MHz | every corner, -40 and 105 C | schematic; the row needs the extracted VCO (pending) | vco |
+| 3. VCO reach, highest band's top | at least 690 MHz | 769 to 1053 MHz | every corner, -40 and 105 C | schematic (as above) | vco |
+| 3. Least overlap of adjacent bands | at least 0 | 92 MHz | every corner, -40 and 105 C | schematic (as above) | vco |
+| 4. Slicer offset sigma, untrimmed | at most 8 mV | 4.55 mV | tt, 30 mismatch samples | schematic | slicer |
 | 5. CTLE boost at 625 MHz over DC | at least 7 dB | 8.4 (ff) to 11.1 dB (ss) | every corner | schematic | ctle |
 | 6. Differential return loss, 50 to 625 MHz | below -12 dB | -20.1 dB (ss) to -28.6 dB (tt) | every corner | schematic | rx_input |
-| 7. Band search and lock | under 40 us | not built (model and logic) | | | |
-| 8. Temperature and supply ramp | 0 errors, no band change, no loss of lock | not built (model) | | | |
-| Model against transistors, eye height | within 20% | not built (model) | | | |
-| Energy per bit (stretch) | at most 40 pJ | 13.8 pJ (tt), 12.5 pJ (ss), 15.7 pJ (ff) | tt, ss, ff | schematic | lane |
-| Model BER estimate (stretch) | 1e-12 | not built (model) | | | |
-| Frequency detector pull, data 5% and 20% fast and slow (the project's own row) | at least 12.5 net events per 1000 bits, with the right sign | +45.6, +61.0, -49.4, -68.5 at tt; the worst of the corners +45.6, +57.0, -41.9, -49.4 | every corner | schematic | fd_pull |
+| 7. Band search and lock from data 10% fast and slow | under 40 us | 18.8 us (tt), 20.1 us (ss), 17.1 us (ff), the worse of +10% and -10% | every corner | model, with the logic in Icarus | acquire |
+| 8. Ramp: errors, bits, band changes, losses of lock | 0, at least 3.75 million, 0, 0 | 0, 3.775 million, 0, 0 at tt and ss; peak phase error 0.22 and 0.20 UI | every corner | model estimate, see below | ramp |
+| Model against transistors, eye height | within 20% | 2.5% (ss, row); 10.4% (tt) | ss (the row), tt and ff printed | model and schematic | lane |
+| Logic bench: failed cases, cases, cases flagged | 0, at least 4, at least 1 | 0, 12, 2 | no corners | RTL in Icarus around the model | logic |
+| Outputs unknown after reset | 0 | 0 | no corners | RTL in Icarus | logic_reset |
+| Logic routed and timed by the OpenROAD flow (eight rows) | no violation, no negative slack | not built (pending) | | | |
+| Energy per bit (stretch) | at most 40 pJ | 14.2 pJ (tt), 12.7 pJ (ss) | tt, ss, ff | schematic | lane |
+| Model BER estimate (stretch) | 1e-12 | below 1e-30 at tt (floored) | every corner | model estimate | model |
 
-Each run is the named bench of `signoff run signoff/grulock.toml` in a fresh clone on
-2026-12-20, where the whole of `.ci/run` took 43 minutes. The lane also printed, at tt: no
-frequency detector events over the checked bits, the BBPD up for 4.0 UI and down for 3.7 UI over
-the last 16 settling bits, the ring at 625.15 MHz while checking against 626.59 MHz at its start,
-the first data crossings 0.05 UI ahead of ck2, no word layout error and no error sample set on a 0
-bit. Started half a UI off the data (`make lane-phase-offset`, the same day and code, the first
-crossings 0.45 UI off), the lane at tt still checked 127 bits with no error and a 280 mV eye; its
-BBPD was still down for 7.4 of the last 16 settling bits.
+The project's own rows:
+
+| Row | Limit | Figure | Corners | Source | Run |
+|---|---|---|---|---|---|
+| Frequency detector pull, data 5% and 20% fast and slow | at least 12.5 net events per 1000 bits, with the right sign | +45.6, +61.0, -49.4, -68.5 at tt on 2026-12-19 (the detector is unchanged since) | every corner | schematic | fd_pull |
+| Deserialiser words out of place | 0 of 6 | 0 at tt, ss, ff and at ss, -40 C (signoff sim, 2026-12-20) | every corner | schematic | deser |
+| VCO drift from 27 to 105 C | at most 6% | 1.16% (tt), 2.48% (ss), 0.46% (ff) | every corner | schematic | vco_drift |
+| VCO drift, 105 C against -40 C with the supply 5% apart | at most 10% | 3.28% (tt), 4.50% (ss), 6.75% (ff) | every corner | schematic | vco_drift |
+| VCO shift for a 5% supply step | at most 1% | 1.17% (tt), 1.63% (ss), 1.21% (ff) (unmet, pending) | every corner | schematic | vco_drift |
+| Bias current after a 1 us supply ramp | at least 12 uA | 16.7 uA at tt, -40 C; 14.0 uA at ss, -40 C | every corner, -40 and 105 C | schematic | bias |
+
+Unless a figure names another run, it comes from the named bench of `signoff run
+signoff/grulock.toml` in a fresh clone on 2026-12-20 (`.ci/run`, started at 17:10 UTC). The ff
+figures of the lane, the model bench and the ramp, the drift rows and the frequency detector's pull
+come from runs of the same code the same day: the ramp at ff (`signoff sim ... ramp --corner ff`)
+gave 0 errors over 3.775 million bits, no band change and no loss of lock; the drift rows come from
+`signoff sim` of `vco_drift` before the slicer's larger clock load was added to the VCO decks (the
+ring moves 0.002% for 80 fF more on every phase). At tt the lane was handed band 3, tap -2 and
+threshold 23 with C1 at 0.788 V, and at ss band 5, tap -2, threshold 26 and 0.858 V; its ring ran
+within 0.08% (tt) and 0.10% (ss) of the model's band curve. The lane also printed no frequency
+detector event over the checked bits, no word layout error and no error sample on a 0 bit at both
+corners, fitted first post-cursors of -9.6 mV at the CTLE and +1.7 mV at the summer at tt (-14.5
+and +3.5 mV at ss), and a recovered-clock time-interval error of 181 ps peak to peak and 43 ps rms
+at tt (130 and 34 ps at ss) against the phase model's 158 and 137 ps of bang-bang dither. The
+eye falls 21% from the sampling edge over the slicer's aperture at tt and ss, more than the 15%
+the design review asks for (pending).
+
+The ramp is a model estimate over 3.775 million bits with the front end's noise from the corner's
+`.noise` deck (1.08 mV at tt, 1.23 mV at ss rms at the summer), 8 ps rms of random jitter on the data edges, and the
+loop's own bang-bang dither. The model's BER estimate uses the same noise and jitter at the phase
+the loop settles on; it is floored at 1e-30, where the estimate no longer means anything. The
+transistor lane simulates 231 bits at each corner, so it shows no error rate below about 1 in 127;
+it is no BER figure.
 
 ![Summer outputs at tt](doc/eye_tt.png)
 
-The summer outputs of that lane run at tt (schematic), folded on the sampling clocks from the
-third of the run on; `python doc/plots.py eye RUN_FOLDER doc/eye_tt.png` draws them.
+The summer outputs of the first lane run at tt (schematic, the unsigned tap at code 16, before the
+signed tap and the kickback fix), folded on the sampling clocks; `python doc/plots.py eye
+RUN_FOLDER doc/eye_tt.png` draws them from a lane run folder.
+
+![Training on the model at tt](doc/training_tt.png)
+
+Tap, threshold and C1 against time in the model bench at tt (`signoff sim signoff/grulock.toml model
+--corner tt`, 2026-12-20; model with the logic in Icarus): the search ends near 16 us, the tap
+trains through zero to -3 and the threshold to code 23, and C1 settles at 0.79 V. `python
+doc/plots.py training RUN_FOLDER doc/training_tt.png` draws it.
+
+![Model bathtub at tt](doc/bathtub_tt.png)
+
+The model's bathtub at tt from the same run's parameters, with the trained tap: 668 ps open at 1e-12
+with the front end's noise alone, 489 ps with 8 ps rms of random jitter and the loop's 153 ps of
+dither. It is an estimate of the model's, not a measured error rate.
 
 "Schematic" means the transistor netlists with junction areas and estimated wire loads, simulated
-in ngspice. Nothing is drawn yet, so no figure comes from an extracted layout, and no figure comes
-from the model, which is not built yet. The lane simulates 231 bits at each corner, so it shows no
-error rate below about 1 in 127; it is no BER figure. Open items, each with its reason, are listed
-in `signoff/pending`, which CI prints.
+in ngspice. Nothing is drawn yet, so no figure comes from an extracted layout. "Model" means the
+Python model of `model/`, whose parameters come from ngspice decks of the blocks that each bench
+runs at its own corner. Open items, each with its reason, are listed in `signoff/pending`, which CI
+prints; the crossed corners run once outside CI are in `doc/crossed_corners.md`.
 
 ## Use
 

@@ -1,33 +1,59 @@
 # Grulock datasheet
 
-Grulock receives 1.25 Gb/s NRZ over a 14 dB host channel and delivers 8-bit words at 156.25 MHz
-(16-bit words once the gearbox is built), with no reference clock. It runs from one 1.8 V supply
-(1.71 to 1.89 V) from -40 to 105 C junction.
+Grulock receives 1.25 Gb/s NRZ over a 14 dB host channel and delivers 16-bit words at 78.125 MHz
+from its logic (8-bit words at 156.25 MHz from the deserialiser), with no reference clock. It runs
+from one 1.8 V supply (1.71 to 1.89 V) from -40 to 105 C junction.
 
-Every figure here comes from the schematic: transistor netlists with junction areas and estimated
-wire loads, simulated in ngspice 45 with the SKY130 models. Nothing is drawn or extracted yet, and the
-model is not built, so no figure here comes from either. The block figures were printed by
-`make benches` (`signoff sim signoff/grulock.toml ... --corner tt`) on 2026-12-19; the lane figures
-by `signoff run signoff/grulock.toml` in a fresh clone on 2026-12-20.
+The block and lane figures come from the schematic: transistor netlists with junction areas and
+estimated wire loads, simulated in ngspice 45 with the SKY130 models. Nothing is drawn or extracted
+yet. The training, acquisition and ramp figures come from the model, with the logic in Icarus
+around it. The block figures were printed by `signoff sim signoff/grulock.toml BENCH --corner tt`
+on 2026-12-19 and, for the blocks changed since (dfe_summer, thr_dac, slicer, bias, vco, cp and
+deser), on 2026-12-20; the lane and model figures by `signoff run signoff/grulock.toml` in a fresh
+clone on 2026-12-20.
 
 ## Lane
 
+The lane starts from the band, codes and C1 voltage that the logic found on the model at the same
+corner, and simulates 231 bits: the channel's flight, 64 settling bits, 127 checked bits and the
+deserialiser's latency. The error count says nothing about rates below about 1 in 127. Figures from
+the fresh-clone `signoff run` of 2026-12-20 (schematic); the ff lane had not finished when this
+table was written.
+
+| Figure | tt | ss |
+|---|---|---|
+| PRBS7 errors, checked bits | 0 of 127 | 0 of 127 |
+| Inner eye at the summer outputs, at the sampling edge (even, odd) | 395 mV, 398 mV | 551 mV, 544 mV |
+| Inner eye, worst over the slicer's aperture | 312 mV | 428 mV |
+| Model's noiseless eye over the aperture, at the lane's phase and tap | 344 mV | 439 mV |
+| Cursors at the CTLE output: main, first and second post-cursor | 229, -9.6, +5.0 mV | 299, -14.5, +0.5 mV |
+| Cursors at the summer output with the tap | 233, +1.7, +4.3 mV | 312, +3.5, -1.2 mV |
+| Start handed over: band, tap, threshold, C1 | 3, -2, 23, 0.788 V | 5, -2, 26, 0.858 V |
+| Ring at the start, model's band curve there, ring while checking | 624.42, 624.92, 625.22 MHz | 624.34, 624.97, 624.82 MHz |
+| Sampling phase against the summer's peak: lane, model | -0.19 UI, -0.11 UI | -0.14 UI, -0.06 UI |
+| Recovered clock's time-interval error, peak to peak and rms | 181 ps, 43 ps | 130 ps, 34 ps |
+| Model's bang-bang dither, peak to peak | 158 ps | 137 ps |
+| BBPD up and down over the last 16 settling bits | 5.0 UI, 2.7 UI | 3.9 UI, 3.8 UI |
+| Frequency detector events while checking | 0 | 0 |
+| Word layout errors, error samples on a 0 bit | 0, 0 | 0, 0 |
+| Energy per bit over the checked bits | 14.2 pJ | 12.7 pJ |
+
+## Model
+
+The model's figures at each corner come from its own block decks at that corner (the `acquire`,
+`model` and `ramp` benches of the same fresh-clone run; the ramp at ff from `signoff sim` the same
+day). The ramp and the BER are estimates with the front end's noise from the corner's `.noise`
+deck, 8 ps rms of random jitter on the data edges and the loop's own dither.
+
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| PRBS7 errors, checked bits | 0 of 127 | 0 of 127 | 0 of 127 |
-| Inner eye at the summer outputs, even and odd | 294 mV, 281 mV | 437 mV, 427 mV | 197 mV, 186 mV |
-| Energy per bit over the checked bits | 13.8 pJ | 12.5 pJ | 15.7 pJ |
-| Band and Vctrl at the start | 3, 0.795 V | 3, 1.150 V | 2, 0.657 V |
-| Ring while checking, at the start | 625.15 MHz, 626.59 MHz | 625.08 MHz, 624.97 MHz | 625.12 MHz, 625.23 MHz |
-| First data crossings against ck2 | -0.05 UI | -0.09 UI | -0.08 UI |
-| BBPD up and down over the last 16 settling bits | 4.0 UI, 3.7 UI | 3.9 UI, 3.8 UI | 3.0 UI, 4.5 UI |
-| Frequency detector events while checking | 0 | 0 | 0 |
-| Word layout errors, error samples on a 0 bit | 0, 0 | 0, 0 | 0, 0 |
+| Lock from data 10% fast, 10% slow | 16.0 us, 18.8 us | 7.6 us, 20.1 us | 14.8 us, 17.1 us |
+| Trained tap, threshold and their room to the ends (model bench) | -2, 23; 61, 23 and 40 | | |
+| Ramp: errors over checked bits, band changes, losses of lock | 0 of 3.775 million, 0, 0 | 0 of 3.775 million, 0, 0 | 0 of 3.775 million, 0, 0 |
+| Ramp: peak phase error | 0.22 UI | 0.20 UI | 0.25 UI |
+| Front-end noise at the summer | 1.08 mV | 1.23 mV | 0.88 mV |
+| BER estimate at the loop's phase | below 1e-30 (floored) | | |
 
-The lane's start (band and control voltage) comes from its own idle runs, which tune the ring to
-within 0.3% of 625 MHz, and its tap code (16) and threshold code (24) were picked from the block
-benches at tt; the model and the logic will hand these over once they exist. 231 bits are simulated at each corner, so the error count says
-nothing about rates below about 1 in 127.
 
 ## Pins
 
@@ -36,7 +62,8 @@ nothing about rates below about 1 in 127.
 | padp, padn | in | 1.0 V common mode, AC coupled at the host | Line input, 50 ohm a side |
 | band0..band2 | in | CMOS, static | VCO band, band 7 the fastest |
 | tap0..tap5 | in | CMOS, static | DFE tap weight, about 3.4 mV a code at the summer |
-| thr0..thr5 | in | CMOS, static | Error slicer threshold, about 4.1 mV a code at the summer input |
+| tap_sign | in | CMOS, static | 0: the summer subtracts the tap times the previous decision; 1: it adds it (a negative tap) |
+| thr0..thr5 | in | CMOS, static | Error slicer threshold, about 9.4 mV a code at the summer input |
 | vc_preset, vc_narrow, fd_en | in | CMOS, static | Hold Vctrl at mid-rail, narrow window, frequency detector pump on |
 | dout0..dout7 | out | CMOS, change after clk_word falls | Recovered bits, dout0 the oldest and an even (D0) decision |
 | eout0..eout3 | out | CMOS | Error sample taken with dout[2i] |
@@ -50,30 +77,33 @@ nothing about rates below about 1 in 127.
 | Block | Figure | Value |
 |---|---|---|
 | rx_term | Worst differential return loss, 50 to 625 MHz, with the CTLE behind it | -28.6 dB |
-| bias | Each of seven outputs, 2 us after a 1 us supply ramp | 20.15 uA |
+| bias | Each of seven outputs, 2 us after a 1 us supply ramp | 20.15 uA (16.65 uA at -40 C) |
 | bias | Supply current | 182 uA |
 | ctle | Boost at 625 MHz over DC | 10.0 dB |
 | ctle | DC gain | -1.5 dB |
 | ctle | Peak gain frequency | 2.37 GHz |
 | ctle | Output common mode, supply current | 1.33 V, 2.65 mA |
-| dfe_summer | DC gain, bandwidth with the slicers as load | 0.45 dB, 2.48 GHz |
-| dfe_summer | Tap LSB, full scale, settling to 90% | 3.41 mV, 214.8 mV, 126 ps |
+| dfe_summer | DC gain, bandwidth with the slicers as load | 0.45 dB, 2.42 GHz |
+| dfe_summer | Tap LSB, full scale, settling to 90%, either sign | 3.37 mV, 212.2 mV, 122 ps |
+| dfe_summer | Dip of the output after the sampling edge, both even slicers clocked | 8.1% |
 | dfe_summer | Output common mode, supply current | 1.30 V, 0.89 mA |
-| thr_dac | LSB, full scale, worst DNL | 7.92 mV, 499 mV, 0.003 LSB |
-| slicer | Offset sigma, 30 mismatch samples | 4.84 mV |
-| slicer | Clock to q for 10 mV and 200 mV | 250 ps, 208 ps |
-| slicer | Threshold gain, supply current at 625 MHz | 0.519, 137 uA |
+| thr_dac | LSB, full scale, worst DNL | 9.44 mV, 595 mV, 0.009 LSB |
+| slicer | Offset sigma, 30 mismatch samples | 4.55 mV |
+| slicer | Clock to q for 10 mV and 200 mV | 257 ps, 210 ps (340 ps and 263 ps at ss) |
+| slicer | Aperture against the clock's midpoint, 80% of the weight | 7 to 53 ps |
+| slicer | Threshold gain, supply current at 625 MHz, clock load | 0.996, 171 uA, 44 fF |
 | dbuf | Delay rising and falling | 208 ps, 204 ps |
 | dbuf | Supply current | 1.05 mA |
-| vco | Lowest and highest frequency over all bands, -40 and 105 C | 426 to 902 MHz |
-| vco | Least overlap of adjacent bands | 100 MHz |
-| vco | Band and Vctrl holding 562.5 MHz (-40 C) | band 1, 0.95 V |
-| vco | Band and Vctrl holding 687.5 MHz (-40 C) | band 4, 0.88 V |
+| vco | Lowest and highest frequency over all bands, -40 and 105 C, fed from bias with the lane's clock loads | 421 to 880 MHz |
+| vco | Least overlap of adjacent bands | 108 MHz |
+| vco | Band and Vctrl holding 562.5 MHz (-40 C) | band 1, 0.94 V |
+| vco | Band and Vctrl holding 687.5 MHz (-40 C) | band 4, 0.92 V |
+| vco | Drift 27 to 105 C, -40 against 105 C with 5% supply, 5% supply step (band holding 625 MHz) | 1.16%, 3.28%, 1.17% |
 | vco | Frequency step for one 48.6 mV pump step (band 3) | 2.50% |
 | vco | Supply current, -40 and 105 C | 2.59 mA, 2.98 mA |
 | cp | PD pump up and down at Vctrl 0.9 V | 14.89 uA, 15.01 uA |
 | cp | FD pump up and down | 39.7 uA, 40.0 uA |
-| cp | Narrow window, wide window | 0.743 to 1.054 V, 0.427 to 1.358 V |
+| cp | Narrow window, wide window | 0.743 to 1.054 V, 0.427 to 1.353 V |
 | cp | Vctrl step and settling for one 800 ps up pulse | 48.6 mV, 538 ps |
 | cp | Supply current | 146 uA |
 | bbpd | Late gives up, early gives dn, no transition is quiet | all three hold |

@@ -209,3 +209,22 @@ block benches at tt unless the entry says otherwise.
   temperature span against 10%). The fix that analysis points to is a local regulated rail of about
   1.5 V for the ring core and the band-switch drive; with an ideal 1.5 V rail the step gives -0.12%
   at tt. It is not built, and the row stays open.
+
+## Model decks
+
+- **The first full set of block decks cost 21 CPU-minutes at tt**, against about 4 planned: four
+  frequency-detector decks of 254 bits (150 to 170 s each under load), the DQFD window scan (240 s)
+  and the band curves (280 s). The frequency-detector decks now run 127 bits, and the ramp measures
+  band curves for the trained band only at its eight other conditions, scaling the other bands by
+  its drift. The decks still cost about 12 CPU-minutes a bench and corner.
+- **The error slicer's threshold search lost its trip point.** With the wider threshold DAC, code 48
+  lay beyond the search's 450 mV, and at 500 mV and more the trip came and went between rounds. A
+  third round of 0.5 mV steps then also lost codes at 330 mV: the trip moves by several mV with the
+  staircase's step size, as the error slicer kicks back into the threshold lines. The search now
+  starts over -0.2 to 0.8 V, takes codes 0, 16 and 32, and stops after two rounds (about 3 mV).
+- **At ff and -40 C the band-curve deck stopped on "timestep too small"** at a band switch's source
+  in band 7, both times it ran, while the same point run alone passed with the trapezoidal and with
+  Gear integration. The deck is now run once more with Gear when that happens.
+- **The ramp's model refused band curves of three bands.** The logic trains again from band 7 at
+  27 C, so the loop model needs every band there. The ramp's curves now hold every band, measured at
+  the corner's own condition and scaled from the trained band elsewhere.
