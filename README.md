@@ -32,8 +32,8 @@ control voltage from which the transistor lane starts.
 
 | Row of the specification | Limit | Figure | Corners | Source | Run |
 |---|---|---|---|---|---|
-| 1. PRBS7 errors through the channel | 0 | 0 of 127 checked bits (231 simulated) at tt and ss; ff in the run below | tt, ss, ff | schematic | lane |
-| 2. Inner eye at the summer output, worst over the slicer's aperture | at least 100 mV | 312 mV (tt), 428 mV (ss); at the sampling edge 395 and 544 mV | tt, ss, ff | schematic; the row needs the extracted VCO (pending) | lane |
+| 1. PRBS7 errors through the channel | 0 | 0 of 127 checked bits (231 simulated) | tt, ss, ff | schematic | lane |
+| 2. Inner eye at the summer output, worst over the slicer's aperture | at least 100 mV | 312 mV (tt), 428 mV (ss), 258 mV (ff); at the sampling edge 395, 544 and 264 mV | tt, ss, ff | schematic; the row needs the extracted VCO (pending) | lane |
 | 3. VCO reach, lowest band's bottom | at most 560 MHz | 391 to 509 MHz | every corner, -40 and 105 C | schematic; the row needs the extracted VCO (pending) | vco |
 | 3. VCO reach, highest band's top | at least 690 MHz | 769 to 1053 MHz | every corner, -40 and 105 C | schematic (as above) | vco |
 | 3. Least overlap of adjacent bands | at least 0 | 92 MHz | every corner, -40 and 105 C | schematic (as above) | vco |
@@ -42,12 +42,12 @@ control voltage from which the transistor lane starts.
 | 6. Differential return loss, 50 to 625 MHz | below -12 dB | -20.1 dB (ss) to -28.6 dB (tt) | every corner | schematic | rx_input |
 | 7. Band search and lock from data 10% fast and slow | under 40 us | 18.8 us (tt), 20.1 us (ss), 17.1 us (ff), the worse of +10% and -10% | every corner | model, with the logic in Icarus | acquire |
 | 8. Ramp: errors, bits, band changes, losses of lock | 0, at least 3.75 million, 0, 0 | 0, 3.775 million, 0, 0 at tt and ss; peak phase error 0.22 and 0.20 UI | every corner | model estimate, see below | ramp |
-| Model against transistors, eye height | within 20% | 2.5% (ss, row); 10.4% (tt) | ss (the row), tt and ff printed | model and schematic | lane |
+| Model against transistors, eye height | within 20% | 2.5% (ss, row); 10.4% (tt), 1.1% (ff) | ss (the row), tt and ff printed | model and schematic | lane |
 | Logic bench: failed cases, cases, cases flagged | 0, at least 4, at least 1 | 0, 12, 2 | no corners | RTL in Icarus around the model | logic |
 | Outputs unknown after reset | 0 | 0 | no corners | RTL in Icarus | logic_reset |
 | Logic routed and timed by the OpenROAD flow (eight rows) | no violation, no negative slack | not built (pending) | | | |
-| Energy per bit (stretch) | at most 40 pJ | 14.2 pJ (tt), 12.7 pJ (ss) | tt, ss, ff | schematic | lane |
-| Model BER estimate (stretch) | 1e-12 | below 1e-30 at tt (floored) | every corner | model estimate | model |
+| Energy per bit (stretch) | at most 40 pJ | 14.2 pJ (tt), 12.7 pJ (ss), 16.3 pJ (ff) | tt, ss, ff | schematic | lane |
+| Model BER estimate (stretch) | 1e-12 | below 1e-30 at every corner (floored) | every corner | model estimate | model |
 
 The project's own rows:
 
@@ -61,20 +61,18 @@ The project's own rows:
 | Bias current after a 1 us supply ramp | at least 12 uA | 16.7 uA at tt, -40 C; 14.0 uA at ss, -40 C | every corner, -40 and 105 C | schematic | bias |
 
 Unless a figure names another run, it comes from the named bench of `signoff run
-signoff/grulock.toml` in a fresh clone on 2026-12-20 (`.ci/run`, started at 17:10 UTC). The ff
-figures of the lane, the model bench and the ramp, the drift rows and the frequency detector's pull
-come from runs of the same code the same day: the ramp at ff (`signoff sim ... ramp --corner ff`)
-gave 0 errors over 3.775 million bits, no band change and no loss of lock; the drift rows come from
-`signoff sim` of `vco_drift` before the slicer's larger clock load was added to the VCO decks (the
-ring moves 0.002% for 80 fF more on every phase). At tt the lane was handed band 3, tap -2 and
+signoff/grulock.toml` in a fresh clone on 2026-12-20 (`.ci/run`, started at 17:10 UTC). The ramp at ff
+comes from `signoff sim signoff/grulock.toml ramp --corner ff` of the same code the same day (0
+errors over 3.775 million bits, no band change and no loss of lock, peak phase error 0.25 UI). At tt the lane was handed band 3, tap -2 and
 threshold 23 with C1 at 0.788 V, and at ss band 5, tap -2, threshold 26 and 0.858 V; its ring ran
-within 0.08% (tt) and 0.10% (ss) of the model's band curve. The lane also printed no frequency
+within 0.08% (tt) and 0.10% (ss) of the model's band curve. At ff it was handed band 1, tap +2 (the
+CTLE under-equalises there) and threshold 21 with C1 at 0.911 V, and ran 0.24% off the curve. The lane also printed no frequency
 detector event over the checked bits, no word layout error and no error sample on a 0 bit at both
 corners, fitted first post-cursors of -9.6 mV at the CTLE and +1.7 mV at the summer at tt (-14.5
 and +3.5 mV at ss), and a recovered-clock time-interval error of 181 ps peak to peak and 43 ps rms
 at tt (130 and 34 ps at ss) against the phase model's 158 and 137 ps of bang-bang dither. The
-eye falls 21% from the sampling edge over the slicer's aperture at tt and ss, more than the 15%
-the design review asks for (pending).
+eye falls 21% from the sampling edge over the slicer's aperture at tt and ss (2.4% at ff), more than
+the 15% the design review asks for (pending).
 
 The ramp is a model estimate over 3.775 million bits with the front end's noise from the corner's
 `.noise` deck (1.08 mV at tt, 1.23 mV at ss rms at the summer), 8 ps rms of random jitter on the data edges, and the

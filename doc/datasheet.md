@@ -17,26 +17,25 @@ clone on 2026-12-20.
 The lane starts from the band, codes and C1 voltage that the logic found on the model at the same
 corner, and simulates 231 bits: the channel's flight, 64 settling bits, 127 checked bits and the
 deserialiser's latency. The error count says nothing about rates below about 1 in 127. Figures from
-the fresh-clone `signoff run` of 2026-12-20 (schematic); the ff lane had not finished when this
-table was written.
+the fresh-clone `signoff run` of 2026-12-20 (schematic).
 
-| Figure | tt | ss |
-|---|---|---|
-| PRBS7 errors, checked bits | 0 of 127 | 0 of 127 |
-| Inner eye at the summer outputs, at the sampling edge (even, odd) | 395 mV, 398 mV | 551 mV, 544 mV |
-| Inner eye, worst over the slicer's aperture | 312 mV | 428 mV |
-| Model's noiseless eye over the aperture, at the lane's phase and tap | 344 mV | 439 mV |
-| Cursors at the CTLE output: main, first and second post-cursor | 229, -9.6, +5.0 mV | 299, -14.5, +0.5 mV |
-| Cursors at the summer output with the tap | 233, +1.7, +4.3 mV | 312, +3.5, -1.2 mV |
-| Start handed over: band, tap, threshold, C1 | 3, -2, 23, 0.788 V | 5, -2, 26, 0.858 V |
-| Ring at the start, model's band curve there, ring while checking | 624.42, 624.92, 625.22 MHz | 624.34, 624.97, 624.82 MHz |
-| Sampling phase against the summer's peak: lane, model | -0.19 UI, -0.11 UI | -0.14 UI, -0.06 UI |
-| Recovered clock's time-interval error, peak to peak and rms | 181 ps, 43 ps | 130 ps, 34 ps |
-| Model's bang-bang dither, peak to peak | 158 ps | 137 ps |
-| BBPD up and down over the last 16 settling bits | 5.0 UI, 2.7 UI | 3.9 UI, 3.8 UI |
-| Frequency detector events while checking | 0 | 0 |
-| Word layout errors, error samples on a 0 bit | 0, 0 | 0, 0 |
-| Energy per bit over the checked bits | 14.2 pJ | 12.7 pJ |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| PRBS7 errors, checked bits | 0 of 127 | 0 of 127 | 0 of 127 |
+| Inner eye at the summer outputs, at the sampling edge (even, odd) | 395 mV, 398 mV | 551 mV, 544 mV | 264 mV, 271 mV |
+| Inner eye, worst over the slicer's aperture | 312 mV | 428 mV | 258 mV |
+| Model's noiseless eye over the aperture, at the lane's phase and tap | 344 mV | 439 mV | 255 mV |
+| Cursors at the CTLE output: main, first and second post-cursor | 229, -9.6, +5.0 mV | 299, -14.5, +0.5 mV | 177, +5.2, +9.9 mV |
+| Cursors at the summer output with the tap | 233, +1.7, +4.3 mV | 312, +3.5, -1.2 mV | 166, +1.2, +9.2 mV |
+| Start handed over: band, tap, threshold, C1 | 3, -2, 23, 0.788 V | 5, -2, 26, 0.858 V | 1, +2, 21, 0.911 V |
+| Ring at the start, model's band curve there, ring while checking | 624.42, 624.92, 625.22 MHz | 624.34, 624.97, 624.82 MHz | 626.51, 625.02, 624.86 MHz |
+| Sampling phase against the summer's peak: lane, model | -0.19 UI, -0.11 UI | -0.14 UI, -0.06 UI | -0.12 UI, -0.10 UI |
+| Recovered clock's time-interval error, peak to peak and rms | 181 ps, 43 ps | 130 ps, 34 ps | 143 ps, 39 ps |
+| Model's bang-bang dither, peak to peak | 158 ps | 137 ps | 134 ps |
+| BBPD up and down over the last 16 settling bits | 5.0 UI, 2.7 UI | 3.9 UI, 3.8 UI | 2.5 UI, 4.9 UI |
+| Frequency detector events while checking | 0 | 0 | 0 |
+| Word layout errors, error samples on a 0 bit | 0, 0 | 0, 0 | 0, 0 |
+| Energy per bit over the checked bits | 14.2 pJ | 12.7 pJ | 16.3 pJ |
 
 ## Model
 
@@ -48,11 +47,11 @@ deck, 8 ps rms of random jitter on the data edges and the loop's own dither.
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Lock from data 10% fast, 10% slow | 16.0 us, 18.8 us | 7.6 us, 20.1 us | 14.8 us, 17.1 us |
-| Trained tap, threshold and their room to the ends (model bench) | -2, 23; 61, 23 and 40 | | |
+| Trained tap, threshold and their room to the ends (model bench) | -2, 23; 61, 23 and 40 | -2, 26; 61, 26 and 37 | +2, 21; 61, 21 and 42 |
 | Ramp: errors over checked bits, band changes, losses of lock | 0 of 3.775 million, 0, 0 | 0 of 3.775 million, 0, 0 | 0 of 3.775 million, 0, 0 |
 | Ramp: peak phase error | 0.22 UI | 0.20 UI | 0.25 UI |
 | Front-end noise at the summer | 1.08 mV | 1.23 mV | 0.88 mV |
-| BER estimate at the loop's phase | below 1e-30 (floored) | | |
+| BER estimate at the loop's phase | below 1e-30 (floored) | below 1e-30 (floored) | below 1e-30 (floored) |
 
 
 ## Pins
