@@ -40,8 +40,7 @@ the fresh-clone `signoff run` of 2026-12-20 (schematic).
 ## Model
 
 The model's figures at each corner come from its own block decks at that corner (the `acquire`,
-`model` and `ramp` benches of the same fresh-clone run; the ramp at ff from `signoff sim` the same
-day). The ramp and the BER are estimates with the front end's noise from the corner's `.noise`
+`model` and `ramp` benches of the same fresh-clone run). The ramp and the BER are estimates with the front end's noise from the corner's `.noise`
 deck, 8 ps rms of random jitter on the data edges and the loop's own dither.
 
 | Figure | tt | ss | ff |
