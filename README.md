@@ -61,7 +61,7 @@ The project's own rows:
 | Bias current after a 1 us supply ramp | at least 12 uA | 14.0 uA (ss, -40 C) to 29.5 uA | every corner, -40 and 105 C | schematic | bias |
 
 Unless a figure names another run, it comes from the named bench of `signoff run
-signoff/grulock.toml` in a fresh clone on 2026-12-20 (`.ci/run`, started at 17:10 UTC). At tt the lane was handed band 3, tap -2 and
+signoff/grulock.toml` in a fresh clone on 2026-12-20 (`.ci/run`, started at 17:10 UTC). That run ended `SIGNOFF OPEN` with every row met but the pending ones, caught the three planted faults, and took 76 minutes on 8 cores, against the 30-minute aim (pending); a lane took 41 to 58 minutes a corner under that load. At tt the lane was handed band 3, tap -2 and
 threshold 23 with C1 at 0.788 V, and at ss band 5, tap -2, threshold 26 and 0.858 V; its ring ran
 within 0.08% (tt) and 0.10% (ss) of the model's band curve. At ff it was handed band 1, tap +2 (the
 CTLE under-equalises there) and threshold 21 with C1 at 0.911 V, and ran 0.24% off the curve. The lane also printed no frequency
