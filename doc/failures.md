@@ -141,6 +141,11 @@ block benches at tt unless the entry says otherwise.
   0.13 to 0.09 pF (761 ps at ss).
 - **up and dn overlapped 5.6 ps at ff.** Symmetric output edges. The output inverters fall faster
   than they rise.
+- **At ss, -40 C and 1.71 V the high clamp let Vctrl rise to 1.66 V instead of about 1.35 V**
+  (crossed-corner run). The 2/0.5 um PMOS diode loads of the high comparators needed 1.19 V, so their
+  NMOS pairs sat in triode and the output swung only 0.52 to 0.84 V, about the next inverter's
+  threshold. The loads are now 8/0.5 um: the clamp holds 1.37 V there, and the window edges at tt
+  are unchanged.
 
 ## deser
 
@@ -149,6 +154,11 @@ block benches at tt unless the entry says otherwise.
 - **c0b lagged c0 by 130 ps, so master and slave could be open together.** c0b came from c0 through
   a loaded inverter. A phase splitter with an always-on pass gate matched to an inverter.
 - **A 6 um nfet split into four fingers hit a model bin with a negative Drout.** Two fingers.
+- **At ss, -40 C and 1.71 V every word came out as zeros** (crossed-corner run). The load pulse,
+  decoded by a NOR with two 1.26 um PMOS in series into 34 gates, and its 1.68/0.84 um inverter
+  arrived 0.5 ns before the capture edge, and the master node reached only 1.01 of 1.71 V before the
+  keeper pulled it back. The NOR's PMOS are now 3.78 um and the inverter 3.36/1.68 um: no word error
+  at tt, ss, ff and slow and cold, hold margin 118 ps or more.
 
 ## Lane, whole
 
