@@ -30,10 +30,10 @@ def run_folder(name):
     return folder
 
 
-def corner_params(folder, ramp=False):
+def corner_params(folder):
     """The block decks at the bench's corner; returns the parameters and their JSON file."""
     name, temp_c, vdd = corner()
-    params = decks.measure(folder / "decks", name, temp_c, vdd, ramp=ramp)
+    params = decks.measure(folder / "decks", name, temp_c, vdd)
     path = folder / "params.json"
     params.to_json(path)
     log(f"block decks at {name}: {time.monotonic() - START:.0f} s")

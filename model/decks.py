@@ -924,14 +924,14 @@ def task_dbuf(folder, temp_c, vdd):
     return {"dbuf_delay_s": delay}, {"dbuf": cpu}
 
 
-def task_bands(folder, temp_c, vdd):
+def task_bands(folder, temp_c, vdd, bands=range(8), name="vco"):
     from model import vco_decks
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    curves = vco_decks.band_curves(Path(folder) / "vco", [temp_c], [vdd], range(8), BAND_VCTRL, 1)
+    curves = vco_decks.band_curves(Path(folder) / name, [temp_c], [vdd], bands, BAND_VCTRL, 1)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return {"bands": curves}, {f"vco_{_tag(temp_c, vdd)}": cpu}
+    return {"bands": curves}, {f"{name}_{_tag(temp_c, vdd)}": cpu}
 
 
 def merge_bands(parts):
@@ -960,7 +960,7 @@ def band_conditions(temp_c, vdd, ramp=False):
     return [(t, v) for t in sorted({t for t, _ in both}) for v in sorted({v for _, v in both})]
 
 
-def measure_blocks(folder, temp_c, vdd, ramp=False, workers=None, bands=True):
+def measure_blocks(folder, temp_c, vdd, workers=None, bands=True):
     """Every block deck, one ngspice process each, in a pool of workers (4 by default).
 
     Returns (figures, pulse responses, FD pull table, band curves of each condition or none,
@@ -975,10 +975,10 @@ def measure_blocks(folder, temp_c, vdd, ramp=False, workers=None, bands=True):
     # longest first (at tt: a band deck 280 CPU s, fd_pull 150, a dqfd side 100 to 140, the rest 35 or less)
     tasks = []
     if bands:
-        tasks += [(task_bands, (folder, t, v)) for t, v in band_conditions(temp_c, vdd, ramp)]
+        tasks += [(task_bands, (folder, t, v)) for t, v in band_conditions(temp_c, vdd)]
     tasks += [(task_fd_pull, (folder, temp_c, vdd, error)) for error in FD_ERRORS]
     tasks += [(task_dqfd_side, (folder, temp_c, vdd, side)) for side in ("low", "high")]
-    tasks += [(task_pulse, (folder, t, v, flight)) for t, v in conditions(temp_c, vdd, ramp)]
+    tasks += [(task_pulse, (folder, t, v, flight)) for t, v in conditions(temp_c, vdd)]
     tasks += [(task, (folder, temp_c, vdd)) for task in (task_threshold, task_aperture, task_tap, task_cp_pump,
                                                           task_dbuf, task_cp_window, task_noise)]
     figures, pulses, pull, parts = {}, [], {}, []
@@ -1031,13 +1031,13 @@ SOURCES = {
 }
 
 
-def measure(folder, corner, temp_c, vdd, ramp=False, workers=None, report=None):
+def measure(folder, corner, temp_c, vdd, workers=None, report=None):
     """Lane parameters at the corner from its block decks and band curves.
 
     report, when given, is filled with the figures that LaneParams does not hold (pump spreads,
     tap step of each sign, the ck0 edge against the pulse peak, CPU seconds a deck, wall time).
     """
-    figures, pulses, pull, parts, diagnostics = measure_blocks(folder, temp_c, vdd, ramp, workers)
+    figures, pulses, pull, parts, diagnostics = measure_blocks(folder, temp_c, vdd, workers)
     params = LaneParams(
         corner=corner, temp_c=float(temp_c), vdd_v=float(vdd), pulse=pulses,
         tap_step_v=figures["tap_step_v"], thr_step_v=figures["thr_step_v"], thr_zero_v=figures["thr_zero_v"],
@@ -1054,17 +1054,6 @@ def measure(folder, corner, temp_c, vdd, ramp=False, workers=None, report=None):
         report.update(diagnostics)
         report.update({k: v for k, v in figures.items() if k not in LaneParams.__dataclass_fields__})
     return params
-
-
-# the ramp's band curves: the trained band at every temperature and supply
-def task_ramp_bands(folder, temp_c, vdd, bands):
-    from model import vco_decks
-
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    curves = vco_decks.band_curves(Path(folder) / "vco_ramp", [temp_c], [vdd], bands, BAND_VCTRL, 1)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return {"bands": curves}, {f"vco_ramp_{_tag(temp_c, vdd)}": cpu}
 
 
 def fill_bands(own, parts):
@@ -1108,7 +1097,7 @@ def ramp_params(folder, params, band, workers=None):
     flight = channel.flight_time(UI, edge=TX_EDGE)
     own = (params.temp_c, params.vdd_v)
     bands = [band]
-    tasks = [(task_ramp_bands, (folder, t, v, bands)) for t, v in band_conditions(*own, ramp=True)]
+    tasks = [(task_bands, (folder, t, v, bands, "vco_ramp")) for t, v in band_conditions(*own, ramp=True)]
     tasks += [(task_pulse, (folder, t, v, flight)) for t, v in conditions(*own, ramp=True) if (t, v) != own]
     pulses, parts = list(params.pulse), []
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers or 4) as pool:
