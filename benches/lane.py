@@ -31,7 +31,7 @@ OP_TRIES = 3
 OP_STEP_V = 1e-3
 IDLE_SETTLE = 9.6e-9    # ring start-up from its kick: at tt its period is within 0.05% by 8 ns
 DESER_LATENCY = 12e-9   # decision to word at clk_word, rough, for the alignment window
-APERTURE_POINTS = 7
+APERTURE_POINTS = 28   # about 5 ps apart over the slicer's aperture
 
 OUTPUTS = [f"dout{i}" for i in range(8)] + [f"eout{i}" for i in range(4)] + [
     "fact_up", "fact_dn", "clk_word", "clk_core", "vc_hi", "vc_lo"]
@@ -169,6 +169,8 @@ def main():
     window = eye.aperture_window(figures["phase_ui"], *params.aperture_s)
     model_eye, _ = eye.eye_worst(pulse, tap_v, window)
     figures["model_eye_aperture_mv"] = model_eye * 1e3
+    figures["model_eye_edge_mv"] = eye.eye_prbs7(pulse, tap_v, figures["phase_ui"]) * 1e3
+    figures["model_eye_dip_pct"] = (1 - model_eye / eye.eye_prbs7(pulse, tap_v, figures["phase_ui"])) * 100
     figures["eye_agreement_pct"] = abs(model_eye * 1e3 / figures["eye_aperture_mv"] - 1) * 100
     figures["model_dither_pp_ps"] = start["dither_pp_ui"] * UI * 1e12
     figures["model_phase_ui"] = start["phase_ui"]
@@ -233,6 +235,13 @@ def evaluate(t, wave, sent, vdd, t_arrive, ring_start, aperture_s=None, first_pe
     fig["eye_aperture_mv"] = eyes.min()
     fig["eye_height_mv"] = fig["eye_aperture_mv"]
     fig["eye_dip_pct"] = (1 - fig["eye_aperture_mv"] / fig["eye_edge_mv"]) * 100
+    # the kickback lands after the edge, while the StrongARMs resolve; before it the eye falls with
+    # the pulse's own slope, which the model's eye shows too
+    after = offsets > 0
+    fig["eye_after_edge_mv"] = eyes[after].min() if after.any() else fig["eye_edge_mv"]
+    fig["eye_kick_dip_pct"] = max(0.0, (1 - fig["eye_after_edge_mv"] / fig["eye_edge_mv"]) * 100)
+    before = offsets < 0
+    fig["eye_before_edge_mv"] = eyes[before].min() if before.any() else fig["eye_edge_mv"]
     fig["slicer_errors"] = int(np.count_nonzero(bits[checked] != sent[sent_index[checked]]))
 
     # cursors on the current and three previous bits, at the summers (with the tap) and the CTLE

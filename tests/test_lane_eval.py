@@ -196,9 +196,27 @@ def test_aperture_eye_takes_a_dip_after_the_edge():
     assert fig["eye_aperture_mv"] == pytest.approx(250, abs=1)
     assert fig["eye_height_mv"] == fig["eye_aperture_mv"]
     assert fig["eye_dip_pct"] == pytest.approx(37.5, abs=0.5)
+    assert fig["eye_kick_dip_pct"] == pytest.approx(37.5, abs=0.5)
+    assert fig["eye_after_edge_mv"] == pytest.approx(250, abs=1)
+    assert fig["eye_before_edge_mv"] == pytest.approx(400, abs=1)
     # a dip after the aperture does not count
     fig = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6, aperture_s=(-20e-12, 30e-12))
     assert fig["eye_aperture_mv"] == pytest.approx(400, abs=1)
+
+
+def test_a_dip_before_the_edge_is_no_kickback():
+    t, wave, sent, t_arrive, edges = build()
+    k = int(np.searchsorted(edges, t_arrive + 120 * UI))
+    summer = wave["v(xlane.sumep)-v(xlane.sumen)"].copy()
+    dip = (t > edges[k] - 60e-12) & (t < edges[k] - 40e-12)
+    summer[dip] *= 0.5
+    wave["v(xlane.sumep)-v(xlane.sumen)"] = summer
+    fig = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6, aperture_s=(-60e-12, 20e-12))
+    assert fig["eye_aperture_mv"] == pytest.approx(300, abs=1)
+    assert fig["eye_dip_pct"] == pytest.approx(25, abs=0.5)
+    assert fig["eye_before_edge_mv"] == pytest.approx(300, abs=1)
+    assert fig["eye_after_edge_mv"] == pytest.approx(400, abs=1)
+    assert fig["eye_kick_dip_pct"] == pytest.approx(0, abs=0.1)
 
 
 def test_cursors_and_time_interval_error_of_a_clean_lane():
