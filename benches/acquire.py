@@ -15,7 +15,7 @@ SCENARIO = {"stop_on": "lock", "hold_s": 2e-6, "stop_s": 80e-6, "seed": 1, "trac
 
 def main():
     folder = bringup.run_folder("acquire")
-    _, params_json = bringup.corner_params(folder)
+    _, params_json = bringup.corner_params(folder, aperture=False)
     records = bringup.closed_loop({name: dict(SCENARIO, data_rate_error=error) for name, error in CASES.items()},
                                   params_json, folder)
     figures, locked = {}, []

@@ -30,10 +30,11 @@ def run_folder(name):
     return folder
 
 
-def corner_params(folder):
-    """The block decks at the bench's corner; returns the parameters and their JSON file."""
+def corner_params(folder, aperture=True):
+    """The block decks at the bench's corner; returns the parameters and their JSON file. Benches
+    that read no eye leave the slicer's aperture out."""
     name, temp_c, vdd = corner()
-    params = decks.measure(folder / "decks", name, temp_c, vdd)
+    params = decks.measure(folder / "decks", name, temp_c, vdd, aperture=aperture)
     path = folder / "params.json"
     params.to_json(path)
     log(f"block decks at {name}: {time.monotonic() - START:.0f} s")

@@ -54,7 +54,8 @@ foreach b2 0 1
       reset
       let band = 4*$b2 + 2*$b1 + $b0
       set bs = "$&band"
-      foreach mv 450 600 750 900 1050 1200 1350
+      * the rows need each band's ends, and the middle gives the holding band
+      foreach mv 450 900 1350
         let vcv = $mv/1000
         alter vctrl dc = $&vcv
         * 4 ns start-up, then at least 10 periods at 85% of the expected tt rate

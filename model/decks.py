@@ -109,9 +109,9 @@ FD_ERRORS = (0.05, -0.05, 0.2, -0.2)
 # half the fd_pull bench's 254 bits: the net pull at +-5% and +-20% still counts 6 to 9 events
 FD_BITS = 127
 FD_SKIP = 6e-9
-DQFD_STEP = 50e-12
+DQFD_STEP = 100e-12
 DQFD_FINE = 25e-12
-DQFD_REACH = 40
+DQFD_REACH = 20
 DBUF_CROSSINGS = (2, 3)  # a rising and a falling edge of the dqfd bench's pattern
 
 
@@ -886,8 +886,9 @@ def task_fd_pull(folder, temp_c, vdd, error):
 
 
 def task_dqfd_side(folder, temp_c, vdd, side):
-    """Steps the data edges out from the lock point as the dqfd bench does: DQFD_STEP until either
-    output fires, then the offset DQFD_FINE short of it."""
+    """Steps the data edges out from the lock point in DQFD_STEP until either output fires, then
+    halves the last step down to DQFD_FINE, so the edge is found as a DQFD_FINE scan from the last
+    silent step would find it."""
     sign = -1 if side == "low" else 1
     offsets, fired, cpu = [], [], {}
 
@@ -900,16 +901,23 @@ def task_dqfd_side(folder, temp_c, vdd, side):
         fired.append(v["peak_up"] + v["peak_dn"] > vdd / 2)
         return fired[-1]
 
+    # the low side's first run is the lock point itself, and the measurement stops there if it fires
     k = 0 if side == "low" else 1
     while True:
         if k > DQFD_REACH:
             raise DeckError(f"the DQFD stays silent out to {sign * DQFD_REACH * DQFD_STEP * 1e12:.0f} ps")
         offset = sign * k * DQFD_STEP
         if fires(offset):
-            fires(offset - sign * DQFD_FINE)
             break
         k += 1
-    # The low side's first run is the lock point itself, and the measurement stops there if it fires.
+    if k > 0:
+        silent, loud = sign * (k - 1) * DQFD_STEP, offset
+        while abs(loud - silent) > DQFD_FINE * 1.001:
+            middle = 0.5 * (silent + loud)
+            if fires(middle):
+                loud = middle
+            else:
+                silent = middle
     if side == "high":
         offsets.append(0.0)
         fired.append(False)
@@ -960,8 +968,9 @@ def band_conditions(temp_c, vdd, ramp=False):
     return [(t, v) for t in sorted({t for t, _ in both}) for v in sorted({v for _, v in both})]
 
 
-def measure_blocks(folder, temp_c, vdd, workers=None, bands=True):
-    """Every block deck, one ngspice process each, in a pool of workers (4 by default).
+def measure_blocks(folder, temp_c, vdd, workers=None, bands=True, aperture=True):
+    """Every block deck, one ngspice process each, in a pool of workers (4 by default). The
+    aperture decks run only where an eye is read over the slicer's aperture.
 
     Returns (figures, pulse responses, FD pull table, band curves of each condition or none,
     diagnostics); any failed deck raises.
@@ -980,7 +989,8 @@ def measure_blocks(folder, temp_c, vdd, workers=None, bands=True):
     tasks += [(task_dqfd_side, (folder, temp_c, vdd, side)) for side in ("low", "high")]
     tasks += [(task_pulse, (folder, t, v, flight)) for t, v in conditions(temp_c, vdd)]
     tasks += [(task, (folder, temp_c, vdd)) for task in (task_threshold, task_aperture, task_tap, task_cp_pump,
-                                                          task_dbuf, task_cp_window, task_noise)]
+                                                          task_dbuf, task_cp_window, task_noise)
+              if aperture or task is not task_aperture]
     figures, pulses, pull, parts = {}, [], {}, []
     diagnostics = {"cpu_s": {}, "ck0_minus_peak_s": {}, "peak_delay_s": {}}
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers or 4) as pool:
@@ -1031,13 +1041,14 @@ SOURCES = {
 }
 
 
-def measure(folder, corner, temp_c, vdd, workers=None, report=None):
-    """Lane parameters at the corner from its block decks and band curves.
+def measure(folder, corner, temp_c, vdd, workers=None, report=None, aperture=True):
+    """Lane parameters at the corner from its block decks and band curves; without aperture, the
+    slicer's aperture is left unmeasured (None).
 
     report, when given, is filled with the figures that LaneParams does not hold (pump spreads,
     tap step of each sign, the ck0 edge against the pulse peak, CPU seconds a deck, wall time).
     """
-    figures, pulses, pull, parts, diagnostics = measure_blocks(folder, temp_c, vdd, workers)
+    figures, pulses, pull, parts, diagnostics = measure_blocks(folder, temp_c, vdd, workers, aperture=aperture)
     params = LaneParams(
         corner=corner, temp_c=float(temp_c), vdd_v=float(vdd), pulse=pulses,
         tap_step_v=figures["tap_step_v"], thr_step_v=figures["thr_step_v"], thr_zero_v=figures["thr_zero_v"],
@@ -1048,8 +1059,9 @@ def measure(folder, corner, temp_c, vdd, workers=None, report=None):
         narrow_v=figures["narrow_v"], wide_v=figures["wide_v"], preset_v=figures["preset_v"],
         bands=merge_bands(parts), fd_pull_per_kbit=pull,
         fd_window_s=(figures["fd_edge_low_s"], figures["fd_edge_high_s"]),
-        dbuf_delay_s=figures["dbuf_delay_s"], sources=dict(SOURCES),
-        summer_peak_delay_s=diagnostics["peak_delay_s"][_tag(temp_c, vdd)], aperture_s=figures["aperture_s"])
+        dbuf_delay_s=figures["dbuf_delay_s"],
+        sources=dict(SOURCES) if aperture else dict(SOURCES, aperture_s="not measured: this bench reads no eye"),
+        summer_peak_delay_s=diagnostics["peak_delay_s"][_tag(temp_c, vdd)], aperture_s=figures.get("aperture_s"))
     if report is not None:
         report.update(diagnostics)
         report.update({k: v for k, v in figures.items() if k not in LaneParams.__dataclass_fields__})

@@ -531,3 +531,44 @@ def test_aperture_edge_counts_cycles_of_the_stepped_input():
         decks.aperture_edge(float("nan"))
     with pytest.raises(DeckError):
         decks.aperture_edge(1.0e-9)
+
+
+def _fake_dqfd(monkeypatch, low_edge, high_edge, seen):
+    """A detector that fires beyond low_edge below and high_edge above the lock point."""
+    monkeypatch.setattr(decks, "dqfd_deck", lambda temp_c, vdd, offset: offset)
+
+    def run(folder, name, offset, temp_c):
+        seen.append(offset)
+        loud = offset <= low_edge or offset >= high_edge
+        return f"peak_up = {1.8 if loud else 0.0}\npeak_dn = 0\n", 1.0
+
+    monkeypatch.setattr(decks, "_run", run)
+
+
+@pytest.mark.parametrize("low, high, edge_low, edge_high", [
+    (-390, 335, -375, 325),
+    (-360, 310, -350, 300),
+    (-301, 399, -300, 375),
+])
+def test_dqfd_window_scan_finds_the_fine_edge_both_sides(monkeypatch, low, high, edge_low, edge_high):
+    ps = 1e-12
+    seen = []
+    _fake_dqfd(monkeypatch, low * ps, high * ps, seen)
+    out, _ = decks.task_dqfd_side("unused", 27.0, 1.8, "low")
+    assert out["fd_edge_low_s"] == pytest.approx(edge_low * ps)
+    out, _ = decks.task_dqfd_side("unused", 27.0, 1.8, "high")
+    assert out["fd_edge_high_s"] == pytest.approx(edge_high * ps)
+    # coarse steps of 100 ps and two halvings, not a 25 ps scan
+    assert len(seen) <= 14
+
+
+def test_dqfd_window_scan_fails_when_the_lock_point_fires(monkeypatch):
+    _fake_dqfd(monkeypatch, 1e-12, 1.0, [])
+    with pytest.raises(decks.DeckError):
+        decks.task_dqfd_side("unused", 27.0, 1.8, "low")
+
+
+def test_dqfd_window_scan_fails_when_it_never_fires(monkeypatch):
+    _fake_dqfd(monkeypatch, -1.0, 1.0, [])
+    with pytest.raises(decks.DeckError):
+        decks.task_dqfd_side("unused", 27.0, 1.8, "high")
