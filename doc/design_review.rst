@@ -158,7 +158,11 @@ was fixed as the table says, and no requirement was eased.
      - The model's pulse responses are taken with the slicers clocked at the lane's phases; both
        eyes are read as the worst over the slicer's aperture.
      - The lane prints ``eye_edge_mv``, ``eye_aperture_mv``, ``eye_dip_pct`` and
-       ``eye_agreement_pct``.
+       ``eye_agreement_pct``. The aperture reaches from 97 ps before the ck0 edge to 39 ps after
+       it, and most of the dip over it lies before the edge, where the eye falls with the pulse's
+       own slope and the model's eye falls too. ``eye_kick_dip_pct`` is the fall after the edge,
+       where the kickback lands: 4.5% at tt, 2.6% at ss and 2.9% at ff, read from the waveforms of
+       the fresh-clone CI run of 2026-12-20 (schematic), against 15%.
    * - L5
      - CI took 43 to 48 minutes, and the R7 fault reran the whole tt lane.
      - Misses the 30-minute aim
