@@ -163,14 +163,19 @@ def main():
     figures = evaluate(t, wave, sent, vdd, t_arrive, ring_idle, aperture_s=params.aperture_s,
                        first_peak=t_tx + params.summer_peak_delay_s)
 
-    # the model's noiseless eye over the slicer's aperture, at the lane's tap and sampling phase
+    # the model's noiseless eye over the slicer's aperture, at the lane's tap and sampling phase, the
+    # worse of the two summers' decisions where the pulse response gives both
     pulse = params.pulse_at(params.temp_c, params.vdd_v)
     tap_v = eye.tap_value(start["tap"], start["tap_sign"], params.tap_step_v)
     window = eye.aperture_window(figures["phase_ui"], *params.aperture_s)
     model_eye, _ = eye.eye_worst(pulse, tap_v, window)
+    model_edge = eye.eye_prbs7(pulse, tap_v, figures["phase_ui"])
+    for parity in eye.parities(pulse):
+        levels, bits = eye.pattern_levels(pulse, tap_v, figures["phase_ui"], parity=parity)
+        figures[f"model_eye_{('even', 'odd')[parity]}_mv"] = measure.eye_height(levels, bits) * 1e3
     figures["model_eye_aperture_mv"] = model_eye * 1e3
-    figures["model_eye_edge_mv"] = eye.eye_prbs7(pulse, tap_v, figures["phase_ui"]) * 1e3
-    figures["model_eye_dip_pct"] = (1 - model_eye / eye.eye_prbs7(pulse, tap_v, figures["phase_ui"])) * 100
+    figures["model_eye_edge_mv"] = model_edge * 1e3
+    figures["model_eye_dip_pct"] = (1 - model_eye / model_edge) * 100
     figures["eye_agreement_pct"] = abs(model_eye * 1e3 / figures["eye_aperture_mv"] - 1) * 100
     figures["model_dither_pp_ps"] = start["dither_pp_ui"] * UI * 1e12
     figures["model_phase_ui"] = start["phase_ui"]

@@ -176,32 +176,41 @@ def peak_time(t, v, reach=UI, step=0.05e-12):
     return float(grid[np.argmax(spline(grid))])
 
 
+def _cursor_table(t, t_peak, main, other, phases_ui, precursors, postcursors, ui):
+    """Cursor k at each phase from main for even k and from other for odd k, phase 0 at t_peak."""
+    return [[float(np.interp(t_peak + (phase + k) * ui, t, main if k % 2 == 0 else other))
+             for k in range(-precursors, postcursors + 1)] for phase in phases_ui]
+
+
 def pulse_cursors(t, pulse_even, quiet_even, pulse_odd, quiet_odd, phases_ui=PHASES_UI,
                   precursors=PRECURSORS, postcursors=POSTCURSORS, ui=UI):
     """Cursors of a single 1 bit at each summer output, as the lane's slicers take them.
 
     The response is half the difference between the run with the bit and the run without, so a
-    0 bit is its negative. Phase 0 is the even summer's peak; cursor k is read on the even summer
-    for even k and on the odd summer for odd k, which the other half's slicers sample one UI on.
-    Returns (peak time, cursors_v[phase][cursor]).
+    0 bit is its negative. Phase 0 is the even summer's peak. For a bit decided on the even summer,
+    cursor k is read on the even summer for even k and on the odd summer for odd k, which the other
+    half's slicers sample one UI on. For a bit decided on the odd summer it is the other way round.
+    Returns (peak time, even bit's cursors_v[phase][cursor], odd bit's cursors).
     """
     t, pe, qe, po, qo = _finite(t, pulse_even, quiet_even, pulse_odd, quiet_odd)
     even = (pe - qe) / 2
     odd = (po - qo) / 2
     t_peak = peak_time(t, even)
+    peak_time(t, odd)  # raises on swapped or empty odd-summer runs
     first = t_peak + (min(phases_ui) - precursors) * ui
     last = t_peak + (max(phases_ui) + postcursors) * ui
     if first < t[0] or last > t[-1]:
         raise DeckError(f"cursors need {first * 1e9:.3f} to {last * 1e9:.3f} ns, the waveform holds "
                         f"{t[0] * 1e9:.3f} to {t[-1] * 1e9:.3f} ns")
-    rows = []
-    for phase in phases_ui:
-        row = []
-        for k in range(-precursors, postcursors + 1):
-            wave = even if k % 2 == 0 else odd
-            row.append(float(np.interp(t_peak + (phase + k) * ui, t, wave)))
-        rows.append(row)
-    return t_peak, rows
+    rows = _cursor_table(t, t_peak, even, odd, phases_ui, precursors, postcursors, ui)
+
+    # The deck's bit is decided at ck0. A bit sent one UI later reaches the summers one UI later,
+    # and the deck's ideal ck4 edge comes exactly one UI after ck0, so ck4 sees that bit at the same
+    # phase against its own even-summer peak. Phase 0 of the odd bit's table is therefore the even
+    # summer's peak as well, not the odd summer's own (about 50 ps earlier at tt). The deck's D1
+    # resets at that instant instead of deciding, so this table lacks the kick of D1's decision.
+    odd_rows = _cursor_table(t, t_peak, odd, even, phases_ui, precursors, postcursors, ui)
+    return t_peak, rows, odd_rows
 
 
 def _line(x, y):
@@ -828,13 +837,13 @@ def task_pulse(folder, temp_c, vdd, flight):
     channel.write_subckt(here / "channel.sp")
     _, cpu = _run(folder, name, pulse_deck(temp_c, vdd, flight), temp_c)
     t, cols = spice.read_wrdata(here / "pulse.txt", 5)
-    t_peak, rows = pulse_cursors(t, cols[:, 0], cols[:, 1], cols[:, 2], cols[:, 3])
+    t_peak, rows, odd_rows = pulse_cursors(t, cols[:, 0], cols[:, 1], cols[:, 2], cols[:, 3])
     edges = waveform.crossings(t, cols[:, 4], vdd / 2)
     if len(edges) == 0:
         raise DeckError("no ck0 edge in the saved window")
     offset = float(edges[np.argmin(np.abs(edges - t_peak))] - t_peak)
     pulse = PulseResponse(phases_ui=list(PHASES_UI), precursors=PRECURSORS, cursors_v=rows,
-                          temp_c=float(temp_c), vdd_v=float(vdd))
+                          temp_c=float(temp_c), vdd_v=float(vdd), cursors_odd_v=odd_rows)
     tx_bit = ZEROS_START + LEAD_ZEROS * UI
     return {"pulse": pulse, "ck0_minus_peak_s": offset, "peak_delay_s": t_peak - tx_bit}, {name: cpu}
 

@@ -40,30 +40,77 @@ def threshold_code(target_v, thr_step_v, thr_zero_v=0.0):
 
 # Pulse table
 
-def _table(pulse):
-    """Phases and cursor table of a pulse response, checked; at least one post-cursor column."""
+def _cursor_table(raw, phases, precursors, what):
+    """One cursor table checked against the phases; at least one post-cursor column."""
     try:
-        phases = np.asarray(pulse.phases_ui, dtype=float)
-        table = np.asarray(pulse.cursors_v, dtype=float)
-        precursors = int(pulse.precursors)
-    except (AttributeError, TypeError, ValueError) as exc:
-        raise ValueError(f"not a pulse response ({exc})") from None
-    if phases.ndim != 1 or len(phases) == 0:
-        raise ValueError("pulse response has no sampling phases")
+        table = np.asarray(raw, dtype=float)
+    except (TypeError, ValueError) as exc:
+        raise ValueError(f"{what} is not a table of numbers ({exc})") from None
     if table.ndim != 2 or table.shape[0] != len(phases) or table.shape[1] == 0:
-        raise ValueError("pulse response needs one row of cursors for each phase")
-    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(table))):
-        raise ValueError("pulse response holds a non-finite value")
-    if np.any(np.diff(phases) <= 0):
-        raise ValueError("pulse response phases must increase")
+        raise ValueError(f"{what} needs one row of cursors for each phase")
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{what} holds a non-finite value")
     if not 0 <= precursors < table.shape[1]:
         raise ValueError(f"{precursors} precursors leave no main cursor in {table.shape[1]} columns")
     if table.shape[1] == precursors + 1:
         table = np.hstack([table, np.zeros((len(phases), 1))])
     main = np.interp(0.0, phases, table[:, precursors])
     if main <= 0:
-        raise ValueError(f"main cursor at the reference phase is {main:.4g} V, not positive")
-    return phases, table, precursors
+        raise ValueError(f"{what}: main cursor at the reference phase is {main:.4g} V, not positive")
+    return table
+
+
+def _table(pulse):
+    """Phases and cursor table of a pulse response (its bit decided on the even summer), checked."""
+    try:
+        phases = np.asarray(pulse.phases_ui, dtype=float)
+        raw = pulse.cursors_v
+        precursors = int(pulse.precursors)
+    except (AttributeError, TypeError, ValueError) as exc:
+        raise ValueError(f"not a pulse response ({exc})") from None
+    if phases.ndim != 1 or len(phases) == 0:
+        raise ValueError("pulse response has no sampling phases")
+    if not np.all(np.isfinite(phases)):
+        raise ValueError("pulse response holds a non-finite phase")
+    if np.any(np.diff(phases) <= 0):
+        raise ValueError("pulse response phases must increase")
+    return phases, _cursor_table(raw, phases, precursors, "pulse response"), precursors
+
+
+def _decision_tables(pulse):
+    """Cursor tables of the decisions on the even summer and, given an odd bit's table, the odd one.
+
+    A decision's level sums its own bit and its neighbours, each read from the table of the summer
+    that decided that bit. The decisions on the even summer take the even offsets (the main cursor
+    among them) from the even bit's table and the odd offsets from the odd bit's, and those on the
+    odd summer the other way round, so every cursor of a decision is read on its own summer.
+    Without an odd bit's table the even bit's stands for both summers. Returns (phases, [tables],
+    precursors).
+    """
+    phases, even, precursors = _table(pulse)
+    raw = getattr(pulse, "cursors_odd_v", None)
+    if raw is None:
+        return phases, [even], precursors
+    odd = _cursor_table(raw, phases, precursors, "odd bit's pulse response")
+    if odd.shape != even.shape:
+        raise ValueError(f"odd bit's cursor table is {odd.shape[0]} by {odd.shape[1]}, "
+                         f"the even bit's {even.shape[0]} by {even.shape[1]}")
+    own = ((np.arange(even.shape[1]) - precursors) % 2 == 0)[None, :]
+    return phases, [np.where(own, even, odd), np.where(own, odd, even)], precursors
+
+
+def parities(pulse):
+    """Summers whose decisions the pulse response describes: (0,) for the even alone, else (0, 1)."""
+    return tuple(range(len(_decision_tables(pulse)[1])))
+
+
+def _decision_table(pulse, parity):
+    phases, tables, precursors = _decision_tables(pulse)
+    if parity not in (0, 1):
+        raise ValueError(f"parity {parity} is neither 0 (even summer) nor 1 (odd summer)")
+    if parity >= len(tables):
+        raise ValueError("pulse response has no table for a bit decided on the odd summer")
+    return phases, tables[parity], precursors
 
 
 def _rows(phases, table, phase_ui):
@@ -121,14 +168,15 @@ def threshold_target(pulse, phase_ui=0.0):
 
 # Noiseless inner eye
 
-def pattern_levels(pulse, tap_value_v=0.0, phase_ui=0.0, bits=None):
-    """Summer value for every bit of a periodic pattern (one PRBS7 period by default).
+def pattern_levels(pulse, tap_value_v=0.0, phase_ui=0.0, bits=None, parity=0):
+    """Summer value for every bit of a periodic pattern (one PRBS7 period by default), each bit
+    decided on the summer of the given parity (0 even, 1 odd).
 
     The pattern repeats, so the first bits see the last ones as their history. The previous
     decision is taken as correct, so the tap removes tap_value_v from the first post-cursor.
     Returns (levels V, bits).
     """
-    phases, table, precursors = _table(pulse)
+    phases, table, precursors = _decision_table(pulse, parity)
     cursors = _with_tap(_rows(phases, table, phase_ui), precursors, tap_value_v)[0]
     bits = prbs7(127) if bits is None else np.asarray(bits, dtype=int)
     if bits.ndim != 1 or len(bits) < len(cursors) or not np.all((bits == 0) | (bits == 1)):
@@ -139,19 +187,25 @@ def pattern_levels(pulse, tap_value_v=0.0, phase_ui=0.0, bits=None):
 
 
 def eye_prbs7(pulse, tap_value_v=0.0, phase_ui=0.0):
-    """Inner eye over one PRBS7 period: lowest 1 level less highest 0 level at the summer (V).
+    """Inner eye over one PRBS7 period: lowest 1 level less highest 0 level at the summer (V), the
+    worse of the two summers' decisions where the pulse response gives both.
 
-    It uses the transistor lane's rule (measure.eye_height), so both eyes compare directly.
+    The period is odd, so over two periods each summer decides every bit of it. It uses the
+    transistor lane's rule (measure.eye_height), so both eyes compare directly.
     """
-    levels, bits = pattern_levels(pulse, tap_value_v, phase_ui)
-    return measure.eye_height(levels, bits)
+    return min(measure.eye_height(*pattern_levels(pulse, tap_value_v, phase_ui, parity=parity))
+               for parity in parities(pulse))
 
 
 def eye_bound(pulse, tap_value_v=0.0, phase_ui=0.0):
-    """Inner eye over every pattern: twice the main cursor less the sum of |other cursors| (V)."""
-    phases, table, precursors = _table(pulse)
-    cursors = _with_tap(_rows(phases, table, phase_ui), precursors, tap_value_v)[0]
-    return float(2 * (cursors[precursors] - (np.sum(np.abs(cursors)) - abs(cursors[precursors]))))
+    """Inner eye over every pattern: twice the main cursor less the sum of |other cursors| (V), the
+    worse of the two summers' decisions where the pulse response gives both."""
+    phases, tables, precursors = _decision_tables(pulse)
+    eyes = []
+    for table in tables:
+        cursors = _with_tap(_rows(phases, table, phase_ui), precursors, tap_value_v)[0]
+        eyes.append(2 * (cursors[precursors] - (np.sum(np.abs(cursors)) - abs(cursors[precursors]))))
+    return float(min(eyes))
 
 
 def aperture_window(phase_ui, start_s, stop_s, ui_s=UI_S):
@@ -291,19 +345,23 @@ def _log_ber_still(phases, table, precursors, tap_value_v, noise_v_rms, phase_ui
 
 
 def _log_ber(pulse, tap_value_v, noise_v_rms, jitter, phase_ui):
-    """Natural log of the error rate at each phase, averaged over the jitter's distribution."""
+    """Natural log of the error rate at each phase, averaged over the jitter's distribution and,
+    where the pulse response gives both, over the two summers, which decide half the bits each."""
     if not np.isfinite(noise_v_rms) or noise_v_rms < 0:
         raise ValueError(f"noise {noise_v_rms} V rms is not a noise figure")
     if not np.isfinite(tap_value_v):
         raise ValueError("tap value is not finite")
-    phases, table, precursors = _table(pulse)
+    phases, tables, precursors = _decision_tables(pulse)
     offsets, weights = jitter.distribution()
     phase_ui = np.atleast_1d(np.asarray(phase_ui, dtype=float))
     sampled = phase_ui[:, None] + offsets[None, :]
     unique, inverse = np.unique(np.round(sampled, 9), return_inverse=True)
-    still = _log_ber_still(phases, table, precursors, tap_value_v, noise_v_rms, unique)
+    each = []
     with np.errstate(divide="ignore"):
-        return logsumexp(np.log(weights)[None, :] + still[inverse.reshape(sampled.shape)], axis=1)
+        for table in tables:
+            still = _log_ber_still(phases, table, precursors, tap_value_v, noise_v_rms, unique)
+            each.append(logsumexp(np.log(weights)[None, :] + still[inverse.reshape(sampled.shape)], axis=1))
+        return logsumexp(np.stack(each), axis=0) - np.log(len(each))
 
 
 def _floored(log_e):
@@ -329,7 +387,8 @@ class ErrorRate:
 
 
 def error_rate(pulse, tap_value_v, phase_ui, noise_v_rms, jitter=NO_JITTER):
-    """BER estimate of the data slicer at a sampling phase (e.g. where the loop settles)."""
+    """BER estimate of the data slicers at a sampling phase (e.g. where the loop settles), the mean
+    of the two summers' rates where the pulse response gives both."""
     log10, floored = _floored(_log_ber(pulse, tap_value_v, noise_v_rms, jitter, [phase_ui]))
     return ErrorRate(float(phase_ui), float(log10[0]), bool(floored[0]), float(tap_value_v),
                      float(noise_v_rms), jitter)
@@ -398,8 +457,9 @@ def bathtub(pulse, tap_value_v, noise_v_rms, jitter=NO_JITTER, span_ui=(-0.5, 0.
     return Bathtub(phases, log10, floored, float(tap_value_v), float(noise_v_rms), jitter)
 
 
-def summer_density(pulse, tap_value_v, phase_ui, noise_v_rms, jitter=NO_JITTER, step_v=0.1e-3):
-    """Distribution of the summer value for a sent 1 at a phase: ISI, then jitter, then noise.
+def summer_density(pulse, tap_value_v, phase_ui, noise_v_rms, jitter=NO_JITTER, step_v=0.1e-3, parity=0):
+    """Distribution of the summer value for a sent 1 at a phase, decided on the summer of the given
+    parity (0 even, 1 odd): ISI, then jitter, then noise.
 
     The ISI distributions at the jittered phases are averaged with the jitter's weights on a grid
     of step_v, and the noise's Gaussian (integrated over each cell) is convolved in. Returns
@@ -407,7 +467,7 @@ def summer_density(pulse, tap_value_v, phase_ui, noise_v_rms, jitter=NO_JITTER, 
     """
     if not np.isfinite(noise_v_rms) or noise_v_rms < 0:
         raise ValueError(f"noise {noise_v_rms} V rms is not a noise figure")
-    phases, table, precursors = _table(pulse)
+    phases, table, precursors = _decision_table(pulse, parity)
     offsets, weights = jitter.distribution()
     rows = _with_tap(_rows(phases, table, phase_ui + offsets), precursors, tap_value_v)
 

@@ -44,7 +44,9 @@ class PulseResponse:
 
     cursors_v[p][k] is the response at sampling phase phases_ui[p] (UI from the main cursor's
     reference instant) and cursor k - precursors; row p = phases_ui.index(0.0) holds the
-    reference sampling instant. A 0 bit gives the negative of a 1 bit's response.
+    reference sampling instant. A 0 bit gives the negative of a 1 bit's response. cursors_v is a
+    bit decided on the even summer, cursors_odd_v (same layout, same reference instant) one decided
+    on the odd summer; None where the deck gave only the first.
     """
 
     phases_ui: list
@@ -52,6 +54,7 @@ class PulseResponse:
     cursors_v: list
     temp_c: float
     vdd_v: float
+    cursors_odd_v: list = None
 
     def at(self, phase_ui):
         table = np.asarray(self.cursors_v, dtype=float)

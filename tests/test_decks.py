@@ -6,7 +6,7 @@ import pytest
 
 from model import decks
 from model.decks import DeckError
-from model.params import BandCurves
+from model.params import BandCurves, LaneParams
 
 ROOT = Path(__file__).resolve().parents[1]
 UI = decks.UI
@@ -40,22 +40,22 @@ def shape(t, t_peak, height):
     return height * g(x) / g(PEAK_X)
 
 
-def synthetic_runs(t_peak, even_height=0.24, odd_height=0.2):
+def synthetic_runs(t_peak, even_height=0.24, odd_height=0.2, odd_shift=0.0):
     t = np.arange(0, 16e-9, 2e-12)
     kick = 0.03 * np.sin(2 * np.pi * t / (2 * UI)) ** 8 - 0.2
     quiet_even, quiet_odd = kick, 0.5 * kick
     pulse_even = quiet_even + 2 * shape(t, t_peak, even_height)
-    pulse_odd = quiet_odd + 2 * shape(t, t_peak, odd_height)
+    pulse_odd = quiet_odd + 2 * shape(t, t_peak + odd_shift, odd_height)
     return t, pulse_even, quiet_even, pulse_odd, quiet_odd
 
 
 def test_pulse_cursors_at_a_known_phase():
     t_peak = 6.0123e-9
     t, pe, qe, po, qo = synthetic_runs(t_peak)
-    found, rows = decks.pulse_cursors(t, pe, qe, po, qo)
+    found, rows, odd_rows = decks.pulse_cursors(t, pe, qe, po, qo)
     assert found == pytest.approx(t_peak, abs=0.5e-12)
-    assert len(rows) == len(decks.PHASES_UI) == 17
-    assert len(rows[0]) == decks.PRECURSORS + decks.POSTCURSORS + 1
+    assert len(rows) == len(odd_rows) == len(decks.PHASES_UI) == 17
+    assert len(rows[0]) == len(odd_rows[0]) == decks.PRECURSORS + decks.POSTCURSORS + 1
     for phase, row in zip(decks.PHASES_UI, rows):
         for k, value in zip(range(-decks.PRECURSORS, decks.POSTCURSORS + 1), row):
             height = 0.24 if k % 2 == 0 else 0.2
@@ -65,16 +65,41 @@ def test_pulse_cursors_at_a_known_phase():
     assert main == pytest.approx(0.24, rel=1e-4)
 
 
+def test_odd_bit_reads_its_own_summer_from_the_even_peak():
+    # the odd summer 20% lower and 48 ps early; phase 0 of both tables stays at the even summer's peak
+    t_peak, shift = 6.0123e-9, -48e-12
+    t, pe, qe, po, qo = synthetic_runs(t_peak, odd_shift=shift)
+    found, rows, odd_rows = decks.pulse_cursors(t, pe, qe, po, qo)
+    assert found == pytest.approx(t_peak, abs=0.5e-12)
+    for phase, row, odd_row in zip(decks.PHASES_UI, rows, odd_rows):
+        for k, value, odd_value in zip(range(-decks.PRECURSORS, decks.POSTCURSORS + 1), row, odd_row):
+            at = np.array([t_peak + (phase + k) * UI])
+            on_even = shape(at, t_peak, 0.24)[0]
+            on_odd = shape(at, t_peak + shift, 0.2)[0]
+            assert value == pytest.approx(on_even if k % 2 == 0 else on_odd, abs=2e-5)
+            assert odd_value == pytest.approx(on_odd if k % 2 == 0 else on_even, abs=2e-5)
+    # the odd bit's main cursor is read 48 ps after its own summer's peak, so it falls short of 0.2 V
+    main = odd_rows[decks.PHASES_UI.index(0.0)][decks.PRECURSORS]
+    assert main == pytest.approx(shape(np.array([t_peak]), t_peak + shift, 0.2)[0], abs=2e-5)
+    assert 0.19 < main < 0.2 - 1e-3
+
+
 def test_pulse_cursors_halve_the_difference():
     t, pe, qe, po, qo = synthetic_runs(6e-9, even_height=0.48, odd_height=0.4)
-    _, rows = decks.pulse_cursors(t, pe, qe, po, qo)
+    _, rows, odd_rows = decks.pulse_cursors(t, pe, qe, po, qo)
     assert rows[8][decks.PRECURSORS] == pytest.approx(0.48, rel=1e-4)
+    assert odd_rows[8][decks.PRECURSORS] == pytest.approx(0.4, rel=1e-4)
 
 
-def test_pulse_cursors_raise_on_swapped_runs():
+@pytest.mark.parametrize("swap", ["both", "even", "odd"])
+def test_pulse_cursors_raise_on_swapped_runs(swap):
     t, pe, qe, po, qo = synthetic_runs(6e-9)
+    if swap in ("both", "even"):
+        pe, qe = qe, pe
+    if swap in ("both", "odd"):
+        po, qo = qo, po
     with pytest.raises(DeckError):
-        decks.pulse_cursors(t, qe, pe, qo, po)
+        decks.pulse_cursors(t, pe, qe, po, qo)
 
 
 def test_pulse_cursors_raise_when_the_window_is_short():
@@ -83,11 +108,37 @@ def test_pulse_cursors_raise_when_the_window_is_short():
         decks.pulse_cursors(t, pe, qe, po, qo)
 
 
-def test_pulse_cursors_raise_on_a_non_finite_sample():
-    t, pe, qe, po, qo = synthetic_runs(6e-9)
-    pe[100] = np.nan
+@pytest.mark.parametrize("column", [1, 3])
+def test_pulse_cursors_raise_on_a_non_finite_sample(column):
+    runs = list(synthetic_runs(6e-9))
+    runs[column][100] = np.nan
     with pytest.raises(DeckError):
-        decks.pulse_cursors(t, pe, qe, po, qo)
+        decks.pulse_cursors(*runs)
+
+
+def test_task_pulse_keeps_both_tables_through_json(monkeypatch, tmp_path):
+    t_peak, shift = 6.0123e-9, -48e-12
+    t, pe, qe, po, qo = synthetic_runs(t_peak, odd_shift=shift)
+    ck0 = np.where(np.mod(t - t_peak - 5e-12, 2 * UI) < UI, 1.8, 0.0)
+
+    def run(folder, name, text, temp_c):
+        np.savetxt(Path(folder) / name / "pulse.txt", np.column_stack([t, pe, qe, po, qo, ck0]))
+        return "", 1.0
+
+    monkeypatch.setattr(decks, "pulse_deck", lambda temp_c, vdd, flight: "")
+    monkeypatch.setattr(decks, "_run", run)
+    monkeypatch.setattr(decks.channel, "write_subckt", lambda path: None)
+    out, _ = decks.task_pulse(tmp_path, 27.0, 1.8, 9.1e-9)
+    pulse = out["pulse"]
+    _, rows, odd_rows = decks.pulse_cursors(t, pe, qe, po, qo)
+    assert pulse.cursors_v == rows and pulse.cursors_odd_v == odd_rows
+    assert out["ck0_minus_peak_s"] == pytest.approx(5e-12, abs=2.5e-12)
+
+    params = LaneParams.from_json(ROOT / "tests" / "cases" / "params_tt.json")
+    params.pulse = [pulse]
+    params.to_json(tmp_path / "params.json")
+    again = LaneParams.from_json(tmp_path / "params.json").pulse[0]
+    assert again.cursors_v == rows and again.cursors_odd_v == odd_rows
 
 
 # tap and threshold steps

@@ -1,3 +1,4 @@
+import dataclasses
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +16,13 @@ def flat(cursors, precursors=0, phases=(-0.5, 0.0, 0.5)):
     """Same cursors at every phase."""
     return PulseResponse(phases_ui=list(phases), precursors=precursors,
                          cursors_v=[list(cursors) for _ in phases], temp_c=27.0, vdd_v=1.8)
+
+
+def two_summers(even, odd, precursors=0, phases=(-0.5, 0.0, 0.5)):
+    """Same cursors at every phase, for a bit decided on the even summer and one on the odd."""
+    pulse = flat(even, precursors, phases)
+    pulse.cursors_odd_v = [list(odd) for _ in phases]
+    return pulse
 
 
 def shaped(shape, precursors=1, postcursors=1, phases=PHASES):
@@ -91,6 +99,111 @@ def test_phase_beyond_the_table_reads_the_neighbouring_cursors():
     assert eye.cursors_at(pulse, -0.5625)[1:] == pytest.approx(eye.cursors_at(pulse, 0.4375)[:-1])
     with pytest.raises(ValueError):
         eye.cursors_at(flat([0.1], phases=(-0.25, 0.0, 0.25)), 0.3)
+
+
+# Both summers
+
+# cursors at offsets -1, 0, +1 and +2 of a bit decided on each summer; a decision reads its even
+# offsets from its own summer's bit and its odd offsets from the other's, so the even summer's
+# decisions see 0.001, 0.10, 0.03, 0.002 (eye 0.134 V) and the odd summer's 0.004, 0.09, 0.01, 0.006
+# (eye 0.140 V); each bit's own table alone would give 0.168 and 0.106 V
+EVEN_BIT = [0.004, 0.10, 0.01, 0.002]
+ODD_BIT = [0.001, 0.09, 0.03, 0.006]
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_eye_is_the_worse_summers_with_each_cursor_from_the_bit_that_made_it(swap):
+    even, odd = (ODD_BIT, EVEN_BIT) if swap else (EVEN_BIT, ODD_BIT)
+    pulse = two_summers(even, odd, precursors=1)
+    assert eye.parities(pulse) == (0, 1)
+    own = [eye.measure.eye_height(*eye.pattern_levels(pulse, parity=parity)) for parity in (0, 1)]
+    expected = [0.134, 0.140]
+    assert own == pytest.approx(expected[::-1] if swap else expected, abs=1e-9)
+    for rule in (eye.eye_prbs7, eye.eye_bound):
+        assert rule(pulse) == pytest.approx(0.134, abs=1e-9)
+    assert eye.eye_worst(pulse, 0.0, (-0.1, 0.1))[0] == pytest.approx(0.134, abs=1e-9)
+
+
+def test_tap_applies_to_both_summers():
+    # the first post-cursor is 0.03 V on the even summer's decisions and 0.01 V on the odd's
+    pulse = two_summers([0.10, 0.01], [0.09, 0.03])
+    assert eye.eye_prbs7(pulse, 0.0) == pytest.approx(min(2 * (0.10 - 0.03), 2 * (0.09 - 0.01)), abs=1e-9)
+    assert eye.eye_prbs7(pulse, 0.03) == pytest.approx(min(2 * 0.10, 2 * (0.09 - 0.02)), abs=1e-9)
+
+
+def test_worst_over_a_window_takes_either_summer():
+    # the even summer's decisions close late in the window, the odd summer's early
+    phases = [-0.5, 0.0, 0.5]
+    pulse = PulseResponse(phases_ui=phases, precursors=0, cursors_v=[[0.10], [0.10], [0.06]], temp_c=27.0,
+                          vdd_v=1.8, cursors_odd_v=[[0.05], [0.10], [0.10]])
+    assert eye.eye_worst(pulse, 0.0, (0.5, -0.5)) == pytest.approx((0.10, -0.5))
+    assert eye.eye_worst(pulse, 0.0, (0.0, 0.5)) == pytest.approx((0.12, 0.5))
+    assert eye.eye_worst(pulse, 0.0, (-0.25, 0.0)) == pytest.approx((0.15, -0.25))
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_error_rate_is_the_mean_of_both_summers(swap):
+    # even summer's decisions: 100 mV main, 30 mV post-cursor; odd summer's: 90 and 10 mV
+    even, odd = [0.10, 0.01], [0.09, 0.03]
+    pulse = two_summers(*((odd, even) if swap else (even, odd)))
+    noise = 20e-3
+    rates = [0.5 * (norm.sf(3.5) + norm.sf(6.5)), 0.5 * (norm.sf(4.0) + norm.sf(5.0))]
+    rate = eye.error_rate(pulse, 0.0, 0.0, noise)
+    assert rate.ber == pytest.approx(np.mean(rates), rel=1e-6)
+    below = []
+    for parity in (0, 1):
+        volts, probability = eye.summer_density(pulse, 0.0, 0.0, noise, parity=parity)
+        below.append(probability[volts < 0].sum() + 0.5 * probability[volts == 0].sum())
+    assert below == pytest.approx(rates[::-1] if swap else rates, rel=0.03)
+    assert eye.bathtub(pulse, 0.0, noise, span_ui=(-0.5, 0.5)).log10_ber[128] == pytest.approx(rate.log10_ber)
+
+
+@pytest.mark.parametrize("odd", [
+    [[0.001, 0.09, 0.03, 0.006]] * 2,
+    [[0.001, 0.09, 0.03]] * 3,
+    [[0.001, 0.09, 0.03, 0.006, 0.0]] * 3,
+    [[0.001, 0.09, 0.03, float("nan")]] * 3,
+    [[0.001, -0.09, 0.03, 0.006]] * 3,
+    [[0.001, 0.09, 0.03, 0.006], [0.001, 0.09], [0.001, 0.09, 0.03, 0.006]],
+    [["a", "b", "c", "d"]] * 3,
+    [],
+])
+def test_garbled_odd_table_raises(odd):
+    pulse = flat(EVEN_BIT, precursors=1)
+    pulse.cursors_odd_v = odd
+    for call in (lambda: eye.eye_prbs7(pulse), lambda: eye.eye_bound(pulse),
+                 lambda: eye.eye_worst(pulse, 0.0, (-0.1, 0.1)), lambda: eye.error_rate(pulse, 0.0, 0.0, 1e-3)):
+        with pytest.raises(ValueError):
+            call()
+
+
+def test_odd_summer_without_its_table_raises():
+    pulse = flat(EVEN_BIT, precursors=1)
+    assert eye.parities(pulse) == (0,)
+    with pytest.raises(ValueError):
+        eye.pattern_levels(pulse, parity=1)
+    with pytest.raises(ValueError):
+        eye.summer_density(pulse, 0.0, 0.0, 1e-3, parity=1)
+    with pytest.raises(ValueError):
+        eye.pattern_levels(two_summers(EVEN_BIT, ODD_BIT, precursors=1), parity=2)
+
+
+def test_parameters_without_an_odd_table_keep_their_figures(tmp_path):
+    params = LaneParams.from_json(TT)
+    pulse = params.pulse[0]
+    assert pulse.cursors_odd_v is None
+    params.to_json(tmp_path / "params.json")
+    assert LaneParams.from_json(tmp_path / "params.json").pulse[0] == pulse
+
+    # figures of the even summer's table standing for both, as the model gave them before
+    tap = eye.tap_value(5, 1, params.tap_step_v)
+    jitter = eye.Jitter(0.01, 0.2)
+    same = dataclasses.replace(pulse, cursors_odd_v=pulse.cursors_v)
+    for each in (pulse, same):
+        assert eye.eye_prbs7(each, tap, -0.1) == pytest.approx(0.3923067543068912, rel=1e-12)
+        assert eye.eye_worst(each, tap, (-0.3, 0.05)) == pytest.approx((0.126535795272436, -0.3), rel=1e-12)
+        assert eye.error_rate(each, tap, -0.1, 0.03, jitter).log10_ber == pytest.approx(-7.548530772445476,
+                                                                                       rel=1e-12)
 
 
 # Worst over an aperture
