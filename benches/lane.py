@@ -306,6 +306,15 @@ def evaluate(t, wave, sent, vdd, t_arrive, ring_start, aperture_s=None, first_pe
     ck0 = measure.crossings(t[keep], wave["v(ck0)"][keep], mid)
     fig["tie_pp_ps"], fig["tie_rms_ps"] = (x * 1e12 for x in measure.time_interval_error(ck0, PERIOD))
 
+    # ck4 against half a period after ck0, the odd decisions' timing against the even ones'
+    ck4 = measure.crossings(t[keep], wave["v(ck4)"][keep], mid)
+    if len(ck0) < 2 or len(ck4) < 2:
+        raise ValueError("too few ck0 or ck4 edges while checking")
+    led = ck0[ck0 < ck4[-1]]
+    if len(led) == 0:
+        raise ValueError("no ck4 edge follows a ck0 edge while checking")
+    fig["ck4_skew_ps"] = float(np.mean(ck4[np.searchsorted(ck4, led)] - led - UI) * 1e12)
+
     # phase of the first data crossings at the CTLE output against ck2 and ck6
     crossings = np.sort(np.concatenate([
         measure.crossings(t, wave["v(xlane.ctlep)-v(xlane.ctlen)"], 0.0, rising=r) for r in (True, False)]))

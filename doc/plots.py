@@ -55,6 +55,11 @@ def eye_plot(folder, out, ui=800e-12):
             keep = (t >= e + offset - ui) & (t <= e + offset + ui)
             ax.plot((t[keep] - e - offset) * 1e12, wave[name][keep] * 1e3, color=colour, lw=0.3, alpha=0.5)
     ax.axvline(0, color="grey", lw=0.8, ls="--")
+    params = Path(folder) / "model" / "params.json"
+    if params.is_file():
+        aperture = json.loads(params.read_text()).get("aperture_s")
+        if aperture:
+            ax.axvspan(aperture[0] * 1e12, aperture[1] * 1e12, color="grey", alpha=0.15, lw=0)
     ax.set_xlabel("time from the sampling clock (ps)")
     ax.set_ylabel("summer output (mV, differential)")
     ax.set_title("Summer outputs, transistor lane, tt")

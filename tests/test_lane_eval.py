@@ -204,6 +204,16 @@ def test_aperture_eye_takes_a_dip_after_the_edge():
     assert fig["eye_aperture_mv"] == pytest.approx(400, abs=1)
 
 
+@pytest.mark.parametrize("shift", [-40e-12, 25e-12])
+def test_ck4_skew_against_half_a_period(shift):
+    t, wave, sent, t_arrive, edges = build()
+    fig = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)
+    assert fig["ck4_skew_ps"] == pytest.approx(0, abs=1)
+    wave["v(ck4)"] = clock(t, CK0 + UI + shift)
+    fig = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)
+    assert fig["ck4_skew_ps"] == pytest.approx(shift * 1e12, abs=1)
+
+
 def test_a_dip_before_the_edge_is_no_kickback():
     t, wave, sent, t_arrive, edges = build()
     k = int(np.searchsorted(edges, t_arrive + 120 * UI))
