@@ -34,10 +34,14 @@ def corner_params(folder, aperture=True):
     """The block decks at the bench's corner; returns the parameters and their JSON file. Benches
     that read no eye leave the slicer's aperture out."""
     name, temp_c, vdd = corner()
-    params = decks.measure(folder / "decks", name, temp_c, vdd, aperture=aperture)
+    report = {}
+    params = decks.measure(folder / "decks", name, temp_c, vdd, aperture=aperture, report=report)
     path = folder / "params.json"
     params.to_json(path)
-    log(f"block decks at {name}: {time.monotonic() - START:.0f} s")
+    cpu = report["cpu_s"]
+    heaviest = ", ".join(f"{deck} {seconds:.0f}" for deck, seconds in sorted(cpu.items(), key=lambda x: -x[1])[:4])
+    log(f"block decks at {name}: {time.monotonic() - START:.0f} s, {sum(cpu.values()):.0f} CPU s "
+        f"in {len(cpu)} decks (heaviest: {heaviest})")
     return params, path
 
 

@@ -1,0 +1,29 @@
+# Cases outside CI
+
+These cases are longer or rarer than a CI run can carry, so each has a make target and is run by
+hand. Every figure below is from the schematic lane or from the model, as the case says, at tt,
+and names the commit the case ran on. A case is rerun when a block it uses changes.
+
+## R4: the lane started off its hand-over
+
+The lane normally starts from the model's hand-over: the band, codes and mean C1 voltage that the
+logic found in Track, with the ring's ck2 edge placed on the model's sampling phase. Two make
+targets start it off that state, to show that the bang-bang loop pulls it in within the 64
+settling bits.
+
+| Figure | `make lane-vctrl-offset` | `make lane-phase-offset` |
+|---|---|---|
+| Start | C1 handed over 1% high (0.7958 V) | the ring half a UI off the data |
+| Commit | 6f9b954 | 95f1c0d |
+| Ring at the start, while checking | 626.21 MHz, 624.95 MHz | 624.42 MHz, 624.61 MHz |
+| Start phase of the first data crossings against ck2 and ck6 | -0.11 UI | +0.41 UI |
+| BBPD up and down over the last 16 settling bits | 1.7 UI, 5.9 UI | 0.0 UI, 7.5 UI |
+| PRBS7 errors, checked bits | 0 of 127 | 0 of 127 |
+| Word layout errors, FD events while checking | 0, 0 | 0, 0 |
+| Inner eye at the edge, worst over the aperture | 375 mV, 283 mV | 399 mV, 351 mV |
+| Recovered clock's time-interval error, peak to peak and rms | 158 ps, 45 ps | 166 ps, 45 ps |
+
+With C1 1% high the ring starts 0.2% fast and the loop brings it to within 0.01% of the data
+rate before the checked bits. Started half a UI off, the loop is still pulling down over the last
+settling bits, and the 127 checked bits carry no error. Neither case proves a low error rate: each
+checks 127 bits.
