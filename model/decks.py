@@ -213,6 +213,16 @@ def pulse_cursors(t, pulse_even, quiet_even, pulse_odd, quiet_odd, phases_ui=PHA
     return t_peak, rows, odd_rows
 
 
+def summer_lag(t, pulse_summer, quiet_summer, pulse_ctle, quiet_ctle):
+    """How far the even summer's pulse peak trails the CTLE's. The edge slicers sample the CTLE,
+    so a data edge reaches them this much before it reaches the data slicers."""
+    t, ps, qs, pc, qc = _finite(t, pulse_summer, quiet_summer, pulse_ctle, quiet_ctle)
+    lag = peak_time(t, (ps - qs) / 2) - peak_time(t, (pc - qc) / 2)
+    if not 0 <= lag < UI / 2:
+        raise DeckError(f"the summer's peak trails the CTLE's by {lag * 1e12:.0f} ps, not 0 to {UI / 2e-12:.0f}")
+    return float(lag)
+
+
 def _line(x, y):
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)
@@ -472,7 +482,7 @@ def pulse_deck(temp_c, vdd, flight):
         text.append(f"Xch_{tag} txp_{tag} txn_{tag} padp_{tag} padn_{tag} channel\n")
         text.append(front_end(tag) + _hold(tag, vdd) + _clocks(tag, vdd, t_peak % PERIOD))
     saved = ["v(sumep_p)-v(sumen_p)", "v(sumep_q)-v(sumen_q)", "v(sumop_p)-v(sumon_p)",
-             "v(sumop_q)-v(sumon_q)", "v(ck0_p)"]
+             "v(sumop_q)-v(sumon_q)", "v(ck0_p)", "v(ctlep_p)-v(ctlen_p)", "v(ctlep_q)-v(ctlen_q)"]
     # KLU, as in the lane
     text.append(f".options klu abstol=1e-9\n.tran 10p {tstop:.6g} {tstart:.6g} 10p\n.control\nrun\n"
                 f"set wr_singlescale\nwrdata pulse.txt {' '.join(saved)}\n.endc\n.end\n")
@@ -838,8 +848,9 @@ def task_pulse(folder, temp_c, vdd, flight):
     here.mkdir(parents=True, exist_ok=True)
     channel.write_subckt(here / "channel.sp")
     _, cpu = _run(folder, name, pulse_deck(temp_c, vdd, flight), temp_c)
-    t, cols = spice.read_wrdata(here / "pulse.txt", 5)
+    t, cols = spice.read_wrdata(here / "pulse.txt", 7)
     t_peak, rows, odd_rows = pulse_cursors(t, cols[:, 0], cols[:, 1], cols[:, 2], cols[:, 3])
+    lag = summer_lag(t, cols[:, 0], cols[:, 1], cols[:, 5], cols[:, 6])
     edges = waveform.crossings(t, cols[:, 4], vdd / 2)
     if len(edges) == 0:
         raise DeckError("no ck0 edge in the saved window")
@@ -847,7 +858,8 @@ def task_pulse(folder, temp_c, vdd, flight):
     pulse = PulseResponse(phases_ui=list(PHASES_UI), precursors=PRECURSORS, cursors_v=rows,
                           temp_c=float(temp_c), vdd_v=float(vdd), cursors_odd_v=odd_rows)
     tx_bit = ZEROS_START + LEAD_ZEROS * UI
-    return {"pulse": pulse, "ck0_minus_peak_s": offset, "peak_delay_s": t_peak - tx_bit}, {name: cpu}
+    return {"pulse": pulse, "ck0_minus_peak_s": offset, "peak_delay_s": t_peak - tx_bit,
+            "summer_lag_s": lag}, {name: cpu}
 
 
 def task_tap(folder, temp_c, vdd):
@@ -1003,7 +1015,7 @@ def measure_blocks(folder, temp_c, vdd, workers=None, bands=True, aperture=True)
                                                           task_dbuf, task_cp_window, task_noise)
               if aperture or task is not task_aperture]
     figures, pulses, pull, parts = {}, [], {}, []
-    diagnostics = {"cpu_s": {}, "ck0_minus_peak_s": {}, "peak_delay_s": {}}
+    diagnostics = {"cpu_s": {}, "ck0_minus_peak_s": {}, "peak_delay_s": {}, "summer_lag_s": {}}
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers or 4) as pool:
         futures = [pool.submit(fn, *args) for fn, args in tasks]
         try:
@@ -1015,6 +1027,7 @@ def measure_blocks(folder, temp_c, vdd, workers=None, bands=True, aperture=True)
                     tag = _tag(out["pulse"].temp_c, out["pulse"].vdd_v)
                     diagnostics["ck0_minus_peak_s"][tag] = out["ck0_minus_peak_s"]
                     diagnostics["peak_delay_s"][tag] = out["peak_delay_s"]
+                    diagnostics["summer_lag_s"][tag] = out["summer_lag_s"]
                 elif "fd_pull" in out:
                     pull[out["fd_pull"][0]] = out["fd_pull"][1]
                 elif "bands" in out:
@@ -1050,6 +1063,7 @@ SOURCES = {
     "dbuf_delay_s": "dbuf: benches/dqfd.sp at the lock point, mean of a rising and a falling edge",
     "aperture_s": "aperture_late, aperture_early: the slicer_timing bench's stepped input on +-16 mV",
     "summer_peak_delay_s": "pulse_<condition>: the even summer's peak less the lone bit's start at the transmitter",
+    "summer_lag_s": "pulse_<condition>: the even summer's peak less the CTLE output's peak",
 }
 
 
@@ -1073,7 +1087,8 @@ def measure(folder, corner, temp_c, vdd, workers=None, report=None, aperture=Tru
         fd_window_s=(figures["fd_edge_low_s"], figures["fd_edge_high_s"]),
         dbuf_delay_s=figures["dbuf_delay_s"],
         sources=dict(SOURCES) if aperture else dict(SOURCES, aperture_s="not measured: this bench reads no eye"),
-        summer_peak_delay_s=diagnostics["peak_delay_s"][_tag(temp_c, vdd)], aperture_s=figures.get("aperture_s"))
+        summer_peak_delay_s=diagnostics["peak_delay_s"][_tag(temp_c, vdd)],
+        summer_lag_s=diagnostics["summer_lag_s"][_tag(temp_c, vdd)], aperture_s=figures.get("aperture_s"))
     if report is not None:
         report.update(diagnostics)
         report.update({k: v for k, v in figures.items() if k not in LaneParams.__dataclass_fields__})

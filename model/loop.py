@@ -158,8 +158,8 @@ def check_params(params):
         value = getattr(params, name)
         if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
             raise ValueError(f"{name} must be a positive number, got {value!r}")
-    if not (params.noise_v_rms >= 0 and params.dbuf_delay_s >= 0):
-        raise ValueError("noise and dbuf delay must not be negative")
+    if not (params.noise_v_rms >= 0 and params.dbuf_delay_s >= 0 and 0 <= params.summer_lag_s < 0.5 / BIT_RATE):
+        raise ValueError("noise and dbuf delay must not be negative, and the summer lag within half a UI")
     for name in ("narrow_v", "wide_v", "fd_window_s"):
         low, high = getattr(params, name)
         if not low < high:
@@ -401,6 +401,7 @@ class LoopModel:
         data_half_hz = 0.5 * rate
         t0 = self.data_start_s
         dbuf = params.dbuf_delay_s
+        lag = params.summer_lag_s
         boundary = self._fd_boundary
         full_from = self._cursors - 1 - self._pre
         idle_below = -self._pre - 1.0
@@ -537,8 +538,8 @@ class LoopModel:
                 slots[(half + 2) & 3] = -i_pd_dn if last_e == last_d else i_pd_up
             last_d = d
 
-            # edge sample at ck2 or ck6
-            last_e = 1 if pulse_value(t + 0.5 * dt) + noise[n + 1] + offset_e[odd] > 0.0 else 0
+            # edge sample at ck2 or ck6, taken on the CTLE output ahead of the summer
+            last_e = 1 if pulse_value(t + 0.5 * dt + lag) + noise[n + 1] + offset_e[odd] > 0.0 else 0
             n += 2
 
             # data edges through dbuf into the frequency detector

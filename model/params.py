@@ -94,6 +94,8 @@ class LaneParams:
     summer_peak_delay_s: float = None
     # the window about the sampling edge that holds 80% of the slicer's weight, from its bench
     aperture_s: tuple = None
+    # the summer's lag behind the CTLE output, which the edge slicers sample
+    summer_lag_s: float = 0.0
 
     def pulse_at(self, temp_c, vdd):
         """Pulse response nearest the given temperature and supply (the ramp interpolates between two)."""

@@ -122,7 +122,9 @@ def test_task_pulse_keeps_both_tables_through_json(monkeypatch, tmp_path):
     ck0 = np.where(np.mod(t - t_peak - 5e-12, 2 * UI) < UI, 1.8, 0.0)
 
     def run(folder, name, text, temp_c):
-        np.savetxt(Path(folder) / name / "pulse.txt", np.column_stack([t, pe, qe, po, qo, ck0]))
+        ahead = lambda wave: np.interp(t + 60e-12, t, wave)
+        np.savetxt(Path(folder) / name / "pulse.txt",
+                   np.column_stack([t, pe, qe, po, qo, ck0, ahead(pe), ahead(qe)]))
         return "", 1.0
 
     monkeypatch.setattr(decks, "pulse_deck", lambda temp_c, vdd, flight: "")
@@ -133,6 +135,7 @@ def test_task_pulse_keeps_both_tables_through_json(monkeypatch, tmp_path):
     _, rows, odd_rows = decks.pulse_cursors(t, pe, qe, po, qo)
     assert pulse.cursors_v == rows and pulse.cursors_odd_v == odd_rows
     assert out["ck0_minus_peak_s"] == pytest.approx(5e-12, abs=2.5e-12)
+    assert out["summer_lag_s"] == pytest.approx(60e-12, abs=1e-12)
 
     params = LaneParams.from_json(ROOT / "tests" / "cases" / "params_tt.json")
     params.pulse = [pulse]
@@ -623,3 +626,16 @@ def test_dqfd_window_scan_fails_when_it_never_fires(monkeypatch):
     _fake_dqfd(monkeypatch, -1.0, 1.0, [])
     with pytest.raises(decks.DeckError):
         decks.task_dqfd_side("unused", 27.0, 1.8, "high")
+
+
+def test_summer_lag_both_ways():
+    t = np.arange(0, 4e-9, 1e-12)
+    bump = lambda centre: 0.2 * np.exp(-((t - centre) / 150e-12) ** 2)
+    zeros = np.zeros_like(t)
+    lag = decks.summer_lag(t, 2 * bump(2.06e-9), zeros, 2 * bump(2.0e-9), zeros)
+    assert lag == pytest.approx(60e-12, abs=0.5e-12)
+    # a CTLE trailing the summer is a swapped pair
+    with pytest.raises(decks.DeckError):
+        decks.summer_lag(t, 2 * bump(2.0e-9), zeros, 2 * bump(2.06e-9), zeros)
+    with pytest.raises(decks.DeckError):
+        decks.summer_lag(t, 2 * bump(2.06e-9), zeros, np.full_like(t, np.nan), zeros)

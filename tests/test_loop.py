@@ -2,6 +2,7 @@ import copy
 import json
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from model.loop import PATTERN, ConditionBlend, Controls, LoopModel
@@ -252,3 +253,28 @@ def test_band_out_of_range_raises(params):
     model = LoopModel(params)
     with pytest.raises(ValueError):
         model.step_word(Controls(band=8))
+
+
+# edge slicers on the CTLE output
+
+def locked_phase(params, lag_s):
+    table = copy.deepcopy(params)
+    table.summer_lag_s = lag_s
+    model = LoopModel(table, band=3, vc1=vc1_for(params, 3, 625e6), seed=2, noise=False, jitter_rms_s=0.0)
+    outs = run(model, Controls(band=3, fd_en=False), 1500)
+    return float(np.mean([out.phase_error_ui for out in outs[-500:]]))
+
+
+def test_summer_lag_moves_the_locked_phase_earlier(params):
+    # the edge slicers see each crossing the lag early, so the data slicers sample that much earlier
+    base = locked_phase(params, 0.0)
+    for lag in (40e-12, 80e-12):
+        assert locked_phase(params, lag) - base == pytest.approx(-lag / 800e-12, abs=0.02)
+
+
+def test_summer_lag_outside_half_a_ui_fails(params):
+    for lag in (-10e-12, 450e-12):
+        table = copy.deepcopy(params)
+        table.summer_lag_s = lag
+        with pytest.raises(ValueError):
+            LoopModel(table, band=3)
