@@ -23,12 +23,15 @@ BIAS_OUTPUTS = ("ib_ctle", "ib_sum0", "ib_sum1", "ib_thr", "ib_dbuf", "ib_cp")
 
 VCTRL_V = (0.45, 0.6, 0.75, 0.9, 1.05, 1.2, 1.35)
 STEP = 10e-12           # 20 ps steps read the ring 0.07% slow at tt, 10 ps 0.02%
-SKIP_PERIODS = 2        # the first period runs 1% short and the second 0.1%
-MEASURED_PERIODS = 8
-# A run lasts this many periods of the last point, an upper bound on its own: the first edge comes
-# about 1.5 periods after the kick, then SKIP_PERIODS and MEASURED_PERIODS.
-RUN_PERIODS = 12.5
-RUN_EXTRA = 0.5e-9
+# From the kick the first period runs up to 12% short, the second 1% and the third 0.1%. A period
+# that starts 4 periods after the kick reads within 0.025% of the mean of periods 3 to 10 (tt at
+# 27 C and 1.8 V, 105 C and 1.71 V, -40 C and 1.89 V).
+START_PERIODS = 4
+MEASURED_PERIODS = 1
+# A run lasts this many periods of the last point, an upper bound on its own: the first edge read
+# comes within a period after START_PERIODS, then MEASURED_PERIODS.
+RUN_PERIODS = 6
+RUN_EXTRA = 0.2e-9
 DATA_FILE = "vco_b{band}_v{mv}.txt"
 TEMP_LINE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
 
@@ -64,6 +67,11 @@ def condition_deck(header, temp_c, vdd, bands, vctrl_v, gear=False):
 
     Bands and voltages run in rising order of frequency, so each run is sized from the period of
     the run before it (for a new band, from the first run of the band below).
+
+    Every point starts from its own operating point. Stepping the control voltage within one run
+    kicks the ring's current reference and load bias (ib and vbp), which take tens of ns to recover.
+    At tt, 20 to 40 ns after a 150 mV step, the ring still ran up to 0.23% off a start from the
+    operating point.
     """
     bands = sorted(bands)
     vctrl_v = sorted(vctrl_v)
@@ -71,7 +79,10 @@ def condition_deck(header, temp_c, vdd, bands, vctrl_v, gear=False):
             f".temp {temp_c:g}\n\n",
             f"Vdd vdd 0 {vdd:g}\nVss vss 0 0\nVctrl vctrl 0 {vctrl_v[0]:g}\n",
             "Vb0 band0 0 0\nVb1 band1 0 0\nVb2 band2 0 0\n\n",
-            fixture(vdd), ".options method=gear\n" if gear else "", ".save v(ck0)\n\n.control\nset wr_singlescale\n",
+            fixture(vdd),
+            # KLU as in the lane: 7 to 20% faster here, the same frequencies within 0.002%
+            "\n.options klu\n", ".options method=gear\n" if gear else "",
+            ".save v(ck0)\n\n.control\nset wr_singlescale\n",
             f"let pband = {1 / slowest_hz(bands[0], vctrl_v[0]):.6g}\n"]
     for band in bands:
         text.append(f"\n* band {band}\n")
@@ -81,11 +92,12 @@ def condition_deck(header, temp_c, vdd, bands, vctrl_v, gear=False):
             if k == 0:
                 text.append("let plast = pband\n")
             mv = int(round(vc * 1000))
+            # the next run is sized from a period that every run holds, whichever edge the reader takes
             text += [f"alter vctrl dc={vc:g}\n",
                      f"let tstop = {RUN_EXTRA:g} + {RUN_PERIODS:g} * plast\n",
                      f"tran {STEP:g} $&tstop\n",
-                     f"meas tran e_first when v(ck0)={vdd / 2:g} rise={SKIP_PERIODS + 1}\n",
-                     f"meas tran e_last when v(ck0)={vdd / 2:g} rise={SKIP_PERIODS + MEASURED_PERIODS + 1}\n",
+                     f"meas tran e_first when v(ck0)={vdd / 2:g} rise={START_PERIODS}\n",
+                     f"meas tran e_last when v(ck0)={vdd / 2:g} rise={START_PERIODS + MEASURED_PERIODS}\n",
                      f"let plast = (e_last - e_first) / {MEASURED_PERIODS}\n"]
             if k == 0:
                 text.append("let pband = plast\n")
@@ -95,12 +107,12 @@ def condition_deck(header, temp_c, vdd, bands, vctrl_v, gear=False):
 
 
 def settled_frequency(t, v):
-    """Ring frequency over the rising edges after the first SKIP_PERIODS periods, at least
-    MEASURED_PERIODS of them."""
+    """Ring frequency over the rising edges from START_PERIODS periods after the kick at the
+    waveform's start, at least MEASURED_PERIODS of them."""
     edges = measure.crossings(t, v, measure.mid_level(v))
-    if len(edges) < SKIP_PERIODS + MEASURED_PERIODS + 1:
-        raise ValueError(f"{len(edges)} rising edges, need {SKIP_PERIODS + MEASURED_PERIODS + 1}")
-    start = 0.5 * (edges[SKIP_PERIODS - 1] + edges[SKIP_PERIODS])
+    if len(edges) < 2:
+        raise ValueError(f"{len(edges)} rising edges")
+    start = t[0] + START_PERIODS * (edges[-1] - edges[-2])
     return measure.ring_frequency(t, v, start=start, min_periods=MEASURED_PERIODS)
 
 

@@ -17,8 +17,9 @@ def square(freq, t, delay=0.2e-9):
     return np.where((phase < 0.5) & (t >= delay), 1.8, 0.0)
 
 
-def clock(t, periods, delay=0.2e-9):
-    """A clock high for the first half of each period in turn, rising first at delay."""
+def clock(t, periods, delay=0.201e-9):
+    """A clock high for the first half of each period in turn, rising first at delay (between
+    samples, so a single period reads exactly)."""
     edges = delay + np.concatenate([[0], np.cumsum(periods)])
     k = np.clip(np.searchsorted(edges, t, side="right") - 1, 0, len(periods) - 1)
     high = (t >= delay) & (t - edges[k] < 0.5 * np.asarray(periods)[k])
@@ -47,6 +48,11 @@ def test_deck_sets_its_own_temperature_and_supply_after_the_header():
     assert order == [("3", "450"), ("3", "900"), ("4", "450"), ("4", "900")]
     assert len([ln for ln in lines if ln.startswith("tran ")]) == 4
     assert "ib_vco vdd vss vco" in deck and "Iib" not in deck
+    # each run is sized for the edges that the reader takes
+    rises = {int(x) for x in re.findall(r"^meas tran \S+ when v\(ck0\)=0\.89775 rise=(\d+)$", deck, re.M)}
+    assert rises == {vco_decks.START_PERIODS, vco_decks.START_PERIODS + vco_decks.MEASURED_PERIODS}
+    assert vco_decks.RUN_PERIODS >= vco_decks.START_PERIODS + 1 + vco_decks.MEASURED_PERIODS
+    assert lines.index(".options klu") < lines.index(".control")
 
 
 def test_clock_wires_are_the_lanes():
@@ -66,21 +72,36 @@ def test_row_bench_carries_the_same_ring_and_loads():
     assert "v(xbias.kick)=0" in bench and "v(xbias.kick)=0" in fixture
 
 
-def test_settled_frequency_leaves_out_the_start():
-    t = np.arange(0, 20e-9, 2e-12)
-    # two short periods as the ring starts, then 625 MHz
-    v = clock(t, [1.4e-9, 1.55e-9] + [1.6e-9] * 10)
+def test_settled_frequency_reads_from_four_periods_after_the_kick():
+    # first edge 0.55 periods after the kick: the short period from 5.47 ns is left out
+    periods = [1.42e-9, 1.58e-9, 1.59e-9, 1.55e-9, 1.6e-9, 1.6e-9, 1.6e-9]
+    t = np.arange(0, 0.88e-9 + sum(periods), 2e-12)
+    v = clock(t, periods, delay=0.881e-9)
     assert vco_decks.settled_frequency(t, v) == pytest.approx(625e6, rel=1e-4)
-    v = clock(t, [1.4e-9, 1.55e-9, 1.5e-9] + [1.6e-9] * 10)
-    assert vco_decks.settled_frequency(t, v) == pytest.approx(10 / (1.5e-9 + 9 * 1.6e-9), rel=1e-4)
+    # first edge 1.5 periods after the kick: the edge at 7.08 ns is the first one read
+    periods = [1.58e-9, 1.5e-9, 1.6e-9, 1.6e-9, 1.6e-9]
+    t = np.arange(0, 2.4e-9 + sum(periods), 2e-12)
+    v = clock(t, periods, delay=2.401e-9)
+    assert vco_decks.settled_frequency(t, v) == pytest.approx(625e6, rel=1e-4)
+    # a period that starts after four periods counts
+    periods = [1.58e-9, 1.5e-9, 1.6e-9, 1.5e-9, 1.5e-9]
+    t = np.arange(0, 2.4e-9 + sum(periods), 2e-12)
+    v = clock(t, periods, delay=2.401e-9)
+    assert vco_decks.settled_frequency(t, v) == pytest.approx(1 / 1.5e-9, rel=1e-4)
     t = np.arange(0, 30e-9, 2e-12)
     assert vco_decks.settled_frequency(t, square(400e6, t)) == pytest.approx(400e6, rel=1e-4)
+    assert vco_decks.settled_frequency(t, square(800e6, t)) == pytest.approx(800e6, rel=1e-4)
 
 
-def test_settled_frequency_needs_ten_periods():
-    t = np.arange(0, 15e-9, 2e-12)
+def test_settled_frequency_needs_a_period_after_the_start():
+    # edges from 0.201 ns every 1.6 ns: the first read is at 6.601 ns, the next at 8.201 ns
+    periods = [1.6e-9] * 6
+    t = np.arange(0, 0.2e-9 + sum(periods), 2e-12)
+    assert vco_decks.settled_frequency(t, clock(t, periods)) == pytest.approx(625e6, rel=1e-4)
+    periods = periods[:-1]
+    t = np.arange(0, 0.2e-9 + sum(periods), 2e-12)
     with pytest.raises(ValueError):
-        vco_decks.settled_frequency(t, square(625e6, t))
+        vco_decks.settled_frequency(t, clock(t, periods))
     with pytest.raises(ValueError):
         vco_decks.settled_frequency(t, np.zeros_like(t))
 
