@@ -102,20 +102,22 @@ def idle_run(folder, vdd, start, vctrl):
     tstop = IDLE_SETTLE + 6 * PERIOD
     for attempt in range(OP_TRIES):
         try:
-            spice.run(deck(vdd, start, vctrl, None, tstop, IDLE_SETTLE, ["v(ck0)", "v(ck2)"], "idle.txt",
-                           "lane, transmitter idle"), folder, "idle")
+            spice.run(deck(vdd, start, vctrl, None, tstop, IDLE_SETTLE, ["v(ck0)", "v(ck2)", "v(xlane.vctrl)"],
+                           "idle.txt", "lane, transmitter idle"), folder, "idle")
             break
         except spice.OperatingPointError:
             log(f"no operating point at band {start['band']}, vctrl {vctrl:.4f} V")
             if attempt + 1 == OP_TRIES:
                 raise
             vctrl += OP_STEP_V
-    t, cols = spice.read_wrdata(folder / "idle.txt", 2)
+    t, cols = spice.read_wrdata(folder / "idle.txt", 3)
     freq = measure.ring_frequency(t, cols[:, 0], min_periods=4)
     ck2 = measure.crossings(t, cols[:, 1], vdd / 2)
     if len(ck2) == 0:
         raise ValueError("no ck2 edge in the idle window")
-    return vctrl, freq, ck2
+    # With no data yet the slicers decide on a zero input, and the BBPD can pump while the ring is
+    # measured, so the model's curve is read at the control voltage the ring actually had.
+    return vctrl, freq, ck2, float(np.mean(cols[:, 2]))
 
 
 def main():
@@ -138,7 +140,7 @@ def main():
 
     channel.write_subckt(folder / "channel.sp")
     flight = channel.flight_time(UI, edge=TX_EDGE)
-    vctrl, ring_idle, ck2 = idle_run(folder, vdd, start, start["vc1_v"] * (1 + vctrl_offset))
+    vctrl, ring_idle, ck2, vctrl_idle = idle_run(folder, vdd, start, start["vc1_v"] * (1 + vctrl_offset))
     log(f"idle ring {ring_idle / 1e6:.3f} MHz, model {start['ring_hz'] / 1e6:.3f} MHz")
 
     # the transmitter start that puts the model's sampling phase of the first bit on a ck0 edge,
@@ -185,7 +187,8 @@ def main():
     figures["tap_signed"] = -start["tap"] if start["tap_sign"] else start["tap"]
     figures["thr"] = start["thr"]
     figures["vctrl_start_v"] = vctrl
-    figures["ring_model_mhz"] = params.bands.freq(start["band"], vctrl, params.temp_c, params.vdd_v) / 1e6
+    figures["vctrl_idle_v"] = vctrl_idle
+    figures["ring_model_mhz"] = params.bands.freq(start["band"], vctrl_idle, params.temp_c, params.vdd_v) / 1e6
     figures["ring_model_error_pct"] = (figures["ring_model_mhz"] / figures["ring_start_mhz"] - 1) * 100
     bringup.print_figures(figures)
 

@@ -213,11 +213,27 @@ def pulse_cursors(t, pulse_even, quiet_even, pulse_odd, quiet_odd, phases_ui=PHA
     return t_peak, rows, odd_rows
 
 
+def half_height_times(t, pulse):
+    """Where a pulse rises through half its peak and where it falls back through it."""
+    top = int(np.argmax(pulse))
+    half = pulse[top] / 2
+    below = np.flatnonzero(pulse[:top] < half)
+    above = np.flatnonzero(pulse[top:] < half)
+    if pulse[top] <= 0 or len(below) == 0 or len(above) == 0:
+        raise DeckError("the pulse does not rise through and fall back through half its peak")
+    i, j = below[-1], top + above[0]
+    rise = t[i] + (half - pulse[i]) / (pulse[i + 1] - pulse[i]) * (t[i + 1] - t[i])
+    fall = t[j - 1] + (half - pulse[j - 1]) / (pulse[j] - pulse[j - 1]) * (t[j] - t[j - 1])
+    return float(rise), float(fall)
+
+
 def summer_lag(t, pulse_summer, quiet_summer, pulse_ctle, quiet_ctle):
-    """How far the even summer's pulse peak trails the CTLE's. The edge slicers sample the CTLE,
-    so a data edge reaches them this much before it reaches the data slicers."""
+    """How far the even summer's pulse trails the CTLE's at half height, rising and falling alike.
+    The edge slicers sample the CTLE, so a data edge reaches them this much before it reaches the
+    data slicers (the peaks lie further apart, about 89 ps against 62 at tt)."""
     t, ps, qs, pc, qc = _finite(t, pulse_summer, quiet_summer, pulse_ctle, quiet_ctle)
-    lag = peak_time(t, (ps - qs) / 2) - peak_time(t, (pc - qc) / 2)
+    summer, ctle = half_height_times(t, (ps - qs) / 2), half_height_times(t, (pc - qc) / 2)
+    lag = 0.5 * ((summer[0] - ctle[0]) + (summer[1] - ctle[1]))
     if not 0 <= lag < UI / 2:
         raise DeckError(f"the summer's peak trails the CTLE's by {lag * 1e12:.0f} ps, not 0 to {UI / 2e-12:.0f}")
     return float(lag)
@@ -1063,7 +1079,7 @@ SOURCES = {
     "dbuf_delay_s": "dbuf: benches/dqfd.sp at the lock point, mean of a rising and a falling edge",
     "aperture_s": "aperture_late, aperture_early: the slicer_timing bench's stepped input on +-16 mV",
     "summer_peak_delay_s": "pulse_<condition>: the even summer's peak less the lone bit's start at the transmitter",
-    "summer_lag_s": "pulse_<condition>: the even summer's peak less the CTLE output's peak",
+    "summer_lag_s": "pulse_<condition>: the even summer's half-height times less the CTLE output's",
 }
 
 

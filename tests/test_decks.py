@@ -639,3 +639,17 @@ def test_summer_lag_both_ways():
         decks.summer_lag(t, 2 * bump(2.0e-9), zeros, 2 * bump(2.06e-9), zeros)
     with pytest.raises(decks.DeckError):
         decks.summer_lag(t, 2 * bump(2.06e-9), zeros, np.full_like(t, np.nan), zeros)
+
+
+def test_summer_lag_reads_half_height_not_peaks():
+    t = np.arange(0, 4e-9, 1e-12)
+    zeros = np.zeros_like(t)
+    triangle = lambda start, peak, end: 0.2 * np.interp(t, [start, peak, end], [0.0, 1.0, 0.0])
+    # half height at 1.90 and 2.20 ns for the CTLE, 1.96 and 2.26 ns for the summer; peaks 100 ps apart
+    ctle = triangle(1.8e-9, 2.0e-9, 2.4e-9)
+    summer = triangle(1.82e-9, 2.1e-9, 2.42e-9)
+    assert decks.half_height_times(t, ctle) == pytest.approx((1.90e-9, 2.20e-9), abs=0.5e-12)
+    assert decks.half_height_times(t, summer) == pytest.approx((1.96e-9, 2.26e-9), abs=0.5e-12)
+    assert decks.summer_lag(t, 2 * summer, zeros, 2 * ctle, zeros) == pytest.approx(60e-12, abs=0.5e-12)
+    with pytest.raises(decks.DeckError):
+        decks.half_height_times(t, -summer)
