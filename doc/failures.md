@@ -192,6 +192,26 @@ block benches at tt unless the entry says otherwise.
   the ngspice runner stops a run at that fallback, so a failed operating point is an error at once;
   the idle run then steps the held voltage by 1 mV, at most three times.
 
+- **ck4 came 43 ps early against half a period after ck0 at tt (49 ps at ss, 38 ps at ff).** The
+  ring's CMOS buffers carried 118.5 fF on ck0 (slicers D0 and ER, bbpd, deser) and 71 fF on ck4,
+  so the odd decisions were sampled about 0.05 UI before the even ones and the odd summer's eye
+  over the aperture fell 10% below the even one's. A dummy of the error slicer now sits on the odd
+  summer and ck4, which also gives both summers the same slicer loads and kickback. The skew is
+  -5 ps at tt (lane run at commit a3dc699, schematic), and the ring's frequency does not
+  move, since the loads sit behind the buffers.
+- **With a trained tap of 0 the idle run read the ring 2.3% fast** (639.4 MHz against the model's
+  624.9 MHz at tt), where a tap of -1 read 0.08%. Until the data arrive the summers' outputs are
+  exactly zero, so the schematic's perfectly matched slicers resolve on numerical noise, the BBPD
+  pumps, and Vctrl rose 60 mV above C1 by 10 ns; a 7 uV change in the held C1 moved the onset by
+  5 ns. The lane now reads the model's band curve at the idle run's mean Vctrl, not at the handed
+  over C1, so the figure compares the ring with its curve whatever the pump did. A real lane's
+  slicer offsets would hold its decisions still on a silent line; the schematic has none.
+- **The model's sampling phase sat 0.07 UI later than the lane's.** The model's BBPD took its edge
+  samples on the summer output, but the lane's edge slicers sample the CTLE output, which leads the
+  summer by about 62 ps at the crossings. The pulse deck now saves the CTLE output too, and the
+  model samples edges that far ahead. Reading the lag between the pulses' peaks (89 ps) overshot by
+  0.04 UI, since the summer's pulse is wider; the lag is read at half height.
+
 ## vco, tuning path
 
 - **A Vctrl step moved the frequency with a 45 ns time constant, so the pump's proportional step did
@@ -235,6 +255,15 @@ block benches at tt unless the entry says otherwise.
 - **At ff and -40 C the band-curve deck stopped on "timestep too small"** at a band switch's source
   in band 7, both times it ran, while the same point run alone passed with the trapezoidal and with
   Gear integration. The deck is now run once more with Gear when that happens.
+- **Stepping Vctrl through the band curve's seven points in one run read the ring up to 0.23% off**
+  (band 7 at tt, 20 to 40 ns after each 150 mV step), against 0.05% for a fresh start. Each step
+  knocks the ring's current reference and load bias, which take tens of ns to recover, so settling
+  would cost more than a fresh start per point. Each point still starts from its own operating point,
+  but reads one period starting four periods after the kick instead of eight after two: within
+  0.025% of the longer reading at tt and at both temperature ends, at about half the CPU (121
+  against 260 s a condition at tt, side by side).
+- **The DQFD window scan ran 22 decks a corner** in 50 ps steps. It now steps 100 ps and halves the
+  last step twice, which finds the same 25 ps edge from 12 to 14 decks.
 - **The ramp's model refused band curves of three bands.** The logic trains again from band 7 at
   27 C, so the loop model needs every band there. The ramp's curves now hold every band, measured at
   the corner's own condition and scaled from the trained band elsewhere.
