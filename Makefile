@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/grulock.toml
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv test lane lane-phase-offset lane-vctrl-offset ramp-edges crossed-corners signoff channel-plot benches clean
+.PHONY: all venv test lane lane-phase-offset lane-vctrl-offset ramp-edges ramp-temperature-ends crossed-corners signoff channel-plot benches clean
 
 all: test
 
@@ -36,6 +36,19 @@ lane-vctrl-offset: venv
 ramp-edges: venv
 	RAMP_STEP_EDGE_S=0 signoff sim $(CONFIG) ramp --corner tt
 	RAMP_STEP_EDGE_S=1e-6 signoff sim $(CONFIG) ramp --corner tt
+
+# the design review's S4 cases (not in CI): lock at each temperature end with C1 20 mV inside each
+# edge of the narrow window, then ramp to the other end; every case runs even when one fails
+RAMP_ENDS := cold_low:-40:low cold_high:-40:high hot_low:105:low hot_high:105:high
+ramp-temperature-ends: venv
+	@failed=""; \
+	for case in $(RAMP_ENDS); do \
+	  name=$${case%%:*}; rest=$${case#*:}; temp=$${rest%%:*}; edge=$${rest#*:}; \
+	  echo "ramp $$name: locked at $$temp C near the narrow window's $$edge edge"; \
+	  RAMP_START_C=$$temp RAMP_C1_EDGE=$$edge signoff sim $(CONFIG) ramp --corner tt --out build/ramp_ends/$$name \
+	    || failed="$$failed $$name"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 
 signoff: venv
 	signoff run $(CONFIG)

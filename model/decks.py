@@ -14,7 +14,7 @@ from scipy.optimize import least_squares
 
 from model import channel, prbs, spice
 from model import measure as waveform
-from model.params import BandCurves, LaneParams, PulseResponse
+from model.params import CONDITION_FIGURES, BandCurves, ConditionFigures, LaneParams, PulseResponse
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -1085,33 +1085,85 @@ def fill_bands(own, parts):
                       freq_hz=table.tolist())
 
 
-def ramp_params(folder, params, band, workers=None):
-    """The corner's parameters extended for the ramp: pulse responses at its other temperatures and
-    supplies, and band curves over the whole grid of them, measured for the trained band.
+# the decks of the figures that the ramp takes at its other conditions, longest first
+FIGURE_TASKS = ("threshold", "cp_pump", "tap", "noise")
+
+
+def condition_figures(temp_c, vdd, found):
+    """ConditionFigures from the figures that the FIGURE_TASKS decks gave at one condition."""
+    missing = [name for name in CONDITION_FIGURES if name not in found]
+    if missing:
+        raise DeckError(f"no {', '.join(missing)} at {temp_c:g} C, {vdd:g} V")
+    return ConditionFigures(temp_c=float(temp_c), vdd_v=float(vdd),
+                            **{name: float(found[name]) for name in CONDITION_FIGURES})
+
+
+def own_band_curve(curves, band):
+    """One band's curve out of the corner's own band curves (one condition, every band)."""
+    if len(curves.temps_c) != 1 or len(curves.vdds_v) != 1 or band not in curves.bands:
+        raise DeckError(f"the corner's own band curves must hold band {band} at one condition")
+    row = curves.freq_hz[0][0][curves.bands.index(band)]
+    return BandCurves(bands=[band], vctrl_v=list(curves.vctrl_v), temps_c=list(curves.temps_c),
+                      vdds_v=list(curves.vdds_v), freq_hz=[[[list(row)]]])
+
+
+def ramp_params(folder, params, band, workers=None, report=None):
+    """The corner's parameters extended for the ramp: pulse responses, tap and threshold steps,
+    noise and pump currents at its other temperatures and supplies, and band curves over the whole
+    grid of them, measured for the trained band.
 
     The ramp is run in that band (a band change fails its row), so the other bands, which the
-    training at 27 C searches through, take their corner curves scaled by its drift.
+    training at 27 C searches through, take their corner curves scaled by its drift. At the
+    corner's own condition the band keeps the corner's curve, since its deck would only repeat.
+    The filter's R, C1 and C2 are passives and stay at the corner. report, when given, is filled
+    with the CPU seconds of each deck and of each kind of deck, and the wall time.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    start = time.monotonic()
     flight = channel.flight_time(UI, edge=TX_EDGE)
     own = (params.temp_c, params.vdd_v)
+    others = [c for c in conditions(*own, ramp=True) if c != own]
     bands = [band]
-    tasks = [(task_bands, (folder, t, v, bands, "vco_ramp")) for t, v in band_conditions(*own, ramp=True)]
-    tasks += [(task_pulse, (folder, t, v, flight)) for t, v in conditions(*own, ramp=True) if (t, v) != own]
-    pulses, parts = list(params.pulse), []
+    figure_tasks = {"threshold": task_threshold, "cp_pump": task_cp_pump, "tap": task_tap, "noise": task_noise}
+    tasks = [("bands", (t, v), task_bands, (folder, t, v, bands, "vco_ramp"))
+             for t, v in band_conditions(*own, ramp=True) if (t, v) != own]
+    tasks += [("pulse", (t, v), task_pulse, (folder, t, v, flight)) for t, v in others]
+    tasks += [(kind, (t, v), figure_tasks[kind], (folder / f"figures_{_tag(t, v)}", t, v))
+              for kind in FIGURE_TASKS for t, v in others]
+    pulses, parts = list(params.pulse), [own_band_curve(params.bands, band)]
+    found = {c: {} for c in others}
+    cpu, cpu_by_kind = {}, {}
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers or 4) as pool:
-        futures = [pool.submit(fn, *args) for fn, args in tasks]
+        futures = [pool.submit(fn, *args) for _, _, fn, args in tasks]
         try:
-            for future in futures:
-                out, _ = future.result()
-                if "pulse" in out:
+            for (kind, condition, _, _), future in zip(tasks, futures):
+                out, seconds = future.result()
+                tag = _tag(*condition)
+                for name, value in seconds.items():
+                    cpu[name if name.endswith(tag) else f"{name}_{tag}"] = value
+                cpu_by_kind[kind] = cpu_by_kind.get(kind, 0.0) + sum(seconds.values())
+                if kind == "pulse":
                     pulses.append(out["pulse"])
-                else:
+                elif kind == "bands":
                     parts.append(out["bands"])
+                else:
+                    found[condition].update(out)
         except BaseException:
             pool.shutdown(wait=False, cancel_futures=True)
             raise
+    records = [condition_figures(t, v, found[(t, v)]) for t, v in others]
+    if report is not None:
+        report.update({"cpu_s": cpu, "cpu_by_kind_s": cpu_by_kind, "wall_s": time.monotonic() - start})
+
+    where = ("; at the ramp's other temperatures and supplies in condition_figures, from the same deck in "
+             "figures_<condition>/")
     sources = dict(params.sources, bands=f"vco/ and vco_ramp/: every band at the corner; bands {bands} at "
-                   "every temperature and supply of the ramp, the others scaled by the nearest one's drift")
-    return dataclasses.replace(params, pulse=pulses, bands=fill_bands(params.bands, parts), sources=sources)
+                   "every other temperature and supply of the ramp, the others scaled by the nearest one's drift",
+                   condition_figures="figures_<condition>/: tap, threshold, noise and cp_pump decks at each "
+                   "temperature and supply of the pulse responses other than the corner's own; R, C1 and C2 "
+                   "stay at the corner")
+    for name in CONDITION_FIGURES:
+        sources[name] = params.sources.get(name, SOURCES[name]) + where
+    return dataclasses.replace(params, pulse=pulses, bands=fill_bands(params.bands, parts), sources=sources,
+                               condition_figures=records)

@@ -7,7 +7,7 @@ from functools import lru_cache
 
 import numpy as np
 
-from model.params import LaneParams
+from model.params import CONDITION_FIGURES, LaneParams
 from model.prbs import prbs7
 
 BIT_RATE = 1.25e9
@@ -154,12 +154,15 @@ def check_params(params):
     for grid in (curves.vctrl_v, curves.temps_c, curves.vdds_v):
         if any(b <= a for a, b in zip(grid, grid[1:])):
             raise ValueError(f"band curve grid does not rise: {grid}")
-    for name in ("i_pd_up_a", "i_pd_dn_a", "i_fd_up_a", "i_fd_dn_a", "r_ohm", "c1_f", "c2_f", "tap_step_v", "thr_step_v"):
+    for name in ("r_ohm", "c1_f", "c2_f"):
         value = getattr(params, name)
         if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
             raise ValueError(f"{name} must be a positive number, got {value!r}")
-    if not (params.noise_v_rms >= 0 and params.dbuf_delay_s >= 0):
-        raise ValueError("noise and dbuf delay must not be negative")
+    check_figures(params)
+    for record in condition_tables(params):
+        check_figures(record)
+    if not params.dbuf_delay_s >= 0:
+        raise ValueError("dbuf delay must not be negative")
     for name in ("narrow_v", "wide_v", "fd_window_s"):
         low, high = getattr(params, name)
         if not low < high:
@@ -168,6 +171,48 @@ def check_params(params):
         raise ValueError(f"the FD window must hold the lock point and be under one UI: {params.fd_window_s}")
     if len(params.fd_pull_per_kbit) < 2 or not all(math.isfinite(v) for v in params.fd_pull_per_kbit.values()):
         raise ValueError(f"FD pull needs at least two finite errors: {params.fd_pull_per_kbit}")
+
+
+def check_figures(record):
+    """Raise ValueError on tap, threshold, noise or pump figures (of LaneParams or a ConditionFigures)
+    that the model cannot run from."""
+    where = f" at {record.temp_c} C, {record.vdd_v} V"
+    for name in CONDITION_FIGURES:
+        value = getattr(record, name)
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise ValueError(f"{name}{where} must be a finite number, got {value!r}")
+        if name == "noise_v_rms" and value < 0:
+            raise ValueError(f"noise{where} must not be negative")
+        if name not in ("noise_v_rms", "thr_zero_v") and value <= 0:
+            raise ValueError(f"{name}{where} must be positive, got {value!r}")
+
+
+def condition_tables(params):
+    """One record of the signal path and pump figures for each pulse response, in its order: the
+    corner's own scalars at the corner's condition, a ConditionFigures at every other."""
+    def same(a, b):
+        return abs(a - b) < 1e-6
+
+    others = [] if params.condition_figures is None else list(params.condition_figures)
+    for record in others:
+        if not all(hasattr(record, name) for name in ("temp_c", "vdd_v") + CONDITION_FIGURES):
+            raise ValueError(f"condition figures at {getattr(record, 'temp_c', '?')} C, "
+                             f"{getattr(record, 'vdd_v', '?')} V lack a field")
+    out, matched = [], 0
+    for pulse in params.pulse:
+        if same(pulse.temp_c, params.temp_c) and same(pulse.vdd_v, params.vdd_v):
+            out.append(params)
+            continue
+        found = [r for r in others if same(r.temp_c, pulse.temp_c) and same(r.vdd_v, pulse.vdd_v)]
+        if len(found) != 1:
+            raise ValueError(f"{len(found)} sets of tap, threshold, noise and pump figures at {pulse.temp_c} C, "
+                             f"{pulse.vdd_v} V, where a pulse response was taken; need exactly one")
+        out.append(found[0])
+        matched += 1
+    if matched != len(others):
+        raise ValueError(f"condition figures at {[(r.temp_c, r.vdd_v) for r in others]} do not match the pulse "
+                         f"responses at {[(p.temp_c, p.vdd_v) for p in params.pulse]}")
+    return out
 
 
 class LoopModel:
@@ -179,7 +224,7 @@ class LoopModel:
         self.ui_s = 1.0 / (BIT_RATE * (1.0 + data_rate_error))
         self.data_start_s = data_start_s
         self.jitter_rms_s = jitter_rms_s
-        self.noise_v = params.noise_v_rms if noise else 0.0
+        self._noise_on = bool(noise)
         offsets = slicer_offset_v if isinstance(slicer_offset_v, (tuple, list)) else (slicer_offset_v,) * 4
         if len(offsets) != 4:
             raise ValueError("slicer offsets are D0, D1, E0, E1")
@@ -223,6 +268,7 @@ class LoopModel:
         self._pulse_blend = ConditionBlend([(p.temp_c, p.vdd_v) for p in params.pulse], params.temp_c, params.vdd_v)
         self._pulse_tables = [np.asarray(p.cursors_v, dtype=float) for p in params.pulse]
         self._pulse_weights = None
+        self._figure_rows = [[float(getattr(r, name)) for name in CONDITION_FIGURES] for r in condition_tables(params)]
         self._vgrid = [float(v) for v in params.bands.vctrl_v]
         self._conditions = None
         self.set_conditions(params.temp_c if temp_c is None else temp_c, params.vdd_v if vdd is None else vdd)
@@ -274,8 +320,20 @@ class LoopModel:
             self._pattern_rows = (cursors @ self._signs).tolist()
             self._pulse_weights = weights
 
-        self._i_pd = (self.params.i_pd_up_a, self.params.i_pd_dn_a)
-        self._i_fd = (self.params.i_fd_up_a, self.params.i_fd_dn_a)
+        # tap and threshold steps, noise and pump currents follow the pulse's weights exactly
+        blend = [0.0] * len(CONDITION_FIGURES)
+        for w, row in zip(weights, self._figure_rows):
+            if w:
+                blend = [a + w * b for a, b in zip(blend, row)]
+        figures = dict(zip(CONDITION_FIGURES, blend))
+        for name, value in figures.items():
+            if not (value > 0.0 or name == "thr_zero_v" or (name == "noise_v_rms" and value == 0.0)):
+                raise ValueError(f"{name} blends to {value!r} at {temp_c} C, {vdd} V")
+        self._tap_step, self._thr_step, self._thr_zero = (figures["tap_step_v"], figures["thr_step_v"],
+                                                          figures["thr_zero_v"])
+        self.noise_v = figures["noise_v_rms"] if self._noise_on else 0.0
+        self._i_pd = (figures["i_pd_up_a"], figures["i_pd_dn_a"])
+        self._i_fd = (figures["i_fd_up_a"], figures["i_fd_dn_a"])
         self._conditions = (temp_c, vdd)
 
     def _band_row(self, band):
@@ -329,7 +387,7 @@ class LoopModel:
     def _fill_random(self, time_end):
         if len(self._noise) - self._noise_index < 64:
             rest = self._noise[self._noise_index:]
-            self._noise = rest + (self.noise_v * self._noise_rng.standard_normal(CHUNK)).tolist()
+            self._noise = rest + self._noise_rng.standard_normal(CHUNK).tolist()
             self._noise_index = 0
         last_edge = int((time_end - self.data_start_s) / self.ui_s) + 4
         first_edge = int((self.time_s - self.data_start_s) / self.ui_s) - 4
@@ -382,8 +440,8 @@ class LoopModel:
         if not 0 <= band <= 7:
             raise ValueError(f"band {band} is out of 0..7")
         self.band = band
-        tap_v = controls.tap * params.tap_step_v * (1.0 if controls.tap_sign == 0 else -1.0)
-        thr_v = params.thr_zero_v + controls.thr * params.thr_step_v
+        tap_v = controls.tap * self._tap_step * (1.0 if controls.tap_sign == 0 else -1.0)
+        thr_v = self._thr_zero + controls.thr * self._thr_step
         if self._quiet(controls, tap_v):
             return self._quiet_word(controls, tap_v, thr_v)
         (freq_row, freq_slopes), vgrid = self._band_row(band), self._vgrid
@@ -412,7 +470,7 @@ class LoopModel:
         floor = math.floor
 
         self._fill_random(self.time_s + 6.0 / self.ring_hz)
-        noise, n = self._noise, self._noise_index
+        noise, n, noise_v = self._noise, self._noise_index, self.noise_v
         jitter, jitter_base = self._jitter, self._jitter_base
 
         t = time_start = self.time_s
@@ -509,7 +567,7 @@ class LoopModel:
                 u = u_end + du * decay
 
             # data decision at ck0 or ck4
-            value = pulse_value(t) + noise[n] - (tap_v if last_d else -tap_v)
+            value = pulse_value(t) + noise_v * noise[n] - (tap_v if last_d else -tap_v)
             d = 1 if value + offset_d[odd] > 0.0 else 0
             dout.append(d)
             summer.append(value)
@@ -538,7 +596,7 @@ class LoopModel:
             last_d = d
 
             # edge sample at ck2 or ck6
-            last_e = 1 if pulse_value(t + 0.5 * dt) + noise[n + 1] + offset_e[odd] > 0.0 else 0
+            last_e = 1 if pulse_value(t + 0.5 * dt) + noise_v * noise[n + 1] + offset_e[odd] > 0.0 else 0
             n += 2
 
             # data edges through dbuf into the frequency detector

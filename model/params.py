@@ -59,6 +59,26 @@ class PulseResponse:
 
 
 @dataclass
+class ConditionFigures:
+    """Signal path and pump figures at one temperature and supply other than the corner's own."""
+
+    temp_c: float
+    vdd_v: float
+    tap_step_v: float
+    thr_step_v: float
+    thr_zero_v: float
+    noise_v_rms: float
+    i_pd_up_a: float
+    i_pd_dn_a: float
+    i_fd_up_a: float
+    i_fd_dn_a: float
+
+
+# the LaneParams figures that ConditionFigures carries to other conditions
+CONDITION_FIGURES = tuple(name for name in ConditionFigures.__dataclass_fields__ if name not in ("temp_c", "vdd_v"))
+
+
+@dataclass
 class LaneParams:
     corner: str
     temp_c: float
@@ -91,6 +111,8 @@ class LaneParams:
     summer_peak_delay_s: float = None
     # the window about the sampling edge that holds 80% of the slicer's weight, from its bench
     aperture_s: tuple = None
+    # the same figures at the other conditions of the pulse responses; the corner's own are above
+    condition_figures: list = None    # of ConditionFigures
 
     def pulse_at(self, temp_c, vdd):
         """Pulse response nearest the given temperature and supply (the ramp interpolates between two)."""
@@ -111,6 +133,8 @@ class LaneParams:
         try:
             raw["pulse"] = [PulseResponse(**p) for p in raw["pulse"]]
             raw["bands"] = BandCurves(**raw["bands"])
+            if raw.get("condition_figures") is not None:
+                raw["condition_figures"] = [ConditionFigures(**c) for c in raw["condition_figures"]]
             raw["fd_pull_per_kbit"] = {float(k): float(v) for k, v in raw["fd_pull_per_kbit"].items()}
             for key in ("narrow_v", "wide_v", "fd_window_s", "aperture_s"):
                 if raw.get(key) is not None:

@@ -6,7 +6,7 @@ import pytest
 
 from model import decks
 from model.decks import DeckError
-from model.params import BandCurves
+from model.params import BandCurves, LaneParams, PulseResponse
 
 ROOT = Path(__file__).resolve().parents[1]
 UI = decks.UI
@@ -531,3 +531,122 @@ def test_aperture_edge_counts_cycles_of_the_stepped_input():
         decks.aperture_edge(float("nan"))
     with pytest.raises(DeckError):
         decks.aperture_edge(1.0e-9)
+
+
+# the ramp's decks, with stand-ins for ngspice
+
+def fake_bands(folder, temp_c, vdd, bands, name):
+    drift = 1 - 0.0004 * (temp_c - 27) + 0.1 * (vdd - 1.8)
+    rows = [[drift * (500e6 + 45e6 * b) * (1 + 0.4 * (v - 0.9)) for v in decks.BAND_VCTRL] for b in bands]
+    curves = BandCurves(bands=list(bands), vctrl_v=list(decks.BAND_VCTRL), temps_c=[temp_c], vdds_v=[vdd],
+                        freq_hz=[[rows]])
+    return {"bands": curves}, {f"{name}_{decks._tag(temp_c, vdd)}": 30.0}
+
+
+def fake_pulse(folder, temp_c, vdd, flight):
+    pulse = PulseResponse(phases_ui=list(decks.PHASES_UI), precursors=1, cursors_v=[[0.01, 0.2, -0.02]] * 17,
+                          temp_c=float(temp_c), vdd_v=float(vdd))
+    name = f"pulse_{decks._tag(temp_c, vdd)}"
+    return {"pulse": pulse, "ck0_minus_peak_s": 0.0, "peak_delay_s": 1e-9}, {name: 32.0}
+
+
+def known_figure(temp_c, vdd, k):
+    # a distinct value for every figure and condition
+    return k * 1e-3 * (1 + (temp_c + 50) / 100) * (1 + 10 * (vdd - 1.7))
+
+
+def fake_tap(folder, temp_c, vdd):
+    return {"tap_step_v": known_figure(temp_c, vdd, 1), "tap_step_pos_v": 0.0}, {"tap": 4.0}
+
+
+def fake_threshold(folder, temp_c, vdd):
+    return ({"thr_step_v": known_figure(temp_c, vdd, 2), "thr_zero_v": -known_figure(temp_c, vdd, 3)},
+            {"summer_gain": 1.0, "threshold_1": 13.0, "threshold_2": 13.0})
+
+
+def fake_noise(folder, temp_c, vdd):
+    return {"noise_v_rms": known_figure(temp_c, vdd, 4)}, {"noise": 1.0}
+
+
+def fake_noise_missing_when_cold(folder, temp_c, vdd):
+    return ({} if temp_c < 0 else {"noise_v_rms": 1e-3}), {"noise": 1.0}
+
+
+def fake_cp_pump(folder, temp_c, vdd):
+    out = {name: known_figure(temp_c, vdd, 5 + k) for k, name in
+           enumerate(("i_pd_up_a", "i_pd_dn_a", "i_fd_up_a", "i_fd_dn_a"))}
+    return out | {"r_ohm": 1.0, "c1_f": 1.0, "c2_f": 1.0, "preset_v": 0.0}, {"cp_pump": 7.0}
+
+
+@pytest.fixture
+def fake_decks(monkeypatch):
+    for name, fake in (("task_bands", fake_bands), ("task_pulse", fake_pulse), ("task_tap", fake_tap),
+                       ("task_threshold", fake_threshold), ("task_noise", fake_noise),
+                       ("task_cp_pump", fake_cp_pump)):
+        monkeypatch.setattr(decks, name, fake)
+    monkeypatch.setattr(decks.channel, "flight_time", lambda ui, edge: 1e-9)
+    corner = LaneParams.from_json(ROOT / "tests" / "cases" / "params_tt.json")
+    # the corner's own curves at one condition, as measure() leaves them
+    own = corner.bands
+    corner.bands = BandCurves(bands=own.bands, vctrl_v=own.vctrl_v, temps_c=[27.0], vdds_v=[1.8],
+                              freq_hz=[[own.freq_hz[own.temps_c.index(27.0)][own.vdds_v.index(1.8)]]])
+    return monkeypatch, corner
+
+
+def test_ramp_params_takes_every_figure_at_each_other_condition(tmp_path, fake_decks):
+    _, corner = fake_decks
+    report = {}
+    ramp = decks.ramp_params(tmp_path, corner, 3, workers=2, report=report)
+    others = [(-40.0, 1.8), (105.0, 1.8), (27.0, 1.71), (27.0, 1.89)]
+    assert [(r.temp_c, r.vdd_v) for r in ramp.condition_figures] == others
+    for record in ramp.condition_figures:
+        t, v = record.temp_c, record.vdd_v
+        assert record.tap_step_v == pytest.approx(known_figure(t, v, 1))
+        assert record.thr_step_v == pytest.approx(known_figure(t, v, 2))
+        assert record.thr_zero_v == pytest.approx(-known_figure(t, v, 3))
+        assert record.noise_v_rms == pytest.approx(known_figure(t, v, 4))
+        assert (record.i_pd_up_a, record.i_pd_dn_a, record.i_fd_up_a, record.i_fd_dn_a) == pytest.approx(
+            [known_figure(t, v, k) for k in (5, 6, 7, 8)])
+    # the corner keeps its own scalars and filter
+    for name in ("tap_step_v", "thr_step_v", "noise_v_rms", "i_pd_up_a", "r_ohm", "c1_f", "c2_f"):
+        assert getattr(ramp, name) == getattr(corner, name)
+    assert [(p.temp_c, p.vdd_v) for p in ramp.pulse] == [(27.0, 1.8)] + others
+    assert "condition_figures" in ramp.sources["tap_step_v"] and "corner" in ramp.sources["condition_figures"]
+    # the band's curve at the corner's own condition is the corner's, with no deck of its own
+    assert ramp.bands.freq(3, 0.9, 27.0, 1.8) == corner.bands.freq(3, 0.9, 27.0, 1.8)
+    assert ramp.bands.freq(3, 0.9, 105.0, 1.71) == pytest.approx(635e6 * (1 - 0.0312 - 0.009))
+    assert report["cpu_by_kind_s"] == pytest.approx({"bands": 8 * 30.0, "pulse": 4 * 32.0, "threshold": 4 * 27.0,
+                                                     "cp_pump": 4 * 7.0, "tap": 4 * 4.0, "noise": 4 * 1.0})
+    assert report["cpu_s"]["threshold_2_tm40_v1p800"] == 13.0 and len(report["cpu_s"]) == 8 + 4 + 4 * 6
+    ramp.to_json(tmp_path / "ramp.json")
+    assert LaneParams.from_json(tmp_path / "ramp.json") == ramp
+
+
+def test_ramp_params_missing_a_figure_raises(tmp_path, fake_decks):
+    monkeypatch, corner = fake_decks
+    monkeypatch.setattr(decks, "task_noise", fake_noise_missing_when_cold)
+    with pytest.raises(DeckError, match="noise_v_rms at -40 C"):
+        decks.ramp_params(tmp_path, corner, 3, workers=2)
+
+
+def test_own_band_curve_takes_one_band_of_the_corner():
+    corner = BandCurves(bands=list(range(8)), vctrl_v=[0.6, 0.9], temps_c=[27.0], vdds_v=[1.8],
+                        freq_hz=[[[[1e6 * b, 2e6 * b] for b in range(8)]]])
+    curve = decks.own_band_curve(corner, 5)
+    assert (curve.bands, curve.temps_c, curve.vdds_v, curve.freq_hz) == ([5], [27.0], [1.8], [[[[5e6, 10e6]]]])
+    with pytest.raises(DeckError):
+        decks.own_band_curve(BandCurves(bands=[2, 3], vctrl_v=[0.9], temps_c=[27.0], vdds_v=[1.8],
+                                        freq_hz=[[[[1e6], [2e6]]]]), 5)
+    with pytest.raises(DeckError):
+        decks.own_band_curve(BandCurves(bands=[5], vctrl_v=[0.9], temps_c=[27.0, 105.0], vdds_v=[1.8],
+                                        freq_hz=[[[[1e6]]], [[[1e6]]]]), 5)
+
+
+def test_condition_figures_refuse_a_missing_figure():
+    found = {"tap_step_v": 1e-3, "thr_step_v": 4e-3, "thr_zero_v": 0.0, "noise_v_rms": 1e-3, "i_pd_up_a": 15e-6,
+             "i_pd_dn_a": 15e-6, "i_fd_up_a": 40e-6, "i_fd_dn_a": 40e-6, "summer_gain": 1.0}
+    record = decks.condition_figures(105.0, 1.71, found)
+    assert (record.temp_c, record.vdd_v, record.tap_step_v, record.i_fd_dn_a) == (105.0, 1.71, 1e-3, 40e-6)
+    for name in ("thr_zero_v", "i_pd_dn_a"):
+        with pytest.raises(DeckError, match=name):
+            decks.condition_figures(105.0, 1.71, {k: v for k, v in found.items() if k != name})

@@ -2,10 +2,11 @@ import copy
 import json
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from model.loop import PATTERN, ConditionBlend, Controls, LoopModel
-from model.params import LaneParams, PulseResponse
+from model.params import ConditionFigures, LaneParams, PulseResponse
 
 CASES = Path(__file__).with_name("cases")
 
@@ -197,18 +198,129 @@ def test_condition_weights_blend_temperature_and_supply():
         ConditionBlend(conditions + [(105.0, 1.8)], 27.0, 1.8)
 
 
+def figures_at(params, temp_c, vdd, **scale):
+    """ConditionFigures at a condition: the corner's figures, each scaled as given."""
+    names = [n for n in ConditionFigures.__dataclass_fields__ if n not in ("temp_c", "vdd_v")]
+    return ConditionFigures(temp_c=temp_c, vdd_v=vdd, **{n: scale.get(n, 1.0) * getattr(params, n) for n in names})
+
+
+def with_conditions(params, scales, cursor_scale=None):
+    """params with the pulse copied to each condition of scales (scaled by cursor_scale's entry) and
+    figures there scaled by its entry of scales."""
+    out = copy.deepcopy(params)
+    own = out.pulse[0]
+    out.condition_figures = []
+    for (temp_c, vdd), scale in scales.items():
+        k = (cursor_scale or {}).get((temp_c, vdd), 1.0)
+        out.pulse.append(PulseResponse(phases_ui=own.phases_ui, precursors=own.precursors,
+                                       cursors_v=[[k * c for c in row] for row in own.cursors_v],
+                                       temp_c=temp_c, vdd_v=vdd))
+        out.condition_figures.append(figures_at(params, temp_c, vdd, **scale))
+    return out
+
+
 def test_pulse_moves_with_temperature(params):
-    hot = copy.deepcopy(params)
-    warm = hot.pulse[0]
-    hot.pulse.append(PulseResponse(phases_ui=warm.phases_ui, precursors=warm.precursors,
-                                   cursors_v=[[0.8 * c for c in row] for row in warm.cursors_v],
-                                   temp_c=105.0, vdd_v=1.8))
+    hot = with_conditions(params, {(105.0, 1.8): {}}, {(105.0, 1.8): 0.8})
     model = LoopModel(hot)
     cold = model.signal_v(200, 0.0)
     model.set_conditions(66.0, 1.8)
     assert model.signal_v(200, 0.0) == pytest.approx(0.9 * cold, rel=1e-12)
     model.set_conditions(150.0, 1.8)
     assert model.signal_v(200, 0.0) == pytest.approx(0.8 * cold, rel=1e-12)
+
+
+def flat_bands(params):
+    """params whose ring runs at 625 MHz in every band, at every C1 and condition."""
+    out = copy.deepcopy(params)
+    curves = out.bands
+    curves.freq_hz = [[[[625e6] * len(curves.vctrl_v) for _ in curves.bands] for _ in curves.vdds_v]
+                      for _ in curves.temps_c]
+    return out
+
+
+RAMP_SCALES = {(-40.0, 1.8): 3.0, (105.0, 1.8): 2.0, (27.0, 1.71): 0.5, (27.0, 1.89): 1.25}
+
+
+@pytest.mark.parametrize("temp_c, vdd, scale", [(27.0, 1.8, 1.0), (66.0, 1.8, 1.5), (-6.5, 1.8, 2.0),
+                                                 (27.0, 1.755, 0.75), (105.0, 1.71, 1.5), (150.0, 1.8, 2.0)])
+def test_tap_and_threshold_steps_follow_the_pulse_weights(params, temp_c, vdd, scale):
+    # each figure scaled alike at a condition, so one known blend serves for all of them
+    names = ("tap_step_v", "thr_step_v", "thr_zero_v")
+    offset = copy.deepcopy(params)
+    offset.thr_zero_v = 0.01
+    ramp = with_conditions(offset, {c: {n: k for n in names} for c, k in RAMP_SCALES.items()})
+    model = matched_model(flat_bands(ramp))
+    model.set_conditions(temp_c, vdd)
+    # a threshold code that splits the ones' levels, so a threshold off by a quarter moves decisions
+    thr = min(round((0.24 / scale - 0.01) / params.thr_step_v), 63)
+    outs = run(model, Controls(band=3, vc_preset=True, tap=10, tap_sign=0, thr=thr), 40)
+    b = [2 * bit - 1 for bit in PATTERN]
+    tap_v = 10 * params.tap_step_v * scale
+    thr_v = (0.01 + thr * params.thr_step_v) * scale
+    ones = [v for out in outs[2:] for v in out.summer_v[::2] if v > 0]
+    assert 0.2 < sum(v > thr_v for v in ones) / len(ones) < 0.8
+    for w, out in enumerate(outs[2:], start=2):
+        for i, value in enumerate(out.summer_v):
+            j = 8 * w + i - 1
+            expect = (0.012 * b[(j + 1) % 127] + 0.243 * b[j % 127] - 0.017 * b[(j - 1) % 127]
+                      - 0.006 * b[(j - 2) % 127] - 0.002 * b[(j - 3) % 127] - tap_v * b[(j - 1) % 127])
+            assert value == pytest.approx(expect, abs=1e-9)
+        assert out.eout == [int(out.summer_v[2 * i] > thr_v) for i in range(4)]
+
+
+def test_noise_follows_the_pulse_weights(params):
+    ramp = with_conditions(params, {c: {"noise_v_rms": k} for c, k in RAMP_SCALES.items()})
+    summers = {}
+    for temp_c in (27.0, 66.0):
+        # an idle line with the tap off: the summer holds the noise alone
+        model = LoopModel(flat_bands(ramp), band=3, data_start_s=1.0, seed=3)
+        model.set_conditions(temp_c, 1.8)
+        summers[temp_c] = [v for out in run(model, Controls(band=3, vc_preset=True), 20) for v in out.summer_v]
+    assert max(map(abs, summers[27.0])) > 2 * params.noise_v_rms
+    assert summers[66.0] == pytest.approx([1.5 * v for v in summers[27.0]], rel=1e-12, abs=1e-15)
+
+
+def test_pump_currents_follow_the_pulse_weights(params):
+    # With the line idle, no noise and a tap, the decisions alternate, so every pair of half
+    # periods puts one up and one down pulse into C1 on a ring held at 625 MHz.
+    moves = {}
+    for temp_c in (27.0, 66.0):
+        unequal = copy.deepcopy(params)
+        unequal.i_pd_up_a, unequal.i_pd_dn_a = 30e-6, 15e-6
+        ramp = with_conditions(unequal, {c: {"i_pd_up_a": k, "i_pd_dn_a": k, "i_fd_up_a": k, "i_fd_dn_a": k}
+                                         for c, k in RAMP_SCALES.items()})
+        model = LoopModel(flat_bands(ramp), band=3, vc1=0.9, data_start_s=1.0, noise=False)
+        model.set_conditions(temp_c, 1.8)
+        outs = run(model, Controls(band=3, tap=5), 20)
+        assert all(out.dout == [1, 0] * 4 or out.dout == [0, 1] * 4 for out in outs)
+        moves[temp_c] = outs[-1].vc1_v - 0.9
+    # 15 uA net for 0.8 ns a pair into about 20 pF, 80 pairs
+    assert moves[27.0] == pytest.approx(80 * 15e-6 * 0.8e-9 / 20.15e-12, rel=0.05)
+    assert moves[66.0] == pytest.approx(1.5 * moves[27.0], rel=1e-9)
+
+
+def test_corner_only_params_keep_their_figures_at_every_condition(params):
+    assert params.condition_figures is None
+    summers = []
+    for temp_c, vdd in ((27.0, 1.8), (105.0, 1.71), (-40.0, 1.89)):
+        model = LoopModel(params, band=3, data_start_s=1.0, seed=3, temp_c=temp_c, vdd=vdd)
+        summers.append([v for out in run(model, Controls(band=3, vc_preset=True, tap=4), 10) for v in out.summer_v])
+    assert summers[1] == summers[0] and summers[2] == summers[0]
+    # the noise is the corner's own figure on the model's first stream of normal draws
+    draws = np.random.default_rng(np.random.SeedSequence(3).spawn(2)[0]).standard_normal(16)
+    tap_v = 4 * params.tap_step_v
+    expect = [params.noise_v_rms * z - (tap_v if k % 2 else -tap_v) for k, z in enumerate(draws[::2])]
+    assert summers[0][:8] == pytest.approx(expect, rel=1e-12)
+
+
+def test_condition_figures_round_trip_through_json(tmp_path, params):
+    ramp = with_conditions(params, {c: {"tap_step_v": k} for c, k in RAMP_SCALES.items()})
+    ramp.to_json(tmp_path / "ramp.json")
+    back = LaneParams.from_json(tmp_path / "ramp.json")
+    assert back == ramp
+    assert isinstance(back.condition_figures[0], ConditionFigures)
+    params.to_json(tmp_path / "corner.json")
+    assert LaneParams.from_json(tmp_path / "corner.json").condition_figures is None
 
 
 # inputs that must fail
@@ -246,6 +358,45 @@ def test_params_the_model_cannot_run_from_raise(params, garble):
         bad.fd_window_s = (-500e-12, 400e-12)
     with pytest.raises(ValueError):
         LoopModel(bad)
+
+
+@pytest.mark.parametrize("garble", ["none", "one_missing", "extra", "duplicate", "negative_pump", "nan_tap",
+                                    "no_noise"])
+def test_missing_or_garbled_condition_figures_raise(params, garble):
+    bad = with_conditions(params, {c: {} for c in RAMP_SCALES})
+    records = bad.condition_figures
+    if garble == "none":
+        bad.condition_figures = None
+    elif garble == "one_missing":
+        del records[2]
+    elif garble == "extra":
+        records.append(figures_at(params, 66.0, 1.8))
+    elif garble == "duplicate":
+        records.append(copy.deepcopy(records[0]))
+    elif garble == "negative_pump":
+        records[1].i_fd_dn_a = -40e-6
+    elif garble == "nan_tap":
+        records[3].tap_step_v = float("nan")
+    elif garble == "no_noise":
+        del records[0].noise_v_rms
+    with pytest.raises(ValueError):
+        LoopModel(bad)
+
+
+def test_garbled_condition_figures_file_raises(tmp_path, params):
+    with_conditions(params, {c: {} for c in RAMP_SCALES}).to_json(tmp_path / "ramp.json")
+    raw = json.loads((tmp_path / "ramp.json").read_text())
+    for garble in ("missing", "unknown", "number"):
+        broken = copy.deepcopy(raw)
+        if garble == "missing":
+            del broken["condition_figures"][1]["thr_step_v"]
+        elif garble == "unknown":
+            broken["condition_figures"][1]["thr_gain"] = 1.0
+        else:
+            broken["condition_figures"][1] = 0.003
+        (tmp_path / "broken.json").write_text(json.dumps(broken))
+        with pytest.raises(ValueError):
+            LaneParams.from_json(tmp_path / "broken.json")
 
 
 def test_band_out_of_range_raises(params):
