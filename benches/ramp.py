@@ -28,8 +28,11 @@ STEP_EDGE_S = float(os.environ.get("RAMP_STEP_EDGE_S", "10e-9"))
 UI = 800e-12
 # With RAMP_START_C at an end (-40 or 105) the logic locks there and the ramp crosses to the other
 # end. RAMP_C1_EDGE (low or high) sets the data rate so that C1 locks this far inside that edge of
-# the narrow window.
+# the narrow window, in the trained band held by the override register: mid-ladder the search
+# would keep the next band up, where C1 sits lower in the window.
 C1_INSIDE_V = 0.02
+ADDR_OVERRIDE = 2
+RAMP_BITS = 3.75e6
 EDGES = ("none", "low", "high")
 
 
@@ -68,6 +71,12 @@ def schedule(vdd, start_c=TRAIN_C):
     return [[0.0, start_c, vdd], [SETTLE_S, start_c, vdd], [t_mid, temp_mid, vdd],
             [t_mid + max(STEP_EDGE_S, 1e-12), temp_mid + STEP_EDGE_S * rate, stepped],
             [SETTLE_S + RAMP_S, end_c, stepped]]
+
+
+def run_hold(points, error):
+    """Run time from Track: the schedule, and for slower data the last condition held until the
+    ramp's bits are in."""
+    return points[-1][0] + max(0.0, RAMP_BITS / (2 * loop.RING_HZ * (1 + error)) - RAMP_S)
 
 
 def data_rate_for(params, band, edge, temp_c, vdd):
@@ -119,7 +128,7 @@ def main():
         raise SystemExit(f"ramp: {exc}") from None
     folder = bringup.run_folder("ramp")
     _, _, vdd = bringup.corner()
-    params, params_json = bringup.corner_params(folder)
+    params, params_json = bringup.corner_params(folder, aperture=False)
 
     # the band the logic trains to at the corner, then the ramp's decks around it
     first = bringup.closed_loop({"train": train.SCENARIO}, params_json, folder)["train"]
@@ -137,8 +146,11 @@ def main():
     if c1_target is not None:
         bringup.log(f"data {error:+.4%} puts band {band} at {c1_target:.3f} V on C1 at {start_c:g} C, {vdd:g} V")
     points = schedule(vdd, start_c)
+    hold_s = run_hold(points, error)
     scenario = {"data_rate_error": error, "seed": 1, "temp_c": start_c, "vdd": vdd, "schedule": points,
-                "schedule_from": "track", "stop_on": "track", "hold_s": points[-1][0], "trace_every": 4096}
+                "schedule_from": "track", "stop_on": "track", "hold_s": hold_s, "trace_every": 4096}
+    if c1_target is not None:
+        scenario["setup_writes"] = [[ADDR_OVERRIDE, 1 | band << 8]]
     record = bringup.closed_loop({"ramp": scenario}, params_json, folder)["ramp"]
     if record["track_time_us"] is None or record["at_origin"] is None:
         raise SystemExit(f"ramp: the logic never reached Track at {start_c:g} C")

@@ -71,3 +71,12 @@ def test_c1_figures_read_the_start_and_the_ramp():
     record["trace"] = {"time_us": [10.0, 40.0], "vc1_v": [0.9, 0.8]}
     with pytest.raises(ValueError):
         ramp.c1_figures(record)
+
+
+def test_slower_data_hold_the_end_until_the_bits_are_in():
+    points = ramp.schedule(1.8)
+    assert ramp.run_hold(points, 0.0) == pytest.approx(points[-1][0])
+    assert ramp.run_hold(points, 0.05) == pytest.approx(points[-1][0])
+    extra = ramp.run_hold(points, -0.03) - points[-1][0]
+    assert extra == pytest.approx(3e-3 / 0.97 - 3e-3, rel=1e-9)
+    assert 1.25e9 * 0.97 * (ramp.RAMP_S + extra) == pytest.approx(3.75e6)

@@ -109,6 +109,7 @@ async def run_case(dut, case):
     temp_step, vdd_step = scenario.get("condition_step", (0.01, 1e-4))
     rate_steps = sorted(scenario.get("rate_steps", []))
     writes = sorted(scenario.get("writes", []))
+    setup_writes = [list(w) for w in scenario.get("setup_writes", [])]
 
     clocks, stimulus, observe_pin = dut.clocks, dut.stimulus, dut.observe
     steps_per_s = get_sim_steps(1.0, "sec")
@@ -197,6 +198,14 @@ async def run_case(dut, case):
             if pending_write is not None:
                 dut.reg_write.value = 0
                 pending_write = None
+
+        # writes held from the reset's release, ahead of any search
+        if setup_writes and words > reset_words + 2 and not core and pending_write is None:
+            address, data = setup_writes.pop(0)
+            dut.reg_addr.value = address
+            dut.reg_wdata.value = data
+            dut.reg_write.value = 1
+            pending_write = address
 
         # register writes and data rate steps, timed from the schedule's origin
         if schedule_t0 is not None:

@@ -36,7 +36,7 @@ def build(build_dir):
 
 SCENARIO_KEYS = {"data_rate_error", "seed", "band", "vc1", "temp_c", "vdd", "data_start_s", "model_args",
                  "stop_words", "stop_s", "stop_on", "hold_s", "schedule", "schedule_from", "rate_steps",
-                 "writes", "condition_step", "trace_every", "reset_words"}
+                 "writes", "setup_writes", "condition_step", "trace_every", "reset_words"}
 
 
 def check_scenario(scenario):
@@ -73,6 +73,7 @@ def run(scenario, params_json, out_json, model="model.loop", build_dir=None, pyt
     | schedule_from | "start", "lock" or "track", the origin of schedule, rate_steps and writes |
     | rate_steps | list of [time_s, data_rate_error], for a model with set_data_rate_error |
     | writes | list of [time_s, reg_addr, reg_wdata] on the register port |
+    | setup_writes | list of [reg_addr, reg_wdata], written in order just after the reset's release |
     | condition_step | [temp_c, vdd] change that calls set_conditions again (default 0.01 C, 0.1 mV) |
     | trace_every | words between trace points (default 256) |
     | reset_words | words with rst_n low at the start (default 8) |
