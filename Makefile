@@ -34,8 +34,8 @@ lane-vctrl-offset: venv
 
 # the design review's R3 case: the ramp's supply step with a sharp and a slow edge
 ramp-edges: venv
-	RAMP_STEP_EDGE_S=0 signoff sim $(CONFIG) ramp --corner tt
-	RAMP_STEP_EDGE_S=1e-6 signoff sim $(CONFIG) ramp --corner tt
+	RAMP_STEP_EDGE_S=0 signoff sim $(CONFIG) ramp --corner tt --out build/ramp_edges/sharp
+	RAMP_STEP_EDGE_S=1e-6 signoff sim $(CONFIG) ramp --corner tt --out build/ramp_edges/slow
 
 # the design review's S4 cases (not in CI): lock at each temperature end with C1 20 mV inside each
 # edge of the narrow window, then ramp to the other end; every case runs even when one fails
