@@ -2,7 +2,7 @@
 
 These cases are longer or rarer than a CI run can carry, so each has a make target and is run by
 hand. Every figure below is from the schematic lane or from the model, as the case says, at tt,
-and names the commit the case ran on. A case is rerun when a block it uses changes.
+and names the commit the case ran on.
 
 ## R4: the lane started off its hand-over
 
@@ -27,3 +27,22 @@ With C1 1% high the ring starts 0.2% fast and the loop brings it to within 0.01%
 rate before the checked bits. Started half a UI off, the loop is still pulling down over the last
 settling bits, and the 127 checked bits carry no error. Neither case proves a low error rate: each
 checks 127 bits.
+
+Both ran before the error slicer's dummy was added on the odd side and before the model took its
+edge samples on the CTLE output (commit 9113cd8), and they have not been run again since.
+
+## R3: the supply step's edge
+
+The ramp steps the supply by 90 mV midway with a 10 ns edge. `make ramp-edges` runs the same ramp
+at tt with a sharp edge and with a 1 us edge (model with the logic in Icarus, commit c4ab65a, which
+already holds the CTLE-side edge samples and the ramp's per-condition code steps and currents).
+
+| Figure | Sharp edge | 1 us edge |
+|---|---|---|
+| Errors, checked bits | 0 of 3.775 million | 0 of 3.775 million |
+| Band changes, losses of lock | 0, 0 | 0, 0 |
+| Peak phase error | 0.284 UI | 0.290 UI |
+| C1 over the ramp | 0.788 to 0.862 V | 0.788 to 0.862 V |
+
+The noise and jitter assumed are the ramp's own: the front end's noise from the `.noise` deck at
+each condition and 8 ps rms of random jitter on the data edges.
