@@ -109,8 +109,8 @@ was fixed as the table says, and no requirement was eased.
      - Built: ``ramp`` takes pulse responses, tap and threshold steps, the threshold at code 0,
        front-end noise and the four pump currents at the corner, at -40 and 105 C on its supply
        and at +-5% supply at its temperature, and the trained band's curves over the grid of those
-       temperatures and supplies (the other bands follow its drift). The loop model blends all of them with one set of weights as the schedule
-       moves, while LMS runs. R, C1 and C2 are passives and stay at the corner. The other
+       temperatures and supplies (the other bands follow its drift). The loop model blends all of
+       them with one set of weights as the schedule moves, while LMS runs. R, C1 and C2 are passives and stay at the corner. The other
        benches take every figure at the corner alone.
    * - S3
      - With 5% band steps, two fine steps can end short of a usable band and raise cal_fail on a
@@ -125,13 +125,11 @@ was fixed as the table says, and no requirement was eased.
      - Total drift from -40 to 105 C with supply held to 10%; ramps that lock at each temperature
        end near each narrow-window edge.
      - Built: rows ``vco_drift_heat`` and ``vco_drift_span``, and ``make ramp-temperature-ends``
-       (not in CI), which locks the ramp at -40 or 105 C with the data rate set so that the
-       trained band holds C1 20 mV inside the low or high edge of the narrow window, then crosses
-       to the other end. At tt both low-edge cases locked as set (C1 at 0.762 V) and crossed with
-       no errors, band changes or losses of lock. The high-edge cases cannot be set up this way.
-       The fine search comes down from the fast bands and keeps the first band with C1 inside the
-       narrow window, and the band above the trained one already holds C1 there (0.84 to 0.89 V),
-       so the logic locks in it and the bench stops with an error.
+       (not in CI), which locks the ramp at -40 or 105 C with the data rate set so that the trained
+       band, held by the override register, has C1 20 mV inside the low or high edge of the narrow
+       window, then crosses to the other end. At tt all four cases ran with no error, band change
+       or loss of lock; heated from -40 C near the high edge, C1 reached 1.099 V, past the narrow
+       window and inside the wide one (cases outside CI, S4).
    * - S5
      - With the host silent at power-up, cal_fail is raised and no state leads out of it.
      - Dead lane until reset

@@ -120,8 +120,10 @@ is a sign-off.
 line `SIGNOFF PASS` is a sign-off, and today it ends in `SIGNOFF OPEN` because of the pending list.
 `make lane-phase-offset` starts the ring half a UI off the data and `make lane-vctrl-offset`
 hands C1 over 1% off (the design review's R4 cases); `make ramp-edges` runs the ramp with the
-supply step's edge at 0 and 1 us (R3). `signoff sim signoff/grulock.toml BENCH --corner tt` runs one
-bench while designing.
+supply step's edge at 0 and 1 us (R3), and `make ramp-temperature-ends` locks the ramp at either
+temperature end with C1 near either edge of the narrow window before it crosses to the other end
+(S4). Their last results are in `doc/cases_outside_ci.md`. `signoff sim signoff/grulock.toml BENCH
+--corner tt` runs one bench while designing.
 
 The Python environment lives in `build/venv` and takes the versions in `requirements.txt`
 (numpy, scipy, scikit-rf, matplotlib, pytest, cocotb).

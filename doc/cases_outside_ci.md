@@ -46,3 +46,22 @@ already holds the CTLE-side edge samples and the ramp's per-condition code steps
 
 The noise and jitter assumed are the ramp's own: the front end's noise from the `.noise` deck at
 each condition and 8 ps rms of random jitter on the data edges.
+
+## S4: locked at a temperature end near a narrow-window edge
+
+`make ramp-temperature-ends` locks the ramp at -40 or 105 C and then crosses to the other end over
+3 ms, with the supply step midway. The data rate is set so that the trained band (band 3 at tt)
+holds C1 20 mV inside the low or the high edge of the narrow window (0.744 to 1.056 V at tt), and
+the override register holds that band from the reset's release: mid-ladder the search would keep
+the next band up, where C1 sits lower in the window. Slower data run on at the last condition until
+3.75 million bits are in. Model with the logic in Icarus at tt, commit d89b16a.
+
+| Case | Data rate | C1 at lock (target) | C1 over the ramp | Errors, checked bits | Band changes, losses of lock | Peak phase error |
+|---|---|---|---|---|---|---|
+| -40 C, low edge | -3.02% | 0.763 V (0.764) | 0.700 to 0.762 V | 0 of 3.774 million | 0, 0 | 0.270 UI |
+| -40 C, high edge | +8.73% | 1.038 V (1.036) | 1.013 to 1.099 V | 0 of 4.105 million | 0, 0 | 0.282 UI |
+| 105 C, low edge | -1.39% | 0.761 V (0.764) | 0.750 to 0.831 V | 0 of 3.775 million | 0, 0 | 0.270 UI |
+| 105 C, high edge | +7.63% | 1.035 V (1.036) | 0.990 to 1.039 V | 0 of 4.063 million | 0, 0 | 0.285 UI |
+
+Heated from -40 C near the high edge, C1 leaves the narrow window by 43 mV and stays well inside
+the wide one (0.444 to 1.356 V), so no loss of lock is declared.
