@@ -109,9 +109,11 @@ FD_ERRORS = (0.05, -0.05, 0.2, -0.2)
 # half the fd_pull bench's 254 bits: the net pull at +-5% and +-20% still counts 6 to 9 events
 FD_BITS = 127
 FD_SKIP = 6e-9
-DQFD_STEP = 100e-12
+# the DQFD fires over a band of offsets as narrow as 60 to 100 ps at ss, beyond which it falls
+# silent again a UI on, so the scan steps no more than 50 ps
+DQFD_STEP = 50e-12
 DQFD_FINE = 25e-12
-DQFD_REACH = 20
+DQFD_REACH = 40
 DBUF_CROSSINGS = (2, 3)  # a rising and a falling edge of the dqfd bench's pattern
 
 
@@ -534,6 +536,12 @@ def read_tap(log):
     return steps
 
 
+def widen(lo, hi):
+    """The window twice as wide about its middle."""
+    half = hi - lo
+    return lo - half / 2, hi + half / 2
+
+
 def staircase(lo, hi, levels=THR_LEVELS):
     return list(np.linspace(lo, hi, levels))
 
@@ -896,7 +904,19 @@ def task_threshold(folder, temp_c, vdd):
     for round_ in range(1, THR_ROUNDS + 1):
         name = f"threshold_{round_}"
         _, cpu[name] = _run(folder, name, threshold_deck(temp_c, vdd, windows), temp_c)
-        trips, windows = read_threshold_round(Path(folder) / name / "threshold.txt", windows)
+        try:
+            trips, following = read_threshold_round(Path(folder) / name / "threshold.txt", windows)
+        except DeckError:
+            # With finer steps the error slicer's kickback into the threshold lines can move a trip
+            # out of the window the coarser round gave (ff at 27 C and 1.89 V): the round runs once
+            # more over twice the window.
+            if round_ == 1:
+                raise
+            windows = {code: widen(*windows[code]) for code in THR_CODES}
+            name += "_wide"
+            _, cpu[name] = _run(folder, name, threshold_deck(temp_c, vdd, windows), temp_c)
+            trips, following = read_threshold_round(Path(folder) / name / "threshold.txt", windows)
+        windows = following
     step, zero = threshold_line(THR_CODES, [gain * trips[c] for c in THR_CODES])
     return {"thr_step_v": step, "thr_zero_v": zero, "summer_gain": gain,
             "thr_trips_in_v": [trips[c] for c in THR_CODES]}, cpu

@@ -612,8 +612,16 @@ def test_dqfd_window_scan_finds_the_fine_edge_both_sides(monkeypatch, low, high,
     assert out["fd_edge_low_s"] == pytest.approx(edge_low * ps)
     out, _ = decks.task_dqfd_side("unused", 27.0, 1.8, "high")
     assert out["fd_edge_high_s"] == pytest.approx(edge_high * ps)
-    # coarse steps of 100 ps and two halvings, not a 25 ps scan
-    assert len(seen) <= 14
+
+
+def test_dqfd_window_scan_finds_a_narrow_firing_band(monkeypatch):
+    # the detector fires only from -430 to -370 ps and falls silent beyond, as at ss
+    ps = 1e-12
+    monkeypatch.setattr(decks, "dqfd_deck", lambda temp_c, vdd, offset: offset)
+    monkeypatch.setattr(decks, "_run", lambda folder, name, offset, temp_c: (
+        f"peak_up = {1.8 if -430 * ps <= offset <= -370 * ps else 0.0}\npeak_dn = 0\n", 1.0))
+    out, _ = decks.task_dqfd_side("unused", 27.0, 1.8, "low")
+    assert out["fd_edge_low_s"] == pytest.approx(-350 * ps)
 
 
 def test_dqfd_window_scan_fails_when_the_lock_point_fires(monkeypatch):
@@ -772,3 +780,41 @@ def test_condition_figures_refuse_a_missing_figure():
     for name in ("thr_zero_v", "i_pd_dn_a"):
         with pytest.raises(DeckError, match=name):
             decks.condition_figures(105.0, 1.71, {k: v for k, v in found.items() if k != name})
+
+
+def test_threshold_round_reruns_over_twice_the_window_once(monkeypatch):
+    decks_run, windows_seen = [], []
+    monkeypatch.setattr(decks, "_run", lambda folder, name, text, temp_c: decks_run.append(name) or ("", 1.0))
+    monkeypatch.setattr(decks, "threshold_deck", lambda temp_c, vdd, windows: windows)
+    monkeypatch.setattr(decks, "summer_gain_deck", lambda temp_c, vdd: "")
+    monkeypatch.setattr(decks, "read_summer_gain", lambda path: 1.0)
+    trips = {0: 0.01, 16: 0.17, 32: 0.33}
+
+    def read(path, windows):
+        windows_seen.append(dict(windows))
+        if path.parent.name == "threshold_2":
+            raise DeckError("error slicer at threshold code 32: threshold outside the staircase")
+        return trips, {c: (trips[c] - 0.05, trips[c] + 0.05) for c in trips}
+
+    monkeypatch.setattr(decks, "read_threshold_round", read)
+    out, _ = decks.task_threshold(Path("unused"), 27.0, 1.8)
+    assert decks_run == ["summer_gain", "threshold_1", "threshold_2", "threshold_2_wide"]
+    assert windows_seen[2][32] == pytest.approx((0.33 - 0.1, 0.33 + 0.1))
+    assert out["thr_step_v"] == pytest.approx(0.01)
+
+    # a first round that finds no trip, or a wide round that fails too, still fails
+    def always(path, windows):
+        raise DeckError("threshold outside the staircase")
+
+    monkeypatch.setattr(decks, "read_threshold_round", always)
+    with pytest.raises(DeckError):
+        decks.task_threshold(Path("unused"), 27.0, 1.8)
+
+    def wide_fails(path, windows):
+        if path.parent.name != "threshold_1":
+            raise DeckError("threshold outside the staircase")
+        return trips, {c: (trips[c] - 0.05, trips[c] + 0.05) for c in trips}
+
+    monkeypatch.setattr(decks, "read_threshold_round", wide_fails)
+    with pytest.raises(DeckError):
+        decks.task_threshold(Path("unused"), 27.0, 1.8)

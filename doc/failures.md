@@ -262,8 +262,15 @@ block benches at tt unless the entry says otherwise.
   but reads one period starting four periods after the kick instead of eight after two: within
   0.025% of the longer reading at tt and at both temperature ends, at about half the CPU (121
   against 260 s a condition at tt, side by side).
-- **The DQFD window scan ran 22 decks a corner** in 50 ps steps. It now steps 100 ps and halves the
-  last step twice, which finds the same 25 ps edge from 12 to 14 decks.
+- **A DQFD window scan in 100 ps steps found the low edge at -1825 ps at ss** in the first CI run of
+  this scan, and the loop model refused the window. At ss the detector fires only over a band of
+  offsets 60 to 100 ps wide and falls silent beyond it, so the 100 ps steps stepped over the band
+  until it came round a period later. The scan is back to 50 ps steps with one halving to 25 ps.
+- **The ramp's threshold deck at ff, 105 C lost code 32's trip in its second round.** The first
+  round's 53 mV steps put the trip at about 616 mV, and with 5 mV steps every decision was a 1: the
+  error slicer's kickback into the threshold lines moves the trip with the staircase's step size,
+  here by more than a step. A second round that finds no trip now runs once more over twice its
+  window, which found 541 mV there.
 - **The ramp's model refused band curves of three bands.** The logic trains again from band 7 at
   27 C, so the loop model needs every band there. The ramp's curves now hold every band, measured at
   the corner's own condition and scaled from the trained band elsewhere.
