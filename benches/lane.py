@@ -31,6 +31,12 @@ OP_TRIES = 3
 OP_STEP_V = 1e-3
 IDLE_SETTLE = 9.6e-9    # ring start-up from its kick: at tt its period is within 0.05% by 8 ns
 DESER_LATENCY = 12e-9   # decision to word at clk_word, rough, for the alignment window
+# Until the data reach the pads the summers' inputs are exactly zero, and the schematic's perfectly
+# matched slicers decide on numerical noise. With a zero or positive tap the DFE then rings (a
+# decision of 1 makes the next a 0) and the BBPD pumps C1 by tens of mV before the first bit. The
+# bench holds the tap at -1 code until the data arrive, so the DFE latches on the silent line.
+HOLD_TAP = (1, 1)         # magnitude, sign (1: negative)
+CODE_EDGE = 60e-12
 APERTURE_POINTS = 28   # about 5 ps apart over the slicer's aperture
 
 OUTPUTS = [f"dout{i}" for i in range(8)] + [f"eout{i}" for i in range(4)] + [
@@ -48,11 +54,23 @@ def log(message):
     print(message, file=sys.stderr, flush=True)
 
 
-def code_sources(name, value, bits, vdd):
-    return "".join(f"V{name}{i} {name}{i} 0 {vdd if (value >> i) & 1 else 0}\n" for i in range(bits))
+def code_sources(name, value, bits, vdd, before=None, switch_s=None):
+    """Static code pins, or pins that hold the code before until switch_s and then value."""
+    lines = []
+    for i in range(bits):
+        level = vdd if (value >> i) & 1 else 0
+        if before is None or ((before >> i) & 1) == ((value >> i) & 1):
+            first = level if before is None else (vdd if (before >> i) & 1 else 0)
+            lines.append(f"V{name}{i} {name}{i} 0 {first}\n")
+        else:
+            first = 0 if level else vdd
+            lines.append(f"V{name}{i} {name}{i} 0 pwl(0 {first} {switch_s:.6g} {first} "
+                         f"{switch_s + CODE_EDGE:.6g} {level})\n")
+    return "".join(lines)
 
 
-def deck(vdd, start, vctrl, tx_pwl, tstop, tstart, saved, out, title):
+def deck(vdd, start, vctrl, tx_pwl, tstop, tstart, saved, out, title, tap_from_s=None):
+    """A lane deck. Until tap_from_s (for the whole run when None) the tap pins hold HOLD_TAP."""
     ports = (["padp", "padn", "band0", "band1", "band2"] + [f"tap{i}" for i in range(6)] + ["tap_sign"]
              + [f"thr{i}" for i in range(6)] + ["vc_preset", "vc_narrow", "fd_en"] + OUTPUTS[:16]
              + ["vc_hi", "vc_lo"] + [f"ck{i}" for i in range(8)] + ["vdd", "0"])
@@ -68,8 +86,12 @@ def deck(vdd, start, vctrl, tx_pwl, tstop, tstart, saved, out, title):
         text.append(f"Rtx{leg} tx{leg}s tx{leg} 50\n")
     text.append("Xch txp txn padp padn channel\n")
     text.append(code_sources("band", start["band"], 3, vdd))
-    text.append(code_sources("tap", start["tap"], 6, vdd))
-    text.append(f"Vtap_sign tap_sign 0 {vdd if start['tap_sign'] else 0}\n")
+    # tap magnitude and sign as one 7-bit code, the sign its top bit
+    signed = start["tap"] | start["tap_sign"] << 6
+    hold = HOLD_TAP[0] | HOLD_TAP[1] << 6
+    switch_s = tap_from_s if tap_from_s is not None else 2 * tstop
+    pins = code_sources("tap", signed, 7, vdd, before=hold, switch_s=switch_s)
+    text.append(pins.replace("Vtap6 tap6 ", "Vtap_sign tap_sign "))
     text.append(code_sources("thr", start["thr"], 6, vdd))
     text.append(f"Vpreset vc_preset 0 0\nVnarrow vc_narrow 0 0\nVfden fd_en 0 {vdd}\n")
     text.append("Xlane " + " ".join(ports) + " lane\n")
@@ -158,8 +180,8 @@ def main():
     log(f"transmitter starts at {t_tx * 1e9:.3f} ns, first bit at the pads at {t_arrive * 1e9:.3f} ns, "
         f"stop {tstop * 1e9:.1f} ns")
 
-    spice.run(deck(vdd, start, vctrl, tx, tstop, 0.0, SAVED, "lane.txt", "lane, PRBS7 through the channel"),
-              folder, "lane")
+    spice.run(deck(vdd, start, vctrl, tx, tstop, 0.0, SAVED, "lane.txt", "lane, PRBS7 through the channel",
+                   tap_from_s=t_arrive), folder, "lane")
     t, cols = spice.read_wrdata(folder / "lane.txt", len(SAVED))
     wave = {name: cols[:, k] for k, name in enumerate(SAVED)}
     figures = evaluate(t, wave, sent, vdd, t_arrive, ring_idle, aperture_s=params.aperture_s,

@@ -244,3 +244,23 @@ def test_sampling_phase_against_the_first_peak_both_ways():
     for shift, phase in ((0.0, 0.0), (-0.1e-9, 0.125), (0.1e-9, -0.125)):
         fig = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6, first_peak=t_arrive + 0.5 * UI + shift)
         assert fig["phase_ui"] == pytest.approx(phase, abs=0.01)
+
+
+def test_deck_holds_a_negative_tap_until_the_data_arrive(monkeypatch, tmp_path):
+    (tmp_path / "h.spice").write_text("* header\n")
+    (tmp_path / "c.spice").write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "c.spice"))
+    start = {"band": 3, "tap": 2, "tap_sign": 0, "thr": 23}
+    text = lane.deck(1.8, start, 0.8, None, 20e-9, 0.0, ["v(ck0)"], "x.txt", "t", tap_from_s=9e-9)
+    lines = {ln.split()[0]: ln for ln in text.splitlines() if ln.startswith(("Vtap", "Vband"))}
+    # -1 (magnitude 1, sign 1) before, +2 after
+    assert lines["Vtap0"] == "Vtap0 tap0 0 pwl(0 1.8 9e-09 1.8 9.06e-09 0)"
+    assert lines["Vtap1"] == "Vtap1 tap1 0 pwl(0 0 9e-09 0 9.06e-09 1.8)"
+    assert lines["Vtap_sign"] == "Vtap_sign tap_sign 0 pwl(0 1.8 9e-09 1.8 9.06e-09 0)"
+    assert lines["Vtap2"] == "Vtap2 tap2 0 0"
+    # the idle run holds -1 throughout
+    text = lane.deck(1.8, start, 0.8, None, 20e-9, 0.0, ["v(ck0)"], "x.txt", "t")
+    lines = {ln.split()[0]: ln for ln in text.splitlines() if ln.startswith("Vtap")}
+    assert lines["Vtap0"].startswith("Vtap0 tap0 0 pwl(0 1.8 4e-08 1.8")
+    assert lines["Vtap_sign"].startswith("Vtap_sign tap_sign 0 pwl(0 1.8 4e-08 1.8")
