@@ -17,8 +17,6 @@ xthr thr0 thr1 thr2 thr3 thr4 thr5 thp thn ib_thr vdd vss thr_dac
 xd0 sumep sumen vss vss ck0 d0q d0qb vdd vss slicer
 xer sumep sumen thp thn ck0 erq erqb vdd vss slicer
 xd1 sumop sumon vss vss ck4 d1q d1qb vdd vss slicer
-* dummy of the error slicer on the odd side, so ck4 carries ck0's load and the odd summer the even one's
-xdm sumop sumon vss vss ck4 dmq dmqb vdd vss slicer
 xe0 ctlep ctlen vss vss ck2 e0q e0qb vdd vss slicer
 xe1 ctlep ctlen vss vss ck6 e1q e1qb vdd vss slicer
 

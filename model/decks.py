@@ -422,8 +422,7 @@ def _head(title, temp_c, vdd):
 
 
 def front_end(tag):
-    """rx_term, ctle, both summers, thr_dac, dbuf and the six slicers (the error slicer's dummy on
-    the odd side among them), wired as in the lane.
+    """rx_term, ctle, both summers, thr_dac, dbuf and the five slicers, wired as in the lane.
 
     Every net ends in _tag. The copy's own nets to drive: pad{p,n}, tap0..5, tap_sign, thr0..5,
     dp and dn (the held decision into both summers), ck0, ck2, ck4, ck6.
@@ -447,7 +446,6 @@ def front_end(tag):
         f"xer_{tag} {n('sumep')} {n('sumen')} {n('thp')} {n('thn')} {n('ck0')} {n('erq')} {n('erqb')} "
         "vdd 0 slicer",
         f"xd1_{tag} {n('sumop')} {n('sumon')} 0 0 {n('ck4')} {n('d1q')} {n('d1qb')} vdd 0 slicer",
-        f"xdm_{tag} {n('sumop')} {n('sumon')} 0 0 {n('ck4')} {n('dmq')} {n('dmqb')} vdd 0 slicer",
         f"xe0_{tag} {n('ctlep')} {n('ctlen')} 0 0 {n('ck2')} {n('e0q')} {n('e0qb')} vdd 0 slicer",
         f"xe1_{tag} {n('ctlep')} {n('ctlen')} 0 0 {n('ck6')} {n('e1q')} {n('e1qb')} vdd 0 slicer",
         f"xdbuf_{tag} {n('ctlep')} {n('ctlen')} {n('dfd')} {n('dfdb')} {n('ib_dbuf')} vdd 0 dbuf",
@@ -1079,8 +1077,7 @@ def measure_blocks(folder, temp_c, vdd, workers=None, bands=True, aperture=True)
 
 SOURCES = {
     "pulse": "pulse_<condition>: bench transmitter, channel, rx_term, ctle, both dfe_summers, thr_dac, dbuf "
-             "and six slicers (the error slicer's dummy among them) clocked at the lane's phases; half of a "
-             "lone 1 bit's run less a zeros run",
+             "and five slicers clocked at the lane's phases; half of a lone 1 bit's run less a zeros run",
     "tap_step_v": "tap: front end at DC, tap codes with the decision held both ways, mean of both signs",
     "thr_step_v": "threshold_<round>: error slicer trip points on the even summer at codes 0, 16 and 32, "
                   "times the summer's DC gain (summer_gain)",

@@ -15,11 +15,10 @@ CLOCK_WIRES_F = (15, 10, 10, 10, 15, 5, 10, 5)
 # 27 C, band 3 and 0.9 V from the charge through each phase into the real slicers, bbpd, dqfd and
 # deser with idle inputs; with these the ring ran within 0.001% of the ring driving the blocks. The
 # slicer's clock load then grew from 12.7 to 44 fF (its drain switches and tail follower), so each
-# slicer's phase carries 31.5 fF more than that extraction gave. The error slicer's dummy adds a
-# slicer's 44 fF to ck4.
-CLOCK_GATES_F = (103.5, 5.5, 46.5, 2.5, 100, 0, 44, 0)
+# slicer's phase carries 31.5 fF more than that extraction gave.
+CLOCK_GATES_F = (103.5, 5.5, 46.5, 2.5, 56, 0, 44, 0)
 CONSUMERS = ("slicers D0 and ER, bbpd, deser", "dqfd", "slicer E0, dqfd", "dqfd",
-             "slicer D1 and ER's dummy, bbpd, dqfd, deser", "", "slicer E1", "")
+             "slicer D1, bbpd, dqfd, deser", "", "slicer E1", "")
 BIAS_OUTPUTS = ("ib_ctle", "ib_sum0", "ib_sum1", "ib_thr", "ib_dbuf", "ib_cp")
 
 VCTRL_V = (0.45, 0.6, 0.75, 0.9, 1.05, 1.2, 1.35)

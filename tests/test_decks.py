@@ -474,7 +474,7 @@ def test_front_end_matches_the_cells():
     ports = subckt_ports()
     instances = instance_counts(decks.front_end("p"))
     assert sorted(name for name, _ in instances) == sorted(
-        ["rx_term", "bias", "ctle", "dfe_summer", "dfe_summer", "thr_dac", "dbuf"] + ["slicer"] * 6)
+        ["rx_term", "bias", "ctle", "dfe_summer", "dfe_summer", "thr_dac", "dbuf"] + ["slicer"] * 5)
     for name, count in instances:
         assert count == ports[name], name
 

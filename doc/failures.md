@@ -192,20 +192,24 @@ block benches at tt unless the entry says otherwise.
   the ngspice runner stops a run at that fallback, so a failed operating point is an error at once;
   the idle run then steps the held voltage by 1 mV, at most three times.
 
-- **ck4 came 43 ps early against half a period after ck0 at tt (49 ps at ss, 38 ps at ff).** The
-  ring's CMOS buffers carried 118.5 fF on ck0 (slicers D0 and ER, bbpd, deser) and 71 fF on ck4,
-  so the odd decisions were sampled about 0.05 UI before the even ones and the odd summer's eye
-  over the aperture fell 10% below the even one's. A dummy of the error slicer now sits on the odd
-  summer and ck4, which also gives both summers the same slicer loads and kickback. The skew is
-  -5 ps at tt (lane run at commit a3dc699, schematic), and the ring's frequency does not
-  move, since the loads sit behind the buffers.
+- **ck4 comes 43 ps early against half a period after ck0 at tt (49 ps at ss, 38 ps at ff).** The
+  ring's CMOS buffers carry 118.5 fF on ck0 (slicers D0 and ER, bbpd, deser) and 71 fF on ck4, so
+  the odd decisions are sampled about 0.05 UI before the even ones. A dummy of the error slicer on
+  the odd summer and ck4 brought the skew to -5 ps at tt and the model's aperture eye within 0.7%
+  of the lane's there (lane runs at commits a3dc699 and 9113cd8, schematic). At ss, though, the odd
+  summer's eye over the aperture then fell to 341 mV against the even one's 475 mV, and the model
+  agreed only within 28% against the row's 20% (2.5% without the dummy). The cause was not found,
+  the dummy was taken out again, and the skew stands (pending). Sizing each phase's last buffer
+  to its load is the next thing to try.
 - **With a trained tap of 0 the idle run read the ring 2.3% fast** (639.4 MHz against the model's
-  624.9 MHz at tt), where a tap of -1 read 0.08%. Until the data arrive the summers' outputs are
-  exactly zero, so the schematic's perfectly matched slicers resolve on numerical noise, the BBPD
-  pumps, and Vctrl rose 60 mV above C1 by 10 ns; a 7 uV change in the held C1 moved the onset by
-  5 ns. The lane now reads the model's band curve at the idle run's mean Vctrl, not at the handed
-  over C1, so the figure compares the ring with its curve whatever the pump did. A real lane's
-  slicer offsets would hold its decisions still on a silent line; the schematic has none.
+  624.9 MHz at tt), where a tap of -1 read 0.08%, and at ss a tap of +1 read it 2.3% slow. Until
+  the data arrive the summers' inputs are exactly zero, so the schematic's perfectly matched
+  slicers resolve on numerical noise. With a zero tap the decisions wander, and with a positive
+  tap the DFE rings (a 1 makes the next decision a 0), so the BBPD pumps: Vctrl moved 60 to 75 mV
+  off C1 by 10 ns, and the lane at ss started 2.3% off and checked its bits with 192 ps of
+  time-interval error. The bench now holds the tap at -1 code until the data reach the pads, so
+  the DFE latches on the silent line, and the lane reads the model's band curve at the idle run's
+  mean Vctrl. A real lane's slicer offsets would also hold its decisions still on a silent line.
 - **The model's sampling phase sat 0.07 UI later than the lane's.** The model's BBPD took its edge
   samples on the summer output, but the lane's edge slicers sample the CTLE output, which leads the
   summer by about 62 ps at the crossings. The pulse deck now saves the CTLE output too, and the
