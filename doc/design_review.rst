@@ -169,15 +169,23 @@ was fixed as the table says, and no requirement was eased.
        ``eye_agreement_pct``. The aperture reaches from 97 ps before the ck0 edge to 39 ps after
        it, and most of the dip over it lies before the edge, where the eye falls with the pulse's
        own slope and the model's eye falls too. ``eye_kick_dip_pct`` is the fall after the edge,
-       where the kickback lands: 4.5% at tt, 2.6% at ss and 2.9% at ff, read from the waveforms of
-       the fresh-clone CI run of 2026-12-20 (schematic), against 15%.
+       where the kickback lands: 5.4% at tt, 3.5% at ss and 2.6% at ff in the fresh-clone CI run
+       at 22:58 UTC on 2026-12-20 (schematic), against 15%. The model reads both summers' decisions
+       and samples edges on the CTLE output; its aperture eye is within 1.7% of the lane's at tt,
+       2.6% at ss and 0.3% at ff in that run.
    * - L5
      - CI took 43 to 48 minutes, and the R7 fault reran the whole tt lane.
      - Misses the 30-minute aim
      - The R7 fault fails the ``deser`` bench's word check; the lane starts from the model with one
        idle run; command benches run their decks in parallel; the channel is a rational fit behind
        a lossless line.
-     - CI prints each bench's wall time (``.ci/walltimes.py``).
+     - CI prints each bench's wall time (``.ci/walltimes.py``). The fresh-clone run at 22:58 UTC
+       on 2026-12-20 took 41 minutes (76 before the cheaper decks) against the 30-minute aim
+       (pending). Its wall times under that load: lane 28 to 32 minutes a corner, ramp 14 to 19,
+       acquire 10 to 11, model 5 to 9, fd_pull 6 to 7, the frequency-detector fault 7; the spec
+       group took 33 minutes and the faults 7 after it. Run alone at tt,
+       the block decks of one command bench now cost 550 to 600 CPU seconds (770 before), a lane
+       about 20 CPU-minutes and a ramp about 22.
    * - L6
      - The VCO bench fed the ring from an ideal 20 uA source with 40 fF on every phase.
      - Blocks the hand-over and the drift rows

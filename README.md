@@ -33,16 +33,16 @@ control voltage from which the transistor lane starts.
 | Row of the specification | Limit | Figure | Corners | Source | Run |
 |---|---|---|---|---|---|
 | 1. PRBS7 errors through the channel | 0 | 0 of 127 checked bits (231 simulated) | tt, ss, ff | schematic | lane |
-| 2. Inner eye at the summer output, worst over the slicer's aperture | at least 100 mV | 312 mV (tt), 428 mV (ss), 258 mV (ff); at the sampling edge 395, 544 and 264 mV | tt, ss, ff | schematic; the row needs the extracted VCO (pending) | lane |
+| 2. Inner eye at the summer output, worst over the slicer's aperture | at least 100 mV | 343 mV (tt), 400 mV (ss), 249 mV (ff); at the sampling edge 392, 531 and 256 mV | tt, ss, ff | schematic; the row needs the extracted VCO (pending) | lane |
 | 3. VCO reach, lowest band's bottom | at most 560 MHz | 391 to 509 MHz | every corner, -40 and 105 C | schematic; the row needs the extracted VCO (pending) | vco |
 | 3. VCO reach, highest band's top | at least 690 MHz | 769 to 1053 MHz | every corner, -40 and 105 C | schematic (as above) | vco |
 | 3. Least overlap of adjacent bands | at least 0 | 92 MHz | every corner, -40 and 105 C | schematic (as above) | vco |
 | 4. Slicer offset sigma, untrimmed | at most 8 mV | 4.55 mV | tt, 30 mismatch samples | schematic | slicer |
 | 5. CTLE boost at 625 MHz over DC | at least 7 dB | 8.4 (ff) to 11.1 dB (ss) | every corner | schematic | ctle |
 | 6. Differential return loss, 50 to 625 MHz | below -12 dB | -20.1 dB (ss) to -28.6 dB (tt) | every corner | schematic | rx_input |
-| 7. Band search and lock from data 10% fast and slow | under 40 us | 18.8 us (tt), 20.1 us (ss), 17.1 us (ff), the worse of +10% and -10% | every corner | model, with the logic in Icarus | acquire |
-| 8. Ramp: errors, bits, band changes, losses of lock | 0, at least 3.75 million, 0, 0 | 0, 3.775 million, 0, 0 at every corner; peak phase error 0.22 (tt), 0.20 (ss), 0.25 UI (ff) | every corner | model estimate, see below | ramp |
-| Model against transistors, eye height | within 20% | 2.5% (ss, row); 10.4% (tt), 1.1% (ff) | ss (the row), tt and ff printed | model and schematic | lane |
+| 7. Band search and lock from data 10% fast and slow | under 40 us | 18.8 us (tt), 20.0 us (ss), 17.1 us (ff), the worse of +10% and -10% | every corner | model, with the logic in Icarus | acquire |
+| 8. Ramp: errors, bits, band changes, losses of lock | 0, at least 3.75 million, 0, 0 | 0, 3.775 million, 0, 0 at every corner; peak phase error 0.30 (tt), 0.31 (ss), 0.33 UI (ff) | every corner | model estimate, see below | ramp |
+| Model against transistors, eye height | within 20% | 2.6% (ss, row); 1.7% (tt), 0.3% (ff) | ss (the row), tt and ff printed | model and schematic | lane |
 | Logic bench: failed cases, cases, cases flagged | 0, at least 4, at least 1 | 0, 12, 2 | no corners | RTL in Icarus around the model | logic |
 | Outputs unknown after reset | 0 | 0 | no corners | RTL in Icarus | logic_reset |
 | Logic routed and timed by the OpenROAD flow (eight rows) | no violation, no negative slack | not built (pending) | | | |
@@ -55,47 +55,54 @@ The project's own rows:
 |---|---|---|---|---|---|
 | Frequency detector pull, data 5% and 20% fast and slow | at least 12.5 net events per 1000 bits, with the right sign | worst of the corners +45.6, +57.0, -41.9, -49.4 | every corner | schematic | fd_pull |
 | Deserialiser words out of place | 0 of 6 | 0 | every corner | schematic | deser |
-| VCO drift from 27 to 105 C | at most 6% | 1.16% (tt), 2.48% (ss), 0.46% (ff) | every corner | schematic | vco_drift |
+| VCO drift from 27 to 105 C | at most 6% | 1.18% (tt), 2.49% (ss), 0.45% (ff) | every corner | schematic | vco_drift |
 | VCO drift, 105 C against -40 C with the supply 5% apart | at most 10% | 3.28% (tt), 4.50% (ss), 6.75% (ff) | every corner | schematic | vco_drift |
 | VCO shift for a 5% supply step | at most 1% | 1.17% (tt), 1.63% (ss), 1.21% (ff) (unmet, pending) | every corner | schematic | vco_drift |
 | Bias current after a 1 us supply ramp | at least 12 uA | 14.0 uA (ss, -40 C) to 29.5 uA | every corner, -40 and 105 C | schematic | bias |
 
 Unless a figure names another run, it comes from the named bench of `signoff run
-signoff/grulock.toml` in a fresh clone on 2026-12-20 (`.ci/run`, started at 17:10 UTC). That run ended `SIGNOFF OPEN` with every row met but the pending ones, caught the three planted faults, and took 76 minutes on 8 cores, against the 30-minute aim (pending); a lane took 41 to 58 minutes a corner under that load. At tt the lane was handed band 3, tap -2 and
-threshold 23 with C1 at 0.788 V, and at ss band 5, tap -2, threshold 26 and 0.858 V; its ring ran
-within 0.08% (tt) and 0.10% (ss) of the model's band curve. At ff it was handed band 1, tap +2 (the
-CTLE under-equalises there) and threshold 21 with C1 at 0.911 V, and ran 0.24% off the curve. The lane also printed no frequency
-detector event over the checked bits, no word layout error and no error sample on a 0 bit at both
-corners, fitted first post-cursors of -9.6 mV at the CTLE and +1.7 mV at the summer at tt (-14.5
-and +3.5 mV at ss), and a recovered-clock time-interval error of 181 ps peak to peak and 43 ps rms
-at tt (130 and 34 ps at ss) against the phase model's 158 and 137 ps of bang-bang dither. The
-eye falls 21% from the sampling edge over the slicer's aperture at tt and ss (2.4% at ff), more than
-the 15% the design review asks for (pending).
+signoff/grulock.toml` in a fresh clone on 2026-12-20 (`.ci/run`, started at 22:58 UTC at commit
+3ec7e57). That run ended `SIGNOFF OPEN` with every row met but the pending ones and caught the
+three planted faults. It took 41 minutes on 8 cores against the 30-minute aim (pending); a lane
+took 28 to 32 minutes a corner under that load. At tt the lane was handed band 3, tap -1 and
+threshold 22 with C1 at 0.788 V, at ss band 5, tap 0, threshold 25 and 0.858 V, and at ff band 1,
+tap +3 (the CTLE under-equalises there), threshold 22 and 0.909 V. Its ring ran within 0.08% (tt),
+0.09% (ss) and 0.05% (ff) of the model's band curve. The lane also printed no frequency detector
+event over the checked bits, no word layout error and no error sample on a 0 bit at any corner,
+fitted first post-cursors of -9.9 mV at the CTLE and -2.5 mV at the summer at tt (-13.5 and -2.5
+mV at ss), and a recovered-clock time-interval error of 156 ps peak to peak and 44 ps rms at tt
+(164 and 38 ps at ss, 114 and 26 ps at ff) against the phase model's 158, 163 and 148 ps of
+bang-bang dither. Over the slicer's aperture the eye falls 12.5% (tt), 24.7% (ss) and 2.6% (ff)
+from the sampling edge, most of it before the edge where the pulse's own slope takes it and the
+model's eye falls too; after the edge, where the kickback lands, it falls 5.4%, 3.5% and 2.6%,
+within the design review's 15%. ck4 comes 43 ps (tt), 49 ps (ss) and 38 ps (ff) early against half
+a period after ck0 (pending).
 
-The ramp is a model estimate over 3.775 million bits with the front end's noise from the corner's
-`.noise` deck (1.08 mV at tt, 1.23 mV at ss, 0.88 mV at ff rms at the summer), 8 ps rms of random jitter on the data edges, and the
-loop's own bang-bang dither. The model's BER estimate uses the same noise and jitter at the phase
+The ramp is a model estimate over 3.775 million bits with the front end's noise from the `.noise`
+deck at each of its temperatures and supplies (1.08 mV at tt, 1.23 mV at ss, 0.88 mV at ff rms at
+the summer at the corner itself), 8 ps rms of random jitter on the data edges, and the loop's own
+bang-bang dither. The model's BER estimate uses the same noise and jitter at the phase
 the loop settles on; it is floored at 1e-30, where the estimate no longer means anything. The
 transistor lane simulates 231 bits at each corner, so it shows no error rate below about 1 in 127;
 it is no BER figure.
 
 ![Summer outputs at tt](doc/eye_tt.png)
 
-The summer outputs of the first lane run at tt (schematic, the unsigned tap at code 16, before the
-signed tap and the kickback fix), folded on the sampling clocks; `python doc/plots.py eye
-RUN_FOLDER doc/eye_tt.png` draws them from a lane run folder.
+The summer outputs of the lane at tt in the fresh-clone run (schematic), folded on the sampling
+clocks, with the slicer's aperture shaded; `python doc/plots.py eye RUN_FOLDER doc/eye_tt.png`
+draws them from a lane run folder.
 
 ![Training on the model at tt](doc/training_tt.png)
 
-Tap, threshold and C1 against time in the model bench at tt (`signoff sim signoff/grulock.toml model
---corner tt`, 2026-12-20; model with the logic in Icarus): the search ends near 16 us, the tap
-trains through zero to -3 and the threshold to code 23, and C1 settles at 0.79 V. `python
-doc/plots.py training RUN_FOLDER doc/training_tt.png` draws it.
+Tap, threshold and C1 against time in the model bench at tt of the fresh-clone run (model with the
+logic in Icarus): lock comes at 15.8 us and Track at 26.1 us, the tap trains to -1 and the
+threshold to code 22, and C1 settles at 0.79 V. `python doc/plots.py training RUN_FOLDER
+doc/training_tt.png` draws it.
 
 ![Model bathtub at tt](doc/bathtub_tt.png)
 
-The model's bathtub at tt from the same run's parameters, with the trained tap: 668 ps open at 1e-12
-with the front end's noise alone, 489 ps with 8 ps rms of random jitter and the loop's 153 ps of
+The model's bathtub at tt from the same run's parameters, with the trained tap: 664 ps open at 1e-12
+with the front end's noise alone, 476 ps with 8 ps rms of random jitter and the loop's 158 ps of
 dither. It is an estimate of the model's, not a measured error rate.
 
 "Schematic" means the transistor netlists with junction areas and estimated wire loads, simulated

@@ -28,8 +28,9 @@ rate before the checked bits. Started half a UI off, the loop is still pulling d
 settling bits, and the 127 checked bits carry no error. Neither case proves a low error rate: each
 checks 127 bits.
 
-Both ran before the error slicer's dummy was added on the odd side and before the model took its
-edge samples on the CTLE output (commit 9113cd8), and they have not been run again since.
+Both ran before the model took its edge samples on the CTLE output (commit 9113cd8) and before the
+bench held the tap at -1 code until the data arrive (commit 3ec7e57 holds both), and they have not
+been run again since.
 
 ## R3: the supply step's edge
 

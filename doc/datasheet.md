@@ -17,38 +17,47 @@ clone on 2026-12-20.
 The lane starts from the band, codes and C1 voltage that the logic found on the model at the same
 corner, and simulates 231 bits: the channel's flight, 64 settling bits, 127 checked bits and the
 deserialiser's latency. The error count says nothing about rates below about 1 in 127. Figures from
-the fresh-clone `signoff run` of 2026-12-20 (schematic).
+the fresh-clone `signoff run` of 2026-12-20 at 22:58 UTC (schematic).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | PRBS7 errors, checked bits | 0 of 127 | 0 of 127 | 0 of 127 |
-| Inner eye at the summer outputs, at the sampling edge (even, odd) | 395 mV, 398 mV | 551 mV, 544 mV | 264 mV, 271 mV |
-| Inner eye, worst over the slicer's aperture | 312 mV | 428 mV | 258 mV |
-| Model's noiseless eye over the aperture, at the lane's phase and tap | 344 mV | 439 mV | 255 mV |
-| Cursors at the CTLE output: main, first and second post-cursor | 229, -9.6, +5.0 mV | 299, -14.5, +0.5 mV | 177, +5.2, +9.9 mV |
-| Cursors at the summer output with the tap | 233, +1.7, +4.3 mV | 312, +3.5, -1.2 mV | 166, +1.2, +9.2 mV |
-| Start handed over: band, tap, threshold, C1 | 3, -2, 23, 0.788 V | 5, -2, 26, 0.858 V | 1, +2, 21, 0.911 V |
-| Ring at the start, model's band curve there, ring while checking | 624.42, 624.92, 625.22 MHz | 624.34, 624.97, 624.82 MHz | 626.51, 625.02, 624.86 MHz |
-| Sampling phase against the summer's peak: lane, model | -0.19 UI, -0.11 UI | -0.14 UI, -0.06 UI | -0.12 UI, -0.10 UI |
-| Recovered clock's time-interval error, peak to peak and rms | 181 ps, 43 ps | 130 ps, 34 ps | 143 ps, 39 ps |
-| Model's bang-bang dither, peak to peak | 158 ps | 137 ps | 134 ps |
-| BBPD up and down over the last 16 settling bits | 5.0 UI, 2.7 UI | 3.9 UI, 3.8 UI | 2.5 UI, 4.9 UI |
+| Inner eye at the summer outputs, at the sampling edge (even, odd) | 392 mV, 411 mV | 550 mV, 531 mV | 256 mV, 268 mV |
+| Inner eye, worst over the slicer's aperture | 343 mV | 400 mV | 249 mV |
+| Fall of the eye after the sampling edge, within the aperture | 5.4% | 3.5% | 2.6% |
+| Model's noiseless eye over the aperture, at the lane's phase and tap | 349 mV | 410 mV | 249 mV |
+| Cursors at the CTLE output: main, first and second post-cursor | 230, -9.9, +4.9 mV | 298, -13.5, +0.2 mV | 177, +5.2, +10.0 mV |
+| Cursors at the summer output with the tap | 234, -2.5, +4.2 mV | 310, -2.5, -1.2 mV | 166, -1.4, +9.3 mV |
+| Start handed over: band, tap, threshold, C1 | 3, -1, 22, 0.788 V | 5, 0, 25, 0.858 V | 1, +3, 22, 0.909 V |
+| Ring at the start, model's band curve there, ring while checking | 624.45, 624.92, 624.71 MHz | 624.31, 624.89, 624.96 MHz | 624.58, 624.90, 625.05 MHz |
+| Sampling phase against the summer's peak: lane, model | -0.17 UI, -0.19 UI | -0.16 UI, -0.15 UI | -0.14 UI, -0.17 UI |
+| ck4 against half a period after ck0 | -43 ps | -49 ps | -38 ps |
+| Recovered clock's time-interval error, peak to peak and rms | 156 ps, 44 ps | 164 ps, 38 ps | 114 ps, 26 ps |
+| Model's bang-bang dither, peak to peak | 158 ps | 163 ps | 148 ps |
+| BBPD up and down over the last 16 settling bits | 3.6 UI, 4.0 UI | 3.9 UI, 3.9 UI | 4.0 UI, 3.6 UI |
 | Frequency detector events while checking | 0 | 0 | 0 |
 | Word layout errors, error samples on a 0 bit | 0, 0 | 0, 0 | 0, 0 |
 | Energy per bit over the checked bits | 14.2 pJ | 12.7 pJ | 16.3 pJ |
 
+Until the data reach the pads the bench holds the tap at -1 code: on a silent line the schematic's
+perfectly matched slicers decide on numerical noise, and with a zero or positive tap the DFE rings
+and the BBPD pumps C1.
+
 ## Model
 
 The model's figures at each corner come from its own block decks at that corner (the `acquire`,
-`model` and `ramp` benches of the same fresh-clone run). The ramp and the BER are estimates with the front end's noise from the corner's `.noise`
-deck, 8 ps rms of random jitter on the data edges and the loop's own dither.
+`model` and `ramp` benches of the same fresh-clone run). The ramp and the BER are estimates with
+the front end's noise from the `.noise` deck (at each of the ramp's temperatures and supplies for
+the ramp), 8 ps rms of random jitter on the data edges and the loop's own dither. The ramp blends
+pulse responses, tap and threshold steps, noise and pump currents taken at -40, 27 and 105 C and
+at +-5% supply, and band curves over that grid.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Lock from data 10% fast, 10% slow | 16.0 us, 18.8 us | 7.6 us, 20.1 us | 14.8 us, 17.1 us |
-| Trained tap, threshold and their room to the ends (model bench) | -2, 23; 61, 23 and 40 | -2, 26; 61, 26 and 37 | +2, 21; 61, 21 and 42 |
+| Lock from data 10% fast, 10% slow | 16.0 us, 18.8 us | 7.6 us, 20.0 us | 14.8 us, 17.1 us |
+| Trained tap, threshold and their room to the ends (model bench) | -1, 22; 62, 22 and 41 | 0, 25; 63, 25 and 38 | +3, 22; 60, 22 and 41 |
 | Ramp: errors over checked bits, band changes, losses of lock | 0 of 3.775 million, 0, 0 | 0 of 3.775 million, 0, 0 | 0 of 3.775 million, 0, 0 |
-| Ramp: peak phase error | 0.22 UI | 0.20 UI | 0.25 UI |
+| Ramp: peak phase error | 0.30 UI | 0.31 UI | 0.33 UI |
 | Front-end noise at the summer | 1.08 mV | 1.23 mV | 0.88 mV |
 | BER estimate at the loop's phase | below 1e-30 (floored) | below 1e-30 (floored) | below 1e-30 (floored) |
 
