@@ -184,8 +184,9 @@ was fixed as the table says, and no requirement was eased.
        (pending). Its wall times under that load: lane 28 to 32 minutes a corner, ramp 14 to 19,
        acquire 10 to 11, model 5 to 9, fd_pull 6 to 7, the frequency-detector fault 7; the spec
        group took 33 minutes and the faults 7 after it. Run alone at tt,
-       the block decks of one command bench now cost 550 to 600 CPU seconds (770 before), a lane
-       about 20 CPU-minutes and a ramp about 22.
+       the block decks of one command bench now cost 550 to 600 CPU seconds (770 before) and a
+       lane about 20 CPU-minutes; a ramp took about 22 before it took its code steps and currents
+       at each condition, which add 3 to 4 CPU-minutes.
    * - L6
      - The VCO bench fed the ring from an ideal 20 uA source with 40 fF on every phase.
      - Blocks the hand-over and the drift rows
