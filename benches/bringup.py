@@ -30,12 +30,14 @@ def run_folder(name):
     return folder
 
 
-def corner_params(folder, aperture=True):
+def corner_params(folder, aperture=True, critical=False):
     """The block decks at the bench's corner; returns the parameters and their JSON file. Benches
-    that read no eye leave the slicer's aperture out."""
+    that read no eye leave the slicer's aperture out; only the bench on the critical path (the
+    lane) runs them at full priority."""
     name, temp_c, vdd = corner()
     report = {}
-    params = decks.measure(folder / "decks", name, temp_c, vdd, aperture=aperture, report=report)
+    params = decks.measure(folder / "decks", name, temp_c, vdd, aperture=aperture, report=report,
+                           critical=critical)
     path = folder / "params.json"
     params.to_json(path)
     cpu = report["cpu_s"]

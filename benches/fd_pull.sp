@@ -52,39 +52,20 @@ Cdn fdn 0 20f
 
 * counting needs no tight timing
 .options reltol=3e-3
+* the error as a vector for the run's length
+.csparam rate_error={err}
 
 .control
 * Each event holds its output high for one 1.6 ns clock period, so the pulse area counts them.
-* The first 6 ns are skipped for the start-up state. Two PRBS7 periods a run keep the four
-* runs near 4 CPU minutes; 1250 bits would take about 15.
-let errs = vector(4)
-let errs[0] = 0.05
-let errs[1] = -0.05
-let errs[2] = 0.2
-let errs[3] = -0.2
-let net = vector(4)
+* The first 6 ns are skipped for the start-up state. Two PRBS7 periods a run take about 1.5 CPU
+* minutes; 1250 bits would take about 4. Each error is its own run (the rows' at = {err = ...}),
+* so the four run side by side.
 let nbits = 254
-let k = 0
-while k lt 4
-  let e = errs[k]
-  alterparam err = $&e
-  reset
-  let tstop = 6e-9 + nbits/(1.25e9*(1 + e))
-  tran 50p $&tstop 6n
-  meas tran area_up integ v(fup) > /dev/null
-  meas tran area_dn integ v(fdn) > /dev/null
-  let net[k] = 1000*(area_up - area_dn)/(vecmax(v(vdd))*1.6e-9)/nbits
-  destroy all
-  let k = k + 1
-end
-
-let net_up_per_kbit_p05 = net[0]
-let net_up_per_kbit_m05 = net[1]
-let net_up_per_kbit_p20 = net[2]
-let net_up_per_kbit_m20 = net[3]
-print net_up_per_kbit_p05
-print net_up_per_kbit_m05
-print net_up_per_kbit_p20
-print net_up_per_kbit_m20
+let tstop = 6e-9 + nbits/(1.25e9*(1 + rate_error))
+tran 50p $&tstop 6n
+meas tran area_up integ v(fup) > /dev/null
+meas tran area_dn integ v(fdn) > /dev/null
+let net_up_per_kbit = 1000*(area_up - area_dn)/(vecmax(v(vdd))*1.6e-9)/nbits
+print net_up_per_kbit
 .endc
 .end

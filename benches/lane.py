@@ -151,7 +151,7 @@ def main():
     # the logic's start on the model at this corner
     model_folder = folder / "model"
     model_folder.mkdir(exist_ok=True)
-    params, params_json = bringup.corner_params(model_folder)
+    params, params_json = bringup.corner_params(model_folder, critical=True)
     record = bringup.closed_loop({"train": train.SCENARIO}, params_json, model_folder)["train"]
     if record["track_time_us"] is None:
         raise ValueError("the logic never reached Track on the model, so there is no start to hand over")

@@ -3,6 +3,7 @@
 import concurrent.futures
 import dataclasses
 import math
+import os
 import re
 import resource
 import time
@@ -114,7 +115,16 @@ FD_SKIP = 6e-9
 DQFD_STEP = 50e-12
 DQFD_FINE = 25e-12
 DQFD_REACH = 40
+# The scan starts at the edge of the detector's budget (silent for data edges within +-300 ps of the
+# lock point, architecture, Budgets), where the window's edges lay 25 to 100 ps further out at every
+# corner; a start that fires walks in. A start beyond the firing band would read an edge about a UI
+# out, and the loop model's check of the window (under one UI) refuses that.
+DQFD_START = 300e-12
 DBUF_CROSSINGS = (2, 3)  # a rising and a falling edge of the dqfd bench's pattern
+
+# Under CI every bench runs at once, and the transistor lane's single ngspice run sets the critical
+# path: the block decks of the other benches run at this niceness and yield their cores to it.
+DECK_NICE = 10
 
 
 class DeckError(ValueError):
@@ -943,13 +953,14 @@ def task_fd_pull(folder, temp_c, vdd, error):
 
 
 def task_dqfd_side(folder, temp_c, vdd, side):
-    """Steps the data edges out from the lock point in DQFD_STEP until either output fires, then
-    halves the last step down to DQFD_FINE, so the edge is found as a DQFD_FINE scan from the last
-    silent step would find it."""
+    """Steps the data edges in DQFD_STEP from DQFD_START, outward while the DQFD stays silent or
+    inward while either output fires, then halves the last step down to DQFD_FINE, so the edge is
+    found as a DQFD_FINE scan from the lock point would find it."""
     sign = -1 if side == "low" else 1
     offsets, fired, cpu = [], [], {}
 
-    def fires(offset):
+    def fires(k):
+        offset = sign * k * DQFD_STEP
         name = f"dqfd_{side}_{abs(offset) * 1e12:03.0f}"
         log, seconds = _run(folder, name, dqfd_deck(temp_c, vdd, offset), temp_c)
         cpu[name] = seconds
@@ -958,26 +969,29 @@ def task_dqfd_side(folder, temp_c, vdd, side):
         fired.append(v["peak_up"] + v["peak_dn"] > vdd / 2)
         return fired[-1]
 
-    # the low side's first run is the lock point itself, and the measurement stops there if it fires
-    k = 0 if side == "low" else 1
-    while True:
-        if k > DQFD_REACH:
-            raise DeckError(f"the DQFD stays silent out to {sign * DQFD_REACH * DQFD_STEP * 1e12:.0f} ps")
-        offset = sign * k * DQFD_STEP
-        if fires(offset):
-            break
-        k += 1
-    if k > 0:
-        silent, loud = sign * (k - 1) * DQFD_STEP, offset
-        while abs(loud - silent) > DQFD_FINE * 1.001:
-            middle = 0.5 * (silent + loud)
-            if fires(middle):
-                loud = middle
-            else:
-                silent = middle
-    if side == "high":
-        offsets.append(0.0)
-        fired.append(False)
+    k = round(DQFD_START / DQFD_STEP)
+    if fires(k):
+        while True:
+            k -= 1
+            if k < 0:
+                raise DeckError("the DQFD fires at the lock point")
+            if not fires(k):
+                break
+        silent, loud = sign * k * DQFD_STEP, sign * (k + 1) * DQFD_STEP
+    else:
+        while True:
+            k += 1
+            if k > DQFD_REACH:
+                raise DeckError(f"the DQFD stays silent out to {sign * DQFD_REACH * DQFD_STEP * 1e12:.0f} ps")
+            if fires(k):
+                break
+        silent, loud = sign * (k - 1) * DQFD_STEP, sign * k * DQFD_STEP
+    while abs(loud - silent) > DQFD_FINE * 1.001:
+        middle = 0.5 * (silent + loud)
+        if fires(middle / (sign * DQFD_STEP)):
+            loud = middle
+        else:
+            silent = middle
     return {f"fd_edge_{side}_s": window_edge(offsets, fired)}, cpu
 
 
@@ -1025,9 +1039,20 @@ def band_conditions(temp_c, vdd, ramp=False):
     return [(t, v) for t in sorted({t for t, _ in both}) for v in sorted({v for _, v in both})]
 
 
-def measure_blocks(folder, temp_c, vdd, workers=None, bands=True, aperture=True):
+def _yield_cores():
+    os.nice(DECK_NICE)
+
+
+def deck_pool(workers=None, critical=False):
+    """A pool of deck workers (4 by default), at DECK_NICE unless critical."""
+    return concurrent.futures.ProcessPoolExecutor(max_workers=workers or 4,
+                                                  initializer=None if critical else _yield_cores)
+
+
+def measure_blocks(folder, temp_c, vdd, workers=None, bands=True, aperture=True, critical=False):
     """Every block deck, one ngspice process each, in a pool of workers (4 by default). The
-    aperture decks run only where an eye is read over the slicer's aperture.
+    aperture decks run only where an eye is read over the slicer's aperture. Unless critical, the
+    decks run at DECK_NICE.
 
     Returns (figures, pulse responses, FD pull table, band curves of each condition or none,
     diagnostics); any failed deck raises.
@@ -1050,7 +1075,7 @@ def measure_blocks(folder, temp_c, vdd, workers=None, bands=True, aperture=True)
               if aperture or task is not task_aperture]
     figures, pulses, pull, parts = {}, [], {}, []
     diagnostics = {"cpu_s": {}, "ck0_minus_peak_s": {}, "peak_delay_s": {}, "summer_lag_s": {}}
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers or 4) as pool:
+    with deck_pool(workers, critical) as pool:
         futures = [pool.submit(fn, *args) for fn, args in tasks]
         try:
             for future in futures:
@@ -1092,7 +1117,7 @@ SOURCES = {
     "preset_v": "cp_pump: C1 with vc_preset high and Vctrl free",
     "bands": "vco/: model.vco_decks.band_curves, one deck a temperature and supply",
     "fd_pull_per_kbit": "fd_pull_<error>: benches/fd_pull.sp at one error each, 127 bits",
-    "fd_window_s": "dqfd_<side>_<ps>: benches/dqfd.sp, data edges stepped out from ck2",
+    "fd_window_s": "dqfd_<side>_<ps>: benches/dqfd.sp, data edges stepped from +-300 ps of ck2 to the first that fires",
     "dbuf_delay_s": "dbuf: benches/dqfd.sp at the lock point, mean of a rising and a falling edge",
     "aperture_s": "aperture_late, aperture_early: the slicer_timing bench's stepped input on +-16 mV",
     "summer_peak_delay_s": "pulse_<condition>: the even summer's peak less the lone bit's start at the transmitter",
@@ -1100,14 +1125,15 @@ SOURCES = {
 }
 
 
-def measure(folder, corner, temp_c, vdd, workers=None, report=None, aperture=True):
+def measure(folder, corner, temp_c, vdd, workers=None, report=None, aperture=True, critical=False):
     """Lane parameters at the corner from its block decks and band curves; without aperture, the
     slicer's aperture is left unmeasured (None).
 
     report, when given, is filled with the figures that LaneParams does not hold (pump spreads,
     tap step of each sign, the ck0 edge against the pulse peak, CPU seconds a deck, wall time).
     """
-    figures, pulses, pull, parts, diagnostics = measure_blocks(folder, temp_c, vdd, workers, aperture=aperture)
+    figures, pulses, pull, parts, diagnostics = measure_blocks(folder, temp_c, vdd, workers, aperture=aperture,
+                                                               critical=critical)
     params = LaneParams(
         corner=corner, temp_c=float(temp_c), vdd_v=float(vdd), pulse=pulses,
         tap_step_v=figures["tap_step_v"], thr_step_v=figures["thr_step_v"], thr_zero_v=figures["thr_zero_v"],
@@ -1206,7 +1232,7 @@ def ramp_params(folder, params, band, workers=None, report=None):
     pulses, parts = list(params.pulse), [own_band_curve(params.bands, band)]
     found = {c: {} for c in others}
     cpu, cpu_by_kind = {}, {}
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers or 4) as pool:
+    with deck_pool(workers) as pool:
         futures = [pool.submit(fn, *args) for _, _, fn, args in tasks]
         try:
             for (kind, condition, _, _), future in zip(tasks, futures):

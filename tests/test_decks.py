@@ -1,3 +1,4 @@
+import os
 import re
 from pathlib import Path
 
@@ -614,6 +615,25 @@ def test_dqfd_window_scan_finds_the_fine_edge_both_sides(monkeypatch, low, high,
     assert out["fd_edge_high_s"] == pytest.approx(edge_high * ps)
 
 
+def test_dqfd_window_scan_walks_in_from_a_start_that_fires(monkeypatch):
+    ps = 1e-12
+    seen = []
+    _fake_dqfd(monkeypatch, -180 * ps, 1.0, seen)
+    out, _ = decks.task_dqfd_side("unused", 27.0, 1.8, "low")
+    assert out["fd_edge_low_s"] == pytest.approx(-175 * ps)
+    assert [round(o / ps) for o in seen] == [-300, -250, -200, -150, -175]
+
+
+def test_dqfd_window_scan_starts_at_the_budget(monkeypatch):
+    # the tt window: the low side takes 4 decks and the high side 3, none inside +-300 ps
+    ps = 1e-12
+    seen = []
+    _fake_dqfd(monkeypatch, -390 * ps, 335 * ps, seen)
+    decks.task_dqfd_side("unused", 27.0, 1.8, "low")
+    decks.task_dqfd_side("unused", 27.0, 1.8, "high")
+    assert [round(o / ps) for o in seen] == [-300, -350, -400, -375, 300, 350, 325]
+
+
 def test_dqfd_window_scan_finds_a_narrow_firing_band(monkeypatch):
     # the detector fires only from -430 to -370 ps and falls silent beyond, as at ss
     ps = 1e-12
@@ -818,3 +838,13 @@ def test_threshold_round_reruns_over_twice_the_window_once(monkeypatch):
     monkeypatch.setattr(decks, "read_threshold_round", wide_fails)
     with pytest.raises(DeckError):
         decks.task_threshold(Path("unused"), 27.0, 1.8)
+
+
+def _niceness():
+    return os.nice(0)
+
+
+@pytest.mark.parametrize("critical, more", [(False, decks.DECK_NICE), (True, 0)])
+def test_deck_pool_yields_unless_critical(critical, more):
+    with decks.deck_pool(1, critical) as pool:
+        assert pool.submit(_niceness).result() == min(19, os.nice(0) + more)
