@@ -36,6 +36,9 @@ Xdut din ck1 ck2 ck3 ck4 fup fdn vdd vss dqfd
 Cup fup 0 20f
 Cdn fdn 0 20f
 
+* KLU as in the fd_pull bench
+.options klu
+
 .control
 * dbuf delay at the lock point, CTLE-side crossing to din at mid-rail
 let delay = vector(2)

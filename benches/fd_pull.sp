@@ -50,8 +50,8 @@ Xdut din ck1 ck2 ck3 ck4 fup fdn vdd vss dqfd
 Cup fup 0 20f
 Cdn fdn 0 20f
 
-* counting needs no tight timing
-.options reltol=3e-3
+* counting needs no tight timing; KLU took 9% off a run at tt
+.options reltol=3e-3 klu
 * the error as a vector for the run's length
 .csparam rate_error={err}
 

@@ -949,7 +949,10 @@ def task_fd_pull(folder, temp_c, vdd, error):
     name = f"fd_pull_{'p' if error > 0 else 'm'}{abs(error) * 100:02.0f}"
     log, cpu = _run(folder, name, fd_pull_deck(temp_c, vdd, error), temp_c)
     v = read_printed(log, ["area_up", "area_dn"])
-    return {"fd_pull": (error, fd_pull_per_kbit(v["area_up"], v["area_dn"], vdd, FD_BITS))}, {name: cpu}
+    pull = fd_pull_per_kbit(v["area_up"], v["area_dn"], vdd, FD_BITS)
+    if pull * error <= 0:
+        raise DeckError(f"the DQFD pulls {pull:+.1f} events/kbit with data {error:+.0%} off: away from lock")
+    return {"fd_pull": (error, pull)}, {name: cpu}
 
 
 def task_dqfd_side(folder, temp_c, vdd, side):
@@ -1078,8 +1081,12 @@ def measure_blocks(folder, temp_c, vdd, workers=None, bands=True, aperture=True,
     with deck_pool(workers, critical) as pool:
         futures = [pool.submit(fn, *args) for fn, args in tasks]
         try:
-            for future in futures:
-                out, seconds = future.result()
+            # a failed deck raises as soon as it ends; the results are then read in task order
+            order = {future: k for k, future in enumerate(futures)}
+            results = [None] * len(futures)
+            for future in concurrent.futures.as_completed(futures):
+                results[order[future]] = future.result()
+            for out, seconds in results:
                 diagnostics["cpu_s"].update(seconds)
                 if "pulse" in out:
                     pulses.append(out["pulse"])
