@@ -215,6 +215,14 @@ block benches at tt unless the entry says otherwise.
   summer by about 62 ps at the crossings. The pulse deck now saves the CTLE output too, and the
   model samples edges that far ahead. Reading the lag between the pulses' peaks (89 ps) overshot by
   0.04 UI, since the summer's pulse is wider; the lag is read at half height.
+- **A coarser time step for the lane's transistor run moved its eye by up to 12%.** Run alone, the
+  tt lane of the fresh-clone CI run at commit 3ec7e57 took 543 CPU-s with its 20 ps maximum step
+  (21 minutes of wall time under CI's load). The same deck with a 40 ps step took 483 s, with 60 ps
+  502 s, and with 40 ps and reltol 2e-3 352 s; but the eye over the aperture fell from 343 mV to
+  307, 322 and 302 mV, and the model agreed within 11.5, 7.7 and 12.8% against 1.7% (schematic,
+  127 checked bits, 0 errors in each). The bang-bang loop's dither took another path each time.
+  The step stays at 20 ps; the lane's wall time under load is taken instead by running the other
+  benches' block decks at a lower priority.
 
 ## vco, tuning path
 
@@ -251,6 +259,12 @@ block benches at tt unless the entry says otherwise.
   and the band curves (280 s). The frequency-detector decks now run 127 bits, and the ramp measures
   band curves for the trained band only at its eight other conditions, scaling the other bands by
   its drift. The decks still cost about 12 CPU-minutes a bench and corner.
+- **The DQFD window scan still cost a third of a deck set**: 18 decks a corner stepping out from
+  the lock point in 50 ps, where every deck inside the detector's budget of +-300 ps stayed silent.
+  The scan now starts at +-300 ps and walks in if that fires (7 to 9 decks at tt, ss and ff, the
+  same windows), and the dqfd and fd_pull benches, whose decks the model's share, now use KLU: the
+  scan's decks ran 40% faster. At ss the high edge moved from 325 to 300 ps with KLU, where the
+  deck at 325 ps fired both outputs at once: the decision there sits on the boundary.
 - **The error slicer's threshold search lost its trip point.** With the wider threshold DAC, code 48
   lay beyond the search's 450 mV, and at 500 mV and more the trip came and went between rounds. A
   third round of 0.5 mV steps then also lost codes at 330 mV: the trip moves by several mV with the
