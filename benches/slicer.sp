@@ -21,7 +21,10 @@ Cq q 0 20f
 Cqb qb 0 20f
 
 .control
-tran 2p 164n
+* A 10 ps step holds every offset within 0.03 mV of a 2 ps step (30 mismatch samples at tt, sigma
+* 4.55 mV) in a third of the time. At 15, 20, 30 and 50 ps one sample moved by a whole 0.8 mV
+* ramp step.
+tran 10p 164n
 set wr_singlescale
 wrdata slicer_tran.txt v(inp)-v(inn) v(clk) v(q)
 .endc

@@ -1,6 +1,4 @@
 * vco: band curves over vctrl, fed by the bias block, with the lane's clock loads
-.param vc=0.9 b0=0 b1=0 b2=0
-
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
@@ -14,10 +12,10 @@ XLib_dbuf ib_dbuf ib_dbuf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.5
 XLib_cp ib_cp ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * loop filter node and static band code
-Vctrl vctrl 0 {vc}
-Vb0 band0 0 {b0*vdd}
-Vb1 band1 0 {b1*vdd}
-Vb2 band2 0 {b2*vdd}
+Vctrl vctrl 0 0.9
+Vb0 band0 0 0
+Vb1 band1 0 0
+Vb2 band2 0 0
 
 Xvco vctrl band0 band1 band2 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ib_vco vdd vss vco
 
@@ -42,39 +40,56 @@ Cw_ck7 ck7 vss 5f
 * near 1 uA, and ngspice's operating point lands there.
 .ic v(xvco.a1)={vdd} v(xvco.b1)={vdd-0.5} v(xbias.kick)=0
 .save v(ck0) v(ck4) i(vdd)
+.options klu
 
 .control
 set wr_singlescale
-foreach b2 0 1
-  foreach b1 0 1
-    foreach b0 0 1
-      alterparam b0=$b0
-      alterparam b1=$b1
-      alterparam b2=$b2
-      reset
-      let band = 4*$b2 + 2*$b1 + $b0
-      set bs = "$&band"
-      * the rows need each band's ends, and the middle gives the holding band
-      foreach mv 450 900 1350
-        let vcv = $mv/1000
-        alter vctrl dc = $&vcv
-        * 4 ns start-up, then at least 10 periods at 85% of the expected tt rate
-        let fguess = 0.85e6*(425 + 30*$bs)*(1 + 0.5*(vcv - 0.45))
-        let tstop = 4e-9 + 10.5/fguess
+* band code high level
+let vhigh = @vdd[dc]
+set vhigh = "$&vhigh"
+
+* From the kick the first periods run short (15%, then 1%), and at ss and -40 C the low control
+* voltage runs up to 0.1% fast for some 20 periods while the reference settles. We read one period
+* from the fourth rising edge. Against the mean over the last 70% of 4 ns plus 10.5 periods, at
+* tt, ss and ff at -40 and 105 C, every band point came within 0.11%, every printed frequency
+* within 0.08% and the supply current within 0.5%, in 0.4 of the run time.
+* A run stops 0.2 ns after the fifth rising edge of a slower run: band 0 at 0.45 V after a run
+* sized for 340 MHz (ss at -40 C runs at 391 MHz), band 0 at a higher control voltage after the
+* voltage below, and every other band after the band below. Plots change with every run, so times
+* ride in shell variables.
+set tzero = 17.6e-9
+
+* the rows need each band's ends, and the middle gives the holding band
+foreach mv 450 900 1350
+  let vcv = $mv/1000
+  alter vctrl dc = $&vcv
+  set tlast = $tzero
+  foreach b2 0 1
+    foreach b1 0 1
+      foreach b0 0 1
+        alter vb0 dc = $b0*$vhigh
+        alter vb1 dc = $b1*$vhigh
+        alter vb2 dc = $b2*$vhigh
+        let band = 4*$b2 + 2*$b1 + $b0
+        set bs = "$&band"
+        let tstop = $tlast + 0.2e-9
         tran 20p $&tstop
         wrdata vco_b{$bs}_v{$mv}.txt v(ck0) v(ck4)
+        meas tran e_first when v(ck0)=0.9 rise=4 > meas.log
+        meas tran e_last when v(ck0)=0.9 rise=5 > meas.log
+        let period = e_last - e_first
+        set tlast = "$&e_last"
+        if $bs = 0
+          set tzero = "$&e_last"
+        end
         if $bs = 0 & $mv = 450
-          meas tran t_first when v(ck0)=0.9 td=4n rise=1 > meas.log
-          meas tran t_last when v(ck0)=0.9 td=4n rise=9 > meas.log
-          let f_lo = 8/(t_last - t_first)/1e6
+          let f_lo = 1/period/1e6
           set f_lo = "$&f_lo"
         end
         if $bs = 7 & $mv = 1350
-          meas tran t_first when v(ck0)=0.9 td=4n rise=1 > meas.log
-          meas tran t_last when v(ck0)=0.9 td=4n rise=9 > meas.log
-          let f_hi = 8/(t_last - t_first)/1e6
+          let f_hi = 1/period/1e6
           set f_hi = "$&f_hi"
-          meas tran i_avg avg i(vdd) from=4n to=$&tstop > meas.log
+          meas tran i_avg avg i(vdd) from=$&e_first to=$&e_last > meas.log
           let idd = -i_avg*1000
           set idd = "$&idd"
         end
@@ -82,7 +97,6 @@ foreach b2 0 1
     end
   end
 end
-* plots change with every run, so the figures ride in shell variables
 let f_b0_lo_mhz = $f_lo
 let f_b7_hi_mhz = $f_hi
 let idd_ma = $idd

@@ -201,15 +201,17 @@ def vco_figures(freqs, band_lo=560.0, band_hi=690.0, targets=(562.5, 687.5), mid
     return fig
 
 
-def read_vco_folder(folder, reader):
-    """Ring frequency of every vco_b<B>_v<MV>.txt in folder; reader(path) gives (t, ck0)."""
+def read_vco_folder(folder, frequency):
+    """Ring frequency of every vco_b<B>_v<MV>.txt in folder, as frequency(path) reads it."""
     freqs = {}
     for path in sorted(Path(folder).glob("vco_b*_v*.txt")):
         m = VCO_FILE.search(path.name)
         if not m:
-            continue
-        t, v = reader(path)
-        freqs[(int(m.group(1)), int(m.group(2)) / 1000)] = ring_frequency(t, v, start=t[0] + 0.3 * (t[-1] - t[0]))
+            raise ValueError(f"{path.name} names no band and control voltage")
+        try:
+            freqs[(int(m.group(1)), int(m.group(2)) / 1000)] = frequency(path)
+        except ValueError as exc:
+            raise ValueError(f"{path.name}: {exc}") from None
     if not freqs:
         raise ValueError(f"no vco_b*_v*.txt files in {folder}")
     return freqs

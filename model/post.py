@@ -30,12 +30,20 @@ def slicer(folder):
     return {"offset_mv": offset * 1e3}
 
 
-def vco(folder):
-    def reader(path):
-        t, cols = read_wrdata(path, 2)
-        return t, cols[:, 0]
+def settled_frequency(t, v):
+    """Ring frequency from the fourth rising edge on, over at least one period."""
+    edges = measure.crossings(t, v, measure.mid_level(v))
+    if len(edges) < 4:
+        raise ValueError(f"{len(edges)} rising edges, need at least 4")
+    return measure.ring_frequency(t, v, start=0.5 * (edges[2] + edges[3]), min_periods=1)
 
-    return measure.vco_figures(measure.read_vco_folder(folder, reader))
+
+def vco(folder):
+    def frequency(path):
+        t, cols = read_wrdata(path, 2)
+        return settled_frequency(t, cols[:, 0])
+
+    return measure.vco_figures(measure.read_vco_folder(folder, frequency))
 
 
 BENCHES = {"ctle": ctle, "rx_input": rx_input, "slicer": slicer, "vco": vco}
