@@ -111,6 +111,11 @@ block benches at tt unless the entry says otherwise.
 - **Clocked varactors driven from a local buffer took the dip only from 30% to 21%.** Their clock
   rose 100 ps after the tail had fallen. Even on clk itself they had to match the input pair in
   size to reach 9%, which adds 50 fF to the clock and gains nothing in offset or speed.
+- **A slicer bench with a maximum step above 10 ps moved one of the 30 mismatch samples by a whole
+  0.8 mV ramp step** (samples 22, 10, 18 and 22 at 15, 20, 30 and 50 ps, at tt). At 10 ps every
+  sample stayed within 0.03 mV of the 2 ps bench and the sigma within 0.1% (4.542 against 4.547 mV),
+  in a third of the CPU, so the bench now steps at 10 ps; 1 and 5 ps gave the three sensitive
+  samples the same offsets as 2 ps. The step is proven on those 30 fixed seeds only.
 
 ## vco
 
@@ -129,6 +134,12 @@ block benches at tt unless the entry says otherwise.
   capacitance now loads the nodes.
 - **The VCO's frequency followed a Vctrl step with a 45 ns time constant.** Found by the cp_pulse
   bench (0.19% frequency step for 60 mV, against about 3.5%). See the vco entry that follows it.
+- **The vco row bench spent 55 to 84 CPU-s a run on 4 ns of start-up and 10.5 periods a point.**
+  It now reads one period from the fourth rising edge after the kick, with KLU, each run sized from
+  the run before it: every band point within 0.11% of the old reading at tt, ss and ff at -40 and
+  105 C, every printed frequency within 0.08% and the supply current within 0.5%, at 0.4 of the
+  CPU. Two periods held 0.096% but cost 0.56; cheaper operating points (noopiter, gminsteps) helped
+  at ss and -40 C only and cost more elsewhere.
 
 ## cp and bbpd
 
