@@ -98,8 +98,8 @@ was fixed as the table says, and no requirement was eased.
      - Built: the ``fd_pull`` bench prints the net up events per 1000 bits at +-5% and +-20%,
        and the rows fd_pull_up_5pct, fd_pull_up_20pct, fd_pull_down_5pct and fd_pull_down_20pct of
        the project's own configuration hold them to 12.5 with the right sign at every corner.
-       The model takes its pull from the same decks and refuses a pull away from lock, so the
-       fault ``tests/faults/dqfd_outputs_swapped.patch`` must fail lock_time.
+       The model takes its pull from the same decks, and the fault
+       ``tests/faults/dqfd_outputs_swapped.patch`` must fail lock_time.
    * - S2
      - The ramp moved the ring with temperature but held the signal path, so a frozen LMS would
        pass.

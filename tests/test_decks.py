@@ -850,18 +850,8 @@ def test_deck_pool_yields_unless_critical(critical, more):
         assert pool.submit(_niceness).result() == min(19, os.nice(0) + more)
 
 
-@pytest.mark.parametrize("error, up, down", [(0.05, 2, 9), (-0.2, 9, 2), (0.2, 4, 4)])
-def test_fd_pull_deck_refuses_a_pull_away_from_lock(monkeypatch, error, up, down):
-    event = 1.8 * decks.PERIOD
-    monkeypatch.setattr(decks, "fd_pull_deck", lambda temp_c, vdd, error: error)
-    monkeypatch.setattr(decks, "_run", lambda folder, name, text, temp_c: (
-        f"area_up = {up * event}\narea_dn = {down * event}\n", 1.0))
-    with pytest.raises(DeckError, match="away from lock"):
-        decks.task_fd_pull("unused", 27.0, 1.8, error)
-
-
-@pytest.mark.parametrize("error, up, down", [(0.05, 9, 2), (-0.05, 2, 9)])
-def test_fd_pull_deck_takes_a_pull_towards_lock(monkeypatch, error, up, down):
+@pytest.mark.parametrize("error, up, down", [(0.05, 9, 2), (-0.05, 2, 9), (0.2, 2, 9)])
+def test_fd_pull_deck_reads_the_net_pull(monkeypatch, error, up, down):
     event = 1.8 * decks.PERIOD
     monkeypatch.setattr(decks, "fd_pull_deck", lambda temp_c, vdd, error: error)
     monkeypatch.setattr(decks, "_run", lambda folder, name, text, temp_c: (

@@ -276,6 +276,11 @@ block benches at tt unless the entry says otherwise.
   same windows), and the dqfd and fd_pull benches, whose decks the model's share, now use KLU: the
   scan's decks ran 40% faster. At ss the high edge moved from 325 to 300 ps with KLU, where the
   deck at 325 ps fired both outputs at once: the decision there sits on the boundary.
+- **A deck check that stopped the decks on a DQFD pulling away from lock lost the planted fault.**
+  The acquire bench then exited with an error after its first frequency-detector decks, and
+  signoff counts a bench that fails to run as an error of the row, not as the row going from pass
+  to fail (fresh-clone CI run of 2026-12-21, 01:33 UTC, at commit 95dde5d). The check is gone: the
+  model runs with the measured pull, fails to lock, and the bench prints no lock time, as before.
 - **The error slicer's threshold search lost its trip point.** With the wider threshold DAC, code 48
   lay beyond the search's 450 mV, and at 500 mV and more the trip came and went between rounds. A
   third round of 0.5 mV steps then also lost codes at 330 mV: the trip moves by several mV with the
