@@ -30,14 +30,15 @@ def run_folder(name):
     return folder
 
 
-def corner_params(folder, aperture=True, critical=False):
+def corner_params(folder, aperture=True, critical=False, fd_errors=decks.FD_ERRORS):
     """The block decks at the bench's corner; returns the parameters and their JSON file. Benches
-    that read no eye leave the slicer's aperture out; only the bench on the critical path (the
-    lane) runs them at full priority."""
+    that read no eye leave the slicer's aperture out, benches with data at the nominal rate take
+    decks.FD_ERRORS_NOMINAL, and only the bench on the critical path (the lane) runs them at full
+    priority."""
     name, temp_c, vdd = corner()
     report = {}
     params = decks.measure(folder / "decks", name, temp_c, vdd, aperture=aperture, report=report,
-                           critical=critical)
+                           critical=critical, fd_errors=fd_errors)
     path = folder / "params.json"
     params.to_json(path)
     cpu = report["cpu_s"]

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import bringup, train  # noqa: E402
-from model import channel, eye, measure, prbs, spice  # noqa: E402
+from model import channel, decks, eye, measure, prbs, spice  # noqa: E402
 
 UI = 800e-12
 PERIOD = 2 * UI
@@ -151,7 +151,8 @@ def main():
     # the logic's start on the model at this corner
     model_folder = folder / "model"
     model_folder.mkdir(exist_ok=True)
-    params, params_json = bringup.corner_params(model_folder, critical=True)
+    params, params_json = bringup.corner_params(model_folder, critical=True,
+                                                fd_errors=decks.FD_ERRORS_NOMINAL)
     record = bringup.closed_loop({"train": train.SCENARIO}, params_json, model_folder)["train"]
     if record["track_time_us"] is None:
         raise ValueError("the logic never reached Track on the model, so there is no start to hand over")

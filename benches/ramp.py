@@ -128,7 +128,7 @@ def main():
         raise SystemExit(f"ramp: {exc}") from None
     folder = bringup.run_folder("ramp")
     _, _, vdd = bringup.corner()
-    params, params_json = bringup.corner_params(folder, aperture=False)
+    params, params_json = bringup.corner_params(folder, aperture=False, fd_errors=decks.FD_ERRORS_NOMINAL)
 
     # the band the logic trains to at the corner, then the ramp's decks around it
     first = bringup.closed_loop({"train": train.SCENARIO}, params_json, folder)["train"]

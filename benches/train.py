@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches import bringup  # noqa: E402
-from model import eye  # noqa: E402
+from model import decks, eye  # noqa: E402
 
 # random jitter of the data edges, the loop model's own default; the bang-bang dither comes from the run
 RANDOM_JITTER_S = 8e-12
@@ -44,7 +44,7 @@ def eye_figures(params, start):
 
 def main():
     folder = bringup.run_folder("train")
-    params, params_json = bringup.corner_params(folder)
+    params, params_json = bringup.corner_params(folder, fd_errors=decks.FD_ERRORS_NOMINAL)
     record = bringup.closed_loop({"train": SCENARIO}, params_json, folder)["train"]
     if record["track_time_us"] is None:
         raise SystemExit(f"train: the logic never reached Track in {SCENARIO['stop_s'] * 1e6:.0f} us")

@@ -107,6 +107,11 @@ BAND_VCTRL = (0.45, 0.6, 0.75, 0.9, 1.05, 1.2, 1.35)
 
 # frequency detector
 FD_ERRORS = (0.05, -0.05, 0.2, -0.2)
+# Benches whose data come at the nominal rate search down from band 7, so the ring runs up to 20%
+# fast and at most a band step (9%) slow: they need no deck at +20%, and past +5% the loop model
+# holds the +5% weight (0.99 to 1.01 of the ideal detector at tt, ss and ff in the fresh-clone CI
+# run of 2026-12-21, 01:33 UTC, against 0.81 to 0.95 at +20%).
+FD_ERRORS_NOMINAL = (0.05, -0.05, -0.2)
 # half the fd_pull bench's 254 bits: the net pull at +-5% and +-20% still counts 6 to 9 events
 FD_BITS = 127
 FD_SKIP = 6e-9
@@ -1051,7 +1056,8 @@ def deck_pool(workers=None, critical=False):
                                                   initializer=None if critical else _yield_cores)
 
 
-def measure_blocks(folder, temp_c, vdd, workers=None, bands=True, aperture=True, critical=False):
+def measure_blocks(folder, temp_c, vdd, workers=None, bands=True, aperture=True, critical=False,
+                   fd_errors=FD_ERRORS):
     """Every block deck, one ngspice process each, in a pool of workers (4 by default). The
     aperture decks run only where an eye is read over the slicer's aperture. Unless critical, the
     decks run at DECK_NICE.
@@ -1069,7 +1075,7 @@ def measure_blocks(folder, temp_c, vdd, workers=None, bands=True, aperture=True,
     tasks = []
     if bands:
         tasks += [(task_bands, (folder, t, v)) for t, v in band_conditions(temp_c, vdd)]
-    tasks += [(task_fd_pull, (folder, temp_c, vdd, error)) for error in FD_ERRORS]
+    tasks += [(task_fd_pull, (folder, temp_c, vdd, error)) for error in fd_errors]
     tasks += [(task_dqfd_side, (folder, temp_c, vdd, side)) for side in ("low", "high")]
     tasks += [(task_pulse, (folder, t, v, flight)) for t, v in conditions(temp_c, vdd)]
     tasks += [(task, (folder, temp_c, vdd)) for task in (task_threshold, task_aperture, task_tap, task_cp_pump,
@@ -1131,7 +1137,8 @@ SOURCES = {
 }
 
 
-def measure(folder, corner, temp_c, vdd, workers=None, report=None, aperture=True, critical=False):
+def measure(folder, corner, temp_c, vdd, workers=None, report=None, aperture=True, critical=False,
+            fd_errors=FD_ERRORS):
     """Lane parameters at the corner from its block decks and band curves; without aperture, the
     slicer's aperture is left unmeasured (None).
 
@@ -1139,7 +1146,7 @@ def measure(folder, corner, temp_c, vdd, workers=None, report=None, aperture=Tru
     tap step of each sign, the ck0 edge against the pulse peak, CPU seconds a deck, wall time).
     """
     figures, pulses, pull, parts, diagnostics = measure_blocks(folder, temp_c, vdd, workers, aperture=aperture,
-                                                               critical=critical)
+                                                               critical=critical, fd_errors=fd_errors)
     params = LaneParams(
         corner=corner, temp_c=float(temp_c), vdd_v=float(vdd), pulse=pulses,
         tap_step_v=figures["tap_step_v"], thr_step_v=figures["thr_step_v"], thr_zero_v=figures["thr_zero_v"],
