@@ -308,3 +308,11 @@ block benches at tt unless the entry says otherwise.
 - **The ramp's model refused band curves of three bands.** The logic trains again from band 7 at
   27 C, so the loop model needs every band there. The ramp's curves now hold every band, measured at
   the corner's own condition and scaled from the trained band elsewhere.
+- **The loop model reads the band curves by straight lines between points 150 mV apart, which miss
+  the ring by up to 0.54% between them** (band 0 at tt and 27 C, against a deck of points 50 mV
+  apart; 0.41% in band 3, 0.30% in band 7), above the hand-over's 0.3%. The lanes of the fresh-clone
+  CI run of 2026-12-21 still ran within 0.1% of the model where they started. A not-a-knot cubic
+  spline through the seven points held 0.05% there, but turned back by up to 0.02% where the tuning
+  flattens at the ends (107 of the curves of that CI run, most at ff and -40 C); a shape-keeping
+  spline (pchip) missed by 0.22%, a natural one by 0.31%. Not fixed yet: the loop model still reads
+  straight lines.
