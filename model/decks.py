@@ -1021,22 +1021,34 @@ def task_bands(folder, temp_c, vdd, bands=range(8), name="vco"):
 
 
 def merge_bands(parts):
-    """One BandCurves on the grid of temperatures and supplies from curves of one condition each."""
+    """One BandCurves on the grid of temperatures and supplies from curves of one condition each;
+    curves of one condition with different bands are joined."""
     if not parts:
         raise DeckError("no band curves")
-    first = parts[0]
-    temps = sorted({p.temps_c[0] for p in parts})
-    vdds = sorted({p.vdds_v[0] for p in parts})
-    if len(parts) != len(temps) * len(vdds):
-        raise DeckError(f"band curves at {len(parts)} conditions do not fill {len(temps)} x {len(vdds)}")
-    table = np.full((len(temps), len(vdds), len(first.bands), len(first.vctrl_v)), np.nan)
+    joined = {}
     for p in parts:
-        if p.bands != first.bands or p.vctrl_v != first.vctrl_v or len(p.temps_c) != 1 or len(p.vdds_v) != 1:
-            raise DeckError("band curves differ in bands or control voltages")
-        table[temps.index(p.temps_c[0]), vdds.index(p.vdds_v[0])] = np.asarray(p.freq_hz, dtype=float)[0, 0]
+        if len(p.temps_c) != 1 or len(p.vdds_v) != 1:
+            raise DeckError("each part of the band curves must hold one condition")
+        if p.vctrl_v != parts[0].vctrl_v:
+            raise DeckError("band curves differ in control voltages")
+        rows = joined.setdefault((p.temps_c[0], p.vdds_v[0]), {})
+        for band, row in zip(p.bands, np.asarray(p.freq_hz, dtype=float)[0, 0]):
+            if band in rows:
+                raise DeckError(f"band {band} comes twice at {p.temps_c[0]:g} C, {p.vdds_v[0]:g} V")
+            rows[band] = row
+    bands = sorted(next(iter(joined.values())))
+    if any(sorted(rows) != bands for rows in joined.values()):
+        raise DeckError("band curves differ in bands")
+    temps = sorted({t for t, _ in joined})
+    vdds = sorted({v for _, v in joined})
+    if len(joined) != len(temps) * len(vdds):
+        raise DeckError(f"band curves at {len(joined)} conditions do not fill {len(temps)} x {len(vdds)}")
+    table = np.full((len(temps), len(vdds), len(bands), len(parts[0].vctrl_v)), np.nan)
+    for (t, v), rows in joined.items():
+        table[temps.index(t), vdds.index(v)] = [rows[b] for b in bands]
     if np.isnan(table).any():
         raise DeckError("band curves leave holes in the grid")
-    return BandCurves(bands=list(first.bands), vctrl_v=list(first.vctrl_v), temps_c=temps, vdds_v=vdds,
+    return BandCurves(bands=bands, vctrl_v=list(parts[0].vctrl_v), temps_c=temps, vdds_v=vdds,
                       freq_hz=table.tolist())
 
 
@@ -1051,14 +1063,14 @@ def _yield_cores():
 
 
 def deck_pool(workers=None, critical=False):
-    """A pool of deck workers (4 by default), at DECK_NICE unless critical."""
-    return concurrent.futures.ProcessPoolExecutor(max_workers=workers or 4,
+    """A pool of deck workers (one a core by default, at most 8), at DECK_NICE unless critical."""
+    return concurrent.futures.ProcessPoolExecutor(max_workers=workers or min(8, os.cpu_count() or 1),
                                                   initializer=None if critical else _yield_cores)
 
 
 def measure_blocks(folder, temp_c, vdd, workers=None, bands=True, aperture=True, critical=False,
                    fd_errors=FD_ERRORS):
-    """Every block deck, one ngspice process each, in a pool of workers (4 by default). The
+    """Every block deck, one ngspice process each, in a pool of workers (deck_pool). The
     aperture decks run only where an eye is read over the slicer's aperture. Unless critical, the
     decks run at DECK_NICE.
 
@@ -1074,7 +1086,9 @@ def measure_blocks(folder, temp_c, vdd, workers=None, bands=True, aperture=True,
     # longest first (at tt: a band deck 280 CPU s, fd_pull 150, a dqfd side 100 to 140, the rest 35 or less)
     tasks = []
     if bands:
-        tasks += [(task_bands, (folder, t, v)) for t, v in band_conditions(temp_c, vdd)]
+        # the bands in two decks a condition, so no one deck sets the pool's wall time
+        tasks += [(task_bands, (folder, t, v, half, name)) for t, v in band_conditions(temp_c, vdd)
+                  for half, name in ((range(4), "vco_low"), (range(4, 8), "vco_high"))]
     tasks += [(task_fd_pull, (folder, temp_c, vdd, error)) for error in fd_errors]
     tasks += [(task_dqfd_side, (folder, temp_c, vdd, side)) for side in ("low", "high")]
     tasks += [(task_pulse, (folder, t, v, flight)) for t, v in conditions(temp_c, vdd)]

@@ -547,6 +547,37 @@ def test_merge_bands_fills_the_grid_in_order():
         decks.merge_bands([])
 
 
+def halves(curves, split):
+    """The one condition's curves cut into bands below split and the rest, the upper half first."""
+    table = np.asarray(curves.freq_hz)[0, 0]
+    out = []
+    for bands in ([b for b in curves.bands if b >= split], [b for b in curves.bands if b < split]):
+        out.append(decks.BandCurves(bands=bands, vctrl_v=list(curves.vctrl_v), temps_c=list(curves.temps_c),
+                                    vdds_v=list(curves.vdds_v),
+                                    freq_hz=[[[list(table[curves.bands.index(b)]) for b in bands]]]))
+    return out
+
+
+def test_merge_bands_joins_the_halves_of_a_condition():
+    whole = [one_condition(t, 1.8, 1 + 0.001 * t) for t in (27.0, 105.0)]
+    parts = halves(whole[0], 4) + halves(whole[1], 3)
+    joined = decks.merge_bands(parts)
+    assert joined.bands == list(range(8))
+    assert joined.freq_hz == decks.merge_bands(whole).freq_hz
+    assert joined.freq(6, 1.2, 105.0, 1.8) == pytest.approx(770e6 * 1.12 * 1.105)
+
+
+def test_merge_bands_refuses_a_band_twice_or_missing():
+    whole = one_condition(27.0, 1.8, 1.0)
+    upper, lower = halves(whole, 4)
+    with pytest.raises(DeckError, match="twice"):
+        decks.merge_bands([whole, upper])
+    hot_lower = halves(one_condition(105.0, 1.8, 1.1), 4)[1]
+    with pytest.raises(DeckError, match="differ in bands"):
+        decks.merge_bands([whole, hot_lower])
+    assert lower.bands == [0, 1, 2, 3]
+
+
 def test_fill_bands_scales_unmeasured_bands_by_the_nearest_drift():
     vctrl = [0.6, 0.9, 1.2]
     own = BandCurves(bands=list(range(8)), vctrl_v=vctrl, temps_c=[27.0], vdds_v=[1.8],
