@@ -169,24 +169,30 @@ was fixed as the table says, and no requirement was eased.
        ``eye_agreement_pct``. The aperture reaches from 97 ps before the ck0 edge to 39 ps after
        it, and most of the dip over it lies before the edge, where the eye falls with the pulse's
        own slope and the model's eye falls too. ``eye_kick_dip_pct`` is the fall after the edge,
-       where the kickback lands: 5.4% at tt, 3.5% at ss and 2.6% at ff in the fresh-clone CI run
-       at 22:58 UTC on 2026-12-20 (schematic), against 15%. The model reads both summers' decisions
-       and samples edges on the CTLE output; its aperture eye is within 1.7% of the lane's at tt,
-       2.6% at ss and 0.3% at ff in that run.
+       where the kickback lands: 5.7% at tt, 0.6% at ss and 2.4% at ff in the fresh-clone CI run
+       at 02:24 UTC on 2026-12-21 (schematic), against 15%. The model reads both summers' decisions
+       and samples edges on the CTLE output; its aperture eye is within 5.9% of the lane's at tt,
+       15.6% at ss and 0.5% at ff in that run (1.7, 2.6 and 0.3% in the run of 2026-12-20, where ss
+       was handed tap 0 instead of -1 and its lane dithered less).
    * - L5
      - CI took 43 to 48 minutes, and the R7 fault reran the whole tt lane.
      - Misses the 30-minute aim
      - The R7 fault fails the ``deser`` bench's word check; the lane starts from the model with one
        idle run; command benches run their decks in parallel; the channel is a rational fit behind
        a lossless line.
-     - CI prints each bench's wall time (``.ci/walltimes.py``). The fresh-clone run at 22:58 UTC
-       on 2026-12-20 took 41 minutes (76 before the cheaper decks) against the 30-minute aim
-       (pending). Its wall times under that load: lane 28 to 32 minutes a corner, ramp 14 to 19,
-       acquire 10 to 11, model 5 to 9, fd_pull 6 to 7, the frequency-detector fault 7; the spec
-       group took 33 minutes and the faults 7 after it. Run alone at tt,
-       the block decks of one command bench now cost 550 to 600 CPU seconds (770 before) and a
-       lane about 20 CPU-minutes; a ramp took about 22 before it took its code steps and currents
-       at each condition, which add 3 to 4 CPU-minutes.
+     - CI prints each bench's wall time (``.ci/walltimes.py``). The fresh-clone run at 02:24 UTC
+       on 2026-12-21 took 29 minutes 58 seconds against the 30-minute aim (41 the day before, 76
+       before the cheaper decks): the spec group took 26.4 minutes with the cores busy throughout
+       (219 CPU-minutes in all) and the faults 2.9 after it, so the aim holds by 2 seconds. Its
+       wall times under that load: lane 12.7 to 15.8 minutes a corner, ramp 14 to 20, model 11,
+       acquire 9, each frequency-detector pull run 1 to 1.5, the frequency-detector fault 2.8.
+       The levers of that run: the other benches' block decks run at a lower priority than the
+       lane's; the DQFD window scan starts at the detector's 300 ps budget; KLU in the dqfd,
+       fd_pull, threshold and aperture decks; the band curves in two decks a condition; no +20%
+       frequency-detector deck where the data come at the nominal rate; the vco and slicer row
+       benches read less time (design failures, model decks, slicer and vco). Run alone at tt, the
+       block decks of one command bench cost 400 to 420 CPU seconds and a lane's transistor run
+       543 CPU seconds.
    * - L6
      - The VCO bench fed the ring from an ideal 20 uA source with 40 fF on every phase.
      - Blocks the hand-over and the drift rows

@@ -121,8 +121,8 @@ DQFD_STEP = 50e-12
 DQFD_FINE = 25e-12
 DQFD_REACH = 40
 # The scan starts at the edge of the detector's budget (silent for data edges within +-300 ps of the
-# lock point, architecture, Budgets), where the window's edges lay 25 to 100 ps further out at every
-# corner; a start that fires walks in. A start beyond the firing band would read an edge about a UI
+# lock point, architecture, Budgets); the window's edges lay 0 to 100 ps further out at tt, ss and ff
+# in the fresh-clone CI run of 2026-12-21. A start that fires walks in. A start beyond the firing band would read an edge about a UI
 # out, and the loop model's check of the window (under one UI) refuses that.
 DQFD_START = 300e-12
 DBUF_CROSSINGS = (2, 3)  # a rising and a falling edge of the dqfd bench's pattern
@@ -1083,7 +1083,8 @@ def measure_blocks(folder, temp_c, vdd, workers=None, bands=True, aperture=True,
     start = time.monotonic()
     flight = channel.flight_time(UI, edge=TX_EDGE)
 
-    # longest first (at tt: a band deck 280 CPU s, fd_pull 150, a dqfd side 100 to 140, the rest 35 or less)
+    # longest first (alone at tt: half the band curves 50 to 65 CPU s, fd_pull 30 to 47, a dqfd side 20 to 25,
+    # the rest 25 or less)
     tasks = []
     if bands:
         # the bands in two decks a condition, so no one deck sets the pool's wall time
@@ -1141,7 +1142,7 @@ SOURCES = {
     "narrow_v": "cp_window: C1 where vc_lo and vc_hi rise on slow ramps of Vctrl",
     "wide_v": "cp_window: C1 where vc_lo and vc_hi rise on slow ramps of Vctrl",
     "preset_v": "cp_pump: C1 with vc_preset high and Vctrl free",
-    "bands": "vco/: model.vco_decks.band_curves, one deck a temperature and supply",
+    "bands": "vco_low/, vco_high/: model.vco_decks.band_curves, two decks (bands 0 to 3, 4 to 7) a temperature and supply",
     "fd_pull_per_kbit": "fd_pull_<error>: benches/fd_pull.sp at one error each, 127 bits",
     "fd_window_s": "dqfd_<side>_<ps>: benches/dqfd.sp, data edges stepped from +-300 ps of ck2 to the first that fires",
     "dbuf_delay_s": "dbuf: benches/dqfd.sp at the lock point, mean of a rising and a falling edge",

@@ -33,16 +33,16 @@ control voltage from which the transistor lane starts.
 | Row of the specification | Limit | Figure | Corners | Source | Run |
 |---|---|---|---|---|---|
 | 1. PRBS7 errors through the channel | 0 | 0 of 127 checked bits (231 simulated) | tt, ss, ff | schematic | lane |
-| 2. Inner eye at the summer output, worst over the slicer's aperture | at least 100 mV | 343 mV (tt), 400 mV (ss), 249 mV (ff); at the sampling edge 392, 531 and 256 mV | tt, ss, ff | schematic; the row needs the extracted VCO (pending) | lane |
+| 2. Inner eye at the summer output, worst over the slicer's aperture | at least 100 mV | 326 mV (tt), 376 mV (ss), 250 mV (ff); at the sampling edge 399, 521 and 256 mV | tt, ss, ff | schematic; the row needs the extracted VCO (pending) | lane |
 | 3. VCO reach, lowest band's bottom | at most 560 MHz | 391 to 509 MHz | every corner, -40 and 105 C | schematic; the row needs the extracted VCO (pending) | vco |
 | 3. VCO reach, highest band's top | at least 690 MHz | 769 to 1053 MHz | every corner, -40 and 105 C | schematic (as above) | vco |
 | 3. Least overlap of adjacent bands | at least 0 | 92 MHz | every corner, -40 and 105 C | schematic (as above) | vco |
-| 4. Slicer offset sigma, untrimmed | at most 8 mV | 4.55 mV | tt, 30 mismatch samples | schematic | slicer |
+| 4. Slicer offset sigma, untrimmed | at most 8 mV | 4.54 mV | tt, 30 mismatch samples | schematic | slicer |
 | 5. CTLE boost at 625 MHz over DC | at least 7 dB | 8.4 (ff) to 11.1 dB (ss) | every corner | schematic | ctle |
 | 6. Differential return loss, 50 to 625 MHz | below -12 dB | -20.1 dB (ss) to -28.6 dB (tt) | every corner | schematic | rx_input |
 | 7. Band search and lock from data 10% fast and slow | under 40 us | 18.8 us (tt), 20.0 us (ss), 17.1 us (ff), the worse of +10% and -10% | every corner | model, with the logic in Icarus | acquire |
-| 8. Ramp: errors, bits, band changes, losses of lock | 0, at least 3.75 million, 0, 0 | 0, 3.775 million, 0, 0 at every corner; peak phase error 0.30 (tt), 0.31 (ss), 0.33 UI (ff) | every corner | model estimate, see below | ramp |
-| Model against transistors, eye height | within 20% | 2.6% (ss, row); 1.7% (tt), 0.3% (ff) | ss (the row), tt and ff printed | model and schematic | lane |
+| 8. Ramp: errors, bits, band changes, losses of lock | 0, at least 3.75 million, 0, 0 | 0, 3.775 million, 0, 0 at every corner; peak phase error 0.29 (tt), 0.27 (ss), 0.33 UI (ff) | every corner | model estimate, see below | ramp |
+| Model against transistors, eye height | within 20% | 15.6% (ss, row); 5.9% (tt), 0.5% (ff) | ss (the row), tt and ff printed | model and schematic | lane |
 | Logic bench: failed cases, cases, cases flagged | 0, at least 4, at least 1 | 0, 12, 2 | no corners | RTL in Icarus around the model | logic |
 | Outputs unknown after reset | 0 | 0 | no corners | RTL in Icarus | logic_reset |
 | Logic routed and timed by the OpenROAD flow (eight rows) | no violation, no negative slack | not built (pending) | | | |
@@ -61,22 +61,27 @@ The project's own rows:
 | Bias current after a 1 us supply ramp | at least 12 uA | 14.0 uA (ss, -40 C) to 29.5 uA | every corner, -40 and 105 C | schematic | bias |
 
 Unless a figure names another run, it comes from the named bench of `signoff run
-signoff/grulock.toml` in a fresh clone on 2026-12-20 (`.ci/run`, started at 22:58 UTC at commit
-3ec7e57). That run ended `SIGNOFF OPEN` with every row met but the pending ones and caught the
-three planted faults. It took 41 minutes on 8 cores against the 30-minute aim (pending); a lane
-took 28 to 32 minutes a corner under that load. At tt the lane was handed band 3, tap -1 and
-threshold 22 with C1 at 0.788 V, at ss band 5, tap 0, threshold 25 and 0.858 V, and at ff band 1,
-tap +3 (the CTLE under-equalises there), threshold 22 and 0.909 V. Its ring ran within 0.08% (tt),
-0.09% (ss) and 0.05% (ff) of the model's band curve. The lane also printed no frequency detector
-event over the checked bits, no word layout error and no error sample on a 0 bit at any corner,
-fitted first post-cursors of -9.9 mV at the CTLE and -2.5 mV at the summer at tt (-13.5 and -2.5
-mV at ss), and a recovered-clock time-interval error of 156 ps peak to peak and 44 ps rms at tt
-(164 and 38 ps at ss, 114 and 26 ps at ff) against the phase model's 158, 163 and 148 ps of
-bang-bang dither. Over the slicer's aperture the eye falls 12.5% (tt), 24.7% (ss) and 2.6% (ff)
+signoff/grulock.toml` in a fresh clone on 2026-12-21 (`.ci/run`, started at 02:24 UTC at commit
+5a23d24). That run ended `SIGNOFF OPEN` with every row met but the pending ones and caught the
+three planted faults. It took 29 minutes 58 seconds on 8 cores, 2 seconds inside the 30-minute aim:
+the rows took 26.4 minutes, with the cores busy throughout (219 CPU-minutes in all), and the faults
+2.9. A lane took 12.7 to 15.8 minutes a corner under that load. At tt the lane was handed band 3,
+tap -2 and threshold 22 with C1 at 0.788 V, at ss band 5, tap -1, threshold 24 and 0.858 V, and at
+ff band 1, tap +3 (the CTLE under-equalises there), threshold 22 and 0.909 V. Its ring ran within
+0.07% (tt), 0.09% (ss) and 0.05% (ff) of the model's band curve. The lane also printed no frequency
+detector event over the checked bits, no word layout error and no error sample on a 0 bit at any
+corner, fitted first post-cursors of -9.9 mV at the CTLE and +1.0 mV at the summer at tt (-14.4
+and -0.5 mV at ss), and a recovered-clock time-interval error of 188 ps peak to peak and 49 ps rms
+at tt (206 and 58 ps at ss, 113 and 26 ps at ff) against the phase model's 157, 152 and 133 ps of
+bang-bang dither. Over the slicer's aperture the eye falls 18.3% (tt), 27.9% (ss) and 2.4% (ff)
 from the sampling edge, most of it before the edge where the pulse's own slope takes it and the
-model's eye falls too; after the edge, where the kickback lands, it falls 5.4%, 3.5% and 2.6%,
-within the design review's 15%. ck4 comes 43 ps (tt), 49 ps (ss) and 38 ps (ff) early against half
-a period after ck0 (pending).
+model's eye falls too; after the edge, where the kickback lands, it falls 5.7%, 0.6% and 2.4%,
+within the design review's 15%. The model agrees with the lane's eye within 15.6% at ss against
+the row's 20%, where the previous fresh-clone run (2026-12-20, commit 3ec7e57, tap 0 handed over at
+ss) agreed within 2.6%: with tap -1 the lane's bang-bang loop dithered more (206 against 164 ps
+peak to peak), and the lane's eye over the aperture takes in that dither while the model's
+noiseless eye is read at one phase. ck4 comes 43 ps (tt), 50 ps (ss) and 38 ps (ff) early against
+half a period after ck0 (pending).
 
 The ramp is a model estimate over 3.775 million bits with the front end's noise from the `.noise`
 deck at each of its temperatures and supplies (1.08 mV at tt, 1.23 mV at ss, 0.88 mV at ff rms at
@@ -95,14 +100,15 @@ draws them from a lane run folder.
 ![Training on the model at tt](doc/training_tt.png)
 
 Tap, threshold and C1 against time in the model bench at tt of the fresh-clone run (model with the
-logic in Icarus): lock comes at 15.8 us and Track at 26.1 us, the tap trains to -1 and the
-threshold to code 22, and C1 settles at 0.79 V. `python doc/plots.py training RUN_FOLDER
+logic in Icarus): lock comes at 15.8 us and Track at 26.1 us, the tap trains to -1 and steps
+between -1 and -2 (-2 at the end), the threshold steps between codes 22 and 23 (22 at the end), and
+C1 settles at 0.79 V. `python doc/plots.py training RUN_FOLDER
 doc/training_tt.png` draws it.
 
 ![Model bathtub at tt](doc/bathtub_tt.png)
 
-The model's bathtub at tt from the same run's parameters, with the trained tap: 664 ps open at 1e-12
-with the front end's noise alone, 476 ps with 8 ps rms of random jitter and the loop's 158 ps of
+The model's bathtub at tt from the same run's parameters, with the trained tap: 662 ps open at 1e-12
+with the front end's noise alone, 471 ps with 8 ps rms of random jitter and the loop's 157 ps of
 dither. It is an estimate of the model's, not a measured error rate.
 
 "Schematic" means the transistor netlists with junction areas and estimated wire loads, simulated
@@ -120,7 +126,7 @@ is a sign-off.
 
 | Command | What it does |
 |---|---|
-| `make lane` | Builds the Python environment and runs the lane at the typical corner: the block decks, the logic around the model, then the whole transistor lane from the logic's start with PRBS7 through the channel, 64 settling and 127 checked bits (about 17 minutes, 28 CPU-minutes) |
+| `make lane` | Builds the Python environment and runs the lane at the typical corner: the block decks, the logic around the model, then the whole transistor lane from the logic's start with PRBS7 through the channel, 64 settling and 127 checked bits (at ss alone 9.4 minutes on 2026-12-21; at tt the transistor run alone takes about 9 minutes of one core) |
 | `make test` | Builds the Python environment and runs the project's tests |
 
 `make signoff` runs every check of `signoff/grulock.toml` at every corner, as CI does; only its last

@@ -9,32 +9,32 @@ estimated wire loads, simulated in ngspice 45 with the SKY130 models. Nothing is
 yet. The training, acquisition and ramp figures come from the model, with the logic in Icarus
 around it. The block figures were printed by `signoff sim signoff/grulock.toml BENCH --corner tt`
 on 2026-12-19 and, for the blocks changed since (dfe_summer, thr_dac, slicer, bias, vco, cp and
-deser), on 2026-12-20; the lane and model figures by `signoff run signoff/grulock.toml` in a fresh
-clone on 2026-12-20.
+deser), on 2026-12-20; the slicer's offset and the vco rows, whose benches changed, and the lane and
+model figures by `signoff run signoff/grulock.toml` in a fresh clone on 2026-12-21.
 
 ## Lane
 
 The lane starts from the band, codes and C1 voltage that the logic found on the model at the same
 corner, and simulates 231 bits: the channel's flight, 64 settling bits, 127 checked bits and the
 deserialiser's latency. The error count says nothing about rates below about 1 in 127. Figures from
-the fresh-clone `signoff run` of 2026-12-20 at 22:58 UTC (schematic).
+the fresh-clone `signoff run` of 2026-12-21 at 02:24 UTC, commit 5a23d24 (schematic).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | PRBS7 errors, checked bits | 0 of 127 | 0 of 127 | 0 of 127 |
-| Inner eye at the summer outputs, at the sampling edge (even, odd) | 392 mV, 411 mV | 550 mV, 531 mV | 256 mV, 268 mV |
-| Inner eye, worst over the slicer's aperture | 343 mV | 400 mV | 249 mV |
-| Fall of the eye after the sampling edge, within the aperture | 5.4% | 3.5% | 2.6% |
-| Model's noiseless eye over the aperture, at the lane's phase and tap | 349 mV | 410 mV | 249 mV |
-| Cursors at the CTLE output: main, first and second post-cursor | 230, -9.9, +4.9 mV | 298, -13.5, +0.2 mV | 177, +5.2, +10.0 mV |
-| Cursors at the summer output with the tap | 234, -2.5, +4.2 mV | 310, -2.5, -1.2 mV | 166, -1.4, +9.3 mV |
-| Start handed over: band, tap, threshold, C1 | 3, -1, 22, 0.788 V | 5, 0, 25, 0.858 V | 1, +3, 22, 0.909 V |
-| Ring at the start, model's band curve there, ring while checking | 624.45, 624.92, 624.71 MHz | 624.31, 624.89, 624.96 MHz | 624.58, 624.90, 625.05 MHz |
-| Sampling phase against the summer's peak: lane, model | -0.17 UI, -0.19 UI | -0.16 UI, -0.15 UI | -0.14 UI, -0.17 UI |
-| ck4 against half a period after ck0 | -43 ps | -49 ps | -38 ps |
-| Recovered clock's time-interval error, peak to peak and rms | 156 ps, 44 ps | 164 ps, 38 ps | 114 ps, 26 ps |
-| Model's bang-bang dither, peak to peak | 158 ps | 163 ps | 148 ps |
-| BBPD up and down over the last 16 settling bits | 3.6 UI, 4.0 UI | 3.9 UI, 3.9 UI | 4.0 UI, 3.6 UI |
+| Inner eye at the summer outputs, at the sampling edge (even, odd) | 399 mV, 408 mV | 537 mV, 521 mV | 256 mV, 268 mV |
+| Inner eye, worst over the slicer's aperture | 326 mV | 376 mV | 250 mV |
+| Fall of the eye after the sampling edge, within the aperture | 5.7% | 0.6% | 2.4% |
+| Model's noiseless eye over the aperture, at the lane's phase and tap | 345 mV | 434 mV | 249 mV |
+| Cursors at the CTLE output: main, first and second post-cursor | 230, -9.9, +4.9 mV | 298, -14.4, +0.2 mV | 177, +5.2, +10.0 mV |
+| Cursors at the summer output with the tap | 234, +1.0, +4.1 mV | 311, -0.5, -1.2 mV | 166, -1.4, +9.3 mV |
+| Start handed over: band, tap, threshold, C1 | 3, -2, 22, 0.788 V | 5, -1, 24, 0.858 V | 1, +3, 22, 0.909 V |
+| Ring at the start, model's band curve there, ring while checking | 624.34, 624.80, 624.70 MHz | 624.39, 624.98, 625.22 MHz | 624.58, 624.90, 625.05 MHz |
+| Sampling phase against the summer's peak: lane, model | -0.16 UI, -0.19 UI | -0.13 UI, -0.15 UI | -0.14 UI, -0.17 UI |
+| ck4 against half a period after ck0 | -43 ps | -50 ps | -38 ps |
+| Recovered clock's time-interval error, peak to peak and rms | 188 ps, 49 ps | 206 ps, 58 ps | 113 ps, 26 ps |
+| Model's bang-bang dither, peak to peak | 157 ps | 152 ps | 133 ps |
+| BBPD up and down over the last 16 settling bits | 3.7 UI, 4.0 UI | 3.8 UI, 3.9 UI | 4.0 UI, 3.6 UI |
 | Frequency detector events while checking | 0 | 0 | 0 |
 | Word layout errors, error samples on a 0 bit | 0, 0 | 0, 0 | 0, 0 |
 | Energy per bit over the checked bits | 14.2 pJ | 12.7 pJ | 16.3 pJ |
@@ -55,9 +55,9 @@ at +-5% supply, and band curves over that grid.
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Lock from data 10% fast, 10% slow | 16.0 us, 18.8 us | 7.6 us, 20.0 us | 14.8 us, 17.1 us |
-| Trained tap, threshold and their room to the ends (model bench) | -1, 22; 62, 22 and 41 | 0, 25; 63, 25 and 38 | +3, 22; 60, 22 and 41 |
+| Trained tap, threshold and their room to the ends (model bench) | -2, 22; 61, 22 and 41 | -1, 24; 62, 24 and 39 | +3, 22; 60, 22 and 41 |
 | Ramp: errors over checked bits, band changes, losses of lock | 0 of 3.775 million, 0, 0 | 0 of 3.775 million, 0, 0 | 0 of 3.775 million, 0, 0 |
-| Ramp: peak phase error | 0.30 UI | 0.31 UI | 0.33 UI |
+| Ramp: peak phase error | 0.29 UI | 0.27 UI | 0.33 UI |
 | Front-end noise at the summer | 1.08 mV | 1.23 mV | 0.88 mV |
 | BER estimate at the loop's phase | below 1e-30 (floored) | below 1e-30 (floored) | below 1e-30 (floored) |
 
@@ -95,7 +95,7 @@ at +-5% supply, and band curves over that grid.
 | dfe_summer | Dip of the output after the sampling edge, both even slicers clocked | 8.1% |
 | dfe_summer | Output common mode, supply current | 1.30 V, 0.89 mA |
 | thr_dac | LSB, full scale, worst DNL | 9.44 mV, 595 mV, 0.009 LSB |
-| slicer | Offset sigma, 30 mismatch samples | 4.55 mV |
+| slicer | Offset sigma, 30 mismatch samples | 4.54 mV |
 | slicer | Clock to q for 10 mV and 200 mV | 257 ps, 210 ps (340 ps and 263 ps at ss) |
 | slicer | Aperture against the clock's midpoint, 80% of the weight | 7 to 53 ps |
 | slicer | Threshold gain, supply current at 625 MHz, clock load | 0.996, 171 uA, 44 fF |
@@ -103,8 +103,8 @@ at +-5% supply, and band curves over that grid.
 | dbuf | Supply current | 1.05 mA |
 | vco | Lowest and highest frequency over all bands, -40 and 105 C, fed from bias with the lane's clock loads | 421 to 880 MHz |
 | vco | Least overlap of adjacent bands | 108 MHz |
-| vco | Band and Vctrl holding 562.5 MHz (-40 C) | band 1, 0.94 V |
-| vco | Band and Vctrl holding 687.5 MHz (-40 C) | band 4, 0.92 V |
+| vco | Band and Vctrl holding 562.5 MHz (-40 C) | band 1, 0.96 V |
+| vco | Band and Vctrl holding 687.5 MHz (-40 C) | band 4, 0.93 V |
 | vco | Drift 27 to 105 C, -40 against 105 C with 5% supply, 5% supply step (band holding 625 MHz) | 1.16%, 3.28%, 1.17% |
 | vco | Frequency step for one 48.6 mV pump step (band 3) | 2.50% |
 | vco | Supply current, -40 and 105 C | 2.59 mA, 2.98 mA |

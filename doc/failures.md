@@ -273,9 +273,17 @@ block benches at tt unless the entry says otherwise.
 - **The DQFD window scan still cost a third of a deck set**: 18 decks a corner stepping out from
   the lock point in 50 ps, where every deck inside the detector's budget of +-300 ps stayed silent.
   The scan now starts at +-300 ps and walks in if that fires (7 to 9 decks at tt, ss and ff, the
-  same windows), and the dqfd and fd_pull benches, whose decks the model's share, now use KLU: the
+  same windows), and the dqfd and fd_pull benches, whose bodies the model's decks take, now use KLU: the
   scan's decks ran 40% faster. At ss the high edge moved from 325 to 300 ps with KLU, where the
   deck at 325 ps fired both outputs at once: the decision there sits on the boundary.
+- **The fresh-clone CI took 41 minutes against 30** (2026-12-20, commit 3ec7e57). Run alone, the
+  tt lane's transistor run took 9 minutes; under CI's load it took 21, and the lanes set the path
+  at 28 to 32 minutes, while the four command benches of each corner each ran their own block decks.
+  The other benches' decks now run at a lower priority than the lane's, the window scan, KLU and
+  split band decks above took a third off a deck set, and the vco and slicer row benches cost
+  about 0.4 and 0.3 of what they did. The run of 2026-12-21 at 01:33 UTC took 30 minutes 48
+  seconds (and lost the fault, below); the run at 02:24 UTC, 29 minutes 58 seconds, with the lanes
+  at 12.7 to 15.8 minutes and the cores busy throughout the spec group.
 - **A deck check that stopped the decks on a DQFD pulling away from lock lost the planted fault.**
   The acquire bench then exited with an error after its first frequency-detector decks, and
   signoff counts a bench that fails to run as an error of the row, not as the row going from pass
