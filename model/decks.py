@@ -122,8 +122,9 @@ DQFD_FINE = 25e-12
 DQFD_REACH = 40
 # The scan starts at the edge of the detector's budget (silent for data edges within +-300 ps of the
 # lock point, architecture, Budgets); the window's edges lay 0 to 100 ps further out at tt, ss and ff
-# in the fresh-clone CI run of 2026-12-21. A start that fires walks in. A start beyond the firing band would read an edge about a UI
-# out, and the loop model's check of the window (under one UI) refuses that.
+# in the fresh-clone CI run of 2026-12-21. A start that fires walks in. A start beyond the firing
+# band would read an edge about a UI out, and the loop model's check of the window (under one UI)
+# refuses that.
 DQFD_START = 300e-12
 DBUF_CROSSINGS = (2, 3)  # a rising and a falling edge of the dqfd bench's pattern
 
