@@ -1143,7 +1143,8 @@ SOURCES = {
     "narrow_v": "cp_window: C1 where vc_lo and vc_hi rise on slow ramps of Vctrl",
     "wide_v": "cp_window: C1 where vc_lo and vc_hi rise on slow ramps of Vctrl",
     "preset_v": "cp_pump: C1 with vc_preset high and Vctrl free",
-    "bands": "vco_low/, vco_high/: model.vco_decks.band_curves, two decks (bands 0 to 3, 4 to 7) a temperature and supply",
+    "bands": "vco_low/, vco_high/: model.vco_decks.band_curves, two decks (bands 0 to 3, 4 to 7) a "
+             "temperature and supply",
     "fd_pull_per_kbit": "fd_pull_<error>: benches/fd_pull.sp at one error each, 127 bits",
     "fd_window_s": "dqfd_<side>_<ps>: benches/dqfd.sp, data edges stepped from +-300 ps of ck2 to the first that fires",
     "dbuf_delay_s": "dbuf: benches/dqfd.sp at the lock point, mean of a rising and a falling edge",
