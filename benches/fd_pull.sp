@@ -57,9 +57,9 @@ Cdn fdn 0 20f
 
 .control
 * Each event holds its output high for one 1.6 ns clock period, so the pulse area counts them.
-* The first 6 ns are skipped for the start-up state. Two PRBS7 periods a run take about 1.5 CPU
-* minutes; 1250 bits would take about 4. Each error is its own run (the rows' at = {err = ...}),
-* so the four run side by side.
+* The first 6 ns are skipped for the start-up state. Two PRBS7 periods took 1 to 1.5 minutes a run
+* under CI's load (fresh clone, 2026-12-21); 1250 bits would take five times that. Each error is
+* its own run (the rows' at = {err = ...}), so the four run side by side.
 let nbits = 254
 let tstop = 6e-9 + nbits/(1.25e9*(1 + rate_error))
 tran 50p $&tstop 6n
