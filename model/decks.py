@@ -1102,12 +1102,8 @@ def measure_blocks(folder, temp_c, vdd, workers=None, bands=True, aperture=True,
     with deck_pool(workers, critical) as pool:
         futures = [pool.submit(fn, *args) for fn, args in tasks]
         try:
-            # a failed deck raises as soon as it ends; the results are then read in task order
-            order = {future: k for k, future in enumerate(futures)}
-            results = [None] * len(futures)
-            for future in concurrent.futures.as_completed(futures):
-                results[order[future]] = future.result()
-            for out, seconds in results:
+            for future in futures:
+                out, seconds = future.result()
                 diagnostics["cpu_s"].update(seconds)
                 if "pulse" in out:
                     pulses.append(out["pulse"])
