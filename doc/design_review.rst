@@ -170,7 +170,7 @@ was fixed as the table says, and no requirement was eased.
        it, and most of the dip over it lies before the edge, where the eye falls with the pulse's
        own slope and the model's eye falls too. ``eye_kick_dip_pct`` is the fall after the edge,
        where the kickback lands: 5.7% at tt, 0.6% at ss and 2.4% at ff in the fresh-clone CI run
-       at 02:24 UTC on 2026-12-21 (schematic), against 15%. The model reads both summers' decisions
+       at 03:00 UTC on 2026-12-21 (schematic), against 15%. The model reads both summers' decisions
        and samples edges on the CTLE output; its aperture eye is within 5.9% of the lane's at tt,
        15.6% at ss and 0.5% at ff in that run (1.7, 2.6 and 0.3% in the run of 2026-12-20, where ss
        was handed tap 0 instead of -1 and its lane dithered less).
@@ -180,12 +180,12 @@ was fixed as the table says, and no requirement was eased.
      - The R7 fault fails the ``deser`` bench's word check; the lane starts from the model with one
        idle run; command benches run their decks in parallel; the channel is a rational fit behind
        a lossless line.
-     - CI prints each bench's wall time (``.ci/walltimes.py``). The fresh-clone run at 02:24 UTC
-       on 2026-12-21 took 29 minutes 58 seconds against the 30-minute aim (41 the day before, 76
-       before the cheaper decks): the spec group took 26.4 minutes with the cores busy throughout
-       (219 CPU-minutes in all) and the faults 2.9 after it, so the aim holds by 2 seconds. Its
-       wall times under that load: lane 12.7 to 15.8 minutes a corner, ramp 14 to 20, model 11,
-       acquire 9, each frequency-detector pull run 1 to 1.5, the frequency-detector fault 2.8.
+     - CI prints each bench's wall time (``.ci/walltimes.py``). The fresh-clone run at 03:00 UTC
+       on 2026-12-21 (commit d1e0473) took 29 minutes 46 seconds against the 30-minute aim (29:58
+       at 02:24 UTC, 41 minutes the day before, 76 before the cheaper decks): the spec group took
+       25.1 minutes with the cores busy throughout (215 CPU-minutes in all) and the faults 3.9
+       after it, so the aim holds by seconds. Its wall times under that load: lane 12.4 to 14.7
+       minutes a corner, ramp 13 to 18, model 10, acquire 8, the frequency-detector fault 3.8.
        The levers of that run: the other benches' block decks run at a lower priority than the
        lane's; the DQFD window scan starts at the detector's 300 ps budget; KLU in the dqfd,
        fd_pull, threshold and aperture decks; the band curves in two decks a condition; no +20%

@@ -61,11 +61,13 @@ The project's own rows:
 | Bias current after a 1 us supply ramp | at least 12 uA | 14.0 uA (ss, -40 C) to 29.5 uA | every corner, -40 and 105 C | schematic | bias |
 
 Unless a figure names another run, it comes from the named bench of `signoff run
-signoff/grulock.toml` in a fresh clone on 2026-12-21 (`.ci/run`, started at 02:24 UTC at commit
-5a23d24). That run ended `SIGNOFF OPEN` with every row met but the pending ones and caught the
-three planted faults. It took 29 minutes 58 seconds on 8 cores, 2 seconds inside the 30-minute aim:
-the rows took 26.4 minutes, with the cores busy throughout (219 CPU-minutes in all), and the faults
-2.9. A lane took 12.7 to 15.8 minutes a corner under that load. At tt the lane was handed band 3,
+signoff/grulock.toml` in a fresh clone on 2026-12-21 (`.ci/run`, started at 03:00 UTC at commit
+d1e0473). That run ended `SIGNOFF OPEN` with every row met but the pending ones and caught the
+three planted faults. It took 29 minutes 46 seconds on 8 cores, 14 seconds inside the 30-minute
+aim: the rows took 25.1 minutes, with the cores busy throughout (215 CPU-minutes in all), and the
+faults 3.9. A lane took 12.4 to 14.7 minutes a corner under that load. The run at 02:24 UTC at
+commit 5a23d24, which differs only in docs and in the order the block decks' results are read,
+printed the same figures in 29 minutes 58 seconds. At tt the lane was handed band 3,
 tap -2 and threshold 22 with C1 at 0.788 V, at ss band 5, tap -1, threshold 24 and 0.858 V, and at
 ff band 1, tap +3 (the CTLE under-equalises there), threshold 22 and 0.909 V. Its ring ran within
 0.07% (tt), 0.09% (ss) and 0.05% (ff) of the model's band curve. The lane also printed no frequency

@@ -17,7 +17,7 @@ model figures by `signoff run signoff/grulock.toml` in a fresh clone on 2026-12-
 The lane starts from the band, codes and C1 voltage that the logic found on the model at the same
 corner, and simulates 231 bits: the channel's flight, 64 settling bits, 127 checked bits and the
 deserialiser's latency. The error count says nothing about rates below about 1 in 127. Figures from
-the fresh-clone `signoff run` of 2026-12-21 at 02:24 UTC, commit 5a23d24 (schematic).
+the fresh-clone `signoff run` of 2026-12-21 at 03:00 UTC, commit d1e0473 (schematic).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
