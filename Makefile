@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/grulock.toml
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv test lane lane-phase-offset lane-vctrl-offset ramp-edges ramp-temperature-ends crossed-corners signoff channel-plot benches clean
+.PHONY: all venv test standin lane lane-phase-offset lane-vctrl-offset ramp-edges ramp-temperature-ends crossed-corners signoff channel-plot benches clean
 
 all: test
 
@@ -20,6 +20,12 @@ venv: $(VENV)/.stamp
 test: venv
 	$(PY) -m pytest -q tests
 
+# the logic bench's stand-in parameters from a run of the model bench at tt
+# (make standin RUN=build/signoff/grulock.sim.model/spec/model/tt)
+standin: venv
+	@test -n "$(RUN)" || { echo "standin: give the model run's folder, RUN=folder"; exit 1; }
+	$(PY) tests/cases/make_params_tt.py $(RUN)
+
 # the whole transistor lane at the typical corner
 lane: venv
 	signoff sim $(CONFIG) lane --corner tt
@@ -32,10 +38,11 @@ lane-phase-offset: venv
 lane-vctrl-offset: venv
 	LANE_VCTRL_OFFSET_PCT=1 signoff sim $(CONFIG) lane --corner tt
 
-# the design review's R3 case: the ramp's supply step with a sharp and a slow edge
+# the design review's R3 case: the ramp's supply step with a sharp and a slow edge, each in a whole
+# run of the model bench
 ramp-edges: venv
-	RAMP_STEP_EDGE_S=0 signoff sim $(CONFIG) ramp --corner tt --out build/ramp_edges/sharp
-	RAMP_STEP_EDGE_S=1e-6 signoff sim $(CONFIG) ramp --corner tt --out build/ramp_edges/slow
+	RAMP_STEP_EDGE_S=0 signoff sim $(CONFIG) model --corner tt --out build/ramp_edges/sharp
+	RAMP_STEP_EDGE_S=1e-6 signoff sim $(CONFIG) model --corner tt --out build/ramp_edges/slow
 
 # the design review's S4 cases (not in CI): lock at each temperature end with C1 20 mV inside each
 # edge of the narrow window, then ramp to the other end; every case runs even when one fails
@@ -45,7 +52,7 @@ ramp-temperature-ends: venv
 	for case in $(RAMP_ENDS); do \
 	  name=$${case%%:*}; rest=$${case#*:}; temp=$${rest%%:*}; edge=$${rest#*:}; \
 	  echo "ramp $$name: locked at $$temp C near the narrow window's $$edge edge"; \
-	  RAMP_START_C=$$temp RAMP_C1_EDGE=$$edge signoff sim $(CONFIG) ramp --corner tt --out build/ramp_ends/$$name \
+	  RAMP_START_C=$$temp RAMP_C1_EDGE=$$edge signoff sim $(CONFIG) model --corner tt --out build/ramp_ends/$$name \
 	    || failed="$$failed $$name"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi

@@ -684,15 +684,27 @@ def aperture_edge(t_turn, period=PERIOD, first=1.6e-9):
     return APERTURE_FROM + 10e-12 + APERTURE_STRIDE * (cycle - 0.5)
 
 
-def task_aperture(folder, temp_c, vdd):
-    edges, cpu = [], {}
-    for name, offset in (("aperture_late", APERTURE_OFFSET_V), ("aperture_early", -APERTURE_OFFSET_V)):
-        log, cpu[name] = _run(folder, name, aperture_deck(temp_c, vdd, offset), temp_c)
-        edges.append(aperture_edge(read_printed(log, ["tturn"])["tturn"]))
-    end, start = edges
+APERTURE_SIDES = (("aperture_late", APERTURE_OFFSET_V), ("aperture_early", -APERTURE_OFFSET_V))
+
+
+def task_aperture_side(folder, temp_c, vdd, name, offset):
+    log, cpu = _run(folder, name, aperture_deck(temp_c, vdd, offset), temp_c)
+    return aperture_edge(read_printed(log, ["tturn"])["tturn"]), {name: cpu}
+
+
+def aperture_from_edges(end, start):
     if not start < end:
         raise DeckError(f"the slicer's aperture does not open: {start * 1e12:.0f} to {end * 1e12:.0f} ps")
-    return {"aperture_s": (start, end)}, cpu
+    return start, end
+
+
+def task_aperture(folder, temp_c, vdd):
+    edges, cpu = [], {}
+    for name, offset in APERTURE_SIDES:
+        edge, seconds = task_aperture_side(folder, temp_c, vdd, name, offset)
+        edges.append(edge)
+        cpu.update(seconds)
+    return {"aperture_s": aperture_from_edges(*edges)}, cpu
 
 
 def noise_deck(temp_c, vdd):
@@ -1171,13 +1183,37 @@ def measure(folder, corner, temp_c, vdd, workers=None, report=None, aperture=Tru
         bands=merge_bands(parts), fd_pull_per_kbit=pull,
         fd_window_s=(figures["fd_edge_low_s"], figures["fd_edge_high_s"]),
         dbuf_delay_s=figures["dbuf_delay_s"],
-        sources=dict(SOURCES) if aperture else dict(SOURCES, aperture_s="not measured: this bench reads no eye"),
+        sources=dict(SOURCES) if aperture else dict(SOURCES, aperture_s="not measured: only the eye reads it"),
         summer_peak_delay_s=diagnostics["peak_delay_s"][_tag(temp_c, vdd)],
         summer_lag_s=diagnostics["summer_lag_s"][_tag(temp_c, vdd)], aperture_s=figures.get("aperture_s"))
     if report is not None:
         report.update(diagnostics)
         report.update({k: v for k, v in figures.items() if k not in LaneParams.__dataclass_fields__})
     return params
+
+
+def measure_aperture(folder, params, workers=None, report=None):
+    """Parameters that measure() took without the slicer's aperture, completed with it at their own
+    temperature and supply. A bench that runs acquisition before it reads any eye takes these decks
+    last. report, when given, is filled with the CPU seconds of each deck and the wall time."""
+    if params.aperture_s is not None:
+        raise DeckError("the parameters hold the slicer's aperture already")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    start = time.monotonic()
+    edges, cpu = [], {}
+    # both sides at once, since nothing else runs beside them
+    with deck_pool(workers or len(APERTURE_SIDES)) as pool:
+        futures = [pool.submit(task_aperture_side, folder, params.temp_c, params.vdd_v, name, offset)
+                   for name, offset in APERTURE_SIDES]
+        for future in futures:
+            edge, seconds = future.result()
+            edges.append(edge)
+            cpu.update(seconds)
+    if report is not None:
+        report.update({"cpu_s": cpu, "wall_s": time.monotonic() - start})
+    return dataclasses.replace(params, aperture_s=aperture_from_edges(*edges),
+                               sources=dict(params.sources, aperture_s=SOURCES["aperture_s"]))
 
 
 def fill_bands(own, parts):

@@ -324,3 +324,13 @@ block benches at tt unless the entry says otherwise.
   flattens at the ends (107 of the curves of that CI run, most at ff and -40 C); a shape-keeping
   spline (pchip) missed by 0.22%, a natural one by 0.31%. Not fixed yet: the loop model still reads
   straight lines.
+- **The DQFD fault still costs nine tenths of a deck set a corner, against about half planned.**
+  The `model` bench runs acquisition's decks first and stops after them when a case does not lock,
+  but the loop model needs every deck of the set for band search and lock except the slicer's
+  aperture: every band's curve, all four frequency-detector errors, the DQFD window, the pulse,
+  noise, pump and comparator decks, and the tap and threshold steps too, because each acquisition
+  run goes on 2 us past lock into Train, where the LMS moves both codes. At tt the first phase took
+  911 of the set's 999 CPU s, and the run with the fault's patch stopped after it at 1024 CPU s in
+  all (model bench, schematic, runs at tt on 2026-12-21 from 06:36 and 06:30 UTC). Not fixed yet:
+  the lever is the deck set itself, whose band curves and frequency-detector decks take about two
+  thirds of it.
