@@ -47,6 +47,7 @@ module grulock_logic #(
   logic              cal_fail_train;
   logic [2:0]        state;
   logic              lock_lost;
+  logic              search_retry;
   logic signed [6:0] tap_trained;
   logic [5:0]        thr_trained;
   logic              at_end;
@@ -84,7 +85,7 @@ module grulock_logic #(
     .clk(clk_core), .rst_n(core_rst_n), .valid(word_valid), .data(word), .errors, .fd_up, .fd_dn,
     .vc_hi(vc_hi_sync), .vc_lo(vc_lo_sync), .at_end, .clock_band(band), .restart, .clear_cal_fail,
     .band(search_band), .vc_preset, .vc_narrow, .fd_en, .lock, .lms_enable, .lms_slow,
-    .cal_fail_search, .cal_fail_train, .state, .lock_lost
+    .cal_fail_search, .cal_fail_train, .state, .lock_lost, .search_retry
   );
 
   grulock_lms #(.THR_START(THR_START)) lms (
@@ -96,7 +97,7 @@ module grulock_logic #(
   grulock_registers #(.THR_START(THR_START)) registers (
     .clk(clk_core), .rst_n(core_rst_n), .reg_addr, .reg_wdata, .reg_write, .reg_rdata,
     .state, .lock, .cal_fail, .cal_fail_search, .cal_fail_train, .word_valid, .band, .tap, .tap_sign,
-    .thr, .check_errors, .check_bits, .lock_lost, .band_override, .tap_override, .thr_override,
+    .thr, .check_errors, .check_bits, .lock_lost, .search_retry, .band_override, .tap_override, .thr_override,
     .band_value, .tap_value, .tap_sign_value, .thr_value, .clear_cal_fail, .restart, .clear_counters
   );
 

@@ -2,7 +2,8 @@
 
 // Register block on a synchronous port in the clk_core domain. Read data follow the address one cycle
 // later. Writing 1 to the cal_fail bit of the status register clears the flag, and the command
-// register's bits are pulses that read back as 0.
+// register's bits are pulses that read back as 0. The counters saturate, and the command register's
+// clear bit zeroes them.
 module grulock_registers #(
   parameter int THR_START = 16
 ) (
@@ -27,6 +28,7 @@ module grulock_registers #(
   input  logic [31:0]       check_errors,
   input  logic [31:0]       check_bits,
   input  logic              lock_lost,
+  input  logic              search_retry,
   output logic              band_override,
   output logic              tap_override,
   output logic              thr_override,
@@ -46,8 +48,10 @@ module grulock_registers #(
   localparam logic [3:0] AddrErrors   = 4'd4;
   localparam logic [3:0] AddrBits     = 4'd5;
   localparam logic [3:0] AddrLosses   = 4'd6;
+  localparam logic [3:0] AddrRetries  = 4'd7;
 
   logic [15:0] losses;
+  logic [15:0] retries;
   logic [31:0] override_word;
 
   assign override_word = {2'b00, thr_value, 1'b0, tap_sign_value, tap_value, 5'b00000, band_value,
@@ -67,6 +71,7 @@ module grulock_registers #(
       restart        <= 1'b0;
       clear_counters <= 1'b0;
       losses         <= '0;
+      retries        <= '0;
     end else begin
       clear_cal_fail <= reg_write && reg_addr == AddrStatus && reg_wdata[4];
       restart        <= reg_write && reg_addr == AddrCommand && reg_wdata[0];
@@ -87,6 +92,11 @@ module grulock_registers #(
       else if (lock_lost && losses != 16'hFFFF)
         losses <= losses + 16'd1;
 
+      if (clear_counters)
+        retries <= '0;
+      else if (search_retry && retries != 16'hFFFF)
+        retries <= retries + 16'd1;
+
       case (reg_addr)
         AddrStatus:   reg_rdata <= {21'd0, band, word_valid, cal_fail_train, cal_fail_search, cal_fail, lock, state};
         AddrCodes:    reg_rdata <= {13'd0, band, 2'b00, thr, 1'b0, tap_sign, tap};
@@ -94,6 +104,7 @@ module grulock_registers #(
         AddrErrors:   reg_rdata <= check_errors;
         AddrBits:     reg_rdata <= check_bits;
         AddrLosses:   reg_rdata <= {16'd0, losses};
+        AddrRetries:  reg_rdata <= {16'd0, retries};
         default:      reg_rdata <= '0;
       endcase
     end

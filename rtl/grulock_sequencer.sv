@@ -5,7 +5,9 @@
 // steps either way on the window comparators with the frequency detector pulling, acquire waits for
 // the frequency detector to fall quiet, and Train and Track run the LMS. Every wait is counted in
 // one-microsecond windows whose length in clk_core cycles follows the current band, because the
-// clock we count is the ring being tuned.
+// clock we count is the ring being tuned. After a failed search it waits in band 0, the slowest
+// clock for the ring and all it drives, and retries from band 7 once data are present, each wait
+// twice the last up to a cap of about 1 ms.
 module grulock_sequencer #(
   // clk_core cycles in 1 us per band (band 7 in the top byte): ceil((500 + 45 * band) MHz / 8)
   parameter logic [63:0] CORE_CYCLES_PER_US     = {8'd102, 8'd97, 8'd91, 8'd85, 8'd80, 8'd74, 8'd69, 8'd63},
@@ -20,7 +22,11 @@ module grulock_sequencer #(
   parameter int          ACQUIRE_MAX_WINDOWS    = 16,
   parameter int          LOSS_WINDOWS           = 2,
   parameter int          TRAIN_WINDOWS          = 10,
-  parameter int          END_HOLD_WINDOWS       = 10
+  parameter int          END_HOLD_WINDOWS       = 10,
+  // The first wait of 2 windows delays a host that starts sending after an idle-line failure by
+  // about a microsecond against an immediate retry.
+  parameter int          BACKOFF_FIRST_WINDOWS  = 2,
+  parameter int          BACKOFF_CAP_WINDOWS    = 1000
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -45,7 +51,8 @@ module grulock_sequencer #(
   output logic        cal_fail_search,
   output logic        cal_fail_train,
   output logic [2:0]  state,
-  output logic        lock_lost
+  output logic        lock_lost,
+  output logic        search_retry
 );
 
   // lock and the LMS come straight from state bits
@@ -89,6 +96,10 @@ module grulock_sequencer #(
   logic        end_held;
   logic [7:0]  out_cycles;
   logic [1:0]  last_step;
+  logic [10:0] wait_windows;
+  logic [10:0] wait_limit;
+  logic        wait_over;
+  logic [10:0] next_wait_limit;
 
   // transitions, error samples of ones, and frequency detector events of this word
   assign toggles = data ^ {data[14:0], last_bit};
@@ -100,7 +111,7 @@ module grulock_sequencer #(
 
   // window of 1 us in the band the ring runs, or the coarse count window
   assign cycles_per_us       = CORE_CYCLES_PER_US[8 * clock_band +: 8];
-  assign window_length       = (state == Coarse || state == WaitData) ? 8'(COARSE_CYCLES) : cycles_per_us;
+  assign window_length       = (state == Coarse) ? 8'(COARSE_CYCLES) : cycles_per_us;
   assign window_last         = (settle == '0) && (window_timer == window_length - 8'd1);
   assign transitions_total   = transitions + 12'(word_transitions);
   assign error_samples_total = error_samples + 11'(word_error_samples);
@@ -112,6 +123,11 @@ module grulock_sequencer #(
   assign window_has_data     = transitions_total >= {3'b000, window_length, 1'b0} &&
                                error_samples_total >= {4'b0000, window_length[7:1]};
   assign window_in_range     = !vc_seen && !vc_hi && !vc_lo;
+
+  // back-off between retries
+  assign wait_over       = wait_windows + 11'd1 >= wait_limit;
+  assign next_wait_limit = ({1'b0, wait_limit} << 1 > 12'(BACKOFF_CAP_WINDOWS)) ? 11'(BACKOFF_CAP_WINDOWS)
+                                                                                : wait_limit << 1;
 
   assign lock       = state[2];
   assign lms_enable = state[2];
@@ -128,6 +144,7 @@ module grulock_sequencer #(
       cal_fail_search <= 1'b0;
       cal_fail_train  <= 1'b0;
       lock_lost       <= 1'b0;
+      search_retry    <= 1'b0;
       window_timer    <= '0;
       settle          <= 8'(COARSE_SETTLE_CYCLES);
       transitions     <= '0;
@@ -141,8 +158,11 @@ module grulock_sequencer #(
       end_held        <= 1'b1;
       out_cycles      <= '0;
       last_step       <= StepNone;
+      wait_windows    <= '0;
+      wait_limit      <= 11'(BACKOFF_FIRST_WINDOWS);
     end else begin
-      lock_lost <= 1'b0;
+      lock_lost    <= 1'b0;
+      search_retry <= 1'b0;
 
       if (clear_cal_fail) begin
         cal_fail_search <= 1'b0;
@@ -199,8 +219,9 @@ module grulock_sequencer #(
               if (!window_has_data) begin
                 cal_fail_search <= 1'b1;
                 state           <= WaitData;
-                band            <= 3'd7;
+                band            <= 3'd0;
                 settle          <= 8'(COARSE_SETTLE_CYCLES);
+                wait_windows    <= '0;
               end else if (transitions_total < 12'(COARSE_MIN_TRANSITIONS) && band != 3'd0) begin
                 band   <= band - 3'd1;
                 settle <= 8'(COARSE_SETTLE_CYCLES);
@@ -223,10 +244,11 @@ module grulock_sequencer #(
                 if (!window_has_data || fine_windows + 5'd1 >= 5'(FINE_MAX_WINDOWS)) begin
                   cal_fail_search <= 1'b1;
                   state           <= WaitData;
-                  band            <= 3'd7;
+                  band            <= 3'd0;
                   vc_preset       <= 1'b1;
                   fd_en           <= 1'b0;
                   settle          <= 8'(COARSE_SETTLE_CYCLES);
+                  wait_windows    <= '0;
                 end else if (vc_hi) begin
                   // at the top or after stepping down, this band is the nearest
                   if (band == 3'd7 || last_step == StepDown) begin
@@ -267,16 +289,18 @@ module grulock_sequencer #(
               if (!window_has_data || windows + 5'd1 >= 5'(ACQUIRE_MAX_WINDOWS)) begin
                 cal_fail_search <= 1'b1;
                 state           <= WaitData;
-                band            <= 3'd7;
+                band            <= 3'd0;
                 vc_preset       <= 1'b1;
                 vc_narrow       <= 1'b1;
                 fd_en           <= 1'b0;
                 settle          <= 8'(COARSE_SETTLE_CYCLES);
+                wait_windows    <= '0;
               end else if (!window_quiet) begin
                 run_windows <= '0;
               end else if (run_windows + 3'd1 >= 3'(LOCK_WINDOWS)) begin
                 state           <= Train;
                 cal_fail_search <= 1'b0;
+                wait_limit      <= 11'(BACKOFF_FIRST_WINDOWS);
                 windows         <= '0;
                 run_windows     <= '0;
                 end_windows     <= '0;
@@ -312,11 +336,19 @@ module grulock_sequencer #(
             end
           end
 
+          // An idle line holds the wait at its end without doubling it, so a search starts in the
+          // first window that sees data once the wait is over.
           WaitData:
-            if (window_last && window_has_data) begin
-              state  <= Coarse;
-              band   <= 3'd7;
-              settle <= 8'(COARSE_SETTLE_CYCLES);
+            if (window_last) begin
+              if (!wait_over) begin
+                wait_windows <= wait_windows + 11'd1;
+              end else if (window_has_data) begin
+                state        <= Coarse;
+                band         <= 3'd7;
+                settle       <= 8'(COARSE_SETTLE_CYCLES);
+                search_retry <= 1'b1;
+                wait_limit   <= next_wait_limit;
+              end
             end
 
           default: state <= Coarse;
@@ -330,6 +362,7 @@ module grulock_sequencer #(
           fd_en       <= 1'b0;
           settle      <= 8'(COARSE_SETTLE_CYCLES);
           run_windows <= '0;
+          wait_limit  <= 11'(BACKOFF_FIRST_WINDOWS);
         end
       end
     end

@@ -18,7 +18,7 @@ def params():
 def record(**changes):
     result = {
         "lock_time_us": 14.0, "lock_time_after_data_us": 14.0, "track_time_us": 24.0,
-        "final": {"state": "track", "band": 4, "tap": -3, "thr": 59, "lock": 1, "cal_fail": 0},
+        "final": {"state": "track", "band": 4, "tap": -1, "thr": 22, "lock": 1, "cal_fail": 0},
         "lock_losses": 0, "lock_losses_register": 0, "checker_errors": 0, "checker_bits": 1000,
         "cal_fail_history": [[0.0, 0]], "band_history": [[0.0, 7], [3.0, 5], [9.0, 4]],
         "core_cycles_per_us": [63, 69, 74, 80, 85, 91, 97, 102], "dwells": [],
@@ -73,11 +73,16 @@ def test_band_centres_move_to_their_targets(params):
     assert bench.band_centres(scaled) == pytest.approx(targets, rel=1e-9)
     ratio = scaled.bands.freq(3, 1.2, 105.0, 1.71) / params.bands.freq(3, 1.2, 105.0, 1.71)
     assert ratio == pytest.approx(590e6 / params.bands.freq(3, 0.9, 27.0, 1.8), rel=1e-9)
-    assert bench.band_centres(params)[3] == pytest.approx(635e6, rel=1e-9)
+    curves = params.bands
+    at_0v9 = curves.freq_hz[curves.temps_c.index(27.0)][curves.vdds_v.index(1.8)][3][curves.vctrl_v.index(0.9)]
+    assert bench.band_centres(params)[3] == pytest.approx(at_0v9, rel=1e-9)
 
 
 def test_first_post_cursor_is_the_cursor_after_the_main(params):
-    assert bench.first_post_cursor_v(params) == pytest.approx(-0.017, abs=1e-6)
+    pulse = params.pulse[0]
+    row = pulse.cursors_v[pulse.phases_ui.index(0.0)]
+    assert bench.first_post_cursor_v(params) == pytest.approx(row[pulse.precursors + 1], abs=1e-6)
+    assert row[pulse.precursors + 1] != pytest.approx(row[pulse.precursors], abs=1e-6)
 
 
 # judging
@@ -90,6 +95,20 @@ def test_clean_lock_passes_and_each_fault_is_named():
     assert any("above 40" in f for f in bench.clean_lock_checks(record(lock_time_after_data_us=41.0)))
     assert any("band changed" in f for f in bench.clean_lock_checks(record(band_history=[[0.0, 7], [9.0, 4], [20.0, 5]])))
     assert any("cal_fail was raised" in f for f in bench.clean_lock_checks(record(cal_fail_history=[[0.0, 0], [2.0, 1], [14.0, 0]])))
+    assert any("threshold 59" in f for f in bench.clean_lock_checks(record(final={**record()["final"], "thr": 59})))
+
+
+@pytest.mark.parametrize("tap, thr, failure", [
+    (-31, 16, None), (31, 47, None), (0, 32, None),
+    (-32, 22, "tap -32"), (32, 22, "tap +32"), (-3, 15, "threshold 15"), (-3, 48, "threshold 48"),
+    (63, 0, "tap +63"), (-63, 63, "tap -63")])
+def test_trained_codes_must_sit_in_the_middle_half_of_each_dac(tap, thr, failure):
+    failed = bench.clean_lock_checks(record(final={**record()["final"], "tap": tap, "thr": thr}))
+    if failure is None:
+        assert failed == []
+    else:
+        assert any(failure in f for f in failed)
+        assert len(failed) == (2 if thr in (0, 63) else 1)
 
 
 def test_bands_after_lock_include_the_band_held_at_lock():
@@ -155,3 +174,113 @@ def test_training_failure_counts_as_flagged_only_when_the_flag_holds():
     assert bench.training_failure_flagged(held)
     assert not bench.training_failure_flagged(dropped)
     assert not bench.training_failure_flagged(record())
+
+
+# search back-off
+
+BACKOFF_WAITS = (2, 4, 8, 16, 32, 64, 128, 256, 512, 1000)
+
+
+def backoff_record(waits=BACKOFF_WAITS, register=None, **changes):
+    """A run whose every search fails: each search, then a wait in windows of band 0 after the
+    settle, then the retry; cal_fail rises with the first wait."""
+    dwells, history, t = [], [[0.0, 0]], 0.0
+    for windows in waits:
+        for state, band, cycles, length_us in (("coarse", 7, 136.0, 1.4), ("fine", 0, 189.0, 3.0),
+                                               ("acquire", 0, 1008.0, 16.0)):
+            dwells.append({"state": state, "band": band, "start_us": t, "core_cycles": cycles})
+            t += length_us
+        if len(history) == 1:
+            history.append([t, 1])
+        dwells.append({"state": "wait_data", "band": 0, "start_us": t, "core_cycles": 8.0 + 63 * windows})
+        t += windows
+    dwells.append({"state": "coarse", "band": 7, "start_us": t, "core_cycles": 100.0})
+    result = record(lock_time_us=None, lock_time_after_data_us=None, track_time_us=None, dwells=dwells,
+                    cal_fail_history=history, time_us=t + 2.0,
+                    search_retries_register=len(waits) if register is None else register,
+                    final={"state": "coarse", "band": 7, "tap": 0, "thr": 16, "lock": 0, "cal_fail": 1,
+                           "cal_fail_train": 0, "cal_fail_search": 1})
+    result.update(changes)
+    return result
+
+
+def test_search_waits_merge_each_wait_and_count_windows_of_its_band():
+    waits = bench.search_waits(backoff_record(waits=(2, 4)))
+    assert [round(w["windows"], 2) for w in waits] == [2.13, 4.13]
+    assert waits[0]["start_us"] == pytest.approx(20.4)
+    # a wait that has not ended in a retry is no retry
+    unfinished = backoff_record(waits=(2, 4))
+    unfinished["dwells"].pop()
+    assert len(bench.search_waits(unfinished)) == 1
+
+
+def test_backoff_that_doubles_to_the_cap_passes():
+    assert bench.backoff_checks(backoff_record()) == []
+    assert bench.backoff_checks(backoff_record(waits=BACKOFF_WAITS + (1000, 1000))) == []
+    assert bench.search_failure_flagged(backoff_record())
+
+
+@pytest.mark.parametrize("waits, named", [
+    ((2, 4, 8, 16, 32, 64, 128, 256, 512), "no wait held at the cap"),
+    ((2, 4, 8, 16, 32, 64, 128, 256, 512, 1024), "wait 10 of 1024"),
+    ((2, 2, 4, 8, 16, 32, 64, 128, 256, 512, 1000), "wait 2 of 2"),
+    ((2, 4, 10, 20, 40, 80, 160, 320, 640, 1000), "wait 3 of 10"),
+    ((4, 8, 16, 32, 64, 128, 256, 512, 1000), "wait 1 of 4"),
+    ((1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 1000), "wait 1 of 1"),
+    ((2, 4, 8, 16, 32, 64, 128, 256, 512, 1000, 500), "wait 11 of 500"),
+])
+def test_backoff_that_does_not_double_to_the_cap_fails(waits, named):
+    failed = bench.backoff_checks(backoff_record(waits=waits))
+    assert any(named in f for f in failed), failed
+
+
+@pytest.mark.parametrize("register", [9, 11, 0])
+def test_retry_register_off_by_one_fails(register):
+    failed = bench.backoff_checks(backoff_record(register=register))
+    assert failed == [f"retry register reads {register}, 10 retries seen"]
+
+
+def test_backoff_flag_must_rise_at_the_first_failure_and_hold():
+    late = backoff_record()
+    late["cal_fail_history"][1][0] += 5.0
+    assert any("not raised at the first failure" in f for f in bench.backoff_checks(late))
+    dropped = backoff_record()
+    dropped["cal_fail_history"].append([300.0, 0])
+    assert any("not held" in f for f in bench.backoff_checks(dropped))
+    assert not bench.search_failure_flagged(dropped)
+    trained = backoff_record()
+    trained["final"] = {**trained["final"], "cal_fail_search": 0, "cal_fail_train": 1}
+    assert any("not the search failure's" in f for f in bench.backoff_checks(trained))
+
+
+def test_backoff_case_that_locks_or_never_retries_fails():
+    locked = backoff_record(lock_time_us=30.0)
+    assert any("locked at 30.0 us" in f for f in bench.backoff_checks(locked))
+    assert not bench.search_failure_flagged(locked)
+    assert bench.backoff_checks(backoff_record(waits=())) == ["no retry after a failed search"]
+
+
+@pytest.mark.parametrize("missing", ["dwells", "core_cycles_per_us", "cal_fail_history", "search_retries_register",
+                                     "final", "time_us"])
+def test_backoff_record_missing_a_field_raises(missing):
+    result = backoff_record()
+    del result[missing]
+    with pytest.raises(KeyError):
+        bench.backoff_checks(result)
+
+
+def test_backoff_ladder_lies_beyond_the_data_and_below_its_harmonic(params):
+    scaled, scenario, _ = bench.case_search_backoff(params)
+    lowest, highest = bench.ladder_reach(scaled)
+    assert lowest == pytest.approx(1.2 * 625e6, rel=1e-9)
+    assert 1.2 * 625e6 < highest < 1.9 * 625e6
+    centres = bench.band_centres(scaled)
+    assert [b / a for a, b in zip(centres, centres[1:])] == pytest.approx([1.015] * 7, rel=1e-9)
+    assert scenario["stop_retries"] == 10
+    harness.check_scenario(scenario)
+
+
+@pytest.mark.parametrize("count", [0, -1, 2.5, "8"])
+def test_stop_retries_must_be_a_positive_count(count):
+    with pytest.raises(ValueError):
+        harness.check_scenario({"stop_retries": count})

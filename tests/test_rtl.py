@@ -1,4 +1,4 @@
-"""The logic lints clean and synthesises."""
+"""The logic lints clean and synthesises, and the reset testbench's output is read correctly."""
 
 import re
 import shutil
@@ -6,6 +6,8 @@ import subprocess
 from pathlib import Path
 
 import pytest
+
+from benches.logic import reset
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
@@ -38,3 +40,22 @@ def test_yosys_reads_and_synthesises_with_slang(tmp_path):
     cells = re.findall(r"^\s+(\d+)\s+cells?$", log, re.M) or re.findall(r"Number of cells:\s+(\d+)", log)
     assert cells, "yosys printed no cell count"
     assert int(cells[-1]) > 500
+
+
+# reading the reset testbench
+
+RESET_OUTPUT = "samples = 421\nunknown_outputs = 0\nretry_reads = 25\nretry_nonzero = 0\n"
+
+
+def test_reset_reading_takes_the_unknown_count():
+    assert reset.unknown_outputs(RESET_OUTPUT) == 0
+    assert reset.unknown_outputs(RESET_OUTPUT.replace("unknown_outputs = 0", "unknown_outputs = 3")) == 3
+
+
+@pytest.mark.parametrize("change", [("retry_nonzero = 0", "retry_nonzero = 1"), ("retry_reads = 25", "retry_reads = 0"),
+                                    ("retry_reads = 25\n", ""), ("retry_nonzero = 0\n", ""),
+                                    ("unknown_outputs = 0\n", ""), ("samples = 421", "samples = 399"),
+                                    ("retry_nonzero = 0", "retry_nonzero = x")])
+def test_reset_reading_fails_on_a_missing_or_bad_line(change):
+    with pytest.raises(SystemExit):
+        reset.unknown_outputs(RESET_OUTPUT.replace(*change))

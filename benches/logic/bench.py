@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from benches.logic import harness  # noqa: E402
+from model.loop import CLAMP_V  # noqa: E402
 from model.params import LaneParams  # noqa: E402
 
 LOCK_LIMIT_US = 40.0
@@ -22,6 +23,8 @@ NOMINAL_VC1 = 0.9
 COARSE_CYCLES = 136          # settle and 256 words
 FINE_DWELL_US = 3
 LATE_DATA_S = 1e-3
+BACKOFF_FIRST_WINDOWS = 2
+BACKOFF_CAP_WINDOWS = 1000
 
 
 # parameter copies
@@ -48,6 +51,23 @@ def first_post_cursor_v(params):
 
 
 # checks, each returning the list of what failed
+
+# A case that trains must leave each code in the middle half of its DAC, so the ramp and the
+# corners have room on both sides: threshold 16 to 47 of 0 to 63, tap within -31 to +31 of -63 to +63.
+THR_TOP = TAP_TOP = 63
+THR_MIDDLE = (16, 47)
+TAP_MIDDLE = 31
+
+
+def trained_code_checks(result):
+    tap, thr = result["final"]["tap"], result["final"]["thr"]
+    failed = []
+    if not THR_MIDDLE[0] <= thr <= THR_MIDDLE[1]:
+        failed.append(f"threshold {thr} outside the middle half of its DAC ({THR_MIDDLE[0]} to {THR_MIDDLE[1]})")
+    if abs(tap) > TAP_MIDDLE:
+        failed.append(f"tap {tap:+d} outside the middle half of its DAC (-{TAP_MIDDLE} to +{TAP_MIDDLE})")
+    return failed
+
 
 def lock_checks(result, lock_limit_us=LOCK_LIMIT_US, errors_allowed=False):
     failed = []
@@ -80,7 +100,7 @@ def clean_lock_checks(result):
         failed.append(f"{result['lock_losses']} losses of lock")
     if bands_after(result, result["lock_time_us"]) != [result["final"]["band"]]:
         failed.append("band changed after lock")
-    return failed
+    return failed + trained_code_checks(result)
 
 
 def dwell_checks(result):
@@ -110,6 +130,56 @@ def bands_after(result, time_us):
 
 def fine_dwells(result):
     return [d for d in result["dwells"] if d["state"] == "fine" and d["start_us"] < result["lock_time_us"]]
+
+
+def search_waits(result):
+    """Each stay in wait for data that ended in a retry, as its start in us and its length in
+    windows of its own band."""
+    table = result["core_cycles_per_us"]
+    waits, current = [], None
+    for dwell in result["dwells"]:
+        if dwell["state"] == "wait_data":
+            if current is None:
+                current = {"start_us": dwell["start_us"], "windows": 0.0}
+            current["windows"] += dwell["core_cycles"] / table[dwell["band"]]
+        else:
+            if current is not None and dwell["state"] == "coarse":
+                waits.append(current)
+            current = None
+    return waits
+
+
+def backoff_checks(result, first=BACKOFF_FIRST_WINDOWS, cap=BACKOFF_CAP_WINDOWS):
+    """Retries after a failed search: the flag held, waits doubling to the cap, the count readable.
+    A wait is its windows plus the settle, an eighth of a window, so half a window is ample."""
+    failed = []
+    if result["lock_time_us"] is not None:
+        failed.append(f"locked at {result['lock_time_us']:.1f} us on a ladder that cannot reach the data")
+    waits = search_waits(result)
+    if not waits:
+        return failed + ["no retry after a failed search"]
+
+    raised = [t for t, v in result["cal_fail_history"] if v]
+    if not raised or abs(raised[0] - waits[0]["start_us"]) > 0.1:
+        failed.append("cal_fail not raised at the first failure")
+    elif not cal_fail_between(result, raised[0], result["time_us"]):
+        failed.append("cal_fail not held from the first failure to the end")
+    if not result["final"]["cal_fail_search"] or result["final"]["cal_fail_train"]:
+        failed.append("the flag at the end is not the search failure's")
+
+    capped = 0
+    for k, wait in enumerate(waits):
+        expected = first if k == 0 else min(2 * waits[k - 1]["windows"], cap)
+        if abs(wait["windows"] - expected) > 0.5:
+            failed.append(f"wait {k + 1} of {wait['windows']:.2f} windows, not {expected:.2f}")
+        elif expected == cap:
+            capped += 1
+    if not capped:
+        failed.append(f"no wait held at the cap of {cap} windows")
+
+    if result["search_retries_register"] != len(waits):
+        failed.append(f"retry register reads {result['search_retries_register']}, {len(waits)} retries seen")
+    return failed
 
 
 def cal_fail_between(result, t0_us, t1_us):
@@ -198,8 +268,32 @@ def case_late_data(params):
             failed.append("cal_fail not high while the line was idle")
         if r["final"]["cal_fail"]:
             failed.append("cal_fail still set after lock")
-        return failed
+        return failed + trained_code_checks(r)
     return params, scenario, checks
+
+
+def ladder_reach(params):
+    """Lowest and highest ring frequency of any band over the pump's clamp."""
+    freqs = [params.bands.freq(b, v, params.temp_c, params.vdd_v) for b in params.bands.bands for v in CLAMP_V]
+    return min(freqs), max(freqs)
+
+
+def case_search_backoff(params):
+    # A ladder of 1.5% steps from 1.2 times the data rate. Every band is too fast, and none
+    # reaches twice the data rate, where the loops lock on the harmonic.
+    steps = [1.015 ** b for b in range(8)]
+    lowest, _ = ladder_reach(with_band_centres(params, steps))
+    scaled = with_band_centres(params, [1.2 * 625e6 / lowest * step for step in steps])
+    if ladder_reach(scaled)[1] >= 1.9 * 625e6:
+        raise ValueError("the band curves tune too far for a ladder between 1.2 and 1.9 times the data rate")
+
+    # run to the retry that ends the first wait held at the cap
+    retries, wait = 1, BACKOFF_FIRST_WINDOWS
+    while wait < BACKOFF_CAP_WINDOWS:
+        retries, wait = retries + 1, 2 * wait
+    scenario = {"data_rate_error": 0.0, "stop_retries": retries, "hold_s": 2e-6, "stop_words": 600000,
+                "trace_every": 4096}
+    return scaled, scenario, backoff_checks
 
 
 def case_cannot_train(params):
@@ -264,7 +358,7 @@ def case_relock(params):
         first_band = bands_after(r, r["lock_time_us"])[0]
         if r["final"]["band"] != first_band:
             failed.append(f"locked again in band {r['final']['band']}, first in {first_band}")
-        return failed
+        return failed + trained_code_checks(r)
     return params, scenario, checks
 
 
@@ -279,6 +373,7 @@ CASES = {
     "ladder_top": case_ladder_end(0.1, 1.2),
     "ladder_bottom": case_ladder_end(-0.1, 0.6),
     "late_data": case_late_data,
+    "search_backoff": case_search_backoff,
     "cannot_train": case_cannot_train,
     "relock": case_relock,
 }
@@ -288,13 +383,19 @@ def idle_line_flagged(r):
     return cal_fail_between(r, 20.0, LATE_DATA_S * 1e6)
 
 
+def search_failure_flagged(r):
+    raised = [t for t, v in r["cal_fail_history"] if v]
+    return bool(raised) and r["lock_time_us"] is None and cal_fail_between(r, raised[0], r["time_us"])
+
+
 def training_failure_flagged(r):
     raised = [t for t, v in r["cal_fail_history"] if v]
     return bool(raised) and r["lock_time_us"] is not None and cal_fail_between(r, raised[0], raised[0] + 30.0)
 
 
 # cases where calibration cannot succeed, for a while or at all, and whether the flag showed it
-CANNOT_CALIBRATE = {"late_data": idle_line_flagged, "cannot_train": training_failure_flagged}
+CANNOT_CALIBRATE = {"late_data": idle_line_flagged, "search_backoff": search_failure_flagged,
+                    "cannot_train": training_failure_flagged}
 
 
 def run_case(name, make, params, run_dir, model, python_path):
@@ -334,6 +435,12 @@ def main():
         failures += bool(failed)
         summary[name] = {"failed": failed, **figures}
         print(f"case_{name}_pass = {int(not failed)}", flush=True)
+        if "final" in figures:
+            tap, thr = figures["final"]["tap"], figures["final"]["thr"]
+            codes = {"tap": tap, "tap_to_top": TAP_TOP - tap, "tap_to_bottom": tap + TAP_TOP,
+                     "thr": thr, "thr_to_top": THR_TOP - thr, "thr_to_bottom": thr}
+            for key, value in codes.items():
+                print(f"case_{name}_{key} = {value}", flush=True)
         for line in failed:
             print(f"# {name}: {line.splitlines()[0]}", flush=True)
 

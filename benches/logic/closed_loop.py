@@ -14,6 +14,8 @@ from cocotb.utils import get_sim_steps
 from model.params import LaneParams
 
 STATES = ("coarse", "fine", "acquire", "wait_data", "train", "track")
+COARSE = 0
+WAIT_DATA = 3
 TRACK = 5
 CONTROL_MASK = (1 << 19) - 1
 RESET_OBSERVE = 7 | 1 << 3 | 1 << 4 | 16 << 13
@@ -101,6 +103,7 @@ async def run_case(dut, case):
     max_words = int(scenario.get("stop_words", 2_000_000))
     stop_s = scenario.get("stop_s")
     stop_on = scenario.get("stop_on")
+    stop_retries = scenario.get("stop_retries")
     hold_s = float(scenario.get("hold_s", 0.0))
     trace_every = int(scenario.get("trace_every", 256))
     reset_words = int(scenario.get("reset_words", 8))
@@ -127,6 +130,10 @@ async def run_case(dut, case):
         return controls
 
     logic = dut.lane_logic
+
+    # the port reads the retry counter whenever no write is under way
+    retry_address = int(logic.registers.AddrRetries.value)
+    dut.reg_addr.value = retry_address
 
     def snapshot():
         # the counters are still unknown before the reset reaches them, and count nothing
@@ -164,6 +171,7 @@ async def run_case(dut, case):
     track_vc1 = track_phase = 0.0
     phase_low, phase_high = math.inf, -math.inf
     pending_write = None
+    retries = 0
     last_trace = -trace_every
     stop_reason = "words"
 
@@ -189,6 +197,8 @@ async def run_case(dut, case):
                     model_errors_at_lock = getattr(model, "bit_errors", None)
                     if schedule_from == "lock":
                         schedule_t0 = model_t
+                if fields["state"] == WAIT_DATA and new["state"] == COARSE:
+                    retries += 1
                 if new["state"] == TRACK and first_track_t is None:
                     first_track_t = model_t
                     if schedule_from == "track":
@@ -197,6 +207,7 @@ async def run_case(dut, case):
                 controls = controls_for(value)
             if pending_write is not None:
                 dut.reg_write.value = 0
+                dut.reg_addr.value = retry_address
                 pending_write = None
 
         # writes held from the reset's release, ahead of any search
@@ -272,8 +283,10 @@ async def run_case(dut, case):
         if condition_t is None and stop_on is not None:
             if (stop_on == "lock" and fields["lock"]) or (stop_on == "track" and fields["state"] == TRACK):
                 condition_t = model_t
+        if condition_t is None and stop_retries is not None and retries >= stop_retries:
+            condition_t = model_t
         if condition_t is not None and model_t >= condition_t + hold_s:
-            stop_reason = stop_on
+            stop_reason = stop_on or "retries"
             break
 
     if record.segments:
@@ -298,9 +311,11 @@ async def run_case(dut, case):
         "lock_losses": sum(1 for (_, v0), (_, v1) in zip(record.lock_history, record.lock_history[1:])
                            if v0 and not v1),
         "lock_losses_register": int(logic.registers.losses.value.to_unsigned()),
+        "search_retries_register": int(dut.reg_rdata.value.to_unsigned()),
         "final": {"state": STATES[fields["state"]], "band": fields["band"], "tap": fields["tap_signed"],
                   "thr": fields["thr"], "lock": fields["lock"], "cal_fail": fields["cal_fail"],
-                  "cal_fail_train": int(logic.cal_fail_train.value), "vc1_v": out.vc1_v},
+                  "cal_fail_train": int(logic.cal_fail_train.value),
+                  "cal_fail_search": int(logic.cal_fail_search.value), "vc1_v": out.vc1_v},
         "checker_errors": int(logic.check_errors.value.to_unsigned()),
         "checker_bits": int(logic.check_bits.value.to_unsigned()),
         "model_bit_errors": model_errors,

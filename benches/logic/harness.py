@@ -36,7 +36,7 @@ def build(build_dir):
 
 SCENARIO_KEYS = {"data_rate_error", "seed", "band", "vc1", "temp_c", "vdd", "data_start_s", "model_args",
                  "stop_words", "stop_s", "stop_on", "hold_s", "schedule", "schedule_from", "rate_steps",
-                 "writes", "setup_writes", "condition_step", "trace_every", "reset_words"}
+                 "writes", "setup_writes", "condition_step", "trace_every", "reset_words", "stop_retries"}
 
 
 def check_scenario(scenario):
@@ -50,8 +50,10 @@ def check_scenario(scenario):
         raise ValueError(f"stop_on must be lock or track, got {scenario['stop_on']!r}")
     if scenario.get("schedule_from", "start") not in ("start", "lock", "track"):
         raise ValueError(f"schedule_from must be start, lock or track, got {scenario['schedule_from']!r}")
-    if not any(k in scenario for k in ("stop_words", "stop_s", "stop_on")):
-        raise ValueError("a scenario needs stop_words, stop_s or stop_on")
+    if "stop_retries" in scenario and (not isinstance(scenario["stop_retries"], int) or scenario["stop_retries"] < 1):
+        raise ValueError(f"stop_retries must be a positive count, got {scenario['stop_retries']!r}")
+    if not any(k in scenario for k in ("stop_words", "stop_s", "stop_on", "stop_retries")):
+        raise ValueError("a scenario needs stop_words, stop_s, stop_on or stop_retries")
 
 
 def run(scenario, params_json, out_json, model="model.loop", build_dir=None, python_path=()):
@@ -69,6 +71,7 @@ def run(scenario, params_json, out_json, model="model.loop", build_dir=None, pyt
     | stop_words | most words to run (default 2 000 000) |
     | stop_s | model time at which to stop |
     | stop_on, hold_s | stop hold_s after the first "lock" or the first "track" |
+    | stop_retries | stop hold_s after this many changes from wait for data to coarse search |
     | schedule | list of [time_s, temp_c, vdd], interpolated linearly |
     | schedule_from | "start", "lock" or "track", the origin of schedule, rate_steps and writes |
     | rate_steps | list of [time_s, data_rate_error], for a model with set_data_rate_error |
@@ -88,7 +91,8 @@ def run(scenario, params_json, out_json, model="model.loop", build_dir=None, pyt
     | core_cycles_per_us | the RTL's per-band table |
     | band_history, cal_fail_history, lock_history | [time_us, value] at each change |
     | lock_losses, lock_losses_register | falls of lock, and the register's count of declared losses |
-    | final | state, band, signed tap, thr, lock, cal_fail, cal_fail_train, vc1_v at the end |
+    | search_retries_register | the retry counter, read on the register port at the end |
+    | final | state, band, signed tap, thr, lock, cal_fail, cal_fail_train, cal_fail_search, vc1_v at the end |
     | checker_errors, checker_bits | the RTL's PRBS7 checker, which counts while locked |
     | model_bit_errors, model_checked_bits, model_bit_errors_locked | the model's decisions against the sent bits |
     | at_origin | time and the four counts above at the schedule's origin |

@@ -29,11 +29,23 @@ def main():
     if sim.returncode != 0:
         sys.exit(f"vvp failed:\n{sim.stdout}{sim.stderr}")
 
-    found = re.findall(r"^unknown_outputs = (\d+)$", sim.stdout, re.M)
-    samples = re.findall(r"^samples = (\d+)$", sim.stdout, re.M)
+    print(f"unknown_outputs = {unknown_outputs(sim.stdout)}")
+
+
+def unknown_outputs(stdout):
+    """The testbench's count of unknown output bits; exits when it did not finish or when the retry
+    counter was not read, or read other than 0, after reset."""
+    found = re.findall(r"^unknown_outputs = (\d+)$", stdout, re.M)
+    samples = re.findall(r"^samples = (\d+)$", stdout, re.M)
     if len(found) != 1 or len(samples) != 1 or int(samples[0]) < 400:
-        sys.exit(f"the reset testbench did not finish:\n{sim.stdout}")
-    print(f"unknown_outputs = {found[0]}")
+        sys.exit(f"the reset testbench did not finish:\n{stdout}")
+    reads = re.findall(r"^retry_reads = (\d+)$", stdout, re.M)
+    nonzero = re.findall(r"^retry_nonzero = (\d+)$", stdout, re.M)
+    if len(reads) != 1 or len(nonzero) != 1 or int(reads[0]) < 1:
+        sys.exit(f"the reset testbench did not read the retry counter:\n{stdout}")
+    if int(nonzero[0]):
+        sys.exit(f"the retry counter read other than 0 in {nonzero[0]} of {reads[0]} reads after reset")
+    return int(found[0])
 
 
 if __name__ == "__main__":

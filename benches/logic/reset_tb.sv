@@ -38,6 +38,9 @@ module reset_tb;
   logic [6:0]            prbs = 7'h7F;
   int                    samples = 0;
   int                    count;
+  logic [3:0]            read_addr = '0;
+  int                    retry_reads = 0;
+  int                    retry_nonzero = 0;
 
   grulock_logic dut (.*);
 
@@ -75,6 +78,15 @@ module reset_tb;
   // every output once a clk_core period, in reset and after it
   always @(negedge clk_core) sample();
 
+  // No search can fail within the run, so the retry counter must read 0 once out of reset
+  always @(posedge clk_core) read_addr <= reg_addr;
+  always @(negedge clk_core)
+    if (dut.core_rst_n && read_addr == dut.registers.AddrRetries) begin
+      retry_reads += 1;
+      if (reg_rdata !== 32'd0)
+        retry_nonzero += 1;
+    end
+
   // the reset is asserted before the first clock edge, so it must act without one
   initial begin
     #1 rst_n = 1'b0;
@@ -89,6 +101,8 @@ module reset_tb;
       count += unknown[i];
     $display("samples = %0d", samples);
     $display("unknown_outputs = %0d", count);
+    $display("retry_reads = %0d", retry_reads);
+    $display("retry_nonzero = %0d", retry_nonzero);
     $finish;
   end
 
