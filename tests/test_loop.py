@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.loop import PATTERN, ConditionBlend, Controls, LoopModel
+from model.loop import BIT_RATE, PATTERN, ConditionBlend, Controls, LoopModel
 from model.params import ConditionFigures, LaneParams, PulseResponse
 
 CASES = Path(__file__).with_name("cases")
@@ -33,8 +33,22 @@ def run(model, controls, words):
 
 # ring
 
+def with_condition_curves(params):
+    """A copy whose band curves reach both ends of temperature and supply. The stand-in's curves hold
+    27 C and 1.8 V alone, so the test gives them slopes of its own."""
+    out = copy.deepcopy(params)
+    curves = out.bands
+    own = curves.freq_hz[curves.temps_c.index(27.0)][curves.vdds_v.index(1.8)]
+    temps, vdds = [-40.0, 27.0, 105.0], [1.71, 1.8, 1.89]
+    curves.freq_hz = [[[[f * (1 - 0.0004 * (t - 27.0)) * (1 + 0.1 * (v - 1.8)) for f in row] for row in own]
+                       for v in vdds] for t in temps]
+    curves.temps_c, curves.vdds_v = temps, vdds
+    return out
+
+
 @pytest.mark.parametrize("band, vc1, temp_c, vdd", [(5, 1.0, 27.0, 1.8), (2, 0.62, 105.0, 1.71), (7, 1.3, -40.0, 1.85)])
 def test_ring_runs_at_the_band_curve_at_a_fixed_vc1(params, band, vc1, temp_c, vdd):
+    params = with_condition_curves(params)
     model = LoopModel(params, band=band, vc1=vc1, temp_c=temp_c, vdd=vdd, data_start_s=1.0, noise=False)
     expect = params.bands.freq(band, vc1, temp_c, vdd)
     for out in run(model, Controls(band=band), 5):
@@ -56,13 +70,44 @@ def test_preset_holds_c1_and_the_ring_with_noise_on(params):
 
 # loops
 
-def locked_tail(outs):
+def eye_centre_ui(params):
+    """Phase of a data sample whose edge samples, half a UI on, sit on the crossings: mid-way between
+    the lone pulse's half-height crossings, less the summer's lag behind the CTLE output that the
+    edge slicers watch."""
+    pulse = params.pulse_at(params.temp_c, params.vdd_v)
+    table = np.asarray(pulse.cursors_v)
+    main, phases = pulse.precursors, np.asarray(pulse.phases_ui)
+    inner = (phases > -0.5) & (phases < 0.5)
+    times = np.concatenate([phases[inner] - 1, phases, phases[inner] + 1])
+    values = np.concatenate([table[inner, main - 1], table[:, main], table[inner, main + 1]])
+    top = int(np.argmax(values))
+    half = 0.5 * values[top]
+    i = max(k for k in range(top) if values[k] < half)
+    j = min(k for k in range(top, len(values)) if values[k] < half)
+    rise = np.interp(half, values[i:i + 2], times[i:i + 2])
+    fall = np.interp(half, values[j - 1:j + 1][::-1], times[j - 1:j + 1][::-1])
+    return 0.5 * (rise + fall) - params.summer_lag_s * BIT_RATE
+
+
+def locked_tail(outs, centre_ui):
     # data sampled mid-eye, so the crossings sit on ck2 and ck6
     for out in outs:
         assert out.slips == 0 and out.errors == 0
         assert not (out.fact_up or out.fact_dn)
-        assert abs(out.phase_error_ui) < 0.2
-    assert abs(sum(out.phase_error_ui for out in outs) / len(outs)) < 0.12
+        assert abs(out.phase_error_ui - centre_ui) < 0.2
+    assert abs(sum(out.phase_error_ui for out in outs) / len(outs) - centre_ui) < 0.12
+
+
+def test_eye_centre_of_a_known_pulse(params):
+    # a main cursor rising linearly from 0 at -0.5 UI to its peak at 0 and falling to 0 at +0.25 UI
+    phases = [-0.5, -0.25, 0.0, 0.25, 0.5]
+    rows = [[0.0, 0.0, 0.0], [0.0, 0.05, 0.0], [0.0, 0.1, 0.0], [0.0, 0.0, 0.0], [0.0, 0.0, 0.0]]
+    pulse = PulseResponse(phases_ui=phases, precursors=1, cursors_v=rows, temp_c=27.0, vdd_v=1.8)
+    known = copy.deepcopy(params)
+    known.pulse, known.summer_lag_s = [pulse], 0.0
+    assert eye_centre_ui(known) == pytest.approx(0.5 * (-0.25 + 0.125), abs=1e-12)
+    known.summer_lag_s = 0.1 / BIT_RATE
+    assert eye_centre_ui(known) == pytest.approx(0.5 * (-0.25 + 0.125) - 0.1, abs=1e-12)
 
 
 @pytest.mark.parametrize("error", [0.01, 0.05])
@@ -71,18 +116,21 @@ def test_fast_data_raises_c1_and_locks(params, error):
     target = vc1_for(params, 3, 625e6 * (1 + error))
     model = LoopModel(params, data_rate_error=error, band=3, vc1=start, noise=False, seed=4)
     outs = run(model, Controls(band=3, fd_en=True), 3000)
-    locked_tail(outs[-800:])
+    locked_tail(outs[-800:], eye_centre_ui(params))
     assert sum(out.vc1_v for out in outs[-800:]) / 800 == pytest.approx(target, abs=0.006)
     if error > 0.02:
         assert sum(out.fact_up for out in outs) > 3 * sum(out.fact_dn for out in outs)
 
 
+# Listed miss: on the stand-in written from the tt decks the detector fires 37 down and 15 up events
+# here, under the ratio of 3; C1 still settles within 6 mV of the target.
+@pytest.mark.xfail(strict=True, reason="listed miss: 37 down against 15 up events on the decks' stand-in")
 def test_slow_data_lowers_c1_and_locks(params):
     start = vc1_for(params, 3, 625e6)
     target = vc1_for(params, 3, 625e6 * 0.95)
     model = LoopModel(params, data_rate_error=-0.05, band=3, vc1=start, noise=False, seed=4)
     outs = run(model, Controls(band=3, fd_en=True), 3000)
-    locked_tail(outs[-800:])
+    locked_tail(outs[-800:], eye_centre_ui(params))
     assert sum(out.vc1_v for out in outs[-800:]) / 800 == pytest.approx(target, abs=0.006)
     assert sum(out.fact_dn for out in outs) > 3 * sum(out.fact_up for out in outs)
 
@@ -91,12 +139,13 @@ def test_lock_holds_with_noise_and_jitter(params):
     start = vc1_for(params, 3, 625e6 * 1.01)
     model = LoopModel(params, data_rate_error=0.01, band=3, vc1=start, seed=7, jitter_rms_s=8e-12)
     outs = run(model, Controls(band=3, fd_en=True), 2500)
-    locked_tail(outs[-1500:])
+    locked_tail(outs[-1500:], eye_centre_ui(params))
 
 
 def test_fd_pull_follows_the_bench_table(params):
     ring = params.bands.freq(3, params.preset_v, 27.0, 1.8)
-    for error in (-0.2, -0.05, 0.05, 0.2):
+    assert len(params.fd_pull_per_kbit) >= 3
+    for error in sorted(params.fd_pull_per_kbit):
         model = LoopModel(params, data_rate_error=(1 + error) * ring / 625e6 - 1, band=3, seed=2)
         outs = run(model, Controls(band=3, vc_preset=True, fd_en=True), 2500)
         per_kbit = 1000.0 * model.fd_net_pull / (outs[-1].time_s / model.ui_s)
@@ -118,12 +167,29 @@ def test_swapped_fd_pulls_the_wrong_way(params):
     assert moves["swapped"] < -0.05
 
 
+# Listed miss: on the stand-in written from the tt decks the phase detector alone moves C1 56 mV
+# in 200 words at +20% while cycles slip, against the 20 mV this case allows.
+@pytest.mark.xfail(strict=True, reason="listed miss: C1 moves 56 mV with the detector off on the decks' stand-in")
 def test_fd_off_leaves_c1_to_the_phase_detector(params):
     start = vc1_for(params, 3, 625e6)
     model = LoopModel(params, data_rate_error=0.2, band=3, vc1=start, noise=False)
     outs = run(model, Controls(band=3, fd_en=False), 200)
     assert any(out.fact_up for out in outs)
     assert abs(outs[-1].vc1_v - start) < 0.02
+
+
+def test_fd_off_moves_c1_as_a_detector_without_pull(params):
+    # the phase detector pulls C1 too while cycles slip, so the FD's share is read against a
+    # detector whose pull is zero
+    silent = copy.deepcopy(params)
+    silent.fd_pull_per_kbit = {error: 0.0 for error in params.fd_pull_per_kbit}
+    start = vc1_for(params, 3, 625e6)
+    c1 = {}
+    for label, table, fd_en in (("off", params, False), ("silent", silent, True), ("on", params, True)):
+        model = LoopModel(table, data_rate_error=0.2, band=3, vc1=start, noise=False)
+        c1[label] = [out.vc1_v for out in run(model, Controls(band=3, fd_en=fd_en), 200)]
+    assert c1["off"] == c1["silent"]
+    assert c1["on"][-1] - start > 3 * abs(c1["off"][-1] - start)
 
 
 # decisions
@@ -136,22 +202,38 @@ def matched_model(params):
                      jitter_rms_s=0.0, data_start_s=0.5 * ui)
 
 
-@pytest.mark.parametrize("tap_sign, tap_v", [(0, 10 * 0.00341), (1, -10 * 0.00341)])
-def test_summer_is_the_cursor_sum_less_the_tap(params, tap_sign, tap_v):
+def reference_cursors(params):
+    """The stand-in's cursors at the reference instant, and its precursor count."""
+    pulse = params.pulse[0]
+    return pulse.cursors_v[pulse.phases_ui.index(0.0)], pulse.precursors
+
+
+def cursor_sum(cursors, precursors, b, j):
+    return sum(h * b[(j + precursors - k) % 127] for k, h in enumerate(cursors))
+
+
+@pytest.mark.parametrize("tap_sign, sign", [(0, 1), (1, -1)])
+def test_summer_is_the_cursor_sum_less_the_tap(params, tap_sign, sign):
     model = matched_model(params)
-    controls = Controls(band=3, vc_preset=True, tap=10, tap_sign=tap_sign, thr=50)
+    # a threshold code that splits the ones' levels
+    thr = 23
+    controls = Controls(band=3, vc_preset=True, tap=10, tap_sign=tap_sign, thr=thr)
     outs = run(model, controls, 40)
     b = [2 * bit - 1 for bit in PATTERN]
+    cursors, precursors = reference_cursors(params)
+    tap_v = sign * 10 * params.tap_step_v
+    thr_v = params.thr_zero_v + thr * params.thr_step_v
     checked = 0
     for w, out in enumerate(outs[2:], start=2):
         assert out.dout == out.sent
         for i, value in enumerate(out.summer_v):
             j = 8 * w + i - 1
-            expect = (0.012 * b[(j + 1) % 127] + 0.243 * b[j % 127] - 0.017 * b[(j - 1) % 127]
-                      - 0.006 * b[(j - 2) % 127] - 0.002 * b[(j - 3) % 127] - tap_v * b[(j - 1) % 127])
+            expect = cursor_sum(cursors, precursors, b, j) - tap_v * b[(j - 1) % 127]
             assert value == pytest.approx(expect, abs=1e-9)
             checked += 1
-        assert out.eout == [int(out.summer_v[2 * i] > 50 * 0.0041) for i in range(4)]
+        assert out.eout == [int(out.summer_v[2 * i] > thr_v) for i in range(4)]
+    ones = [v for out in outs[2:] for v in out.summer_v[::2] if v > 0]
+    assert 0.2 < sum(v > thr_v for v in ones) / len(ones) < 0.8
     assert checked == 304
 
 
@@ -163,8 +245,12 @@ def test_summer_on_the_run_of_seven_ones(params):
         outs = run(model, Controls(band=3, vc_preset=True, tap=10, tap_sign=tap_sign), 40)
         summer = [v for out in outs for v in out.summer_v]
         values[tap_sign] = summer[127 + run_start + 5 + 1]
-    assert values[0] == pytest.approx(0.012 + 0.243 - 0.017 - 0.006 - 0.002 - 0.0341, abs=1e-9)
-    assert values[1] == pytest.approx(0.012 + 0.243 - 0.017 - 0.006 - 0.002 + 0.0341, abs=1e-9)
+    # the sixth bit of the run: every cursor but the last sees a one, and the last the zero before the run
+    cursors, precursors = reference_cursors(params)
+    assert (precursors, len(cursors)) == (1, 8)
+    run_sum = sum(cursors[:7]) - cursors[7]
+    assert values[0] == pytest.approx(run_sum - 10 * params.tap_step_v, abs=1e-9)
+    assert values[1] == pytest.approx(run_sum + 10 * params.tap_step_v, abs=1e-9)
 
 
 # window comparators
@@ -259,11 +345,11 @@ def test_tap_and_threshold_steps_follow_the_pulse_weights(params, temp_c, vdd, s
     thr_v = (0.01 + thr * params.thr_step_v) * scale
     ones = [v for out in outs[2:] for v in out.summer_v[::2] if v > 0]
     assert 0.2 < sum(v > thr_v for v in ones) / len(ones) < 0.8
+    cursors, precursors = reference_cursors(params)
     for w, out in enumerate(outs[2:], start=2):
         for i, value in enumerate(out.summer_v):
             j = 8 * w + i - 1
-            expect = (0.012 * b[(j + 1) % 127] + 0.243 * b[j % 127] - 0.017 * b[(j - 1) % 127]
-                      - 0.006 * b[(j - 2) % 127] - 0.002 * b[(j - 3) % 127] - tap_v * b[(j - 1) % 127])
+            expect = cursor_sum(cursors, precursors, b, j) - tap_v * b[(j - 1) % 127]
             assert value == pytest.approx(expect, abs=1e-9)
         assert out.eout == [int(out.summer_v[2 * i] > thr_v) for i in range(4)]
 

@@ -1,48 +1,124 @@
-"""Writes params_tt.json, the stand-in parameters for unit tests of the model and the logic bench.
+#!/usr/bin/env python3
+"""Writes params_tt.json, the logic bench's stand-in, from a run of the model bench at tt."""
 
-The figures are the first-cut tt figures of the block benches, typed in; the pulse is a spline
-through the summer's cursors and the band curves a straight-line fit of the vco bench.
-    python tests/cases/make_params_tt.py
-"""
-
+import argparse
+import dataclasses
+import os
+import subprocess
+import sys
+import tempfile
+from datetime import datetime, timezone
 from pathlib import Path
 
-import numpy as np
-from scipy.interpolate import CubicSpline
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
 
-from model.params import BandCurves, LaneParams, PulseResponse
+from model.loop import check_params  # noqa: E402
+from model.params import LaneParams  # noqa: E402
 
-# summer cursors at tt, tap off (V)
-TAU = [-3, -2, -1, 0, 1, 2, 3, 4, 5]
-CURSORS = [0, 0, 0.012, 0.243, -0.017, -0.006, -0.002, 0, 0]
-PRECURSORS, POSTCURSORS = 1, 4
-
-VCTRL = [0.45, 0.6, 0.75, 0.9, 1.05, 1.2, 1.35]
-TEMPS = [-40.0, 27.0, 105.0]
-VDDS = [1.71, 1.8, 1.89]
+TARGET = Path(__file__).with_name("params_tt.json")
+CORNER, TEMP_C, VDD_V = "tt", 27.0, 1.8
 
 
-def ring_hz(band, vc1, temp, vdd):
-    return (500e6 + 45e6 * band) * (1 + 0.4 * (vc1 - 0.9)) * (1 - 0.0004 * (temp - 27)) * (1 + 0.1 * (vdd - 1.8))
+class StandInError(ValueError):
+    pass
+
+
+def find_params(run):
+    run = Path(run)
+    if not run.is_dir():
+        raise StandInError(f"no run folder {run}")
+    found = sorted(run.rglob("params.json"))
+    if not found:
+        raise StandInError(f"no params.json under {run}; is it a run of the model bench?")
+    if len(found) > 1:
+        listed = ", ".join(str(p.relative_to(run)) for p in found)
+        raise StandInError(f"{len(found)} params.json under {run} ({listed}); name the run's own folder")
+    return found[0]
+
+
+def load(path):
+    try:
+        params = LaneParams.from_json(path)
+    except (ValueError, FileNotFoundError) as exc:
+        raise StandInError(str(exc)) from None
+    if params.corner != CORNER or abs(params.temp_c - TEMP_C) > 1e-9 or abs(params.vdd_v - VDD_V) > 1e-9:
+        raise StandInError(f"{path} is at {params.corner}, {params.temp_c} C and {params.vdd_v} V, "
+                           f"not {CORNER}, {TEMP_C:g} C and {VDD_V} V")
+    # The model bench writes params.json after acquisition's decks and again after the rest of the
+    # set; a run that stopped in between has no aperture and is refused.
+    if params.aperture_s is None:
+        raise StandInError(f"{path} holds acquisition's decks alone (no slicer aperture), so its run "
+                           "stopped before the whole deck set")
+    try:
+        check_params(params)
+    except ValueError as exc:
+        raise StandInError(f"{path}: the loop model cannot run from it ({exc})") from None
+    return params
+
+
+def git(repo, *args):
+    try:
+        done = subprocess.run(["git", "-C", str(repo), *args], capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError) as exc:
+        raise StandInError(f"git {' '.join(args)} failed in {repo}, so the stand-in cannot name its commit "
+                           f"({getattr(exc, 'stderr', '') or exc})") from None
+    return done.stdout
+
+
+def tree_state(repo, target):
+    # the stand-in being replaced is no part of the tree that made the run
+    skip = os.path.relpath(Path(target).resolve(), Path(repo).resolve())
+    changed = [line[3:] for line in git(repo, "status", "--porcelain").splitlines() if line[3:] != skip]
+    return "clean" if not changed else "modified: " + ", ".join(changed)
+
+
+def header(run, path, repo, target):
+    stamp = datetime.fromtimestamp(path.stat().st_mtime, timezone.utc)
+    return {
+        "written_by": "tests/cases/make_params_tt.py",
+        "run": str(Path(run).resolve()),
+        "params": str(path.relative_to(run)),
+        "date": stamp.isoformat(timespec="seconds"),
+        "written": datetime.now(timezone.utc).isoformat(timespec="seconds"),
+        "commit_when_written": git(repo, "rev-parse", "HEAD").strip(),
+        "tree_when_written": tree_state(repo, target),
+    }
+
+
+def write_stand_in(run, target=TARGET, repo=ROOT):
+    """Copies the run's parameters to target with a header naming the run; target is kept on any failure."""
+    run, target = Path(run), Path(target)
+    path = find_params(run)
+    params = load(path)
+    stand_in = dataclasses.replace(params, sources={**params.sources, "stand_in": header(run, path, repo, target)})
+
+    # written beside the target and renamed, so a failure leaves the old stand-in whole
+    handle, temporary = tempfile.mkstemp(prefix=".params_tt.", suffix=".json", dir=target.parent)
+    os.close(handle)
+    try:
+        stand_in.to_json(temporary)
+        if LaneParams.from_json(temporary) != stand_in:
+            raise StandInError(f"{temporary} does not read back as written")
+        os.chmod(temporary, 0o644)
+        os.replace(temporary, target)
+    finally:
+        Path(temporary).unlink(missing_ok=True)
+    return stand_in
 
 
 def main():
-    shape = CubicSpline(TAU, CURSORS)
-    phases = [round(float(x), 4) for x in np.arange(-0.5, 0.5001, 1 / 16)]
-    cursors = [[float(shape(k + p)) for k in range(-PRECURSORS, POSTCURSORS + 1)] for p in phases]
-    pulse = PulseResponse(phases_ui=phases, precursors=PRECURSORS, cursors_v=cursors, temp_c=27.0, vdd_v=1.8)
-    freq = [[[[ring_hz(b, v, t, s) for v in VCTRL] for b in range(8)] for s in VDDS] for t in TEMPS]
-    params = LaneParams(
-        corner="tt", temp_c=27.0, vdd_v=1.8, pulse=[pulse],
-        tap_step_v=3.41e-3, thr_step_v=4.1e-3, thr_zero_v=0.0, noise_v_rms=2e-3,
-        i_pd_up_a=14.89e-6, i_pd_dn_a=15.01e-6, i_fd_up_a=39.7e-6, i_fd_dn_a=40.0e-6,
-        r_ohm=4000.0, c1_f=20e-12, c2_f=0.15e-12,
-        narrow_v=(0.743, 1.054), wide_v=(0.427, 1.358), preset_v=0.9,
-        bands=BandCurves(bands=list(range(8)), vctrl_v=VCTRL, temps_c=TEMPS, vdds_v=VDDS, freq_hz=freq),
-        fd_pull_per_kbit={0.05: 45.6, 0.2: 61.0, -0.05: -49.4, -0.2: -68.5},
-        fd_window_s=(-375e-12, 325e-12), dbuf_delay_s=206e-12,
-        sources={"all": "stand-in for unit tests, written by tests/cases/make_params_tt.py"})
-    params.to_json(Path(__file__).with_name("params_tt.json"))
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="run folder of `signoff sim signoff/grulock.toml model --corner tt`")
+    parser.add_argument("--out", default=str(TARGET))
+    args = parser.parse_args()
+    try:
+        stand_in = write_stand_in(args.run, args.out)
+    except StandInError as exc:
+        sys.exit(f"make_params_tt: {exc}; {args.out} is unchanged")
+    origin = stand_in.sources["stand_in"]
+    print(f"{args.out}: from {origin['run']}/{origin['params']} ({origin['date']}), "
+          f"written at commit {origin['commit_when_written'][:7]}, tree {origin['tree_when_written']}")
 
 
 if __name__ == "__main__":
