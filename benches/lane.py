@@ -8,6 +8,7 @@ corner, so the bench first runs the block decks and the logic around the loop mo
 import json
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import bringup, train  # noqa: E402
+from benches import bringup, model as model_bench  # noqa: E402
 from model import channel, decks, eye, measure, prbs, spice  # noqa: E402
 
 UI = 800e-12
@@ -153,10 +154,10 @@ def main():
     model_folder.mkdir(exist_ok=True)
     params, params_json = bringup.corner_params(model_folder, critical=True,
                                                 fd_errors=decks.FD_ERRORS_NOMINAL)
-    record = bringup.closed_loop({"train": train.SCENARIO}, params_json, model_folder)["train"]
+    record = bringup.closed_loop({"train": model_bench.TRAIN_SCENARIO}, params_json, model_folder)["train"]
     if record["track_time_us"] is None:
         raise ValueError("the logic never reached Track on the model, so there is no start to hand over")
-    start = train.handover(params, record)
+    start = model_bench.handover(params, record)
     (folder / "handover.json").write_text(json.dumps(start, indent=1))
     log(f"handed over: band {start['band']}, tap {'-' if start['tap_sign'] else '+'}{start['tap']}, "
         f"thr {start['thr']}, C1 {start['vc1_v']:.4f} V, phase {start['phase_ui']:+.3f} UI")
@@ -185,23 +186,16 @@ def main():
                    tap_from_s=t_arrive), folder, "lane")
     t, cols = spice.read_wrdata(folder / "lane.txt", len(SAVED))
     wave = {name: cols[:, k] for k, name in enumerate(SAVED)}
-    figures = evaluate(t, wave, sent, vdd, t_arrive, ring_idle, aperture_s=params.aperture_s,
-                       first_peak=t_tx + params.summer_peak_delay_s)
+    first_peak = t_tx + params.summer_peak_delay_s
+    figures, checked = evaluate(t, wave, sent, vdd, t_arrive, ring_idle, aperture_s=params.aperture_s,
+                                first_peak=first_peak)
 
-    # the model's noiseless eye over the slicer's aperture, at the lane's tap and sampling phase, the
-    # worse of the two summers' decisions where the pulse response gives both
+    # the model's eye at the lane's tap, then its dither beside the lane's time-interval error
     pulse = params.pulse_at(params.temp_c, params.vdd_v)
     tap_v = eye.tap_value(start["tap"], start["tap_sign"], params.tap_step_v)
-    window = eye.aperture_window(figures["phase_ui"], *params.aperture_s)
-    model_eye, _ = eye.eye_worst(pulse, tap_v, window)
-    model_edge = eye.eye_prbs7(pulse, tap_v, figures["phase_ui"])
-    for parity in eye.parities(pulse):
-        levels, bits = eye.pattern_levels(pulse, tap_v, figures["phase_ui"], parity=parity)
-        figures[f"model_eye_{('even', 'odd')[parity]}_mv"] = measure.eye_height(levels, bits) * 1e3
-    figures["model_eye_aperture_mv"] = model_eye * 1e3
-    figures["model_eye_edge_mv"] = model_edge * 1e3
-    figures["model_eye_dip_pct"] = (1 - model_eye / model_edge) * 100
-    figures["eye_agreement_pct"] = abs(model_eye * 1e3 / figures["eye_aperture_mv"] - 1) * 100
+    figures.update(model_eyes(pulse, tap_v, sent, checked, first_peak, figures["phase_ui"],
+                              figures["eye_aperture_mv"]))
+    figures["tie_pp_ps"] = figures.pop("tie_pp_ps")
     figures["model_dither_pp_ps"] = start["dither_pp_ui"] * UI * 1e12
     figures["model_phase_ui"] = start["phase_ui"]
 
@@ -216,10 +210,52 @@ def main():
     bringup.print_figures(figures)
 
 
+@dataclass
+class CheckedBits:
+    """The checked decisions: each one's sampling edge (s), summer (0 even, 1 odd) and the index of
+    the sent bit it decided, with the offsets from the edge (s) over which the eye was read."""
+
+    times_s: np.ndarray
+    parity: np.ndarray
+    sent_index: np.ndarray
+    offsets_s: np.ndarray
+
+
+def bit_phases(times_s, sent_index, first_peak):
+    """Sampling phase of each decision (UI) against the even summer's peak of the bit it decided."""
+    return (np.asarray(times_s) - first_peak - np.asarray(sent_index) * UI) / UI
+
+
+def model_eyes(pulse, tap_v, sent, checked, first_peak, phase_ui, lane_eye_mv):
+    """The model's noiseless eye against the lane's (lane_eye_mv), both at the lane's tap.
+
+    The agreement reads the model at the lane's own sampling instants over the checked bits, each
+    bit at its phase plus every aperture offset, by the lane's rule. The one-phase figures read it
+    at the lane's mean phase over every PRBS7 pattern and the same span of offsets.
+    """
+    fig = {}
+    phases = bit_phases(checked.times_s, checked.sent_index, first_peak)
+    offsets = np.asarray(checked.offsets_s) / UI
+    at_instants, _ = eye.eye_at_instants(pulse, tap_v, sent, checked.sent_index, checked.parity, phases,
+                                         offsets)
+    one_phase, _ = eye.eye_worst(pulse, tap_v, (phase_ui + offsets.min(), phase_ui + offsets.max()))
+    edge = eye.eye_prbs7(pulse, tap_v, phase_ui)
+    for parity in eye.parities(pulse):
+        levels, bits = eye.pattern_levels(pulse, tap_v, phase_ui, parity=parity)
+        fig[f"model_eye_{('even', 'odd')[parity]}_mv"] = measure.eye_height(levels, bits) * 1e3
+    fig["model_eye_instants_mv"] = at_instants * 1e3
+    fig["model_eye_aperture_mv"] = one_phase * 1e3
+    fig["model_eye_edge_mv"] = edge * 1e3
+    fig["model_eye_dip_pct"] = (1 - one_phase / edge) * 100
+    fig["eye_agreement_pct"] = abs(at_instants * 1e3 / lane_eye_mv - 1) * 100
+    fig["eye_agreement_one_phase_pct"] = abs(one_phase * 1e3 / lane_eye_mv - 1) * 100
+    return fig
+
+
 def evaluate(t, wave, sent, vdd, t_arrive, ring_start, aperture_s=None, first_peak=None):
-    """Figures of a lane run. aperture_s, a (start, end) window against each sampling edge, reads the
-    eye as the worst over the slicer's aperture; first_peak, the time of the first sent bit's peak at
-    the even summer, gives the sampling phase against it."""
+    """Figures of a lane run and its checked decisions. aperture_s, a (start, end) window against
+    each sampling edge, reads the eye as the worst over the slicer's aperture; first_peak, the time
+    of the first sent bit's peak at the even summer, gives the sampling phase against it."""
     mid = vdd / 2
     settle_end = t_arrive + SETTLE_BITS * UI
     check_end = settle_end + CHECK_BITS * UI
@@ -287,7 +323,7 @@ def evaluate(t, wave, sent, vdd, t_arrive, ring_start, aperture_s=None, first_pe
         fig[f"{name}_main_mv"], fig[f"{name}_post1_mv"] = cursors[0] * 1e3, cursors[1] * 1e3
         fig[f"{name}_post2_mv"] = cursors[2] * 1e3
     if first_peak is not None:
-        fig["phase_ui"] = float(np.mean((times[checked] - first_peak - sent_index[checked] * UI) / UI))
+        fig["phase_ui"] = float(np.mean(bit_phases(times[checked], sent_index[checked], first_peak)))
 
     # deserialised words against the slicer decisions, in a window narrower than a PRBS period
     lines = [wave[f"v(dout{i})"] for i in range(8)]
@@ -353,7 +389,7 @@ def evaluate(t, wave, sent, vdd, t_arrive, ring_start, aperture_s=None, first_pe
     # supply energy over the checked bits
     fig["energy_pj_per_bit"] = measure.energy_per_bit(t, -wave["i(vdd)"], vdd, settle_end, check_end,
                                                       CHECK_BITS) * 1e12
-    return fig
+    return fig, CheckedBits(times[checked], parities[checked], sent_index[checked], offsets)
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@
 
     python doc/plots.py channel doc/channel_loss.png
     python doc/plots.py eye RUN_FOLDER doc/eye_tt.png
-    python doc/plots.py bathtub PARAMS_JSON OUT RJ_PS DITHER_PP_PS [TAP TAP_SIGN]
+    python doc/plots.py bathtub RUN_FOLDER OUT RJ_PS
     python doc/plots.py training RUN_FOLDER doc/training_tt.png
 """
 
@@ -67,30 +67,48 @@ def eye_plot(folder, out, ui=800e-12):
     fig.savefig(out)
 
 
-def bathtub_plot(params_path, out, rj_ps, dither_pp_ps, tap=None, tap_sign=None, ui=eye.UI_S):
-    """Model bathtub at the corner's own temperature and supply, noise alone and with the stated jitter.
+def two_figures(x):
+    """x at two significant figures, without an exponent (8.0, 160)."""
+    text = np.format_float_positional(x, precision=2, unique=False, fractional=False, trim="k")
+    return text.rstrip(".")
 
-    Without a tap setting it uses the code nearest the first post-cursor at the reference phase.
+
+def bathtub_plot(folder, out, rj_ps, ui=eye.UI_S):
+    """Model bathtub of a run at its corner's own temperature and supply, from crossing to crossing
+    around the loop's sampling instant, with the front end's noise alone and with the stated jitter.
+
+    The run folder's params.json (or model/params.json in a lane run) gives the pulse and the noise,
+    and its handover.json the trained tap, the sampling phase and the loop's dither.
     """
+    folder = Path(folder)
+    params_path = folder / "params.json"
+    if not params_path.is_file():
+        params_path = folder / "model" / "params.json"
     params = LaneParams.from_json(params_path)
+    start = json.loads((folder / "handover.json").read_text())
     pulse = params.pulse_at(params.temp_c, params.vdd_v)
-    if tap is None:
-        tap, tap_sign = eye.tap_code(eye.optimal_tap_value(pulse), params.tap_step_v)
-    tap_v = eye.tap_value(tap, tap_sign, params.tap_step_v)
-    jitter = eye.Jitter(random_rms_ui=rj_ps * 1e-12 / ui, dither_pp_ui=dither_pp_ps * 1e-12 / ui)
+    tap_v = eye.tap_value(start["tap"], start["tap_sign"], params.tap_step_v)
+    phase = start["phase_ui"]
+    dither_ps = start["dither_pp_ui"] * ui * 1e12
+    jitter = eye.Jitter(random_rms_ui=rj_ps * 1e-12 / ui, dither_pp_ui=start["dither_pp_ui"])
+    left, right = eye.data_crossings(pulse, tap_v, phase)
+
     fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
-    for label, assumed in (("noise only", eye.NO_JITTER), (f"{rj_ps:g} ps rms + {dither_pp_ps:g} ps pp", jitter)):
-        tub = eye.bathtub(pulse, tap_v, params.noise_v_rms, assumed)
+    noise = f"noise {two_figures(params.noise_v_rms * 1e3)} mV rms"
+    for label, assumed in ((noise, eye.NO_JITTER),
+                           (f"and jitter {two_figures(rj_ps)} ps rms + {two_figures(dither_ps)} ps pp", jitter)):
+        tub = eye.bathtub(pulse, tap_v, params.noise_v_rms, assumed, span_ui=(left, right))
         opening = tub.opening_ui(-12) * ui * 1e12
-        ax.plot(tub.phases_ui * ui * 1e12, tub.log10_ber, label=f"{label}, {opening:.0f} ps at 1e-12")
+        ax.plot((tub.phases_ui - phase) * ui * 1e12, tub.log10_ber, label=f"{label}: {opening:.0f} ps")
     ax.axhline(-12, color="grey", lw=0.8, ls="--")
+    ax.axvline(0, color="grey", lw=0.8)
+    ax.set_xlim((left - phase) * ui * 1e12, (right - phase) * ui * 1e12)
     ax.set_ylim(eye.LOG10_FLOOR - 1, 0.5)
-    ax.set_xlabel("sampling phase from the reference instant (ps)")
+    ax.set_xlabel("sampling phase from the loop's sampling instant (ps)")
     ax.set_ylabel("log10 BER (floored at -30)")
-    sign = "-" if tap_sign else "+"
-    ax.set_title(f"Model bathtub, {params.corner}, tap {sign}{tap}, noise {params.noise_v_rms * 1e3:g} mV rms",
-                 fontsize=9)
-    ax.legend(fontsize=7, loc="upper center")
+    sign = "-" if start["tap_sign"] else "+"
+    ax.set_title(f"Model bathtub, {params.corner}, tap {sign}{start['tap']}, opening at 1e-12", fontsize=9)
+    ax.legend(fontsize=7, loc="center", bbox_to_anchor=(0.5, 0.38))
     ax.grid(True, lw=0.3)
     fig.tight_layout()
     fig.savefig(out)
@@ -124,11 +142,8 @@ if __name__ == "__main__":
         channel_plot(sys.argv[2])
     elif len(sys.argv) >= 4 and sys.argv[1] == "eye":
         eye_plot(sys.argv[2], sys.argv[3])
-    elif len(sys.argv) == 8 and sys.argv[1] == "bathtub":
-        bathtub_plot(sys.argv[2], sys.argv[3], float(sys.argv[4]), float(sys.argv[5]), int(sys.argv[6]),
-                     int(sys.argv[7]))
-    elif len(sys.argv) == 6 and sys.argv[1] == "bathtub":
-        bathtub_plot(sys.argv[2], sys.argv[3], float(sys.argv[4]), float(sys.argv[5]))
+    elif len(sys.argv) == 5 and sys.argv[1] == "bathtub":
+        bathtub_plot(sys.argv[2], sys.argv[3], float(sys.argv[4]))
     elif len(sys.argv) >= 4 and sys.argv[1] == "training":
         training_plot(sys.argv[2], sys.argv[3])
     else:

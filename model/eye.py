@@ -230,6 +230,86 @@ def eye_worst(pulse, tap_value_v, window_ui, bound=False):
     return float(eyes[k]), float(tried[k])
 
 
+# Eye at the lane's own sampling instants
+
+def _instants(sent, index, phases_ui):
+    sent = np.asarray(sent)
+    if sent.ndim != 1 or len(sent) == 0 or not np.all((sent == 0) | (sent == 1)):
+        raise ValueError("sent pattern must be 0/1 bits")
+    index = np.asarray(index)
+    phases_ui = np.asarray(phases_ui, dtype=float)
+    if index.ndim != 1 or len(index) == 0:
+        raise ValueError("no bits to read")
+    if phases_ui.shape != index.shape:
+        raise ValueError(f"{len(index)} bits but {phases_ui.size} sampling phases")
+    if not np.issubdtype(index.dtype, np.integer):
+        raise ValueError("sent indices must be integers")
+    if not np.all(np.isfinite(phases_ui)):
+        raise ValueError("sampling phase is not finite")
+    return sent.astype(int), index, phases_ui
+
+
+def levels_at_instants(pulse, tap_value_v, sent, index, phases_ui, parity=0):
+    """Summer value of bits of a sent pattern, each at its own sampling phase, decided on the summer
+    of the given parity (0 even, 1 odd).
+
+    Bit sent[index[j]] is read at phases_ui[j], in UI against that bit's own pulse peak (the
+    reference of the lane's phase_ui), with its neighbours in the pattern around it. The previous
+    decision is taken as correct, as in pattern_levels. A phase more than half a UI beyond the
+    pulse table is refused, because a decision that far from its bit's peak was paired with the
+    wrong sent index. Returns (levels V, bits).
+    """
+    phases, table, precursors = _decision_table(pulse, parity)
+    sent, index, phases_ui = _instants(sent, index, phases_ui)
+    if np.any(phases_ui < phases[0] - 0.5) or np.any(phases_ui > phases[-1] + 0.5):
+        raise ValueError(f"sampling phase {phases_ui.min():+.3f} to {phases_ui.max():+.3f} UI lies more than "
+                         f"half a UI beyond the pulse table's {phases[0]:g} to {phases[-1]:g} UI")
+    rows = _with_tap(_rows(phases, table, phases_ui), precursors, tap_value_v)
+
+    # cursor k of bit i comes from bit i + precursors - k
+    neighbours = index[:, None] + precursors - np.arange(rows.shape[1])[None, :]
+    if neighbours.min() < 0 or neighbours.max() >= len(sent):
+        raise ValueError(f"bits {index.min()} to {index.max()} need neighbours beyond the "
+                         f"{len(sent)} bits sent")
+    symbols = 2.0 * sent - 1
+    return np.sum(rows * symbols[neighbours], axis=1), sent[index]
+
+
+def eye_at_instants(pulse, tap_value_v, sent, index, parity, phases_ui, offsets_ui=(0.0,)):
+    """Inner eye of bits read each at its own phase plus each offset, by the transistor lane's rule.
+
+    For each summer and offset the eye is the lowest 1 less the highest 0 over the bits that summer
+    decided (parity[j] 0 even, 1 odd), and the result is the worst of them. Where the pulse response
+    gives only the even summer's table, it stands for both. Returns (eye V, offset UI).
+    """
+    index = np.asarray(index)
+    parity = np.asarray(parity)
+    phases_ui = np.asarray(phases_ui, dtype=float)
+    if parity.shape != index.shape or phases_ui.shape != index.shape:
+        raise ValueError(f"{index.size} bits, {parity.size} parities and {phases_ui.size} sampling phases")
+    if not np.all((parity == 0) | (parity == 1)):
+        raise ValueError("parity must be 0 (even summer) or 1 (odd summer)")
+    offsets = np.asarray(offsets_ui, dtype=float)
+    if offsets.ndim != 1 or len(offsets) == 0 or not np.all(np.isfinite(offsets)):
+        raise ValueError("aperture offsets must be a non-empty list of finite phases")
+    own = parities(pulse)
+
+    worst = None
+    for offset in offsets:
+        for summer in (0, 1):
+            pick = parity == summer
+            if not pick.any():
+                continue
+            levels, bits = levels_at_instants(pulse, tap_value_v, sent, index[pick], phases_ui[pick] + offset,
+                                              summer if summer in own else 0)
+            height = measure.eye_height(levels, bits)
+            if worst is None or height < worst[0]:
+                worst = (height, float(offset))
+    if worst is None:
+        raise ValueError("no bits to read")
+    return worst
+
+
 # Clock jitter
 
 @dataclass(frozen=True)
@@ -455,6 +535,40 @@ def bathtub(pulse, tap_value_v, noise_v_rms, jitter=NO_JITTER, span_ui=(-0.5, 0.
         raise ValueError("bathtub span holds fewer than two phases")
     log10, floored = _floored(_log_ber(pulse, tap_value_v, noise_v_rms, jitter, phases))
     return Bathtub(phases, log10, floored, float(tap_value_v), float(noise_v_rms), jitter)
+
+
+def data_crossings(pulse, tap_value_v, phase_ui, step_ui=1 / 256):
+    """Mean data crossings (UI) before and after a sampling phase, the earlier and the later of the
+    two summers' decisions where the pulse response gives both.
+
+    With random data the summer crosses zero between bit i and a neighbour of the other value
+    where bit i's cursor equals the neighbour's: before the phase the first post-cursor less the
+    tap (the previous decision taken as correct), after it the first precursor. Each is searched
+    within a UI of the phase and interpolated between grid points. Beyond the pulse table the
+    cursors are read from their neighbours, which takes the two summers' responses as alike there.
+    """
+    phases, tables, precursors = _decision_tables(pulse)
+    if precursors < 1:
+        raise ValueError("the pulse response has no precursor, so the crossing after the bit is unknown")
+    if not (np.isfinite(phase_ui) and np.isfinite(tap_value_v)):
+        raise ValueError("phase or tap is not finite")
+    steps = np.arange(int(round(1 / step_ui)) + 1) * step_ui
+
+    found = {-1: [], 1: []}
+    for table in tables:
+        for side, neighbour in ((-1, precursors + 1), (1, precursors - 1)):
+            grid = phase_ui + side * steps
+            rows = _with_tap(_rows(phases, table, grid), precursors, tap_value_v)
+            margin = rows[:, precursors] - rows[:, neighbour]
+            if margin[0] <= 0:
+                raise ValueError(f"the bit's own cursor does not lead its neighbour's at {phase_ui:+.3f} UI")
+            closed = np.nonzero(margin <= 0)[0]
+            if len(closed) == 0:
+                raise ValueError(f"no data crossing within a UI {('before', 'after')[side > 0]} {phase_ui:+.3f} UI")
+            k = closed[0]
+            w = margin[k - 1] / (margin[k - 1] - margin[k])
+            found[side].append(grid[k - 1] + w * (grid[k] - grid[k - 1]))
+    return float(min(found[-1])), float(max(found[1]))
 
 
 def summer_density(pulse, tap_value_v, phase_ui, noise_v_rms, jitter=NO_JITTER, step_v=0.1e-3, parity=0):

@@ -7,6 +7,7 @@ from scipy.stats import norm
 
 from model import eye
 from model.params import LaneParams, PulseResponse
+from model.prbs import prbs7
 
 PHASES = [round(x, 4) for x in np.arange(-0.5, 0.5001, 1 / 16)]
 TT = Path(__file__).parent / "cases" / "params_tt.json"
@@ -189,10 +190,12 @@ def test_odd_summer_without_its_table_raises():
 
 
 def test_parameters_without_an_odd_table_keep_their_figures(tmp_path):
+    # the stand-in's even table alone, as the decks wrote it before the odd summer had its own
     params = LaneParams.from_json(TT)
-    pulse = params.pulse[0]
-    assert pulse.cursors_odd_v is None
+    pulse = dataclasses.replace(params.pulse[0], cursors_odd_v=None)
+    params.pulse = [pulse]
     params.to_json(tmp_path / "params.json")
+    assert LaneParams.from_json(tmp_path / "params.json").pulse[0].cursors_odd_v is None
     assert LaneParams.from_json(tmp_path / "params.json").pulse[0] == pulse
 
     # figures of the even summer's table standing for both, as the model gave them before
@@ -200,9 +203,9 @@ def test_parameters_without_an_odd_table_keep_their_figures(tmp_path):
     jitter = eye.Jitter(0.01, 0.2)
     same = dataclasses.replace(pulse, cursors_odd_v=pulse.cursors_v)
     for each in (pulse, same):
-        assert eye.eye_prbs7(each, tap, -0.1) == pytest.approx(0.3923067543068912, rel=1e-12)
-        assert eye.eye_worst(each, tap, (-0.3, 0.05)) == pytest.approx((0.126535795272436, -0.3), rel=1e-12)
-        assert eye.error_rate(each, tap, -0.1, 0.03, jitter).log10_ber == pytest.approx(-7.548530772445476,
+        assert eye.eye_prbs7(each, tap, -0.1) == pytest.approx(0.4027858610787537, rel=1e-12)
+        assert eye.eye_worst(each, tap, (-0.3, 0.05)) == pytest.approx((0.3307635026786823, -0.3), rel=1e-12)
+        assert eye.error_rate(each, tap, -0.1, 0.03, jitter).log10_ber == pytest.approx(-12.35384174847388,
                                                                                        rel=1e-12)
 
 
@@ -229,6 +232,131 @@ def test_worst_finds_a_dip_between_the_window_ends():
 def test_aperture_window_in_ui():
     assert eye.aperture_window(0.0, 0.0, 60e-12) == pytest.approx((0.0, 0.075))
     assert eye.aperture_window(0.1, -20e-12, 40e-12, ui_s=400e-12) == pytest.approx((0.05, 0.2))
+
+
+# Eye at the lane's own instants
+
+def sloped(main_at_zero, slope_per_ui, phases=(-0.5, 0.0, 0.5)):
+    """Main cursor linear in phase, no other cursor."""
+    return PulseResponse(phases_ui=list(phases), precursors=0, temp_c=27.0, vdd_v=1.8,
+                         cursors_v=[[main_at_zero + slope_per_ui * p] for p in phases])
+
+
+def shaped_summers(precursors=1, postcursors=3):
+    """A sloped, asymmetric pulse on each summer, the odd bit's a little smaller and later."""
+    def even(t):
+        return 0.15 * max(0.0, 1 - abs(t) / 1.2) ** 2 - 0.01 * max(0.0, 1 - abs(t - 2.2))
+
+    def odd(t):
+        return 0.9 * even(t - 0.06)
+
+    tables = [[[shape(k + p) for k in range(-precursors, postcursors + 1)] for p in PHASES] for shape in (even, odd)]
+    return PulseResponse(phases_ui=list(PHASES), precursors=precursors, cursors_v=tables[0], temp_c=27.0, vdd_v=1.8,
+                         cursors_odd_v=tables[1])
+
+
+def test_every_phase_equal_gives_the_one_phase_eye():
+    pulse, tap = shaped_summers(), 0.012
+    # two PRBS7 periods with alternating summers: each summer decides every pattern of the period once
+    sent = prbs7(127 * 2 + 10)
+    index = np.arange(5, 5 + 254)
+    parity = index % 2
+    for phase in (0.13, -0.21):
+        at = np.full(len(index), phase)
+        assert eye.eye_at_instants(pulse, tap, sent, index, parity, at) == pytest.approx(
+            (eye.eye_prbs7(pulse, tap, phase), 0.0), abs=1e-12)
+        offsets = [-0.05, 0.0, 0.07]
+        worst = min((eye.eye_prbs7(pulse, tap, phase + o), o) for o in offsets)
+        assert eye.eye_at_instants(pulse, tap, sent, index, parity, at, offsets) == pytest.approx(worst, abs=1e-12)
+        for summer in (0, 1):
+            levels, bits = eye.levels_at_instants(pulse, tap, sent, np.arange(127, 254), np.full(127, phase), summer)
+            expected, pattern = eye.pattern_levels(pulse, tap, phase, bits=sent[127:254], parity=summer)
+            assert levels == pytest.approx(expected, abs=1e-12)
+            assert np.array_equal(bits, pattern)
+
+
+def test_a_bit_moved_on_a_known_slope_moves_the_eye_by_the_slope():
+    # main cursor 100 mV at the peak rising 80 mV a UI; the 1s at +-0.25 UI sit 20 mV higher or lower
+    pulse = sloped(0.10, 0.08)
+    sent = np.array([1, 1, 0, 0] * 5)
+    index = np.arange(2, 20)
+    parity = index % 2
+    ones = sent[index] == 1
+    for shift, expected in ((0.25, 0.22), (-0.25, 0.18), (0.0, 0.20)):
+        phases = np.where(ones, shift, 0.0)
+        assert eye.eye_at_instants(pulse, 0.0, sent, index, parity, phases)[0] == pytest.approx(expected, abs=1e-12)
+    # a late 0 sits lower, so the eye opens by the same amount
+    phases = np.where(ones, 0.0, 0.25)
+    assert eye.eye_at_instants(pulse, 0.0, sent, index, parity, phases)[0] == pytest.approx(0.22, abs=1e-12)
+    # every bit 20 ps early at 800 ps a UI
+    phases = np.full(len(index), -20e-12 / eye.UI_S)
+    assert eye.eye_at_instants(pulse, 0.0, sent, index, parity, phases)[0] == pytest.approx(0.196, abs=1e-12)
+
+
+def test_neighbours_are_read_at_the_bits_own_phase():
+    # first post-cursor 20 mV at the peak rising 40 mV a UI, less a 5 mV tap
+    pulse = PulseResponse(phases_ui=[-0.5, 0.0, 0.5], precursors=0, temp_c=27.0, vdd_v=1.8,
+                          cursors_v=[[0.1, 0.0], [0.1, 0.02], [0.1, 0.04]])
+    sent = np.array([1, 1, 0, 1, 1])
+    levels, bits = eye.levels_at_instants(pulse, 0.005, sent, [1, 2, 3, 4], [0.5, -0.5, 0.25, 0.0])
+    assert levels == pytest.approx([0.1 + 0.035, -0.1 + 0.0 - 0.005, 0.1 - 0.025, 0.1 + 0.015], abs=1e-12)
+    assert list(bits) == [1, 0, 1, 1]
+
+
+def test_a_late_and_an_early_bit_in_either_order_give_the_same_worst():
+    pulse = sloped(0.10, 0.08)
+    sent = np.array([0, 1, 1, 0, 0, 1, 1, 0])
+    forward = dict(index=[1, 2, 5, 6, 3, 4, 7], phases=[0.25, -0.25, 0.0, 0.0, 0.0, 0.0, 0.0])
+    backward = dict(index=[2, 1, 6, 5, 4, 3, 7], phases=[-0.25, 0.25, 0.0, 0.0, 0.0, 0.0, 0.0])
+    for order in (forward, backward):
+        parity = np.array(order["index"]) % 2
+        assert eye.eye_at_instants(pulse, 0.0, sent, order["index"], parity, order["phases"]) == pytest.approx(
+            (0.18, 0.0), abs=1e-12)
+        for offsets in ((-0.1, 0.1), (0.1, -0.1)):
+            assert eye.eye_at_instants(pulse, 0.0, sent, order["index"], parity, order["phases"],
+                                       offsets) == pytest.approx((0.164, -0.1), abs=1e-12)
+
+
+def test_swapped_parity_reads_the_other_summers_table():
+    # as above: the even summer's decisions give 0.134 V, the odd summer's 0.140 V
+    pulse = two_summers(EVEN_BIT, ODD_BIT, precursors=1)
+    sent = prbs7(127 * 2 + 10)
+    index = np.arange(5, 5 + 254)
+    phases = np.zeros(len(index))
+    for parity, expected in ((np.zeros(254, dtype=int), 0.134), (np.ones(254, dtype=int), 0.140)):
+        assert eye.eye_at_instants(pulse, 0.0, sent, index, parity, phases)[0] == pytest.approx(expected, abs=1e-9)
+    # without an odd table the even bit's stands for both summers
+    alone = flat(EVEN_BIT, precursors=1)
+    assert eye.eye_at_instants(alone, 0.0, sent, index, np.ones(254, dtype=int), phases)[0] == pytest.approx(
+        eye.eye_prbs7(alone), abs=1e-12)
+
+
+@pytest.mark.parametrize("change", [
+    {"index": [2, 3, 4]},
+    {"phases": [0.0, 0.0, 0.0, 0.0, 0.0]},
+    {"parity": [0, 1, 0]},
+    {"index": [], "parity": [], "phases": []},
+    {"index": [2.0, 3.0, 4.0, 5.0]},
+    {"parity": [0, 1, 2, 1]},
+    {"phases": [0.0, float("nan"), 0.0, 0.0]},
+    {"phases": [0.0, 1.01, 0.0, 0.0]},
+    {"phases": [-1.02, 0.0, 0.0, 0.0]},
+    {"pulse": flat([0.1, 0.02], phases=(-0.25, 0.0, 0.25)), "phases": [0.0, 0.3, 0.0, 0.0]},
+    {"index": [0, 3, 4, 5]},
+    {"index": [2, 3, 4, 8]},
+    {"sent": [1, 0, 1, 2, 0, 1, 1, 0]},
+    {"sent": []},
+    {"offsets": []},
+    {"offsets": [0.0, float("inf")]},
+    {"pulse": None},
+])
+def test_bad_instants_raise(change):
+    case = {"pulse": flat([0.1, 0.02]), "sent": [1, 0, 1, 1, 0, 1, 1, 0], "index": [2, 3, 4, 5],
+            "parity": [0, 1, 0, 1], "phases": [0.0, 0.1, -0.1, 0.0], "offsets": [0.0]}
+    case.update(change)
+    with pytest.raises(ValueError):
+        eye.eye_at_instants(case["pulse"], 0.0, case["sent"], case["index"], case["parity"], case["phases"],
+                            case["offsets"])
 
 
 # Error rate
@@ -296,6 +424,49 @@ def test_bathtub_best_phase_follows_the_open_side():
         assert best.phase_ui == pytest.approx(sign * 0.125, abs=0.01)
 
 
+def kinked(rise_ui, fall_ui, height=0.1, phases=PHASES):
+    """A pulse rising linearly over rise_ui to its peak and falling over fall_ui, with one precursor."""
+    return shaped(lambda t: height * max(0.0, 1 + t / rise_ui if t < 0 else 1 - t / fall_ui), postcursors=2,
+                  phases=phases)
+
+
+def test_crossings_of_a_triangle_and_of_a_slow_tail():
+    for phase in (0.0, 0.2, -0.3):
+        assert eye.data_crossings(triangle(0.1), 0.0, phase) == pytest.approx((-0.5, 0.5), abs=1e-9)
+        # rising over 1 UI and falling over 1.5 UI: the crossings at -1/2.5 and 1.5/2.5 UI
+        assert eye.data_crossings(kinked(1.0, 1.5), 0.0, phase) == pytest.approx((-0.4, 0.6), abs=1e-9)
+
+
+def test_the_tap_moves_the_crossing_before_the_bit():
+    # triangle of 100 mV: the previous bit's post-cursor less a 20 mV tap equals the main cursor at -0.6 UI
+    assert eye.data_crossings(triangle(0.1), 0.02, 0.0) == pytest.approx((-0.6, 0.5), abs=1e-9)
+    assert eye.data_crossings(triangle(0.1), -0.02, 0.0) == pytest.approx((-0.4, 0.5), abs=1e-9)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_crossings_are_the_outer_ones_of_both_summers(swap):
+    # even summer's decisions cross at -0.4 and 0.5, the odd summer's at -0.5 and 0.6; the tables span
+    # two UI, because beyond its table a decision reads its neighbours' cursors, and these two pulses
+    # are too unlike for that
+    wide = [k / 16 for k in range(-16, 17)]
+    even, odd = kinked(1.0, 1.0, phases=wide), kinked(1.0, 1.5, phases=wide)
+    first, second = (odd, even) if swap else (even, odd)
+    pulse = dataclasses.replace(first, cursors_odd_v=second.cursors_v)
+    assert eye.data_crossings(pulse, 0.0, 0.1) == pytest.approx((-0.5, 0.6), abs=1e-9)
+
+
+@pytest.mark.parametrize("case", [
+    (flat([0.1, 0.02]), 0.0),
+    (flat([0.0, 0.1, 0.0], precursors=1, phases=(-0.25, 0.0, 0.25)), 0.0),
+    (triangle(0.1), 0.9),
+    (triangle(0.1), float("nan")),
+])
+def test_crossings_of_a_pulse_without_them_raise(case):
+    pulse, phase = case
+    with pytest.raises(ValueError):
+        eye.data_crossings(pulse, 0.0, phase)
+
+
 def test_density_agrees_with_the_error_rate():
     pulse, noise = triangle(0.1), 10e-3
     jitter = eye.Jitter(random_rms_ui=0.02)
@@ -349,7 +520,7 @@ def test_tt_stand_in_trains_a_negative_tap():
     params = LaneParams.from_json(TT)
     pulse = params.pulse[0]
     tap, sign = eye.tap_code(eye.optimal_tap_value(pulse), params.tap_step_v)
-    assert (tap, sign) == (5, 1)
-    assert eye.threshold_code(eye.threshold_target(pulse), params.thr_step_v, params.thr_zero_v) == 59
+    assert (tap, sign) == (3, 1)
+    assert eye.threshold_code(eye.threshold_target(pulse), params.thr_step_v, params.thr_zero_v) == 23
     right = eye.tap_value(tap, sign, params.tap_step_v)
     assert eye.eye_prbs7(pulse, right) > eye.eye_prbs7(pulse, 0.0) > eye.eye_prbs7(pulse, -right)

@@ -1,9 +1,12 @@
 """The lane bench's measurements on synthetic waveforms with known answers."""
 
+import dataclasses
+
 import numpy as np
 import pytest
 
 from benches import lane
+from model.params import PulseResponse
 from model.prbs import prbs7
 
 UI = lane.UI
@@ -113,7 +116,7 @@ def test_lane_saves_every_waveform_it_measures():
 
 def test_clean_lane_figures():
     t, wave, sent, t_arrive, _ = build()
-    fig = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)
+    fig, _ = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)
     assert fig["bit_errors"] == 0
     assert fig["checked_bits"] == lane.CHECK_BITS
     assert fig["slicer_errors"] == 0
@@ -129,14 +132,14 @@ def test_one_wrong_decision_is_one_error():
     t, wave, sent, t_arrive, edges = build()
     k = int(np.searchsorted(edges, t_arrive + 100 * UI))
     t, wave, sent, t_arrive, _ = build(flip_decision=k)
-    fig = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)
+    fig, _ = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)
     assert fig["bit_errors"] == 1
     assert fig["slicer_errors"] == 1
 
 
 def test_even_bits_in_odd_places_fail_the_layout():
     t, wave, sent, t_arrive, _ = build(swap_layout=True)
-    fig = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)
+    fig, _ = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)
     assert fig["word_layout_errors"] > 20
     assert fig["bit_errors"] > 20
 
@@ -145,7 +148,7 @@ def test_eye_takes_the_worst_sample():
     t, wave, sent, t_arrive, edges = build()
     k = int(np.searchsorted(edges, t_arrive + 120 * UI))
     t, wave, sent, t_arrive, _ = build(squeeze_eye=k)
-    fig = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)
+    fig, _ = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)
     assert fig["eye_even_mv"] == pytest.approx(250, abs=1)
     assert fig["eye_odd_mv"] == pytest.approx(400, abs=1)
     assert fig["eye_height_mv"] == pytest.approx(250, abs=1)
@@ -153,7 +156,7 @@ def test_eye_takes_the_worst_sample():
 
 def test_fd_events_are_counted_in_the_check_window():
     t, wave, sent, t_arrive, _ = build(extra_fup=9.3e-9 + 120 * UI)
-    fig = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)
+    fig, _ = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)
     assert fig["fd_events"] == 1
 
 
@@ -173,15 +176,15 @@ def test_dead_lane_fails():
 
 def test_error_sample_on_a_zero_is_counted_in_checked_words_only():
     t, wave, sent, t_arrive, _ = build()
-    fig = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)
+    fig, _ = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)
     assert fig["error_sample_violations"] == 0
     # word 0 is loaded before any data; words 15 and 16 hold checked bits
     t, wave, sent, t_arrive, _ = build(error_on_zero=(0,))
-    assert lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)["error_sample_violations"] == 0
+    assert lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)[0]["error_sample_violations"] == 0
     t, wave, sent, t_arrive, _ = build(error_on_zero=(15,))
-    assert lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)["error_sample_violations"] == 1
+    assert lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)[0]["error_sample_violations"] == 1
     t, wave, sent, t_arrive, _ = build(error_on_zero=(0, 15, 16))
-    assert lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)["error_sample_violations"] == 2
+    assert lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)[0]["error_sample_violations"] == 2
 
 
 def test_aperture_eye_takes_a_dip_after_the_edge():
@@ -191,7 +194,7 @@ def test_aperture_eye_takes_a_dip_after_the_edge():
     dip = (t > edges[k] + 40e-12) & (t < edges[k] + 60e-12)
     summer[dip] *= 0.25
     wave["v(xlane.sumep)-v(xlane.sumen)"] = summer
-    fig = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6, aperture_s=(-20e-12, 60e-12))
+    fig, _ = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6, aperture_s=(-20e-12, 60e-12))
     assert fig["eye_edge_mv"] == pytest.approx(400, abs=1)
     assert fig["eye_aperture_mv"] == pytest.approx(250, abs=1)
     assert fig["eye_height_mv"] == fig["eye_aperture_mv"]
@@ -200,17 +203,17 @@ def test_aperture_eye_takes_a_dip_after_the_edge():
     assert fig["eye_after_edge_mv"] == pytest.approx(250, abs=1)
     assert fig["eye_before_edge_mv"] == pytest.approx(400, abs=1)
     # a dip after the aperture does not count
-    fig = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6, aperture_s=(-20e-12, 30e-12))
+    fig, _ = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6, aperture_s=(-20e-12, 30e-12))
     assert fig["eye_aperture_mv"] == pytest.approx(400, abs=1)
 
 
 @pytest.mark.parametrize("shift", [-40e-12, 25e-12])
 def test_ck4_skew_against_half_a_period(shift):
     t, wave, sent, t_arrive, edges = build()
-    fig = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)
+    fig, _ = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)
     assert fig["ck4_skew_ps"] == pytest.approx(0, abs=1)
     wave["v(ck4)"] = clock(t, CK0 + UI + shift)
-    fig = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)
+    fig, _ = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)
     assert fig["ck4_skew_ps"] == pytest.approx(shift * 1e12, abs=1)
 
 
@@ -221,7 +224,7 @@ def test_a_dip_before_the_edge_is_no_kickback():
     dip = (t > edges[k] - 60e-12) & (t < edges[k] - 40e-12)
     summer[dip] *= 0.5
     wave["v(xlane.sumep)-v(xlane.sumen)"] = summer
-    fig = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6, aperture_s=(-60e-12, 20e-12))
+    fig, _ = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6, aperture_s=(-60e-12, 20e-12))
     assert fig["eye_aperture_mv"] == pytest.approx(300, abs=1)
     assert fig["eye_dip_pct"] == pytest.approx(25, abs=0.5)
     assert fig["eye_before_edge_mv"] == pytest.approx(300, abs=1)
@@ -231,7 +234,7 @@ def test_a_dip_before_the_edge_is_no_kickback():
 
 def test_cursors_and_time_interval_error_of_a_clean_lane():
     t, wave, sent, t_arrive, _ = build()
-    fig = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)
+    fig, _ = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)
     assert fig["summer_main_mv"] == pytest.approx(200, abs=0.5)
     assert fig["summer_post1_mv"] == pytest.approx(0, abs=0.5)
     assert fig["ctle_main_mv"] == pytest.approx(200, abs=0.5)
@@ -242,7 +245,7 @@ def test_cursors_and_time_interval_error_of_a_clean_lane():
 def test_sampling_phase_against_the_first_peak_both_ways():
     t, wave, sent, t_arrive, _ = build()
     for shift, phase in ((0.0, 0.0), (-0.1e-9, 0.125), (0.1e-9, -0.125)):
-        fig = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6, first_peak=t_arrive + 0.5 * UI + shift)
+        fig, _ = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6, first_peak=t_arrive + 0.5 * UI + shift)
         assert fig["phase_ui"] == pytest.approx(phase, abs=0.01)
 
 
@@ -264,3 +267,102 @@ def test_deck_holds_a_negative_tap_until_the_data_arrive(monkeypatch, tmp_path):
     lines = {ln.split()[0]: ln for ln in text.splitlines() if ln.startswith("Vtap")}
     assert lines["Vtap0"].startswith("Vtap0 tap0 0 pwl(0 1.8 4e-08 1.8")
     assert lines["Vtap_sign"].startswith("Vtap_sign tap_sign 0 pwl(0 1.8 4e-08 1.8")
+
+
+# Checked decisions and the model's eye at the lane's instants
+
+def checked_lane(ck4_shift=0.0, aperture_s=None):
+    # the sampling edges sit half a grid step off the samples, where their crossings read exactly
+    t, wave, sent, t_arrive, edges = build()
+    wave["v(ck0)"] = clock(t, CK0 + DT / 2)
+    wave["v(ck4)"] = clock(t, CK0 + UI + ck4_shift + DT / 2)
+    first_peak = t_arrive + 0.5 * UI + DT / 2
+    fig, checked = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6, aperture_s=aperture_s, first_peak=first_peak)
+    return fig, checked, sent, first_peak, edges
+
+
+def test_checked_decisions_are_the_checked_bits_on_their_edges():
+    fig, checked, sent, _, edges = checked_lane()
+    n = lane.CHECK_BITS
+    assert len(checked.times_s) == len(checked.parity) == len(checked.sent_index) == n
+    assert np.array_equal(checked.sent_index, np.arange(lane.SETTLE_BITS, lane.SETTLE_BITS + n))
+    assert set(np.diff(checked.parity)) == {-1, 1}
+    even = checked.times_s[checked.parity == 0]
+    odd = checked.times_s[checked.parity == 1]
+    assert np.min(np.abs(even[:, None] - edges[None, :]), axis=1).max() < DT
+    assert np.min(np.abs(odd[:, None] - (edges[None, :] + UI)), axis=1).max() < DT
+    assert np.array_equal(checked.offsets_s, [0.0])
+    _, checked, _, _, _ = checked_lane(aperture_s=(-20e-12, 60e-12))
+    assert len(checked.offsets_s) == lane.APERTURE_POINTS + 1
+    assert checked.offsets_s.min() == pytest.approx(-20e-12) and checked.offsets_s.max() == pytest.approx(60e-12)
+    assert 0.0 in checked.offsets_s
+
+
+@pytest.mark.parametrize("shift", [-40e-12, 40e-12])
+def test_bit_phases_move_the_odd_bits_with_ck4(shift):
+    fig, checked, _, first_peak, _ = checked_lane(ck4_shift=shift)
+    phases = lane.bit_phases(checked.times_s, checked.sent_index, first_peak)
+    assert phases[checked.parity == 0] == pytest.approx(0.0, abs=1e-6)
+    assert phases[checked.parity == 1] == pytest.approx(shift / UI, abs=1e-6)
+    assert fig["phase_ui"] == pytest.approx(np.mean(phases), abs=1e-12)
+
+
+def sloped_pulse(odd=True):
+    """Main cursor 100 mV at the peak; the odd bit's rises 80 mV a UI, the even bit's is flat."""
+    phases = [-0.5, 0.0, 0.5]
+    flat = [[0.10] for _ in phases]
+    rising = [[0.10 + 0.08 * p] for p in phases]
+    return PulseResponse(phases_ui=phases, precursors=0, temp_c=27.0, vdd_v=1.8,
+                         cursors_v=flat if odd else rising, cursors_odd_v=rising if odd else None)
+
+
+@pytest.mark.parametrize("shift, instants_mv", [(-40e-12, 192.0), (40e-12, 200.0)])
+def test_model_eye_at_the_lanes_instants(shift, instants_mv):
+    fig, checked, sent, first_peak, _ = checked_lane(ck4_shift=shift)
+    odd_share = np.mean(checked.parity == 1)
+    model = lane.model_eyes(sloped_pulse(), 0.0, sent, checked, first_peak, fig["phase_ui"], fig["eye_aperture_mv"])
+    assert fig["eye_aperture_mv"] == pytest.approx(400, abs=1)
+    assert model["model_eye_instants_mv"] == pytest.approx(instants_mv, abs=1e-6)
+    # one phase: the odd table at the mean phase, a share of the odd bits' shift
+    one_phase = min(200.0, 200.0 + 160.0 * odd_share * shift / UI)
+    assert model["model_eye_aperture_mv"] == pytest.approx(one_phase, abs=1e-6)
+    assert model["eye_agreement_pct"] == pytest.approx(abs(instants_mv / fig["eye_aperture_mv"] - 1) * 100, abs=1e-6)
+    assert model["eye_agreement_one_phase_pct"] == pytest.approx(abs(one_phase / fig["eye_aperture_mv"] - 1) * 100,
+                                                                 abs=1e-6)
+
+
+def test_model_eye_reads_each_summer_with_its_own_table():
+    # ck4 40 ps early: on the odd table the odd bits lose 8 mV; read on the even (flat) table they would not
+    fig, checked, sent, first_peak, _ = checked_lane(ck4_shift=-40e-12)
+    right = lane.model_eyes(sloped_pulse(), 0.0, sent, checked, first_peak, fig["phase_ui"], 400.0)
+    swapped = dataclasses.replace(checked, parity=1 - checked.parity)
+    wrong = lane.model_eyes(sloped_pulse(), 0.0, sent, swapped, first_peak, fig["phase_ui"], 400.0)
+    assert right["model_eye_instants_mv"] == pytest.approx(192.0, abs=1e-6)
+    assert wrong["model_eye_instants_mv"] == pytest.approx(200.0, abs=1e-6)
+    # one table for both summers: the even bits at 0 and the odd bits 0.05 UI early on the rising one
+    alone = lane.model_eyes(sloped_pulse(odd=False), 0.0, sent, checked, first_peak, fig["phase_ui"], 400.0)
+    assert alone["model_eye_instants_mv"] == pytest.approx(192.0, abs=1e-6)
+
+
+def test_model_eye_takes_the_worst_aperture_offset_in_either_order():
+    fig, checked, sent, first_peak, _ = checked_lane(ck4_shift=-40e-12, aperture_s=(-20e-12, 60e-12))
+    model = lane.model_eyes(sloped_pulse(), 0.0, sent, checked, first_peak, fig["phase_ui"], 400.0)
+    # the odd bits at -0.05 UI, then 0.025 UI earlier at the aperture's start
+    assert model["model_eye_instants_mv"] == pytest.approx(188.0, abs=1e-6)
+    backward = dataclasses.replace(checked, offsets_s=checked.offsets_s[::-1])
+    again = lane.model_eyes(sloped_pulse(), 0.0, sent, backward, first_peak, fig["phase_ui"], 400.0)
+    assert again["model_eye_instants_mv"] == model["model_eye_instants_mv"]
+
+
+@pytest.mark.parametrize("change", [
+    lambda c: dataclasses.replace(c, parity=c.parity[:-1]),
+    lambda c: dataclasses.replace(c, times_s=c.times_s[:-1]),
+    lambda c: dataclasses.replace(c, times_s=c.times_s[:0], parity=c.parity[:0], sent_index=c.sent_index[:0]),
+    lambda c: dataclasses.replace(c, offsets_s=np.array([])),
+    lambda c: dataclasses.replace(c, times_s=c.times_s + 1.2 * UI),
+    lambda c: dataclasses.replace(c, sent_index=c.sent_index + 200),
+])
+def test_model_eye_refuses_garbled_decisions(change):
+    fig, checked, sent, first_peak, _ = checked_lane()
+    with pytest.raises(ValueError):
+        lane.model_eyes(sloped_pulse(), 0.0, sent, change(checked), first_peak, fig["phase_ui"], 400.0)
