@@ -334,3 +334,47 @@ block benches at tt unless the entry says otherwise.
   all (model bench, schematic, runs at tt on 2026-12-21 from 06:36 and 06:30 UTC). Not fixed yet:
   the lever is the deck set itself, whose band curves and frequency-detector decks take about two
   thirds of it.
+
+## Logic and its stand-in
+
+- **The logic bench trained the threshold to codes 59 and 60 of 63, three codes from the end that
+  raises cal_fail.** Its stand-in parameters carried first-cut figures typed in by hand, a
+  threshold step of 4.1 mV against the widened DAC's 9.4 mV among them, while the model at tt
+  trained to code 22. The stand-in is now copied from the `model` bench's run folder at tt by
+  `tests/cases/make_params_tt.py`, which writes the run into the file's sources, and every case
+  that trains checks that its codes sit in the middle half of each DAC. On the new stand-in the
+  cases train the threshold to 22 or 23 and the tap to -1 or -2 (logic bench, RTL in Icarus
+  around the model).
+- **Two loop-model cases fail on the stand-in from the decks.** With data 5% slow the detector
+  fired 37 down and 15 up events, under the case's ratio of 3 (21 and 6 on the typed-in stand-in),
+  and C1 still settled within 6 mV of its target. With the detector off and data 20% fast the phase
+  detector alone moved C1 by 56 mV in 200 words, against the case's 20 mV: while cycles slip on the
+  measured pulse and the summer's lag, the bang-bang pump does not average to zero. Both stay in
+  `tests/test_loop.py` as listed misses (expected failures), and a case that compares the detector
+  off with a detector of zero pull now shows the detector's own share.
+- **A search that could not succeed swept the ladder again and again without a pause**, about 87
+  band changes in 300 us on the model. The sequencer now waits between retries, 2 windows at first
+  and twice as long each time up to 1000 windows (about 1 ms), and counts the retries at register
+  address 7. It waits in band 0, whose clock is the slowest. A first wait of 8 windows delayed a
+  host that starts sending after an idle-line failure by 6 to 7 us against an immediate retry,
+  2 windows by about 1 us.
+- **A ladder scaled 1.8 times above the data locked the ring at twice the data rate** (band 4, after
+  fine search stepped up from band 0), while the first version of the back-off case was written.
+  The ring's highest band reaches 894 MHz at tt, far from the 1.25 GHz such a lock needs, so the
+  case now scales the ladder to 1.2 to 1.76 times the data rate, where no band reaches it.
+- **Data that start inside the first coarse window lock later than 40 us after them.** With data
+  10% slow starting 1.0 us after the reset's release, the partly idle first window misleads the
+  coarse search, the search fails at 22 us and the lane locks 41.3 us after the data arrive (42.0 us
+  with the back-off). The specification's row counts from data present at the start, which locks in
+  18.8 us at tt. Not fixed yet, and listed in the pending list.
+
+## Model against the lane
+
+- **The agreement row compared an eye at one phase with an eye read at dithering instants.** The
+  lane reads each checked bit at its own instant, and its recovered clock dithers 113 to 206 ps
+  peak to peak. At ss the agreement moved from 2.6% to 15.6% when the handed-over tap moved one
+  code and the dither grew. The model now reads its eye at the lane's own instants, bit by bit, over
+  the same aperture offsets. At tt the lane's eye of 326 mV stands against the model's 302 mV at those
+  instants (7.5%) and 345 mV at one phase (5.9%). The model's eye falls faster with phase than the
+  lane's, and its worst offset is the aperture's start (lane bench at tt, schematic, rerun from the
+  waveforms of a run on 2026-12-21).
