@@ -5,8 +5,9 @@ The plan was read by reviewers who had no part in it and were given only the req
 plan. They worked concrete cases through it by hand and with small phase models, and reported the
 faults below, each with its failing case. A second reading of the plan and the specification
 added cases S1 to S5. The first transistor lane was then read against the plan's next stage (logic,
-model, hand-over and run budget), which added L1 to L8, and design work found D1 and D2. The plan
-was fixed as the table says, and no requirement was eased.
+model, hand-over and run budget), which added L1 to L8, and design work found D1 and D2. The lane
+that trains itself was then rerun in a fresh clone and read as a designer reads it, which added M1
+to M7. The plan was fixed as the table says, and no requirement was eased.
 
 "Built" means the named test or run exists and is run; "pending" means it stands in
 ``signoff/pending`` until the part it needs is built.
@@ -27,14 +28,14 @@ was fixed as the table says, and no requirement was eased.
      - Blocks lock_time
      - Coarse search from band 7 down on the transition density of the recovered bits (step down
        while below 0.42), then a fine search on the frequency detector with steps both ways.
-     - Built: ``acquire`` (row lock_time) at every corner with +-10% data; logic case
+     - Built: ``model`` (row lock_time) at every corner with +-10% data; logic case
        ``slow_start`` with the ring 50% slow.
    * - R2
      - Waits counted in cycles of the ring being searched last 5.9 us in the slowest band at ss;
        the search took 36 to 42 us against 40 us.
      - Eats lock_time margin
      - Every wait is budgeted in real time at its band's own frequency (24 us worst case).
-     - Built: ``acquire`` logs each dwell in us and prints the longest; the logic bench checks
+     - Built: ``model`` logs each dwell in us and prints the longest; the logic bench checks
        that every fine dwell lasts 3 us in real time.
    * - R3
      - A 5% supply step drifted the ring 2.5% while the bang-bang path corrected 0.8% on average;
@@ -43,7 +44,7 @@ was fixed as the table says, and no requirement was eased.
      - Ring drift at most 1% for a 5% step (replica loop and tails from the constant-gm bias),
        pump step raised to 2.4%, and the ramp prints peak phase error with the step's edge.
      - Built: row ``vco_supply_step`` of ``vco_drift`` at every corner (unmet, see the pending
-       list); ``ramp`` prints its peak phase error with the 10 ns edge, and ``make ramp-edges``
+       list); ``model`` prints the ramp's peak phase error with the 10 ns edge, and ``make ramp-edges``
        runs 0 and 1 us.
    * - R4
      - The transistor lane could not settle from the state it was handed: coupling capacitors
@@ -88,7 +89,7 @@ was fixed as the table says, and no requirement was eased.
      - Band 7 centred at 649 MHz or above at ss, 105 C; band 0 at 598 MHz or below at ff, -40 C;
        the end bands acquire on the wide window; comparators watch C1.
      - Built: the ``vco`` bench prints the band and Vctrl that hold 562.5 and 687.5 MHz at each
-       corner and temperature end; ``acquire`` at ss (105 C, +10%) and ff (-40 C, -10%), and
+       corner and temperature end; ``model`` at ss (105 C, +10%) and ff (-40 C, -10%), and
        the logic cases ``ladder_top`` and ``ladder_bottom``.
    * - S1
      - No bench gave the transistor frequency detector a frequency error, so a swapped or dead
@@ -106,7 +107,7 @@ was fixed as the table says, and no requirement was eased.
      - Hides ramp errors
      - Pulse response, code steps and pump currents taken at the same temperatures and supplies as
        the band curves and interpolated through the ramp with LMS running.
-     - Built: ``ramp`` takes pulse responses, tap and threshold steps, the threshold at code 0,
+     - Built: ``model`` takes for the ramp pulse responses, tap and threshold steps, the threshold at code 0,
        front-end noise and the four pump currents at the corner, at -40 and 105 C on its supply
        and at +-5% supply at its temperature, and the trained band's curves over the grid of those
        temperatures and supplies (the other bands follow its drift). The loop model blends all of
@@ -209,6 +210,73 @@ was fixed as the table says, and no requirement was eased.
      - Style
      - Hand-written netlists with block-named subcircuits.
      - Pending (VCO with its layout, the rest afterwards).
+   * - M1
+     - The block decks of a corner ran four times in CI, once in each of ``acquire``, ``model``,
+       ``ramp`` and ``lane``, and the DQFD fault reran ``acquire`` at every corner. A run that took
+       30 minutes on one machine took 91 on another of the same kind (546 CPU-minutes), within 30
+       minutes of CI's limit before the flow and the drawn VCO are added.
+     - Leaves no CI time for the flow and the drawn VCO
+     - One ``model`` bench a corner runs acquisition's decks and acquisition from +-10% first, then
+       the rest of the set, training with the BER estimate, the ramp's condition decks and the
+       ramp. A case that does not lock prints the 80 us time-out as its lock time and ends the
+       bench there. CI reads each bench run's CPU seconds from ``/proc`` beside ``signoff`` and
+       prints them with the wall times and their sum.
+     - Built: CI prints each bench run's wall time and CPU seconds and their sum
+       (``.ci/cpu_watch.py``, ``.ci/walltimes.py``). In the fresh-clone run at 07:07 UTC on
+       2026-12-21 (commit 3eeacc1) the whole of CI took 45 minutes and 326 CPU-minutes on 8 cores:
+       ``model`` 110 and ``lane`` 101 over the three corners, the DQFD fault 43 (it stops after
+       acquisition's decks, which are 0.9 of a deck set, not the half planned), ``fd_pull`` 32.
+       The 30-minute aim is pending (``ci-time``).
+   * - M2
+     - The logic bench's stand-in parameters carried typed-in first-cut figures (a threshold step of
+       4.1 mV against 9.4 mV), so the threshold trained to codes 59 and 60 of 63 while the model at
+       tt trained to 22.
+     - A false cal_fail one step away
+     - The stand-in is copied from a ``model`` run at tt by ``tests/cases/make_params_tt.py``
+       (``make standin``), which names the run. Every case that trains checks that its codes sit in
+       the middle half of each DAC.
+     - Built: the logic bench prints each case's codes and their distance to both ends of each DAC;
+       on the stand-in the cases train the threshold to 22 or 23 and the tap to -1 or -2.
+   * - M3
+     - ck4 comes 38 to 50 ps early against half a period after ck0, and ck2 and ck6 lead their
+       quarter places by 54 to 76 ps, from unequal clock loads.
+     - Odd bits sampled early, an accidental edge lead
+     - ck4 carries ck0's load through a clock-only dummy, and the edges' lead becomes a design value.
+     - Pending (``ck4-skew``).
+   * - M4
+     - With data beyond the ladder's reach, each retry swept the ladder again without a pause (about
+       87 band changes in 300 us on the model), and software could not count the retries.
+     - Needless activity, no visibility
+     - A back-off between retries that doubles from 2 windows to 1000 (about 1 ms), spent in band 0,
+       with cal_fail held and the retries counted at register address 7.
+     - Built: logic case ``search_backoff`` (waits of 2, 4, ... 512 windows and then the cap, the
+       count read back, cal_fail held); the reset test reads the new register.
+   * - M5
+     - The lane's eye is read at each bit's own instant while its clock dithers 113 to 206 ps peak to
+       peak, the model's at one phase, so the agreement at ss moved from 2.6% to 15.6% when the tap
+       moved one code.
+     - Blocks eye_agreement at ss
+     - The model reads its eye at the lane's own sampling instants, bit by bit, over the same
+       aperture offsets; the one-phase figure and the model's dither beside the lane's
+       time-interval error stay printed.
+     - Built: ``lane`` prints ``eye_agreement_pct`` from the instants and
+       ``eye_agreement_one_phase_pct`` at every corner: 7.5 and 5.9% (tt), 15.6 and 15.6% (ss, the
+       row), 0.1 and 0.5% (ff) in the fresh-clone run at 07:07 UTC on 2026-12-21 (model and
+       schematic), with ``tie_pp_ps`` of 188, 206 and 113 ps beside ``model_dither_pp_ps`` of 157,
+       152 and 133 ps.
+   * - M6
+     - The bathtub spanned one UI centred on the sampling instant, which sits nearer one crossing,
+       so one wall was left off the plot.
+     - Misleading plot
+     - The plot runs from crossing to crossing around the sampling instant.
+     - Built: ``doc/plots.py bathtub``; the README's plot is drawn from the ``model`` bench at tt of
+       the fresh-clone run at 07:07 UTC on 2026-12-21.
+   * - M7
+     - A 5% supply step moves the ring 1.17 to 1.63% against 1%, and an ideal 1.5 V rail for the
+       ring core gives 0.12%, so the row can be met.
+     - Blocks vco_supply_step at a release
+     - A regulator for the ring's rail, its reference from ``bias``.
+     - Pending (``vco_supply_step``).
    * - D1
      - With noise and no slicer offset, an idle line toggles the data slicers like data, and the
        sequencer locked on noise at band 7.

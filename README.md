@@ -40,10 +40,10 @@ control voltage from which the transistor lane starts.
 | 4. Slicer offset sigma, untrimmed | at most 8 mV | 4.54 mV | tt, 30 mismatch samples | schematic | slicer |
 | 5. CTLE boost at 625 MHz over DC | at least 7 dB | 8.4 (ff) to 11.1 dB (ss) | every corner | schematic | ctle |
 | 6. Differential return loss, 50 to 625 MHz | below -12 dB | -20.1 dB (ss) to -28.6 dB (tt) | every corner | schematic | rx_input |
-| 7. Band search and lock from data 10% fast and slow | under 40 us | 18.8 us (tt), 20.0 us (ss), 17.1 us (ff), the worse of +10% and -10% | every corner | model, with the logic in Icarus | acquire |
-| 8. Ramp: errors, bits, band changes, losses of lock | 0, at least 3.75 million, 0, 0 | 0, 3.775 million, 0, 0 at every corner; peak phase error 0.29 (tt), 0.27 (ss), 0.33 UI (ff) | every corner | model estimate, see below | ramp |
-| Model against transistors, eye height | within 20% | 15.6% (ss, row); 5.9% (tt), 0.5% (ff) | ss (the row), tt and ff printed | model and schematic | lane |
-| Logic bench: failed cases, cases, cases flagged | 0, at least 4, at least 1 | 0, 12, 2 | no corners | RTL in Icarus around the model | logic |
+| 7. Band search and lock from data 10% fast and slow | under 40 us | 18.8 us (tt), 20.0 us (ss), 17.1 us (ff), the worse of +10% and -10% | every corner | model, with the logic in Icarus | model |
+| 8. Ramp: errors, bits, band changes, losses of lock | 0, at least 3.75 million, 0, 0 | 0, 3.775 million, 0, 0 at every corner; peak phase error 0.30 (tt), 0.27 (ss), 0.33 UI (ff) | every corner | model estimate, see below | model |
+| Model against transistors, eye height, the model read at the lane's own sampling instants | within 20% | 15.6% (ss, row); 7.5% (tt), 0.1% (ff) | ss (the row), tt and ff printed | model and schematic | lane |
+| Logic bench: failed cases, cases, cases flagged | 0, at least 4, at least 1 | 0, 13, 3 | no corners | RTL in Icarus around the model | logic |
 | Outputs unknown after reset | 0 | 0 | no corners | RTL in Icarus | logic_reset |
 | Logic routed and timed by the OpenROAD flow (eight rows) | no violation, no negative slack | not built (pending) | | | |
 | Energy per bit (stretch) | at most 40 pJ | 14.2 pJ (tt), 12.7 pJ (ss), 16.3 pJ (ff) | tt, ss, ff | schematic | lane |
@@ -61,29 +61,39 @@ The project's own rows:
 | Bias current after a 1 us supply ramp | at least 12 uA | 14.0 uA (ss, -40 C) to 29.5 uA | every corner, -40 and 105 C | schematic | bias |
 
 Unless a figure names another run, it comes from the named bench of `signoff run
-signoff/grulock.toml` in a fresh clone on 2026-12-21 (`.ci/run`, started at 03:00 UTC at commit
-d1e0473). That run ended `SIGNOFF OPEN` with every row met but the pending ones and caught the
-three planted faults. It took 29 minutes 46 seconds on 8 cores, 14 seconds inside the 30-minute
-aim: the rows took 25.1 minutes, with the cores busy throughout (215 CPU-minutes in all), and the
-faults 3.9. A lane took 12.4 to 14.7 minutes a corner under that load. The run at 02:24 UTC at
-commit 5a23d24, which differs only in docs and in the order the block decks' results are read,
-printed the same figures in 29 minutes 58 seconds. At tt the lane was handed band 3,
-tap -2 and threshold 22 with C1 at 0.788 V, at ss band 5, tap -1, threshold 24 and 0.858 V, and at
-ff band 1, tap +3 (the CTLE under-equalises there), threshold 22 and 0.909 V. Its ring ran within
-0.07% (tt), 0.09% (ss) and 0.05% (ff) of the model's band curve. The lane also printed no frequency
-detector event over the checked bits, no word layout error and no error sample on a 0 bit at any
-corner, fitted first post-cursors of -9.9 mV at the CTLE and +1.0 mV at the summer at tt (-14.4
-and -0.5 mV at ss), and a recovered-clock time-interval error of 188 ps peak to peak and 49 ps rms
-at tt (206 and 58 ps at ss, 113 and 26 ps at ff) against the phase model's 157, 152 and 133 ps of
-bang-bang dither. Over the slicer's aperture the eye falls 18.3% (tt), 27.9% (ss) and 2.4% (ff)
-from the sampling edge, most of it before the edge where the pulse's own slope takes it and the
-model's eye falls too; after the edge, where the kickback lands, it falls 5.7%, 0.6% and 2.4%,
-within the design review's 15%. The model agrees with the lane's eye within 15.6% at ss against
-the row's 20%, where the previous fresh-clone run (2026-12-20, commit 3ec7e57, tap 0 handed over at
-ss) agreed within 2.6%: with tap -1 the lane's bang-bang loop dithered more (206 against 164 ps
-peak to peak), and the lane's eye over the aperture takes in that dither while the model's
-noiseless eye is read at one phase. ck4 comes 43 ps (tt), 50 ps (ss) and 38 ps (ff) early against
-half a period after ck0 (pending).
+signoff/grulock.toml` in a fresh clone on 2026-12-21 (`.ci/run`, started at 07:07 UTC at commit
+3eeacc1, empty HOME). That run ended `SIGNOFF OPEN` with every row met but the pending ones and
+caught the three planted faults, the frequency detector's on `lock_time`. It took 45 minutes 4
+seconds on 8 cores and 326 CPU-minutes: 274 for the rows, whose group took 36 minutes, and 52 for
+the faults. CI reads each bench run's CPU from `/proc` beside `signoff` and prints it with the
+wall time. By bench: `model` 110 CPU-minutes over the three corners, `lane` 101, the frequency
+detector's fault 43 (it stops after acquisition's decks), `fd_pull` 32, `vco` 8.5, `vco_drift` 8.2,
+`deser` and its fault 12, `slicer` 5.8, and the logic bench with its fault 4.5. Each corner's block
+decks now run twice (in `model` and in `lane`), where four benches each ran them before. The
+architecture's Run budget allows about 500 CPU-minutes on a machine of this speed with the flow and
+the drawn VCO in, and the run is 15 minutes of wall time over CI's aim of 30 (pending, `ci-time`).
+
+At tt the lane was handed band 3, tap -2 and threshold 22 with C1 at 0.788 V, at ss band 5, tap
+-1, threshold 24 and 0.858 V, and at ff band 1, tap +3 (the CTLE under-equalises there), threshold
+22 and 0.909 V. Its ring ran within 0.07% (tt), 0.09% (ss) and 0.05% (ff) of the model's band
+curve. The lane also printed no frequency detector event over the checked bits, no word layout
+error and no error sample on a 0 bit at any corner, fitted first post-cursors of -9.9 mV at the
+CTLE and +1.0 mV at the summer at tt (-14.4 and -0.5 mV at ss), and a recovered-clock
+time-interval error of 188 ps peak to peak and 49 ps rms at tt (206 and 58 ps at ss, 113 and 26 ps
+at ff) against the phase model's 157, 152 and 133 ps of bang-bang dither. Over the slicer's
+aperture the eye falls 18.3% (tt), 27.9% (ss) and 2.4% (ff) from the sampling edge, most of it
+before the edge where the pulse's own slope takes it and the model's eye falls too; after the edge,
+where the kickback lands, it falls 5.7%, 0.6% and 2.4%, within the design review's 15%.
+
+The model's eye for the agreement is read at the lane's own sampling instants, bit by bit over the
+checked bits, at the same aperture offsets and by the same rule as the lane's eye, because the
+lane's recovered clock dithers about its mean phase. Read so, the model gives 302 mV (tt), 317 mV
+(ss) and 249 mV (ff) against the lane's 326, 376 and 250 mV, so it agrees within 7.5%, 15.6% and
+0.1%. Read at the lane's mean phase alone it gives 346, 434 and 248 mV (5.9%, 15.6% and 0.5%), so
+at ss the one-phase reading sits 15.6% above the lane and the reading at the instants 15.6% below
+it. The model's eye falls faster with phase than the lane's, and its worst offset is at the
+aperture's start, so at the dithering instants it reads below the lane at tt and ss. ck4 comes 43 ps (tt), 50 ps (ss) and 38 ps (ff) early against half a period after ck0
+(pending, `ck4-skew`), and the model's instants take that in.
 
 The ramp is a model estimate over 3.775 million bits with the front end's noise from the `.noise`
 deck at each of its temperatures and supplies (1.08 mV at tt, 1.23 mV at ss, 0.88 mV at ff rms at
@@ -101,7 +111,7 @@ draws them from a lane run folder.
 
 ![Training on the model at tt](doc/training_tt.png)
 
-Tap, threshold and C1 against time in the model bench at tt of the fresh-clone run (model with the
+Tap, threshold and C1 against time in the `model` bench at tt of the fresh-clone run (model with the
 logic in Icarus): lock comes at 15.8 us and Track at 26.1 us, the tap trains to -1 and steps
 between -1 and -2 (-2 at the end), the threshold steps between codes 22 and 23 (22 at the end), and
 C1 settles at 0.79 V. `python doc/plots.py training RUN_FOLDER
@@ -109,9 +119,12 @@ doc/training_tt.png` draws it.
 
 ![Model bathtub at tt](doc/bathtub_tt.png)
 
-The model's bathtub at tt from the same run's parameters, with the trained tap: 662 ps open at 1e-12
-with the front end's noise alone, 471 ps with 8 ps rms of random jitter and the loop's 157 ps of
-dither. It is an estimate of the model's, not a measured error rate.
+The model's bathtub at tt from the same run's parameters and hand-over, with the trained tap,
+from crossing to crossing around the loop's sampling instant (the data crossings lie about 350 ps
+before it and 470 ps after it): 706 ps open at 1e-12 with the front end's noise alone (1.1 mV
+rms), 471 ps with 8 ps rms of random jitter and the loop's 157 ps of dither. It is an estimate of
+the model's, not a measured error rate; `python doc/plots.py bathtub RUN_FOLDER OUT 8` draws it from
+a `model` run folder.
 
 "Schematic" means the transistor netlists with junction areas and estimated wire loads, simulated
 in ngspice. Nothing is drawn yet, so no figure comes from an extracted layout. "Model" means the
@@ -134,11 +147,13 @@ is a sign-off.
 `make signoff` runs every check of `signoff/grulock.toml` at every corner, as CI does; only its last
 line `SIGNOFF PASS` is a sign-off, and today it ends in `SIGNOFF OPEN` because of the pending list.
 `make lane-phase-offset` starts the ring half a UI off the data and `make lane-vctrl-offset`
-hands C1 over 1% off (the design review's R4 cases); `make ramp-edges` runs the ramp with the
-supply step's edge at 0 and 1 us (R3), and `make ramp-temperature-ends` locks the ramp at either
-temperature end with C1 near either edge of the narrow window before it crosses to the other end
-(S4). Their last results are in `doc/cases_outside_ci.md`. `signoff sim signoff/grulock.toml BENCH
---corner tt` runs one bench while designing.
+hands C1 over 1% off (the design review's R4 cases); `make ramp-edges` runs the `model` bench with
+the ramp's supply step at an edge of 0 and of 1 us (R3), and `make ramp-temperature-ends` runs it
+with the ramp locked at either temperature end and C1 near either edge of the narrow window before
+it crosses to the other end (S4). Their last results are in `doc/cases_outside_ci.md`. `signoff sim
+signoff/grulock.toml BENCH --corner tt` runs one bench while designing. `make standin
+RUN=FOLDER` copies the parameters of a `model` run at tt into `tests/cases/params_tt.json`, the
+logic bench's stand-in, with the run's folder, date and commit in its sources.
 
 The Python environment lives in `build/venv` and takes the versions in `requirements.txt`
 (numpy, scipy, scikit-rf, matplotlib, pytest, cocotb).
@@ -149,10 +164,10 @@ The Python environment lives in `build/venv` and takes the versions in `requirem
 |---|---|
 | `circuits/` | One leaf block a file, and `lane.sp`, which wires them; `circuits/gen/` holds the generators of the netlists that say they are generated |
 | `rtl/` | The logic: gearbox, PRBS7 checker, registers, sequencer and LMS, top `grulock_logic` |
-| `benches/` | One ngspice deck a block bench; `lane.py`, `acquire.py`, `train.py` (bench `model`), `ramp.py` and `vco_drift.py`, the command benches; `logic/`, the logic's closed-loop harness, its bench and reset test |
+| `benches/` | One ngspice deck a block bench; `model.py`, `lane.py` and `vco_drift.py`, the command benches; `logic/`, the logic's closed-loop harness, its bench and reset test |
 | `model/` | The channel (scikit-rf), the block decks and their readings, the loop model, the statistical eye, the measurements and the ngspice runner |
 | `signoff/` | The sign-off configuration, its locked limits and the pending list |
-| `tests/` | Tests of the measurements, the model, the logic and the generators; `tests/cases/` holds the stand-in parameters, `tests/faults/` the planted faults |
+| `tests/` | Tests of the measurements, the model, the logic, the generators and CI's time report; `tests/cases/` holds the stand-in parameters and their generator, `tests/faults/` the planted faults |
 | `doc/` | Datasheet, design review table, design failures and plots |
 
 ## Channel

@@ -37,6 +37,8 @@ been run again since.
 The ramp steps the supply by 90 mV midway with a 10 ns edge. `make ramp-edges` runs the same ramp
 at tt with a sharp edge and with a 1 us edge (model with the logic in Icarus, commit c4ab65a, which
 already holds the CTLE-side edge samples and the ramp's per-condition code steps and currents).
+Both results below come from the separate ramp bench of the commits named. The target now runs the
+whole `model` bench, acquisition and training first, and has not been run since.
 
 | Figure | Sharp edge | 1 us edge |
 |---|---|---|
@@ -55,7 +57,8 @@ each condition and 8 ps rms of random jitter on the data edges.
 holds C1 20 mV inside the low or the high edge of the narrow window (0.744 to 1.056 V at tt), and
 the override register holds that band from the reset's release: mid-ladder the search would keep
 the next band up, where C1 sits lower in the window. Slower data run on at the last condition until
-3.75 million bits are in. Model with the logic in Icarus at tt, commit d89b16a.
+3.75 million bits are in. Model with the logic in Icarus at tt, commit d89b16a, on the separate ramp
+bench of then; the target now runs the whole `model` bench and has not been run since.
 
 | Case | Data rate | C1 at lock (target) | C1 over the ramp | Errors, checked bits | Band changes, losses of lock | Peak phase error |
 |---|---|---|---|---|---|---|

@@ -138,8 +138,8 @@ crossed-corners` reruns the first two crossings for every block's shortest bench
 ## Not run
 
 - `fd_pull` at ss_rclow and ff_rchigh.
-- The slicer's offset bench (mismatch samples), `vco_drift`, `acquire`, `model`, `ramp`, `lane` and
-  the logic benches, at any crossing. No run drew mismatch samples.
+- The slicer's offset bench (mismatch samples), `vco_drift`, `model` (then three benches, `acquire`,
+  `model` and `ramp`), `lane` and the logic benches, at any crossing. No run drew mismatch samples.
 - Other combinations, such as tt at either end of temperature or supply, ss at 1.89 V, or ff at 1.71
   V and -40 C.
 - The deser and cp fixes at the fast and hot crossing and at the passives' crossings.

@@ -10,14 +10,16 @@ yet. The training, acquisition and ramp figures come from the model, with the lo
 around it. The block figures were printed by `signoff sim signoff/grulock.toml BENCH --corner tt`
 on 2026-12-19 and, for the blocks changed since (dfe_summer, thr_dac, slicer, bias, vco, cp and
 deser), on 2026-12-20; the slicer's offset and the vco rows, whose benches changed, and the lane and
-model figures by `signoff run signoff/grulock.toml` in a fresh clone on 2026-12-21.
+model figures by `signoff run signoff/grulock.toml` in a fresh clone on 2026-12-21 (started at 07:07
+UTC, commit 3eeacc1).
 
 ## Lane
 
 The lane starts from the band, codes and C1 voltage that the logic found on the model at the same
 corner, and simulates 231 bits: the channel's flight, 64 settling bits, 127 checked bits and the
 deserialiser's latency. The error count says nothing about rates below about 1 in 127. Figures from
-the fresh-clone `signoff run` of 2026-12-21 at 03:00 UTC, commit d1e0473 (schematic).
+the fresh-clone `signoff run` of 2026-12-21 at 07:07 UTC, commit 3eeacc1 (schematic, and model where
+the row says so).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -25,7 +27,9 @@ the fresh-clone `signoff run` of 2026-12-21 at 03:00 UTC, commit d1e0473 (schema
 | Inner eye at the summer outputs, at the sampling edge (even, odd) | 399 mV, 408 mV | 537 mV, 521 mV | 256 mV, 268 mV |
 | Inner eye, worst over the slicer's aperture | 326 mV | 376 mV | 250 mV |
 | Fall of the eye after the sampling edge, within the aperture | 5.7% | 0.6% | 2.4% |
-| Model's noiseless eye over the aperture, at the lane's phase and tap | 345 mV | 434 mV | 249 mV |
+| Model's noiseless eye over the aperture, at the lane's own sampling instants and tap | 302 mV | 317 mV | 249 mV |
+| Model's eye against the lane's at those instants (the row at ss) | 7.5% | 15.6% | 0.1% |
+| Model's noiseless eye over the aperture, at the lane's mean phase, and against the lane's | 346 mV, 5.9% | 434 mV, 15.6% | 248 mV, 0.5% |
 | Cursors at the CTLE output: main, first and second post-cursor | 230, -9.9, +4.9 mV | 298, -14.4, +0.2 mV | 177, +5.2, +10.0 mV |
 | Cursors at the summer output with the tap | 234, +1.0, +4.1 mV | 311, -0.5, -1.2 mV | 166, -1.4, +9.3 mV |
 | Start handed over: band, tap, threshold, C1 | 3, -2, 22, 0.788 V | 5, -1, 24, 0.858 V | 1, +3, 22, 0.909 V |
@@ -45,8 +49,9 @@ and the BBPD pumps C1.
 
 ## Model
 
-The model's figures at each corner come from its own block decks at that corner (the `acquire`,
-`model` and `ramp` benches of the same fresh-clone run). The ramp and the BER are estimates with
+The model's figures at each corner come from its own block decks at that corner (the `model` bench
+of the same fresh-clone run, which runs acquisition's decks and acquisition first, then the slicer's
+aperture and training, then the ramp's decks and the ramp). The ramp and the BER are estimates with
 the front end's noise from the `.noise` deck (at each of the ramp's temperatures and supplies for
 the ramp), 8 ps rms of random jitter on the data edges and the loop's own dither. The ramp blends
 pulse responses, tap and threshold steps, noise and pump currents taken at -40, 27 and 105 C and
@@ -57,7 +62,7 @@ at +-5% supply, and band curves over that grid.
 | Lock from data 10% fast, 10% slow | 16.0 us, 18.8 us | 7.6 us, 20.0 us | 14.8 us, 17.1 us |
 | Trained tap, threshold and their room to the ends (model bench) | -2, 22; 61, 22 and 41 | -1, 24; 62, 24 and 39 | +3, 22; 60, 22 and 41 |
 | Ramp: errors over checked bits, band changes, losses of lock | 0 of 3.775 million, 0, 0 | 0 of 3.775 million, 0, 0 | 0 of 3.775 million, 0, 0 |
-| Ramp: peak phase error | 0.29 UI | 0.27 UI | 0.33 UI |
+| Ramp: peak phase error | 0.30 UI | 0.27 UI | 0.33 UI |
 | Front-end noise at the summer | 1.08 mV | 1.23 mV | 0.88 mV |
 | BER estimate at the loop's phase | below 1e-30 (floored) | below 1e-30 (floored) | below 1e-30 (floored) |
 
@@ -130,7 +135,7 @@ The logic is synthesisable SystemVerilog in `rtl/`, top `grulock_logic`. It runs
 deserialiser's clocks, so before lock it runs at whatever rate the band under search gives. The
 gearbox packs two 8-bit words into the 16-bit word, a self-synchronising PRBS7 checker counts errors
 on it while the lane is locked, and the sequencer runs band search, acquisition, training and
-tracking as below. Yosys synthesises it to 2249 generic cells, 337 of them flip-flops (not yet
+tracking as below. Yosys synthesises it to 2475 generic cells, 374 of them flip-flops (not yet
 through the OpenROAD flow).
 
 | Signal | Direction | Meaning |
@@ -155,6 +160,15 @@ the signed tap and the threshold for ten windows, and Track goes on at a quarter
 active frequency-detector windows, or C1 outside the wide window for 1 us, declare loss of lock and
 restart the search. A code held at either end for ten windows sets cal_fail and keeps the band.
 
+A search that fails (no data, or no band kept) sets cal_fail and the search-failure bit and parks the
+ring in band 0, whose clock is the slowest, to wait. The first wait lasts 2 windows and each retry
+doubles it up to 1000 windows (about 1 ms), so a host whose rate the ladder cannot reach costs a
+sweep of the bands about once a millisecond and no more. Once the wait is over, a search starts from
+band 7 in the first window that sees data, and register 7 counts it. An idle line does not lengthen
+the wait, so a lane powered up before its host transmits locks about 17 us after the data arrive
+(logic bench, case `late_data`, RTL in Icarus around the model). Lock clears cal_fail and brings the
+first wait back to 2 windows.
+
 | Address | Register | Fields |
 |---|---|---|
 | 0 | status | [2:0] state (0 coarse, 1 fine, 2 acquire, 3 wait for data, 4 train, 5 track), [3] lock, [4] cal_fail (write 1 to clear), [5] search failure, [6] training failure, [7] word_valid, [10:8] band |
@@ -162,6 +176,7 @@ restart the search. A code held at either end for ten windows sets cal_fail and 
 | 2 | overrides | enables [0] band, [1] tap, [2] thr; values [10:8] band, [21:16] tap, [22] tap_sign, [29:24] thr |
 | 3 | command | [0] restart search, [1] clear counters |
 | 4, 5, 6 | counters | checker errors, checked bits, declared losses of lock |
+| 7 | search retries | [15:0] restarts of coarse search after a failed search, saturating; cleared by reset and by the command's bit 1 |
 
 ## Channel
 

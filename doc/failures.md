@@ -334,6 +334,13 @@ block benches at tt unless the entry says otherwise.
   all (model bench, schematic, runs at tt on 2026-12-21 from 06:36 and 06:30 UTC). Not fixed yet:
   the lever is the deck set itself, whose band curves and frequency-detector decks take about two
   thirds of it.
+- **One model bench a corner still left CI at 45 minutes on 8 cores** (fresh-clone run of
+  2026-12-21 at 07:07 UTC, commit 3eeacc1, 326 CPU-minutes, on a machine whose deck set costs about
+  1,000 CPU seconds a corner against 420 on the fastest one seen). The four command benches of a
+  corner had cost about 546 CPU-minutes on such a machine. The `model` benches now take 110
+  CPU-minutes and the lanes 101; the other benches' decks run at a lower priority, so the `model`
+  benches ended last, 27.5 minutes into the rows. `fd_pull` took 32 CPU-minutes against the 12 of
+  the run budget. Not fixed yet, and listed as `ci-time` in the pending list.
 
 ## Logic and its stand-in
 
