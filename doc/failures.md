@@ -339,7 +339,7 @@ block benches at tt unless the entry says otherwise.
   1,000 CPU seconds a corner against 420 on the fastest one seen). The four command benches of a
   corner had cost about 546 CPU-minutes on such a machine. The `model` benches now take 110
   CPU-minutes and the lanes 101; the other benches' decks run at a lower priority, so the `model`
-  benches ended last, 27.5 minutes into the rows. `fd_pull` took 32 CPU-minutes against the 12 of
+  benches started last and ended last, after 27.5 minutes each, 36 minutes into the rows. `fd_pull` took 32 CPU-minutes against the 12 of
   the run budget. Not fixed yet, and listed as `ci-time` in the pending list.
 
 ## Logic and its stand-in
