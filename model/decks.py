@@ -1183,7 +1183,8 @@ def measure(folder, corner, temp_c, vdd, workers=None, report=None, aperture=Tru
         bands=merge_bands(parts), fd_pull_per_kbit=pull,
         fd_window_s=(figures["fd_edge_low_s"], figures["fd_edge_high_s"]),
         dbuf_delay_s=figures["dbuf_delay_s"],
-        sources=dict(SOURCES) if aperture else dict(SOURCES, aperture_s="not measured: only the eye reads it"),
+        sources=dict(SOURCES) if aperture else dict(
+            SOURCES, aperture_s="not measured yet: acquisition reads no eye, and measure_aperture adds it"),
         summer_peak_delay_s=diagnostics["peak_delay_s"][_tag(temp_c, vdd)],
         summer_lag_s=diagnostics["summer_lag_s"][_tag(temp_c, vdd)], aperture_s=figures.get("aperture_s"))
     if report is not None:
