@@ -1,5 +1,5 @@
-* Grulock constant-gm bias reference, seven 20 uA outputs
-.subckt bias ib_ctle ib_sum0 ib_sum1 ib_thr ib_dbuf ib_cp ib_vco vdd vss
+* Grulock constant-gm bias reference, eight 20 uA outputs
+.subckt bias ib_ctle ib_sum0 ib_sum1 ib_thr ib_dbuf ib_cp ib_vco ib_reg vdd vss
 
 * core nmos pair, 4:1 ratio
 XMN1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit device, long L for lambda
@@ -25,6 +25,7 @@ XMO4 ib_thr pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 p
 XMO5 ib_dbuf pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMO6 ib_cp pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMO7 ib_vco pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMO8 ib_reg pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * wire loads
 Cw_ngate ngate vss 3f

@@ -451,7 +451,7 @@ def front_end(tag):
     lines = [
         f"xterm_{tag} {n('padp')} {n('padn')} vdd 0 rx_term",
         f"xbias_{tag} {n('ib_ctle')} {n('ib_sum0')} {n('ib_sum1')} {n('ib_thr')} {n('ib_dbuf')} "
-        f"{n('ib_cp')} {n('ib_vco')} vdd 0 bias",
+        f"{n('ib_cp')} {n('ib_vco')} {n('ib_reg')} vdd 0 bias",
         f"xctle_{tag} {n('padp')} {n('padn')} {n('ctlep')} {n('ctlen')} {n('ib_ctle')} vdd 0 ctle",
         f"xsume_{tag} {n('ctlep')} {n('ctlen')} {n('dp')} {n('dn')} {taps} {n('tap_sign')} "
         f"{n('sumep')} {n('sumen')} {n('ib_sum0')} vdd 0 dfe_summer",
@@ -584,7 +584,7 @@ def threshold_deck(temp_c, vdd, windows):
             f"Vip_{tag} rampp_{tag} 0 PWL({' '.join(corners['p'])})\n"
             f"Vin_{tag} rampn_{tag} 0 PWL({' '.join(corners['n'])})\n"
             f"Rip_{tag} rampp_{tag} inp_{tag} 50\nRin_{tag} rampn_{tag} inn_{tag} 50\n"
-            f"xbias_{tag} ib0_{tag} ibs_{tag} ib1_{tag} ibt_{tag} ib2_{tag} ib3_{tag} ib4_{tag} vdd 0 bias\n"
+            f"xbias_{tag} ib0_{tag} ibs_{tag} ib1_{tag} ibt_{tag} ib2_{tag} ib3_{tag} ib4_{tag} ib5_{tag} vdd 0 bias\n"
             f"xsum_{tag} inp_{tag} inn_{tag} dp_{tag} dn_{tag} 0 0 0 0 0 0 0 sp_{tag} sn_{tag} ibs_{tag} vdd 0 "
             f"dfe_summer\nVdp_{tag} dp_{tag} 0 0\nVdn_{tag} dn_{tag} 0 {vdd}\n"
             + "".join(f"Vthr{i}_{tag} thr{i}_{tag} 0 {vdd if (code >> i) & 1 else 0}\n" for i in range(6))
@@ -643,7 +643,7 @@ def read_threshold_round(path, windows):
 def summer_gain_deck(temp_c, vdd):
     """The summer at DC, tap code 0, its input swept differentially about SUMMER_INPUT_CM."""
     return (_head("dfe_summer DC gain", temp_c, vdd) + f"Vdd vdd 0 {vdd}\n"
-            "xbias b0 ibs b1 b2 b3 b4 b5 vdd 0 bias\n"
+            "xbias b0 ibs b1 b2 b3 b4 b5 b6 vdd 0 bias\n"
             f"Vcm cm 0 {SUMMER_INPUT_CM}\nVd vd 0 0\nEp sp cm vd 0 0.5\nEn sn cm vd 0 -0.5\n"
             "Rip sp inp 50\nRin sn inn 50\n"
             f"xsum inp inn 0 dn 0 0 0 0 0 0 0 outp outn ibs vdd 0 dfe_summer\nVdn dn 0 {vdd}\n"
@@ -726,7 +726,7 @@ def read_noise(path):
 
 def _pump(tag, vdd, vctrl, pre, narrow="0"):
     """A pump with its own bias block, inputs from the shared drives, hi and lo loaded."""
-    return (f"xbias_{tag} n1_{tag} n2_{tag} n3_{tag} n4_{tag} n5_{tag} ib_{tag} n6_{tag} vdd 0 bias\n"
+    return (f"xbias_{tag} n1_{tag} n2_{tag} n3_{tag} n4_{tag} n5_{tag} ib_{tag} n6_{tag} n7_{tag} vdd 0 bias\n"
             f"xcp_{tag} up dn fup fdn fd_en {pre} {narrow} {vctrl} hi_{tag} lo_{tag} ib_{tag} vdd 0 cp\n"
             f"Chi_{tag} hi_{tag} 0 5f\nClo_{tag} lo_{tag} 0 5f\n")
 
