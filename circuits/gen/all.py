@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Regenerates every generated netlist but the VCO; --out DIR writes them under DIR instead."""
+"""Regenerates every generated netlist; --out DIR writes them under DIR instead."""
 import argparse
 import subprocess
 import sys
@@ -12,6 +12,7 @@ GENERATED = {
     "circuits/gen/cp.py": "circuits/cp.sp",
     "circuits/gen/bbpd.py": "circuits/bbpd.sp",
     "circuits/gen/dqfd.py": "circuits/dqfd.sp",
+    "circuits/gen/vco.py": "circuits/vco.sp",
     "benches/gen/deser.py": "benches/deser.sp",
     "benches/gen/bbpd.py": "benches/bbpd.sp",
 }
