@@ -3,7 +3,7 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * reference, the other outputs into diode loads as in the bias bench
-Xbias ib_ctle ib_sum0 ib_sum1 ib_thr ib_dbuf ib_cp ib_vco vdd vss bias
+Xbias ib_ctle ib_sum0 ib_sum1 ib_thr ib_dbuf ib_cp ib_vco ib_reg vdd vss bias
 XLib_ctle ib_ctle ib_ctle vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLib_sum0 ib_sum0 ib_sum0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLib_sum1 ib_sum1 ib_sum1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -17,7 +17,10 @@ Vb0 band0 0 0
 Vb1 band1 0 0
 Vb2 band2 0 0
 
-Xvco vctrl band0 band1 band2 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ib_vco vdd vss vco
+* ring rail
+Xreg ib_reg vring vdd vss ring_reg
+
+Xvco vctrl band0 band1 band2 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ib_vco vring vdd vss vco
 
 * lane clock loads, wires and the consumers' gate charge
 Cw_ck0 ck0 vss 15f

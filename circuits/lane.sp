@@ -5,7 +5,7 @@
 
 * input and bias
 xterm padp padn vdd vss rx_term
-xbias ib_ctle ib_sum0 ib_sum1 ib_thr ib_dbuf ib_cp ib_vco vdd vss bias
+xbias ib_ctle ib_sum0 ib_sum1 ib_thr ib_dbuf ib_cp ib_vco ib_reg vdd vss bias
 
 * equaliser
 xctle padp padn ctlep ctlen ib_ctle vdd vss ctle
@@ -22,7 +22,8 @@ xe1 ctlep ctlen vss vss ck6 e1q e1qb vdd vss slicer
 
 * clock recovery
 xdbuf ctlep ctlen dfd dfdb ib_dbuf vdd vss dbuf
-xvco vctrl band0 band1 band2 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ib_vco vdd vss vco
+xreg ib_reg vring vdd vss ring_reg
+xvco vctrl band0 band1 band2 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ib_vco vring vdd vss vco
 xbbpd d0q d1q e0q e1q ck0 ck4 up dn vdd vss bbpd
 xdqfd dfd ck1 ck2 ck3 ck4 fup fdn vdd vss dqfd
 xcp up dn fup fdn fd_en vc_preset vc_narrow vctrl vc_hi vc_lo ib_cp vdd vss cp

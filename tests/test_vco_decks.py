@@ -47,7 +47,8 @@ def test_deck_sets_its_own_temperature_and_supply_after_the_header():
     order = [(m.group(1), m.group(2)) for m in re.finditer(r"wrdata vco_b(\d)_v(\d+)\.txt", deck)]
     assert order == [("3", "450"), ("3", "900"), ("4", "450"), ("4", "900")]
     assert len([ln for ln in lines if ln.startswith("tran ")]) == 4
-    assert "ib_vco vdd vss vco" in deck and "Iib" not in deck
+    assert "ib_vco vring vdd vss vco" in deck and "Iib" not in deck
+    assert "Xreg ib_reg vring vdd vss ring_reg" in lines
     # each run is sized for the edges that the reader takes
     rises = {int(x) for x in re.findall(r"^meas tran \S+ when v\(ck0\)=0\.89775 rise=(\d+)$", deck, re.M)}
     assert rises == {vco_decks.START_PERIODS, vco_decks.START_PERIODS + vco_decks.MEASURED_PERIODS}
@@ -67,9 +68,40 @@ def test_row_bench_carries_the_same_ring_and_loads():
         assert element_values(bench, prefix) == element_values(fixture, prefix)
         assert element_values(fixture, prefix)
     devices = lambda text: sorted(re.sub(r"\s+\$.*", "", ln).split(None, 1)[1]
-                                  for ln in text.splitlines() if re.match(r"X(bias|L|vco)", ln))
+                                  for ln in text.splitlines() if re.match(r"X(bias|L|reg|vco)", ln))
     assert devices(bench) == devices(fixture)
     assert "v(xbias.kick)=0" in bench and "v(xbias.kick)=0" in fixture
+
+
+def test_rail_bench_carries_the_same_ring_and_loads():
+    bench = (ROOT / "benches/ring_reg.sp").read_text()
+    fixture = vco_decks.fixture(1.8)
+    for prefix in ("Cw_ck", "Cg_ck"):
+        assert element_values(bench, prefix) == element_values(fixture, prefix)
+    devices = lambda text: sorted(re.sub(r"\s+\$.*", "", ln).split(None, 1)[1]
+                                  for ln in text.splitlines() if re.match(r"X(bias|L|reg|vco)", ln))
+    assert devices(bench) == devices(fixture)
+
+
+def test_rail_bench_steps_where_its_figures_look():
+    from model import post
+
+    bench = (ROOT / "benches/ring_reg.sp").read_text()
+
+    def times(source):
+        line = next(ln for ln in bench.splitlines() if ln.startswith(source + " "))
+        values = re.search(r"PWL\((.*)\)", line).group(1).split()[0::2]
+        scale = {"n": 1e-9, "u": 1e-6}
+        return [float(v[:-1]) * scale[v[-1]] if v[-1] in scale else float(v) for v in values]
+
+    # each step starts at one of the post's edges and takes at most 10 ns
+    supply = times("Vstep")
+    assert supply[1::2] == pytest.approx(list(post.SUPPLY_EDGES_S))
+    assert [b - a for a, b in zip(supply[1::2], supply[2::2])] == pytest.approx([10e-9] * 3)
+    band2 = times("Vb2")
+    assert band2[1::2][:2] == pytest.approx(list(post.BAND_EDGES_S))
+    assert times("Vb0")[-2] == pytest.approx(post.BAND_END_S)
+    assert post.BAND_END_S < post.SUPPLY_EDGES_S[0] - post.SETTLED_WINDOW_S
 
 
 def test_settled_frequency_reads_from_four_periods_after_the_kick():
