@@ -393,3 +393,70 @@ def vco_drift(curves, vdd, vctrl_v=0.9, step=0.05, cold_c=-40.0, room_c=27.0, ho
                      for t in (cold, room, hot) for s in (low, high)], axis=0)
     return {"drift_heat_pct": 100 * float(heat.max()), "drift_span_pct": 100 * float(span.max()),
             "supply_step_pct": 100 * float(supply.max())}
+
+
+def _window_mean(t, v, t0, t1):
+    keep = (t >= t0) & (t <= t1)
+    if np.count_nonzero(keep) < 2:
+        raise ValueError(f"no waveform from {t0:.4g} to {t1:.4g} s")
+    return float(np.trapezoid(v[keep], t[keep]) / (t[keep][-1] - t[keep][0]))
+
+
+def _smoothed(t, v, width, step=None):
+    """v on a uniform grid, averaged over a centred window of width."""
+    step = step or width / 20
+    grid = np.arange(t[0], t[-1], step)
+    n = max(1, int(round(width / step)))
+    if len(grid) < n:
+        raise ValueError("waveform is shorter than the averaging window")
+    level = np.convolve(np.interp(grid, t, v), np.ones(n) / n, mode="valid")
+    return grid[n - 1:] - 0.5 * (n - 1) * step, level
+
+
+def supply_steps(t, v, edges, window):
+    """Settled change of v across each supply step, worst magnitude.
+
+    edges are the step times in order; each step is read from the mean over window before it to
+    the mean over window before the next edge (or the waveform's end).
+    """
+    t, v = _arrays(t, v)
+    edges = sorted(edges)
+    if not edges:
+        raise ValueError("no supply steps")
+    ends = edges[1:] + [t[-1]]
+    if any(b - a <= window for a, b in zip(edges, ends)) or edges[0] - window < t[0]:
+        raise ValueError("a settled window does not fit between the steps")
+    levels = [_window_mean(t, v, edges[0] - window, edges[0])]
+    levels += [_window_mean(t, v, end - window, end) for end in ends]
+    return max(abs(b - a) for a, b in zip(levels[:-1], levels[1:]))
+
+
+def load_steps(t, v, edges, window, ripple, band=1e-3):
+    """Peak deviation and settling time of v after each load step, each the worst over the steps.
+
+    Before each edge the level is the mean over window; after it v is averaged over a centred
+    window of width ripple, and its peak deviation is taken from that level. It has settled when it stays within band of the
+    mean over the last window before the next edge (or the waveform's end). Returns
+    (peak in V, settling time in s).
+    """
+    t, v = _arrays(t, v)
+    edges = sorted(edges)
+    if not edges:
+        raise ValueError("no load steps")
+    ends = edges[1:] + [t[-1]]
+    if any(b - a <= window + ripple for a, b in zip(edges, ends)) or edges[0] - window < t[0]:
+        raise ValueError("a settled window does not fit between the steps")
+    ts, vs = _smoothed(t, v, ripple)
+    peak = settle = 0.0
+    for edge, end in zip(edges, ends):
+        before = _window_mean(t, v, edge - window, edge)
+        after = _window_mean(t, v, end - window, end)
+        # the average must not reach past the next edge
+        keep = (ts >= edge) & (ts <= end - ripple / 2)
+        dev = vs[keep] - before
+        peak = max(peak, float(np.max(np.abs(dev))))
+        outside = np.nonzero(np.abs(vs[keep] - after) > band)[0]
+        if len(outside) and ts[keep][outside[-1]] > end - window:
+            raise ValueError(f"the step at {edge:.4g} s does not settle within {band * 1e3:g} mV")
+        settle = max(settle, float(ts[keep][outside[-1]] - edge) if len(outside) else 0.0)
+    return peak, settle

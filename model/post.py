@@ -1,6 +1,6 @@
 """Figures from the raw data that the row benches write, for signoff's post step.
 
-    python -m model.post ctle|rx_input|slicer|vco [folder]
+    python -m model.post ctle|rx_input|slicer|vco|ring_reg [folder]
 
 The folder defaults to $SIGNOFF_DIR. Figures are printed as name = number; any missing or
 unreadable input exits non-zero with the reason.
@@ -46,7 +46,25 @@ def vco(folder):
     return measure.vco_figures(measure.read_vco_folder(folder, frequency))
 
 
-BENCHES = {"ctle": ctle, "rx_input": rx_input, "slicer": slicer, "vco": vco}
+# the ring_reg bench's band and supply steps; band 0 holds from the second band edge to BAND_END_S
+BAND_EDGES_S = (400e-9, 700e-9)
+BAND_END_S = 1e-6
+SUPPLY_EDGES_S = (1.2e-6, 1.5e-6, 1.8e-6)
+SETTLED_WINDOW_S = 50e-9
+RIPPLE_WINDOW_S = 5e-9
+
+
+def ring_reg(folder):
+    t, cols = read_wrdata(folder / "ring_reg_tran.txt", 1)
+    vring = cols[:, 0]
+    step = measure.supply_steps(t, vring, SUPPLY_EDGES_S, SETTLED_WINDOW_S)
+    band = t <= BAND_END_S
+    peak, settle = measure.load_steps(t[band], vring[band], BAND_EDGES_S, SETTLED_WINDOW_S,
+                                      RIPPLE_WINDOW_S)
+    return {"line_step_mv": step * 1e3, "band_step_mv": peak * 1e3, "band_settle_ns": settle * 1e9}
+
+
+BENCHES = {"ctle": ctle, "rx_input": rx_input, "slicer": slicer, "vco": vco, "ring_reg": ring_reg}
 
 
 def main(argv):

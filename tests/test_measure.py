@@ -337,3 +337,59 @@ def test_holding_band_nearest_in_ratio():
         measure.holding_band({}, 625e6)
     with pytest.raises(ValueError):
         measure.holding_band({2: float("nan"), 3: 640e6}, 625e6)
+
+
+def rail(levels, edges, t_end, ripple_mv=2.0, step=0.1e-9, tau=None, dips=None):
+    """A rail at levels[k] after edges[k-1], with a 1.25 GHz ripple; with tau, each step
+    overshoots by dips[k] volts past its new level and recovers exponentially."""
+    t = np.arange(0, t_end, step)
+    v = np.full_like(t, levels[0])
+    for k, edge in enumerate(edges):
+        after = t >= edge
+        v[after] = levels[k + 1]
+        if tau:
+            v[after] += dips[k] * np.exp(-(t[after] - edge) / tau)
+    return t, v + ripple_mv * 1e-3 * np.sin(2 * np.pi * 1.25e9 * t)
+
+
+@pytest.mark.parametrize("up, down", [(0.020, -0.012), (0.008, -0.031)])
+def test_supply_steps_take_the_worst_of_up_and_down(up, down):
+    edges = [100e-9, 200e-9, 300e-9]
+    t, v = rail([1.5, 1.5 + up, 1.5, 1.5 + down], edges, 400e-9)
+    worst = max(abs(up), abs(down))
+    assert measure.supply_steps(t, v, edges, 40e-9) == pytest.approx(worst, abs=2e-4)
+
+
+def test_supply_steps_refuse_windows_that_do_not_fit():
+    edges = [100e-9, 200e-9]
+    t, v = rail([1.5, 1.52, 1.5], edges, 300e-9)
+    with pytest.raises(ValueError):
+        measure.supply_steps(t, v, edges, 120e-9)
+    with pytest.raises(ValueError):
+        measure.supply_steps(t, v, [], 40e-9)
+    with pytest.raises(ValueError):
+        measure.supply_steps(t[:1], v[:1], edges, 40e-9)
+
+
+@pytest.mark.parametrize("dips", [(-0.015, 0.006), (-0.004, 0.025)])
+def test_load_steps_peak_and_settling_in_either_order(dips):
+    # band up: the rail settles 5 mV low; band down: back to 1.5 V
+    edges = [300e-9, 600e-9]
+    tau = 20e-9
+    t, v = rail([1.5, 1.495, 1.5], edges, 900e-9, tau=tau, dips=dips)
+    width = 4e-9
+    peak, settle = measure.load_steps(t, v, edges, 50e-9, width)
+    # the 4 ns average of the recovery peaks 2 ns after the edge
+    kept = tau / width * (1 - np.exp(-width / tau))
+    assert peak == pytest.approx(max(abs(-0.005 + dips[0] * kept), abs(0.005 + dips[1] * kept)), rel=0.01)
+    # within 1 mV of the new level after tau ln(|dip| / 1 mV)
+    assert settle == pytest.approx(tau * np.log(max(abs(d) for d in dips) / 1e-3), abs=1.5e-9)
+
+
+def test_load_steps_refuse_a_rail_that_never_settles():
+    edges = [300e-9]
+    t, v = rail([1.5, 1.49], edges, 500e-9, tau=200e-9, dips=[-0.02])
+    with pytest.raises(ValueError):
+        measure.load_steps(t, v, edges, 50e-9, 4e-9)
+    with pytest.raises(ValueError):
+        measure.load_steps(t, v, [], 50e-9, 4e-9)

@@ -52,3 +52,27 @@ def test_vco_fails_on_a_short_run_or_a_hole(tmp_path):
     assert post.main(["vco", str(tmp_path)]) == 1
     (tmp_path / "vco_b1_v1350.txt").unlink()
     assert post.main(["vco", str(tmp_path)]) == 1
+
+
+def test_ring_reg_figures_from_a_folder(tmp_path, capsys):
+    t = np.arange(0, 2.1e-6, 0.1e-9)
+    v = np.full_like(t, 1.5)
+    v[(t >= 400e-9) & (t < 700e-9)] = 1.49
+    # band 3 from 1 us, 5 mV above band 0, then the supply steps
+    v[t >= 1e-6] = 1.505
+    v[(t >= 1.2e-6) & (t < 1.5e-6)] = 1.508
+    v[t >= 1.8e-6] = 1.501
+    np.savetxt(tmp_path / "ring_reg_tran.txt", np.c_[t, v])
+    assert post.main(["ring_reg", str(tmp_path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["line_step_mv"]) == pytest.approx(4.0, abs=0.05)
+    assert float(figures["band_step_mv"]) == pytest.approx(10.0, abs=0.05)
+    # an ideal step through the 5 ns average comes within 1 mV of 10 mV 2 ns after the edge
+    assert float(figures["band_settle_ns"]) == pytest.approx(2.0, abs=0.5)
+
+
+def test_ring_reg_fails_on_a_missing_or_short_waveform(tmp_path):
+    assert post.main(["ring_reg", str(tmp_path)]) == 1
+    t = np.arange(0, 1e-6, 0.1e-9)
+    np.savetxt(tmp_path / "ring_reg_tran.txt", np.c_[t, np.full_like(t, 1.5)])
+    assert post.main(["ring_reg", str(tmp_path)]) == 1
