@@ -5,7 +5,7 @@ Vdd vdd0 0 {vdd}
 Vss vss 0 0
 
 * 5% supply steps with 10 ns edges, up from nominal, back, then down
-Vstep vdd vdd0 dc 0 PWL(0 0 1.2u 0 1.21u {0.05*vdd} 1.5u {0.05*vdd} 1.51u 0 1.8u 0 1.81u {-0.05*vdd})
+Vstep vdd vdd0 dc 0 PWL(0 0 1.05u 0 1.06u {0.05*vdd} 1.25u {0.05*vdd} 1.26u 0 1.45u 0 1.46u {-0.05*vdd})
 
 * reference, the other outputs into diode loads as in the bias bench
 Xbias ib_ctle ib_sum0 ib_sum1 ib_thr ib_dbuf ib_cp ib_vco ib_reg vdd vss bias
@@ -20,10 +20,10 @@ XLib_cp ib_cp ib_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4
 Vctrl vctrl 0 0.9
 
 * band code from the logic's flops, 100 ps edges behind 1 kohm
-* band 3 to 150 ns, band 0 to 400 ns, band 7 to 700 ns, band 0 to 1 us, then band 3
-Vb0 b0s 0 dc {vdd} PWL(0 {vdd} 150n {vdd} 150.1n 0 400n 0 400.1n {vdd} 700n {vdd} 700.1n 0 1u 0 1.0001u {vdd})
-Vb1 b1s 0 dc {vdd} PWL(0 {vdd} 150n {vdd} 150.1n 0 400n 0 400.1n {vdd} 700n {vdd} 700.1n 0 1u 0 1.0001u {vdd})
-Vb2 b2s 0 dc 0 PWL(0 0 400n 0 400.1n {vdd} 700n {vdd} 700.1n 0)
+* band 3 to 100 ns, band 0 to 350 ns, band 7 to 600 ns, band 0 to 850 ns, then band 3
+Vb0 b0s 0 dc {vdd} PWL(0 {vdd} 100n {vdd} 100.1n 0 350n 0 350.1n {vdd} 600n {vdd} 600.1n 0 850n 0 850.1n {vdd})
+Vb1 b1s 0 dc {vdd} PWL(0 {vdd} 100n {vdd} 100.1n 0 350n 0 350.1n {vdd} 600n {vdd} 600.1n 0 850n 0 850.1n {vdd})
+Vb2 b2s 0 dc 0 PWL(0 0 350n 0 350.1n {vdd} 600n {vdd} 600.1n 0)
 Rb0 b0s band0 1k
 Rb1 b1s band1 1k
 Rb2 b2s band2 1k
@@ -60,8 +60,8 @@ Cw_ck7 ck7 vss 5f
 set wr_singlescale
 
 * rail under the oscillating ring
-tran 20p 2.1u
-meas tran vring_v avg v(vring) from=100n to=150n > meas.log
+tran 20p 1.65u
+meas tran vring_v avg v(vring) from=60n to=100n > meas.log
 set vring_v = "$&vring_v"
 wrdata ring_reg_tran.txt v(vring)
 

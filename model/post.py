@@ -47,9 +47,9 @@ def vco(folder):
 
 
 # the ring_reg bench's band and supply steps; band 0 holds from the second band edge to BAND_END_S
-BAND_EDGES_S = (400e-9, 700e-9)
-BAND_END_S = 1e-6
-SUPPLY_EDGES_S = (1.2e-6, 1.5e-6, 1.8e-6)
+BAND_EDGES_S = (350e-9, 600e-9)
+BAND_END_S = 850e-9
+SUPPLY_EDGES_S = (1.05e-6, 1.25e-6, 1.45e-6)
 SETTLED_WINDOW_S = 50e-9
 RIPPLE_WINDOW_S = 5e-9
 

@@ -55,13 +55,13 @@ def test_vco_fails_on_a_short_run_or_a_hole(tmp_path):
 
 
 def test_ring_reg_figures_from_a_folder(tmp_path, capsys):
-    t = np.arange(0, 2.1e-6, 0.1e-9)
+    t = np.arange(0, 1.65e-6, 0.1e-9)
     v = np.full_like(t, 1.5)
-    v[(t >= 400e-9) & (t < 700e-9)] = 1.49
-    # band 3 from 1 us, 5 mV above band 0, then the supply steps
-    v[t >= 1e-6] = 1.505
-    v[(t >= 1.2e-6) & (t < 1.5e-6)] = 1.508
-    v[t >= 1.8e-6] = 1.501
+    v[(t >= 350e-9) & (t < 600e-9)] = 1.49
+    # band 3 from 850 ns, 5 mV above band 0, then the supply steps
+    v[t >= 850e-9] = 1.505
+    v[(t >= 1.05e-6) & (t < 1.25e-6)] = 1.508
+    v[t >= 1.45e-6] = 1.501
     np.savetxt(tmp_path / "ring_reg_tran.txt", np.c_[t, v])
     assert post.main(["ring_reg", str(tmp_path)]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
@@ -73,6 +73,6 @@ def test_ring_reg_figures_from_a_folder(tmp_path, capsys):
 
 def test_ring_reg_fails_on_a_missing_or_short_waveform(tmp_path):
     assert post.main(["ring_reg", str(tmp_path)]) == 1
-    t = np.arange(0, 1e-6, 0.1e-9)
+    t = np.arange(0, 0.8e-6, 0.1e-9)
     np.savetxt(tmp_path / "ring_reg_tran.txt", np.c_[t, np.full_like(t, 1.5)])
     assert post.main(["ring_reg", str(tmp_path)]) == 1
