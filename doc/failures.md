@@ -272,27 +272,29 @@ With it the supply step is 0.58% at tt, 0.79% at ss and 0.53% at ff (schematic, 
 corner, signoff sim on 2026-12-21). These attempts fell short on the way:
 
 - **Standard-Vt PMOS for the mirror and pass device needed 0.94 V of source-gate voltage at tt**,
-  leaving the error pair's drains 0.2 V above its sources at 1.62 V (schematic, DC at each corner).
+  leaving the error pair's drain 0.22 V above its source at 1.8 V and less at 1.62 V (schematic, DC).
   Both are lvt now.
-- **With the pass device at L = 0.35, a 5% supply step moved the rail 18 mV at tt even with an ideal
-  20 uA reference** (schematic, DC). Drain-induced barrier lowering in the short pass device, which
-  the loop gain of about 60 only divides. L = 0.7 halved it.
+- **With the lvt pass device at L = 0.35, a 5% supply step moved the rail 20 mV at tt even from an
+  ideal 20 uA** (schematic, DC). Drain-induced barrier lowering in the short pass device changed its
+  current at a fixed gate drive. At L = 0.7 the rail moved 14 mV, 7 of them through the reference's
+  own PMOS mirror.
 - **That rail still left the supply step at 1.18% at ss** (0.61% at tt, 0.54% at ff; schematic,
-  `vco_drift`). At ss and -40 C the `bias` core's NMOS sits 0.23 V from triode because its PMOS need
-  1.41 V of gate drive, so `ib` falls 2.6% for a 5% step down. That slows the ring by 0.64% through
-  its tails (an ideal 20 uA moved it 0.015%) and pulls `vref` down 15 mV through the resistor, and
+  `vco_drift`). At ss and -40 C the `bias` core's NMOS has only 0.23 V across it because its PMOS
+  need 1.41 V of gate drive, so `ib` falls 2.6% for a 5% step down. That slows the ring by 0.64%
+  through its tails (from an ideal current the step moved it 0.015%) and pulls `vref` down 15 mV through the resistor, and
   the rail fell 23.5 mV. Two fixes took the rail's share to 5.6 mV: the reference's PMOS mirror went
   from L = 2 to L = 4, and a cascode (Mc) now holds the mirror diode's drain near `vring`, so the
   diode and the pass device see the same source-drain voltage as vdd moves.
 - **Less resistor in the reference, for a smaller share of the `ib` error, made the rail fall with
-  temperature and rise to 1.58 V at ss and -40 C**, 45 mV below vdd in the step down, where it lost
+  temperature and rise to 1.58 V at ss and -40 C**, about 45 mV below vdd in the step down, where it lost
   regulation and fell 40 mV (schematic, DC). The same change with the cascode regulated the wrong
   way at ss and -40 C (the rail rose as vdd fell). The reference stays sized for a flat `vref`.
-- **The bench's dropout sweep read a rail of 0.93 V at 1.71 V when it followed the transient**
+- **The bench's dropout sweep read a rail of 0.93 V at tt, 105 C and 1.71 V when it followed the
+  transient**
   without a reset, because ngspice started the operating point from the transient's last point.
   The sweep now starts with a reset.
 
-Of the rail's 21.6 mV for a 5% step down at tt (schematic, DC), about half is the `bias` core's own
+Of the rail's 21.5 mV for a 5% step down at tt (schematic, DC), about half is the `bias` core's own
 supply sensitivity reaching `vref` through `ib`. From an ideal 20 uA the rail moved 10 mV, which is
 the regulator's own share.
 
