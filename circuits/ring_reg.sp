@@ -10,7 +10,8 @@ XMrq vref rdn vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=3
 
 * reference
 * The constant-gm current rises about 40% from -40 to 105 C while the pnp's emitter voltage falls
-* about 1.4 mV/K, so Rref is sized for the two to cancel and vref stays within 25 mV over temperature.
+* about 1.4 mV/K, so Rref is sized for the two to cancel. vref then stays within 25 mV from -40 to
+* 105 C at tt and ss, and within 50 mV at ff.
 XRref vref ve vss sky130_fd_pr__res_high_po w=1 l=74 $ about 24 kohm, 0.48 V at 20 uA
 XQref vss vss ve sky130_fd_pr__pnp_05v5_W0p68L0p68
 
@@ -31,7 +32,7 @@ XMdx dx dx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.7 nf=2 ad=2.32 as=4.64 p
 * voltage. Their currents then keep their ratio as vdd moves and as the headroom closes.
 XMd xd dg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.7 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2 $ one twenty-fifth of the pass device
 XMc dg vtap xd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2
-XMpass vring dg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.7 nf=40 ad=58 as=60.9 pd=412 ps=432 $ weak inversion, 0.12 V of headroom at band 7, ss, 105 C
+XMpass vring dg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.7 nf=40 ad=58 as=60.9 pd=412 ps=432 $ still in weak inversion at band 7, ss and 105 C
 
 * decoupling, 50 pF
 XCd0 vring vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
