@@ -32,7 +32,7 @@ XMdx dx dx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.7 nf=2 ad=2.32 as=4.64 p
 * voltage. Their currents then keep their ratio as vdd moves and as the headroom closes.
 XMd xd dg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.7 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2 $ one twenty-fifth of the pass device
 XMc dg vtap xd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2
-XMpass vring dg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.7 nf=40 ad=58 as=60.9 pd=412 ps=432 $ still in weak inversion at band 7, ss and 105 C
+XMpass vring dg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.7 nf=40 ad=58 as=60.9 pd=412 ps=432 $ 0.4 mA at band 7, ss and 105 C with 0.19 V saturation voltage, under the 0.23 V it has at 1.71 V
 
 * decoupling, 50 pF
 XCd0 vring vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50

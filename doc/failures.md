@@ -267,7 +267,7 @@ block benches at tt unless the entry says otherwise.
 
 The ring core and its band-switch drive run from `vring`, about 1.5 V, which `ring_reg` makes from
 its own 20 uA of `ib` through a resistor on a vertical pnp. An error pair's current is mirrored 25
-times into a weak-inversion lvt pass device, and 50 pF of MIM on `vring` sets the one dominant pole.
+times into an lvt pass device, and 50 pF of MIM on `vring` sets the one dominant pole.
 With it the supply step is 0.58% at tt, 0.79% at ss and 0.53% at ff (schematic, `vco_drift` at each
 corner, signoff sim on 2026-12-21). These attempts fell short on the way:
 
