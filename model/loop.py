@@ -7,7 +7,7 @@ from functools import lru_cache
 
 import numpy as np
 
-from model.params import CONDITION_FIGURES, LaneParams
+from model.params import CONDITION_FIGURES, EDGE_LEAD_S, LaneParams
 from model.prbs import prbs7
 
 BIT_RATE = 1.25e9
@@ -217,9 +217,13 @@ def condition_tables(params):
 
 class LoopModel:
     def __init__(self, params, data_rate_error=0.0, seed=1, band=7, vc1=None, temp_c=None, vdd=None,
-                 data_start_s=0.0, jitter_rms_s=8e-12, noise=True, slicer_offset_v=0.0, clamp_v=CLAMP_V):
+                 data_start_s=0.0, jitter_rms_s=8e-12, noise=True, slicer_offset_v=0.0, clamp_v=CLAMP_V,
+                 edge_lead_s=EDGE_LEAD_S):
         check_params(params)
+        if not (math.isfinite(edge_lead_s) and abs(edge_lead_s) < 0.5 / BIT_RATE):
+            raise ValueError(f"the edges' lead must lie within half a UI, got {edge_lead_s!r} s")
         self.params = params
+        self.edge_lead_s = float(edge_lead_s)
         self.data_rate_error = data_rate_error
         self.ui_s = 1.0 / (BIT_RATE * (1.0 + data_rate_error))
         self.data_start_s = data_start_s
@@ -459,7 +463,7 @@ class LoopModel:
         data_half_hz = 0.5 * rate
         t0 = self.data_start_s
         dbuf = params.dbuf_delay_s
-        lag = params.summer_lag_s
+        edge_shift = params.summer_lag_s - self.edge_lead_s
         boundary = self._fd_boundary
         full_from = self._cursors - 1 - self._pre
         idle_below = -self._pre - 1.0
@@ -596,8 +600,9 @@ class LoopModel:
                 slots[(half + 2) & 3] = -i_pd_dn if last_e == last_d else i_pd_up
             last_d = d
 
-            # edge sample at ck2 or ck6, taken on the CTLE output ahead of the summer
-            last_e = 1 if pulse_value(t + 0.5 * dt + lag) + noise_v * noise[n + 1] + offset_e[odd] > 0.0 else 0
+            # edge sample at ck2 or ck6, the edges' lead before the quarter period, taken on the CTLE
+            # output ahead of the summer
+            last_e = 1 if pulse_value(t + 0.5 * dt + edge_shift) + noise_v * noise[n + 1] + offset_e[odd] > 0.0 else 0
             n += 2
 
             # data edges through dbuf into the frequency detector

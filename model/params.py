@@ -6,6 +6,15 @@ from pathlib import Path
 
 import numpy as np
 
+# The edges' lead: how far ck2 and ck6 come before a quarter period after ck0 and ck4 (s). The
+# edge slicers watch the CTLE output, which leads the summer, so the lead puts the data samples
+# later, toward the summer's peak. The lane's buffers give 62, 72 and 54 ps at tt, ss and ff from
+# their unequal loads (schematic lane of the fresh-clone run of 2026-12-21 at 07:07 UTC), and the
+# model must sample where the lane does. On the loop model with that run's decks the worst
+# corner's eye over the aperture grows with the lead up to 130 ps (258 mV at ff with 60 ps, 279 mV
+# with 130 ps; make edge-lead), which the loads alone cannot give.
+EDGE_LEAD_S = 60e-12
+
 
 @dataclass
 class BandCurves:

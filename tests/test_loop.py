@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from model.loop import BIT_RATE, PATTERN, ConditionBlend, Controls, LoopModel
-from model.params import ConditionFigures, LaneParams, PulseResponse
+from model.params import EDGE_LEAD_S, ConditionFigures, LaneParams, PulseResponse
 
 CASES = Path(__file__).with_name("cases")
 
@@ -71,9 +71,9 @@ def test_preset_holds_c1_and_the_ring_with_noise_on(params):
 # loops
 
 def eye_centre_ui(params):
-    """Phase of a data sample whose edge samples, half a UI on, sit on the crossings: mid-way between
-    the lone pulse's half-height crossings, less the summer's lag behind the CTLE output that the
-    edge slicers watch."""
+    """Phase of a data sample whose edge samples, half a UI on less the edges' lead, sit on the
+    crossings: mid-way between the lone pulse's half-height crossings, less the summer's lag behind
+    the CTLE output that the edge slicers watch, plus the lead."""
     pulse = params.pulse_at(params.temp_c, params.vdd_v)
     table = np.asarray(pulse.cursors_v)
     main, phases = pulse.precursors, np.asarray(pulse.phases_ui)
@@ -86,7 +86,7 @@ def eye_centre_ui(params):
     j = min(k for k in range(top, len(values)) if values[k] < half)
     rise = np.interp(half, values[i:i + 2], times[i:i + 2])
     fall = np.interp(half, values[j - 1:j + 1][::-1], times[j - 1:j + 1][::-1])
-    return 0.5 * (rise + fall) - params.summer_lag_s * BIT_RATE
+    return 0.5 * (rise + fall) + (EDGE_LEAD_S - params.summer_lag_s) * BIT_RATE
 
 
 def locked_tail(outs, centre_ui):
@@ -105,9 +105,10 @@ def test_eye_centre_of_a_known_pulse(params):
     pulse = PulseResponse(phases_ui=phases, precursors=1, cursors_v=rows, temp_c=27.0, vdd_v=1.8)
     known = copy.deepcopy(params)
     known.pulse, known.summer_lag_s = [pulse], 0.0
-    assert eye_centre_ui(known) == pytest.approx(0.5 * (-0.25 + 0.125), abs=1e-12)
+    lead = EDGE_LEAD_S * BIT_RATE
+    assert eye_centre_ui(known) == pytest.approx(0.5 * (-0.25 + 0.125) + lead, abs=1e-12)
     known.summer_lag_s = 0.1 / BIT_RATE
-    assert eye_centre_ui(known) == pytest.approx(0.5 * (-0.25 + 0.125) - 0.1, abs=1e-12)
+    assert eye_centre_ui(known) == pytest.approx(0.5 * (-0.25 + 0.125) - 0.1 + lead, abs=1e-12)
 
 
 @pytest.mark.parametrize("error", [0.01, 0.05])
@@ -122,9 +123,6 @@ def test_fast_data_raises_c1_and_locks(params, error):
         assert sum(out.fact_up for out in outs) > 3 * sum(out.fact_dn for out in outs)
 
 
-# Listed miss: on the stand-in written from the tt decks the detector fires 37 down and 15 up events
-# here, under the ratio of 3; C1 still settles within 6 mV of the target.
-@pytest.mark.xfail(strict=True, reason="listed miss: 37 down against 15 up events on the decks' stand-in")
 def test_slow_data_lowers_c1_and_locks(params):
     start = vc1_for(params, 3, 625e6)
     target = vc1_for(params, 3, 625e6 * 0.95)
@@ -167,9 +165,6 @@ def test_swapped_fd_pulls_the_wrong_way(params):
     assert moves["swapped"] < -0.05
 
 
-# Listed miss: on the stand-in written from the tt decks the phase detector alone moves C1 56 mV
-# in 200 words at +20% while cycles slip, against the 20 mV this case allows.
-@pytest.mark.xfail(strict=True, reason="listed miss: C1 moves 56 mV with the detector off on the decks' stand-in")
 def test_fd_off_leaves_c1_to_the_phase_detector(params):
     start = vc1_for(params, 3, 625e6)
     model = LoopModel(params, data_rate_error=0.2, band=3, vc1=start, noise=False)
@@ -493,10 +488,11 @@ def test_band_out_of_range_raises(params):
 
 # edge slicers on the CTLE output
 
-def locked_phase(params, lag_s):
+def locked_phase(params, lag_s, lead_s=EDGE_LEAD_S):
     table = copy.deepcopy(params)
     table.summer_lag_s = lag_s
-    model = LoopModel(table, band=3, vc1=vc1_for(params, 3, 625e6), seed=2, noise=False, jitter_rms_s=0.0)
+    model = LoopModel(table, band=3, vc1=vc1_for(params, 3, 625e6), seed=2, noise=False, jitter_rms_s=0.0,
+                      edge_lead_s=lead_s)
     outs = run(model, Controls(band=3, fd_en=False), 1500)
     return float(np.mean([out.phase_error_ui for out in outs[-500:]]))
 
@@ -514,3 +510,29 @@ def test_summer_lag_outside_half_a_ui_fails(params):
         table.summer_lag_s = lag
         with pytest.raises(ValueError):
             LoopModel(table, band=3)
+
+
+# the edges' lead before the quarter period
+
+def test_edge_lead_moves_the_locked_phase_later(params):
+    # ck2 and ck6 come the lead early, so the data samples sit that much later after the crossings
+    base = locked_phase(params, params.summer_lag_s, 0.0)
+    for lead in (30e-12, 90e-12, -40e-12):
+        assert locked_phase(params, params.summer_lag_s, lead) - base == pytest.approx(lead / 800e-12, abs=0.02)
+
+
+def test_edge_lead_and_summer_lag_pull_opposite_ways(params):
+    # a lead equal to the lag puts the data samples where no lag and no lead would
+    assert locked_phase(params, 70e-12, 70e-12) == pytest.approx(locked_phase(params, 0.0, 0.0), abs=0.02)
+
+
+def test_edge_lead_is_the_design_value_unless_given(params):
+    model = LoopModel(params, band=3)
+    assert model.edge_lead_s == EDGE_LEAD_S
+    assert LoopModel(params, band=3, edge_lead_s=25e-12).edge_lead_s == 25e-12
+
+
+@pytest.mark.parametrize("lead", [400e-12, -400e-12, float("nan"), float("inf")])
+def test_edge_lead_beyond_half_a_ui_fails(params, lead):
+    with pytest.raises(ValueError):
+        LoopModel(params, band=3, edge_lead_s=lead)
