@@ -15,10 +15,13 @@ CLOCK_WIRES_F = (15, 10, 10, 10, 15, 5, 10, 5)
 # 27 C, band 3 and 0.9 V from the charge through each phase into the real slicers, bbpd, dqfd and
 # deser with idle inputs; with these the ring ran within 0.001% of the ring driving the blocks. The
 # slicer's clock load then grew from 12.7 to 44 fF (its drain switches and tail follower), so each
-# slicer's phase carries 31.5 fF more than that extraction gave.
-CLOCK_GATES_F = (103.5, 5.5, 46.5, 2.5, 56, 0, 44, 0)
+# slicer's phase carries 31.5 fF more than that extraction gave. ck4's dummy slicer and its MIM trim
+# took 38 and 3.1 fF, from the charge into each over a rising clock edge at tt (60 ps edges through
+# 50 ohm), where a resolving slicer took 44.6 fF: the dummy's inputs on the rails keep one side of
+# its pair off.
+CLOCK_GATES_F = (103.5, 5.5, 46.5, 2.5, 97, 0, 44, 0)
 CONSUMERS = ("slicers D0 and ER, bbpd, deser", "dqfd", "slicer E0, dqfd", "dqfd",
-             "slicer D1, bbpd, dqfd, deser", "", "slicer E1", "")
+             "slicer D1, bbpd, dqfd, deser, dummy slicer and trim", "", "slicer E1", "")
 BIAS_OUTPUTS = ("ib_ctle", "ib_sum0", "ib_sum1", "ib_thr", "ib_dbuf", "ib_cp")
 
 VCTRL_V = (0.45, 0.6, 0.75, 0.9, 1.05, 1.2, 1.35)
