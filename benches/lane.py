@@ -252,6 +252,29 @@ def model_eyes(pulse, tap_v, sent, checked, first_peak, phase_ui, lane_eye_mv):
     return fig
 
 
+def clock_skew(leading, following, delay):
+    """Mean time from each edge of leading to the next edge of following, less delay (s).
+
+    Both are edge times in rising order, e.g. ck0's and ck4's rising edges. Every pair must lie
+    within a clock period, so a missing edge fails rather than reading a period late.
+    """
+    leading = np.asarray(leading, dtype=float)
+    following = np.asarray(following, dtype=float)
+    if leading.ndim != 1 or following.ndim != 1 or len(leading) < 2 or len(following) < 2:
+        raise ValueError("too few clock edges to measure a skew")
+    if not (np.all(np.isfinite(leading)) and np.all(np.isfinite(following))):
+        raise ValueError("a clock edge time is not finite")
+    if np.any(np.diff(leading) <= 0) or np.any(np.diff(following) <= 0):
+        raise ValueError("clock edge times must rise")
+    led = leading[leading < following[-1]]
+    if len(led) == 0:
+        raise ValueError("no edge follows a leading edge")
+    gaps = following[np.searchsorted(following, led, side="right")] - led
+    if np.any(gaps >= PERIOD):
+        raise ValueError(f"an edge follows its leading edge {gaps.max() * 1e12:.0f} ps later, beyond a period")
+    return float(np.mean(gaps) - delay)
+
+
 def evaluate(t, wave, sent, vdd, t_arrive, ring_start, aperture_s=None, first_peak=None):
     """Figures of a lane run and its checked decisions. aperture_s, a (start, end) window against
     each sampling edge, reads the eye as the worst over the slicer's aperture; first_peak, the time
@@ -298,6 +321,7 @@ def evaluate(t, wave, sent, vdd, t_arrive, ring_start, aperture_s=None, first_pe
             eyes[k, parity] = measure.eye_height(values, sent[sent_index[pick]]) * 1e3
     edge = int(np.argmin(np.abs(offsets)))
     fig["eye_even_mv"], fig["eye_odd_mv"] = eyes[edge]
+    fig["eye_even_aperture_mv"], fig["eye_odd_aperture_mv"] = eyes.min(axis=0)
     fig["eye_edge_mv"] = eyes[edge].min()
     fig["eye_aperture_mv"] = eyes.min()
     fig["eye_height_mv"] = fig["eye_aperture_mv"]
@@ -368,14 +392,11 @@ def evaluate(t, wave, sent, vdd, t_arrive, ring_start, aperture_s=None, first_pe
     ck0 = measure.crossings(t[keep], wave["v(ck0)"][keep], mid)
     fig["tie_pp_ps"], fig["tie_rms_ps"] = (x * 1e12 for x in measure.time_interval_error(ck0, PERIOD))
 
-    # ck4 against half a period after ck0, the odd decisions' timing against the even ones'
-    ck4 = measure.crossings(t[keep], wave["v(ck4)"][keep], mid)
-    if len(ck0) < 2 or len(ck4) < 2:
-        raise ValueError("too few ck0 or ck4 edges while checking")
-    led = ck0[ck0 < ck4[-1]]
-    if len(led) == 0:
-        raise ValueError("no ck4 edge follows a ck0 edge while checking")
-    fig["ck4_skew_ps"] = float(np.mean(ck4[np.searchsorted(ck4, led)] - led - UI) * 1e12)
+    # sampling phases against ck0 and ck2 while checking
+    ck = {name: measure.crossings(t[keep], wave[f"v({name})"][keep], mid) for name in ("ck2", "ck4", "ck6")}
+    fig["ck4_skew_ps"] = clock_skew(ck0, ck["ck4"], PERIOD / 2) * 1e12
+    fig["ck6_skew_ps"] = clock_skew(ck["ck2"], ck["ck6"], PERIOD / 2) * 1e12
+    fig["edge_lead_ps"] = -clock_skew(ck0, ck["ck2"], PERIOD / 4) * 1e12
 
     # phase of the first data crossings at the CTLE output against ck2 and ck6
     crossings = np.sort(np.concatenate([

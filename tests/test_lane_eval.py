@@ -366,3 +366,71 @@ def test_model_eye_refuses_garbled_decisions(change):
     fig, checked, sent, first_peak, _ = checked_lane()
     with pytest.raises(ValueError):
         lane.model_eyes(sloped_pulse(), 0.0, sent, change(checked), first_peak, fig["phase_ui"], 400.0)
+
+
+# clock phases against ck0 and ck2, edges on the 5 ps grid
+
+@pytest.mark.parametrize("lead, ck6_shift", [(60e-12, -5e-12), (-20e-12, 10e-12)])
+def test_edge_lead_and_ck6_skew(lead, ck6_shift):
+    t, wave, sent, t_arrive, _ = build()
+    wave["v(ck2)"] = clock(t, CK0 + 0.4e-9 - lead)
+    wave["v(ck6)"] = clock(t, CK0 + 1.2e-9 - lead + ck6_shift)
+    fig, _ = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)
+    assert fig["edge_lead_ps"] == pytest.approx(lead * 1e12, abs=1)
+    assert fig["ck6_skew_ps"] == pytest.approx(ck6_shift * 1e12, abs=1)
+    assert fig["ck4_skew_ps"] == pytest.approx(0, abs=1)
+
+
+def test_clock_skew_known_answers_in_both_orders():
+    ck0 = 1e-9 + PERIOD * np.arange(20)
+    ck2 = ck0 + PERIOD / 4 - 60e-12
+    assert lane.clock_skew(ck0, ck2, PERIOD / 4) == pytest.approx(-60e-12, abs=1e-15)
+    # read the other way round, ck0 follows ck2 by three quarters of a period plus the lead
+    assert lane.clock_skew(ck2, ck0, PERIOD / 4) == pytest.approx(PERIOD / 2 + 60e-12, abs=1e-15)
+    assert lane.clock_skew(ck0, ck0 + PERIOD / 2 + 10e-12, PERIOD / 2) == pytest.approx(10e-12, abs=1e-15)
+    assert lane.clock_skew(ck0, ck0 + PERIOD / 2 - 10e-12, PERIOD / 2) == pytest.approx(-10e-12, abs=1e-15)
+
+
+def test_clock_skew_takes_the_mean_of_unequal_gaps():
+    ck0 = 1e-9 + PERIOD * np.arange(4)
+    ck4 = ck0 + PERIOD / 2 + np.array([-40e-12, 0.0, 20e-12, 0.0])
+    assert lane.clock_skew(ck0, ck4, PERIOD / 2) == pytest.approx(-5e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("leading, following", [
+    ([], [1e-9, 2.6e-9]),
+    ([1e-9], [1.8e-9]),
+    ([1e-9, 2.6e-9], [1.8e-9, float("nan")]),
+    ([2.6e-9, 1e-9], [1.8e-9, 3.4e-9]),
+    ([5e-9, 6.6e-9], [1.8e-9, 3.4e-9]),
+    # a missing edge leaves the next one more than a period on
+    ([1e-9, 2.6e-9, 4.2e-9], [1.8e-9, 5.0e-9]),
+])
+def test_clock_skew_refuses_missing_or_garbled_edges(leading, following):
+    with pytest.raises(ValueError):
+        lane.clock_skew(leading, following, PERIOD / 2)
+
+
+def test_missing_ck6_fails():
+    t, wave, sent, t_arrive, _ = build()
+    wave["v(ck6)"] = np.zeros_like(t)
+    with pytest.raises(ValueError):
+        lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)
+
+
+@pytest.mark.parametrize("name, other", [("v(xlane.sumop)-v(xlane.sumon)", "even"),
+                                         ("v(xlane.sumep)-v(xlane.sumen)", "odd")])
+def test_each_summers_aperture_eye(name, other):
+    t, wave, sent, t_arrive, edges = build()
+    summer = wave[name].copy()
+    odd = name.startswith("v(xlane.sumop")
+    k = int(np.searchsorted(edges, t_arrive + 120 * UI))
+    edge = edges[k] + (UI if odd else 0.0)
+    dip = (t > edge + 40e-12) & (t < edge + 60e-12)
+    summer[dip] *= 0.25
+    wave[name] = summer
+    fig, _ = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6, aperture_s=(-20e-12, 60e-12))
+    hit = "odd" if other == "even" else "even"
+    assert fig[f"eye_{hit}_aperture_mv"] == pytest.approx(250, abs=1)
+    assert fig[f"eye_{other}_aperture_mv"] == pytest.approx(400, abs=1)
+    assert fig["eye_aperture_mv"] == pytest.approx(250, abs=1)
