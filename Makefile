@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/grulock.toml
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv test standin lane lane-phase-offset lane-vctrl-offset ramp-edges ramp-temperature-ends crossed-corners signoff channel-plot benches clean
+.PHONY: all venv test standin edge-lead lane lane-phase-offset lane-vctrl-offset ramp-edges ramp-temperature-ends crossed-corners signoff channel-plot benches clean
 
 all: test
 
@@ -25,6 +25,12 @@ test: venv
 standin: venv
 	@test -n "$(RUN)" || { echo "standin: give the model run's folder, RUN=folder"; exit 1; }
 	$(PY) tests/cases/make_params_tt.py $(RUN)
+
+# the summer's eye over the slicer's aperture against the edges' lead, on the loop model
+# (make edge-lead RUN=build/signoff/grulock/spec/model, the folder that holds tt, ss and ff)
+edge-lead: venv
+	@test -n "$(RUN)" || { echo "edge-lead: give the folder of a model run's corners, RUN=folder"; exit 1; }
+	$(PY) benches/edge_lead.py $(RUN)
 
 # the whole transistor lane at the typical corner
 lane: venv
