@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import bringup, model as model_bench  # noqa: E402
 from model import channel, decks, eye, measure, prbs, spice  # noqa: E402
+from model.params import EDGE_LEAD_S  # noqa: E402
 
 UI = 800e-12
 PERIOD = 2 * UI
@@ -167,9 +168,11 @@ def main():
     vctrl, ring_idle, ck2, vctrl_idle = idle_run(folder, vdd, start, start["vc1_v"] * (1 + vctrl_offset))
     log(f"idle ring {ring_idle / 1e6:.3f} MHz, model {start['ring_hz'] / 1e6:.3f} MHz")
 
-    # the transmitter start that puts the model's sampling phase of the first bit on a ck0 edge,
-    # half a UI before a settled ck2 edge, the first such edge late enough for a start at or after zero
-    starts = ck2 - 0.5 * UI - params.summer_peak_delay_s - (start["phase_ui"] + phase_offset_ui) * UI
+    # the transmitter start that puts the model's sampling phase of the first bit on a ck0 edge, half
+    # a UI less the edges' lead before a settled ck2 edge, the first such edge late enough for a start
+    # at or after zero
+    ck0 = ck2 - 0.5 * UI + EDGE_LEAD_S
+    starts = ck0 - params.summer_peak_delay_s - (start["phase_ui"] + phase_offset_ui) * UI
     starts = starts[starts >= 0]
     if len(starts) == 0:
         raise ValueError("no ck2 edge in the idle window lets the transmitter start at or after zero")
