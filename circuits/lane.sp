@@ -21,9 +21,10 @@ xe0 ctlep ctlen vss vss ck2 e0q e0qb vdd vss slicer
 xe1 ctlep ctlen vss vss ck6 e1q e1qb vdd vss slicer
 
 * ck4 dummy load
-* A clock-only slicer and a trim bring ck4 to ck0's load, so the odd half samples half a period
-* after the even one. Its inputs sit on the rails, so it resolves the same way every cycle and its
-* kickback lands on no signal. A dummy on the odd summer cost that summer's eye at ss.
+* A clock-only slicer and a trim delay ck4 as much as ck0's load delays ck0, so the odd half is
+* sampled half a period after the even one. The dummy's inputs sit on the rails, so it resolves the
+* same way every cycle and its kickback lands on no signal. A dummy on the odd summer cost that
+* summer's eye at ss.
 xdummy vdd vss vss vss ck4 dummyq dummyqb vdd vss slicer    $ leaves ck4 4 ps early at tt
 xck4trim ck4 vss sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1    $ 3.1 fF, the last 4 ps; w=l=2.2 made ck4 14 ps late at ss
 
