@@ -210,8 +210,33 @@ block benches at tt unless the entry says otherwise.
   of the lane's there (lane runs at commits a3dc699 and 9113cd8, schematic). At ss, though, the odd
   summer's eye over the aperture then fell to 341 mV against the even one's 475 mV, and the model
   agreed only within 28% against the row's 20% (2.5% without the dummy). The cause was not found,
-  the dummy was taken out again, and the skew stands (pending). Sizing each phase's last buffer
-  to its load is the next thing to try.
+  and that dummy was taken out again. ck4 now carries a clock-only dummy slicer whose inputs sit on
+  the rails, so nothing it kicks back reaches a summer, and a small MIM trim (next entry).
+- **A MIM trim sized by clock charge put ck4 14 ps late at ss.** The dummy slicer on the rails
+  took 38 fF of charge over a rising clock edge against 44.6 fF for a resolving slicer (at tt, 60 ps
+  edges through 50 ohm), so ck4 looked 9.5 fF short of ck0, and a 2.2 by 2.2 um MIM (11 fF) was
+  added. The lane at ss then read ck4 13.8 ps late (schematic). A fF of MIM delays the phase more
+  than a fF of the slicers' charge (1.3 against 1.0 ps at tt, 1.9 against 1.15 ps at ss), so the
+  charge that sets the ring's load does not size a trim. The trim was sized again on a short deck of
+  the VCO and bias with the lane's five slicers on their phases and the other consumers as gate
+  charge, which read the lane's skews within 2 ps (-42, -49 and -37 ps at tt, ss and ff without the
+  dummy, +15.4 ps at ss with the 11 fF trim). There the dummy alone left ck4 4.1, 5.1 and 3.2 ps
+  early, and a 1.1 by 1.1 um MIM (3.1 fF) put it at +0.1, +1.1 and -0.5 ps. The deck is not one of
+  the project's benches. With that trim the lane reads ck4 at -0.4, +0.1 and -0.8 ps, ck6 at -3.5,
+  -3.6 and -2.9 ps against half a period after ck2, and 0 errors in 127 checked bits at tt, ss and
+  ff (lane bench, schematic, runs of 2026-12-21 from 09:47 UTC). Over the aperture the odd summer's
+  eye is 373, 473 and 230 mV and the even one's 371, 453 and 251 mV. At ff the lane's eye fell from
+  250 to 230 mV, on the odd summer.
+- **The edges' lead that the model finds best is about twice what the buffers give.** ck2 comes 62,
+  72 and 54 ps (tt, ss, ff) before a quarter period after ck0, only because ck0 and ck4 carry more
+  load than ck2 and ck6, and the lead moves every data sample that much later toward the summer's
+  peak. On the loop model with the decks of the fresh-clone CI run of 2026-12-21 at 07:07 UTC
+  (`make edge-lead`), the eye over the slicer's aperture where the loop settles grows with the lead
+  up to about 130 ps at every corner: at 60 ps it is 376, 484 and 258 mV, at 130 ps 402, 531 and
+  279 mV, and beyond 140 ps it falls again. A trim on ck2 and ck6 can only shorten the lead, so the
+  lane keeps its 60 ps and the model samples with the same. On the short deck of the VCO with the
+  lane's slicers (previous entry), an inverter pair ahead of the output inverters of ck0 and ck4
+  raised the lead to 100, 127 and 76 ps. Not fixed yet: the buffers change with the VCO's rewrite.
 - **With a trained tap of 0 the idle run read the ring 2.3% fast** (639.4 MHz against the model's
   624.9 MHz at tt), where a tap of -1 read 0.08%, and at ss a tap of +1 read it 2.3% slow. Until
   the data arrive the summers' inputs are exactly zero, so the schematic's perfectly matched
@@ -352,13 +377,14 @@ block benches at tt unless the entry says otherwise.
   that trains checks that its codes sit in the middle half of each DAC. On the new stand-in the
   cases train the threshold to 22 or 23 and the tap to -1 or -2 (logic bench, RTL in Icarus
   around the model).
-- **Two loop-model cases fail on the stand-in from the decks.** With data 5% slow the detector
+- **Two loop-model cases failed on the stand-in from the decks.** With data 5% slow the detector
   fired 37 down and 15 up events, under the case's ratio of 3 (21 and 6 on the typed-in stand-in),
   and C1 still settled within 6 mV of its target. With the detector off and data 20% fast the phase
   detector alone moved C1 by 56 mV in 200 words, against the case's 20 mV: while cycles slip on the
-  measured pulse and the summer's lag, the bang-bang pump does not average to zero. Both stay in
-  `tests/test_loop.py` as listed misses (expected failures), and a case that compares the detector
-  off with a detector of zero pull now shows the detector's own share.
+  measured pulse and the summer's lag, the bang-bang pump does not average to zero. Both stood in
+  `tests/test_loop.py` as listed misses. The model's edge samples sat a quarter period after the
+  data samples, where the lane's come the edges' lead (about 60 ps) earlier. With that lead in the
+  model the same cases give 19 down and 5 up events and a C1 move of 2.5 mV, and both pass.
 - **A search that could not succeed swept the ladder again and again without a pause**, about 87
   band changes in 300 us on the model. The sequencer now waits between retries, 2 windows at first
   and twice as long each time up to 1000 windows (about 1 ms), and counts the retries at register
