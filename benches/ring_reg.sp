@@ -44,7 +44,7 @@ Cg_ck2 ck2 vss 46.5f  $ slicer E0, dqfd
 Cw_ck3 ck3 vss 10f
 Cg_ck3 ck3 vss 2.5f  $ dqfd
 Cw_ck4 ck4 vss 15f
-Cg_ck4 ck4 vss 56f  $ slicer D1, bbpd, dqfd, deser
+Cg_ck4 ck4 vss 97f  $ slicer D1, bbpd, dqfd, deser, dummy slicer and trim
 Cw_ck5 ck5 vss 5f
 Cw_ck6 ck6 vss 10f
 Cg_ck6 ck6 vss 44f  $ slicer E1
