@@ -236,7 +236,10 @@ block benches at tt unless the entry says otherwise.
   279 mV, and beyond 140 ps it falls again. A trim on ck2 and ck6 can only shorten the lead, so the
   lane keeps its 60 ps and the model samples with the same. On the short deck of the VCO with the
   lane's slicers (previous entry), an inverter pair ahead of the output inverters of ck0 and ck4
-  raised the lead to 100, 127 and 76 ps. Not fixed yet: the buffers change with the VCO's rewrite.
+  raised the lead to 100, 127 and 76 ps, which no single value holds within the row's 15 ps. A
+  lead made of buffer delay scales with the corner (here by -24 and +27%), so the 60 ps that the
+  loads give stays the design value, and it holds 54 to 71 ps. An edge clock interpolated between
+  adjacent ring phases would hold a longer lead at every corner; it is not built (pending).
 - **With a trained tap of 0 the idle run read the ring 2.3% fast** (639.4 MHz against the model's
   624.9 MHz at tt), where a tap of -1 read 0.08%, and at ss a tap of +1 read it 2.3% slow. Until
   the data arrive the summers' inputs are exactly zero, so the schematic's perfectly matched
