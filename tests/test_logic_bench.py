@@ -148,8 +148,14 @@ def test_coarse_search_steps_down_on_slow_data(tmp_path):
                          tmp_path / "coarse.json")
     coarse = [d for d in result["dwells"] if d["state"] == "coarse"]
     assert [d["band"] for d in coarse[:4]] == [7, 6, 5, 4]
-    assert [d["core_cycles"] for d in coarse[1:4]] == [136.0, 136.0, 136.0]
-    assert coarse[1]["length_us"] == pytest.approx(136 * 8 / 770, rel=0.02)
+    # the window in the band's own cycles, for every dwell that stepped on to another coarse band
+    # (the first counts from reset, the last ends on the change to fine search)
+    stepped = coarse[1:-1]
+    assert len(stepped) >= 2
+    assert [d["core_cycles"] for d in stepped] == [136.0] * len(stepped)
+    params = LaneParams.from_json(CASES / "params_tt.json")
+    band6_mhz = params.bands.freq(6, params.preset_v, params.temp_c, params.vdd_v) / 1e6
+    assert coarse[1]["length_us"] == pytest.approx(136 * 8 / band6_mhz, rel=0.02)
     assert result["lock_time_us"] is None
 
 

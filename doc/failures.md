@@ -422,7 +422,10 @@ the regulator's own share.
   measured pulse and the summer's lag, the bang-bang pump does not average to zero. Both stood in
   `tests/test_loop.py` as listed misses. The model's edge samples sat a quarter period after the
   data samples, where the lane's come the edges' lead (about 60 ps) earlier. With that lead in the
-  model the same cases give 19 down and 5 up events and a C1 move of 2.5 mV, and both pass.
+  model the same cases gave 19 down and 5 up events and a C1 move of 2.5 mV, and both passed. On
+  the stand-in written again from the `model` run at tt with the ring on its own rail (2026-12-21,
+  10:36 UTC), the C1 case still passes, but data 5% slow give 19 down and 7 up events, under the
+  ratio of 3 again, so that case is a listed miss once more.
 - **A search that could not succeed swept the ladder again and again without a pause**, about 87
   band changes in 300 us on the model. The sequencer now waits between retries, 2 windows at first
   and twice as long each time up to 1000 windows (about 1 ms), and counts the retries at register
