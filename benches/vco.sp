@@ -38,10 +38,11 @@ Cw_ck6 ck6 vss 10f
 Cg_ck6 ck6 vss 44f  $ slicer E1
 Cw_ck7 ck7 vss 5f
 
-* The first stage is kicked so the ring leaves its balanced point. The reference's start-up node
-* is held low for the operating point only: below about -10 C the start-up clamps the reference
-* near 1 uA, and ngspice's operating point lands there.
-.ic v(xvco.a1)={vdd} v(xvco.b1)={vdd-0.5} v(xbias.kick)=0
+* The first stage is kicked low so the ring leaves its balanced point. A kick above vring would
+* drive current back through the loads into the rail, which the regulator cannot sink. The
+* reference's start-up node is held low for the operating point only: below about -10 C the
+* start-up clamps the reference near 1 uA, and ngspice's operating point lands there.
+.ic v(xvco.a1)=1.1 v(xbias.kick)=0
 .save v(ck0) v(ck4) i(vdd)
 .options klu
 

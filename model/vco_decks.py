@@ -25,6 +25,7 @@ CONSUMERS = ("slicers D0 and ER, bbpd, deser", "dqfd", "slicer E0, dqfd", "dqfd"
 BIAS_OUTPUTS = ("ib_ctle", "ib_sum0", "ib_sum1", "ib_thr", "ib_dbuf", "ib_cp")
 
 VCTRL_V = (0.45, 0.6, 0.75, 0.9, 1.05, 1.2, 1.35)
+KICK_V = 1.1            # below the ring's low level at every corner (vring less its 0.56 V swing)
 STEP = 10e-12           # 20 ps steps read the ring 0.07% slow at tt, 10 ps 0.02%
 # From the kick the first period runs up to 12% short, the second 1% and the third 0.1%. A period
 # that starts 4 periods after the kick reads within 0.025% of the mean of periods 3 to 10 (tt at
@@ -39,7 +40,7 @@ DATA_FILE = "vco_b{band}_v{mv}.txt"
 TEMP_LINE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
 
 
-def fixture(vdd):
+def fixture():
     """The ring on its own rail, both fed by the bias block, the bias block's other outputs into
     diode loads, and the lane's clock loads."""
     lines = ["* reference, the other outputs into diode loads as in the bias bench\n",
@@ -54,10 +55,12 @@ def fixture(vdd):
         lines.append(f"Cw_ck{k} ck{k} vss {wire:g}f\n")
         if gate:
             lines.append(f"Cg_ck{k} ck{k} vss {gate:g}f  $ {who}\n")
-    # The first stage is kicked so the ring leaves its balanced point. The reference's start-up node
-    # is held low for the operating point only: below about -10 C the start-up clamps the reference
-    # near 1 uA, and ngspice's operating point lands there.
-    lines.append(f"\n.ic v(xvco.a1)={vdd:g} v(xbias.kick)=0\n")
+    # The first stage is kicked low so the ring leaves its balanced point. A kick above vring drives
+    # current back through the loads into the rail, which the regulator cannot sink: the rail started
+    # 34 mV high and the fourth period read 0.23% short. The reference's start-up node is held low for
+    # the operating point only: below about -10 C the start-up clamps the reference near 1 uA, and
+    # ngspice's operating point lands there.
+    lines.append(f"\n.ic v(xvco.a1)={KICK_V:g} v(xbias.kick)=0\n")
     return "".join(lines)
 
 
@@ -84,7 +87,7 @@ def condition_deck(header, temp_c, vdd, bands, vctrl_v, gear=False):
             f".temp {temp_c:g}\n\n",
             f"Vdd vdd 0 {vdd:g}\nVss vss 0 0\nVctrl vctrl 0 {vctrl_v[0]:g}\n",
             "Vb0 band0 0 0\nVb1 band1 0 0\nVb2 band2 0 0\n\n",
-            fixture(vdd),
+            fixture(),
             # KLU as in the lane: 7 to 20% faster here, the same frequencies within 0.002%
             "\n.options klu\n", ".options method=gear\n" if gear else "",
             ".save v(ck0)\n\n.control\nset wr_singlescale\n",

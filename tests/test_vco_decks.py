@@ -63,7 +63,7 @@ def test_clock_wires_are_the_lanes():
 
 def test_row_bench_carries_the_same_ring_and_loads():
     bench = (ROOT / "benches/vco.sp").read_text()
-    fixture = vco_decks.fixture(1.8)
+    fixture = vco_decks.fixture()
     for prefix in ("Cw_ck", "Cg_ck"):
         assert element_values(bench, prefix) == element_values(fixture, prefix)
         assert element_values(fixture, prefix)
@@ -75,7 +75,7 @@ def test_row_bench_carries_the_same_ring_and_loads():
 
 def test_rail_bench_carries_the_same_ring_and_loads():
     bench = (ROOT / "benches/ring_reg.sp").read_text()
-    fixture = vco_decks.fixture(1.8)
+    fixture = vco_decks.fixture()
     for prefix in ("Cw_ck", "Cg_ck"):
         assert element_values(bench, prefix) == element_values(fixture, prefix)
     devices = lambda text: sorted(re.sub(r"\s+\$.*", "", ln).split(None, 1)[1]
