@@ -321,6 +321,18 @@ corner, signoff sim on 2026-12-21). These attempts fell short on the way:
   transient**
   without a reset, because ngspice started the operating point from the transient's last point.
   The sweep now starts with a reset.
+- **The ring's kick pumped its own rail.** Every VCO deck, the two benches and the lane held the
+  first stage's output at vdd (1.7 V in the lane) for the operating point, so the ring leaves its
+  balanced point. Above vring that node drives current back through the triode loads into the rail,
+  which the pass device cannot sink: at tt, band 3 and 0.9 V the rail started at 1.612 V against its
+  1.578 V, took about 30 ns to come back, and the fourth period, which the band curves read, came
+  out 0.23% short of the settled one (schematic, a deck of the band-curve fixture). The lane read
+  the model's band curve 0.28% fast. Holding a1 at 1.1 V instead left the rail 10 mV low, and
+  holding b1 there left ck0 high or at mid-rail at the start of some bands, whose fifth edge then
+  fell past the vco bench's window. The kick now holds b1 at 1.45 V, high but below the rail at
+  every corner: the rail starts within 1 mV of its settled level, ck0 starts low, and the fourth
+  period reads within 0.025% of the settled one (tt at 27 C and 1.8 V, 105 C and 1.71 V, -40 C and
+  1.89 V).
 
 Of the rail's 21.5 mV for a 5% step down at tt (schematic, DC), about half is the `bias` core's own
 supply sensitivity reaching `vref` through `ib`. From an ideal 20 uA the rail moved 10 mV, which is
