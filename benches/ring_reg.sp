@@ -51,7 +51,7 @@ Cg_ck6 ck6 vss 44f  $ slicer E1
 Cw_ck7 ck7 vss 5f
 
 * ring kick and reference start-up, as in the vco bench
-.ic v(xvco.b1)=1.45 v(xbias.kick)=0
+.ic v(xvco.a1)=0.95 v(xvco.b1)=1.45 v(xbias.kick)=0
 .nodeset v(xbias.kick)=0
 .save v(vring) v(ck0)
 .options klu

@@ -38,12 +38,12 @@ Cw_ck6 ck6 vss 10f
 Cg_ck6 ck6 vss 44f  $ slicer E1
 Cw_ck7 ck7 vss 5f
 
-* One output of the first stage (b1) is held high so the ring leaves its balanced point with ck0
+* The first stage is held apart (a1 low, b1 high) so the ring leaves its balanced point with ck0
 * low, and below the rail (1.52 to 1.57 V): a kick above vring would drive current back through the
 * loads into the rail, which the regulator cannot sink. The reference's start-up node is held low
 * for the operating point only: below about -10 C the start-up clamps the reference near 1 uA, and
 * ngspice's operating point lands there.
-.ic v(xvco.b1)=1.45 v(xbias.kick)=0
+.ic v(xvco.a1)=0.95 v(xvco.b1)=1.45 v(xbias.kick)=0
 .save v(ck0) v(ck4) i(vdd)
 .options klu
 
@@ -53,9 +53,9 @@ set wr_singlescale
 let vhigh = @vdd[dc]
 set vhigh = "$&vhigh"
 
-* From the kick the third period still runs up to 0.08% long, and at ss and -40 C the low control
+* From the kick the third period still runs about 0.35% long, and at ss and -40 C the low control
 * voltage runs up to 0.1% fast for some 20 periods while the reference settles. We read one period
-* from the fourth rising edge, within 0.025% of the settled one at tt. With the earlier kick above
+* from the fourth rising edge, 0.09% long against the settled one at tt. With the earlier kick above
 * the rail and against the mean over the last 70% of 4 ns plus 10.5 periods, at tt, ss and ff at
 * -40 and 105 C, every band point came within 0.11%, every printed frequency within 0.08% and the
 * supply current within 0.5%, in 0.4 of the run time.

@@ -25,11 +25,12 @@ CONSUMERS = ("slicers D0 and ER, bbpd, deser", "dqfd", "slicer E0, dqfd", "dqfd"
 BIAS_OUTPUTS = ("ib_ctle", "ib_sum0", "ib_sum1", "ib_thr", "ib_dbuf", "ib_cp")
 
 VCTRL_V = (0.45, 0.6, 0.75, 0.9, 1.05, 1.2, 1.35)
-KICK_V = 1.45           # high, but below the rail at every corner (1.52 to 1.57 V)
+KICK_V = (0.95, 1.45)   # a1 low and b1 high, both below the rail at every corner (1.52 to 1.57 V)
 STEP = 10e-12           # 20 ps steps read the ring 0.07% slow at tt, 10 ps 0.02%
-# From the kick the third period still runs up to 0.08% long. The period that starts at the fourth
-# rising edge reads within 0.025% of the settled one (tt, band 3 at 0.9 V, at 27 C and 1.8 V, 105 C
-# and 1.71 V, -40 C and 1.89 V).
+# From the kick the third period still runs about 0.35% long, while the rail recovers the 6 mV that
+# the held nodes took from it. The period that starts at the fourth rising edge reads 0.08 to 0.09%
+# long against the settled one (tt, band 3 at 0.9 V, at 27 C and 1.8 V, 105 C and 1.71 V, -40 C and
+# 1.89 V). Holding b1 alone kept the rail but started some bands up to 3.5 ns later.
 START_PERIODS = 4
 MEASURED_PERIODS = 1
 # A run lasts this many periods of the last point, an upper bound on its own: the first edge read
@@ -55,13 +56,13 @@ def fixture():
         lines.append(f"Cw_ck{k} ck{k} vss {wire:g}f\n")
         if gate:
             lines.append(f"Cg_ck{k} ck{k} vss {gate:g}f  $ {who}\n")
-    # One output of the first stage (b1) is held high so the ring leaves its balanced point with ck0
+    # The first stage is held apart (a1 low, b1 high) so the ring leaves its balanced point with ck0
     # low, and below the rail: a kick above vring drives current back through the loads into the
     # rail, which the regulator cannot sink, and the rail started 34 mV high and the fourth period
     # read 0.23% short. The reference's start-up node is held low for the operating point
     # only: below about -10 C the start-up clamps the reference near 1 uA, and ngspice's operating
     # point lands there.
-    lines.append(f"\n.ic v(xvco.b1)={KICK_V:g} v(xbias.kick)=0\n")
+    lines.append(f"\n.ic v(xvco.a1)={KICK_V[0]:g} v(xvco.b1)={KICK_V[1]:g} v(xbias.kick)=0\n")
     return "".join(lines)
 
 

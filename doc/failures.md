@@ -329,10 +329,13 @@ corner, signoff sim on 2026-12-21). These attempts fell short on the way:
   out 0.23% short of the settled one (schematic, a deck of the band-curve fixture). The lane read
   the model's band curve 0.28% fast. Holding a1 at 1.1 V instead left the rail 10 mV low, and
   holding b1 there left ck0 high or at mid-rail at the start of some bands, whose fifth edge then
-  fell past the vco bench's window. The kick now holds b1 at 1.45 V, high but below the rail at
-  every corner: the rail starts within 1 mV of its settled level, ck0 starts low, and the fourth
-  period reads within 0.025% of the settled one (tt at 27 C and 1.8 V, 105 C and 1.71 V, -40 C and
-  1.89 V).
+  fell past the vco bench's window. Holding b1 alone at 1.45 V, high but below the rail, kept the
+  rail within 1 mV and read the fourth period within 0.025%, but started the ring 1.5 to 5.4 ns
+  after the kick, so the vco bench lost its fifth edge at ss and ff. The VCO decks and benches now
+  hold a1 at 0.95 V and b1 at 1.45 V: the ring starts within 1 ns, the rail 6 mV low, and the
+  fourth period reads 0.08 to 0.09% long (tt at 27 C and 1.8 V, 105 C and 1.71 V, -40 C and 1.89
+  V). The lane holds b1 alone, since it holds one node for its operating point, and reads its ring
+  from 9.6 ns on.
 
 Of the rail's 21.5 mV for a 5% step down at tt (schematic, DC), about half is the `bias` core's own
 supply sensitivity reaching `vref` through `ib`. From an ideal 20 uA the rail moved 10 mV, which is
