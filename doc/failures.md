@@ -334,8 +334,8 @@ corner, signoff sim on 2026-12-21). These attempts fell short on the way:
   after the kick, so the vco bench lost its fifth edge at ss and ff. The VCO decks and benches now
   hold a1 at 0.95 V and b1 at 1.45 V: the ring starts within 1 ns, the rail 6 mV low, and the
   fourth period reads 0.08 to 0.09% long (tt at 27 C and 1.8 V, 105 C and 1.71 V, -40 C and 1.89
-  V). The lane holds b1 alone, since it holds one node for its operating point, and reads its ring
-  from 9.6 ns on.
+  V). The lane still holds a1 alone at 1.7 V: with b1 held at 1.45 V instead its operating point
+  failed at ff (band 1, C1 at 1.02 V), and its rail recovers within the 64 settling bits.
 
 Of the rail's 21.5 mV for a 5% step down at tt (schematic, DC), about half is the `bias` core's own
 supply sensitivity reaching `vref` through `ib`. From an ideal 20 uA the rail moved 10 mV, which is
