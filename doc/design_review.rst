@@ -44,7 +44,8 @@ to M7. The plan was fixed as the table says, and no requirement was eased.
      - Ring drift at most 1% for a 5% step (replica loop and tails from the constant-gm bias),
        pump step raised to 2.4%, and the ramp prints peak phase error with the step's edge.
      - Built: row ``vco_supply_step`` of ``vco_drift`` at every corner (unmet, see the pending
-       list); ``model`` prints the ramp's peak phase error with the 10 ns edge, and ``make ramp-edges``
+       list); ``model`` prints the ramp's peak phase error with the 10 ns edge, and ``make ramp-
+       edges``
        runs 0 and 1 us.
    * - R4
      - The transistor lane could not settle from the state it was handed: coupling capacitors
@@ -111,7 +112,8 @@ to M7. The plan was fixed as the table says, and no requirement was eased.
        front-end noise and the four pump currents at the corner, at -40 and 105 C on its supply
        and at +-5% supply at its temperature, and the trained band's curves over the grid of those
        temperatures and supplies (the other bands follow its drift). The loop model blends all of
-       them with one set of weights as the schedule moves, while LMS runs. R, C1 and C2 are passives and stay at the corner. The other
+       them with one set of weights as the schedule moves, while LMS runs. R, C1 and C2 are passives
+       and stay at the corner. The other
        benches take every figure at the corner alone.
    * - S3
      - With 5% band steps, two fine steps can end short of a usable band and raise cal_fail on a
@@ -226,7 +228,8 @@ to M7. The plan was fixed as the table says, and no requirement was eased.
        2026-12-21 (commit 3eeacc1) the whole of CI took 45 minutes and 326 CPU-minutes on 8 cores:
        ``model`` 110 and ``lane`` 101 over the three corners, the DQFD fault 43 (it stops after
        acquisition's decks, which are 0.9 of a deck set, not the half planned), ``fd_pull`` 32.
-       The 30-minute aim is pending (``ci-time``).
+       With ``ring_reg`` in, the run at 11:37 UTC took 53 minutes and 372 CPU-minutes. The
+       30-minute aim is pending (``ci-time``).
    * - M2
      - The logic bench's stand-in parameters carried typed-in first-cut figures (a threshold step of
        4.1 mV against 9.4 mV), so the threshold trained to codes 59 and 60 of 63 while the model at
@@ -236,13 +239,23 @@ to M7. The plan was fixed as the table says, and no requirement was eased.
        (``make standin``), which names the run. Every case that trains checks that its codes sit in
        the middle half of each DAC.
      - Built: the logic bench prints each case's codes and their distance to both ends of each DAC;
-       on the stand-in the cases train the threshold to 22 or 23 and the tap to -1 or -2.
+       on the stand-in written from the tt run with the ring's rail and the edges' lead, the cases
+       train the threshold to 23 and the tap to -2 or -3 (fresh-clone run at 11:37 UTC).
    * - M3
      - ck4 comes 38 to 50 ps early against half a period after ck0, and ck2 and ck6 lead their
        quarter places by 54 to 76 ps, from unequal clock loads.
      - Odd bits sampled early, an accidental edge lead
-     - ck4 carries ck0's load through a clock-only dummy, and the edges' lead becomes a design value.
-     - Pending (``ck4-skew``).
+     - ck4 carries ck0's load through a clock-only slicer whose inputs sit on the rails and a 3.1 fF
+       MIM trim. The edges' lead is a design value of 60 ps, set by the edge phases' lighter loads,
+       and the loop model samples with it; the model's best lead, about 130 ps, would need an edge
+       clock interpolated between ring phases, because a lead of buffer delay scales with the
+       corner.
+     - Built: ``lane`` prints ``ck4_skew_ps``, ``ck6_skew_ps`` and ``edge_lead_ps``, held by the
+       rows ``ck4_skew`` and ``ck6_skew`` (within 10 ps) and ``edge_lead`` (45 to 75 ps) at every
+       corner: -0.1, -0.5 and -1.4 ps for ck4, -3.2, -4.2 and -3.6 ps for ck6 and 61.6, 71.2 and
+       53.9 ps of lead at tt, ss and ff in the fresh-clone run at 11:37 UTC on 2026-12-21
+       (schematic), with the odd summer's eye over the aperture at 377, 449 and 243 mV. The longer
+       lead is pending (``edge-lead``).
    * - M4
      - With data beyond the ladder's reach, each retry swept the ladder again without a pause (about
        87 band changes in 300 us on the model), and software could not count the retries.
@@ -263,20 +276,27 @@ to M7. The plan was fixed as the table says, and no requirement was eased.
        ``eye_agreement_one_phase_pct`` at every corner: 7.5 and 5.9% (tt), 15.6 and 15.6% (ss, the
        row), 0.1 and 0.5% (ff) in the fresh-clone run at 07:07 UTC on 2026-12-21 (model and
        schematic), with ``tie_pp_ps`` of 188, 206 and 113 ps beside ``model_dither_pp_ps`` of 157,
-       152 and 133 ps.
+       152 and 133 ps. With the odd half on time and the edges' lead in the model, the run at 11:37
+       UTC gives 2.2 and 0.04% (tt), 13.1 and 6.1% (ss) and 3.6 and 3.1% (ff).
    * - M6
      - The bathtub spanned one UI centred on the sampling instant, which sits nearer one crossing,
        so one wall was left off the plot.
      - Misleading plot
      - The plot runs from crossing to crossing around the sampling instant.
      - Built: ``doc/plots.py bathtub``; the README's plot is drawn from the ``model`` bench at tt of
-       the fresh-clone run at 07:07 UTC on 2026-12-21.
+       the fresh-clone run at 11:37 UTC on 2026-12-21.
    * - M7
      - A 5% supply step moves the ring 1.17 to 1.63% against 1%, and an ideal 1.5 V rail for the
        ring core gives 0.12%, so the row can be met.
      - Blocks vco_supply_step at a release
-     - A regulator for the ring's rail, its reference from ``bias``.
-     - Pending (``vco_supply_step``).
+     - ``ring_reg``, a 1.55 V regulator for the ring core, its replica bias and its band-switch
+       drive, with 50 pF of its own MIM and a reference from its own ``bias`` current on a pnp; the
+       buffers stay on vdd.
+     - Built: ``vco_supply_step`` 0.54% (tt), 0.71% (ss) and 0.49% (ff) against 1% in the
+       fresh-clone run at 11:37 UTC on 2026-12-21 (schematic), with the drift rows and the VCO's
+       reach rows still met. The ``ring_reg`` bench steps the band between 0 and 7 under the real
+       ring and holds the rows ``ring_reg_dropout`` and ``ring_reg_band_settle``: dropout margins of
+       35.5, 47.8 and 24.6 mV and settling in 119, 151 and 98 ns in the same run.
    * - D1
      - With noise and no slicer offset, an idle line toggles the data slicers like data, and the
        sequencer locked on noise at band 7.

@@ -435,9 +435,9 @@ def load_steps(t, v, edges, window, ripple, band=1e-3):
     """Peak deviation and settling time of v after each load step, each the worst over the steps.
 
     Before each edge the level is the mean over window; after it v is averaged over a centred
-    window of width ripple, and its peak deviation is taken from that level. It has settled when it stays within band of the
-    mean over the last window before the next edge (or the waveform's end). Returns
-    (peak in V, settling time in s).
+    window of width ripple, and its peak deviation is taken from that level. It has settled when
+    it stays within band of the mean over the last window before the next edge (or the waveform's
+    end). Returns (peak in V, settling time in s).
     """
     t, v = _arrays(t, v)
     edges = sorted(edges)

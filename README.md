@@ -2,13 +2,14 @@
 
 Grulock is a 1.25 Gb/s NRZ receiver lane in SKY130 at 1.8 V, built as IP for the host-facing
 retimer of an optical module. It takes the host's signal at the pads and delivers a 16-bit word
-with no reference clock. A four-stage ring VCO runs at half rate, 625 MHz. A digital
+with no reference clock. A four-stage ring VCO runs at half rate, 625 MHz, its core on a 1.55 V
+rail of its own (`ring_reg`) so that a supply step hardly moves it. A digital
 quadricorrelator frequency detector pulls the ring onto the data, and a half-rate bang-bang phase
 detector then tracks it, both through one charge pump. A one-tap direct DFE after a
 source-degenerated CTLE opens the eye of a 14 dB channel.
 
 Every block is a SPICE subcircuit on the kit's devices, one a file in `circuits/`, and the lane
-(`circuits/lane.sp`) only wires them together. Seven are written by hand; `deser`, `dqfd`, `bbpd`,
+(`circuits/lane.sp`) only wires them together. Eight are written by hand; `deser`, `dqfd`, `bbpd`,
 `cp` and `vco` are still written by the generators in `circuits/gen/` and are to be rewritten by
 hand. The logic that searches the band, declares lock and trains the DFE is SystemVerilog in
 `rtl/`. A Python model in `model/` takes its parameters from short ngspice decks of the blocks at
@@ -33,20 +34,20 @@ control voltage from which the transistor lane starts.
 | Row of the specification | Limit | Figure | Corners | Source | Run |
 |---|---|---|---|---|---|
 | 1. PRBS7 errors through the channel | 0 | 0 of 127 checked bits (231 simulated) | tt, ss, ff | schematic | lane |
-| 2. Inner eye at the summer output, worst over the slicer's aperture | at least 100 mV | 326 mV (tt), 376 mV (ss), 250 mV (ff); at the sampling edge 399, 521 and 256 mV | tt, ss, ff | schematic; the row needs the extracted VCO (pending) | lane |
-| 3. VCO reach, lowest band's bottom | at most 560 MHz | 391 to 509 MHz | every corner, -40 and 105 C | schematic; the row needs the extracted VCO (pending) | vco |
-| 3. VCO reach, highest band's top | at least 690 MHz | 769 to 1053 MHz | every corner, -40 and 105 C | schematic (as above) | vco |
-| 3. Least overlap of adjacent bands | at least 0 | 92 MHz | every corner, -40 and 105 C | schematic (as above) | vco |
+| 2. Inner eye at the summer output, worst over the slicer's aperture | at least 100 mV | 363 mV (tt), 449 mV (ss), 243 mV (ff); at the sampling edge 399, 546 and 256 mV | tt, ss, ff | schematic; the row needs the extracted VCO (pending) | lane |
+| 3. VCO reach, lowest band's bottom | at most 560 MHz | 386 to 500 MHz | every corner, -40 and 105 C | schematic; the row needs the extracted VCO (pending) | vco |
+| 3. VCO reach, highest band's top | at least 690 MHz | 720 (ss, -40 C) to 1011 MHz | every corner, -40 and 105 C | schematic (as above) | vco |
+| 3. Least overlap of adjacent bands | at least 0 | 69 MHz | every corner, -40 and 105 C | schematic (as above) | vco |
 | 4. Slicer offset sigma, untrimmed | at most 8 mV | 4.54 mV | tt, 30 mismatch samples | schematic | slicer |
 | 5. CTLE boost at 625 MHz over DC | at least 7 dB | 8.4 (ff) to 11.1 dB (ss) | every corner | schematic | ctle |
 | 6. Differential return loss, 50 to 625 MHz | below -12 dB | -20.1 dB (ss) to -28.6 dB (tt) | every corner | schematic | rx_input |
-| 7. Band search and lock from data 10% fast and slow | under 40 us | 18.8 us (tt), 20.0 us (ss), 17.1 us (ff), the worse of +10% and -10% | every corner | model, with the logic in Icarus | model |
-| 8. Ramp: errors, bits, band changes, losses of lock | 0, at least 3.75 million, 0, 0 | 0, 3.775 million, 0, 0 at every corner; peak phase error 0.30 (tt), 0.27 (ss), 0.33 UI (ff) | every corner | model estimate, see below | model |
-| Model against transistors, eye height, the model read at the lane's own sampling instants | within 20% | 15.6% (ss, row); 7.5% (tt), 0.1% (ff) | ss (the row), tt and ff printed | model and schematic | lane |
+| 7. Band search and lock from data 10% fast and slow | under 40 us | 17.9 us (tt), 19.3 us (ss), 18.7 us (ff), the worse of +10% and -10% | every corner | model, with the logic in Icarus | model |
+| 8. Ramp: errors, bits, band changes, losses of lock | 0, at least 3.75 million, 0, 0 | 0, 3.775 million, 0, 0 at every corner; peak phase error 0.22 (tt), 0.18 (ss), 0.25 UI (ff) | every corner | model estimate, see below | model |
+| Model against transistors, eye height, the model read at the lane's own sampling instants | within 20% | 13.1% (ss, row); 2.2% (tt), 3.6% (ff) | ss (the row), tt and ff printed | model and schematic | lane |
 | Logic bench: failed cases, cases, cases flagged | 0, at least 4, at least 1 | 0, 13, 3 | no corners | RTL in Icarus around the model | logic |
 | Outputs unknown after reset | 0 | 0 | no corners | RTL in Icarus | logic_reset |
 | Logic routed and timed by the OpenROAD flow (eight rows) | no violation, no negative slack | not built (pending) | | | |
-| Energy per bit (stretch) | at most 40 pJ | 14.2 pJ (tt), 12.7 pJ (ss), 16.3 pJ (ff) | tt, ss, ff | schematic | lane |
+| Energy per bit (stretch) | at most 40 pJ | 14.5 pJ (tt), 13.0 pJ (ss), 16.7 pJ (ff) | tt, ss, ff | schematic | lane |
 | Model BER estimate (stretch) | 1e-12 | below 1e-30 at every corner (floored) | every corner | model estimate | model |
 
 The project's own rows:
@@ -55,45 +56,56 @@ The project's own rows:
 |---|---|---|---|---|---|
 | Frequency detector pull, data 5% and 20% fast and slow | at least 12.5 net events per 1000 bits, with the right sign | worst of the corners +45.6, +57.0, -41.9, -49.4 | every corner | schematic | fd_pull |
 | Deserialiser words out of place | 0 of 6 | 0 | every corner | schematic | deser |
-| VCO drift from 27 to 105 C | at most 6% | 1.18% (tt), 2.49% (ss), 0.45% (ff) | every corner | schematic | vco_drift |
-| VCO drift, 105 C against -40 C with the supply 5% apart | at most 10% | 3.28% (tt), 4.50% (ss), 6.75% (ff) | every corner | schematic | vco_drift |
-| VCO shift for a 5% supply step | at most 1% | 1.17% (tt), 1.63% (ss), 1.21% (ff) (unmet, pending) | every corner | schematic | vco_drift |
+| VCO drift from 27 to 105 C | at most 6% | 0.92% (tt), 2.39% (ss), 1.10% (ff) | every corner | schematic | vco_drift |
+| VCO drift, 105 C against -40 C with the supply 5% apart | at most 10% | 2.14% (tt), 2.66% (ss), 6.38% (ff) | every corner | schematic | vco_drift |
+| VCO shift for a 5% supply step | at most 1% | 0.54% (tt), 0.71% (ss), 0.49% (ff), the ring on `ring_reg` | every corner | schematic | vco_drift |
 | Bias current after a 1 us supply ramp | at least 12 uA | 14.0 uA (ss, -40 C) to 29.5 uA | every corner, -40 and 105 C | schematic | bias |
+| Ring rail's dropout margin at 105 C and 1.71 V, band 7 at 1.35 V | at least 0 | 35.5 mV (tt), 47.8 mV (ss), 24.6 mV (ff) | every corner | schematic | ring_reg |
+| Ring rail's settling to 1 mV after a band change between 0 and 7 | at most 280 ns | 119 ns (tt), 151 ns (ss), 98 ns (ff) | every corner | schematic | ring_reg |
+| ck4 against half a period after ck0 | within 10 ps | -0.1 ps (tt), -0.5 ps (ss), -1.4 ps (ff) | every corner | schematic | lane |
+| ck6 against half a period after ck2 | within 10 ps | -3.2 ps (tt), -4.2 ps (ss), -3.6 ps (ff) | every corner | schematic | lane |
+| Edges' lead, ck2 before a quarter period after ck0 | 45 to 75 ps (design 60 ps) | 61.6 ps (tt), 71.2 ps (ss), 53.9 ps (ff) | every corner | schematic | lane |
 
 Unless a figure names another run, it comes from the named bench of `signoff run
-signoff/grulock.toml` in a fresh clone on 2026-12-21 (`.ci/run`, started at 07:07 UTC at commit
-3eeacc1, empty HOME). That run ended `SIGNOFF OPEN` with every row met but the pending ones and
-caught the three planted faults, the frequency detector's on `lock_time`. It took 45 minutes 4
-seconds on 8 cores and 326 CPU-minutes: 274 for the rows, whose group took 36 minutes, and 52 for
+signoff/grulock.toml` in a fresh clone on 2026-12-21 (`.ci/run`, started at 11:37 UTC at commit
+52abf8a, empty HOME). That run ended `SIGNOFF OPEN` with every row met but the pending ones and
+caught the three planted faults, the frequency detector's on `lock_time`. It took 52 minutes 43
+seconds on 8 cores and 372 CPU-minutes: 307 for the rows, whose group took 41 minutes, and 64 for
 the faults. CI reads each bench run's CPU from `/proc` beside `signoff` and prints it with the
-wall time. By bench: `model` 110 CPU-minutes over the three corners, `lane` 101, the frequency
-detector's fault 43 (it stops after acquisition's decks), `fd_pull` 32, `vco` 8.5, `vco_drift` 8.2,
-`deser` and its fault 12, `slicer` 5.8, and the logic bench with its fault 4.5. Each corner's block
-decks now run twice (in `model` and in `lane`), where four benches each ran them before. The
-architecture's Run budget allows about 500 CPU-minutes on a machine of this speed with the flow and
-the drawn VCO in, and the run is 15 minutes of wall time over CI's aim of 30 (pending, `ci-time`).
+wall time. By bench: `model` 122 CPU-minutes over the three corners, `lane` 101, the frequency
+detector's fault 54 (it stops after acquisition's decks), `fd_pull` 35, `ring_reg` 20, `vco_drift`
+9.2, `vco` 8.2, `deser` and its fault 13, `slicer` 4.9, and the logic bench with its fault 4.3.
+Each corner's block decks run twice (in `model` and in `lane`). The architecture's Run budget
+allows about 500 CPU-minutes on a machine of this speed with the flow and the drawn VCO in, and the
+run is 23 minutes of wall time over CI's aim of 30 (pending, `ci-time`).
 
-At tt the lane was handed band 3, tap -2 and threshold 22 with C1 at 0.788 V, at ss band 5, tap
--1, threshold 24 and 0.858 V, and at ff band 1, tap +3 (the CTLE under-equalises there), threshold
-22 and 0.909 V. Its ring ran within 0.07% (tt), 0.09% (ss) and 0.05% (ff) of the model's band
+At tt the lane was handed band 3, tap -2 and threshold 23 with C1 at 0.864 V, at ss band 6, tap
+-2, threshold 26 and 0.770 V, and at ff band 1, tap +2 (the CTLE under-equalises there), threshold
+21 and 1.020 V. Its ring started within 0.04% (tt), 0.05% (ss) and 0.09% (ff) of the model's band
 curve. The lane also printed no frequency detector event over the checked bits, no word layout
-error and no error sample on a 0 bit at any corner, fitted first post-cursors of -9.9 mV at the
-CTLE and +1.0 mV at the summer at tt (-14.4 and -0.5 mV at ss), and a recovered-clock
-time-interval error of 188 ps peak to peak and 49 ps rms at tt (206 and 58 ps at ss, 113 and 26 ps
-at ff) against the phase model's 157, 152 and 133 ps of bang-bang dither. Over the slicer's
-aperture the eye falls 18.3% (tt), 27.9% (ss) and 2.4% (ff) from the sampling edge, most of it
+error and no error sample on a 0 bit at any corner, fitted first post-cursors of -10.7 mV at the
+CTLE and -0.4 mV at the summer at tt (-16.1 and +1.0 mV at ss), and a recovered-clock
+time-interval error of 180 ps peak to peak and 41 ps rms at tt (129 and 32 ps at ss, 153 and 37 ps
+at ff) against the phase model's 151, 113 and 136 ps of bang-bang dither. Over the slicer's
+aperture the eye falls 9.1% (tt), 17.8% (ss) and 5.0% (ff) from the sampling edge, most of it
 before the edge where the pulse's own slope takes it and the model's eye falls too; after the edge,
-where the kickback lands, it falls 5.7%, 0.6% and 2.4%, within the design review's 15%.
+where the kickback lands, it falls 5.5%, 3.0% and 2.3%, within the design review's 15%.
+
+The odd half is sampled half a period after the even one: ck4 carries a clock-only dummy slicer and
+a small MIM trim up to ck0's load, and comes -0.1 ps (tt), -0.5 ps (ss) and -1.4 ps (ff) from half
+a period after ck0, where it came 43 to 50 ps early before. ck6 sits within 4.2 ps of half a period
+after ck2. The edge clocks lead their quarter places by 61.6, 71.2 and 53.9 ps against a design
+value of 60 ps. The lead moves the data samples later, toward the summer's peak, because the edge
+slicers watch the CTLE output, and the loop model samples with the same lead; the datasheet's
+section on clock phases gives the reason for its value.
 
 The model's eye for the agreement is read at the lane's own sampling instants, bit by bit over the
 checked bits, at the same aperture offsets and by the same rule as the lane's eye, because the
-lane's recovered clock dithers about its mean phase. Read so, the model gives 302 mV (tt), 317 mV
-(ss) and 249 mV (ff) against the lane's 326, 376 and 250 mV, so it agrees within 7.5%, 15.6% and
-0.1%. Read at the lane's mean phase alone it gives 346, 434 and 248 mV (5.9%, 15.6% and 0.5%), so
-at ss the one-phase reading sits 15.6% above the lane and the reading at the instants 15.6% below
-it. The model's eye falls faster with phase than the lane's, and its worst offset is at the
-aperture's start, so at the dithering instants it reads below the lane at tt and ss. ck4 comes 43 ps (tt), 50 ps (ss) and 38 ps (ff) early against half a period after ck0
-(pending, `ck4-skew`), and the model's instants take that in.
+lane's recovered clock dithers about its mean phase. Read so, the model gives 355 mV (tt), 390 mV
+(ss) and 234 mV (ff) against the lane's 363, 449 and 243 mV, so it agrees within 2.2%, 13.1% and
+3.6%. Read at the lane's mean phase alone it gives 363, 422 and 250 mV (0.04%, 6.1% and 3.1%). The
+model's eye falls faster with phase than the lane's, so at the dithering instants it reads below
+the lane, most at ss.
 
 The ramp is a model estimate over 3.775 million bits with the front end's noise from the `.noise`
 deck at each of its temperatures and supplies (1.08 mV at tt, 1.23 mV at ss, 0.88 mV at ff rms at
@@ -112,17 +124,17 @@ draws them from a lane run folder.
 ![Training on the model at tt](doc/training_tt.png)
 
 Tap, threshold and C1 against time in the `model` bench at tt of the fresh-clone run (model with the
-logic in Icarus): lock comes at 15.8 us and Track at 26.1 us, the tap trains to -1 and steps
-between -1 and -2 (-2 at the end), the threshold steps between codes 22 and 23 (22 at the end), and
-C1 settles at 0.79 V. `python doc/plots.py training RUN_FOLDER
+logic in Icarus): lock comes at 17.9 us and Track at 28.2 us, the tap trains to -2 and steps to -3
+twice (-2 at the end), the threshold trains to code 23 and holds it, and C1 settles at 0.86 V. `python doc/plots.py training RUN_FOLDER
 doc/training_tt.png` draws it.
 
 ![Model bathtub at tt](doc/bathtub_tt.png)
 
 The model's bathtub at tt from the same run's parameters and hand-over, with the trained tap,
-from crossing to crossing around the loop's sampling instant (the data crossings lie about 350 ps
-before it and 470 ps after it): 706 ps open at 1e-12 with the front end's noise alone (1.1 mV
-rms), 471 ps with 8 ps rms of random jitter and the loop's 157 ps of dither. It is an estimate of
+from crossing to crossing around the loop's sampling instant (the data crossings lie 408 ps
+before it and 409 ps after it, since the model now samples with the edges' lead): 706 ps open at
+1e-12 with the front end's noise alone (1.1 mV rms), 479 ps with 8 ps rms of random jitter and the
+loop's 151 ps of dither. It is an estimate of
 the model's, not a measured error rate; `python doc/plots.py bathtub RUN_FOLDER OUT 8` draws it from
 a `model` run folder.
 
@@ -153,7 +165,9 @@ with the ramp locked at either temperature end and C1 near either edge of the na
 it crosses to the other end (S4). Their last results are in `doc/cases_outside_ci.md`. `signoff sim
 signoff/grulock.toml BENCH --corner tt` runs one bench while designing. `make standin
 RUN=FOLDER` copies the parameters of a `model` run at tt into `tests/cases/params_tt.json`, the
-logic bench's stand-in, with the run's folder, date and commit in its sources.
+logic bench's stand-in, with the run's folder, date and commit in its sources. `make edge-lead
+RUN=FOLDER` scans the edges' lead on the loop model with the block decks of a `model` run at each
+corner and prints the eye over the slicer's aperture against it.
 
 The Python environment lives in `build/venv` and takes the versions in `requirements.txt`
 (numpy, scipy, scikit-rf, matplotlib, pytest, cocotb).
@@ -164,7 +178,7 @@ The Python environment lives in `build/venv` and takes the versions in `requirem
 |---|---|
 | `circuits/` | One leaf block a file, and `lane.sp`, which wires them; `circuits/gen/` holds the generators of the netlists that say they are generated |
 | `rtl/` | The logic: gearbox, PRBS7 checker, registers, sequencer and LMS, top `grulock_logic` |
-| `benches/` | One ngspice deck a block bench; `model.py`, `lane.py` and `vco_drift.py`, the command benches; `logic/`, the logic's closed-loop harness, its bench and reset test |
+| `benches/` | One ngspice deck a block bench; `model.py`, `lane.py` and `vco_drift.py`, the command benches; `edge_lead.py`, the lead scan; `logic/`, the logic's closed-loop harness, its bench and reset test |
 | `model/` | The channel (scikit-rf), the block decks and their readings, the loop model, the statistical eye, the measurements and the ngspice runner |
 | `signoff/` | The sign-off configuration, its locked limits and the pending list |
 | `tests/` | Tests of the measurements, the model, the logic, the generators and CI's time report; `tests/cases/` holds the stand-in parameters and their generator, `tests/faults/` the planted faults |

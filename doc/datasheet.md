@@ -9,43 +9,94 @@ estimated wire loads, simulated in ngspice 45 with the SKY130 models. Nothing is
 yet. The training, acquisition and ramp figures come from the model, with the logic in Icarus
 around it. The block figures were printed by `signoff sim signoff/grulock.toml BENCH --corner tt`
 on 2026-12-19 and, for the blocks changed since (dfe_summer, thr_dac, slicer, bias, vco, cp and
-deser), on 2026-12-20; the slicer's offset and the vco rows, whose benches changed, and the lane and
-model figures by `signoff run signoff/grulock.toml` in a fresh clone on 2026-12-21 (started at 07:07
-UTC, commit 3eeacc1).
+deser), on 2026-12-20. The slicer's offset, the bias, ring_reg and vco rows, whose benches changed,
+and the lane and model figures come from `signoff run signoff/grulock.toml` in a fresh clone on
+2026-12-21 (started at 11:37 UTC, commit 52abf8a).
 
 ## Lane
 
 The lane starts from the band, codes and C1 voltage that the logic found on the model at the same
 corner, and simulates 231 bits: the channel's flight, 64 settling bits, 127 checked bits and the
 deserialiser's latency. The error count says nothing about rates below about 1 in 127. Figures from
-the fresh-clone `signoff run` of 2026-12-21 at 07:07 UTC, commit 3eeacc1 (schematic, and model where
+the fresh-clone `signoff run` of 2026-12-21 at 11:37 UTC, commit 52abf8a (schematic, and model where
 the row says so).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | PRBS7 errors, checked bits | 0 of 127 | 0 of 127 | 0 of 127 |
-| Inner eye at the summer outputs, at the sampling edge (even, odd) | 399 mV, 408 mV | 537 mV, 521 mV | 256 mV, 268 mV |
-| Inner eye, worst over the slicer's aperture | 326 mV | 376 mV | 250 mV |
-| Fall of the eye after the sampling edge, within the aperture | 5.7% | 0.6% | 2.4% |
-| Model's noiseless eye over the aperture, at the lane's own sampling instants and tap | 302 mV | 317 mV | 249 mV |
-| Model's eye against the lane's at those instants (the row at ss) | 7.5% | 15.6% | 0.1% |
-| Model's noiseless eye over the aperture, at the lane's mean phase, and against the lane's | 346 mV, 5.9% | 434 mV, 15.6% | 248 mV, 0.5% |
-| Cursors at the CTLE output: main, first and second post-cursor | 230, -9.9, +4.9 mV | 298, -14.4, +0.2 mV | 177, +5.2, +10.0 mV |
-| Cursors at the summer output with the tap | 234, +1.0, +4.1 mV | 311, -0.5, -1.2 mV | 166, -1.4, +9.3 mV |
-| Start handed over: band, tap, threshold, C1 | 3, -2, 22, 0.788 V | 5, -1, 24, 0.858 V | 1, +3, 22, 0.909 V |
-| Ring at the start, model's band curve there, ring while checking | 624.34, 624.80, 624.70 MHz | 624.39, 624.98, 625.22 MHz | 624.58, 624.90, 625.05 MHz |
-| Sampling phase against the summer's peak: lane, model | -0.16 UI, -0.19 UI | -0.13 UI, -0.15 UI | -0.14 UI, -0.17 UI |
-| ck4 against half a period after ck0 | -43 ps | -50 ps | -38 ps |
-| Recovered clock's time-interval error, peak to peak and rms | 188 ps, 49 ps | 206 ps, 58 ps | 113 ps, 26 ps |
-| Model's bang-bang dither, peak to peak | 157 ps | 152 ps | 133 ps |
-| BBPD up and down over the last 16 settling bits | 3.7 UI, 4.0 UI | 3.8 UI, 3.9 UI | 4.0 UI, 3.6 UI |
+| Inner eye at the summer outputs, at the sampling edge (even, odd) | 399 mV, 416 mV | 565 mV, 546 mV | 259 mV, 256 mV |
+| Inner eye, worst over the slicer's aperture (even, odd) | 363 mV, 377 mV | 469 mV, 449 mV | 251 mV, 243 mV |
+| Fall of the eye after the sampling edge, within the aperture | 5.5% | 3.0% | 2.3% |
+| Model's noiseless eye over the aperture, at the lane's own sampling instants and tap | 355 mV | 390 mV | 234 mV |
+| Model's eye against the lane's at those instants (the row at ss) | 2.2% | 13.1% | 3.6% |
+| Model's noiseless eye over the aperture, at the lane's mean phase, and against the lane's | 363 mV, 0.04% | 422 mV, 6.1% | 250 mV, 3.1% |
+| Cursors at the CTLE output: main, first and second post-cursor | 230, -10.7, +5.0 mV | 300, -16.1, +0.5 mV | 178, +4.9, +10.0 mV |
+| Cursors at the summer output with the tap | 235, -0.4, +4.2 mV | 313, +1.0, -1.4 mV | 165, +0.7, +9.3 mV |
+| Start handed over: band, tap, threshold, C1 | 3, -2, 23, 0.864 V | 6, -2, 26, 0.770 V | 1, +2, 21, 1.020 V |
+| Ring at the start, model's band curve there, ring while checking | 624.60, 624.85, 624.82 MHz | 624.33, 624.63, 625.46 MHz | 625.57, 624.99, 625.00 MHz |
+| Sampling phase against the summer's peak: lane, model | -0.14 UI, -0.11 UI | -0.14 UI, -0.07 UI | -0.12 UI, -0.09 UI |
+| ck4 against half a period after ck0, ck6 against half a period after ck2 | -0.1 ps, -3.2 ps | -0.5 ps, -4.2 ps | -1.4 ps, -3.6 ps |
+| Edges' lead, ck2 before a quarter period after ck0 (design 60 ps) | 61.6 ps | 71.2 ps | 53.9 ps |
+| Recovered clock's time-interval error, peak to peak and rms | 180 ps, 41 ps | 129 ps, 32 ps | 153 ps, 37 ps |
+| Model's bang-bang dither, peak to peak | 151 ps | 113 ps | 136 ps |
+| BBPD up and down over the last 16 settling bits | 3.7 UI, 3.9 UI | 3.9 UI, 3.9 UI | 3.9 UI, 3.7 UI |
 | Frequency detector events while checking | 0 | 0 | 0 |
 | Word layout errors, error samples on a 0 bit | 0, 0 | 0, 0 | 0, 0 |
-| Energy per bit over the checked bits | 14.2 pJ | 12.7 pJ | 16.3 pJ |
+| Energy per bit over the checked bits | 14.5 pJ | 13.0 pJ | 16.7 pJ |
 
 Until the data reach the pads the bench holds the tap at -1 code: on a silent line the schematic's
 perfectly matched slicers decide on numerical noise, and with a zero or positive tap the DFE rings
 and the BBPD pumps C1.
+
+## Clock phases
+
+The ring's eight buffers are equal, so each phase's place follows its load. The data pair carries
+equal loads: besides slicer D1, bbpd, dqfd and deser, ck4 drives a clock-only slicer whose inputs sit
+on the rails and a 3.1 fF MIM trim, which together match ck0's load of slicers D0 and ER, bbpd and
+deser. The dummy decides the same way every cycle and kicks back into no signal, so the odd summer
+keeps its eye (a dummy error slicer on the odd summer once cost it 134 mV at ss). ck6 carries ck2's
+load less the dqfd's gate.
+
+The edge pair comes a design value of 60 ps before its quarter places. The edge slicers watch the
+CTLE output, which leads the summer, so the lead moves the data samples later in the UI, toward the
+summer's peak. It is set by the edge phases' lighter loads (ck2 56.5 fF and ck6 54 fF against
+118.5 fF on ck0 and ck4), and the loop model's phase detector samples with the same lead. On the
+loop model the worst corner's eye over the slicer's aperture is 236 mV with no lead, 258 mV at 60 ps
+and 279 mV at 130 ps, where it peaks (ff, with the block decks of the fresh-clone run of 2026-12-21
+at 07:07 UTC, `make edge-lead`). A lead made of buffer delay scales with the corner, though: an
+extra inverter pair ahead of ck0 and ck4 gave 100 ps at tt, 127 ps at ss and 76 ps at ff, which no
+single value holds within 15 ps. So the lead stays at 60 ps, and a longer one waits for an edge clock
+interpolated between adjacent ring phases (pending).
+
+The places are read from the lane's waveforms while it checks its bits (schematic, the same run
+as the lane's figures above).
+
+| Place, read while checking | Design | tt | ss | ff | Row |
+|---|---|---|---|---|---|
+| ck4 against half a period after ck0 | 0 ps | -0.1 ps | -0.5 ps | -1.4 ps | within 10 ps |
+| ck6 against half a period after ck2 | 0 ps | -3.2 ps | -4.2 ps | -3.6 ps | within 10 ps |
+| ck2 before a quarter period after ck0 (the edges' lead) | 60 ps | 61.6 ps | 71.2 ps | 53.9 ps | within 15 ps of the design |
+
+## Ring rail
+
+The ring core, its replica bias and its band-switch drive run from `vring`, about 1.55 V, which
+`ring_reg` makes from vdd. Its reference is its own 20 uA from `bias` through a res_high_po resistor
+onto a vertical pnp, sized so that the current's rise with temperature and the pnp's falling
+voltage cancel. An error pair's current is mirrored 25 times into an lvt pass device, and 50 pF of
+MIM on `vring` sets the loop's one dominant pole at every band. The buffers stay on vdd. With the
+rail, a 5% supply step moves the ring 0.54% (tt), 0.71% (ss) and 0.49% (ff), against 1.17 to
+1.63% when it ran from vdd. The figures come from the `ring_reg` bench, with the real VCO fed by
+`bias` and the lane's clock loads as its load (schematic, fresh-clone `signoff run` of 2026-12-21
+at 11:37 UTC, commit 52abf8a). Its stability was judged from these steps, which settle without
+ringing at bands 0 and 7; no loop-gain analysis was run, and the bands between were not stepped.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Rail at band 3, 0.9 V on Vctrl | 1.554 V | 1.517 V | 1.567 V |
+| Rail's change for a 5% supply step with a 10 ns edge, worse of up and down | 21.6 mV | 32.8 mV | 16.0 mV |
+| Dropout margin: how far vdd can fall below 1.71 V at 105 C, band 7 at 1.35 V, before the rail drops 1% (the row: at least 0) | 35.5 mV | 47.8 mV | 24.6 mV |
+| Peak rail step when the band switches between 0 and 7 | 73.6 mV | 69.5 mV | 71.4 mV |
+| Settling to within 1 mV after that switch (the row: at most 280 ns) | 119 ns | 151 ns | 98 ns |
 
 ## Model
 
@@ -55,14 +106,16 @@ aperture and training, then the ramp's decks and the ramp). The ramp and the BER
 the front end's noise from the `.noise` deck (at each of the ramp's temperatures and supplies for
 the ramp), 8 ps rms of random jitter on the data edges and the loop's own dither. The ramp blends
 pulse responses, tap and threshold steps, noise and pump currents taken at -40, 27 and 105 C and
-at +-5% supply, and band curves over that grid.
+at +-5% supply, and band curves over that grid. The loop model's phase detector takes its edge
+samples the edges' design lead of 60 ps before a quarter period after the data samples, where the
+lane's edge clocks come.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Lock from data 10% fast, 10% slow | 16.0 us, 18.8 us | 7.6 us, 20.0 us | 14.8 us, 17.1 us |
-| Trained tap, threshold and their room to the ends (model bench) | -2, 22; 61, 22 and 41 | -1, 24; 62, 24 and 39 | +3, 22; 60, 22 and 41 |
+| Lock from data 10% fast, 10% slow | 13.4 us, 17.9 us | 7.7 us, 19.3 us | 14.2 us, 18.7 us |
+| Trained tap, threshold and their room to the ends (model bench) | -2, 23; 61, 23 and 40 | -2, 26; 61, 26 and 37 | +2, 21; 61, 21 and 42 |
 | Ramp: errors over checked bits, band changes, losses of lock | 0 of 3.775 million, 0, 0 | 0 of 3.775 million, 0, 0 | 0 of 3.775 million, 0, 0 |
-| Ramp: peak phase error | 0.30 UI | 0.27 UI | 0.33 UI |
+| Ramp: peak phase error | 0.22 UI | 0.18 UI | 0.25 UI |
 | Front-end noise at the summer | 1.08 mV | 1.23 mV | 0.88 mV |
 | BER estimate at the loop's phase | below 1e-30 (floored) | below 1e-30 (floored) | below 1e-30 (floored) |
 
@@ -89,8 +142,8 @@ at +-5% supply, and band curves over that grid.
 | Block | Figure | Value |
 |---|---|---|
 | rx_term | Worst differential return loss, 50 to 625 MHz, with the CTLE behind it | -28.6 dB |
-| bias | Each of seven outputs, 2 us after a 1 us supply ramp | 20.15 uA (16.65 uA at -40 C) |
-| bias | Supply current | 182 uA |
+| bias | Each of eight outputs, 2 us after a 1 us supply ramp, -40 and 105 C | 16.65 uA, 23.42 uA |
+| bias | Supply current, -40 and 105 C | 167 uA, 235 uA |
 | ctle | Boost at 625 MHz over DC | 10.0 dB |
 | ctle | DC gain | -1.5 dB |
 | ctle | Peak gain frequency | 2.37 GHz |
@@ -106,13 +159,13 @@ at +-5% supply, and band curves over that grid.
 | slicer | Threshold gain, supply current at 625 MHz, clock load | 0.996, 171 uA, 44 fF |
 | dbuf | Delay rising and falling | 208 ps, 204 ps |
 | dbuf | Supply current | 1.05 mA |
-| vco | Lowest and highest frequency over all bands, -40 and 105 C, fed from bias with the lane's clock loads | 421 to 880 MHz |
-| vco | Least overlap of adjacent bands | 108 MHz |
-| vco | Band and Vctrl holding 562.5 MHz (-40 C) | band 1, 0.96 V |
-| vco | Band and Vctrl holding 687.5 MHz (-40 C) | band 4, 0.93 V |
-| vco | Drift 27 to 105 C, -40 against 105 C with 5% supply, 5% supply step (band holding 625 MHz) | 1.16%, 3.28%, 1.17% |
-| vco | Frequency step for one 48.6 mV pump step (band 3) | 2.50% |
-| vco | Supply current, -40 and 105 C | 2.59 mA, 2.98 mA |
+| vco | Lowest and highest frequency over all bands, -40 and 105 C, on ring_reg fed from bias with the lane's clock loads | 414 to 842 MHz |
+| vco | Least overlap of adjacent bands | 77 MHz |
+| vco | Band and Vctrl holding 562.5 MHz (-40 C) | band 2, 0.79 V |
+| vco | Band and Vctrl holding 687.5 MHz (-40 C) | band 5, 0.83 V |
+| vco | Drift 27 to 105 C, -40 against 105 C with 5% supply, 5% supply step (band holding 625 MHz) | 0.92%, 2.14%, 0.54% |
+| vco | Frequency step for one 48.6 mV pump step (band 3, with the ring on vdd, 2026-12-20) | 2.50% |
+| vco | Supply current with ring_reg and bias, band 7 at 1.35 V, -40 and 105 C | 2.54 mA, 3.50 mA |
 | cp | PD pump up and down at Vctrl 0.9 V | 14.89 uA, 15.01 uA |
 | cp | FD pump up and down | 39.7 uA, 40.0 uA |
 | cp | Narrow window, wide window | 0.743 to 1.054 V, 0.427 to 1.353 V |

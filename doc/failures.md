@@ -296,8 +296,9 @@ block benches at tt unless the entry says otherwise.
 The ring core and its band-switch drive run from `vring`, about 1.5 V, which `ring_reg` makes from
 its own 20 uA of `ib` through a resistor on a vertical pnp. An error pair's current is mirrored 25
 times into an lvt pass device, and 50 pF of MIM on `vring` sets the one dominant pole.
-With it the supply step is 0.58% at tt, 0.79% at ss and 0.53% at ff (schematic, `vco_drift` at each
-corner, signoff sim on 2026-12-21). These attempts fell short on the way:
+With it the supply step is 0.54% at tt, 0.71% at ss and 0.49% at ff (schematic, `vco_drift` in the
+fresh-clone run of 2026-12-21 at 11:37 UTC; 0.58, 0.79 and 0.53% before the ring's kick was moved
+below the rail, last entry). These attempts fell short on the way:
 
 - **Standard-Vt PMOS for the mirror and pass device needed 0.94 V of source-gate voltage at tt**,
   leaving the error pair's drain 0.22 V above its source at 1.8 V and less at 1.62 V (schematic, DC).
@@ -419,6 +420,11 @@ the regulator's own share.
   CPU-minutes and the lanes 101; the other benches' decks run at a lower priority, so the `model`
   benches started last and ended last, after 27.5 minutes each, 36 minutes into the rows. `fd_pull` took 32 CPU-minutes against the 12 of
   the run budget. Not fixed yet, and listed as `ci-time` in the pending list.
+- **With the ring's rail the same CI took 53 minutes and 372 CPU-minutes** (fresh-clone run of
+  2026-12-21 at 11:37 UTC, commit 52abf8a). The `ring_reg` bench, 1.65 us of the oscillating ring
+  through band and supply steps, costs 6 to 7 CPU-minutes a corner (20 in all), the `model` benches
+  rose from 110 to 122 CPU-minutes and the frequency detector's fault from 43 to 54, since every
+  band-curve deck now carries the regulator and its 50 pF. Not fixed yet (`ci-time`).
 
 ## Logic and its stand-in
 
