@@ -59,9 +59,9 @@ def fixture():
     # The first stage is held apart (a1 low, b1 high) so the ring leaves its balanced point with ck0
     # low, and below the rail: a kick above vring drives current back through the loads into the
     # rail, which the regulator cannot sink, and the rail started 34 mV high and the fourth period
-    # read 0.23% short. The reference's start-up node is held low for the operating point
-    # only: below about -10 C the start-up clamps the reference near 1 uA, and ngspice's operating
-    # point lands there.
+    # read 0.23% short. The reference's start-up node is held low for the operating point only:
+    # below about -10 C the start-up clamps the reference near 1 uA, and ngspice's operating point
+    # lands there.
     lines.append(f"\n.ic v(xvco.a1)={KICK_V[0]:g} v(xvco.b1)={KICK_V[1]:g} v(xbias.kick)=0\n")
     return "".join(lines)
 

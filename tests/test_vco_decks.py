@@ -83,6 +83,16 @@ def test_rail_bench_carries_the_same_ring_and_loads():
     assert devices(bench) == devices(fixture)
 
 
+def test_every_ring_deck_holds_the_same_kick_below_the_rail():
+    kick = lambda text: sorted(re.findall(r"v\(xvco\.(\w+)\)=([0-9.]+)", text))
+    fixture = kick(vco_decks.fixture())
+    assert fixture == [("a1", "0.95"), ("b1", "1.45")]
+    for bench in ("benches/vco.sp", "benches/ring_reg.sp"):
+        assert kick((ROOT / bench).read_text()) == fixture
+    # the ring's rail sits at 1.52 V or more at every corner
+    assert max(float(v) for _, v in fixture) < 1.5
+
+
 def test_rail_bench_steps_where_its_figures_look():
     from model import post
 
