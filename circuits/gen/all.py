@@ -12,7 +12,6 @@ GENERATED = {
     "circuits/gen/cp.py": "circuits/cp.sp",
     "circuits/gen/bbpd.py": "circuits/bbpd.sp",
     "circuits/gen/dqfd.py": "circuits/dqfd.sp",
-    "circuits/gen/vco.py": "circuits/vco.sp",
     "benches/gen/deser.py": "benches/deser.sp",
     "benches/gen/bbpd.py": "benches/bbpd.sp",
 }
