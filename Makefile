@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/grulock.toml
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv test standin edge-lead lane lane-phase-offset lane-vctrl-offset ramp-edges ramp-temperature-ends crossed-corners signoff channel-plot benches clean
+.PHONY: all venv test layout layout-plot vco-netlist-check standin edge-lead lane lane-phase-offset lane-vctrl-offset ramp-edges ramp-temperature-ends crossed-corners signoff channel-plot benches clean
 
 all: test
 
@@ -63,8 +63,33 @@ ramp-temperature-ends: venv
 	done; \
 	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 
-signoff: venv
+signoff: venv layout
 	signoff run $(CONFIG)
+
+# the drawn VCO: Magic runs the script in build/layout, where it writes the cells and the GDS
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/vco.tcl > magic.log 2>&1 \
+	  || { tail -n 30 magic.log; exit 1; }
+	test -s build/layout/vco.gds || { tail -n 30 build/layout/magic.log; echo "layout: no build/layout/vco.gds"; exit 1; }
+
+# the committed picture of the drawn VCO
+layout-plot: layout
+	$(PYTHON_EXE) doc/layout_plot.py build/layout/vco.gds doc/vco_layout.png
+
+# netgen: the hand-written VCO's devices against the flat netlist that its generator wrote before it
+# was removed (wire loads left out of both, since the drawn block has none)
+FLAT_VCO_REV := 9e68858
+vco-netlist-check:
+	mkdir -p build/vco_netlist
+	git show $(FLAT_VCO_REV):circuits/vco.sp | sed 's/ *\$$ .*//; /^Cw_/d' > build/vco_netlist/flat.sp
+	sed 's/ *\$$ .*//; /^Cw_/d' circuits/vco.sp > build/vco_netlist/hand.sp
+	cd build/vco_netlist && netgen -batch lvs "flat.sp vco" "hand.sp vco" \
+	  $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl compare.out > netgen.log 2>&1
+	grep -q "Circuits match uniquely" build/vco_netlist/compare.out && ! grep -q "Property errors" build/vco_netlist/compare.out \
+	  && echo "vco-netlist-check: circuits/vco.sp equals the flat netlist of $(FLAT_VCO_REV)" \
+	  || { tail -n 20 build/vco_netlist/compare.out; exit 1; }
 
 channel-plot: venv
 	$(PY) doc/plots.py channel doc/channel_loss.png

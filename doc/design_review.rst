@@ -211,7 +211,8 @@ to M7. The plan was fixed as the table says, and no requirement was eased.
      - Five netlists are written by programs.
      - Style
      - Hand-written netlists with block-named subcircuits.
-     - Pending (VCO with its layout, the rest afterwards).
+     - VCO built: ``make vco-netlist-check`` (netgen, its devices equal to the flat netlist it
+       replaced). ``deser``, ``dqfd``, ``bbpd`` and ``cp`` pending.
    * - M1
      - The block decks of a corner ran four times in CI, once in each of ``acquire``, ``model``,
        ``ramp`` and ``lane``, and the DQFD fault reran ``acquire`` at every corner. A run that took

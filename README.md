@@ -9,9 +9,8 @@ detector then tracks it, both through one charge pump. A one-tap direct DFE afte
 source-degenerated CTLE opens the eye of a 14 dB channel.
 
 Every block is a SPICE subcircuit on the kit's devices, one a file in `circuits/`, and the lane
-(`circuits/lane.sp`) only wires them together. Eight are written by hand; `deser`, `dqfd`, `bbpd`,
-`cp` and `vco` are still written by the generators in `circuits/gen/` and are to be rewritten by
-hand. The logic that searches the band, declares lock and trains the DFE is SystemVerilog in
+(`circuits/lane.sp`) only wires them together. Nine are written by hand; `deser`, `dqfd`, `bbpd`
+and `cp` are still written by the generators in `circuits/gen/` and are to be rewritten by hand. The logic that searches the band, declares lock and trains the DFE is SystemVerilog in
 `rtl/`. A Python model in `model/` takes its parameters from short ngspice decks of the blocks at
 each corner, and the logic runs in Icarus around it (cocotb) to find the band, tap, threshold and
 control voltage from which the transistor lane starts.
