@@ -140,7 +140,7 @@ Xtailr tr ib bandg0 bandg1 bandg2 vss vco_tail
 
 * swing reference at vring minus 0.56 V
 XMsw vsw ib vss vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=6 ad=6.96 as=9.28 pd=49.7 ps=66.3  $ 20 uA
-XRsw vring vsw vss sky130_fd_pr__res_high_po w=1 l=85  $ about 28 kohm
+XRsw vring vsw vss sky130_fd_pr__res_high_po w=0.69 l=58.3  $ about 28 kohm, the kit's 0.69 um width
 
 * replica amplifier
 XMot nota ib vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=3 ad=4.64 as=4.64 pd=33.2 ps=33.2  $ 10 uA
