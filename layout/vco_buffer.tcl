@@ -1,0 +1,246 @@
+# Grulock VCO layout, differential-to-CMOS buffer tile (Magic, sky130A)
+
+# The tile is 40 um wide and mirrored about x = 20: side a (x < 20) holds the bda, bna, bx, ix and
+# ckp half, side b the bdb, bnb, by, iy and ckn half. Coordinates below are side a's, in microns.
+# Rows from the bottom: vss rail, NMOS, a channel of metal3 tracks, PMOS, vdd rail.
+
+# rows
+set vco_buffer_nmos_top 5.5
+set vco_buffer_pmos_bottom 9.2
+set vco_buffer_nmos_via 5.29
+set vco_buffer_pmos_via 9.62
+set vco_buffer_height 14.9
+
+# side a's x on either side
+proc vco_buffer_x {side x} {
+    if {$side eq "a"} { return $x }
+    return [expr {40.0 - $x}]
+}
+
+proc vco_buffer_paint {side layer x1 y1 x2 y2} {
+    set xa [vco_buffer_x $side $x1]
+    set xb [vco_buffer_x $side $x2]
+    vco_paint $layer [expr {min($xa, $xb)}] $y1 [expr {max($xa, $xb)}] $y2
+}
+
+# via1, with metal1 and metal2 squares wide enough for either direction
+proc vco_buffer_via1 {side x y} {
+    vco_buffer_paint $side metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    vco_buffer_paint $side metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    vco_buffer_paint $side via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc vco_buffer_via2 {side x y} {
+    vco_buffer_paint $side metal2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
+    vco_buffer_paint $side metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    vco_buffer_paint $side via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# vertical and horizontal wires of a given width, centred on their line
+proc vco_buffer_vwire {side layer x y1 y2 {width 0.26}} {
+    set h [expr {$width / 2.0}]
+    vco_buffer_paint $side $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+
+proc vco_buffer_hwire {side layer y x1 x2 {width 0.26}} {
+    set h [expr {$width / 2.0}]
+    vco_buffer_paint $side $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+
+# a finger's cell name, e.g. vco_buffer_n0p42
+proc vco_buffer_cell {type w} {
+    return vco_buffer_$type[string map {. p} $w]
+}
+
+# device cells
+# Every device is one finger, gate contact on the channel side only, so each source strip runs
+# straight to its rail on metal1. The generator interleaves gate contacts of L = 0.15 fingers,
+# which would block that.
+proc vco_buffer_devices {} {
+    foreach w {0.42 1.2 2 4} {
+        vco_dev [vco_buffer_cell n $w] sky130_fd_pr__nfet_01v8 [list w $w l 0.15 nf 1 guard 0 botc 0]
+    }
+    foreach w {0.84 1.2 4} {
+        vco_dev [vco_buffer_cell p $w] sky130_fd_pr__pfet_01v8 [list w $w l 0.15 nf 1 guard 0 topc 0]
+    }
+    vco_dev vco_buffer_pair sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 1 guard 0 topc 0}
+    vco_dev vco_buffer_tail sky130_fd_pr__nfet_01v8 {w 4 l 0.5 nf 2 guard 0 botc 0}
+}
+
+# NMOS finger, diffusion top on the row line, source strip down to the vss rail
+# Strips are 0.22 either side of the gate; drain is the strip on side "drain" (-1 left, +1 right).
+# The generator's finger without a bottom contact sits 0.155 below its origin.
+proc vco_buffer_nmos {side inst x w drain} {
+    set top $::vco_buffer_nmos_top
+    vco_place [vco_buffer_cell n $w] $side$inst [vco_buffer_x $side $x] [expr {$top - $w / 2.0 + 0.155}] \
+        [expr {$side eq "a" ? "" : "h"}]
+    set source [expr {$x - 0.22 * $drain}]
+    vco_buffer_vwire $side metal1 $source 0.9 [expr {$top - $w}] 0.23
+    vco_buffer_via1 $side [expr {$x + 0.22 * $drain}] $::vco_buffer_nmos_via
+}
+
+# PMOS finger, diffusion bottom on the row line, source strip up to the vdd rail
+# The generator's finger without a top contact sits 0.18 above its origin.
+proc vco_buffer_pmos {side inst x w drain} {
+    set bottom $::vco_buffer_pmos_bottom
+    vco_place [vco_buffer_cell p $w] $side$inst [vco_buffer_x $side $x] [expr {$bottom + $w / 2.0 - 0.18}] \
+        [expr {$side eq "a" ? "" : "h"}]
+    set source [expr {$x - 0.22 * $drain}]
+    vco_buffer_vwire $side metal1 $source [expr {$bottom + $w}] 13.8 0.23
+    vco_buffer_via1 $side [expr {$x + 0.22 * $drain}] $::vco_buffer_pmos_via
+}
+
+# gate line from the NMOS gate contact up to the PMOS one
+proc vco_buffer_gate {side x} {
+    vco_buffer_vwire $side metal1 $x 5.66 8.995 0.29
+}
+
+# metal1 tab off a gate line, ending in a via1 at (x, y)
+proc vco_buffer_tab {side gate x y} {
+    vco_buffer_hwire $side metal1 $y $gate $x 0.32
+    vco_buffer_via1 $side $x $y
+}
+
+# one half
+# Tracks: inverter and mirror outputs leave on metal3 at "out", the other side's arrive at "in".
+# ix and iy cross to the far cross-couple; bna and bnb to the far pull-down.
+proc vco_buffer_half {side out_inverter out_mirror in_inverter in_mirror} {
+    set nv $::vco_buffer_nmos_via
+    set pv $::vco_buffer_pmos_via
+
+    # output inverter, ckp
+    vco_buffer_nmos $side Mi2n 2.5 2 -1
+    vco_buffer_pmos $side Mi2p 2.5 4 -1
+    vco_buffer_gate $side 2.5
+    vco_buffer_vwire $side metal2 2.28 $nv $pv
+    vco_buffer_via2 $side 2.28 $pv
+    vco_buffer_vwire $side metal3 2.28 $pv 14.3 0.3
+
+    # cross couple, weak, gate from the far side
+    vco_buffer_nmos $side Mxn 4.0 0.42 -1
+    vco_buffer_pmos $side Mxp 4.0 0.84 -1
+    vco_buffer_gate $side 4.0
+    vco_buffer_vwire $side metal2 3.78 $nv $pv
+    vco_buffer_tab $side 4.0 4.6 $in_inverter
+    vco_buffer_via2 $side 4.6 $in_inverter
+
+    # first inverter
+    vco_buffer_nmos $side Mi1n 5.5 1.2 -1
+    vco_buffer_pmos $side Mi1p 5.5 1.2 -1
+    vco_buffer_gate $side 5.5
+    vco_buffer_vwire $side metal2 5.28 $nv $pv
+
+    # ix to the second inverter's gate and across
+    vco_buffer_tab $side 2.5 3.1 $out_inverter
+    vco_buffer_via2 $side 3.1 $out_inverter
+    vco_buffer_hwire $side metal2 $out_inverter 3.1 5.28
+    vco_buffer_hwire $side metal3 $out_inverter 3.1 [expr {40.0 - 4.6}] 0.3
+
+    # bx to the first inverter's gate
+    vco_buffer_tab $side 5.5 6.1 $out_inverter
+    vco_buffer_hwire $side metal2 $out_inverter 6.1 10.22
+
+    # pull up, four fingers of the bda mirror
+    foreach x {8.5 9.5 10.5 11.5} n {1 2 3 4} {
+        vco_buffer_pmos $side Mpu$n $x 4 1
+    }
+    vco_buffer_hwire $side metal2 $pv 8.72 11.72
+
+    # pull down, gate from the far side's bnb
+    vco_buffer_nmos $side Mnp 10.0 4 1
+    vco_buffer_vwire $side metal2 10.22 $nv $pv
+    vco_buffer_vwire $side metal1 10.0 5.66 [expr {$in_mirror + 0.16}] 0.29
+    vco_buffer_tab $side 10.0 9.4 $in_mirror
+    vco_buffer_via2 $side 9.4 $in_mirror
+
+    # bna mirror, two fingers, and its diode
+    foreach x {12.5 13.5} n {1 2} {
+        vco_buffer_pmos $side Mpn$n $x 4 1
+    }
+    vco_buffer_hwire $side metal2 $pv 12.72 13.72
+    vco_buffer_nmos $side Mnd 12.7 2 1
+    vco_buffer_vwire $side metal1 12.92 $::vco_buffer_nmos_top 5.89 0.23
+    vco_buffer_vwire $side metal2 12.92 $nv $pv
+    vco_buffer_via2 $side 12.92 $out_mirror
+    vco_buffer_hwire $side metal3 $out_mirror 12.92 [expr {40.0 - 9.4}] 0.3
+
+    # bda diode, two fingers
+    foreach x {14.5 15.5} n {1 2} {
+        vco_buffer_pmos $side Mpd$n $x 4 1
+    }
+    vco_buffer_hwire $side metal2 $pv 14.72 15.78
+    foreach x {14.72 15.72} {
+        vco_buffer_vwire $side metal1 $x 8.9 $::vco_buffer_pmos_bottom 0.23
+    }
+
+    # gates of all eight mirror fingers
+    vco_buffer_hwire $side metal1 8.88 8.355 15.835 0.23
+
+    # input device, gate contact toward its pin
+    # Its diffusion sits 0.155 above the origin; the via stack is offset down to clear the strips.
+    vco_place vco_buffer_pair ${side}Min [vco_buffer_x $side 16.0] 2.195 [expr {$side eq "a" ? "" : "h"}]
+    vco_buffer_paint $side metal1 15.84 1.41 16.16 1.69
+    vco_buffer_via1 $side 16.0 1.54
+    vco_buffer_via2 $side 16.0 1.54
+    vco_buffer_vwire $side metal3 16.0 0.6 1.705 0.3
+    vco_buffer_via1 $side 15.78 2.62
+    vco_buffer_vwire $side metal2 15.78 2.62 $pv
+    vco_buffer_via1 $side 16.22 2.08
+}
+
+# the tile
+proc vco_buffer_draw {} {
+    vco_buffer_devices
+    load vco_buffer
+    set h $::vco_buffer_height
+
+    # vss rail on a substrate tap
+    vco_paint metal1 0 0.3 40 1.1
+    vco_paint psubdiff 0 0.45 40 0.95
+    vco_paint locali 0 0.4 40 1.0
+    # n-well and vdd rail on its tap
+    vco_paint nwell 0 8.6 40 14.6
+    vco_paint metal1 0 13.6 40 14.4
+    # the tap stops short of the tile edge, inside the well's 0.18 um overlap
+    vco_paint nsubdiff 0.18 13.75 39.82 14.25
+    vco_paint locali 0 13.7 40 14.3
+    # tap contacts at a 1 um pitch, so abutting tiles keep it
+    for {set i 0} {$i < 40} {incr i} {
+        set x [expr {$i + 0.5}]
+        vco_paint psubdiffcont [expr {$x - 0.085}] 0.615 [expr {$x + 0.085}] 0.785
+        vco_paint nsubdiffcont [expr {$x - 0.085}] 13.915 [expr {$x + 0.085}] 14.085
+        vco_paint mcon [expr {$x - 0.085}] 0.615 [expr {$x + 0.085}] 0.785
+        vco_paint mcon [expr {$x - 0.085}] 13.915 [expr {$x + 0.085}] 14.085
+    }
+
+    # nbuf rail, metal3 over the NMOS gate contacts
+    vco_paint metal3 0 5.4 40 6.0
+
+    # tail, gate bar up to nbuf
+    vco_place vco_buffer_tail Mt 20.0 3.655
+    foreach x {19.21 20.79} {
+        vco_buffer_vwire a metal1 $x 0.9 1.5 0.23
+    }
+    vco_paint metal1 19.375 5.66 20.625 5.89
+    vco_buffer_via1 a 20.0 5.805
+    vco_buffer_via2 a 20.0 5.805
+    vco_buffer_via1 a 20.0 2.08
+    vco_buffer_hwire a metal2 2.08 16.22 23.78
+
+    # halves and their crossing tracks
+    vco_buffer_half a 6.5 7.8 7.15 8.45
+    vco_buffer_half b 7.15 8.45 6.5 7.8
+
+    # pins
+    vco_pin vco_buffer inp metal3 15.7 0 16.3 0.6
+    vco_pin vco_buffer inn metal3 23.7 0 24.3 0.6
+    vco_pin vco_buffer ckp metal3 1.98 [expr {$h - 0.6}] 2.58 $h
+    vco_pin vco_buffer ckn metal3 37.42 [expr {$h - 0.6}] 38.02 $h
+    foreach {net y} {vss 0.7 vdd 14.0} {
+        vco_buffer_via1 a 0.4 $y
+        vco_buffer_via2 a 0.4 $y
+        vco_pin vco_buffer $net metal3 0 [expr {$y - 0.4}] 0.8 [expr {$y + 0.4}]
+    }
+    vco_pin vco_buffer nbuf metal3 0 5.4 0.8 6.0
+    save vco_buffer
+}
