@@ -102,9 +102,10 @@ proc vco_buffer_tab {side gate x y} {
 }
 
 # one half
-# Tracks: inverter and mirror outputs leave on metal3 at "out", the other side's arrive at "in".
-# ix and iy cross to the far cross-couple; bna and bnb to the far pull-down.
-proc vco_buffer_half {side out_inverter out_mirror in_inverter in_mirror} {
+# Tracks on metal3: ix and iy reach the cross-couple pair at the centre, bna and bnb the far
+# pull-down. A half's own net leaves on the lower track of a pair and the far side's arrives on the upper; the
+# two swap tracks at x = 20, so each net has the same neighbours as its mirror image.
+proc vco_buffer_half {side out_inverter in_inverter out_mirror in_mirror} {
     set nv $::vco_buffer_nmos_via
     set pv $::vco_buffer_pmos_via
 
@@ -116,29 +117,31 @@ proc vco_buffer_half {side out_inverter out_mirror in_inverter in_mirror} {
     vco_buffer_via2 $side 2.28 $pv
     vco_buffer_vwire $side metal3 2.28 $pv 14.3 0.3
 
-    # cross couple, weak, gate from the far side
-    vco_buffer_nmos $side Mxn 4.0 0.42 -1
-    vco_buffer_pmos $side Mxp 4.0 0.84 -1
+    # first inverter
+    vco_buffer_nmos $side Mi1n 4.0 1.2 -1
+    vco_buffer_pmos $side Mi1p 4.0 1.2 -1
     vco_buffer_gate $side 4.0
     vco_buffer_vwire $side metal2 3.78 $nv $pv
-    vco_buffer_tab $side 4.0 4.6 $in_inverter
-    vco_buffer_via2 $side 4.6 $in_inverter
 
-    # first inverter
-    vco_buffer_nmos $side Mi1n 5.5 1.2 -1
-    vco_buffer_pmos $side Mi1p 5.5 1.2 -1
-    vco_buffer_gate $side 5.5
-    vco_buffer_vwire $side metal2 5.28 $nv $pv
-
-    # ix to the second inverter's gate and across
+    # ix to the second inverter's gate and toward the centre
     vco_buffer_tab $side 2.5 3.1 $out_inverter
     vco_buffer_via2 $side 3.1 $out_inverter
-    vco_buffer_hwire $side metal2 $out_inverter 3.1 5.28
-    vco_buffer_hwire $side metal3 $out_inverter 3.1 [expr {40.0 - 4.6}] 0.3
+    vco_buffer_hwire $side metal2 $out_inverter 3.1 3.78
+    vco_buffer_hwire $side metal3 $out_inverter 3.1 19.3 0.3
 
     # bx to the first inverter's gate
-    vco_buffer_tab $side 5.5 6.1 $out_inverter
-    vco_buffer_hwire $side metal2 $out_inverter 6.1 10.22
+    vco_buffer_tab $side 4.0 4.6 $out_inverter
+    vco_buffer_hwire $side metal2 $out_inverter 4.6 10.22
+
+    # cross couple, weak, by the centre so that ix and iy run side by side only there
+    vco_buffer_nmos $side Mxn 17.5 0.42 -1
+    vco_buffer_pmos $side Mxp 17.5 0.84 -1
+    vco_buffer_gate $side 17.5
+    vco_buffer_vwire $side metal2 17.28 $nv $pv
+    vco_buffer_via2 $side 17.28 $out_inverter
+    vco_buffer_tab $side 17.5 18.1 $in_inverter
+    vco_buffer_via2 $side 18.1 $in_inverter
+    vco_buffer_hwire $side metal3 $in_inverter 18.1 19.3 0.3
 
     # pull up, four fingers of the bda mirror
     foreach x {8.5 9.5 10.5 11.5} n {1 2 3 4} {
@@ -152,6 +155,7 @@ proc vco_buffer_half {side out_inverter out_mirror in_inverter in_mirror} {
     vco_buffer_vwire $side metal1 10.0 5.66 [expr {$in_mirror + 0.16}] 0.29
     vco_buffer_tab $side 10.0 9.4 $in_mirror
     vco_buffer_via2 $side 9.4 $in_mirror
+    vco_buffer_hwire $side metal3 $in_mirror 9.4 19.3 0.3
 
     # bna mirror, two fingers, and its diode
     foreach x {12.5 13.5} n {1 2} {
@@ -162,7 +166,7 @@ proc vco_buffer_half {side out_inverter out_mirror in_inverter in_mirror} {
     vco_buffer_vwire $side metal1 12.92 $::vco_buffer_nmos_top 5.89 0.23
     vco_buffer_vwire $side metal2 12.92 $nv $pv
     vco_buffer_via2 $side 12.92 $out_mirror
-    vco_buffer_hwire $side metal3 $out_mirror 12.92 [expr {40.0 - 9.4}] 0.3
+    vco_buffer_hwire $side metal3 $out_mirror 12.92 19.3 0.3
 
     # bda diode, two fingers
     foreach x {14.5 15.5} n {1 2} {
@@ -186,6 +190,19 @@ proc vco_buffer_half {side out_inverter out_mirror in_inverter in_mirror} {
     vco_buffer_via1 $side 15.78 2.62
     vco_buffer_vwire $side metal2 15.78 2.62 $pv
     vco_buffer_via1 $side 16.22 2.08
+}
+
+# a track pair's swap at the centre
+# Side a's lower track climbs to the upper on metal3; side a's upper track drops to metal2 and
+# passes under it to the lower.
+proc vco_buffer_swap {low high} {
+    vco_buffer_hwire a metal3 $low 19.3 20.15 0.3
+    vco_buffer_vwire a metal3 20.0 $low $high 0.3
+    vco_buffer_hwire a metal3 $high 19.85 20.7 0.3
+    vco_buffer_via2 a 19.3 $high
+    vco_buffer_hwire a metal2 $high 19.3 20.7
+    vco_buffer_vwire a metal2 20.7 $low $high
+    vco_buffer_via2 a 20.7 $low
 }
 
 # the tile
@@ -213,23 +230,26 @@ proc vco_buffer_draw {} {
         vco_paint mcon [expr {$x - 0.085}] 13.915 [expr {$x + 0.085}] 14.085
     }
 
-    # nbuf rail, metal3 over the NMOS gate contacts
-    vco_paint metal3 0 5.4 40 6.0
+    # nbuf rail, metal3 over the NMOS row, 1.45 um below the nearest crossing track
+    vco_paint metal3 0 4.0 40 4.6
 
-    # tail, gate bar up to nbuf
+    # tail, gate bar down to nbuf
     vco_place vco_buffer_tail Mt 20.0 3.655
     foreach x {19.21 20.79} {
         vco_buffer_vwire a metal1 $x 0.9 1.5 0.23
     }
     vco_paint metal1 19.375 5.66 20.625 5.89
     vco_buffer_via1 a 20.0 5.805
-    vco_buffer_via2 a 20.0 5.805
+    vco_buffer_vwire a metal2 20.0 4.3 5.805
+    vco_buffer_via2 a 20.0 4.3
     vco_buffer_via1 a 20.0 2.08
     vco_buffer_hwire a metal2 2.08 16.22 23.78
 
-    # halves and their crossing tracks
-    vco_buffer_half a 6.5 7.8 7.15 8.45
-    vco_buffer_half b 7.15 8.45 6.5 7.8
+    # halves, crossing tracks and their swaps
+    vco_buffer_half a 6.2 6.95 7.6 8.45
+    vco_buffer_half b 6.2 6.95 7.6 8.45
+    vco_buffer_swap 6.2 6.95
+    vco_buffer_swap 7.6 8.45
 
     # pins
     vco_pin vco_buffer inp metal3 15.7 0 16.3 0.6
@@ -241,6 +261,6 @@ proc vco_buffer_draw {} {
         vco_buffer_via2 a 0.4 $y
         vco_pin vco_buffer $net metal3 0 [expr {$y - 0.4}] 0.8 [expr {$y + 0.4}]
     }
-    vco_pin vco_buffer nbuf metal3 0 5.4 0.8 6.0
+    vco_pin vco_buffer nbuf metal3 0 4.0 0.8 4.6
     save vco_buffer
 }
