@@ -256,10 +256,11 @@ proc vco_buffer_draw {} {
     vco_pin vco_buffer inn metal3 23.7 0 24.3 0.6
     vco_pin vco_buffer ckp metal3 1.98 [expr {$h - 0.6}] 2.58 $h
     vco_pin vco_buffer ckn metal3 37.42 [expr {$h - 0.6}] 38.02 $h
-    foreach {net y} {vss 0.7 vdd 14.0} {
+    foreach {net y1 y2} {vss 0.3 1.1 vdd 13.6 14.4} {
+        set y [expr {($y1 + $y2) / 2.0}]
         vco_buffer_via1 a 0.4 $y
         vco_buffer_via2 a 0.4 $y
-        vco_pin vco_buffer $net metal3 0 [expr {$y - 0.4}] 0.8 [expr {$y + 0.4}]
+        vco_pin vco_buffer $net metal3 0 $y1 0.8 $y2
     }
     vco_pin vco_buffer nbuf metal3 0 4.0 0.8 4.6
     save vco_buffer
