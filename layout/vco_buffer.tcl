@@ -11,19 +11,19 @@ set vco_buffer_nmos_via 5.29
 set vco_buffer_pmos_via 9.62
 set vco_buffer_height 14.9
 
-# side a's x on either side
+# side a to either side
 proc vco_buffer_x {side x} {
     if {$side eq "a"} { return $x }
     return [expr {40.0 - $x}]
 }
 
 proc vco_buffer_paint {side layer x1 y1 x2 y2} {
-    set xa [vco_buffer_x $side $x1]
-    set xb [vco_buffer_x $side $x2]
-    vco_paint $layer [expr {min($xa, $xb)}] $y1 [expr {max($xa, $xb)}] $y2
+    set from [vco_buffer_x $side $x1]
+    set to [vco_buffer_x $side $x2]
+    vco_paint $layer [expr {min($from, $to)}] $y1 [expr {max($from, $to)}] $y2
 }
 
-# via1, with metal1 and metal2 squares wide enough for either direction
+# via1 with square enclosures
 proc vco_buffer_via1 {side x y} {
     vco_buffer_paint $side metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     vco_buffer_paint $side metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
@@ -36,18 +36,18 @@ proc vco_buffer_via2 {side x y} {
     vco_buffer_paint $side via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-# vertical and horizontal wires of a given width, centred on their line
-proc vco_buffer_vwire {side layer x y1 y2 {width 0.26}} {
-    set h [expr {$width / 2.0}]
-    vco_buffer_paint $side $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+# wires centred on a line
+proc vco_buffer_vertical {side layer x y1 y2 {width 0.26}} {
+    set half [expr {$width / 2.0}]
+    vco_buffer_paint $side $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
-proc vco_buffer_hwire {side layer y x1 x2 {width 0.26}} {
-    set h [expr {$width / 2.0}]
-    vco_buffer_paint $side $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+proc vco_buffer_horizontal {side layer y x1 x2 {width 0.26}} {
+    set half [expr {$width / 2.0}]
+    vco_buffer_paint $side $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
 
-# a finger's cell name, e.g. vco_buffer_n0p42
+# finger cell name
 proc vco_buffer_cell {type w} {
     return vco_buffer_$type[string map {. p} $w]
 }
@@ -67,7 +67,8 @@ proc vco_buffer_devices {} {
     vco_dev vco_buffer_tail sky130_fd_pr__nfet_01v8 {w 4 l 0.5 nf 2 guard 0 botc 0}
 }
 
-# NMOS finger, diffusion top on the row line, source strip down to the vss rail
+# NMOS finger, source to vss
+# Its diffusion top is on the row line.
 # Strips are 0.22 either side of the gate; drain is the strip on side "drain" (-1 left, +1 right).
 # The generator's finger without a bottom contact sits 0.155 below its origin.
 proc vco_buffer_nmos {side inst x w drain} {
@@ -75,110 +76,112 @@ proc vco_buffer_nmos {side inst x w drain} {
     vco_place [vco_buffer_cell n $w] $side$inst [vco_buffer_x $side $x] [expr {$top - $w / 2.0 + 0.155}] \
         [expr {$side eq "a" ? "" : "h"}]
     set source [expr {$x - 0.22 * $drain}]
-    vco_buffer_vwire $side metal1 $source 0.9 [expr {$top - $w}] 0.23
+    vco_buffer_vertical $side metal1 $source 0.9 [expr {$top - $w}] 0.23
     vco_buffer_via1 $side [expr {$x + 0.22 * $drain}] $::vco_buffer_nmos_via
 }
 
-# PMOS finger, diffusion bottom on the row line, source strip up to the vdd rail
+# PMOS finger, source to vdd
+# Its diffusion bottom is on the row line.
 # The generator's finger without a top contact sits 0.18 above its origin.
 proc vco_buffer_pmos {side inst x w drain} {
     set bottom $::vco_buffer_pmos_bottom
     vco_place [vco_buffer_cell p $w] $side$inst [vco_buffer_x $side $x] [expr {$bottom + $w / 2.0 - 0.18}] \
         [expr {$side eq "a" ? "" : "h"}]
     set source [expr {$x - 0.22 * $drain}]
-    vco_buffer_vwire $side metal1 $source [expr {$bottom + $w}] 13.8 0.23
+    vco_buffer_vertical $side metal1 $source [expr {$bottom + $w}] 13.8 0.23
     vco_buffer_via1 $side [expr {$x + 0.22 * $drain}] $::vco_buffer_pmos_via
 }
 
-# gate line from the NMOS gate contact up to the PMOS one
+# shared gate line
 proc vco_buffer_gate {side x} {
-    vco_buffer_vwire $side metal1 $x 5.66 8.995 0.29
+    vco_buffer_vertical $side metal1 $x 5.66 8.995 0.29
 }
 
-# metal1 tab off a gate line, ending in a via1 at (x, y)
+# gate tab to via1
 proc vco_buffer_tab {side gate x y} {
-    vco_buffer_hwire $side metal1 $y $gate $x 0.32
+    vco_buffer_horizontal $side metal1 $y $gate $x 0.32
     vco_buffer_via1 $side $x $y
 }
 
 # one half
 # Tracks on metal3: ix and iy reach the cross-couple pair at the centre, bna and bnb the far
-# pull-down. A half's own net leaves on the lower track of a pair and the far side's arrives on the upper; the
-# two swap tracks at x = 20, so each net has the same neighbours as its mirror image.
+# pull-down. A half's own net leaves on the lower track of a pair and the far side's arrives on
+# the upper; the two swap tracks at x = 20, so each net has the same neighbours as its mirror.
 proc vco_buffer_half {side out_inverter in_inverter out_mirror in_mirror} {
-    set nv $::vco_buffer_nmos_via
-    set pv $::vco_buffer_pmos_via
+    set nmos_via $::vco_buffer_nmos_via
+    set pmos_via $::vco_buffer_pmos_via
 
     # output inverter, ckp
     vco_buffer_nmos $side Mi2n 2.5 2 -1
     vco_buffer_pmos $side Mi2p 2.5 4 -1
     vco_buffer_gate $side 2.5
-    vco_buffer_vwire $side metal2 2.28 $nv $pv
-    vco_buffer_via2 $side 2.28 $pv
-    vco_buffer_vwire $side metal3 2.28 $pv 14.3 0.3
+    vco_buffer_vertical $side metal2 2.28 $nmos_via $pmos_via
+    vco_buffer_via2 $side 2.28 $pmos_via
+    vco_buffer_vertical $side metal3 2.28 $pmos_via 14.3 0.3
 
     # first inverter
     vco_buffer_nmos $side Mi1n 4.0 1.2 -1
     vco_buffer_pmos $side Mi1p 4.0 1.2 -1
     vco_buffer_gate $side 4.0
-    vco_buffer_vwire $side metal2 3.78 $nv $pv
+    vco_buffer_vertical $side metal2 3.78 $nmos_via $pmos_via
 
     # ix to the second inverter's gate and toward the centre
     vco_buffer_tab $side 2.5 3.1 $out_inverter
     vco_buffer_via2 $side 3.1 $out_inverter
-    vco_buffer_hwire $side metal2 $out_inverter 3.1 3.78
-    vco_buffer_hwire $side metal3 $out_inverter 3.1 19.3 0.3
+    vco_buffer_horizontal $side metal2 $out_inverter 3.1 3.78
+    vco_buffer_horizontal $side metal3 $out_inverter 3.1 19.3 0.3
 
     # bx to the first inverter's gate
     vco_buffer_tab $side 4.0 4.6 $out_inverter
-    vco_buffer_hwire $side metal2 $out_inverter 4.6 10.22
+    vco_buffer_horizontal $side metal2 $out_inverter 4.6 10.22
 
-    # cross couple, weak, by the centre so that ix and iy run side by side only there
+    # cross couple at the centre
+    # Here ix and iy run side by side for only 4 um.
     vco_buffer_nmos $side Mxn 17.5 0.42 -1
     vco_buffer_pmos $side Mxp 17.5 0.84 -1
     vco_buffer_gate $side 17.5
-    vco_buffer_vwire $side metal2 17.28 $nv $pv
+    vco_buffer_vertical $side metal2 17.28 $nmos_via $pmos_via
     vco_buffer_via2 $side 17.28 $out_inverter
     vco_buffer_tab $side 17.5 18.1 $in_inverter
     vco_buffer_via2 $side 18.1 $in_inverter
-    vco_buffer_hwire $side metal3 $in_inverter 18.1 19.3 0.3
+    vco_buffer_horizontal $side metal3 $in_inverter 18.1 19.3 0.3
 
     # pull up, four fingers of the bda mirror
     foreach x {8.5 9.5 10.5 11.5} n {1 2 3 4} {
         vco_buffer_pmos $side Mpu$n $x 4 1
     }
-    vco_buffer_hwire $side metal2 $pv 8.72 11.72
+    vco_buffer_horizontal $side metal2 $pmos_via 8.72 11.72
 
     # pull down, gate from the far side's bnb
     vco_buffer_nmos $side Mnp 10.0 4 1
-    vco_buffer_vwire $side metal2 10.22 $nv $pv
-    vco_buffer_vwire $side metal1 10.0 5.66 [expr {$in_mirror + 0.16}] 0.29
+    vco_buffer_vertical $side metal2 10.22 $nmos_via $pmos_via
+    vco_buffer_vertical $side metal1 10.0 5.66 [expr {$in_mirror + 0.16}] 0.29
     vco_buffer_tab $side 10.0 9.4 $in_mirror
     vco_buffer_via2 $side 9.4 $in_mirror
-    vco_buffer_hwire $side metal3 $in_mirror 9.4 19.3 0.3
+    vco_buffer_horizontal $side metal3 $in_mirror 9.4 19.3 0.3
 
     # bna mirror, two fingers, and its diode
     foreach x {12.5 13.5} n {1 2} {
         vco_buffer_pmos $side Mpn$n $x 4 1
     }
-    vco_buffer_hwire $side metal2 $pv 12.72 13.72
+    vco_buffer_horizontal $side metal2 $pmos_via 12.72 13.72
     vco_buffer_nmos $side Mnd 12.7 2 1
-    vco_buffer_vwire $side metal1 12.92 $::vco_buffer_nmos_top 5.89 0.23
-    vco_buffer_vwire $side metal2 12.92 $nv $pv
+    vco_buffer_vertical $side metal1 12.92 $::vco_buffer_nmos_top 5.89 0.23
+    vco_buffer_vertical $side metal2 12.92 $nmos_via $pmos_via
     vco_buffer_via2 $side 12.92 $out_mirror
-    vco_buffer_hwire $side metal3 $out_mirror 12.92 19.3 0.3
+    vco_buffer_horizontal $side metal3 $out_mirror 12.92 19.3 0.3
 
     # bda diode, two fingers
     foreach x {14.5 15.5} n {1 2} {
         vco_buffer_pmos $side Mpd$n $x 4 1
     }
-    vco_buffer_hwire $side metal2 $pv 14.72 15.78
+    vco_buffer_horizontal $side metal2 $pmos_via 14.72 15.78
     foreach x {14.72 15.72} {
-        vco_buffer_vwire $side metal1 $x 8.9 $::vco_buffer_pmos_bottom 0.23
+        vco_buffer_vertical $side metal1 $x 8.9 $::vco_buffer_pmos_bottom 0.23
     }
 
     # gates of all eight mirror fingers
-    vco_buffer_hwire $side metal1 8.88 8.355 15.835 0.23
+    vco_buffer_horizontal $side metal1 8.88 8.355 15.835 0.23
 
     # input device, gate contact toward its pin
     # Its diffusion sits 0.155 above the origin; the via stack is offset down to clear the strips.
@@ -186,9 +189,9 @@ proc vco_buffer_half {side out_inverter in_inverter out_mirror in_mirror} {
     vco_buffer_paint $side metal1 15.84 1.41 16.16 1.69
     vco_buffer_via1 $side 16.0 1.54
     vco_buffer_via2 $side 16.0 1.54
-    vco_buffer_vwire $side metal3 16.0 0.6 1.705 0.3
+    vco_buffer_vertical $side metal3 16.0 0.6 1.705 0.3
     vco_buffer_via1 $side 15.78 2.62
-    vco_buffer_vwire $side metal2 15.78 2.62 $pv
+    vco_buffer_vertical $side metal2 15.78 2.62 $pmos_via
     vco_buffer_via1 $side 16.22 2.08
 }
 
@@ -196,12 +199,12 @@ proc vco_buffer_half {side out_inverter in_inverter out_mirror in_mirror} {
 # Side a's lower track climbs to the upper on metal3; side a's upper track drops to metal2 and
 # passes under it to the lower.
 proc vco_buffer_swap {low high} {
-    vco_buffer_hwire a metal3 $low 19.3 20.15 0.3
-    vco_buffer_vwire a metal3 20.0 $low $high 0.3
-    vco_buffer_hwire a metal3 $high 19.85 20.7 0.3
+    vco_buffer_horizontal a metal3 $low 19.3 20.15 0.3
+    vco_buffer_vertical a metal3 20.0 $low $high 0.3
+    vco_buffer_horizontal a metal3 $high 19.85 20.7 0.3
     vco_buffer_via2 a 19.3 $high
-    vco_buffer_hwire a metal2 $high 19.3 20.7
-    vco_buffer_vwire a metal2 20.7 $low $high
+    vco_buffer_horizontal a metal2 $high 19.3 20.7
+    vco_buffer_vertical a metal2 20.7 $low $high
     vco_buffer_via2 a 20.7 $low
 }
 
@@ -209,7 +212,7 @@ proc vco_buffer_swap {low high} {
 proc vco_buffer_draw {} {
     vco_buffer_devices
     load vco_buffer
-    set h $::vco_buffer_height
+    set height $::vco_buffer_height
 
     # vss rail on a substrate tap
     vco_paint metal1 0 0.3 40 1.1
@@ -218,7 +221,7 @@ proc vco_buffer_draw {} {
     # n-well and vdd rail on its tap
     vco_paint nwell 0 8.6 40 14.6
     vco_paint metal1 0 13.6 40 14.4
-    # the tap stops short of the tile edge, inside the well's 0.18 um overlap
+    # The n-tap stops 0.18 um short of the tile edges, inside the well's overlap.
     vco_paint nsubdiff 0.18 13.75 39.82 14.25
     vco_paint locali 0 13.7 40 14.3
     # tap contacts at a 1 um pitch, so abutting tiles keep it
@@ -230,20 +233,21 @@ proc vco_buffer_draw {} {
         vco_paint mcon [expr {$x - 0.085}] 13.915 [expr {$x + 0.085}] 14.085
     }
 
-    # nbuf rail, metal3 over the NMOS row, 1.45 um below the nearest crossing track
+    # nbuf rail over NMOS
+    # It keeps 1.45 um from the nearest crossing track, which would couple ix and iy into the bias.
     vco_paint metal3 0 4.0 40 4.6
 
     # tail, gate bar down to nbuf
     vco_place vco_buffer_tail Mt 20.0 3.655
     foreach x {19.21 20.79} {
-        vco_buffer_vwire a metal1 $x 0.9 1.5 0.23
+        vco_buffer_vertical a metal1 $x 0.9 1.5 0.23
     }
     vco_paint metal1 19.375 5.66 20.625 5.89
     vco_buffer_via1 a 20.0 5.805
-    vco_buffer_vwire a metal2 20.0 4.3 5.805
+    vco_buffer_vertical a metal2 20.0 4.3 5.805
     vco_buffer_via2 a 20.0 4.3
     vco_buffer_via1 a 20.0 2.08
-    vco_buffer_hwire a metal2 2.08 16.22 23.78
+    vco_buffer_horizontal a metal2 2.08 16.22 23.78
 
     # halves, crossing tracks and their swaps
     vco_buffer_half a 6.2 6.95 7.6 8.45
@@ -254,8 +258,8 @@ proc vco_buffer_draw {} {
     # pins
     vco_pin vco_buffer inp metal3 15.7 0 16.3 0.6
     vco_pin vco_buffer inn metal3 23.7 0 24.3 0.6
-    vco_pin vco_buffer ckp metal3 1.98 [expr {$h - 0.6}] 2.58 $h
-    vco_pin vco_buffer ckn metal3 37.42 [expr {$h - 0.6}] 38.02 $h
+    vco_pin vco_buffer ckp metal3 1.98 [expr {$height - 0.6}] 2.58 $height
+    vco_pin vco_buffer ckn metal3 37.42 [expr {$height - 0.6}] 38.02 $height
     foreach {net y1 y2} {vss 0.3 1.1 vdd 13.6 14.4} {
         set y [expr {($y1 + $y2) / 2.0}]
         vco_buffer_via1 a 0.4 $y
