@@ -112,28 +112,28 @@ proc vco_buffer_half {side out_inverter in_inverter out_mirror in_mirror} {
     set pmos_via $::vco_buffer_pmos_via
 
     # output inverter, ckp
-    vco_buffer_nmos $side Mi2n 2.5 2 -1
-    vco_buffer_pmos $side Mi2p 2.5 4 -1
-    vco_buffer_gate $side 2.5
-    vco_buffer_vertical $side metal2 2.28 $nmos_via $pmos_via
-    vco_buffer_via2 $side 2.28 $pmos_via
-    vco_buffer_vertical $side metal3 2.28 $pmos_via 14.3 0.3
+    vco_buffer_nmos $side Mi2n 5.5 2 -1
+    vco_buffer_pmos $side Mi2p 5.5 4 -1
+    vco_buffer_gate $side 5.5
+    vco_buffer_vertical $side metal2 5.28 $nmos_via $pmos_via
+    vco_buffer_via2 $side 5.28 $pmos_via
+    vco_buffer_vertical $side metal3 5.28 $pmos_via 14.3 0.3
 
     # first inverter
-    vco_buffer_nmos $side Mi1n 4.0 1.2 -1
-    vco_buffer_pmos $side Mi1p 4.0 1.2 -1
-    vco_buffer_gate $side 4.0
-    vco_buffer_vertical $side metal2 3.78 $nmos_via $pmos_via
+    vco_buffer_nmos $side Mi1n 7.0 1.2 -1
+    vco_buffer_pmos $side Mi1p 7.0 1.2 -1
+    vco_buffer_gate $side 7.0
+    vco_buffer_vertical $side metal2 6.78 $nmos_via $pmos_via
 
     # ix to the second inverter's gate and toward the centre
-    vco_buffer_tab $side 2.5 3.1 $out_inverter
-    vco_buffer_via2 $side 3.1 $out_inverter
-    vco_buffer_horizontal $side metal2 $out_inverter 3.1 3.78
-    vco_buffer_horizontal $side metal3 $out_inverter 3.1 19.3 0.3
+    vco_buffer_tab $side 5.5 6.1 $out_inverter
+    vco_buffer_via2 $side 6.1 $out_inverter
+    vco_buffer_horizontal $side metal2 $out_inverter 6.1 6.78
+    vco_buffer_horizontal $side metal3 $out_inverter 6.1 19.3 0.3
 
     # bx to the first inverter's gate
-    vco_buffer_tab $side 4.0 4.6 $out_inverter
-    vco_buffer_horizontal $side metal2 $out_inverter 4.6 10.22
+    vco_buffer_tab $side 7.0 7.6 $out_inverter
+    vco_buffer_horizontal $side metal2 $out_inverter 7.6 9.22
 
     # cross couple at the centre
     # Here ix and iy run side by side for only 4 um.
@@ -147,41 +147,42 @@ proc vco_buffer_half {side out_inverter in_inverter out_mirror in_mirror} {
     vco_buffer_horizontal $side metal3 $in_inverter 18.1 19.3 0.3
 
     # pull up, four fingers of the bda mirror
-    foreach x {8.5 9.5 10.5 11.5} n {1 2 3 4} {
-        vco_buffer_pmos $side Mpu$n $x 4 1
+    # Fingers in pairs with their drains facing, so a drain strip has vdd on one side only.
+    foreach x {8.5 9.5 10.5 11.5} n {1 2 3 4} drain {1 -1 1 -1} {
+        vco_buffer_pmos $side Mpu$n $x 4 $drain
     }
-    vco_buffer_horizontal $side metal2 $pmos_via 8.72 11.72
+    vco_buffer_horizontal $side metal2 $pmos_via 8.72 11.28
 
     # pull down, gate from the far side's bnb
-    vco_buffer_nmos $side Mnp 10.0 4 1
-    vco_buffer_vertical $side metal2 10.22 $nmos_via $pmos_via
-    vco_buffer_vertical $side metal1 10.0 5.66 [expr {$in_mirror + 0.16}] 0.29
-    vco_buffer_tab $side 10.0 9.4 $in_mirror
-    vco_buffer_via2 $side 9.4 $in_mirror
-    vco_buffer_horizontal $side metal3 $in_mirror 9.4 19.3 0.3
+    vco_buffer_nmos $side Mnp 9.0 4 1
+    vco_buffer_vertical $side metal2 9.22 $nmos_via $pmos_via
+    vco_buffer_vertical $side metal1 9.0 5.66 [expr {$in_mirror + 0.16}] 0.29
+    vco_buffer_tab $side 9.0 8.4 $in_mirror
+    vco_buffer_via2 $side 8.4 $in_mirror
+    vco_buffer_horizontal $side metal3 $in_mirror 8.4 19.3 0.3
 
     # bna mirror, two fingers, and its diode
-    foreach x {12.5 13.5} n {1 2} {
-        vco_buffer_pmos $side Mpn$n $x 4 1
+    foreach x {12.5 13.5} n {1 2} drain {1 -1} {
+        vco_buffer_pmos $side Mpn$n $x 4 $drain
     }
-    vco_buffer_horizontal $side metal2 $pmos_via 12.72 13.72
-    vco_buffer_nmos $side Mnd 12.7 2 1
-    vco_buffer_vertical $side metal1 12.92 $::vco_buffer_nmos_top 5.89 0.23
-    vco_buffer_vertical $side metal2 12.92 $nmos_via $pmos_via
-    vco_buffer_via2 $side 12.92 $out_mirror
-    vco_buffer_horizontal $side metal3 $out_mirror 12.92 19.3 0.3
+    vco_buffer_horizontal $side metal2 $pmos_via 12.72 13.28
+    vco_buffer_nmos $side Mnd 12.78 2 1
+    vco_buffer_vertical $side metal1 13.0 $::vco_buffer_nmos_top 5.89 0.23
+    vco_buffer_vertical $side metal2 13.0 $nmos_via $pmos_via
+    vco_buffer_via2 $side 13.0 $out_mirror
+    vco_buffer_horizontal $side metal3 $out_mirror 13.0 19.3 0.3
 
     # bda diode, two fingers
-    foreach x {14.5 15.5} n {1 2} {
-        vco_buffer_pmos $side Mpd$n $x 4 1
+    foreach x {14.5 15.5} n {1 2} drain {1 -1} {
+        vco_buffer_pmos $side Mpd$n $x 4 $drain
     }
     vco_buffer_horizontal $side metal2 $pmos_via 14.72 15.78
-    foreach x {14.72 15.72} {
+    foreach x {14.72 15.28} {
         vco_buffer_vertical $side metal1 $x 8.9 $::vco_buffer_pmos_bottom 0.23
     }
 
     # gates of all eight mirror fingers
-    vco_buffer_horizontal $side metal1 8.88 8.355 15.835 0.23
+    vco_buffer_horizontal $side metal1 8.88 8.355 15.645 0.23
 
     # input device, gate contact toward its pin
     # Its diffusion sits 0.155 above the origin; the via stack is offset down to clear the strips.
@@ -258,8 +259,8 @@ proc vco_buffer_draw {} {
     # pins
     vco_pin vco_buffer inp metal3 15.7 0 16.3 0.6
     vco_pin vco_buffer inn metal3 23.7 0 24.3 0.6
-    vco_pin vco_buffer ckp metal3 1.98 [expr {$height - 0.6}] 2.58 $height
-    vco_pin vco_buffer ckn metal3 37.42 [expr {$height - 0.6}] 38.02 $height
+    vco_pin vco_buffer ckp metal3 4.98 [expr {$height - 0.6}] 5.58 $height
+    vco_pin vco_buffer ckn metal3 34.42 [expr {$height - 0.6}] 35.02 $height
     foreach {net y1 y2} {vss 0.3 1.1 vdd 13.6 14.4} {
         set y [expr {($y1 + $y2) / 2.0}]
         vco_buffer_via1 a 0.4 $y
