@@ -215,6 +215,12 @@ proc vco_buffer_draw {} {
     load vco_buffer
     set height $::vco_buffer_height
 
+    # an empty cell, even if a saved one was loaded
+    vco_box -1 -1 41 [expr {$height + 1}]
+    select area
+    delete
+    select clear
+
     # vss rail on a substrate tap
     vco_paint metal1 0 0.3 40 1.1
     vco_paint psubdiff 0 0.45 40 0.95
