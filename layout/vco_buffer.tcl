@@ -222,13 +222,15 @@ proc vco_buffer_draw {} {
     select clear
 
     # vss rail on a substrate tap
+    # Both taps stop short of the tile edges, so that the p-tap's implant stays inside the tile
+    # and the n-tap inside the well's 0.18 um overlap; rails, li and well run edge to edge.
     vco_paint metal1 0 0.3 40 1.1
-    vco_paint psubdiff 0 0.45 40 0.95
+    vco_paint psubdiff 0.27 0.45 39.73 0.95
     vco_paint locali 0 0.4 40 1.0
+
     # n-well and vdd rail on its tap
     vco_paint nwell 0 8.6 40 14.6
     vco_paint metal1 0 13.6 40 14.4
-    # The n-tap stops 0.18 um short of the tile edges, inside the well's overlap.
     vco_paint nsubdiff 0.18 13.75 39.82 14.25
     vco_paint locali 0 13.7 40 14.3
     # tap contacts at a 1 um pitch, so abutting tiles keep it
