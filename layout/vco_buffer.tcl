@@ -1,10 +1,10 @@
 # Grulock VCO layout, differential-to-CMOS buffer tile (Magic, sky130A)
 
-# The tile is 40 um wide and mirrored about x = 20: side a (x < 20) holds the bda, bna, bx, ix and
-# ckp half, side b the bdb, bnb, by, iy and ckn half. Coordinates below are side a's, in microns.
-# Rows from the bottom: vss rail, NMOS, a channel of metal3 tracks, PMOS, vdd rail.
+# Coordinates are side a's, in microns. The tile is mirrored about x = 20: side a (x < 20) holds
+# bda, bna, bx, ix and ckp, side b bdb, bnb, by, iy and ckn.
 
 # rows
+# From the bottom: vss rail, NMOS, a channel of metal3 tracks, PMOS, vdd rail.
 set vco_buffer_nmos_top 5.5
 set vco_buffer_pmos_bottom 9.2
 set vco_buffer_nmos_via 5.29
@@ -136,7 +136,7 @@ proc vco_buffer_half {side out_inverter in_inverter out_mirror in_mirror} {
     vco_buffer_horizontal $side metal2 $out_inverter 7.6 9.22
 
     # cross couple at the centre
-    # Here ix and iy run side by side for only 4 um.
+    # So ix and iy run side by side for only 4 um.
     vco_buffer_nmos $side Mxn 17.5 0.42 -1
     vco_buffer_pmos $side Mxp 17.5 0.84 -1
     vco_buffer_gate $side 17.5
