@@ -1,0 +1,380 @@
+# Grulock VCO bias: ib mirror, vctrl path, band drives, swing reference, replica amplifier, buffer bias
+
+# via1 at (x, y); pads stretched along y, or along x for a gate contact ("h")
+proc vco_bias_via1 {x y {metal1 v} {metal2 v}} {
+    foreach {layer direction} [list metal1 $metal1 metal2 $metal2] {
+        if {$direction eq "h"} {
+            vco_paint $layer [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+        } else {
+            vco_paint $layer [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+        }
+    }
+    vco_paint via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc vco_bias_via2 {x y} {
+    vco_paint metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    vco_paint metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+    vco_paint via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc vco_bias_via3 {x y} {
+    vco_paint metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    vco_paint metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    vco_paint via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+proc vco_bias_wire2 {x y1 y2} {
+    vco_paint metal2 [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}]
+}
+
+# Channel tracks on metal3, bottom to top. Pins sit on every second track, 2.6 um apart; vss and
+# vring have a second track each so the upper row need not reach down across the lower one.
+proc vco_bias_tracks {} {
+    return {
+        vss vss 1  nota nota 0  ib ib 1  ncl ncl 0  bandg0 bandg0 1  vsw vsw 0
+        bandg1 bandg1 1  pbuf pbuf 0  bandg2 bandg2 1  nvi nvi 0  ptune ptune 1
+        vring_lower vring 0  nfast nfast 1  nom nom 0  vbp vbp 1  nz nz 0  rep rep 1
+        - - 0  vring vring 1  vss_upper vss 0  vdd vdd 1  - - 0  nbuf nbuf 1
+    }
+}
+
+proc vco_bias_track_y {track} {
+    set i 0
+    foreach {name net pin} [vco_bias_tracks] {
+        if {$name eq $track} { return [expr {12.3 + 1.3 * $i}] }
+        incr i
+    }
+    error "no track $track"
+}
+
+# metal2 from (x, y) to a track, starting with a via when the terminal is on metal1 or metal3
+proc vco_bias_link {track x y {from metal1}} {
+    set ty [vco_bias_track_y $track]
+    if {$from eq "metal1"} { vco_bias_via1 $x $y }
+    if {$from eq "metal3"} { vco_bias_via2 $x $y }
+    vco_bias_wire2 $x $y $ty
+    vco_bias_via2 $x $ty
+    lappend ::vco_bias_links [list $track $x $y $ty]
+}
+
+# tracks as far as their links reach; pins at the left edge
+proc vco_bias_draw_tracks {} {
+    foreach {name net pin} [vco_bias_tracks] {
+        if {$name eq "-"} continue
+        set xs {}
+        foreach link $::vco_bias_links {
+            if {[lindex $link 0] eq $name} { lappend xs [lindex $link 1] }
+        }
+        set y [vco_bias_track_y $name]
+        set right [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+        if {$pin} {
+            vco_paint metal3 0 [expr {$y - 0.3}] $right [expr {$y + 0.3}]
+            vco_pin vco_bias $net metal3 0 [expr {$y - 0.3}] 1.0 [expr {$y + 0.3}]
+        } else {
+            set left [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+            vco_paint metal3 $left [expr {$y - 0.2}] $right [expr {$y + 0.2}]
+        }
+    }
+}
+
+# Terminal positions of a one-finger device from the kit generator, centred at (xc, yc).
+# side is -1 for the left diffusion strip or guard bar, +1 for the right one.
+proc vco_bias_strip {xc l side} { expr {$xc + $side * ($l / 2.0 + 0.145)} }
+proc vco_bias_guard {xc l side} { expr {$xc + $side * ($l / 2.0 + 0.715)} }
+proc vco_bias_guard_reach {w type} { expr {$w / 2.0 + ($type eq "n" ? 0.76 : 0.805)} }
+proc vco_bias_gate_y {yc w type side} {
+    expr {$yc + $side * ($w / 2.0 + ($type eq "n" ? 0.16 : 0.205) + 0.115)}
+}
+proc vco_bias_gate_half {l} { expr {max($l / 2.0 - 0.02, 0.145)} }
+proc vco_bias_half_height {w type} { expr {$w / 2.0 + ($type eq "n" ? 1.05 : 1.095)} }
+
+# source strip to the guard bar, so the source is the bulk
+proc vco_bias_tie {xc yc l side} {
+    vco_paint metal1 [expr {[vco_bias_strip $xc $l $side] - 0.1}] [expr {$yc - 0.15}] \
+        [expr {[vco_bias_guard $xc $l $side] + 0.1}] [expr {$yc + 0.15}]
+}
+
+# lower gate contact to the drain strip on the given side
+proc vco_bias_diode {xc yc w l type side} {
+    set gy [vco_bias_gate_y $yc $w $type -1]
+    set xd [vco_bias_strip $xc $l $side]
+    set gh [vco_bias_gate_half $l]
+    vco_paint metal1 [expr {min($xd - 0.115, $xc - $gh)}] [expr {$gy - 0.115}] \
+        [expr {max($xd + 0.115, $xc + $gh)}] [expr {$gy + 0.115}]
+    vco_paint metal1 [expr {$xd - 0.115}] [expr {$gy}] [expr {$xd + 0.115}] [expr {$yc - $w / 2.0}]
+}
+
+# lower gate contacts of two devices joined along their contact row
+proc vco_bias_gate_bar {x1 x2 y} {
+    vco_paint metal1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
+}
+
+# a snaked high-resistance poly resistor; the generator leaves its ends on li1 only
+proc vco_bias_resistor {name l segments} {
+    vco_dev $name sky130_fd_pr__res_high_po_0p69 [list l $l nx $segments snake 1]
+    set ends {}
+    set f [open $name.mag]
+    set layer ""
+    while {[gets $f line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {$layer eq "xpolycontact" && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            lappend ends [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+        }
+    }
+    close $f
+    load $name
+    foreach end $ends {
+        lassign $end x1 y1 x2 y2
+        vco_paint viali [expr {$x1 + 0.08}] [expr {$y1 + 0.085}] [expr {$x2 - 0.08}] [expr {$y2 - 0.09}]
+        vco_paint metal1 [expr {$x1 + 0.05}] [expr {$y1 + 0.025}] [expr {$x2 - 0.05}] [expr {$y2 - 0.03}]
+    }
+    save $name
+    set ::vco_bias_ends($name) [lsort -real -index 0 $ends]
+}
+
+# band drive: two inverters on vring, devices in a row n p p n centred on y = 0
+proc vco_bias_drive_draw {} {
+    vco_dev vco_drive_nmos_right sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 guard 1 viagr 100}
+    vco_dev vco_drive_nmos_left sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 guard 1 viagl 100}
+    vco_dev vco_drive_pmos_right sky130_fd_pr__pfet_01v8 {w 0.84 l 0.15 guard 1 viagr 100}
+    vco_dev vco_drive_pmos_left sky130_fd_pr__pfet_01v8 {w 0.84 l 0.15 guard 1 viagl 100}
+    load vco_drive
+    set l 0.15
+
+    # devices, the two PMOS wells abutting
+    vco_place vco_drive_nmos_right XMdn 1.055 0
+    vco_place vco_drive_pmos_left XMdp 3.665 0
+    vco_place vco_drive_pmos_right XMgp 5.775 0
+    vco_place vco_drive_nmos_left XMgn 8.385 0
+    vco_bias_tie 1.055 0 $l 1
+    vco_bias_tie 3.665 0 $l -1
+    vco_bias_tie 5.775 0 $l 1
+    vco_bias_tie 8.385 0 $l -1
+
+    # band to the first gates, under the devices
+    foreach {x gy} [list 1.055 [vco_bias_gate_y 0 0.42 n -1] 3.665 [vco_bias_gate_y 0 0.84 p -1]] {
+        vco_paint metal1 [expr {$x - 0.145}] -1.9 [expr {$x + 0.145}] $gy
+    }
+    vco_bias_gate_bar 0.91 3.81 -1.78
+    vco_bias_via1 2.36 -1.78 h v
+    vco_bias_wire2 2.36 -1.78 -2.4
+
+    # bandn to the second gates, over the devices
+    foreach {x gy} [list 5.775 [vco_bias_gate_y 0 0.84 p 1] 8.385 [vco_bias_gate_y 0 0.42 n 1]] {
+        vco_paint metal1 [expr {$x - 0.145}] $gy [expr {$x + 0.145}] 1.9
+    }
+    vco_bias_gate_bar 5.63 8.53 1.78
+    vco_bias_via1 7.0 1.78 h v
+    foreach {x y} {0.835 0 3.885 0 7.0 1.78} {
+        if {$y == 0} { vco_bias_via1 $x $y }
+        vco_bias_wire2 $x $y 2.6
+        vco_bias_via2 $x 2.6
+    }
+    vco_paint metal3 0.665 2.45 7.17 2.75
+
+    # vss, vring and bandg up to the top edge
+    foreach {x y} {1.845 0.81 7.595 0.81 2.875 1.065 6.565 1.065 5.555 0 8.605 0} {
+        vco_bias_via1 $x $y
+        vco_bias_wire2 $x $y 3.2
+    }
+    save vco_drive
+}
+
+proc vco_bias_devices {} {
+    # ib mirror: XMot, XMib, XMcl, XMsw, XMbs as 24 fingers of 8 um sharing gate and source
+    vco_dev vco_bias_mirror sky130_fd_pr__nfet_01v8 {w 8 l 2 nf 24 guard 1 topc 0 viagl 100 viagr 100}
+    vco_dev vco_bias_vctrl_input sky130_fd_pr__nfet_01v8_lvt {w 8 l 0.5 guard 1 viagr 100}
+    vco_dev vco_bias_fast_diode sky130_fd_pr__nfet_01v8 {w 4 l 0.25 guard 1 viagr 100}
+    vco_dev vco_bias_tune_diode sky130_fd_pr__pfet_01v8 {w 8 l 0.25 guard 1 viagl 100}
+    vco_dev vco_bias_tune_copy sky130_fd_pr__pfet_01v8 {w 8 l 0.25 guard 1 viagr 100}
+    vco_dev vco_bias_amp_diode sky130_fd_pr__pfet_01v8 {w 2 l 0.35 guard 1 viagl 100}
+    vco_dev vco_bias_amp_load sky130_fd_pr__pfet_01v8 {w 2 l 0.35 guard 1 viagr 100}
+    vco_dev vco_bias_amp_input sky130_fd_pr__nfet_01v8 {w 2 l 0.5 guard 1 viagr 100}
+    vco_dev vco_bias_buffer_diode sky130_fd_pr__pfet_01v8 {w 4 l 0.5 guard 1 viagl 100}
+    # XMbq as one 8 um finger, so its gate meets XMbp's along one contact row
+    vco_dev vco_bias_buffer_load sky130_fd_pr__pfet_01v8 {w 8 l 0.5 guard 1 viagr 100}
+
+    # resistors in 0.69 um high-po; XRsw is 0.69 x 62 for the 29 kohm of 1 x 85
+    vco_bias_resistor vco_bias_kvco_resistor 27.5 2
+    vco_bias_resistor vco_bias_zero_resistor 25 4
+    vco_bias_resistor vco_bias_swing_resistor 31 2
+
+    vco_dev vco_bias_pole_cap sky130_fd_pr__cap_mim_m3_1 {w 20 l 20}
+    vco_dev vco_bias_zero_cap sky130_fd_pr__cap_mim_m3_1 {w 2.2 l 2.2}
+    vco_bias_drive_draw
+}
+
+# lower row: the mirror, XMvi and the three drives, gates fed from the bottom pins
+proc vco_bias_lower_row {} {
+    set ya 6.2
+
+    # mirror, one diffusion strip a 2.29 um finger pitch
+    set xa 30.0
+    vco_place vco_bias_mirror XMmirror $xa $ya
+    set nets {nota vss nota vss ib vss ib vss ib vss ncl vss ncl vss ncl vss
+              vsw vss vsw vss vsw vss pbuf vss pbuf}
+    for {set k 0} {$k <= 24} {incr k} {
+        vco_bias_link [lindex $nets $k] [expr {$xa + ($k - 12) * 2.29}] [expr {$ya + 3.84}]
+    }
+    foreach side {-1 1} { vco_bias_link vss [expr {$xa + $side * 28.05}] [expr {$ya + 4.445}] }
+    vco_bias_gate_bar [expr {$xa - 27.315}] [expr {$xa + 27.315}] [expr {$ya - 4.275}]
+    foreach k {4 6 8} {
+        set x [expr {$xa + ($k - 12) * 2.29}]
+        vco_paint metal1 [expr {$x - 0.115}] [expr {$ya - 4.3}] [expr {$x + 0.115}] [expr {$ya - 4.0}]
+    }
+    vco_bias_via1 $xa [expr {$ya - 4.275}] h v
+    vco_bias_wire2 $xa [expr {$ya - 4.275}] 0.4
+    vco_bias_via2 $xa 0.4
+    vco_pin vco_bias ib metal3 [expr {$xa - 0.4}] 0 [expr {$xa + 0.4}] 0.8
+    set ::vco_pin(vco_bias,ib_bottom) $::vco_pin(vco_bias,ib)
+
+    # XMvi: source nvi on the left, drain ptune on the right, gate from the vctrl pin
+    set xv 60.05
+    vco_place vco_bias_vctrl_input XMvi $xv $ya
+    vco_bias_link nvi [vco_bias_strip $xv 0.5 -1] [expr {$ya + 3.84}]
+    vco_bias_link ptune [vco_bias_strip $xv 0.5 1] [expr {$ya + 3.84}]
+    vco_bias_link vss [vco_bias_guard $xv 0.5 1] [expr {$ya + 4.6}]
+    set gy [vco_bias_gate_y $ya 8 n -1]
+    vco_bias_via1 $xv $gy h v
+    vco_bias_wire2 $xv $gy 0.4
+    vco_bias_via2 $xv 0.4
+    vco_pin vco_bias vctrl metal3 [expr {$xv - 0.4}] 0 [expr {$xv + 0.4}] 0.8
+
+    # drives
+    foreach band {0 1 2} {
+        set xd [expr {62.0 + 9.94 * $band}]
+        vco_place vco_drive Xdrive$band $xd $ya
+        foreach {track x} [list vss 1.845 vss 7.595 vring_lower 2.875 vring_lower 6.565 \
+                               bandg$band 5.555 bandg$band 8.605] {
+            vco_bias_link $track [expr {$xd + $x}] [expr {$ya + 3.2}] metal2
+        }
+        set xb [expr {$xd + 2.36}]
+        vco_bias_wire2 $xb [expr {$ya - 2.4}] 0.4
+        vco_bias_via2 $xb 0.4
+        vco_pin vco_bias band$band metal3 [expr {$xb - 0.4}] 0 [expr {$xb + 0.4}] 0.8
+    }
+}
+
+# a one-finger device of the upper row, bottom on yb; links its strips and guard down to tracks
+proc vco_bias_upper_device {cell inst xc yb w l type left right guard} {
+    set yc [expr {$yb + [vco_bias_half_height $w $type]}]
+    vco_place $cell $inst $xc $yc
+    set ys [expr {$yc - $w / 2.0 + 0.16}]
+    if {$left ne ""} { vco_bias_link $left [vco_bias_strip $xc $l -1] $ys }
+    if {$right ne ""} { vco_bias_link $right [vco_bias_strip $xc $l 1] $ys }
+    lassign $guard track side
+    vco_bias_link $track [vco_bias_guard $xc $l $side] [expr {$yc - [vco_bias_guard_reach $w $type] + 0.16}]
+    return $yc
+}
+
+# upper row: resistors, the two MIMs and the small devices, all linked down to the channel
+proc vco_bias_upper_row {} {
+    set yb 41.8
+
+    # resistors, both ends of each snake at its bottom
+    foreach {cell inst xc left right} {
+        vco_bias_kvco_resistor XRvi 3.0 nvi ncl
+        vco_bias_zero_resistor XRz 8.19 nvi nz
+        vco_bias_swing_resistor XRsw 13.93 vring vsw
+    } {
+        load $cell
+        select top cell
+        set half [expr {[lindex [box values] 3] / 200.0}]
+        load vco_bias
+        set yc [expr {$yb + $half}]
+        vco_place $cell $inst $xc $yc
+        foreach track [list $left $right] end $::vco_bias_ends($cell) {
+            lassign $end x1 y1 x2 y2
+            vco_bias_link $track [expr {$xc + ($x1 + $x2) / 2.0}] [expr {$yc + $y1 + 0.3}]
+        }
+    }
+
+    # XCz: bottom plate vss on a metal3 tab, top plate nz up on metal4 and down through via3
+    set xz 18.72
+    set yz 43.3
+    vco_place vco_bias_zero_cap XCz $xz $yz
+    vco_paint metal3 [expr {$xz - 3.0}] [expr {$yz - 0.4}] [expr {$xz - 2.0}] [expr {$yz + 0.4}]
+    vco_bias_link vss_upper [expr {$xz - 2.6}] $yz metal3
+    vco_paint metal4 [expr {$xz - 0.9}] [expr {$yz + 0.8}] [expr {$xz - 0.5}] [expr {$yz + 2.1}]
+    vco_bias_via3 [expr {$xz - 0.7}] [expr {$yz + 1.9}]
+    vco_paint metal3 [expr {$xz - 1.6}] [expr {$yz + 1.7}] [expr {$xz - 0.5}] [expr {$yz + 2.1}]
+    vco_bias_link nz [expr {$xz - 1.35}] [expr {$yz + 1.9}] metal3
+
+    # small devices, bottoms aligned so every lower gate contact lies on one row
+    set gy [expr {$yb + 0.775}]
+    vco_bias_upper_device vco_bias_fast_diode XMnd 22.605 $yb 4 0.25 n nfast "" {vss_upper 1}
+    set yc [expr {$yb + [vco_bias_half_height 4 n]}]
+    vco_bias_tie 22.605 $yc 0.25 1
+    vco_bias_diode 22.605 $yc 4 0.25 n -1
+
+    foreach {cell inst xc left right side} {
+        vco_bias_tune_diode XMpd 25.315 "" ptune -1
+        vco_bias_tune_copy XMpn 27.525 nfast "" 1
+    } {
+        set yc [vco_bias_upper_device $cell $inst $xc $yb 8 0.25 p $left $right [list vring $side]]
+        vco_bias_tie $xc $yc 0.25 $side
+    }
+    vco_bias_diode 25.315 $yc 8 0.25 p 1
+    vco_bias_gate_bar 25.315 27.525 $gy
+
+    foreach {cell inst xc left right side} {
+        vco_bias_amp_diode XMom 29.785 "" nom -1
+        vco_bias_amp_load XMop 32.095 vbp "" 1
+    } {
+        set yc [vco_bias_upper_device $cell $inst $xc $yb 2 0.35 p $left $right [list vring $side]]
+        vco_bias_tie $xc $yc 0.35 $side
+    }
+    vco_bias_diode 29.785 $yc 2 0.35 p 1
+    vco_bias_gate_bar 29.785 32.095 $gy
+
+    # XMoa and XMob: sources on nota, gates rep and vsw taken straight down
+    foreach {inst xc drain gate} {XMoa 35.2 nom rep XMob 37.96 vbp vsw} {
+        vco_bias_upper_device vco_bias_amp_input $inst $xc $yb 2 0.5 n $drain nota {vss_upper 1}
+        vco_bias_via1 $xc $gy h v
+        vco_bias_link $gate $xc $gy metal2
+    }
+
+    set yc [vco_bias_upper_device vco_bias_amp_input XMbn 40.72 $yb 2 0.5 n nbuf "" {vss_upper 1}]
+    vco_bias_tie 40.72 $yc 0.5 1
+    vco_bias_diode 40.72 $yc 2 0.5 n -1
+
+    # vdd well, 1.27 um or more from the vring well
+    set yc [vco_bias_upper_device vco_bias_buffer_diode XMbp 43.68 $yb 4 0.5 p "" pbuf {vdd -1}]
+    vco_bias_tie 43.68 $yc 0.5 -1
+    vco_bias_diode 43.68 $yc 4 0.5 p 1
+    set yc [vco_bias_upper_device vco_bias_buffer_load XMbq 46.14 $yb 8 0.5 p nbuf "" {vdd 1}]
+    vco_bias_tie 46.14 $yc 0.5 1
+    vco_bias_gate_bar 43.68 46.14 $gy
+
+    # XCc: bottom plate vring through a metal3 apron, top plate vbp out to the left on metal4
+    set xc 62.0
+    set yc 53.0
+    vco_place vco_bias_pole_cap XCc $xc $yc
+    vco_paint metal3 [expr {$xc - 9.0}] [expr {$yc - 11.0}] [expr {$xc + 9.0}] [expr {$yc - 10.1}]
+    foreach dx {-8 -4 0 4 8} { vco_bias_link vring [expr {$xc + $dx}] [expr {$yc - 10.6}] metal3 }
+    vco_paint metal4 [expr {$xc - 12.2}] [expr {$yc - 0.35}] [expr {$xc - 10.4}] [expr {$yc + 0.35}]
+    vco_bias_via3 [expr {$xc - 11.75}] $yc
+    vco_paint metal3 [expr {$xc - 12.2}] [expr {$yc - 1.1}] [expr {$xc - 11.3}] [expr {$yc + 0.3}]
+    vco_bias_link vbp [expr {$xc - 11.75}] [expr {$yc - 0.7}] metal3
+}
+
+proc vco_bias_draw {} {
+    set ::vco_bias_links {}
+    vco_bias_devices
+    load vco_bias
+    vco_bias_lower_row
+    vco_bias_upper_row
+
+    # the second vss and vring tracks join the pinned ones at the left edge
+    foreach {lower upper x} {vss vss_upper 0.5 vring_lower vring 1.3} {
+        set y1 [vco_bias_track_y $lower]
+        set y2 [vco_bias_track_y $upper]
+        vco_bias_via2 $x $y1
+        vco_bias_wire2 $x $y1 $y2
+        vco_bias_via2 $x $y2
+        lappend ::vco_bias_links [list $lower $x $y1 $y1] [list $upper $x $y2 $y2]
+    }
+    vco_bias_draw_tracks
+    save vco_bias
+}
