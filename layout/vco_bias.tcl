@@ -105,6 +105,14 @@ proc vco_bias_diode {xc yc w l type side} {
     vco_paint metal1 [expr {$xd - 0.115}] [expr {$gy}] [expr {$xd + 0.115}] [expr {$yc - $w / 2.0}]
 }
 
+# An unused gate contact of a one-finger device is under metal1's minimum area; widen it.
+proc vco_bias_pad_fill {xc yc w l type side} {
+    set inner [expr {$yc + $side * ($w / 2.0 + ($type eq "n" ? 0.16 : 0.205))}]
+    set gh [vco_bias_gate_half $l]
+    vco_paint metal1 [expr {$xc - $gh}] [expr {min($inner, $inner + $side * 0.3)}] \
+        [expr {$xc + $gh}] [expr {max($inner, $inner + $side * 0.3)}]
+}
+
 # lower gate contacts of two devices joined along their contact row
 proc vco_bias_gate_bar {x1 x2 y} {
     vco_paint metal1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
@@ -151,6 +159,9 @@ proc vco_bias_drive_draw {} {
     vco_bias_tie 3.665 0 $l -1
     vco_bias_tie 5.775 0 $l 1
     vco_bias_tie 8.385 0 $l -1
+    foreach {x w type side} {1.055 0.42 n 1 3.665 0.84 p 1 5.775 0.84 p -1 8.385 0.42 n -1} {
+        vco_bias_pad_fill $x 0 $w $l $type $side
+    }
 
     # band to the first gates, under the devices
     foreach {x gy} [list 1.055 [vco_bias_gate_y 0 0.42 n -1] 3.665 [vco_bias_gate_y 0 0.84 p -1]] {
@@ -183,7 +194,7 @@ proc vco_bias_drive_draw {} {
 
 proc vco_bias_devices {} {
     # ib mirror: XMot, XMib, XMcl, XMsw, XMbs as 24 fingers of 8 um sharing gate and source
-    vco_dev vco_bias_mirror sky130_fd_pr__nfet_01v8 {w 8 l 2 nf 24 guard 1 topc 0 viagl 100 viagr 100}
+    vco_dev vco_bias_mirror sky130_fd_pr__nfet_01v8 {w 8 l 2 nf 24 guard 1 viagl 100 viagr 100}
     vco_dev vco_bias_vctrl_input sky130_fd_pr__nfet_01v8_lvt {w 8 l 0.5 guard 1 viagr 100}
     vco_dev vco_bias_fast_diode sky130_fd_pr__nfet_01v8 {w 4 l 0.25 guard 1 viagr 100}
     vco_dev vco_bias_tune_diode sky130_fd_pr__pfet_01v8 {w 8 l 0.25 guard 1 viagl 100}
@@ -195,10 +206,12 @@ proc vco_bias_devices {} {
     # XMbq as one 8 um finger, so its gate meets XMbp's along one contact row
     vco_dev vco_bias_buffer_load sky130_fd_pr__pfet_01v8 {w 8 l 0.5 guard 1 viagr 100}
 
-    # resistors in 0.69 um high-po; XRsw is 0.69 x 62 for the 29 kohm of 1 x 85
-    vco_bias_resistor vco_bias_kvco_resistor 27.5 2
-    vco_bias_resistor vco_bias_zero_resistor 25 4
-    vco_bias_resistor vco_bias_swing_resistor 31 2
+    # Resistors in 0.69 um high-po, snaked; XRsw is 0.69 x 62 for the 29 kohm of 1 x 85. Magic
+    # extracts a snake as one resistor whose length counts its bends, 0.99 um for a two-segment
+    # snake and 0.57 um for a four-segment one, so the segments are that much shorter.
+    vco_bias_resistor vco_bias_kvco_resistor 27.005 2
+    vco_bias_resistor vco_bias_zero_resistor 24.8575 4
+    vco_bias_resistor vco_bias_swing_resistor 30.505 2
 
     vco_dev vco_bias_pole_cap sky130_fd_pr__cap_mim_m3_1 {w 20 l 20}
     vco_dev vco_bias_zero_cap sky130_fd_pr__cap_mim_m3_1 {w 2.2 l 2.2}
@@ -232,6 +245,7 @@ proc vco_bias_lower_row {} {
     # XMvi: source nvi on the left, drain ptune on the right, gate from the vctrl pin
     set xv 60.05
     vco_place vco_bias_vctrl_input XMvi $xv $ya
+    vco_bias_pad_fill $xv $ya 8 0.5 n 1
     vco_bias_link nvi [vco_bias_strip $xv 0.5 -1] [expr {$ya + 3.84}]
     vco_bias_link ptune [vco_bias_strip $xv 0.5 1] [expr {$ya + 3.84}]
     vco_bias_link vss [vco_bias_guard $xv 0.5 1] [expr {$ya + 4.6}]
@@ -260,6 +274,7 @@ proc vco_bias_lower_row {} {
 proc vco_bias_upper_device {cell inst xc yb w l type left right guard} {
     set yc [expr {$yb + [vco_bias_half_height $w $type]}]
     vco_place $cell $inst $xc $yc
+    vco_bias_pad_fill $xc $yc $w $l $type 1
     set ys [expr {$yc - $w / 2.0 + 0.16}]
     if {$left ne ""} { vco_bias_link $left [vco_bias_strip $xc $l -1] $ys }
     if {$right ne ""} { vco_bias_link $right [vco_bias_strip $xc $l 1] $ys }
@@ -292,14 +307,14 @@ proc vco_bias_upper_row {} {
 
     # XCz: bottom plate vss on a metal3 tab, top plate nz up on metal4 and down through via3
     set xz 18.72
-    set yz 43.3
+    set yz 44.2
     vco_place vco_bias_zero_cap XCz $xz $yz
     vco_paint metal3 [expr {$xz - 3.0}] [expr {$yz - 0.4}] [expr {$xz - 2.0}] [expr {$yz + 0.4}]
     vco_bias_link vss_upper [expr {$xz - 2.6}] $yz metal3
-    vco_paint metal4 [expr {$xz - 0.9}] [expr {$yz + 0.8}] [expr {$xz - 0.5}] [expr {$yz + 2.1}]
-    vco_bias_via3 [expr {$xz - 0.7}] [expr {$yz + 1.9}]
-    vco_paint metal3 [expr {$xz - 1.6}] [expr {$yz + 1.7}] [expr {$xz - 0.5}] [expr {$yz + 2.1}]
-    vco_bias_link nz [expr {$xz - 1.35}] [expr {$yz + 1.9}] metal3
+    vco_paint metal4 [expr {$xz - 0.9}] [expr {$yz + 0.8}] [expr {$xz - 0.5}] [expr {$yz + 3.0}]
+    vco_bias_via3 [expr {$xz - 0.7}] [expr {$yz + 2.8}]
+    vco_paint metal3 [expr {$xz - 1.6}] [expr {$yz + 2.6}] [expr {$xz - 0.5}] [expr {$yz + 3.0}]
+    vco_bias_link nz [expr {$xz - 1.35}] [expr {$yz + 2.8}] metal3
 
     # small devices, bottoms aligned so every lower gate contact lies on one row
     set gy [expr {$yb + 0.775}]
@@ -353,10 +368,10 @@ proc vco_bias_upper_row {} {
     vco_place vco_bias_pole_cap XCc $xc $yc
     vco_paint metal3 [expr {$xc - 9.0}] [expr {$yc - 11.0}] [expr {$xc + 9.0}] [expr {$yc - 10.1}]
     foreach dx {-8 -4 0 4 8} { vco_bias_link vring [expr {$xc + $dx}] [expr {$yc - 10.6}] metal3 }
-    vco_paint metal4 [expr {$xc - 12.2}] [expr {$yc - 0.35}] [expr {$xc - 10.4}] [expr {$yc + 0.35}]
-    vco_bias_via3 [expr {$xc - 11.75}] $yc
-    vco_paint metal3 [expr {$xc - 12.2}] [expr {$yc - 1.1}] [expr {$xc - 11.3}] [expr {$yc + 0.3}]
-    vco_bias_link vbp [expr {$xc - 11.75}] [expr {$yc - 0.7}] metal3
+    vco_paint metal4 [expr {$xc - 13.1}] [expr {$yc - 0.35}] [expr {$xc - 10.4}] [expr {$yc + 0.35}]
+    vco_bias_via3 [expr {$xc - 12.65}] $yc
+    vco_paint metal3 [expr {$xc - 13.1}] [expr {$yc - 1.1}] [expr {$xc - 12.2}] [expr {$yc + 0.3}]
+    vco_bias_link vbp [expr {$xc - 12.65}] [expr {$yc - 0.7}] metal3
 }
 
 proc vco_bias_draw {} {
