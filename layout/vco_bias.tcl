@@ -209,9 +209,9 @@ proc vco_bias_devices {} {
     # Resistors in 0.69 um high-po, snaked; XRsw is 0.69 x 62 for the 29 kohm of 1 x 85. Magic
     # extracts a snake as one resistor whose length counts its bends, 0.99 um for a two-segment
     # snake and 0.57 um for a four-segment one, so the segments are that much shorter.
-    vco_bias_resistor vco_bias_kvco_resistor 27.005 2
-    vco_bias_resistor vco_bias_zero_resistor 24.8575 4
-    vco_bias_resistor vco_bias_swing_resistor 30.505 2
+    vco_bias_resistor vco_bias_kvco_resistor 27.0 2
+    vco_bias_resistor vco_bias_zero_resistor 24.86 4
+    vco_bias_resistor vco_bias_swing_resistor 30.5 2
 
     vco_dev vco_bias_pole_cap sky130_fd_pr__cap_mim_m3_1 {w 20 l 20}
     vco_dev vco_bias_zero_cap sky130_fd_pr__cap_mim_m3_1 {w 2.2 l 2.2}
