@@ -118,7 +118,8 @@ proc vco_bias_gate_bar {x1 x2 y} {
     vco_paint metal1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
 }
 
-# a snaked high-resistance poly resistor; the generator leaves its ends on li1 only
+# A snaked high-resistance poly resistor. The generator leaves a snake's ends on li1 only, so
+# their positions are read back from its cell for the contacts drawn over them.
 proc vco_bias_resistor {name l segments} {
     vco_dev $name sky130_fd_pr__res_high_po_0p69 [list l $l nx $segments snake 1]
     set ends {}
@@ -131,14 +132,13 @@ proc vco_bias_resistor {name l segments} {
         }
     }
     close $f
-    load $name
-    foreach end $ends {
-        lassign $end x1 y1 x2 y2
-        vco_paint viali [expr {$x1 + 0.08}] [expr {$y1 + 0.085}] [expr {$x2 - 0.08}] [expr {$y2 - 0.09}]
-        vco_paint metal1 [expr {$x1 + 0.05}] [expr {$y1 + 0.025}] [expr {$x2 - 0.05}] [expr {$y2 - 0.03}]
-    }
-    save $name
     set ::vco_bias_ends($name) [lsort -real -index 0 $ends]
+}
+
+# li1 to metal1 over a resistor end, as the generator draws it for an unsnaked resistor
+proc vco_bias_resistor_end {x1 y1 x2 y2} {
+    vco_paint viali [expr {$x1 + 0.08}] [expr {$y1 + 0.085}] [expr {$x2 - 0.08}] [expr {$y2 - 0.09}]
+    vco_paint metal1 [expr {$x1 + 0.05}] [expr {$y1 + 0.025}] [expr {$x2 - 0.05}] [expr {$y2 - 0.03}]
 }
 
 # band drive: two inverters on vring, devices in a row n p p n centred on y = 0
@@ -301,6 +301,7 @@ proc vco_bias_upper_row {} {
         vco_place $cell $inst $xc $yc
         foreach track [list $left $right] end $::vco_bias_ends($cell) {
             lassign $end x1 y1 x2 y2
+            vco_bias_resistor_end [expr {$xc + $x1}] [expr {$yc + $y1}] [expr {$xc + $x2}] [expr {$yc + $y2}]
             vco_bias_link $track [expr {$xc + ($x1 + $x2) / 2.0}] [expr {$yc + $y1 + 0.3}]
         }
     }
