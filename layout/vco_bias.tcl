@@ -28,21 +28,22 @@ proc vco_bias_wire2 {x y1 y2} {
     vco_paint metal2 [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}]
 }
 
-# Channel tracks on metal3, bottom to top. Pins sit on every second track, 2.6 um apart; vss and
-# vring have a second track each so the upper row need not reach down across the lower one.
+# Channel tracks on metal3, bottom to top, 1 um apart. Pins sit on every second track, vss to vbp
+# in the ring row's order and at its 2 um pitch from y = 11, so the two rows' rails meet straight.
+# vss and vring have an upper track each so the upper row need not reach down across the lower.
 proc vco_bias_tracks {} {
     return {
-        vss vss 1  nota nota 0  ib ib 1  ncl ncl 0  bandg0 bandg0 1  vsw vsw 0
-        bandg1 bandg1 1  pbuf pbuf 0  bandg2 bandg2 1  nvi nvi 0  ptune ptune 1
-        vring_lower vring 0  nfast nfast 1  nom nom 0  vbp vbp 1  nz nz 0  rep rep 1
-        - - 0  vring vring 1  vss_upper vss 0  vdd vdd 1  - - 0  nbuf nbuf 1
+        vss vss 1  nota nota 0  vring vring 1  ncl ncl 0  rep rep 1  vsw vsw 0
+        bandg2 bandg2 1  pbuf pbuf 0  bandg1 bandg1 1  nvi nvi 0  bandg0 bandg0 1
+        nom nom 0  ib ib 1  nz nz 0  nfast nfast 1  - - 0  ptune ptune 1
+        vss_upper vss 0  vbp vbp 1  vring_upper vring 0  vdd vdd 1  - - 0  nbuf nbuf 1
     }
 }
 
 proc vco_bias_track_y {track} {
     set i 0
     foreach {name net pin} [vco_bias_tracks] {
-        if {$name eq $track} { return [expr {12.3 + 1.3 * $i}] }
+        if {$name eq $track} { return [expr {11.0 + $i}] }
         incr i
     }
     error "no track $track"
@@ -53,7 +54,12 @@ proc vco_bias_link {track x y {from metal1}} {
     set ty [vco_bias_track_y $track]
     if {$from eq "metal1"} { vco_bias_via1 $x $y }
     if {$from eq "metal3"} { vco_bias_via2 $x $y }
-    vco_bias_wire2 $x $y $ty
+    # a short link at the width of its pads, which would leave a notch between them
+    if {abs($ty - $y) < 0.6} {
+        vco_paint metal2 [expr {$x - 0.14}] [expr {min($y, $ty)}] [expr {$x + 0.14}] [expr {max($y, $ty)}]
+    } else {
+        vco_bias_wire2 $x $y $ty
+    }
     vco_bias_via2 $x $ty
     lappend ::vco_bias_links [list $track $x $y $ty]
 }
@@ -207,11 +213,11 @@ proc vco_bias_devices {} {
     vco_dev vco_bias_buffer_load sky130_fd_pr__pfet_01v8 {w 8 l 0.5 guard 1 viagr 100}
 
     # Resistors in 0.69 um high-po, snaked; XRsw is 0.69 x 62 for the 29 kohm of 1 x 85. Magic
-    # extracts a snake as one resistor whose length counts its bends, 0.99 um for a two-segment
-    # snake and 0.57 um for a four-segment one, so the segments are that much shorter.
-    vco_bias_resistor vco_bias_kvco_resistor 27.0 2
-    vco_bias_resistor vco_bias_zero_resistor 24.86 4
-    vco_bias_resistor vco_bias_swing_resistor 30.5 2
+    # extracts a snake as one resistor whose length counts its bends, 0.57 um for four segments
+    # and 0.15 um for six, so the segments are that much shorter.
+    vco_bias_resistor vco_bias_kvco_resistor 13.61 4
+    vco_bias_resistor vco_bias_zero_resistor 16.64 6
+    vco_bias_resistor vco_bias_swing_resistor 15.36 4
 
     vco_dev vco_bias_pole_cap sky130_fd_pr__cap_mim_m3_1 {w 20 l 20}
     vco_dev vco_bias_zero_cap sky130_fd_pr__cap_mim_m3_1 {w 2.2 l 2.2}
@@ -259,7 +265,7 @@ proc vco_bias_lower_row {} {
     foreach band {0 1 2} {
         set xd [expr {62.0 + 9.94 * $band}]
         vco_place vco_drive Xdrive$band $xd $ya
-        foreach {track x} [list vss 1.845 vss 7.595 vring_lower 2.875 vring_lower 6.565 \
+        foreach {track x} [list vss 1.845 vss 7.595 vring 2.875 vring 6.565 \
                                bandg$band 5.555 bandg$band 8.605] {
             vco_bias_link $track [expr {$xd + $x}] [expr {$ya + 3.2}] metal2
         }
@@ -285,13 +291,13 @@ proc vco_bias_upper_device {cell inst xc yb w l type left right guard} {
 
 # upper row: resistors, the two MIMs and the small devices, all linked down to the channel
 proc vco_bias_upper_row {} {
-    set yb 41.8
+    set yb 33.9
 
     # resistors, both ends of each snake at its bottom
     foreach {cell inst xc left right} {
-        vco_bias_kvco_resistor XRvi 3.0 nvi ncl
-        vco_bias_zero_resistor XRz 8.19 nvi nz
-        vco_bias_swing_resistor XRsw 13.93 vring vsw
+        vco_bias_kvco_resistor XRvi 4.3 nvi ncl
+        vco_bias_zero_resistor XRz 11.83 nvi nz
+        vco_bias_swing_resistor XRsw 19.9 vring_upper vsw
     } {
         load $cell
         select top cell
@@ -307,8 +313,8 @@ proc vco_bias_upper_row {} {
     }
 
     # XCz: bottom plate vss on a metal3 tab, top plate nz up on metal4 and down through via3
-    set xz 18.72
-    set yz 44.2
+    set xz 26.03
+    set yz 36.3
     vco_place vco_bias_zero_cap XCz $xz $yz
     vco_paint metal3 [expr {$xz - 3.0}] [expr {$yz - 0.4}] [expr {$xz - 2.0}] [expr {$yz + 0.4}]
     vco_bias_link vss_upper [expr {$xz - 2.6}] $yz metal3
@@ -319,56 +325,56 @@ proc vco_bias_upper_row {} {
 
     # small devices, bottoms aligned so every lower gate contact lies on one row
     set gy [expr {$yb + 0.775}]
-    vco_bias_upper_device vco_bias_fast_diode XMnd 22.605 $yb 4 0.25 n nfast "" {vss_upper 1}
+    vco_bias_upper_device vco_bias_fast_diode XMnd 29.915 $yb 4 0.25 n nfast "" {vss_upper 1}
     set yc [expr {$yb + [vco_bias_half_height 4 n]}]
-    vco_bias_tie 22.605 $yc 0.25 1
-    vco_bias_diode 22.605 $yc 4 0.25 n -1
+    vco_bias_tie 29.915 $yc 0.25 1
+    vco_bias_diode 29.915 $yc 4 0.25 n -1
 
     foreach {cell inst xc left right side} {
-        vco_bias_tune_diode XMpd 25.315 "" ptune -1
-        vco_bias_tune_copy XMpn 27.525 nfast "" 1
+        vco_bias_tune_diode XMpd 32.625 "" ptune -1
+        vco_bias_tune_copy XMpn 34.835 nfast "" 1
     } {
-        set yc [vco_bias_upper_device $cell $inst $xc $yb 8 0.25 p $left $right [list vring $side]]
+        set yc [vco_bias_upper_device $cell $inst $xc $yb 8 0.25 p $left $right [list vring_upper $side]]
         vco_bias_tie $xc $yc 0.25 $side
     }
-    vco_bias_diode 25.315 $yc 8 0.25 p 1
-    vco_bias_gate_bar 25.315 27.525 $gy
+    vco_bias_diode 32.625 $yc 8 0.25 p 1
+    vco_bias_gate_bar 32.625 34.835 $gy
 
     foreach {cell inst xc left right side} {
-        vco_bias_amp_diode XMom 29.785 "" nom -1
-        vco_bias_amp_load XMop 32.095 vbp "" 1
+        vco_bias_amp_diode XMom 37.095 "" nom -1
+        vco_bias_amp_load XMop 39.405 vbp "" 1
     } {
-        set yc [vco_bias_upper_device $cell $inst $xc $yb 2 0.35 p $left $right [list vring $side]]
+        set yc [vco_bias_upper_device $cell $inst $xc $yb 2 0.35 p $left $right [list vring_upper $side]]
         vco_bias_tie $xc $yc 0.35 $side
     }
-    vco_bias_diode 29.785 $yc 2 0.35 p 1
-    vco_bias_gate_bar 29.785 32.095 $gy
+    vco_bias_diode 37.095 $yc 2 0.35 p 1
+    vco_bias_gate_bar 37.095 39.405 $gy
 
     # XMoa and XMob: sources on nota, gates rep and vsw taken straight down
-    foreach {inst xc drain gate} {XMoa 35.2 nom rep XMob 37.96 vbp vsw} {
+    foreach {inst xc drain gate} {XMoa 42.51 nom rep XMob 45.27 vbp vsw} {
         vco_bias_upper_device vco_bias_amp_input $inst $xc $yb 2 0.5 n $drain nota {vss_upper 1}
         vco_bias_via1 $xc $gy h v
         vco_bias_link $gate $xc $gy metal2
     }
 
-    set yc [vco_bias_upper_device vco_bias_amp_input XMbn 40.72 $yb 2 0.5 n nbuf "" {vss_upper 1}]
-    vco_bias_tie 40.72 $yc 0.5 1
-    vco_bias_diode 40.72 $yc 2 0.5 n -1
+    set yc [vco_bias_upper_device vco_bias_amp_input XMbn 48.03 $yb 2 0.5 n nbuf "" {vss_upper 1}]
+    vco_bias_tie 48.03 $yc 0.5 1
+    vco_bias_diode 48.03 $yc 2 0.5 n -1
 
     # vdd well, 1.27 um or more from the vring well
-    set yc [vco_bias_upper_device vco_bias_buffer_diode XMbp 43.68 $yb 4 0.5 p "" pbuf {vdd -1}]
-    vco_bias_tie 43.68 $yc 0.5 -1
-    vco_bias_diode 43.68 $yc 4 0.5 p 1
-    set yc [vco_bias_upper_device vco_bias_buffer_load XMbq 46.14 $yb 8 0.5 p nbuf "" {vdd 1}]
-    vco_bias_tie 46.14 $yc 0.5 1
-    vco_bias_gate_bar 43.68 46.14 $gy
+    set yc [vco_bias_upper_device vco_bias_buffer_diode XMbp 50.99 $yb 4 0.5 p "" pbuf {vdd -1}]
+    vco_bias_tie 50.99 $yc 0.5 -1
+    vco_bias_diode 50.99 $yc 4 0.5 p 1
+    set yc [vco_bias_upper_device vco_bias_buffer_load XMbq 53.45 $yb 8 0.5 p nbuf "" {vdd 1}]
+    vco_bias_tie 53.45 $yc 0.5 1
+    vco_bias_gate_bar 50.99 53.45 $gy
 
     # XCc: bottom plate vring through a metal3 apron, top plate vbp out to the left on metal4
-    set xc 62.0
-    set yc 53.0
+    set xc 69.31
+    set yc 45.1
     vco_place vco_bias_pole_cap XCc $xc $yc
     vco_paint metal3 [expr {$xc - 9.0}] [expr {$yc - 11.0}] [expr {$xc + 9.0}] [expr {$yc - 10.1}]
-    foreach dx {-8 -4 0 4 8} { vco_bias_link vring [expr {$xc + $dx}] [expr {$yc - 10.6}] metal3 }
+    foreach dx {-8 -4 0 4 8} { vco_bias_link vring_upper [expr {$xc + $dx}] [expr {$yc - 10.6}] metal3 }
     vco_paint metal4 [expr {$xc - 13.1}] [expr {$yc - 0.35}] [expr {$xc - 10.4}] [expr {$yc + 0.35}]
     vco_bias_via3 [expr {$xc - 12.65}] $yc
     vco_paint metal3 [expr {$xc - 13.1}] [expr {$yc - 1.1}] [expr {$xc - 12.2}] [expr {$yc + 0.3}]
@@ -383,7 +389,7 @@ proc vco_bias_draw {} {
     vco_bias_upper_row
 
     # the second vss and vring tracks join the pinned ones at the left edge
-    foreach {lower upper x} {vss vss_upper 0.5 vring_lower vring 1.3} {
+    foreach {lower upper x} {vss vss_upper 0.5 vring vring_upper 1.3} {
         set y1 [vco_bias_track_y $lower]
         set y2 [vco_bias_track_y $upper]
         vco_bias_via2 $x $y1
