@@ -183,8 +183,8 @@ proc vco_bias_drive_draw {} {
     }
     vco_bias_gate_bar 5.63 8.53 1.78
     vco_bias_via1 7.0 1.78 h v
+    foreach x {0.835 3.885} { vco_bias_via1 $x 0 }
     foreach {x y} {0.835 0 3.885 0 7.0 1.78} {
-        if {$y == 0} { vco_bias_via1 $x $y }
         vco_bias_wire2 $x $y 2.6
         vco_bias_via2 $x 2.6
     }
@@ -228,7 +228,8 @@ proc vco_bias_devices {} {
 proc vco_bias_lower_row {} {
     set ya 6.2
 
-    # mirror, one diffusion strip a 2.29 um finger pitch
+    # mirror: strips 2.29 um apart up to +-4 um, gate contacts 4.16 to 4.39 um below centre,
+    # guard bars 28.05 um either side
     set xa 30.0
     vco_place vco_bias_mirror XMmirror $xa $ya
     set nets {nota vss nota vss ib vss ib vss ib vss ncl vss ncl vss ncl vss
@@ -312,7 +313,8 @@ proc vco_bias_upper_row {} {
         }
     }
 
-    # XCz: bottom plate vss on a metal3 tab, top plate nz up on metal4 and down through via3
+    # XCz: bottom plate vss on a metal3 tab, top plate nz up on metal4 and down through via3.
+    # Each MIM keeps 1.34 um from unrelated metal3 (capm.11), its plate 1.2 um (capm.2b).
     set xz 26.03
     set yz 36.3
     vco_place vco_bias_zero_cap XCz $xz $yz
