@@ -1,6 +1,6 @@
-# Grulock VCO bias: ib mirror, vctrl path, band drives, swing reference, replica amplifier, buffer bias
+# Grulock VCO bias block and band drive (Magic, sky130A)
 
-# via1 at (x, y); pads stretched along y, or along x for a gate contact ("h")
+# via1, pads tall or wide (h)
 proc vco_bias_via1 {x y {metal1 v} {metal2 v}} {
     foreach {layer direction} [list metal1 $metal1 metal2 $metal2] {
         if {$direction eq "h"} {
@@ -12,18 +12,21 @@ proc vco_bias_via1 {x y {metal1 v} {metal2 v}} {
     vco_paint via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
+# via2 with its pads
 proc vco_bias_via2 {x y} {
     vco_paint metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
     vco_paint metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
     vco_paint via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+# via3 with its pads
 proc vco_bias_via3 {x y} {
     vco_paint metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     vco_paint metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     vco_paint via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
+# vertical metal2 wire
 proc vco_bias_wire2 {x y1 y2} {
     vco_paint metal2 [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}]
 }
@@ -49,7 +52,7 @@ proc vco_bias_track_y {track} {
     error "no track $track"
 }
 
-# metal2 from (x, y) to a track, starting with a via when the terminal is on metal1 or metal3
+# metal2 link to a track
 proc vco_bias_link {track x y {from metal1}} {
     set ty [vco_bias_track_y $track]
     if {$from eq "metal1"} { vco_bias_via1 $x $y }
@@ -64,7 +67,7 @@ proc vco_bias_link {track x y {from metal1}} {
     lappend ::vco_bias_links [list $track $x $y $ty]
 }
 
-# tracks as far as their links reach; pins at the left edge
+# tracks and left-edge pins
 proc vco_bias_draw_tracks {} {
     foreach {name net pin} [vco_bias_tracks] {
         if {$name eq "-"} continue
@@ -84,8 +87,8 @@ proc vco_bias_draw_tracks {} {
     }
 }
 
-# Terminal positions of a one-finger device from the kit generator, centred at (xc, yc).
-# side is -1 for the left diffusion strip or guard bar, +1 for the right one.
+# one-finger generator device geometry
+# side -1 left strip or guard, +1 right
 proc vco_bias_strip {xc l side} { expr {$xc + $side * ($l / 2.0 + 0.145)} }
 proc vco_bias_guard {xc l side} { expr {$xc + $side * ($l / 2.0 + 0.715)} }
 proc vco_bias_guard_reach {w type} { expr {$w / 2.0 + ($type eq "n" ? 0.76 : 0.805)} }
@@ -95,13 +98,13 @@ proc vco_bias_gate_y {yc w type side} {
 proc vco_bias_gate_half {l} { expr {max($l / 2.0 - 0.02, 0.145)} }
 proc vco_bias_half_height {w type} { expr {$w / 2.0 + ($type eq "n" ? 1.05 : 1.095)} }
 
-# source strip to the guard bar, so the source is the bulk
+# source tied to guard
 proc vco_bias_tie {xc yc l side} {
     vco_paint metal1 [expr {[vco_bias_strip $xc $l $side] - 0.1}] [expr {$yc - 0.15}] \
         [expr {[vco_bias_guard $xc $l $side] + 0.1}] [expr {$yc + 0.15}]
 }
 
-# lower gate contact to the drain strip on the given side
+# diode-connected gate
 proc vco_bias_diode {xc yc w l type side} {
     set gy [vco_bias_gate_y $yc $w $type -1]
     set xd [vco_bias_strip $xc $l $side]
@@ -119,7 +122,7 @@ proc vco_bias_pad_fill {xc yc w l type side} {
         [expr {$xc + $gh}] [expr {max($inner, $inner + $side * 0.3)}]
 }
 
-# lower gate contacts of two devices joined along their contact row
+# gate bar between devices
 proc vco_bias_gate_bar {x1 x2 y} {
     vco_paint metal1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
 }
@@ -141,13 +144,13 @@ proc vco_bias_resistor {name l segments} {
     set ::vco_bias_ends($name) [lsort -real -index 0 $ends]
 }
 
-# li1 to metal1 over a resistor end, as the generator draws it for an unsnaked resistor
+# resistor end contact
 proc vco_bias_resistor_end {x1 y1 x2 y2} {
     vco_paint viali [expr {$x1 + 0.08}] [expr {$y1 + 0.085}] [expr {$x2 - 0.08}] [expr {$y2 - 0.09}]
     vco_paint metal1 [expr {$x1 + 0.05}] [expr {$y1 + 0.025}] [expr {$x2 - 0.05}] [expr {$y2 - 0.03}]
 }
 
-# band drive: two inverters on vring, devices in a row n p p n centred on y = 0
+# band drive cell
 proc vco_bias_drive_draw {} {
     vco_dev vco_drive_nmos_right sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 guard 1 viagr 100}
     vco_dev vco_drive_nmos_left sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 guard 1 viagl 100}
@@ -156,7 +159,7 @@ proc vco_bias_drive_draw {} {
     load vco_drive
     set l 0.15
 
-    # devices, the two PMOS wells abutting
+    # devices n p p n, wells abutting
     vco_place vco_drive_nmos_right XMdn 1.055 0
     vco_place vco_drive_pmos_left XMdp 3.665 0
     vco_place vco_drive_pmos_right XMgp 5.775 0
@@ -169,7 +172,7 @@ proc vco_bias_drive_draw {} {
         vco_bias_pad_fill $x 0 $w $l $type $side
     }
 
-    # band to the first gates, under the devices
+    # band to first gates
     foreach {x gy} [list 1.055 [vco_bias_gate_y 0 0.42 n -1] 3.665 [vco_bias_gate_y 0 0.84 p -1]] {
         vco_paint metal1 [expr {$x - 0.145}] -1.9 [expr {$x + 0.145}] $gy
     }
@@ -177,7 +180,7 @@ proc vco_bias_drive_draw {} {
     vco_bias_via1 2.36 -1.78 h v
     vco_bias_wire2 2.36 -1.78 -2.4
 
-    # bandn to the second gates, over the devices
+    # bandn to second gates
     foreach {x gy} [list 5.775 [vco_bias_gate_y 0 0.84 p 1] 8.385 [vco_bias_gate_y 0 0.42 n 1]] {
         vco_paint metal1 [expr {$x - 0.145}] $gy [expr {$x + 0.145}] 1.9
     }
@@ -190,7 +193,7 @@ proc vco_bias_drive_draw {} {
     }
     vco_paint metal3 0.665 2.45 7.17 2.75
 
-    # vss, vring and bandg up to the top edge
+    # vss, vring, bandg stubs
     foreach {x y} {1.845 0.81 7.595 0.81 2.875 1.065 6.565 1.065 5.555 0 8.605 0} {
         vco_bias_via1 $x $y
         vco_bias_wire2 $x $y 3.2
@@ -198,6 +201,7 @@ proc vco_bias_drive_draw {} {
     save vco_drive
 }
 
+# device cells
 proc vco_bias_devices {} {
     # ib mirror: XMot, XMib, XMcl, XMsw, XMbs as 24 fingers of 8 um sharing gate and source
     vco_dev vco_bias_mirror sky130_fd_pr__nfet_01v8 {w 8 l 2 nf 24 guard 1 viagl 100 viagr 100}
@@ -224,7 +228,7 @@ proc vco_bias_devices {} {
     vco_bias_drive_draw
 }
 
-# lower row: the mirror, XMvi and the three drives, gates fed from the bottom pins
+# lower row
 proc vco_bias_lower_row {} {
     set ya 6.2
 
@@ -249,7 +253,7 @@ proc vco_bias_lower_row {} {
     vco_pin vco_bias ib metal3 [expr {$xa - 0.4}] 0 [expr {$xa + 0.4}] 0.8
     set ::vco_pin(vco_bias,ib_bottom) $::vco_pin(vco_bias,ib)
 
-    # XMvi: source nvi on the left, drain ptune on the right, gate from the vctrl pin
+    # XMvi, gate from vctrl
     set xv 60.05
     vco_place vco_bias_vctrl_input XMvi $xv $ya
     vco_bias_pad_fill $xv $ya 8 0.5 n 1
@@ -277,7 +281,7 @@ proc vco_bias_lower_row {} {
     }
 }
 
-# a one-finger device of the upper row, bottom on yb; links its strips and guard down to tracks
+# upper-row device with links
 proc vco_bias_upper_device {cell inst xc yb w l type left right guard} {
     set yc [expr {$yb + [vco_bias_half_height $w $type]}]
     vco_place $cell $inst $xc $yc
@@ -290,11 +294,11 @@ proc vco_bias_upper_device {cell inst xc yb w l type left right guard} {
     return $yc
 }
 
-# upper row: resistors, the two MIMs and the small devices, all linked down to the channel
+# upper row
 proc vco_bias_upper_row {} {
     set yb 33.9
 
-    # resistors, both ends of each snake at its bottom
+    # resistors, ends at bottom
     foreach {cell inst xc left right} {
         vco_bias_kvco_resistor XRvi 4.3 nvi ncl
         vco_bias_zero_resistor XRz 11.83 nvi nz
@@ -325,7 +329,7 @@ proc vco_bias_upper_row {} {
     vco_paint metal3 [expr {$xz - 1.6}] [expr {$yz + 2.6}] [expr {$xz - 0.5}] [expr {$yz + 3.0}]
     vco_bias_link nz [expr {$xz - 1.35}] [expr {$yz + 2.8}] metal3
 
-    # small devices, bottoms aligned so every lower gate contact lies on one row
+    # small devices, gate rows aligned
     set gy [expr {$yb + 0.775}]
     vco_bias_upper_device vco_bias_fast_diode XMnd 29.915 $yb 4 0.25 n nfast "" {vss_upper 1}
     set yc [expr {$yb + [vco_bias_half_height 4 n]}]
@@ -352,7 +356,7 @@ proc vco_bias_upper_row {} {
     vco_bias_diode 37.095 $yc 2 0.35 p 1
     vco_bias_gate_bar 37.095 39.405 $gy
 
-    # XMoa and XMob: sources on nota, gates rep and vsw taken straight down
+    # XMoa and XMob
     foreach {inst xc drain gate} {XMoa 42.51 nom rep XMob 45.27 vbp vsw} {
         vco_bias_upper_device vco_bias_amp_input $inst $xc $yb 2 0.5 n $drain nota {vss_upper 1}
         vco_bias_via1 $xc $gy h v
@@ -363,7 +367,7 @@ proc vco_bias_upper_row {} {
     vco_bias_tie 48.03 $yc 0.5 1
     vco_bias_diode 48.03 $yc 2 0.5 n -1
 
-    # vdd well, 1.27 um or more from the vring well
+    # vdd well, apart from vring
     set yc [vco_bias_upper_device vco_bias_buffer_diode XMbp 50.99 $yb 4 0.5 p "" pbuf {vdd -1}]
     vco_bias_tie 50.99 $yc 0.5 -1
     vco_bias_diode 50.99 $yc 4 0.5 p 1
@@ -371,7 +375,7 @@ proc vco_bias_upper_row {} {
     vco_bias_tie 53.45 $yc 0.5 1
     vco_bias_gate_bar 50.99 53.45 $gy
 
-    # XCc: bottom plate vring through a metal3 apron, top plate vbp out to the left on metal4
+    # XCc, plate apron, top-plate stub
     set xc 69.31
     set yc 45.1
     vco_place vco_bias_pole_cap XCc $xc $yc
@@ -383,6 +387,7 @@ proc vco_bias_upper_row {} {
     vco_bias_link vbp [expr {$xc - 12.65}] [expr {$yc - 0.7}] metal3
 }
 
+# the vco_bias cell
 proc vco_bias_draw {} {
     set ::vco_bias_links {}
     vco_bias_devices
@@ -390,7 +395,7 @@ proc vco_bias_draw {} {
     vco_bias_lower_row
     vco_bias_upper_row
 
-    # the second vss and vring tracks join the pinned ones at the left edge
+    # upper vss and vring joins
     foreach {lower upper x} {vss vss_upper 0.5 vring vring_upper 1.3} {
         set y1 [vco_bias_track_y $lower]
         set y2 [vco_bias_track_y $upper]
