@@ -33,13 +33,14 @@ proc vco_bias_wire2 {x y1 y2} {
 
 # Channel tracks on metal3, bottom to top, 1 um apart. Pins sit on every second track, vss to vbp
 # in the ring row's order and at its 2 um pitch from y = 11, so the two rows' rails meet straight.
-# vss and vring have an upper track each so the upper row need not reach down across the lower.
+# vss and vring have an upper track each so the upper row need not reach down across the lower;
+# the upper row's own nets of the vctrl path and the amplifier (nom, nz, nvi) take the top tracks.
 proc vco_bias_tracks {} {
     return {
         vss vss 1  nota nota 0  vring vring 1  ncl ncl 0  rep rep 1  vsw vsw 0
-        bandg2 bandg2 1  pbuf pbuf 0  bandg1 bandg1 1  nvi nvi 0  bandg0 bandg0 1
-        nom nom 0  ib ib 1  nz nz 0  nfast nfast 1  - - 0  ptune ptune 1
-        vss_upper vss 0  vbp vbp 1  vring_upper vring 0  vdd vdd 1  - - 0  nbuf nbuf 1
+        bandg2 bandg2 1  pbuf pbuf 0  bandg1 bandg1 1  - - 0  bandg0 bandg0 1
+        vctrl vctrl 0  ib ib 1  vring_upper vring 0  nfast nfast 1  vss_upper vss 0
+        ptune ptune 1  nom nom 0  vbp vbp 1  nz nz 0  vdd vdd 1  nvi nvi 0  nbuf nbuf 1
     }
 }
 
@@ -207,8 +208,8 @@ proc vco_bias_devices {} {
     vco_dev vco_bias_mirror sky130_fd_pr__nfet_01v8 {w 8 l 2 nf 24 guard 1 viagl 100 viagr 100}
     vco_dev vco_bias_vctrl_input sky130_fd_pr__nfet_01v8_lvt {w 8 l 0.5 guard 1 viagr 100}
     vco_dev vco_bias_fast_diode sky130_fd_pr__nfet_01v8 {w 4 l 0.25 guard 1 viagr 100}
-    vco_dev vco_bias_tune_diode sky130_fd_pr__pfet_01v8 {w 8 l 0.25 guard 1 viagl 100}
-    vco_dev vco_bias_tune_copy sky130_fd_pr__pfet_01v8 {w 8 l 0.25 guard 1 viagr 100}
+    vco_dev vco_bias_tune_diode sky130_fd_pr__pfet_01v8 {w 8 l 0.25 guard 1 viagr 100}
+    vco_dev vco_bias_tune_copy sky130_fd_pr__pfet_01v8 {w 8 l 0.25 guard 1 viagl 100}
     vco_dev vco_bias_amp_diode sky130_fd_pr__pfet_01v8 {w 2 l 0.35 guard 1 viagl 100}
     vco_dev vco_bias_amp_load sky130_fd_pr__pfet_01v8 {w 2 l 0.35 guard 1 viagr 100}
     vco_dev vco_bias_amp_input sky130_fd_pr__nfet_01v8 {w 2 l 0.5 guard 1 viagr 100}
@@ -228,7 +229,7 @@ proc vco_bias_devices {} {
     vco_bias_drive_draw
 }
 
-# lower row
+# lower row: the mirror and the drives
 proc vco_bias_lower_row {} {
     set ya 6.2
 
@@ -253,22 +254,14 @@ proc vco_bias_lower_row {} {
     vco_pin vco_bias ib metal3 [expr {$xa - 0.4}] 0 [expr {$xa + 0.4}] 0.8
     set ::vco_pin(vco_bias,ib_bottom) $::vco_pin(vco_bias,ib)
 
-    # XMvi, gate from vctrl
-    set xv 60.05
-    vco_place vco_bias_vctrl_input XMvi $xv $ya
-    vco_bias_pad_fill $xv $ya 8 0.5 n 1
-    vco_bias_link nvi [vco_bias_strip $xv 0.5 -1] [expr {$ya + 3.84}]
-    vco_bias_link ptune [vco_bias_strip $xv 0.5 1] [expr {$ya + 3.84}]
-    vco_bias_link vss [vco_bias_guard $xv 0.5 1] [expr {$ya + 4.6}]
-    set gy [vco_bias_gate_y $ya 8 n -1]
-    vco_bias_via1 $xv $gy h v
-    vco_bias_wire2 $xv $gy 0.4
-    vco_bias_via2 $xv 0.4
+    # vctrl up to its track
+    set xv 59.05
+    vco_bias_link vctrl $xv 0.4 metal3
     vco_pin vco_bias vctrl metal3 [expr {$xv - 0.4}] 0 [expr {$xv + 0.4}] 0.8
 
     # drives
     foreach band {0 1 2} {
-        set xd [expr {62.0 + 9.94 * $band}]
+        set xd [expr {59.8 + 9.94 * $band}]
         vco_place vco_drive Xdrive$band $xd $ya
         foreach {track x} [list vss 1.845 vss 7.595 vring 2.875 vring 6.565 \
                                bandg$band 5.555 bandg$band 8.605] {
@@ -298,11 +291,33 @@ proc vco_bias_upper_device {cell inst xc yb w l type left right guard} {
 proc vco_bias_upper_row {} {
     set yb 33.9
 
+    set gy [expr {$yb + 0.775}]
+
+    # XMnd, XMpn, XMpd and XMvi at the left edge, by the ptune and nfast pins
+    vco_bias_upper_device vco_bias_fast_diode XMnd 2.3 $yb 4 0.25 n nfast "" {vss_upper 1}
+    set yc [expr {$yb + [vco_bias_half_height 4 n]}]
+    vco_bias_tie 2.3 $yc 0.25 1
+    vco_bias_diode 2.3 $yc 4 0.25 n -1
+
+    foreach {cell inst xc left right side} {
+        vco_bias_tune_copy XMpn 5.01 "" nfast -1
+        vco_bias_tune_diode XMpd 7.22 ptune "" 1
+    } {
+        set yc [vco_bias_upper_device $cell $inst $xc $yb 8 0.25 p $left $right [list vring_upper $side]]
+        vco_bias_tie $xc $yc 0.25 $side
+    }
+    vco_bias_diode 7.22 $yc 8 0.25 p -1
+    vco_bias_gate_bar 5.01 7.22 $gy
+
+    vco_bias_upper_device vco_bias_vctrl_input XMvi 10.055 $yb 8 0.5 n ptune nvi {vss_upper 1}
+    vco_bias_via1 10.055 $gy h v
+    vco_bias_link vctrl 10.055 $gy metal2
+
     # resistors, ends at bottom
     foreach {cell inst xc left right} {
-        vco_bias_kvco_resistor XRvi 4.3 nvi ncl
-        vco_bias_zero_resistor XRz 11.83 nvi nz
-        vco_bias_swing_resistor XRsw 19.9 vring_upper vsw
+        vco_bias_kvco_resistor XRvi 14.715 ncl nvi
+        vco_bias_zero_resistor XRz 22.245 nvi nz
+        vco_bias_swing_resistor XRsw 35.26 vring_upper vsw
     } {
         load $cell
         select top cell
@@ -319,7 +334,7 @@ proc vco_bias_upper_row {} {
 
     # XCz: bottom plate vss on a metal3 tab, top plate nz up on metal4 and down through via3.
     # Each MIM keeps 1.34 um from unrelated metal3 (capm.11), its plate 1.2 um (capm.2b).
-    set xz 26.03
+    set xz 29.6
     set yz 36.3
     vco_place vco_bias_zero_cap XCz $xz $yz
     vco_paint metal3 [expr {$xz - 3.0}] [expr {$yz - 0.4}] [expr {$xz - 2.0}] [expr {$yz + 0.4}]
@@ -329,54 +344,38 @@ proc vco_bias_upper_row {} {
     vco_paint metal3 [expr {$xz - 1.6}] [expr {$yz + 2.6}] [expr {$xz - 0.5}] [expr {$yz + 3.0}]
     vco_bias_link nz [expr {$xz - 1.35}] [expr {$yz + 2.8}] metal3
 
-    # small devices, gate rows aligned
-    set gy [expr {$yb + 0.775}]
-    vco_bias_upper_device vco_bias_fast_diode XMnd 29.915 $yb 4 0.25 n nfast "" {vss_upper 1}
-    set yc [expr {$yb + [vco_bias_half_height 4 n]}]
-    vco_bias_tie 29.915 $yc 0.25 1
-    vco_bias_diode 29.915 $yc 4 0.25 n -1
-
+    # replica amplifier loads
     foreach {cell inst xc left right side} {
-        vco_bias_tune_diode XMpd 32.625 "" ptune -1
-        vco_bias_tune_copy XMpn 34.835 nfast "" 1
-    } {
-        set yc [vco_bias_upper_device $cell $inst $xc $yb 8 0.25 p $left $right [list vring_upper $side]]
-        vco_bias_tie $xc $yc 0.25 $side
-    }
-    vco_bias_diode 32.625 $yc 8 0.25 p 1
-    vco_bias_gate_bar 32.625 34.835 $gy
-
-    foreach {cell inst xc left right side} {
-        vco_bias_amp_diode XMom 37.095 "" nom -1
-        vco_bias_amp_load XMop 39.405 vbp "" 1
+        vco_bias_amp_diode XMom 39.845 "" nom -1
+        vco_bias_amp_load XMop 42.155 vbp "" 1
     } {
         set yc [vco_bias_upper_device $cell $inst $xc $yb 2 0.35 p $left $right [list vring_upper $side]]
         vco_bias_tie $xc $yc 0.35 $side
     }
-    vco_bias_diode 37.095 $yc 2 0.35 p 1
-    vco_bias_gate_bar 37.095 39.405 $gy
+    vco_bias_diode 39.845 $yc 2 0.35 p 1
+    vco_bias_gate_bar 39.845 42.155 $gy
 
     # XMoa and XMob
-    foreach {inst xc drain gate} {XMoa 42.51 nom rep XMob 45.27 vbp vsw} {
+    foreach {inst xc drain gate} {XMoa 46.16 nom rep XMob 48.92 vbp vsw} {
         vco_bias_upper_device vco_bias_amp_input $inst $xc $yb 2 0.5 n $drain nota {vss_upper 1}
         vco_bias_via1 $xc $gy h v
         vco_bias_link $gate $xc $gy metal2
     }
 
-    set yc [vco_bias_upper_device vco_bias_amp_input XMbn 48.03 $yb 2 0.5 n nbuf "" {vss_upper 1}]
-    vco_bias_tie 48.03 $yc 0.5 1
-    vco_bias_diode 48.03 $yc 2 0.5 n -1
+    set yc [vco_bias_upper_device vco_bias_amp_input XMbn 51.68 $yb 2 0.5 n nbuf "" {vss_upper 1}]
+    vco_bias_tie 51.68 $yc 0.5 1
+    vco_bias_diode 51.68 $yc 2 0.5 n -1
 
     # vdd well, apart from vring
-    set yc [vco_bias_upper_device vco_bias_buffer_diode XMbp 50.99 $yb 4 0.5 p "" pbuf {vdd -1}]
-    vco_bias_tie 50.99 $yc 0.5 -1
-    vco_bias_diode 50.99 $yc 4 0.5 p 1
-    set yc [vco_bias_upper_device vco_bias_buffer_load XMbq 53.45 $yb 8 0.5 p nbuf "" {vdd 1}]
-    vco_bias_tie 53.45 $yc 0.5 1
-    vco_bias_gate_bar 50.99 53.45 $gy
+    set yc [vco_bias_upper_device vco_bias_buffer_diode XMbp 54.64 $yb 4 0.5 p "" pbuf {vdd -1}]
+    vco_bias_tie 54.64 $yc 0.5 -1
+    vco_bias_diode 54.64 $yc 4 0.5 p 1
+    set yc [vco_bias_upper_device vco_bias_buffer_load XMbq 57.1 $yb 8 0.5 p nbuf "" {vdd 1}]
+    vco_bias_tie 57.1 $yc 0.5 1
+    vco_bias_gate_bar 54.64 57.1 $gy
 
     # XCc, plate apron, top-plate stub
-    set xc 69.31
+    set xc 72.3
     set yc 45.1
     vco_place vco_bias_pole_cap XCc $xc $yc
     vco_paint metal3 [expr {$xc - 9.0}] [expr {$yc - 11.0}] [expr {$xc + 9.0}] [expr {$yc - 10.1}]
