@@ -368,7 +368,13 @@ proc vco_ring_replica {} {
 }
 
 # ring node bus: eight tracks of one length, bottom to top, and each cell's inputs by node
-set vco_ring_track {a1 30.3 a2 31.3 a3 32.3 a4 33.3 b1 34.3 b2 35.3 b3 36.3 b4 37.3}
+set vco_ring_pitch 1.0
+set vco_ring_base 31.5
+set vco_ring_track {}
+foreach node {a1 a2 a3 a4 b1 b2 b3 b4} index {0 1 2 3 4 5 6 7} {
+    lappend vco_ring_track $node [expr {$vco_ring_base + $index * $vco_ring_pitch}]
+}
+set vco_ring_top [expr {$vco_ring_base + 7 * $vco_ring_pitch + 1.7}]
 set vco_ring_inputs {
     1 {b4 a4 b3 a3}
     2 {a1 b1 b4 a4}
@@ -385,23 +391,25 @@ proc vco_ring_row {} {
     vco_place vco_ring_replica Xreplica 160 0
 
     dict for {node y} $::vco_ring_track {
-        vco_paint metal3 15 [expr {$y - 0.15}] 145 [expr {$y + 0.15}]
+        vco_paint metal3 13.8 [expr {$y - 0.15}] 146.2 [expr {$y + 0.15}]
     }
 
-    # drops: ina, inb, ska, skb reach the gate vias, outa and outb go on to the top pins
+    # Drops: ina, inb, ska and skb step 2 um clear of the output drops, which go on to the top pins.
     dict for {k nodes} $::vco_ring_inputs {
         set x0 [expr {40 * ($k - 1)}]
-        foreach node $nodes x {24.72 15.28 23.28 16.72} {
+        foreach node $nodes gate {24.72 15.28 23.28 16.72} x {26 14 22 18} {
             set y [dict get $::vco_ring_track $node]
+            vco_ring_wire2 [expr {$x0 + $gate}] 20.675 [expr {$x0 + $x}] 20.675
             vco_ring_wire2 [expr {$x0 + $x}] 20.675 [expr {$x0 + $x}] $y
             vco_ring_via2 [expr {$x0 + $x}] $y
         }
         foreach node [list a$k b$k] x {16 24} {
             set x [expr {$x0 + $x}]
-            vco_ring_wire2 $x 16.225 $x 38.7
+            set top $::vco_ring_top
+            vco_ring_wire2 $x 16.225 $x [expr {$top - 0.3}]
             vco_ring_via2 $x [dict get $::vco_ring_track $node]
-            vco_ring_via2 $x 38.7
-            vco_pin vco_ring $node metal3 [expr {$x - 0.3}] 38.4 [expr {$x + 0.3}] 39.0
+            vco_ring_via2 $x [expr {$top - 0.3}]
+            vco_pin vco_ring $node metal3 [expr {$x - 0.3}] [expr {$top - 0.6}] [expr {$x + 0.3}] $top
         }
     }
 
