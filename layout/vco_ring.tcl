@@ -35,37 +35,24 @@ proc vco_ring_touch {a b} {
     return [expr {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2}]
 }
 
-# Metal1 pieces that touch, merged into one box a terminal.
+# metal1 pieces that touch, merged into one box a terminal
 proc vco_ring_terminals {rects} {
-    set groups {}
-    foreach r $rects {
-        set joined [list $r]
-        set rest {}
-        foreach g $groups {
-            if {[vco_ring_touch [vco_ring_bbox $g] $r]} {
-                lappend joined {*}$g
-            } else {
-                lappend rest $g
-            }
-        }
-        set groups [linsert $rest end $joined]
-    }
+    set boxes $rects
     set merged 1
     while {$merged} {
         set merged 0
-        set boxes [lmap g $groups {vco_ring_bbox $g}]
         for {set i 0} {$i < [llength $boxes] && !$merged} {incr i} {
             for {set j [expr {$i + 1}]} {$j < [llength $boxes]} {incr j} {
                 if {[vco_ring_touch [lindex $boxes $i] [lindex $boxes $j]]} {
-                    set groups [lreplace $groups $j $j]
-                    lset groups $i [list [lindex $boxes $i] [lindex $boxes $j]]
+                    lset boxes $i [vco_ring_bbox [list [lindex $boxes $i] [lindex $boxes $j]]]
+                    set boxes [lreplace $boxes $j $j]
                     set merged 1
                     break
                 }
             }
         }
     }
-    return [lmap g $groups {vco_ring_bbox $g}]
+    return $boxes
 }
 
 # a kit device, remembered by its diffusion box and its metal1 terminals
@@ -80,12 +67,12 @@ proc vco_ring_device {name type params} {
     set ::vco_ring_device($name) [list [vco_ring_bbox $diffusion] [vco_ring_terminals $metal]]
 }
 
+# a device's box turned as Magic's getcell turns it: 90 is a quarter turn clockwise
 proc vco_ring_turn {rect orient} {
     lassign $rect x1 y1 x2 y2
     switch -- $orient {
         ""  { return $rect }
         90  { return [list $y1 [expr {-$x2}] $y2 [expr {-$x1}]] }
-        270 { return [list [expr {-$y2}] $x1 [expr {-$y1}] $x2] }
     }
 }
 
@@ -174,7 +161,9 @@ proc vco_ring_long {fingers inst x} {
             lappend drains $centre
         }
     }
-    vco_ring_wire2 [lindex $drains 0] 10.9 [lindex $drains end] 10.9
+    if {[llength $drains] > 1} {
+        vco_ring_wire2 [lindex $drains 0] 10.9 [lindex $drains end] 10.9
+    }
     return $gates
 }
 
@@ -223,7 +212,7 @@ proc vco_ring_tail {} {
 }
 
 # metal3 rails through the row, centres in um, in the order of the pins at the right edge
-array set vco_ring_rail {vbp 29 ptune 27 nfast 25 ib 23 bandg0 21 bandg1 19 bandg2 17 rep 15 vring 13 vss 11}
+array set ::vco_ring_rail {vbp 29 ptune 27 nfast 25 ib 23 bandg0 21 bandg1 19 bandg2 17 rep 15 vring 13 vss 11}
 
 # riser from a via1 at (x, y) to its metal3 rail
 proc vco_ring_riser {net x y} {
@@ -232,24 +221,26 @@ proc vco_ring_riser {net x y} {
     vco_ring_via2 $x $rail
 }
 
-# A tap strip under a metal1 rail, contacted along its length. The diffusion stops short of
-# the slice's ends, so that the well still encloses it at the row's ends.
-proc vco_ring_tap {diffusion contact y1 y2} {
+# a tap strip from x1 to x2 under a metal1 rail, contacted along its length
+proc vco_ring_tap {diffusion contact y1 y2 x1 x2} {
     set y [expr {($y1 + $y2) / 2.0}]
     vco_paint metal1 0 $y1 40 $y2
-    vco_paint $diffusion 0.2 [expr {$y1 + 0.1}] 39.8 [expr {$y2 - 0.1}]
-    vco_paint li 0.2 [expr {$y - 0.085}] 39.8 [expr {$y + 0.085}]
-    vco_paint $contact 0.3 [expr {$y - 0.085}] 39.7 [expr {$y + 0.085}]
-    vco_paint mcon 0.3 [expr {$y - 0.085}] 39.7 [expr {$y + 0.085}]
+    vco_paint $diffusion $x1 [expr {$y1 + 0.1}] $x2 [expr {$y2 - 0.1}]
+    vco_paint li [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
+    vco_paint $contact [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    vco_paint mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
 }
 
 # The slice every cell of the row shares: tail, taps, well, rails and the tail's risers.
 proc vco_ring_slice {rails} {
     vco_place vco_tail Xtail 0 0
-    vco_ring_tap psd psc 0 0.8
-    vco_ring_tap psd psc 21.3 22.1
-    vco_paint nwell 0 22.5 40 28.8
-    vco_ring_tap nsd nsc 22.7 23.5
+    vco_ring_tap psd psc 0 0.8 0.2 39.8
+    vco_ring_tap psd psc 21.3 22.1 0.2 39.8
+
+    # Each slice's well stops 1.3 um short of its ends, so the row's well keeps 1.27 um from
+    # any other well beside the row.
+    vco_paint nwell 1.3 22.5 38.7 28.8
+    vco_ring_tap nsd nsc 22.7 23.5 1.5 38.5
     foreach net $rails {
         set y $::vco_ring_rail($net)
         vco_paint metal3 0 [expr {$y - 0.3}] 40 [expr {$y + 0.3}]
@@ -275,8 +266,8 @@ proc vco_ring_cell {} {
 
     # main and skip pairs, outa on the left of x = 20 and outb on the right
     set rb [lindex [vco_ring_put vco_ring_pair XMrb 14.915 14.4] 0]
-    set fb [lindex [vco_ring_put vco_ring_pair XMfb 16.355 14.4] 0]
-    set fa [lindex [vco_ring_put vco_ring_pair XMfa 22.915 14.4] 0]
+    vco_ring_put vco_ring_pair XMfb 16.355 14.4
+    vco_ring_put vco_ring_pair XMfa 22.915 14.4
     set ra [lindex [vco_ring_put vco_ring_pair XMra 24.355 14.4] 0]
     vco_ring_extend [lindex $rb 0] 13.5
     vco_ring_extend [lindex $ra 1] 13.5
@@ -367,15 +358,13 @@ proc vco_ring_replica {} {
     save vco_ring_replica
 }
 
-# ring node bus: eight tracks of one length, bottom to top, and each cell's inputs by node
-set vco_ring_pitch 1.0
-set vco_ring_base 31.5
-set vco_ring_track {}
-foreach node {a1 a2 a3 a4 b1 b2 b3 b4} index {0 1 2 3 4 5 6 7} {
-    lappend vco_ring_track $node [expr {$vco_ring_base + $index * $vco_ring_pitch}]
-}
-set vco_ring_top [expr {$vco_ring_base + 7 * $vco_ring_pitch + 1.7}]
-set vco_ring_inputs {
+# Ring node bus, track centres bottom to top. Neighbouring tracks are 45 degrees apart, so
+# their coupling loads a node at about 0.3 of its value; the bus sits 2 um above the vbp rail.
+set ::vco_ring_track {a1 31.5 a2 32.5 a3 33.5 a4 34.5 b1 35.5 b2 36.5 b3 37.5 b4 38.5}
+set ::vco_ring_top 40.2
+
+# each cell's ina, inb, ska, skb
+set ::vco_ring_inputs {
     1 {b4 a4 b3 a3}
     2 {a1 b1 b4 a4}
     3 {a2 b2 a1 b1}
@@ -395,6 +384,7 @@ proc vco_ring_row {} {
     }
 
     # Drops: ina, inb, ska and skb step 2 um clear of the output drops, which go on to the top pins.
+    set top $::vco_ring_top
     dict for {k nodes} $::vco_ring_inputs {
         set x0 [expr {40 * ($k - 1)}]
         foreach node $nodes gate {24.72 15.28 23.28 16.72} x {26 14 22 18} {
@@ -405,7 +395,6 @@ proc vco_ring_row {} {
         }
         foreach node [list a$k b$k] x {16 24} {
             set x [expr {$x0 + $x}]
-            set top $::vco_ring_top
             vco_ring_wire2 $x 16.225 $x [expr {$top - 0.3}]
             vco_ring_via2 $x [dict get $::vco_ring_track $node]
             vco_ring_via2 $x [expr {$top - 0.3}]
