@@ -2,7 +2,7 @@
 # Every cell of the row shares one frame: a 40 um slice, drawn at (0, 0) of its parent, so
 # the coordinates below are the slice's own.
 
-# a saved cell's shapes by layer, in microns
+# saved shapes by layer, in um
 proc vco_ring_shapes {name} {
     set file [open $name.mag]
     set scale 0.01
@@ -35,7 +35,7 @@ proc vco_ring_touch {a b} {
     return [expr {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2}]
 }
 
-# metal1 pieces that touch, merged into one box a terminal
+# touching pieces, one box a terminal
 proc vco_ring_terminals {rects} {
     set boxes $rects
     set merged 1
@@ -55,7 +55,7 @@ proc vco_ring_terminals {rects} {
     return $boxes
 }
 
-# a kit device, remembered by its diffusion box and its metal1 terminals
+# kit device, diffusion and terminals
 proc vco_ring_device {name type params} {
     vco_dev $name $type $params
     set shapes [vco_ring_shapes $name]
@@ -67,7 +67,7 @@ proc vco_ring_device {name type params} {
     set ::vco_ring_device($name) [list [vco_ring_bbox $diffusion] [vco_ring_terminals $metal]]
 }
 
-# a device's box turned as Magic's getcell turns it: 90 is a quarter turn clockwise
+# getcell's turn, 90 clockwise
 proc vco_ring_turn {rect orient} {
     lassign $rect x1 y1 x2 y2
     switch -- $orient {
@@ -76,8 +76,8 @@ proc vco_ring_turn {rect orient} {
     }
 }
 
-# Place a device with its diffusion's lower left at (x, y). Returns its source and drain strips
-# (left to right, or bottom to top when turned) and its gate pads.
+# A device with its diffusion's lower left at (x, y). Returns its source and drain strips (left
+# to right, or bottom to top when turned) and its gate pads.
 proc vco_ring_put {name inst x y {orient ""}} {
     lassign $::vco_ring_device($name) diffusion terminals
     lassign [vco_ring_turn $diffusion $orient] dx1 dy1 dx2 dy2
@@ -101,7 +101,7 @@ proc vco_ring_centre {rect} {
     return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
 
-# via1 with metal1 and metal2 pads, the pads longer along y unless told x
+# via1, pads long along y or x
 proc vco_ring_via1 {x y {long y}} {
     set a [expr {$long eq "y" ? 0.13 : 0.16}]
     set b [expr {$long eq "y" ? 0.16 : 0.13}]
@@ -116,19 +116,19 @@ proc vco_ring_via2 {x y} {
     vco_paint via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-# metal2 wire 0.26 wide between two points on one line
+# metal2 wire, 0.26 wide
 proc vco_ring_wire2 {x1 y1 x2 y2} {
     vco_paint metal2 [expr {min($x1, $x2) - 0.13}] [expr {min($y1, $y2) - 0.13}] \
         [expr {max($x1, $x2) + 0.13}] [expr {max($y1, $y2) + 0.13}]
 }
 
-# metal1 from a terminal's edge to a line at y, as wide as the strip
+# strip extended to y
 proc vco_ring_extend {rect y} {
     lassign $rect x1 y1 x2 y2
     vco_paint metal1 $x1 [expr {min($y, $y1)}] $x2 [expr {max($y, $y2)}]
 }
 
-# the kit devices of the row
+# kit devices
 proc vco_ring_devices {} {
     set nfet sky130_fd_pr__nfet_01v8
     set pfet sky130_fd_pr__pfet_01v8
@@ -141,13 +141,13 @@ proc vco_ring_devices {} {
     }
     vco_ring_device vco_ring_pair $nfet {w 6 l 0.15 nf 1 guard 0 botc 0}
     vco_ring_device vco_ring_skip $nfet {w 2 l 0.25 nf 1 guard 0 botc 0}
-    # gate on the ring node below, so its source and drain rise to the rail above
+    # Gate contacted below, so source and drain can rise to the rail above.
     vco_ring_device vco_ring_cap $nfet {w 1 l 1.6 nf 1 guard 0 topc 0}
     vco_ring_device vco_ring_load $pfet {w 3 l 0.15 nf 1 guard 0 botc 0}
     vco_ring_device vco_ring_return $pfet {w 4 l 0.25 nf 1 guard 0 botc 0}
 }
 
-# Long device rows: diffusion from y 1.3 to 11.3, ib gate bar on top, sources down to the vss rail.
+# mirror row, y 1.3 to 11.3
 proc vco_ring_long {fingers inst x} {
     lassign [vco_ring_put vco_ring_long$fingers $inst $x 1.3] strips gates
     set drains {}
@@ -167,7 +167,7 @@ proc vco_ring_long {fingers inst x} {
     return $gates
 }
 
-# band leg: mirror unit and its switch, turned to lie flat above the mirror
+# band leg, switch turned flat
 proc vco_ring_leg {name fingers width xlong xswitch xdrop} {
     load $name -silent
     set gates [vco_ring_long $fingers XMtb $xlong]
@@ -182,7 +182,7 @@ proc vco_ring_leg {name fingers width xlong xswitch xdrop} {
     lassign [lindex $strips 1] x1 y1 x2 y2
     vco_paint metal1 $x1 $y1 [expr {$x1 + 0.3}] 13.5
 
-    # gate pad, for the band rail
+    # gate via for band rail
     lassign [vco_ring_centre [lindex $pads 0]] gx gy
     vco_ring_via1 $gx $gy
     set ::vco_ring_band($name) [list $gx $gy]
@@ -190,7 +190,7 @@ proc vco_ring_leg {name fingers width xlong xswitch xdrop} {
     return $gates
 }
 
-# stage tail: band 0 mirror, the three legs, the ib gate bar and the tail bus t
+# stage tail
 proc vco_ring_tail {} {
     set gates [concat \
         [vco_ring_leg vco_leg4 4 4 20.555 24.0 25.0] \
@@ -211,17 +211,17 @@ proc vco_ring_tail {} {
     save vco_tail
 }
 
-# metal3 rails through the row, centres in um, in the order of the pins at the right edge
+# metal3 rail centres, pin order
 array set ::vco_ring_rail {vbp 29 ptune 27 nfast 25 ib 23 bandg0 21 bandg1 19 bandg2 17 rep 15 vring 13 vss 11}
 
-# riser from a via1 at (x, y) to its metal3 rail
+# via1 up to its rail
 proc vco_ring_riser {net x y} {
     set rail $::vco_ring_rail($net)
     vco_ring_wire2 $x $y $x $rail
     vco_ring_via2 $x $rail
 }
 
-# a tap strip from x1 to x2 under a metal1 rail, contacted along its length
+# tap strip under a rail
 proc vco_ring_tap {diffusion contact y1 y2 x1 x2} {
     set y [expr {($y1 + $y2) / 2.0}]
     vco_paint metal1 0 $y1 40 $y2
@@ -231,7 +231,7 @@ proc vco_ring_tap {diffusion contact y1 y2 x1 x2} {
     vco_paint mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
 }
 
-# The slice every cell of the row shares: tail, taps, well, rails and the tail's risers.
+# slice shared by every cell
 proc vco_ring_slice {rails} {
     vco_place vco_tail Xtail 0 0
     vco_ring_tap psd psc 0 0.8 0.2 39.8
@@ -264,7 +264,7 @@ proc vco_ring_cell {} {
     load vco_cell -silent
     vco_ring_slice {vbp ptune nfast ib bandg0 bandg1 bandg2 vring vss}
 
-    # main and skip pairs, outa on the left of x = 20 and outb on the right
+    # pairs, outa left, outb right
     set rb [lindex [vco_ring_put vco_ring_pair XMrb 14.915 14.4] 0]
     vco_ring_put vco_ring_pair XMfb 16.355 14.4
     vco_ring_put vco_ring_pair XMfa 22.915 14.4
@@ -281,7 +281,7 @@ proc vco_ring_cell {} {
         vco_ring_via1 $x 20.675 x
     }
 
-    # skip tail, flat between the pairs
+    # skip tail, turned flat
     lassign [vco_ring_put vco_ring_skip XMsk 19.0 15.5 90] strips pads
     foreach x {16.94 23.06} {
         vco_ring_via1 $x 14.8
@@ -296,7 +296,7 @@ proc vco_ring_cell {} {
     vco_ring_via1 $x $y
     vco_ring_riser nfast $x $y
 
-    # node load caps, gates reached from the output drops
+    # node load caps
     foreach inst {XMca XMcb} x {12.4 25.42} drop {16 24} {
         lassign [vco_ring_put vco_ring_cap $inst $x 16.5] strips pads
         foreach strip $strips {
@@ -317,7 +317,7 @@ proc vco_ring_cell {} {
     vco_ring_via1 20 [expr {($y1 + $y2) / 2.0}] x
     vco_ring_riser vbp 20 [expr {($y1 + $y2) / 2.0}]
 
-    # skip current return, drain down to the tail bus
+    # skip current return
     lassign [vco_ring_put vco_ring_return XMpi 7.0 24.1] strips pads
     vco_ring_extend [lindex $strips 0] 23.1
     set x [lindex [vco_ring_centre [lindex $strips 1]] 0]
@@ -330,7 +330,7 @@ proc vco_ring_cell {} {
     save vco_cell
 }
 
-# replica half cell: one load, one main device with its gate at vring, a tail
+# replica half cell
 proc vco_ring_replica {} {
     load vco_ring_replica -silent
     vco_ring_slice {vbp ptune nfast ib bandg0 bandg1 bandg2 rep vring vss}
@@ -350,7 +350,7 @@ proc vco_ring_replica {} {
     vco_ring_via1 20 [expr {($y1 + $y2) / 2.0}] x
     vco_ring_riser vbp 20 [expr {($y1 + $y2) / 2.0}]
 
-    # rep from the two drains to its rail
+    # rep to its rail
     vco_ring_via1 24 16.225
     vco_ring_via1 24 24.8
     vco_ring_wire2 24 $::vco_ring_rail(rep) 24 24.8
@@ -371,7 +371,7 @@ set ::vco_ring_inputs {
     4 {a3 b3 a2 b2}
 }
 
-# the row: four delay cells at a 40 um pitch, the replica, the bus and the pins
+# the row
 proc vco_ring_row {} {
     load vco_ring -silent
     for {set k 1} {$k <= 4} {incr k} {
