@@ -212,7 +212,7 @@ proc vco_ring_tail {} {
 }
 
 # metal3 rail centres, pin order
-array set ::vco_ring_rail {vbp 29 ptune 27 nfast 25 ib 23 bandg0 21 bandg1 19 bandg2 17 rep 15 vring 13 vss 11}
+array set ::vco_ring_rail {vbp 21 ptune 19 nfast 17 ib 15 bandg0 13 bandg1 11 bandg2 9 rep 7 vring 5 vss 3}
 
 # via1 up to its rail
 proc vco_ring_riser {net x y} {
@@ -239,8 +239,8 @@ proc vco_ring_slice {rails} {
 
     # Each slice's well stops 1.3 um short of its ends, so the row's well keeps 1.27 um from
     # any other well beside the row.
-    vco_paint nwell 1.3 22.5 38.7 28.8
-    vco_ring_tap nsd nsc 22.7 23.5 1.5 38.5
+    vco_paint nwell 1.3 30.5 38.7 36.8
+    vco_ring_tap nsd nsc 30.7 31.5 1.5 38.5
     foreach net $rails {
         set y $::vco_ring_rail($net)
         vco_paint metal3 0 [expr {$y - 0.3}] 40 [expr {$y + 0.3}]
@@ -250,8 +250,8 @@ proc vco_ring_slice {rails} {
     vco_ring_via1 0.9 21.7
     vco_ring_wire2 0.9 0.4 0.9 21.7
     vco_ring_via2 0.9 $::vco_ring_rail(vss)
-    vco_ring_via1 3.0 23.1
-    vco_ring_riser vring 3.0 23.1
+    vco_ring_via1 3.0 31.1
+    vco_ring_riser vring 3.0 31.1
     vco_ring_via1 5.0 11.575
     vco_ring_riser ib 5.0 11.575
     foreach leg {vco_leg4 vco_leg2 vco_leg1} net {bandg2 bandg1 bandg0} {
@@ -275,7 +275,7 @@ proc vco_ring_cell {} {
     vco_paint metal1 23.385 16.095 24.615 16.355
     foreach x {16 24} {
         vco_ring_via1 $x 16.225
-        vco_ring_via1 $x 24.8
+        vco_ring_via1 $x 32.8
     }
     foreach x {15.28 16.72 23.28 24.72} {
         vco_ring_via1 $x 20.675 x
@@ -308,25 +308,26 @@ proc vco_ring_cell {} {
     }
 
     # loads
-    set lb [vco_ring_put vco_ring_load XMlb 15.415 24.1]
-    set la [vco_ring_put vco_ring_load XMla 23.855 24.1]
-    vco_ring_extend [lindex $lb 0 0] 23.1
-    vco_ring_extend [lindex $la 0 1] 23.1
+    set lb [vco_ring_put vco_ring_load XMlb 15.415 32.1]
+    set la [vco_ring_put vco_ring_load XMla 23.855 32.1]
+    vco_ring_extend [lindex $lb 0 0] 31.1
+    vco_ring_extend [lindex $la 0 1] 31.1
     lassign [vco_ring_bbox [concat [lindex $lb 1] [lindex $la 1]]] x1 y1 x2 y2
     vco_paint metal1 $x1 $y1 $x2 $y2
     vco_ring_via1 20 [expr {($y1 + $y2) / 2.0}] x
     vco_ring_riser vbp 20 [expr {($y1 + $y2) / 2.0}]
 
     # skip current return
-    lassign [vco_ring_put vco_ring_return XMpi 7.0 24.1] strips pads
-    vco_ring_extend [lindex $strips 0] 23.1
+    lassign [vco_ring_put vco_ring_return XMpi 7.0 32.1] strips pads
+    vco_ring_extend [lindex $strips 0] 31.1
     set x [lindex [vco_ring_centre [lindex $strips 1]] 0]
-    vco_ring_via1 $x 24.6
+    vco_ring_via1 $x 32.6
     vco_ring_via1 $x 13.5
-    vco_ring_wire2 $x 13.5 $x 24.6
+    vco_ring_wire2 $x 13.5 $x 32.6
     lassign [vco_ring_centre [lindex $pads 0]] x y
     vco_ring_via1 $x $y
-    vco_ring_riser ptune $x $y
+    vco_ring_wire2 $x $y 6.2 $y
+    vco_ring_riser ptune 6.2 $y
     save vco_cell
 }
 
@@ -340,11 +341,11 @@ proc vco_ring_replica {} {
     vco_paint metal1 23.87 16.095 24.615 16.355
     lassign [vco_ring_centre [lindex $rr 1 0]] x y
     vco_ring_via1 $x $y x
-    vco_ring_via1 $x 23.1
-    vco_ring_wire2 $x $y $x 23.1
+    vco_ring_via1 $x 31.1
+    vco_ring_wire2 $x $y $x 31.1
 
-    set lr [vco_ring_put vco_ring_load XMlr 23.855 24.1]
-    vco_ring_extend [lindex $lr 0 1] 23.1
+    set lr [vco_ring_put vco_ring_load XMlr 23.855 32.1]
+    vco_ring_extend [lindex $lr 0 1] 31.1
     lassign [lindex $lr 1 0] x1 y1 x2 y2
     vco_paint metal1 19.87 $y1 $x2 $y2
     vco_ring_via1 20 [expr {($y1 + $y2) / 2.0}] x
@@ -352,16 +353,24 @@ proc vco_ring_replica {} {
 
     # rep to its rail
     vco_ring_via1 24 16.225
-    vco_ring_via1 24 24.8
-    vco_ring_wire2 24 $::vco_ring_rail(rep) 24 24.8
-    vco_ring_via2 24 $::vco_ring_rail(rep)
+    vco_ring_via1 24 32.8
+    vco_ring_wire2 24 16.225 24 32.8
+    vco_ring_wire2 24 16.225 29.5 16.225
+    vco_ring_riser rep 29.5 16.225
     save vco_ring_replica
 }
 
 # Ring node bus, track centres bottom to top. Neighbouring tracks are 45 degrees apart, so
-# their coupling loads a node at about 0.3 of its value; the bus sits 2 um above the vbp rail.
-set ::vco_ring_track {a1 31.5 a2 32.5 a3 33.5 a4 34.5 b1 35.5 b2 36.5 b3 37.5 b4 38.5}
-set ::vco_ring_top 40.2
+# their coupling loads a node at about 0.3 of its value.
+set ::vco_ring_track {a2 22.6 a3 23.6 a4 24.6 b1 25.6 b2 26.6 b3 27.6 b4 28.6 a1 29.6}
+set ::vco_ring_top 37.6
+
+# Track ends. The two outer tracks, a2 and a1, stop at their last drops: at full length their
+# outer edges, with no 45 degree neighbour, loaded them 20% more than the inner tracks.
+set ::vco_ring_span {
+    a2 {55.8 142.2} a3 {13.8 146.2} a4 {13.8 146.2} b1 {13.8 146.2}
+    b2 {13.8 146.2} b3 {13.8 146.2} b4 {13.8 146.2} a1 {15.8 102.2}
+}
 
 # each cell's ina, inb, ska, skb
 set ::vco_ring_inputs {
@@ -380,7 +389,8 @@ proc vco_ring_row {} {
     vco_place vco_ring_replica Xreplica 160 0
 
     dict for {node y} $::vco_ring_track {
-        vco_paint metal3 13.8 [expr {$y - 0.15}] 146.2 [expr {$y + 0.15}]
+        lassign [dict get $::vco_ring_span $node] x1 x2
+        vco_paint metal3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
     }
 
     # Drops: ina, inb, ska and skb step 2 um clear of the output drops, which go on to the top pins.
