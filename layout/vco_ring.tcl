@@ -214,7 +214,7 @@ proc vco_ring_tail {} {
 # metal3 rail centres, pin order
 array set ::vco_ring_rail {vbp 21 ptune 19 nfast 17 ib 15 bandg0 13 bandg1 11 bandg2 9 rep 7 vring 5 vss 3}
 
-# via1 up to its rail
+# from a via1 to its rail
 proc vco_ring_riser {net x y} {
     set rail $::vco_ring_rail($net)
     vco_ring_wire2 $x $y $x $rail
@@ -412,13 +412,14 @@ proc vco_ring_row {} {
         }
     }
 
-    foreach net {vbp ptune nfast ib bandg0 bandg1 bandg2 rep vring vss} {
-        set y $::vco_ring_rail($net)
-        vco_pin vco_ring $net metal3 199.4 [expr {$y - 0.3}] 200 [expr {$y + 0.3}]
-    }
+    # right edge last, so that ::vco_pin keeps the right-edge vring and vss
     foreach net {vring vss} {
         set y $::vco_ring_rail($net)
         vco_pin vco_ring $net metal3 0 [expr {$y - 0.3}] 0.6 [expr {$y + 0.3}]
+    }
+    foreach net {vbp ptune nfast ib bandg0 bandg1 bandg2 rep vring vss} {
+        set y $::vco_ring_rail($net)
+        vco_pin vco_ring $net metal3 199.4 [expr {$y - 0.3}] 200 [expr {$y + 0.3}]
     }
     save vco_ring
 }
