@@ -239,8 +239,8 @@ proc vco_ring_slice {rails} {
 
     # Each slice's well stops 1.3 um short of its ends, so the row's well keeps 1.27 um from
     # any other well beside the row.
-    vco_paint nwell 1.3 30.5 38.7 36.8
-    vco_ring_tap nsd nsc 30.7 31.5 1.5 38.5
+    vco_paint nwell 1.3 34 38.7 40.3
+    vco_ring_tap nsd nsc 34.2 35 1.5 38.5
     foreach net $rails {
         set y $::vco_ring_rail($net)
         vco_paint metal3 0 [expr {$y - 0.3}] 40 [expr {$y + 0.3}]
@@ -250,8 +250,8 @@ proc vco_ring_slice {rails} {
     vco_ring_via1 0.9 21.7
     vco_ring_wire2 0.9 0.4 0.9 21.7
     vco_ring_via2 0.9 $::vco_ring_rail(vss)
-    vco_ring_via1 3.0 31.1
-    vco_ring_riser vring 3.0 31.1
+    vco_ring_via1 3.0 34.6
+    vco_ring_riser vring 3.0 34.6
     vco_ring_via1 5.0 11.575
     vco_ring_riser ib 5.0 11.575
     foreach leg {vco_leg4 vco_leg2 vco_leg1} net {bandg2 bandg1 bandg0} {
@@ -275,7 +275,7 @@ proc vco_ring_cell {} {
     vco_paint metal1 23.385 16.095 24.615 16.355
     foreach x {16 24} {
         vco_ring_via1 $x 16.225
-        vco_ring_via1 $x 32.8
+        vco_ring_via1 $x 36.3
     }
     foreach x {15.28 16.72 23.28 24.72} {
         vco_ring_via1 $x 20.675 x
@@ -308,22 +308,22 @@ proc vco_ring_cell {} {
     }
 
     # loads
-    set lb [vco_ring_put vco_ring_load XMlb 15.415 32.1]
-    set la [vco_ring_put vco_ring_load XMla 23.855 32.1]
-    vco_ring_extend [lindex $lb 0 0] 31.1
-    vco_ring_extend [lindex $la 0 1] 31.1
+    set lb [vco_ring_put vco_ring_load XMlb 15.415 35.6]
+    set la [vco_ring_put vco_ring_load XMla 23.855 35.6]
+    vco_ring_extend [lindex $lb 0 0] 34.6
+    vco_ring_extend [lindex $la 0 1] 34.6
     lassign [vco_ring_bbox [concat [lindex $lb 1] [lindex $la 1]]] x1 y1 x2 y2
     vco_paint metal1 $x1 $y1 $x2 $y2
     vco_ring_via1 20 [expr {($y1 + $y2) / 2.0}] x
     vco_ring_riser vbp 20 [expr {($y1 + $y2) / 2.0}]
 
     # skip current return
-    lassign [vco_ring_put vco_ring_return XMpi 7.0 32.1] strips pads
-    vco_ring_extend [lindex $strips 0] 31.1
+    lassign [vco_ring_put vco_ring_return XMpi 7.0 35.6] strips pads
+    vco_ring_extend [lindex $strips 0] 34.6
     set x [lindex [vco_ring_centre [lindex $strips 1]] 0]
-    vco_ring_via1 $x 32.6
+    vco_ring_via1 $x 36.1
     vco_ring_via1 $x 13.5
-    vco_ring_wire2 $x 13.5 $x 32.6
+    vco_ring_wire2 $x 13.5 $x 36.1
     lassign [vco_ring_centre [lindex $pads 0]] x y
     vco_ring_via1 $x $y
     vco_ring_wire2 $x $y 6.2 $y
@@ -341,11 +341,11 @@ proc vco_ring_replica {} {
     vco_paint metal1 23.87 16.095 24.615 16.355
     lassign [vco_ring_centre [lindex $rr 1 0]] x y
     vco_ring_via1 $x $y x
-    vco_ring_via1 $x 31.1
-    vco_ring_wire2 $x $y $x 31.1
+    vco_ring_via1 $x 34.6
+    vco_ring_wire2 $x $y $x 34.6
 
-    set lr [vco_ring_put vco_ring_load XMlr 23.855 32.1]
-    vco_ring_extend [lindex $lr 0 1] 31.1
+    set lr [vco_ring_put vco_ring_load XMlr 23.855 35.6]
+    vco_ring_extend [lindex $lr 0 1] 34.6
     lassign [lindex $lr 1 0] x1 y1 x2 y2
     vco_paint metal1 19.87 $y1 $x2 $y2
     vco_ring_via1 20 [expr {($y1 + $y2) / 2.0}] x
@@ -353,17 +353,19 @@ proc vco_ring_replica {} {
 
     # rep to its rail
     vco_ring_via1 24 16.225
-    vco_ring_via1 24 32.8
-    vco_ring_wire2 24 16.225 24 32.8
+    vco_ring_via1 24 36.3
+    vco_ring_wire2 24 16.225 24 36.3
     vco_ring_wire2 24 16.225 29.5 16.225
     vco_ring_riser rep 29.5 16.225
     save vco_ring_replica
 }
 
 # Ring node bus, track centres bottom to top. Neighbouring tracks are 45 degrees apart, so
-# their coupling loads a node at about 0.3 of its value.
-set ::vco_ring_track {a2 22.6 a3 23.6 a4 24.6 b1 25.6 b2 26.6 b3 27.6 b4 28.6 a1 29.6}
-set ::vco_ring_top 37.6
+# their coupling loads a node at about 0.3 of its value. The two end tracks lack one such
+# neighbour, which skews their stages: at a 1.0 um pitch the phases came 2.7 degrees off 45,
+# at 1.5 um 1.9 degrees, for 0.5% of the frequency.
+set ::vco_ring_track {a2 22.6 a3 24.1 a4 25.6 b1 27.1 b2 28.6 b3 30.1 b4 31.6 a1 33.1}
+set ::vco_ring_top 41.1
 
 # Track ends. The two outer tracks, a2 and a1, stop at their last drops: at full length their
 # outer edges, with no 45 degree neighbour, loaded them 20% more than the inner tracks.
