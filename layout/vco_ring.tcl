@@ -239,8 +239,8 @@ proc vco_ring_slice {rails} {
 
     # Each slice's well stops 1.3 um short of its ends, so the row's well keeps 1.27 um from
     # any other well beside the row.
-    vco_paint nwell 1.3 34 38.7 40.3
-    vco_ring_tap nsd nsc 34.2 35 1.5 38.5
+    vco_paint nwell 1.3 32.5 38.7 38.8
+    vco_ring_tap nsd nsc 32.7 33.5 1.5 38.5
     foreach net $rails {
         set y $::vco_ring_rail($net)
         vco_paint metal3 0 [expr {$y - 0.3}] 40 [expr {$y + 0.3}]
@@ -250,8 +250,8 @@ proc vco_ring_slice {rails} {
     vco_ring_via1 0.9 21.7
     vco_ring_wire2 0.9 0.4 0.9 21.7
     vco_ring_via2 0.9 $::vco_ring_rail(vss)
-    vco_ring_via1 3.0 34.6
-    vco_ring_riser vring 3.0 34.6
+    vco_ring_via1 3.0 33.1
+    vco_ring_riser vring 3.0 33.1
     vco_ring_via1 5.0 11.575
     vco_ring_riser ib 5.0 11.575
     foreach leg {vco_leg4 vco_leg2 vco_leg1} net {bandg2 bandg1 bandg0} {
@@ -275,7 +275,7 @@ proc vco_ring_cell {} {
     vco_paint metal1 23.385 16.095 24.615 16.355
     foreach x {16 24} {
         vco_ring_via1 $x 16.225
-        vco_ring_via1 $x 36.3
+        vco_ring_via1 $x 34.8
     }
     foreach x {15.28 16.72 23.28 24.72} {
         vco_ring_via1 $x 20.675 x
@@ -308,22 +308,22 @@ proc vco_ring_cell {} {
     }
 
     # loads
-    set lb [vco_ring_put vco_ring_load XMlb 15.415 35.6]
-    set la [vco_ring_put vco_ring_load XMla 23.855 35.6]
-    vco_ring_extend [lindex $lb 0 0] 34.6
-    vco_ring_extend [lindex $la 0 1] 34.6
+    set lb [vco_ring_put vco_ring_load XMlb 15.415 34.1]
+    set la [vco_ring_put vco_ring_load XMla 23.855 34.1]
+    vco_ring_extend [lindex $lb 0 0] 33.1
+    vco_ring_extend [lindex $la 0 1] 33.1
     lassign [vco_ring_bbox [concat [lindex $lb 1] [lindex $la 1]]] x1 y1 x2 y2
     vco_paint metal1 $x1 $y1 $x2 $y2
     vco_ring_via1 20 [expr {($y1 + $y2) / 2.0}] x
     vco_ring_riser vbp 20 [expr {($y1 + $y2) / 2.0}]
 
     # skip current return
-    lassign [vco_ring_put vco_ring_return XMpi 7.0 35.6] strips pads
-    vco_ring_extend [lindex $strips 0] 34.6
+    lassign [vco_ring_put vco_ring_return XMpi 7.0 34.1] strips pads
+    vco_ring_extend [lindex $strips 0] 33.1
     set x [lindex [vco_ring_centre [lindex $strips 1]] 0]
-    vco_ring_via1 $x 36.1
+    vco_ring_via1 $x 34.6
     vco_ring_via1 $x 13.5
-    vco_ring_wire2 $x 13.5 $x 36.1
+    vco_ring_wire2 $x 13.5 $x 34.6
     lassign [vco_ring_centre [lindex $pads 0]] x y
     vco_ring_via1 $x $y
     vco_ring_wire2 $x $y 6.2 $y
@@ -341,11 +341,11 @@ proc vco_ring_replica {} {
     vco_paint metal1 23.87 16.095 24.615 16.355
     lassign [vco_ring_centre [lindex $rr 1 0]] x y
     vco_ring_via1 $x $y x
-    vco_ring_via1 $x 34.6
-    vco_ring_wire2 $x $y $x 34.6
+    vco_ring_via1 $x 33.1
+    vco_ring_wire2 $x $y $x 33.1
 
-    set lr [vco_ring_put vco_ring_load XMlr 23.855 35.6]
-    vco_ring_extend [lindex $lr 0 1] 34.6
+    set lr [vco_ring_put vco_ring_load XMlr 23.855 34.1]
+    vco_ring_extend [lindex $lr 0 1] 33.1
     lassign [lindex $lr 1 0] x1 y1 x2 y2
     vco_paint metal1 19.87 $y1 $x2 $y2
     vco_ring_via1 20 [expr {($y1 + $y2) / 2.0}] x
@@ -353,25 +353,39 @@ proc vco_ring_replica {} {
 
     # rep to its rail
     vco_ring_via1 24 16.225
-    vco_ring_via1 24 36.3
-    vco_ring_wire2 24 16.225 24 36.3
+    vco_ring_via1 24 34.8
+    vco_ring_wire2 24 16.225 24 34.8
     vco_ring_wire2 24 16.225 29.5 16.225
     vco_ring_riser rep 29.5 16.225
     save vco_ring_replica
 }
 
-# Ring node bus, track centres bottom to top. Neighbouring tracks are 45 degrees apart, so
-# their coupling loads a node at about 0.3 of its value. The two end tracks lack one such
-# neighbour, which skews their stages: at a 1.0 um pitch the phases came 2.7 degrees off 45,
-# at 1.5 um 1.9 degrees, for 0.5% of the frequency.
-set ::vco_ring_track {a2 22.6 a3 24.1 a4 25.6 b1 27.1 b2 28.6 b3 30.1 b4 31.6 a1 33.1}
-set ::vco_ring_top 41.1
+# Ring node bus, bottom to top: node, track centre, x from, x to. Neighbouring tracks are 45
+# degrees apart, so their coupling loads a node at about 0.3 of its value. A plain line of
+# tracks leaves a2 without a1 beside it and a1 without a2, which put the phases up to 2.7
+# degrees off; second pieces of a1 and a2 on the outside give each its missing neighbour
+# (1.2 degrees) and keep every node at about 132 um.
+set ::vco_ring_bus {
+    a1 22.6 55.8 102.2
+    a2 23.6 55.8 142.2
+    a3 24.6 13.8 146.2
+    a4 25.6 13.8 146.2
+    b1 26.6 13.8 146.2
+    b2 27.6 13.8 146.2
+    b3 28.6 13.8 146.2
+    b4 29.6 13.8 146.2
+    a1 30.6 15.8 102.2
+    a2 31.6 55.8 102.2
+}
+set ::vco_ring_top 39.6
 
-# Track ends. The two outer tracks, a2 and a1, stop at their last drops: at full length their
-# outer edges, with no 45 degree neighbour, loaded them 20% more than the inner tracks.
-set ::vco_ring_span {
-    a2 {55.8 142.2} a3 {13.8 146.2} a4 {13.8 146.2} b1 {13.8 146.2}
-    b2 {13.8 146.2} b3 {13.8 146.2} b4 {13.8 146.2} a1 {15.8 102.2}
+# the bus tracks of a node that a drop at x meets, bottom to top
+proc vco_ring_tracks {node x} {
+    set tracks {}
+    foreach {name y x1 x2} $::vco_ring_bus {
+        if {$name eq $node && $x >= $x1 && $x <= $x2} { lappend tracks $y }
+    }
+    return $tracks
 }
 
 # each cell's ina, inb, ska, skb
@@ -390,8 +404,7 @@ proc vco_ring_row {} {
     }
     vco_place vco_ring_replica Xreplica 160 0
 
-    dict for {node y} $::vco_ring_track {
-        lassign [dict get $::vco_ring_span $node] x1 x2
+    foreach {node y x1 x2} $::vco_ring_bus {
         vco_paint metal3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
     }
 
@@ -400,15 +413,20 @@ proc vco_ring_row {} {
     dict for {k nodes} $::vco_ring_inputs {
         set x0 [expr {40 * ($k - 1)}]
         foreach node $nodes gate {24.72 15.28 23.28 16.72} x {26 14 22 18} {
-            set y [dict get $::vco_ring_track $node]
-            vco_ring_wire2 [expr {$x0 + $gate}] 20.675 [expr {$x0 + $x}] 20.675
-            vco_ring_wire2 [expr {$x0 + $x}] 20.675 [expr {$x0 + $x}] $y
-            vco_ring_via2 [expr {$x0 + $x}] $y
+            set x [expr {$x0 + $x}]
+            set tracks [vco_ring_tracks $node $x]
+            vco_ring_wire2 [expr {$x0 + $gate}] 20.675 $x 20.675
+            vco_ring_wire2 $x 20.675 $x [lindex $tracks end]
+            foreach y $tracks {
+                vco_ring_via2 $x $y
+            }
         }
         foreach node [list a$k b$k] x {16 24} {
             set x [expr {$x0 + $x}]
             vco_ring_wire2 $x 16.225 $x [expr {$top - 0.3}]
-            vco_ring_via2 $x [dict get $::vco_ring_track $node]
+            foreach y [vco_ring_tracks $node $x] {
+                vco_ring_via2 $x $y
+            }
             vco_ring_via2 $x [expr {$top - 0.3}]
             vco_pin vco_ring $node metal3 [expr {$x - 0.3}] [expr {$top - 0.6}] [expr {$x + 0.3}] $top
         }
