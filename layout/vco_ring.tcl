@@ -212,7 +212,7 @@ proc vco_ring_tail {} {
 }
 
 # metal3 rail centres, pin order
-array set ::vco_ring_rail {vbp 21 ptune 19 nfast 17 ib 15 bandg0 13 bandg1 11 bandg2 9 rep 7 vring 5 vss 3}
+array set ::vco_ring_rail {vbp 20 ptune 18 nfast 16 ib 14 bandg0 12 bandg1 10 bandg2 8 rep 6 vring 4 vss 2}
 
 # from a via1 to its rail
 proc vco_ring_riser {net x y} {
