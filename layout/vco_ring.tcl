@@ -271,6 +271,8 @@ proc vco_ring_cell {} {
     set ra [lindex [vco_ring_put vco_ring_pair XMra 24.355 14.4] 0]
     vco_ring_extend [lindex $rb 0] 13.5
     vco_ring_extend [lindex $ra 1] 13.5
+
+    # drain jumpers, output and input vias
     vco_paint metal1 15.385 16.095 16.615 16.355
     vco_paint metal1 23.385 16.095 24.615 16.355
     foreach x {16 24} {
