@@ -4,19 +4,16 @@
 .subckt vco_leg1 t g ib vss
 XMsw t g s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ band switch, a tenth of its leg's width so its drop stays under 50 mV
 XMtb s ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ 1 unit of 4.2 uA
-Cw_s s vss 1f
 .ends vco_leg1
 
 .subckt vco_leg2 t g ib vss
 XMsw t g s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMtb s ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2  $ 2 units
-Cw_s s vss 1f
 .ends vco_leg2
 
 .subckt vco_leg4 t g ib vss
 XMsw t g s vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMtb s ib vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7  $ 4 units
-Cw_s s vss 1f
 .ends vco_leg4
 
 * stage tail, band 0 plus the three legs
@@ -25,7 +22,6 @@ XMtb t ib vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.3 
 Xleg0 t g0 ib vss vco_leg1
 Xleg1 t g1 ib vss vco_leg2
 Xleg2 t g2 ib vss vco_leg4
-Cw_t t vss 3f
 .ends vco_tail
 
 * delay cell: main pair from the last stage, skip pair from the one before
@@ -41,12 +37,6 @@ XMlb outa vbp vring vring sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.8
 Xtail t ib g0 g1 g2 vss vco_tail
 XMpi t ptune vring vring sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ returns the skip current to the main tail
 XMsk q nfast vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ skip tail
-* Node load is MOS gate cap rather than MIM, so the delay follows tox and not the MIM corner.
-XMca vss outa vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 14 fF, sets the stage delay
-XMcb vss outb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Cw_outa outa vss 4f
-Cw_outb outb vss 4f
-Cw_q q vss 3f
 .ends vco_cell
 
 * band-switch drive on vring
@@ -57,8 +47,6 @@ XMdn bandn band vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0
 XMdp bandn band vring vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMgn bandg bandn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMgp bandg bandn vring vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Cw_bandn bandn vss 1f
-Cw_bandg bandg vss 5f
 .ends vco_drive
 
 * differential to CMOS buffer, ckp rises with inp
@@ -93,15 +81,6 @@ XMxpx iy ix vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244
 XMxny ix iy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMxpy ix iy vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-Cw_bt bt vss 2f
-Cw_bda bda vss 2f
-Cw_bdb bdb vss 2f
-Cw_bna bna vss 2f
-Cw_bnb bnb vss 2f
-Cw_bx bx vss 2f
-Cw_by by vss 2f
-Cw_ix ix vss 2f
-Cw_iy iy vss 2f
 .ends vco_buffer
 
 .subckt vco vctrl band0 band1 band2 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ib vring vdd vss
@@ -161,18 +140,4 @@ Xbuf1 a1 b1 nbuf ck0 ck4 vdd vss vco_buffer
 Xbuf2 a2 b2 nbuf ck1 ck5 vdd vss vco_buffer
 Xbuf3 a3 b3 nbuf ck2 ck6 vdd vss vco_buffer
 Xbuf4 a4 b4 nbuf ck3 ck7 vdd vss vco_buffer
-
-* wire loads
-Cw_nz nz vss 2f
-Cw_ncl ncl vss 3f
-Cw_nvi nvi vss 3f
-Cw_ptune ptune vss 5f
-Cw_nfast nfast vss 5f
-Cw_rep rep vss 2f
-Cw_vsw vsw vss 3f
-Cw_nota nota vss 2f
-Cw_nom nom vss 2f
-Cw_vbp vbp vss 20f
-Cw_pbuf pbuf vss 3f
-Cw_nbuf nbuf vss 10f
 .ends vco

@@ -141,8 +141,6 @@ proc vco_ring_devices {} {
     }
     vco_ring_device vco_ring_pair $nfet {w 6 l 0.15 nf 1 guard 0 botc 0}
     vco_ring_device vco_ring_skip $nfet {w 2 l 0.25 nf 1 guard 0 botc 0}
-    # Gate contacted below, so source and drain can rise to the rail above.
-    vco_ring_device vco_ring_cap $nfet {w 1 l 1.6 nf 1 guard 0 topc 0}
     vco_ring_device vco_ring_load $pfet {w 3 l 0.15 nf 1 guard 0 botc 0}
     vco_ring_device vco_ring_return $pfet {w 4 l 0.25 nf 1 guard 0 botc 0}
 }
@@ -297,17 +295,6 @@ proc vco_ring_cell {} {
     lassign [vco_ring_centre [lindex $pads 0]] x y
     vco_ring_via1 $x $y
     vco_ring_riser nfast $x $y
-
-    # node load caps
-    foreach inst {XMca XMcb} x {12.4 25.42} drop {16 24} {
-        lassign [vco_ring_put vco_ring_cap $inst $x 16.5] strips pads
-        foreach strip $strips {
-            vco_ring_extend $strip 21.7
-        }
-        set gate [lindex [vco_ring_centre [lindex $pads 0]] 0]
-        vco_ring_via1 $gate 16.225
-        vco_ring_wire2 $gate 16.225 $drop 16.225
-    }
 
     # loads
     set lb [vco_ring_put vco_ring_load XMlb 15.415 34.1]
