@@ -59,17 +59,20 @@ set vhigh = "$&vhigh"
 * the rail and against the mean over the last 70% of 4 ns plus 10.5 periods, at tt, ss and ff at
 * -40 and 105 C, every band point came within 0.11%, every printed frequency within 0.08% and the
 * supply current within 0.5%, in 0.4 of the run time.
-* A run stops 0.2 ns after the fifth rising edge of a slower run: band 0 at 0.45 V after a run
-* sized for 340 MHz (ss at -40 C runs at 391 MHz), band 0 at a higher control voltage after the
-* voltage below, and every other band after the band below. Plots change with every run, so times
-* ride in shell variables.
-set tzero = 17.6e-9
+* A run stops one period and 0.2 ns after the fifth rising edge of a slower run: band 0 at 0.45 V
+* after a run sized for 340 MHz (ss at -40 C runs at 391 MHz), band 0 at a higher control voltage
+* after the voltage below, and every other band after the band below. The spare period is for the
+* drawn ring, which at a high control voltage can miss its first edge after the kick. Plots change
+* with every run, so times ride in shell variables.
+set tzero = 14.66e-9
+set pzero = 2.94e-9
 
 * the rows need each band's ends, and the middle gives the holding band
 foreach mv 450 900 1350
   let vcv = $mv/1000
   alter vctrl dc = $&vcv
   set tlast = $tzero
+  set plast = $pzero
   foreach b2 0 1
     foreach b1 0 1
       foreach b0 0 1
@@ -78,15 +81,17 @@ foreach mv 450 900 1350
         alter vb2 dc = $b2*$vhigh
         let band = 4*$b2 + 2*$b1 + $b0
         set bs = "$&band"
-        let tstop = $tlast + 0.2e-9
+        let tstop = $tlast + $plast + 0.2e-9
         tran 20p $&tstop
         wrdata vco_b{$bs}_v{$mv}.txt v(ck0) v(ck4)
         meas tran e_first when v(ck0)=0.9 rise=4 > meas.log
         meas tran e_last when v(ck0)=0.9 rise=5 > meas.log
         let period = e_last - e_first
         set tlast = "$&e_last"
+        set plast = "$&period"
         if $bs = 0
           set tzero = "$&e_last"
+          set pzero = "$&period"
         end
         if $bs = 0 & $mv = 450
           let f_lo = 1/period/1e6
