@@ -222,7 +222,7 @@ proc vco_bias_devices {} {
     # and 0.15 um for six, so the segments are that much shorter.
     vco_bias_resistor vco_bias_kvco_resistor 13.61 4
     vco_bias_resistor vco_bias_zero_resistor 16.64 6
-    vco_bias_resistor vco_bias_swing_resistor 14.43 4
+    vco_bias_resistor vco_bias_swing_resistor 11.98 4
 
     vco_dev vco_bias_pole_cap sky130_fd_pr__cap_mim_m3_1 {w 20 l 20}
     vco_dev vco_bias_zero_cap sky130_fd_pr__cap_mim_m3_1 {w 2.2 l 2.2}
