@@ -1,6 +1,7 @@
 # Grulock receiver lane
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/grulock.toml

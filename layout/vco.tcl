@@ -100,12 +100,12 @@ for {set k 0} {$k < 4} {incr k} {
     vco_via3 [expr {$pin_x + 40.0 * $k}] $vdd_y
 }
 
-# vss of the buffer row from the ring row's vss rail, up the left edge
+# vss of the buffer row from the ring row's vss pin at its right end, over the row onto each tile
 lassign [vco_centre [vco_at vco_ring vss 0 0]] ring_x ring_vss_y
 lassign [vco_centre [vco_at vco_buffer vss 0 $buffer_y]] pin_x vss_y
 vco_via3 $ring_x $ring_vss_y
 vco_run metal4 $ring_x $ring_vss_y $ring_x $vss_y
-vco_run metal4 $ring_x $vss_y [expr {$pin_x + 120.0}] $vss_y
+vco_run metal4 $pin_x $vss_y $ring_x $vss_y
 for {set k 0} {$k < 4} {incr k} {
     vco_via3 [expr {$pin_x + 40.0 * $k}] $vss_y
 }

@@ -3,7 +3,7 @@
 These cases are longer or rarer than a CI run can carry, so each has a make target and is run by
 hand. Every figure below is from the schematic lane or from the model, as the case says, at tt,
 and names the commit the case ran on. None was run again after the ring moved onto its own rail
-(`ring_reg`) and ck4 got its dummy load.
+(`ring_reg`), ck4 got its dummy load and the VCO was drawn.
 
 ## R4: the lane started off its hand-over
 

@@ -6,7 +6,7 @@ with both low. The specification's ranges (1.71 to 1.89 V, -40 to 105 C junction
 combinations that these corners leave out. On 2026-12-20 we ran each block's shortest testbench once
 at four of them, outside CI. The netlists were the schematics (transistors with junction areas and
 estimated wire loads), so all figures here are schematic figures. They predate the ring's own rail
-(`ring_reg`) and the ck4 dummy, and have not been run again since.
+(`ring_reg`), the ck4 dummy and the drawn VCO, and have not been run again since.
 
 | Crossing | Process | Supply | Junction | Resistors and capacitors |
 |---|---|---|---|---|

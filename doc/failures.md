@@ -342,6 +342,45 @@ Of the rail's 21.5 mV for a 5% step down at tt (schematic, DC), about half is th
 supply sensitivity reaching `vref` through `ib`. From an ideal 20 uA the rail moved 10 mV, which is
 the regulator's own share.
 
+## vco, drawn
+
+The VCO is drawn in Magic from the kit's generators by `layout/vco.tcl`: four 40 um delay cells
+and the replica in a row, the ring's nodes on a bus of metal3 tracks over them, the four buffers in
+a row above at the same pitch and the bias part at the right. Figures here are from the `vco` bench
+(`signoff sim signoff/grulock.toml vco`) on 2026-12-21, on the extracted netlist unless the entry
+says otherwise. The schematic's top band at ss and -40 C was 720 MHz against the row's 690.
+
+- **The first drawing's top band at tt and -40 C fell from 815 to 589 MHz.** Every ring node
+  carried 30 to 35 fF of wire, 19 to 23 fF once each coupling to another ring node is weighted by
+  their phase difference, against the 4 fF that the schematic assumed. Each node must reach three of
+  the four cells, so in this floorplan its track is about 132 um long, and such a metal3 track is
+  about 10 fF to ground on its own. Lowering the bus to just above the pairs and stepping the input
+  drops clear of the outputs won back 3%. Track pitches from 0.6 to 3 um changed nothing, since the
+  coupling turned into ground capacitance.
+- **Removing the node load caps was not enough.** The gate caps (XMca, XMcb, 1 by 1.6 um) were
+  worth about 10 fF a node. With them gone and 20 fF of wire a node in the schematic, the top band
+  at ss was 680 MHz at -40 C and 691 MHz at 105 C. The caps are gone from the circuit, so the stage
+  delay now follows the wiring's capacitance as well as the devices'.
+- **The bench lost its fifth edge on the drawn ring at -40 C.** At a high control voltage the drawn
+  ring missed its first edge after the kick, and the run, sized to stop 0.2 ns after the fifth edge
+  of the slower run before it, ended first. The bench now waits one period more.
+- **A smaller swing raised the bands but could stop the ring.** With the swing reference's resistor
+  at 50 um (0.48 V of swing instead of 0.56 V) the top band at ss and -40 C was 706.7 MHz and the
+  lowest band's bottom at ff and 105 C 514.2 MHz. At 47 um, band 0 at 1.35 V at ss and -40 C never
+  toggled ck0 (0.27 V at most), because the skip pair then takes most of the tail and the swing that
+  is left cannot switch the buffer.
+- **The swing reference's 1 um wide resistor has no generator.** At 0.69 um wide and 62 um long it
+  read 29.7 kohm at tt against 28.0 kohm, and the top band fell 4.2% on the schematic. At 58.3 um the
+  schematic bench came within 0.03% of the old figures.
+- **Fix.** `ib_vco` from `bias` is 3% higher and the swing reference's resistor 48.5 um long, which
+  keeps the 0.48 V of the 50 um attempt with 3% more current in every tail. The top band at ss and
+  -40 C is 717.8 MHz (4.0% over the row) and the lowest band's bottom at ff and 105 C 533.1 MHz (4.8%
+  under it).
+
+A floorplan with the fast devices of the four cells close together, as a 2 by 2 block with the
+ring's nodes facing its centre or with the tails in a row of their own, would bring a node's wire
+to an estimated 5 to 8 fF and give the bands more room at both ends. It is not drawn.
+
 ## Model decks
 
 - **The first full set of block decks cost 21 CPU-minutes at tt**, against about 4 planned: four
