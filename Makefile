@@ -34,27 +34,27 @@ edge-lead: venv
 	$(PY) benches/edge_lead.py $(RUN)
 
 # the whole transistor lane at the typical corner
-lane: venv
+lane: venv layout
 	signoff sim $(CONFIG) lane --corner tt
 
 # the design review's R4 case: the ring started half a UI off the data
-lane-phase-offset: venv
+lane-phase-offset: venv layout
 	LANE_PHASE_OFFSET_UI=0.5 signoff sim $(CONFIG) lane --corner tt
 
 # the design review's R4 case: C1 handed over 1% off
-lane-vctrl-offset: venv
+lane-vctrl-offset: venv layout
 	LANE_VCTRL_OFFSET_PCT=1 signoff sim $(CONFIG) lane --corner tt
 
 # the design review's R3 case: the ramp's supply step with a sharp and a slow edge, each in a whole
 # run of the model bench
-ramp-edges: venv
+ramp-edges: venv layout
 	RAMP_STEP_EDGE_S=0 signoff sim $(CONFIG) model --corner tt --out build/ramp_edges/sharp
 	RAMP_STEP_EDGE_S=1e-6 signoff sim $(CONFIG) model --corner tt --out build/ramp_edges/slow
 
 # the design review's S4 cases (not in CI): lock at each temperature end with C1 20 mV inside each
 # edge of the narrow window, then ramp to the other end; every case runs even when one fails
 RAMP_ENDS := cold_low:-40:low cold_high:-40:high hot_low:105:low hot_high:105:high
-ramp-temperature-ends: venv
+ramp-temperature-ends: venv layout
 	@failed=""; \
 	for case in $(RAMP_ENDS); do \
 	  name=$${case%%:*}; rest=$${case#*:}; temp=$${rest%%:*}; edge=$${rest#*:}; \
@@ -66,6 +66,7 @@ ramp-temperature-ends: venv
 
 signoff: venv layout
 	signoff run $(CONFIG)
+	signoff run signoff/vco.toml
 
 # the drawn VCO: Magic runs the script in build/layout, where it writes the cells and the GDS
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -101,13 +102,13 @@ clean:
 
 # every block bench at the typical corner, for the datasheet
 BLOCK_BENCHES := bias rx_input ctle dfe_summer thr_dac slicer_timing dbuf ring_reg vco vco_drift bbpd cp cp_pulse dqfd fd_pull deser
-benches: venv
+benches: venv layout
 	signoff sim $(CONFIG) $(BLOCK_BENCHES) --corner tt
 
 # each block's shortest bench at slow and cold, and fast and hot at low supply (not in CI); the
 # passives against the transistors need corners of their own (see doc/crossed_corners.md)
 CROSSED_BENCHES := bias ctle rx_input dbuf thr_dac dfe_summer slicer_timing cp cp_pulse bbpd dqfd deser vco
-crossed-corners: venv
+crossed-corners: venv layout
 	for b in $(CROSSED_BENCHES); do \
 	  signoff sim $(CONFIG) $$b --corner ss --at temp=-40 --at vdd=1.71 --out build/crossed/slow_cold/$$b || exit 1; \
 	  signoff sim $(CONFIG) $$b --corner ff --at temp=105 --at vdd=1.71 --out build/crossed/fast_hot/$$b || exit 1; \

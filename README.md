@@ -146,17 +146,22 @@ prints; the crossed corners run once outside CI are in `doc/crossed_corners.md`.
 ## Use
 
 Two commands set up a fresh machine and run the work. Both need `signoff`, the project's sign-off
-tool, on the PATH, along with ngspice, Icarus Verilog, Python 3.11 with `venv`, and for the tests
-Verilator and Yosys (with `read_slang`). Only the last line of a `signoff` run, `SIGNOFF PASS`,
+tool, on the PATH, along with ngspice, Magic and netgen with the SKY130 kit under `$PDK_ROOT`,
+Icarus Verilog, Python 3.11 with `venv`, and for the tests Verilator and Yosys (with `read_slang`). Only the last line of a `signoff` run, `SIGNOFF PASS`,
 is a sign-off.
 
 | Command | What it does |
 |---|---|
-| `make lane` | Builds the Python environment and runs the lane at the typical corner: the block decks, the logic around the model, then the whole transistor lane from the logic's start with PRBS7 through the channel, 64 settling and 127 checked bits (at ss alone 9.4 minutes on 2026-12-21; at tt the transistor run alone takes about 9 minutes of one core) |
+| `make lane` | Builds the Python environment and the VCO's layout, and runs the lane at the typical corner: the block decks, the logic around the model, then the whole transistor lane from the logic's start with PRBS7 through the channel, 64 settling and 127 checked bits (at ss alone 9.4 minutes on 2026-12-21; at tt the transistor run alone takes about 9 minutes of one core) |
 | `make test` | Builds the Python environment and runs the project's tests |
 
-`make signoff` runs every check of `signoff/grulock.toml` at every corner, as CI does; only its last
-line `SIGNOFF PASS` is a sign-off, and today it ends in `SIGNOFF OPEN` because of the pending list.
+`make layout` draws the VCO into `build/layout/vco.gds` from `layout/vco.tcl` (Magic, about two
+seconds), since no GDS is committed; every target that simulates the lane or a VCO bench builds it
+first. `make signoff` runs every check of `signoff/grulock.toml` and then of `signoff/vco.toml`, the drawn
+VCO's own configuration, at every corner, as CI does; only a run's last line `SIGNOFF PASS` is a
+sign-off, and today neither ends so because of the pending list. `make
+vco-netlist-check` shows with netgen that the hand-written VCO netlist, as it replaced its
+generator, equals the flat netlist the generator wrote.
 `make lane-phase-offset` starts the ring half a UI off the data and `make lane-vctrl-offset`
 hands C1 over 1% off (the design review's R4 cases); `make ramp-edges` runs the `model` bench with
 the ramp's supply step at an edge of 0 and of 1 us (R3), and `make ramp-temperature-ends` runs it
@@ -176,12 +181,13 @@ The Python environment lives in `build/venv` and takes the versions in `requirem
 | Path | Contents |
 |---|---|
 | `circuits/` | One leaf block a file, and `lane.sp`, which wires them; `circuits/gen/` holds the generators of the netlists that say they are generated |
+| `layout/` | The VCO's layout script (`vco.tcl`) and its parts, drawn in Magic from the kit's device generators |
 | `rtl/` | The logic: gearbox, PRBS7 checker, registers, sequencer and LMS, top `grulock_logic` |
 | `benches/` | One ngspice deck a block bench; `model.py`, `lane.py` and `vco_drift.py`, the command benches; `edge_lead.py`, the lead scan; `logic/`, the logic's closed-loop harness, its bench and reset test |
 | `model/` | The channel (scikit-rf), the block decks and their readings, the loop model, the statistical eye, the measurements and the ngspice runner |
 | `signoff/` | The sign-off configuration, its locked limits and the pending list |
 | `tests/` | Tests of the measurements, the model, the logic, the generators and CI's time report; `tests/cases/` holds the stand-in parameters and their generator, `tests/faults/` the planted faults |
-| `doc/` | Datasheet, design review table, design failures and plots |
+| `doc/` | Datasheet, design review table, design failures, plots and the layout's picture (`layout_plot.py`) |
 
 ## Channel
 
