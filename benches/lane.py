@@ -100,13 +100,14 @@ def deck(vdd, start, vctrl, tx_pwl, tstop, tstart, saved, out, title, tap_from_s
     for n in OUTPUTS:
         text.append(f"Cload_{n} {n} 0 10f\n")
 
-    # One output of the ring's first stage is held high for the operating point, so the ring does not
+    # One output of the ring's first stage is held for the operating point, so the ring does not
     # rest at its metastable point. Holding both outputs (1.7 and 1.2 V) left ngspice without an
     # operating point at ff, -40 C, band 2 and 0.67 V by every stepping method; one held output
-    # converged there by dynamic gmin stepping in 867 iterations. Held at 1.7 V it sits above vring
-    # and pumps the rail about 34 mV high, which takes some 30 ns to recover, inside the settling
-    # bits. b1 held at 1.45 V, below the rail, left no operating point at ff (band 1, 1.02 V).
-    text.append(f".ic v(xlane.xvco.a1)=1.7 v(xlane.xcp.vc1)={vctrl:.6g} v(xlane.vctrl)={vctrl:.6g}\n")
+    # converged there by dynamic gmin stepping in 867 iterations. a1 is held at 1.45 V, below the
+    # rail: at 1.7 V it drove current back through the loads into the rail, and the drawn ring then
+    # ran 0.4% slow at ss for more than 30 ns, past the idle window. b1 held at 1.45 V instead left
+    # no operating point at ff (band 1, 1.02 V).
+    text.append(f".ic v(xlane.xvco.a1)=1.45 v(xlane.xcp.vc1)={vctrl:.6g} v(xlane.vctrl)={vctrl:.6g}\n")
 
     # KLU: the lane's matrix is large and sparse (with the channel's old RLGC ladder it ran 2.6 times
     # faster; it was not timed again with the rational fit).

@@ -335,8 +335,8 @@ below the rail, last entry). These attempts fell short on the way:
   after the kick, so the vco bench lost its fifth edge at ss and ff. The VCO decks and benches now
   hold a1 at 0.95 V and b1 at 1.45 V: the ring starts within 1 ns, the rail 6 mV low, and the
   fourth period reads 0.08 to 0.09% long (tt at 27 C and 1.8 V, 105 C and 1.71 V, -40 C and 1.89
-  V). The lane still holds a1 alone at 1.7 V: with b1 held at 1.45 V instead its operating point
-  failed at ff (band 1, C1 at 1.02 V), and its rail recovers within the 64 settling bits.
+  V). The lane held a1 alone at 1.7 V, since with b1 held at 1.45 V its operating point failed at
+  ff (band 1, C1 at 1.02 V); it now holds a1 at 1.45 V (next section).
 
 Of the rail's 21.5 mV for a 5% step down at tt (schematic, DC), about half is the `bias` core's own
 supply sensitivity reaching `vref` through `ib`. From an ideal 20 uA the rail moved 10 mV, which is
@@ -376,6 +376,15 @@ says otherwise. The schematic's top band at ss and -40 C was 720 MHz against the
   keeps the 0.48 V of the 50 um attempt with 3% more current in every tail. The top band at ss and
   -40 C is 717.8 MHz (4.0% over the row) and the lowest band's bottom at ff and 105 C 533.1 MHz (4.8%
   under it).
+
+- **The lane read the model's band curve 0.45% slow at ss with the drawn ring** (lane run of
+  `signoff sim` at ss, band 5, C1 at 0.79 V: 622.0 MHz against the model's 624.8). The lane held a1
+  at 1.7 V, above the rail, for its operating point. In idle decks of the whole lane the drawn ring
+  then ran about 0.4% slow for more than 30 ns at ss (0.3% at tt), past the idle window in which the
+  lane measures it, while the band-curve deck read 624.5 MHz at the same band and voltage. Held at
+  1.45 V, below the rail, a1 let the ring settle within 0.06% of that by the idle window at ss, and
+  the operating point converged at tt, ss and ff (ff at band 1 and 1.02 V, where b1 held at 1.45 V
+  had failed). The lane now holds a1 at 1.45 V.
 
 A floorplan with the fast devices of the four cells close together, as a 2 by 2 block with the
 ring's nodes facing its centre or with the tails in a row of their own, would bring a node's wire
