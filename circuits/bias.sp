@@ -24,7 +24,7 @@ XMO3 ib_sum1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 
 XMO4 ib_thr pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMO5 ib_dbuf pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMO6 ib_cp pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMO7 ib_vco pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8.24 l=2 nf=2 ad=1.19 as=2.39 pd=8.82 ps=17.6 $ 3% up, centres the drawn ring's bands
+XMO7 ib_vco pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8.96 l=2 nf=2 ad=1.3 as=2.6 pd=9.54 ps=19.1 $ 12% up, for the drawn ring's wiring
 XMO8 ib_reg pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * wire loads

@@ -3,7 +3,7 @@
 * band switch legs, one per band bit
 .subckt vco_leg1 t g ib vss
 XMsw t g s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ band switch, a tenth of its leg's width so its drop stays under 50 mV
-XMtb s ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ 1 unit of 4.3 uA
+XMtb s ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ 1 unit of 4.7 uA
 .ends vco_leg1
 
 .subckt vco_leg2 t g ib vss
@@ -18,7 +18,7 @@ XMtb s ib vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.2 ps
 
 * stage tail, band 0 plus the three legs
 .subckt vco_tail t ib g0 g1 g2 vss
-XMtb t ib vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.3 ps=103  $ 8 units of 4.3 uA, band 0, long so the tail holds against the swing
+XMtb t ib vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.3 ps=103  $ 8 units of 4.7 uA, band 0, long so the tail holds against the swing
 Xleg0 t g0 ib vss vco_leg1
 Xleg1 t g1 ib vss vco_leg2
 Xleg2 t g2 ib vss vco_leg4
@@ -32,8 +32,8 @@ XMra outb ina t vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=1
 XMrb outa inb t vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 XMfa outb ska q vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6  $ skip pair, same size
 XMfb outa skb q vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
-XMla outb vbp vring vring sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ triode load
-XMlb outa vbp vring vring sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMla outb vbp vring vring sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ triode load, wide enough that the replica loop holds the swing at ss and -40 C
+XMlb outa vbp vring vring sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xtail t ib g0 g1 g2 vss vco_tail
 XMpi t ptune vring vring sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ returns the skip current to the main tail
 XMsk q nfast vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ skip tail
@@ -51,7 +51,7 @@ XMgp bandg bandn vring vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244
 
 * differential to CMOS buffer, ckp rises with inp
 .subckt vco_buffer inp inn nbuf ckp ckn vdd vss
-XMbt bt nbuf vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2  $ about 85 uA
+XMbt bt nbuf vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2  $ about 95 uA
 XMba bda inp bt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, light on the ring nodes
 XMbb bdb inn bt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -86,7 +86,7 @@ XMxpy ix iy vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244
 .subckt vco vctrl band0 band1 band2 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ib vring vdd vss
 
 * ib reference
-XMib ib ib vss vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=6 ad=6.96 as=9.28 pd=49.7 ps=66.3  $ 3.43 uA a finger, the unit of every mirror
+XMib ib ib vss vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=6 ad=6.96 as=9.28 pd=49.7 ps=66.3  $ 3.73 uA a finger, the unit of every mirror
 
 * vctrl to skip current
 * This path has no long-L mirror, so the skip current follows vctrl within about 0.4 ns.
@@ -113,16 +113,16 @@ Xcell3 a2 b2 a1 b1 a3 b3 vbp ptune nfast ib bandg0 bandg1 bandg2 vring vss vco_c
 Xcell4 a3 b3 a2 b2 a4 b4 vbp ptune nfast ib bandg0 bandg1 bandg2 vring vss vco_cell
 
 * replica half cell
-XMlr rep vbp vring vring sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ copy of one load
+XMlr rep vbp vring vring sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy of one load
 XMrr rep vring tr vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6  $ gate at vring, fully on
 Xtailr tr ib bandg0 bandg1 bandg2 vss vco_tail
 
-* swing reference at vring minus 0.48 V
-XMsw vsw ib vss vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=6 ad=6.96 as=9.28 pd=49.7 ps=66.3  $ 20.6 uA
-XRsw vring vsw vss sky130_fd_pr__res_high_po w=0.69 l=48.5  $ about 23 kohm
+* swing reference at vring minus 0.58 V
+XMsw vsw ib vss vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=6 ad=6.96 as=9.28 pd=49.7 ps=66.3  $ 22.4 uA
+XRsw vring vsw vss sky130_fd_pr__res_high_po w=0.69 l=53.5  $ about 26 kohm
 
 * replica amplifier
-XMot nota ib vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=3 ad=4.64 as=4.64 pd=33.2 ps=33.2  $ 10.3 uA
+XMot nota ib vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=3 ad=4.64 as=4.64 pd=33.2 ps=33.2  $ 11.2 uA
 XMoa nom rep nota vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMob vbp vsw nota vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMom nom nom vring vring sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -130,7 +130,7 @@ XMop vbp nom vring vring sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58
 XCc vbp vring sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ dominant pole, vbp follows vring
 
 * buffer bias
-XMbs pbuf ib vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=3 ad=4.64 as=4.64 pd=33.2 ps=33.2  $ 10.3 uA
+XMbs pbuf ib vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=3 ad=4.64 as=4.64 pd=33.2 ps=33.2  $ 11.2 uA
 XMbp pbuf pbuf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMbq nbuf pbuf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2  $ 2x
 XMbn nbuf nbuf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ quarter of a buffer tail

@@ -217,12 +217,12 @@ proc vco_bias_devices {} {
     # XMbq as one 8 um finger, so its gate meets XMbp's along one contact row
     vco_dev vco_bias_buffer_load sky130_fd_pr__pfet_01v8 {w 8 l 0.5 guard 1 viagr 100}
 
-    # Resistors in 0.69 um high-po, snaked; XRsw is 0.69 x 58.3 for the 27.3 kohm of 1 x 85. Magic
-    # extracts a snake as one resistor whose length counts its bends, 0.57 um for four segments
-    # and 0.15 um for six, so the segments are that much shorter.
+    # Resistors in 0.69 um high-po, snaked. Magic extracts a snake as one resistor whose length
+    # counts its bends, 0.57 um for four segments and 0.15 um for six, so the segments are that
+    # much shorter.
     vco_bias_resistor vco_bias_kvco_resistor 13.61 4
     vco_bias_resistor vco_bias_zero_resistor 16.64 6
-    vco_bias_resistor vco_bias_swing_resistor 11.98 4
+    vco_bias_resistor vco_bias_swing_resistor 13.232 4
 
     vco_dev vco_bias_pole_cap sky130_fd_pr__cap_mim_m3_1 {w 20 l 20}
     vco_dev vco_bias_zero_cap sky130_fd_pr__cap_mim_m3_1 {w 2.2 l 2.2}

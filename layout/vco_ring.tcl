@@ -141,7 +141,7 @@ proc vco_ring_devices {} {
     }
     vco_ring_device vco_ring_pair $nfet {w 6 l 0.15 nf 1 guard 0 botc 0}
     vco_ring_device vco_ring_skip $nfet {w 2 l 0.25 nf 1 guard 0 botc 0}
-    vco_ring_device vco_ring_load $pfet {w 3 l 0.15 nf 1 guard 0 botc 0}
+    vco_ring_device vco_ring_load $pfet {w 4 l 0.15 nf 1 guard 0 botc 0}
     vco_ring_device vco_ring_return $pfet {w 4 l 0.25 nf 1 guard 0 botc 0}
 }
 

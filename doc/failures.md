@@ -372,11 +372,24 @@ says otherwise. The schematic's top band at ss and -40 C was 720 MHz against the
 - **The swing reference's 1 um wide resistor has no generator.** At 0.69 um wide and 62 um long it
   read 29.7 kohm at tt against 28.0 kohm, and the top band fell 4.2% on the schematic. At 58.3 um the
   schematic bench came within 0.03% of the old figures.
-- **Fix.** `ib_vco` from `bias` is 3% higher and the swing reference's resistor 48.5 um long, which
-  keeps the 0.48 V of the 50 um attempt with 3% more current in every tail. The top band at ss and
-  -40 C is 717.8 MHz (4.0% over the row) and the lowest band's bottom at ff and 105 C 533.1 MHz (4.8%
-  under it).
-
+- **Centring the bands with current and a smaller swing broke the supply-step row at ss.** With
+  `ib_vco` 3% up and the swing reference at 48.5 um, the bands sat at 716.6 MHz on top at ss and
+  -40 C and 532.1 MHz at the bottom at ff and 105 C, but a 5% supply step moved the ring 1.06% at ss
+  (`vco_drift` in a fresh-clone run of 2026-12-21 at 16:37 UTC, which was stopped there). At ss and
+  -40 C the replica amplifier had run out of range: vbp sat at 0.31 V, just above its tail node,
+  and the replica's output stood 21 mV below the swing reference, so the loads' strength and with
+  it the swing followed vring. The swing reference at 50 um with `ib_vco` as before, at 48.5 um,
+  and at 50 um with `ib_vco` 3% up all left it between 1.04 and 1.14% (`vco_drift` at ss).
+- **Wider loads alone stopped the ring.** With the loads at 4 um the replica held the swing and the
+  step fell to 0.75% at ss, but the swing was then the smaller one asked for, and at ss and -40 C
+  band 0 at 1.35 V stopped oscillating after its kick (the ring's nodes 0.18 V apart and still),
+  since the main pair's gain across the smaller load resistance was too low with the skip pair
+  taking its largest share.
+- **Fix.** The loads are 4 um wide, the swing reference 53.5 um long (0.58 V of swing) and `ib_vco`
+  12% higher, so the swing is back near the schematic's and every tail carries 12% more current.
+  At ss the supply step is 0.68%, the top band at -40 C reaches 739.6 MHz and every band starts;
+  the lowest band's bottom at ff and 105 C is 461.7 MHz (`vco` and `vco_drift` benches with
+  `signoff sim` at each corner).
 - **The lane read the model's band curve 0.45% slow at ss with the drawn ring** (lane run of
   `signoff sim` at ss, band 5, C1 at 0.79 V: 622.0 MHz against the model's 624.8). The lane held a1
   at 1.7 V, above the rail, for its operating point. In idle decks of the whole lane the drawn ring
