@@ -34,8 +34,10 @@ STEP = 10e-12           # 20 ps steps read the ring 0.07% slow at tt, 10 ps 0.02
 START_PERIODS = 4
 MEASURED_PERIODS = 1
 # A run lasts this many periods of the last point, an upper bound on its own: the first edge read
-# comes within a period after START_PERIODS, then MEASURED_PERIODS.
-RUN_PERIODS = 6
+# comes within a period after START_PERIODS, then MEASURED_PERIODS. One period more is held for the
+# drawn ring, which at a high control voltage can miss its first edge after the kick (at ss, -40 C
+# and 1.62 V, band 5 at 1.35 V, the fifth edge fell 0.1 ns past six periods).
+RUN_PERIODS = 7
 RUN_EXTRA = 0.2e-9
 DATA_FILE = "vco_b{band}_v{mv}.txt"
 TEMP_LINE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")

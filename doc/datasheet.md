@@ -4,45 +4,47 @@ Grulock receives 1.25 Gb/s NRZ over a 14 dB host channel and delivers 16-bit wor
 from its logic (8-bit words at 156.25 MHz from the deserialiser), with no reference clock. It runs
 from one 1.8 V supply (1.71 to 1.89 V) from -40 to 105 C junction.
 
-The block and lane figures come from the schematic: transistor netlists with junction areas and
-estimated wire loads, simulated in ngspice 45 with the SKY130 models. Nothing is drawn or extracted
-yet. The training, acquisition and ramp figures come from the model, with the logic in Icarus
-around it. The block figures were printed by `signoff sim signoff/grulock.toml BENCH --corner tt`
-on 2026-12-19 and, for the blocks changed since (dfe_summer, thr_dac, slicer, bias, vco, cp and
-deser), on 2026-12-20. The slicer's offset, the bias, ring_reg and vco rows, whose benches changed,
-and the lane and model figures come from `signoff run signoff/grulock.toml` in a fresh clone on
-2026-12-21 (started at 11:37 UTC, commit 52abf8a).
+The block figures come from the schematic: transistor netlists with junction areas and estimated
+wire loads, simulated in ngspice 45 with the SKY130 models. The VCO is the one drawn block, so every
+bench that holds it, the lane included, simulates its extracted netlist (Magic, capacitance only)
+with the other blocks as schematics. The training, acquisition and ramp figures come from the
+model, with the logic in Icarus around it, whose band curves come from the extracted VCO. The
+block figures were printed by `signoff sim signoff/grulock.toml BENCH --corner tt` on 2026-12-19
+and, for the blocks changed since (dfe_summer, thr_dac, slicer, bias, cp and deser), on 2026-12-20.
+The slicer's offset, the bias, ring_reg and vco rows, and the lane and model figures come from
+`signoff run` of `signoff/grulock.toml` and `signoff/vco.toml` in a fresh clone on 2026-12-21
+(started at 17:59 UTC, commit dd1ae9d).
 
 ## Lane
 
 The lane starts from the band, codes and C1 voltage that the logic found on the model at the same
 corner, and simulates 231 bits: the channel's flight, 64 settling bits, 127 checked bits and the
 deserialiser's latency. The error count says nothing about rates below about 1 in 127. Figures from
-the fresh-clone `signoff run` of 2026-12-21 at 11:37 UTC, commit 52abf8a (schematic, and model where
-the row says so).
+the fresh-clone `signoff run` of 2026-12-21 at 17:59 UTC, commit dd1ae9d (schematic with the VCO
+extracted, and model where the row says so).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | PRBS7 errors, checked bits | 0 of 127 | 0 of 127 | 0 of 127 |
-| Inner eye at the summer outputs, at the sampling edge (even, odd) | 399 mV, 416 mV | 565 mV, 546 mV | 259 mV, 256 mV |
-| Inner eye, worst over the slicer's aperture (even, odd) | 363 mV, 377 mV | 469 mV, 449 mV | 251 mV, 243 mV |
-| Fall of the eye after the sampling edge, within the aperture | 5.5% | 3.0% | 2.3% |
-| Model's noiseless eye over the aperture, at the lane's own sampling instants and tap | 355 mV | 390 mV | 234 mV |
-| Model's eye against the lane's at those instants (the row at ss) | 2.2% | 13.1% | 3.6% |
-| Model's noiseless eye over the aperture, at the lane's mean phase, and against the lane's | 363 mV, 0.04% | 422 mV, 6.1% | 250 mV, 3.1% |
-| Cursors at the CTLE output: main, first and second post-cursor | 230, -10.7, +5.0 mV | 300, -16.1, +0.5 mV | 178, +4.9, +10.0 mV |
-| Cursors at the summer output with the tap | 235, -0.4, +4.2 mV | 313, +1.0, -1.4 mV | 165, +0.7, +9.3 mV |
-| Start handed over: band, tap, threshold, C1 | 3, -2, 23, 0.864 V | 6, -2, 26, 0.770 V | 1, +2, 21, 1.020 V |
-| Ring at the start, model's band curve there, ring while checking | 624.60, 624.85, 624.82 MHz | 624.33, 624.63, 625.46 MHz | 625.57, 624.99, 625.00 MHz |
-| Sampling phase against the summer's peak: lane, model | -0.14 UI, -0.11 UI | -0.14 UI, -0.07 UI | -0.12 UI, -0.09 UI |
-| ck4 against half a period after ck0, ck6 against half a period after ck2 | -0.1 ps, -3.2 ps | -0.5 ps, -4.2 ps | -1.4 ps, -3.6 ps |
-| Edges' lead, ck2 before a quarter period after ck0 (design 60 ps) | 61.6 ps | 71.2 ps | 53.9 ps |
-| Recovered clock's time-interval error, peak to peak and rms | 180 ps, 41 ps | 129 ps, 32 ps | 153 ps, 37 ps |
-| Model's bang-bang dither, peak to peak | 151 ps | 113 ps | 136 ps |
-| BBPD up and down over the last 16 settling bits | 3.7 UI, 3.9 UI | 3.9 UI, 3.9 UI | 3.9 UI, 3.7 UI |
+| Inner eye at the summer outputs, at the sampling edge (even, odd) | 399 mV, 418 mV | 561 mV, 549 mV | 259 mV, 257 mV |
+| Inner eye, worst over the slicer's aperture (even, odd) | 354 mV, 373 mV | 441 mV, 473 mV | 253 mV, 248 mV |
+| Fall of the eye after the sampling edge, within the aperture | 5.5% | 3.2% | 2.5% |
+| Model's noiseless eye over the aperture, at the lane's own sampling instants and tap | 336 mV | 424 mV | 241 mV |
+| Model's eye against the lane's at those instants (the row at ss) | 5.1% | 3.8% | 3.0% |
+| Model's noiseless eye over the aperture, at the lane's mean phase, and against the lane's | 361 mV, 2.1% | 435 mV, 1.2% | 248 mV, 0.1% |
+| Cursors at the CTLE output: main, first and second post-cursor | 230, -10.4, +5.1 mV | 301, -16.3, +0.8 mV | 177, +4.9, +10.0 mV |
+| Cursors at the summer output with the tap | 234, +0.1, +4.6 mV | 313, +0.4, -0.7 mV | 165, +0.8, +9.4 mV |
+| Start handed over: band, tap, threshold, C1 | 4, -2, 23, 0.754 V | 5, -2, 25, 0.887 V | 2, +2, 21, 1.008 V |
+| Ring at the start, model's band curve there, ring while checking | 623.83, 624.65, 625.24 MHz | 623.95, 624.88, 625.07 MHz | 624.82, 625.03, 624.82 MHz |
+| Sampling phase against the summer's peak: lane, model | -0.14 UI, -0.11 UI | -0.12 UI, -0.07 UI | -0.12 UI, -0.09 UI |
+| ck4 against half a period after ck0, ck6 against half a period after ck2 | -2.9 ps, -7.7 ps | -3.1 ps, -8.2 ps | -5.0 ps, -8.3 ps |
+| Edges' lead, ck2 before a quarter period after ck0 (design 60 ps) | 61.2 ps | 71.0 ps | 54.4 ps |
+| Recovered clock's time-interval error, peak to peak and rms | 176 ps, 48 ps | 132 ps, 34 ps | 90 ps, 24 ps |
+| Model's bang-bang dither, peak to peak | 115 ps | 145 ps | 127 ps |
+| BBPD up and down over the last 16 settling bits | 6.0 UI, 1.8 UI | 3.9 UI, 4.0 UI | 4.1 UI, 3.6 UI |
 | Frequency detector events while checking | 0 | 0 | 0 |
 | Word layout errors, error samples on a 0 bit | 0, 0 | 0, 0 | 0, 0 |
-| Energy per bit over the checked bits | 14.5 pJ | 13.0 pJ | 16.7 pJ |
+| Energy per bit over the checked bits | 14.7 pJ | 13.2 pJ | 16.8 pJ |
 
 Until the data reach the pads the bench holds the tap at -1 code: on a silent line the schematic's
 perfectly matched slicers decide on numerical noise, and with a zero or positive tap the DFE rings
@@ -68,14 +70,14 @@ extra inverter pair ahead of ck0 and ck4 gave 100 ps at tt, 127 ps at ss and 76 
 single value holds within 15 ps. So the lead stays at 60 ps, and a longer one waits for an edge clock
 interpolated between adjacent ring phases (pending).
 
-The places are read from the lane's waveforms while it checks its bits (schematic, the same run
-as the lane's figures above).
+The places are read from the lane's waveforms while it checks its bits (schematic with the VCO
+extracted, the same run as the lane's figures above). With the schematic VCO, ck6 came within 4.2 ps.
 
 | Place, read while checking | Design | tt | ss | ff | Row |
 |---|---|---|---|---|---|
-| ck4 against half a period after ck0 | 0 ps | -0.1 ps | -0.5 ps | -1.4 ps | within 10 ps |
-| ck6 against half a period after ck2 | 0 ps | -3.2 ps | -4.2 ps | -3.6 ps | within 10 ps |
-| ck2 before a quarter period after ck0 (the edges' lead) | 60 ps | 61.6 ps | 71.2 ps | 53.9 ps | within 15 ps of the design |
+| ck4 against half a period after ck0 | 0 ps | -2.9 ps | -3.1 ps | -5.0 ps | within 10 ps |
+| ck6 against half a period after ck2 | 0 ps | -7.7 ps | -8.2 ps | -8.3 ps | within 10 ps |
+| ck2 before a quarter period after ck0 (the edges' lead) | 60 ps | 61.2 ps | 71.0 ps | 54.4 ps | within 15 ps of the design |
 
 ## Ring rail
 
@@ -84,24 +86,73 @@ The ring core, its replica bias and its band-switch drive run from `vring`, abou
 onto a vertical pnp, sized so that the current's rise with temperature and the pnp's falling
 voltage cancel. An error pair's current is mirrored 25 times into an lvt pass device, and 50 pF of
 MIM on `vring` sets the loop's one dominant pole at every band. The buffers stay on vdd. With the
-rail, a 5% supply step moves the ring 0.54% (tt), 0.71% (ss) and 0.49% (ff), against 1.17 to
-1.63% when it ran from vdd. The figures come from the `ring_reg` bench, with the real VCO fed by
-`bias` and the lane's clock loads as its load (schematic, fresh-clone `signoff run` of 2026-12-21
-at 11:37 UTC, commit 52abf8a). Its stability was judged from these steps, which settle without
+rail, a 5% supply step moves the drawn ring 0.48% (tt), 0.68% (ss) and 0.46% (ff), against 1.17
+to 1.63% when the schematic ring ran from vdd. The figures come from the `ring_reg` bench, with the real VCO fed by
+`bias` and the lane's clock loads as its load (schematic with the VCO extracted, the fresh-clone
+run named under Lane). Its stability was judged from these steps, which settle without
 ringing at bands 0 and 7; no loop-gain analysis was run, and the bands between were not stepped.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Rail at band 3, 0.9 V on Vctrl | 1.554 V | 1.517 V | 1.567 V |
-| Rail's change for a 5% supply step with a 10 ns edge, worse of up and down | 21.6 mV | 32.8 mV | 16.0 mV |
-| Dropout margin: how far vdd can fall below 1.71 V at 105 C, band 7 at 1.35 V, before the rail drops 1% (the row: at least 0) | 35.5 mV | 47.8 mV | 24.6 mV |
-| Peak rail step when the band switches between 0 and 7 | 73.6 mV | 69.5 mV | 71.4 mV |
-| Settling to within 1 mV after that switch (the row: at most 280 ns) | 119 ns | 151 ns | 98 ns |
+| Rail at band 3, 0.9 V on Vctrl | 1.546 V | 1.508 V | 1.561 V |
+| Rail's change for a 5% supply step with a 10 ns edge, worse of up and down | 21.2 mV | 31.9 mV | 15.9 mV |
+| Dropout margin: how far vdd can fall below 1.71 V at 105 C, band 7 at 1.35 V, before the rail drops 1% (the row: at least 0) | 36.0 mV | 48.9 mV | 24.8 mV |
+| Peak rail step when the band switches between 0 and 7 | 79.5 mV | 72.2 mV | 79.7 mV |
+| Settling to within 1 mV after that switch (the row: at most 280 ns) | 125 ns | 158 ns | 104 ns |
+
+## Drawn VCO
+
+The VCO (ring core, replica bias, band drive and buffers) is drawn in Magic from the kit's own
+device generators by `layout/vco.tcl`, which `make layout` runs into `build/layout/vco.gds`. The
+four delay cells and the replica sit in a row at a 40 um pitch, each with its tail and band legs
+below its pairs and its loads above. The ring's eight nodes run over the cells on a bus of metal3
+tracks 1 um apart, ordered so that every two neighbours are 45 degrees apart, and rise straight
+into the four buffers, which sit in a row above at the same pitch. The bias part (tuning path, swing
+reference, replica amplifier with its 20 by 20 um MIM, buffer bias and the three band drives) sits
+at the right, its pins on the ring's rails. Every PMOS sits in an n-well of its own rail (vring or
+vdd). The block passes the kit's KLayout DRC deck and Magic's full rules, and LVS against
+`circuits/vco.sp`, in the fresh-clone run of `signoff run signoff/vco.toml` named under Lane.
+
+| Figure | Value |
+|---|---|
+| Area (its box is 295.1 by 66.5 um) | AREA um2 |
+| Wiring capacitance over all nets (Magic, capacitance only) | WIRING fF |
+| Wire on each ring node, from the ring row's own extraction | 28.5 to 31.7 fF, or 19 to 23 fF with each coupling to another ring node weighted by their phase difference |
+| Transistors | 197 in the netlist, 315 drawn (the fingers of the larger devices apart) |
+
+The schematic no longer carries wire loads, since the layout does, so on its own it runs far
+faster than the drawn ring. Each ring node has about 20 fF of wire against the 4 fF that the
+schematic once assumed, because each node must reach three of the four cells across the row (the
+design failures, section "vco, drawn"). To keep the bands in place the node load caps went, the
+loads grew from 3 to 4 um so that the replica loop holds the swing at ss and -40 C, and every tail
+carries 12% more current (`ib_vco` from `bias` at 22.4 uA). The bands on the `vco` bench at each
+corner's own supply, with the schematic from `signoff sim` on 2026-12-21 at 18:15 UTC and the
+extracted ring from the fresh-clone run:
+
+| Corner, temperature | Lowest band's bottom, schematic, extracted | Highest band's top, schematic, extracted |
+|---|---|---|
+| tt, -40 C | 666 MHz, 397 MHz | 1287 MHz, 800 MHz |
+| tt, 105 C | 684 MHz, 415 MHz | 1321 MHz, 822 MHz |
+| ss, -40 C | 623 MHz, 383 MHz | 1161 MHz, 739 MHz |
+| ss, 105 C | 624 MHz, 390 MHz | 1167 MHz, 744 MHz |
+| ff, -40 C | 748 MHz, 436 MHz | 1488 MHz, 897 MHz |
+| ff, 105 C | 791 MHz, 462 MHz | 1567 MHz, 942 MHz |
+
+`signoff run signoff/vco.toml` judges the row on the highest band's top with the drawn VCO on its
+own, and holds it unmet although every figure meets it: its bench needs `bias` as the VCO's
+reference and `ring_reg` as its rail, which stay schematic, and the tool counts a row as extracted
+only when every block in the bench is drawn. The same figure is judged met by the project's
+configuration (pending, with its reason).
+
+![The drawn VCO](vco_layout.png)
+
+The buffers are at the top, the ring row under them with its tails at the bottom, and the bias part
+at the right with the 20 um MIM at its top right (`make layout-plot`).
 
 ## Model
 
-The model's figures at each corner come from its own block decks at that corner (the `model` bench
-of the same fresh-clone run, which runs acquisition's decks and acquisition first, then the slicer's
+The model's figures at each corner come from its own block decks at that corner, with the band
+curves of the extracted VCO (the `model` bench of the same fresh-clone run, which runs acquisition's decks and acquisition first, then the slicer's
 aperture and training, then the ramp's decks and the ramp). The ramp and the BER are estimates with
 the front end's noise from the `.noise` deck (at each of the ramp's temperatures and supplies for
 the ramp), 8 ps rms of random jitter on the data edges and the loop's own dither. The ramp blends
@@ -112,12 +163,16 @@ lane's edge clocks come.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Lock from data 10% fast, 10% slow | 13.4 us, 17.9 us | 7.7 us, 19.3 us | 14.2 us, 18.7 us |
-| Trained tap, threshold and their room to the ends (model bench) | -2, 23; 61, 23 and 40 | -2, 26; 61, 26 and 37 | +2, 21; 61, 21 and 42 |
-| Ramp: errors over checked bits, band changes, losses of lock | 0 of 3.775 million, 0, 0 | 0 of 3.775 million, 0, 0 | 0 of 3.775 million, 0, 0 |
-| Ramp: peak phase error | 0.22 UI | 0.18 UI | 0.25 UI |
-| Front-end noise at the summer | 1.08 mV | 1.23 mV | 0.88 mV |
-| BER estimate at the loop's phase | below 1e-30 (floored) | below 1e-30 (floored) | below 1e-30 (floored) |
+| Lock from data 10% fast, 10% slow | 13.5 us, 18.2 us | no figure | 13.7 us, 18.4 us |
+| Trained tap, threshold and their room to the ends (model bench) | -2, 23; 61, 23 and 40 | no figure | +2, 21; 61, 21 and 42 |
+| Ramp: errors over checked bits, band changes, losses of lock | 0 of 3.775 million, 0, 0 | no figure | 0 of 3.775 million, 0, 0 |
+| Ramp: peak phase error | 0.20 UI | no figure | 0.24 UI |
+| Front-end noise at the summer at the corner itself | 1.08 mV | no figure | 0.88 mV |
+| BER estimate at the loop's phase | below 1e-30 (floored) | no figure | below 1e-30 (floored) |
+
+At ss the `model` bench of this run stopped in the ramp's band-curve decks (the README's Results
+say why), so it printed none of these; the decks now hold one period more, which no CI run has
+checked yet.
 
 
 ## Pins
@@ -142,7 +197,7 @@ lane's edge clocks come.
 | Block | Figure | Value |
 |---|---|---|
 | rx_term | Worst differential return loss, 50 to 625 MHz, with the CTLE behind it | -28.6 dB |
-| bias | Each of eight outputs, 2 us after a 1 us supply ramp, -40 and 105 C | 16.65 uA, 23.42 uA |
+| bias | Each of eight outputs, 2 us after a 1 us supply ramp, -40 and 105 C (before `ib_vco` was made 12% larger) | 16.65 uA, 23.42 uA |
 | bias | Supply current, -40 and 105 C | 167 uA, 235 uA |
 | ctle | Boost at 625 MHz over DC | 10.0 dB |
 | ctle | DC gain | -1.5 dB |
@@ -159,13 +214,13 @@ lane's edge clocks come.
 | slicer | Threshold gain, supply current at 625 MHz, clock load | 0.996, 171 uA, 44 fF |
 | dbuf | Delay rising and falling | 208 ps, 204 ps |
 | dbuf | Supply current | 1.05 mA |
-| vco | Lowest and highest frequency over all bands, -40 and 105 C, on ring_reg fed from bias with the lane's clock loads | 414 to 842 MHz |
-| vco | Least overlap of adjacent bands | 77 MHz |
-| vco | Band and Vctrl holding 562.5 MHz (-40 C) | band 2, 0.79 V |
-| vco | Band and Vctrl holding 687.5 MHz (-40 C) | band 5, 0.83 V |
-| vco | Drift 27 to 105 C, -40 against 105 C with 5% supply, 5% supply step (band holding 625 MHz) | 0.92%, 2.14%, 0.54% |
+| vco | Lowest and highest frequency over all bands, -40 and 105 C, on ring_reg fed from bias with the lane's clock loads (extracted, fresh-clone run) | 397 to 823 MHz |
+| vco | Least overlap of adjacent bands (extracted) | 67 MHz |
+| vco | Band and Vctrl holding 562.5 MHz (-40 C, extracted) | band 2, 0.94 V |
+| vco | Band and Vctrl holding 687.5 MHz (-40 C, extracted) | band 5, 0.95 V |
+| vco | Drift 27 to 105 C, -40 against 105 C with 5% supply, 5% supply step (band holding 625 MHz, extracted) | 0.78%, 2.02%, 0.48% |
 | vco | Frequency step for one 48.6 mV pump step (band 3, with the ring on vdd, 2026-12-20) | 2.50% |
-| vco | Supply current with ring_reg and bias, band 7 at 1.35 V, -40 and 105 C | 2.54 mA, 3.50 mA |
+| vco | Supply current with ring_reg and bias, band 7 at 1.35 V, -40 and 105 C (extracted) | 2.69 mA, 3.70 mA |
 | cp | PD pump up and down at Vctrl 0.9 V | 14.89 uA, 15.01 uA |
 | cp | FD pump up and down | 39.7 uA, 40.0 uA |
 | cp | Narrow window, wide window | 0.743 to 1.054 V, 0.427 to 1.353 V |
