@@ -115,8 +115,8 @@ vdd). The block passes the kit's KLayout DRC deck and Magic's full rules, and LV
 
 | Figure | Value |
 |---|---|
-| Area (its box is 295.1 by 66.5 um) | AREA um2 |
-| Wiring capacitance over all nets (Magic, capacitance only) | WIRING fF |
+| Area (its box is 295.1 by 66.5 um) | 19,622 um2 |
+| Wiring capacitance over all nets (Magic, capacitance only) | 1,478 fF |
 | Wire on each ring node, from the ring row's own extraction | 28.5 to 31.7 fF, or 19 to 23 fF with each coupling to another ring node weighted by their phase difference |
 | Transistors | 197 in the netlist, 315 drawn (the fingers of the larger devices apart) |
 
