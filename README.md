@@ -72,7 +72,11 @@ Unless a figure names another run, it comes from the named bench of `signoff run
 at 17:59 UTC at commit dd1ae9d, empty HOME). That run did not pass: the `model` bench at ss stopped
 in the ramp's band-curve decks, where at -40 C and 1.62 V the drawn ring's fifth edge after the kick
 fell 0.1 ns past the decks' six periods, so rows 7 and 8 and the BER estimate have no figure at ss
-in it, and its spec group ended `ERROR`. Every other row was met but the pending ones. The decks now
+in it, and its spec group ended `ERROR`. Every other row was met but the pending ones. The
+deserialiser's and the logic's faults were caught; the frequency detector's could not be judged,
+since `lock_time` had no figure at ss without it either, so `signoff/grulock.toml` ended `SIGNOFF
+FAIL`. `signoff/vco.toml` ended `SIGNOFF OPEN`: DRC, LVS, extraction and the layout fault passed,
+and its one row is pending for the tool's reason given in the datasheet. The decks now
 hold one period more (`model/vco_decks.py`); that change was checked on the failing deck alone and
 has not had a CI run. The previous fresh-clone run that passed, at 11:37 UTC at commit 52abf8a with
 the schematic VCO, took 52 minutes 43 seconds on 8 cores and 372 CPU-minutes, against CI's aim of 30
