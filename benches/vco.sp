@@ -60,7 +60,7 @@ set vhigh = "$&vhigh"
 * -40 and 105 C, every band point came within 0.11%, every printed frequency within 0.08% and the
 * supply current within 0.5%, in 0.4 of the run time.
 * A run stops one period and 0.2 ns after the fifth rising edge of a slower run: band 0 at 0.45 V
-* after a run sized for 340 MHz (ss at -40 C runs at 391 MHz), band 0 at a higher control voltage
+* after a run sized for 340 MHz (the drawn ring at ss and -40 C runs at 383 MHz), band 0 at a higher control voltage
 * after the voltage below, and every other band after the band below. The spare period is for the
 * drawn ring, which at a high control voltage can miss its first edge after the kick. Plots change
 * with every run, so times ride in shell variables.
