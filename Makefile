@@ -21,11 +21,13 @@ venv: $(VENV)/.stamp
 test: venv
 	$(PY) -m pytest -q tests
 
-# the logic bench's stand-in parameters from a run of the model bench at tt
-# (make standin RUN=build/signoff/grulock.sim.model/spec/model/tt)
+# a logic bench stand-in from a run of the model bench
+# (make standin RUN=build/signoff/grulock.sim.model/spec/model/tt, and STANDIN=ff_hot or ss_cold with
+# a run at that corner: --corner ff_hot, or --corner ss --at temp=-40)
+STANDIN ?= tt
 standin: venv
 	@test -n "$(RUN)" || { echo "standin: give the model run's folder, RUN=folder"; exit 1; }
-	$(PY) tests/cases/make_params_tt.py $(RUN)
+	$(PY) tests/cases/make_params_tt.py --stand-in $(STANDIN) $(RUN)
 
 # the summer's eye over the slicer's aperture against the edges' lead, on the loop model
 # (make edge-lead RUN=build/signoff/grulock/spec/model, the folder that holds tt, ss and ff)

@@ -217,8 +217,8 @@ def condition_tables(params):
 
 class LoopModel:
     def __init__(self, params, data_rate_error=0.0, seed=1, band=7, vc1=None, temp_c=None, vdd=None,
-                 data_start_s=0.0, jitter_rms_s=8e-12, noise=True, slicer_offset_v=0.0, clamp_v=CLAMP_V,
-                 edge_lead_s=EDGE_LEAD_S):
+                 data_start_s=0.0, jitter_rms_s=8e-12, noise=True, slicer_offset_v=0.0, summer_offset_v=0.0,
+                 error_slicer_offset_v=0.0, clamp_v=CLAMP_V, edge_lead_s=EDGE_LEAD_S):
         check_params(params)
         if not (math.isfinite(edge_lead_s) and abs(edge_lead_s) < 0.5 / BIT_RATE):
             raise ValueError(f"the edges' lead must lie within half a UI, got {edge_lead_s!r} s")
@@ -234,6 +234,17 @@ class LoopModel:
             raise ValueError("slicer offsets are D0, D1, E0, E1")
         self.offset_d = (float(offsets[0]), float(offsets[1]))
         self.offset_e = (float(offsets[2]), float(offsets[3]))
+
+        # The summers' offsets move everything that reads them (data and error slicers), and the
+        # error slicer's own offset adds to the even summer against the threshold.
+        summer = summer_offset_v if isinstance(summer_offset_v, (tuple, list)) else (summer_offset_v,) * 2
+        if len(summer) != 2:
+            raise ValueError("summer offsets are even, odd")
+        for value in (*summer, error_slicer_offset_v):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ValueError(f"an offset must be a finite number of volts, got {value!r}")
+        self.offset_summer = (float(summer[0]), float(summer[1]))
+        self.offset_error = float(error_slicer_offset_v)
         self.clamp_v = clamp_v
         seeds = np.random.SeedSequence(seed).spawn(2)
         self._noise_rng = np.random.default_rng(seeds[0])
@@ -417,7 +428,8 @@ class LoopModel:
         if x >= -self._pre - 1.0:
             return False
         feedback = -tap_v if last else tap_v
-        return all((feedback + offset > 0.0) == bool(last) for offset in self.offset_d)
+        return all((feedback + summer + offset > 0.0) == bool(last)
+                   for summer, offset in zip(self.offset_summer, self.offset_d))
 
     def _quiet_word(self, controls, tap_v, thr_v):
         if controls.vc_preset:
@@ -428,12 +440,13 @@ class LoopModel:
         self.half += 8
         self._last_e = 1 if self.offset_e[1] > 0.0 else 0
         d = self._last_d
-        value = -tap_v if d else tap_v
+        feedback = -tap_v if d else tap_v
+        even, odd = (feedback + offset for offset in self.offset_summer)
         v1 = self.vc1_v
         vc_hi, vc_lo = self._window(controls, v1)
-        return WordOut(dout=[d] * 8, eout=[1 if value > thr_v else 0] * 4, fact_up=False, fact_dn=False,
-                       vc_hi=vc_hi, vc_lo=vc_lo, duration_s=duration, time_s=self.time_s, vc1_v=v1,
-                       ring_hz=f, phase_error_ui=math.nan, summer_v=[value] * 8, sent=[-1] * 8,
+        return WordOut(dout=[d] * 8, eout=[1 if even + self.offset_error > thr_v else 0] * 4, fact_up=False,
+                       fact_dn=False, vc_hi=vc_hi, vc_lo=vc_lo, duration_s=duration, time_s=self.time_s,
+                       vc1_v=v1, ring_hz=f, phase_error_ui=math.nan, summer_v=[even, odd] * 4, sent=[-1] * 8,
                        errors=0, slips=0)
 
     # one word
@@ -457,6 +470,7 @@ class LoopModel:
         tau, u_gain, inv_rc1 = self._tau, self._u_gain, self._inv_rc1
         inv_tau = 1.0 / tau
         offset_d, offset_e = self.offset_d, self.offset_e
+        offset_summer, offset_error = self.offset_summer, self.offset_error
 
         ui = self.ui_s
         rate = 1.0 / ui
@@ -572,12 +586,12 @@ class LoopModel:
                 u = u_end + du * decay
 
             # data decision at ck0 or ck4
-            value = pulse_value(t) + noise_v * noise[n] - (tap_v if last_d else -tap_v)
+            value = pulse_value(t) + noise_v * noise[n] - (tap_v if last_d else -tap_v) + offset_summer[odd]
             d = 1 if value + offset_d[odd] > 0.0 else 0
             dout.append(d)
             summer.append(value)
             if not odd:
-                eout.append(1 if value > thr_v else 0)
+                eout.append(1 if value + offset_error > thr_v else 0)
             x = (t - t0) * rate - 0.5
             j = floor(x + 0.5)
             if j >= 0:

@@ -4,11 +4,12 @@
 // decision is 1 votes once for the threshold (up when the summer was above it) and once for the tap
 // (up when the error and the previous odd decision have the same sign). The votes of a word add into
 // an integrator, and a code moves by one when its integrator reaches the step size, which is larger
-// in Track than in Train.
+// in Track than in Train. While disabled (search) it holds the threshold at the detect code and the
+// tap at zero, so every training starts from there.
 module grulock_lms #(
   parameter int TRAIN_STEP = 16,
   parameter int TRACK_STEP = 64,
-  parameter int THR_START  = 16
+  parameter int THR_DETECT = 6
 ) (
   input  logic              clk,
   input  logic              rst_n,
@@ -60,11 +61,14 @@ module grulock_lms #(
       thr_acc      <= '0;
       tap_acc      <= '0;
       tap_value    <= '0;
-      thr          <= 6'(THR_START);
+      thr          <= 6'(THR_DETECT);
     end else if (valid) begin
       previous_odd <= data[15];
 
-      if (enable && !hold_thr) begin
+      if (!enable) begin
+        thr_acc <= '0;
+        thr     <= 6'(THR_DETECT);
+      end else if (!hold_thr) begin
         if (thr_sum >= step) begin
           thr_acc <= '0;
           if (thr != 6'd63) thr <= thr + 6'd1;
@@ -78,7 +82,12 @@ module grulock_lms #(
         thr_acc <= '0;
       end
 
-      if (enable && !hold_tap) begin
+      // Search holds the tap at zero too, because a trained tap's feedback on an idle line
+      // can reach the detect level after a loss of lock.
+      if (!enable) begin
+        tap_acc   <= '0;
+        tap_value <= '0;
+      end else if (!hold_tap) begin
         if (tap_sum >= step) begin
           tap_acc <= '0;
           if (tap_value != 7'sd63) tap_value <= tap_value + 7'sd1;

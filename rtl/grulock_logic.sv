@@ -5,7 +5,13 @@
 // sequencer and the LMS.
 module grulock_logic #(
   parameter logic [63:0] CORE_CYCLES_PER_US = {8'd102, 8'd97, 8'd91, 8'd85, 8'd80, 8'd74, 8'd69, 8'd63},
-  parameter int          THR_START          = 16
+  // Search holds the threshold here to judge data presence, and training starts from it. It must
+  // clear 3 sigma of the error slicer's offset (24 mV at most) with the front end's offsets on top,
+  // and stay below the smallest main cursor (about 107 mV). The DAC's step follows 1/(uCox R), so
+  // code 6 spans 42 mV (ss, -40 C, 7.0 mV a code) to 95 mV (ff, 105 C, 1.71 V, low passives,
+  // 18.7 mV a code from -17 mV). Code 5 leaves 11 mV above the offset at ss and code 7 reaches
+  // 114 mV at ff.
+  parameter int          THR_DETECT         = 6
 ) (
   input  logic        clk_word,
   input  logic        clk_core,
@@ -88,13 +94,13 @@ module grulock_logic #(
     .cal_fail_search, .cal_fail_train, .state, .lock_lost, .search_retry
   );
 
-  grulock_lms #(.THR_START(THR_START)) lms (
+  grulock_lms #(.THR_DETECT(THR_DETECT)) lms (
     .clk(clk_core), .rst_n(core_rst_n), .data(word), .errors, .valid(word_valid),
     .enable(lms_enable), .slow(lms_slow), .hold_tap(tap_override), .hold_thr(thr_override),
     .tap_value(tap_trained), .thr(thr_trained), .at_end
   );
 
-  grulock_registers #(.THR_START(THR_START)) registers (
+  grulock_registers #(.THR_DETECT(THR_DETECT)) registers (
     .clk(clk_core), .rst_n(core_rst_n), .reg_addr, .reg_wdata, .reg_write, .reg_rdata,
     .state, .lock, .cal_fail, .cal_fail_search, .cal_fail_train, .word_valid, .band, .tap, .tap_sign,
     .thr, .check_errors, .check_bits, .lock_lost, .search_retry, .band_override, .tap_override, .thr_override,
@@ -109,7 +115,7 @@ module grulock_logic #(
       band     <= 3'd7;
       tap      <= '0;
       tap_sign <= 1'b0;
-      thr      <= 6'(THR_START);
+      thr      <= 6'(THR_DETECT);
     end else begin
       band     <= band_override ? band_value : search_band;
       tap      <= tap_override ? tap_value : 6'(tap_trained < 0 ? -tap_trained : tap_trained);

@@ -5,7 +5,7 @@
 // register's bits are pulses that read back as 0. The counters saturate, and the command register's
 // clear bit zeroes them.
 module grulock_registers #(
-  parameter int THR_START = 16
+  parameter int THR_DETECT = 6
 ) (
   input  logic              clk,
   input  logic              rst_n,
@@ -66,7 +66,7 @@ module grulock_registers #(
       band_value     <= 3'd7;
       tap_value      <= '0;
       tap_sign_value <= 1'b0;
-      thr_value      <= 6'(THR_START);
+      thr_value      <= 6'(THR_DETECT);
       clear_cal_fail <= 1'b0;
       restart        <= 1'b0;
       clear_counters <= 1'b0;

@@ -118,8 +118,9 @@ module grulock_sequencer #(
   assign fd_events_total     = (fd_events > 8'd250) ? fd_events : fd_events + 8'(word_fd_events);
   assign window_quiet        = fd_events_total <= 8'(FD_LIMIT);
   // An idle line's noise toggles the decisions as often as data do, but it never reaches the
-  // error threshold. So data are present when one adjacent pair in eight differs and one even
-  // sample in sixteen is a one above the threshold.
+  // error threshold, which the LMS holds at its detect code outside Train and Track. So data are
+  // present when one adjacent pair in eight differs and one even sample in sixteen is a one above
+  // the threshold.
   assign window_has_data     = transitions_total >= {3'b000, window_length, 1'b0} &&
                                error_samples_total >= {4'b0000, window_length[7:1]};
   assign window_in_range     = !vc_seen && !vc_hi && !vc_lo;

@@ -252,6 +252,63 @@ def test_summer_on_the_run_of_seven_ones(params):
     assert values[1] == pytest.approx(run_sum + 10 * params.tap_step_v, abs=1e-9)
 
 
+# offsets of the summers and the error slicer
+
+def offset_model(params, **offsets):
+    ring = params.bands.freq(3, params.preset_v, 27.0, 1.8)
+    return LoopModel(params, data_rate_error=2.0 * ring / 1.25e9 - 1.0, band=3, noise=False, jitter_rms_s=0.0,
+                     data_start_s=0.5 / (2.0 * ring), **offsets)
+
+
+def test_summer_offsets_move_each_half_and_the_error_slicer_reads_the_even_one(params):
+    # unequal offsets of both signs, so a swapped half or sign shows
+    thr = 23
+    controls = Controls(band=3, vc_preset=True, thr=thr)
+    plain = run(offset_model(params), controls, 40)
+    moved = run(offset_model(params, summer_offset_v=(0.030, -0.012), error_slicer_offset_v=-0.024), controls, 40)
+    thr_v = params.thr_zero_v + thr * params.thr_step_v
+    for a, b in zip(plain[2:], moved[2:]):
+        assert [y - x for x, y in zip(a.summer_v, b.summer_v)] == pytest.approx([0.030, -0.012] * 4, abs=1e-12)
+        assert b.eout == [int(b.summer_v[2 * i] - 0.024 > thr_v) for i in range(4)]
+        assert a.dout == a.sent
+
+
+def test_zero_offsets_leave_the_model_as_it_was(params):
+    controls = Controls(band=3, fd_en=True, tap=4, thr=20)
+    plain = LoopModel(params, data_rate_error=0.03, seed=5)
+    zero = LoopModel(params, data_rate_error=0.03, seed=5, summer_offset_v=0.0, error_slicer_offset_v=0.0)
+    for _ in range(300):
+        a, b = plain.step_word(controls), zero.step_word(controls)
+        assert (a.dout, a.eout, a.summer_v, a.vc1_v) == (b.dout, b.eout, b.summer_v, b.vc1_v)
+
+
+@pytest.mark.parametrize("noise", [False, True])
+@pytest.mark.parametrize("offset, ones", [(0.024, 1.0), (-0.024, 0.0)])
+def test_error_slicer_offset_on_an_idle_line(params, noise, offset, ones):
+    # code 0 sits at the DAC's own zero of -3 mV, within the offset's reach both ways
+    model = LoopModel(params, data_start_s=1.0, noise=noise, error_slicer_offset_v=offset)
+    outs = run(model, Controls(band=3, thr=0), 200)
+    samples = [e for out in outs for e in out.eout]
+    assert sum(samples) / len(samples) == pytest.approx(ones, abs=0.01)
+    if noise:
+        decisions = [d for out in outs for d in out.dout]
+        assert 0.3 < sum(decisions) / len(decisions) < 0.7
+
+
+def test_still_line_holds_its_decision_with_a_summer_offset(params):
+    model = LoopModel(params, data_start_s=1.0, noise=False, summer_offset_v=(0.004, 0.004))
+    outs = run(model, Controls(band=3, thr=6), 50)
+    assert {d for out in outs[1:] for d in out.dout} == {1}
+    assert {e for out in outs for e in out.eout} == {0}
+
+
+@pytest.mark.parametrize("offsets", [{"summer_offset_v": (0.01, 0.0, 0.0)}, {"summer_offset_v": float("nan")},
+                                     {"error_slicer_offset_v": float("inf")}, {"error_slicer_offset_v": "0.01"}])
+def test_garbled_offsets_raise(params, offsets):
+    with pytest.raises((ValueError, TypeError)):
+        LoopModel(params, **offsets)
+
+
 # window comparators
 
 @pytest.mark.parametrize("vc1, narrow, hi, lo", [

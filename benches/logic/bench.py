@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
+CASES_DIR = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
 from benches.logic import harness  # noqa: E402
@@ -23,6 +24,10 @@ NOMINAL_VC1 = 0.9
 COARSE_CYCLES = 136          # settle and 256 words
 FINE_DWELL_US = 3
 LATE_DATA_S = 1e-3
+IDLE_S = 8e-6
+IDLE_JUDGED_WINDOWS = 4
+# 3 sigma of the error slicer's offset row of 8 mV
+ERROR_SLICER_OFFSET_V = 0.024
 BACKOFF_FIRST_WINDOWS = 2
 BACKOFF_CAP_WINDOWS = 1000
 
@@ -362,6 +367,78 @@ def case_relock(params):
     return params, scenario, checks
 
 
+def stand_in(name, params):
+    """The bench's own parameters for tt, else the stand-in of that name in tests/cases."""
+    if name == "tt":
+        return params
+    path = CASES_DIR / f"params_{name}.json"
+    if not path.is_file():
+        raise FileNotFoundError(f"no stand-in {path}; write it with tests/cases/make_params_tt.py --stand-in {name}")
+    return LaneParams.from_json(path)
+
+
+def idle_checks(r):
+    """An idle line is never taken for data: the first coarse window fails, the flag rises and
+    holds, and wait for data never retries, over at least a few judged windows."""
+    failed = []
+    if r["lock_time_us"] is not None:
+        failed.append(f"locked at {r['lock_time_us']:.1f} us on an idle line")
+    seen = sorted({d["state"] for d in r["dwells"]} - {"coarse", "wait_data"})
+    if seen:
+        failed.append(f"took the idle line for data and went on to {', '.join(seen)}")
+    if r["search_retries_register"]:
+        failed.append(f"retried {r['search_retries_register']} times, so a wait saw data")
+    waits = [d for d in r["dwells"] if d["state"] == "wait_data"]
+    if not waits:
+        return failed + ["never waited for data"]
+    table = r["core_cycles_per_us"]
+    windows = sum(d["core_cycles"] / table[d["band"]] for d in waits) - BACKOFF_FIRST_WINDOWS
+    if windows < IDLE_JUDGED_WINDOWS:
+        failed.append(f"only {windows:.1f} windows judged after the first wait, under {IDLE_JUDGED_WINDOWS}")
+    if not cal_fail_between(r, waits[0]["start_us"] + 0.1, r["time_us"]) or not r["final"]["cal_fail_search"]:
+        failed.append("cal_fail not raised with the first wait and held")
+    return failed
+
+
+def case_idle(name, noisy, offset_v):
+    # The still line holds its decisions; the noisy one toggles them at about 0.5 on the summer's own
+    # noise. The error slicer's offset pushes its samples toward the detect level, or away from it.
+    def make(params):
+        own = stand_in(name, params)
+        if noisy and not own.noise_v_rms > 0:
+            raise ValueError(f"the {name} stand-in has no noise, so its idle line cannot toggle")
+        scenario = {"data_start_s": 1.0, "stop_s": IDLE_S, "trace_every": 1024,
+                    "model_args": {"noise": noisy, "error_slicer_offset_v": offset_v}}
+        return own, scenario, idle_checks
+    return make
+
+
+def case_stand_in_lock(name, error, offset_v):
+    # A stand-in of another corner locks from data with the error slicer's offset against the detect
+    # level. Its trained codes are only required to stay off the DAC's ends.
+    def make(params):
+        own = stand_in(name, params)
+        scenario = {"data_rate_error": error, "stop_on": "track", "hold_s": 4e-6, "stop_words": 40000,
+                    "model_args": {"error_slicer_offset_v": offset_v}}
+
+        def checks(r):
+            failed = [f for f in clean_lock_checks(r) + dwell_checks(r) if "middle half" not in f]
+            tap, thr = r["final"]["tap"], r["final"]["thr"]
+            if thr in (0, THR_TOP) or abs(tap) == TAP_TOP:
+                failed.append(f"a code at its end (tap {tap:+d}, threshold {thr})")
+            return failed
+        return own, scenario, checks
+    return make
+
+
+def offset_label(offset_v):
+    return f"{'plus' if offset_v > 0 else 'minus'}{round(abs(offset_v) * 1e3)}mv"
+
+
+IDLE_CASES = {f"idle_{line}_{name}_{offset_label(sign * ERROR_SLICER_OFFSET_V)}":
+              case_idle(name, line == "noisy", sign * ERROR_SLICER_OFFSET_V)
+              for name in ("tt", "ff_hot", "ss_cold") for line in ("still", "noisy") for sign in (1, -1)}
+
 CASES = {
     "lock_plus10": case_lock(0.1),
     "lock_minus10": case_lock(-0.1),
@@ -376,6 +453,8 @@ CASES = {
     "search_backoff": case_search_backoff,
     "cannot_train": case_cannot_train,
     "relock": case_relock,
+    "ff_hot_lock_plus10": case_stand_in_lock("ff_hot", 0.1, -ERROR_SLICER_OFFSET_V),
+    **IDLE_CASES,
 }
 
 
@@ -395,7 +474,8 @@ def training_failure_flagged(r):
 
 # cases where calibration cannot succeed, for a while or at all, and whether the flag showed it
 CANNOT_CALIBRATE = {"late_data": idle_line_flagged, "search_backoff": search_failure_flagged,
-                    "cannot_train": training_failure_flagged}
+                    "cannot_train": training_failure_flagged,
+                    **{name: search_failure_flagged for name in IDLE_CASES}}
 
 
 def run_case(name, make, params, run_dir, model, python_path):
@@ -435,7 +515,7 @@ def main():
         failures += bool(failed)
         summary[name] = {"failed": failed, **figures}
         print(f"case_{name}_pass = {int(not failed)}", flush=True)
-        if "final" in figures:
+        if "final" in figures and figures["lock_time_us"] is not None:
             tap, thr = figures["final"]["tap"], figures["final"]["thr"]
             codes = {"tap": tap, "tap_to_top": TAP_TOP - tap, "tap_to_bottom": tap + TAP_TOP,
                      "thr": thr, "thr_to_top": THR_TOP - thr, "thr_to_bottom": thr}

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Writes params_tt.json, the logic bench's stand-in, from a run of the model bench at tt."""
+"""Writes one of the logic bench's stand-ins (params_tt.json, params_ff_hot.json or params_ss_cold.json)
+from a run of the model bench at that stand-in's corner and conditions."""
 
 import argparse
 import dataclasses
@@ -16,8 +17,20 @@ sys.path.insert(0, str(ROOT))
 from model.loop import check_params  # noqa: E402
 from model.params import LaneParams  # noqa: E402
 
-TARGET = Path(__file__).with_name("params_tt.json")
-CORNER, TEMP_C, VDD_V = "tt", 27.0, 1.8
+# corner, temperature and supply of the run each stand-in comes from: today's tt, the largest
+# threshold step (ff, 105 C, 1.71 V, low passives) and the smallest (ss at -40 C)
+STAND_INS = {
+    "tt": ("tt", 27.0, 1.8),
+    "ff_hot": ("ff_hot", 105.0, 1.71),
+    "ss_cold": ("ss", -40.0, 1.8),
+}
+
+
+def target_of(name):
+    return Path(__file__).with_name(f"params_{name}.json")
+
+
+TARGET = target_of("tt")
 
 
 class StandInError(ValueError):
@@ -37,14 +50,15 @@ def find_params(run):
     return found[0]
 
 
-def load(path):
+def load(path, stand_in="tt"):
+    corner, temp_c, vdd_v = STAND_INS[stand_in]
     try:
         params = LaneParams.from_json(path)
     except (ValueError, FileNotFoundError) as exc:
         raise StandInError(str(exc)) from None
-    if params.corner != CORNER or abs(params.temp_c - TEMP_C) > 1e-9 or abs(params.vdd_v - VDD_V) > 1e-9:
+    if params.corner != corner or abs(params.temp_c - temp_c) > 1e-9 or abs(params.vdd_v - vdd_v) > 1e-9:
         raise StandInError(f"{path} is at {params.corner}, {params.temp_c} C and {params.vdd_v} V, "
-                           f"not {CORNER}, {TEMP_C:g} C and {VDD_V} V")
+                           f"not {corner}, {temp_c:g} C and {vdd_v} V as the {stand_in} stand-in needs")
     # The model bench writes params.json after acquisition's decks and again after the rest of the
     # set; a run that stopped in between has no aperture and is refused.
     if params.aperture_s is None:
@@ -86,15 +100,18 @@ def header(run, path, repo, target):
     }
 
 
-def write_stand_in(run, target=TARGET, repo=ROOT):
-    """Copies the run's parameters to target with a header naming the run; target is kept on any failure."""
-    run, target = Path(run), Path(target)
+def write_stand_in(run, target=None, repo=ROOT, stand_in="tt"):
+    """Copies the run's parameters to target (the stand-in's own file unless given) with a header
+    naming the run; target is kept on any failure."""
+    if stand_in not in STAND_INS:
+        raise StandInError(f"no stand-in {stand_in!r}; there are {', '.join(STAND_INS)}")
+    run, target = Path(run), Path(target) if target is not None else target_of(stand_in)
     path = find_params(run)
-    params = load(path)
+    params = load(path, stand_in)
     stand_in = dataclasses.replace(params, sources={**params.sources, "stand_in": header(run, path, repo, target)})
 
     # written beside the target and renamed, so a failure leaves the old stand-in whole
-    handle, temporary = tempfile.mkstemp(prefix=".params_tt.", suffix=".json", dir=target.parent)
+    handle, temporary = tempfile.mkstemp(prefix=f".{target.stem}.", suffix=".json", dir=target.parent)
     os.close(handle)
     try:
         stand_in.to_json(temporary)
@@ -109,15 +126,18 @@ def write_stand_in(run, target=TARGET, repo=ROOT):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", help="run folder of `signoff sim signoff/grulock.toml model --corner tt`")
-    parser.add_argument("--out", default=str(TARGET))
+    parser.add_argument("run", help="run folder of the model bench, for example `signoff sim signoff/grulock.toml "
+                        "model --corner ff_hot`, or `--corner ss --at temp=-40` for ss_cold")
+    parser.add_argument("--stand-in", default="tt", choices=list(STAND_INS))
+    parser.add_argument("--out", help="file to write (default: the stand-in's own in tests/cases)")
     args = parser.parse_args()
+    out = args.out or str(target_of(args.stand_in))
     try:
-        stand_in = write_stand_in(args.run, args.out)
+        stand_in = write_stand_in(args.run, out, stand_in=args.stand_in)
     except StandInError as exc:
-        sys.exit(f"make_params_tt: {exc}; {args.out} is unchanged")
+        sys.exit(f"make_params_tt: {exc}; {out} is unchanged")
     origin = stand_in.sources["stand_in"]
-    print(f"{args.out}: from {origin['run']}/{origin['params']} ({origin['date']}), "
+    print(f"{out}: from {origin['run']}/{origin['params']} ({origin['date']}), "
           f"written at commit {origin['commit_when_written'][:7]}, tree {origin['tree_when_written']}")
 
 
