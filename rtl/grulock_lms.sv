@@ -9,7 +9,7 @@
 module grulock_lms #(
   parameter int TRAIN_STEP = 16,
   parameter int TRACK_STEP = 64,
-  parameter int THR_DETECT = 6
+  parameter int THR_DETECT = 5
 ) (
   input  logic              clk,
   input  logic              rst_n,

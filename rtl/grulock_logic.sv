@@ -5,13 +5,14 @@
 // sequencer and the LMS.
 module grulock_logic #(
   parameter logic [63:0] CORE_CYCLES_PER_US = {8'd102, 8'd97, 8'd91, 8'd85, 8'd80, 8'd74, 8'd69, 8'd63},
-  // Search holds the threshold here to judge data presence, and training starts from it. It must
-  // clear 3 sigma of the error slicer's offset (24 mV at most) with the front end's offsets on top,
-  // and stay below the smallest main cursor (about 107 mV). The DAC's step follows 1/(uCox R), so
-  // code 6 spans 42 mV (ss, -40 C, 7.0 mV a code) to 95 mV (ff, 105 C, 1.71 V, low passives,
-  // 18.7 mV a code from -17 mV). Code 5 leaves 11 mV above the offset at ss and code 7 reaches
-  // 114 mV at ff.
-  parameter int          THR_DETECT         = 6
+  // Search holds the threshold here to judge data presence, and training starts from it. With the
+  // error slicer's offset at 3 sigma (24 mV) either way, the level must stay clear of the idle
+  // line's noise and the front end's offsets, and below the smallest main cursor (about 107 mV).
+  // The DAC's step follows 1/(uCox R), so code 5 lies at 47 mV at ss and -40 C (7.0 mV a code from
+  // +12 mV), 51 mV at tt and 77 mV at ff, 105 C, 1.71 V with low passives (18.7 mV a code from
+  // -17 mV). That leaves 23 mV for the front end above the offset and 101 mV against the cursor.
+  // Code 6 would reach 95 + 24 mV at ff, and code 4 would leave 16 mV at ss and tt.
+  parameter int          THR_DETECT         = 5
 ) (
   input  logic        clk_word,
   input  logic        clk_core,

@@ -5,7 +5,7 @@
 // register's bits are pulses that read back as 0. The counters saturate, and the command register's
 // clear bit zeroes them.
 module grulock_registers #(
-  parameter int THR_DETECT = 6
+  parameter int THR_DETECT = 5
 ) (
   input  logic              clk,
   input  logic              rst_n,

@@ -290,3 +290,93 @@ def test_backoff_ladder_lies_beyond_the_data_and_below_its_harmonic(params):
 def test_stop_retries_must_be_a_positive_count(count):
     with pytest.raises(ValueError):
         harness.check_scenario({"stop_retries": count})
+
+
+# idle lines
+
+def idle_record(waits_cycles=(8.0 + 63 * 6,), **changes):
+    """A run on an idle line: the first coarse window, then waits for data in band 0 with the flag up."""
+    dwells = [{"state": "coarse", "band": 7, "start_us": 0.0, "core_cycles": 142.5}]
+    t = 1.4
+    for cycles in waits_cycles:
+        dwells.append({"state": "wait_data", "band": 0, "start_us": t, "core_cycles": cycles})
+        t += cycles / 63
+    result = record(lock_time_us=None, lock_time_after_data_us=None, track_time_us=None, dwells=dwells,
+                    cal_fail_history=[[0.0, 0], [1.4, 1]], time_us=t, search_retries_register=0,
+                    final={"state": "wait_data", "band": 0, "tap": 0, "thr": 5, "lock": 0, "cal_fail": 1,
+                           "cal_fail_train": 0, "cal_fail_search": 1})
+    result.update(changes)
+    return result
+
+
+def test_idle_line_that_waits_with_the_flag_up_passes():
+    assert bench.idle_checks(idle_record()) == []
+    assert bench.search_failure_flagged(idle_record())
+
+
+@pytest.mark.parametrize("changes, named", [
+    ({"lock_time_us": 5.0}, "locked at 5.0 us"),
+    ({"search_retries_register": 1}, "retried 1 times"),
+    ({"cal_fail_history": [[0.0, 0], [1.4, 1], [4.0, 0]]}, "cal_fail not raised"),
+    ({"cal_fail_history": [[0.0, 0], [3.0, 1]]}, "cal_fail not raised"),
+    ({"waits_cycles": (8.0 + 63 * 5,)}, "only 3.1 windows judged"),
+    ({"waits_cycles": ()}, "never waited for data"),
+])
+def test_idle_line_faults_are_named(changes, named):
+    waits = changes.pop("waits_cycles", (8.0 + 63 * 6,))
+    failed = bench.idle_checks(idle_record(waits_cycles=waits, **changes))
+    assert any(named in f for f in failed), failed
+
+
+def test_idle_line_taken_for_data_is_named():
+    result = idle_record()
+    result["dwells"].insert(1, {"state": "fine", "band": 7, "start_us": 1.4, "core_cycles": 306.0})
+    assert any("went on to fine" in f for f in bench.idle_checks(result))
+
+
+def test_idle_cases_cover_both_lines_offsets_and_stand_ins(params):
+    names = sorted(bench.IDLE_CASES)
+    assert len(names) == 12
+    assert "idle_noisy_ff_hot_minus24mv" in names and "idle_still_ss_cold_plus24mv" in names
+    seen = set()
+    for name in names:
+        if "_tt_" not in name:
+            continue
+        own, scenario, _ = bench.IDLE_CASES[name](params)
+        assert own is params
+        harness.check_scenario(scenario)
+        args = scenario["model_args"]
+        assert abs(args["error_slicer_offset_v"]) == pytest.approx(0.024)
+        assert (args["error_slicer_offset_v"] > 0) == ("plus" in name) and args["noise"] == ("noisy" in name)
+        assert scenario["data_start_s"] > 10 * scenario["stop_s"]
+        seen.add((args["noise"], args["error_slicer_offset_v"]))
+    assert len(seen) == 4
+    assert all(bench.CANNOT_CALIBRATE[name] is bench.search_failure_flagged for name in names)
+
+
+def test_noisy_idle_case_on_a_stand_in_without_noise_raises(params):
+    quiet = copy.deepcopy(params)
+    quiet.noise_v_rms = 0.0
+    with pytest.raises(ValueError, match="no noise"):
+        bench.case_idle("tt", True, 0.024)(quiet)
+    bench.case_idle("tt", False, 0.024)(quiet)
+
+
+def test_missing_stand_in_raises(monkeypatch, tmp_path, params):
+    monkeypatch.setattr(bench, "CASES_DIR", tmp_path)
+    with pytest.raises(FileNotFoundError, match="make_params_tt.py --stand-in ff_hot"):
+        bench.stand_in("ff_hot", params)
+    assert bench.stand_in("tt", params) is params
+
+
+@pytest.mark.parametrize("tap, thr, named", [(-2, 9, None), (40, 9, None), (-2, 0, "threshold 0"),
+                                             (63, 9, "tap +63"), (-2, 63, "threshold 63")])
+def test_stand_in_lock_needs_codes_off_the_ends_only(params, tap, thr, named):
+    own, scenario, checks = bench.case_stand_in_lock("tt", 0.1, -0.024)(params)
+    assert scenario["model_args"] == {"error_slicer_offset_v": -0.024}
+    failed = checks(record(final={**record()["final"], "tap": tap, "thr": thr}))
+    if named is None:
+        assert failed == []
+    else:
+        assert any(named in f for f in failed) and len(failed) == 1
+    assert any("never locked" in f for f in checks(record(lock_time_us=None)))

@@ -36,6 +36,18 @@ def small_params(**changes):
     return dataclasses.replace(params, **changes)
 
 
+def params_at(corner, temp_c, vdd_v=1.8, **changes):
+    """small_params taken whole at another corner and condition, its pulse and band curves with it."""
+    params = small_params(corner=corner, temp_c=temp_c, vdd_v=vdd_v, **changes)
+    params.pulse = [dataclasses.replace(params.pulse[0], temp_c=temp_c, vdd_v=vdd_v)]
+    params.bands = dataclasses.replace(params.bands, temps_c=[temp_c], vdds_v=[vdd_v])
+    return params
+
+
+FF_HOT = ("ff_hot", 105.0, 1.71)
+SS_COLD = ("ss", -40.0, 1.71)
+
+
 @pytest.fixture
 def target(tmp_path):
     path = tmp_path / "cases" / "params_tt.json"
@@ -44,8 +56,8 @@ def target(tmp_path):
     return path
 
 
-def model_run(tmp_path, params=None, text=None):
-    folder = tmp_path / "run" / "spec" / "model" / "tt"
+def model_run(tmp_path, params=None, text=None, corner="tt"):
+    folder = tmp_path / "run" / "spec" / "model" / corner
     folder.mkdir(parents=True)
     if params is not None:
         params.to_json(folder / "params.json")
@@ -85,11 +97,26 @@ def test_header_names_a_run_folder_given_at_the_file(tmp_path, target):
     assert LaneParams.from_json(target).sources["stand_in"]["params"] == "params.json"
 
 
-def test_the_committed_stand_in_names_its_run():
-    origin = LaneParams.from_json(make_params_tt.TARGET).sources["stand_in"]
+@pytest.mark.parametrize("name, condition", [("ff_hot", FF_HOT), ("ss_cold", SS_COLD)])
+def test_other_stand_ins_take_their_own_runs(tmp_path, target, name, condition):
+    params = params_at(*condition)
+    run = model_run(tmp_path, params, corner=name)
+    make_params_tt.write_stand_in(run, target, repo=ROOT, stand_in=name)
+    written = LaneParams.from_json(target)
+    assert written.sources.pop("stand_in")["params"] == f"spec/model/{name}/params.json"
+    assert written == params
+    assert make_params_tt.target_of(name) == ROOT / "tests" / "cases" / f"params_{name}.json"
+
+
+@pytest.mark.parametrize("name", sorted(make_params_tt.STAND_INS))
+def test_the_committed_stand_ins_name_their_runs(name):
+    params = LaneParams.from_json(make_params_tt.target_of(name))
+    origin = params.sources["stand_in"]
     assert origin["written_by"] == "tests/cases/make_params_tt.py"
     assert re.fullmatch("[0-9a-f]{40}", origin["commit_when_written"])
     assert origin["run"] and origin["date"] and origin["tree_when_written"]
+    corner, temp_c, vdd_v = make_params_tt.STAND_INS[name]
+    assert (params.corner, params.temp_c, params.vdd_v) == (corner, temp_c, vdd_v)
 
 
 # inputs that must fail and leave the old stand-in
@@ -99,6 +126,34 @@ def test_other_conditions_fail(tmp_path, target, changes):
     run = model_run(tmp_path, small_params(**changes))
     with pytest.raises(make_params_tt.StandInError, match="not tt, 27 C and 1.8 V"):
         make_params_tt.write_stand_in(run, target, repo=ROOT)
+    assert_untouched(target)
+
+
+# each run given for the other stand-in, in both orders
+@pytest.mark.parametrize("run_as, condition, wanted", [
+    ("tt", ("tt", 27.0), "ff_hot"), ("tt", ("tt", 27.0), "ss_cold"),
+    ("ff_hot", FF_HOT, "tt"), ("ff_hot", FF_HOT, "ss_cold"),
+    ("ss_cold", SS_COLD, "tt"), ("ss_cold", SS_COLD, "ff_hot"),
+    ("ss_hot", ("ss", 105.0), "ss_cold"), ("ff", ("ff", 105.0, 1.71), "ff_hot")])
+def test_a_run_for_another_stand_in_fails(tmp_path, target, run_as, condition, wanted):
+    run = model_run(tmp_path, params_at(*condition), corner=run_as)
+    with pytest.raises(make_params_tt.StandInError, match=f"as the {wanted} stand-in needs"):
+        make_params_tt.write_stand_in(run, target, repo=ROOT, stand_in=wanted)
+    assert_untouched(target)
+
+
+def test_unknown_stand_in_fails(tmp_path, target):
+    run = model_run(tmp_path, small_params())
+    with pytest.raises(make_params_tt.StandInError, match="no stand-in 'ff'"):
+        make_params_tt.write_stand_in(run, target, repo=ROOT, stand_in="ff")
+    assert_untouched(target)
+
+
+@pytest.mark.parametrize("name", ["ff_hot", "ss_cold"])
+def test_other_stand_in_stopped_after_acquisition_fails(tmp_path, target, name):
+    run = model_run(tmp_path, params_at(*make_params_tt.STAND_INS[name], aperture_s=None), corner=name)
+    with pytest.raises(make_params_tt.StandInError, match="no slicer aperture"):
+        make_params_tt.write_stand_in(run, target, repo=ROOT, stand_in=name)
     assert_untouched(target)
 
 
@@ -157,6 +212,16 @@ def test_no_git_checkout_fails(tmp_path, target):
     with pytest.raises(make_params_tt.StandInError, match="cannot name its commit"):
         make_params_tt.write_stand_in(run, target, repo=tmp_path)
     assert_untouched(target)
+
+
+def test_command_line_writes_the_stand_in_it_is_given(tmp_path, target):
+    run = model_run(tmp_path, params_at(*FF_HOT), corner="ff_hot")
+    done = subprocess.run([sys.executable, str(GENERATOR), str(run), "--stand-in", "ff_hot", "--out", str(target)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert LaneParams.from_json(target).corner == "ff_hot"
+    wrong = subprocess.run([sys.executable, str(GENERATOR), str(run), "--out", str(target)], capture_output=True, text=True)
+    assert wrong.returncode != 0 and "as the tt stand-in needs" in wrong.stderr
 
 
 def test_command_line_fails_with_a_message(tmp_path, target):

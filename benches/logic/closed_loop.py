@@ -18,7 +18,7 @@ COARSE = 0
 WAIT_DATA = 3
 TRACK = 5
 CONTROL_MASK = (1 << 19) - 1
-RESET_OBSERVE = 7 | 1 << 3 | 1 << 4 | 6 << 13
+RESET_OBSERVE = 7 | 1 << 3 | 1 << 4 | 5 << 13
 MODEL_ARGS = ("data_rate_error", "seed", "band", "vc1", "temp_c", "vdd", "data_start_s")
 
 

@@ -22,7 +22,7 @@ from model.params import LaneParams  # noqa: E402
 STAND_INS = {
     "tt": ("tt", 27.0, 1.8),
     "ff_hot": ("ff_hot", 105.0, 1.71),
-    "ss_cold": ("ss", -40.0, 1.8),
+    "ss_cold": ("ss", -40.0, 1.71),
 }
 
 
