@@ -24,7 +24,7 @@ NOMINAL_VC1 = 0.9
 COARSE_CYCLES = 136          # settle and 256 words
 FINE_DWELL_US = 3
 LATE_DATA_S = 1e-3
-IDLE_S = 8e-6
+IDLE_S = 10e-6
 IDLE_JUDGED_WINDOWS = 4
 # 3 sigma of the error slicer's offset row of 8 mV
 ERROR_SLICER_OFFSET_V = 0.024
@@ -454,6 +454,8 @@ CASES = {
     "cannot_train": case_cannot_train,
     "relock": case_relock,
     "ff_hot_lock_plus10": case_stand_in_lock("ff_hot", 0.1, -ERROR_SLICER_OFFSET_V),
+    "ff_hot_lock_minus10": case_stand_in_lock("ff_hot", -0.1, ERROR_SLICER_OFFSET_V),
+    "ss_cold_lock_plus10": case_stand_in_lock("ss_cold", 0.1, -ERROR_SLICER_OFFSET_V),
     **IDLE_CASES,
 }
 

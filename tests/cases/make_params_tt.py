@@ -81,9 +81,10 @@ def git(repo, *args):
 
 
 def tree_state(repo, target):
-    # the stand-in being replaced is no part of the tree that made the run
-    skip = os.path.relpath(Path(target).resolve(), Path(repo).resolve())
-    changed = [line[3:] for line in git(repo, "status", "--porcelain").splitlines() if line[3:] != skip]
+    # the stand-ins, the one being replaced among them, are no part of the tree that made the run
+    skip = {os.path.relpath(Path(path).resolve(), Path(repo).resolve())
+            for path in [target, *(target_of(name) for name in STAND_INS)]}
+    changed = [line[3:] for line in git(repo, "status", "--porcelain").splitlines() if line[3:] not in skip]
     return "clean" if not changed else "modified: " + ", ".join(changed)
 
 

@@ -523,6 +523,24 @@ to an estimated 5 to 8 fF and give the bands more room at both ends. It is not d
   coarse search, the search fails at 22 us and the lane locks 41.3 us after the data arrive (42.0 us
   with the back-off). The specification's row counts from data present at the start, which locks in
   18.8 us at tt. Not fixed yet, and listed in the pending list.
+- **At ff, 105 C and 1.71 V with low passives (`ff_hot`) the lane never left its search.** The
+  threshold DAC steps 18.7 mV a code there, because its unit current comes from the constant-gm
+  bias and goes as 1/(uCox R), so the LMS's start code 16 put the error threshold near 282 mV, above
+  every summer level (the main cursor is about 200 mV in the corner's decks). The sequencer counts
+  data as present only when error samples of ones above the threshold reach one even sample in
+  sixteen, so the first coarse window read no data, `cal_fail` rose, and the sequencer waited in
+  band 0 for good. The `model` bench printed its 80 us time-out as `lock_time_us`. At ss with low
+  passives the same code sat on the main cursor. Search (coarse, fine, acquire and wait for data)
+  now holds the threshold at a detect code of 5 and the tap at zero, and training starts from
+  there. Code 5 lies at 47 mV at ss and -40 C, 51 mV at tt and 77 mV at `ff_hot`, clear of the
+  error slicer's 3 sigma offset (24 mV) with 23 mV to spare, and below the smallest main cursor
+  (about 107 mV) with that offset the other way. The loop model's summers and error slicer now
+  carry an input offset. The logic bench runs a still and a toggling idle line with the error
+  slicer's offset at +24 and -24 mV on stand-ins from tt, `ff_hot` and ss at -40 C, and none of
+  them is taken for data; with the detect code at 2 the toggling line at +24 mV locked on noise
+  alone. The `ff_hot` stand-in now locks from data 10% fast and 10% slow, where the old RTL never
+  locked. The threshold trains to 10 to 13 there, below the middle half of the DAC that the cases
+  on the tt stand-in hold, because the DAC's step is 1.7 times that at tt.
 
 ## Model against the lane
 
