@@ -537,10 +537,11 @@ to an estimated 5 to 8 fF and give the bands more room at both ends. It is not d
   (about 107 mV) with that offset the other way. The loop model's summers and error slicer now
   carry an input offset. The logic bench runs a still and a toggling idle line with the error
   slicer's offset at +24 and -24 mV on stand-ins from tt, `ff_hot` and ss at -40 C, and none of
-  them is taken for data; with the detect code at 2 the toggling line at +24 mV locked on noise
-  alone. The `ff_hot` stand-in now locks from data 10% fast and 10% slow, where the old RTL never
-  locked. The threshold trains to 10 to 13 there, below the middle half of the DAC that the cases
-  on the tt stand-in hold, because the DAC's step is 1.7 times that at tt.
+  them is taken for data. With the detect code at 2 the toggling line at +24 mV locked on noise
+  alone. The `ff_hot` stand-in now locks from data 10% fast and 10% slow (the old RTL never locked
+  from data 10% fast), and the `model` bench at `ff_hot` locks in 16.4 and 18.3 us, reaches Track
+  and trains to tap +4 and threshold 11. That threshold lies below the middle half of the DAC that
+  the cases on the tt stand-in hold, because the DAC's step there is 1.7 times that at tt.
 
 ## Model against the lane
 
