@@ -10,8 +10,9 @@ module grulock_logic #(
   // line's noise and the front end's offsets, and below the smallest main cursor (about 107 mV).
   // The DAC's step follows 1/(uCox R), so code 5 lies at 47 mV at ss and -40 C (7.0 mV a code from
   // +12 mV), 51 mV at tt and 77 mV at ff, 105 C, 1.71 V with low passives (18.7 mV a code from
-  // -17 mV). That leaves 23 mV for the front end above the offset and 101 mV against the cursor.
-  // Code 6 would reach 95 + 24 mV at ff, and code 4 would leave 16 mV at ss and tt.
+  // -17 mV). Less the offset it leaves 23 mV for the front end's offsets at ss, and plus the
+  // offset it reaches 101 mV at ff. Code 6 would reach 95 + 24 mV at ff, and code 4 would leave
+  // 16 mV at ss and tt.
   parameter int          THR_DETECT         = 5
 ) (
   input  logic        clk_word,
