@@ -33,7 +33,6 @@ TRAIN_C = 27.0
 HOT_C, COLD_C = 105.0, -40.0
 RAMP_S = 3e-3
 SETTLE_S = 20e-6        # in Track before the ramp starts
-STEP_V = 0.09
 STEP_EDGE_S = 10e-9     # make targets run 0 and 1 us as well
 RAMP_BITS = 3.75e6
 # With RAMP_START_C at an end (-40 or 105) the logic locks there and the ramp crosses to the other
@@ -139,9 +138,9 @@ def training_figures(params, record, start):
 # Ramp
 
 def schedule(vdd, start_c=TRAIN_C, step_edge_s=STEP_EDGE_S):
-    """[time from Track, temperature, supply] corners of the ramp, with the supply step midway: down
-    at tt and ff and up at ss, so it stays within 1.71 to 1.89 V."""
-    stepped = vdd - STEP_V if vdd > 1.75 else vdd + STEP_V
+    """[time from Track, temperature, supply] corners of the ramp, with the supply step midway to
+    the supply that the ramp's decks take (down at tt and ff, up at 1.71 V)."""
+    stepped = decks.stepped_supply(vdd)
     if start_c == TRAIN_C:
         rate = (HOT_C - TRAIN_C + HOT_C - COLD_C) / RAMP_S
         t_hot = SETTLE_S + (HOT_C - TRAIN_C) / rate
@@ -159,6 +158,21 @@ def schedule(vdd, start_c=TRAIN_C, step_edge_s=STEP_EDGE_S):
     return [[0.0, start_c, vdd], [SETTLE_S, start_c, vdd], [t_mid, temp_mid, vdd],
             [t_mid + max(step_edge_s, 1e-12), temp_mid + step_edge_s * rate, stepped],
             [SETTLE_S + RAMP_S, end_c, stepped]]
+
+
+def check_reach(params, points):
+    """Raise ValueError where the schedule leaves the temperatures and supplies that the ramp's
+    pulse responses and band curves span, since the model holds a figure at its grid's end there."""
+    def inside(x, grid):
+        return min(grid) - 1e-9 <= x <= max(grid) + 1e-9
+
+    spans = {"pulse responses": ([p.temp_c for p in params.pulse], [p.vdd_v for p in params.pulse]),
+             "band curves": (params.bands.temps_c, params.bands.vdds_v)}
+    for name, (temps, vdds) in spans.items():
+        for _, temp_c, vdd in points:
+            if not (inside(temp_c, temps) and inside(vdd, vdds)):
+                raise ValueError(f"the ramp reaches {temp_c:g} C, {vdd:g} V, outside the {name}' "
+                                 f"{min(temps):g} to {max(temps):g} C and {min(vdds):g} to {max(vdds):g} V")
 
 
 def run_hold(points, error):
@@ -257,6 +271,10 @@ def main():
         raise SystemExit(f"model: {exc}") from None
     folder = bringup.run_folder("model")
     corner, _, vdd = bringup.corner()
+    try:
+        decks.stepped_supply(vdd)
+    except decks.DeckError as exc:
+        raise SystemExit(f"model: {exc}") from None
     figures, steps = {}, []
 
     # acquisition's decks, then band search and lock from both offsets side by side. The tap and
@@ -311,6 +329,10 @@ def main():
     if c1_target is not None:
         bringup.log(f"data {error:+.4%} puts band {band} at {c1_target:.3f} V on C1 at {start_c:g} C, {vdd:g} V")
     points = schedule(vdd, start_c, step_edge_s)
+    try:
+        check_reach(ramp_params, points)
+    except ValueError as exc:
+        raise SystemExit(f"model: {exc}") from None
     scenario = {"data_rate_error": error, "seed": 1, "temp_c": start_c, "vdd": vdd, "schedule": points,
                 "schedule_from": "track", "stop_on": "track", "hold_s": run_hold(points, error),
                 "trace_every": 4096}

@@ -110,8 +110,8 @@ to M7. The plan was fixed as the table says, and no requirement was eased.
        the band curves and interpolated through the ramp with LMS running.
      - Built: ``model`` takes for the ramp pulse responses, tap and threshold steps, the threshold at code 0,
        front-end noise and the four pump currents at the corner, at -40 and 105 C on its supply
-       and at +-5% supply at its temperature, and the trained band's curves over the grid of those
-       temperatures and supplies (the other bands follow its drift). The loop model blends all of
+       and at the supply that the ramp's step goes to at its temperature, and the trained band's
+       curves over the grid of those temperatures and supplies (the other bands follow its drift). The loop model blends all of
        them with one set of weights as the schedule moves, while LMS runs. R, C1 and C2 are passives
        and stay at the corner. The other
        benches take every figure at the corner alone.

@@ -43,7 +43,11 @@ PEAK_SHIFT = -44e-12
 MARGIN_UI = 1.0
 
 RAMP_TEMPS = (27.0, -40.0, 105.0)
-RAMP_SUPPLY = (0.95, 1.05)
+# The ramp's supply steps by RAMP_STEP_V midway, down from a supply above RAMP_STEP_DOWN_ABOVE_V
+# and up from one below it, so from each corner it stays within the specification's SUPPLY_RANGE_V.
+RAMP_STEP_V = 0.09
+RAMP_STEP_DOWN_ABOVE_V = 1.75
+SUPPLY_RANGE_V = (1.71, 1.89)
 
 # tap and threshold
 TAP_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
@@ -414,14 +418,27 @@ def window_edge(offsets, fired):
 
 # Decks
 
+def stepped_supply(vdd):
+    """The supply that the ramp's step goes to from vdd. A supply outside the specification at
+    either end of the step raises, since the ramp's decks would run there."""
+    vdd = float(vdd)
+    stepped = round(vdd - RAMP_STEP_V if vdd > RAMP_STEP_DOWN_ABOVE_V else vdd + RAMP_STEP_V, 6)
+    low, high = SUPPLY_RANGE_V
+    for v in (vdd, stepped):
+        if not low - 1e-9 <= v <= high + 1e-9:
+            raise DeckError(f"the ramp's step from {vdd:g} V goes to {stepped:g} V, and {v:g} V lies outside "
+                            f"{low:g} to {high:g} V")
+    return stepped
+
+
 def conditions(temp_c, vdd, ramp=False):
     """(temperature, supply) of the pulse decks: the corner's own, and for the ramp its three
-    temperatures at the corner's supply and +-5% supply at the corner's own temperature."""
+    temperatures at the corner's supply and the stepped supply at the corner's own temperature."""
     own = (float(temp_c), float(vdd))
     out = [own]
     if ramp:
         out += [(t, own[1]) for t in RAMP_TEMPS]
-        out += [(own[0], round(own[1] * s, 4)) for s in RAMP_SUPPLY]
+        out.append((own[0], stepped_supply(own[1])))
     unique = []
     for c in out:
         if c not in unique:

@@ -1,3 +1,4 @@
+import dataclasses
 import os
 import re
 from pathlib import Path
@@ -5,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from benches import model as bench
 from model import decks
 from model.decks import DeckError
 from model.params import BandCurves, LaneParams, PulseResponse
@@ -498,12 +500,38 @@ def test_decks_match_the_cells(monkeypatch, tmp_path):
                 assert count == ports[name], name
 
 
+CORNERS = {"tt": (27.0, 1.8), "ss": (105.0, 1.71), "ff": (-40.0, 1.89), "ss_lowrc": (105.0, 1.71),
+           "ff_hot": (105.0, 1.71)}
+
+
 def test_conditions():
     assert decks.conditions(27, 1.8) == [(27.0, 1.8)]
-    assert decks.conditions(27, 1.8, ramp=True) == [(27.0, 1.8), (-40.0, 1.8), (105.0, 1.8), (27.0, 1.71),
-                                                    (27.0, 1.89)]
-    assert decks.conditions(105, 1.71, ramp=True) == [(105.0, 1.71), (27.0, 1.71), (-40.0, 1.71),
-                                                      (105.0, 1.6245), (105.0, 1.7955)]
+    assert decks.conditions(27, 1.8, ramp=True) == [(27.0, 1.8), (-40.0, 1.8), (105.0, 1.8), (27.0, 1.71)]
+    assert decks.conditions(105, 1.71, ramp=True) == [(105.0, 1.71), (27.0, 1.71), (-40.0, 1.71), (105.0, 1.8)]
+    assert decks.conditions(-40, 1.89, ramp=True) == [(-40.0, 1.89), (27.0, 1.89), (105.0, 1.89), (-40.0, 1.8)]
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_ramp_decks_take_the_corner_supply_and_the_stepped_one(corner):
+    temp_c, vdd = CORNERS[corner]
+    stepped = {1.8: 1.71, 1.71: 1.8, 1.89: 1.8}[vdd]
+    assert decks.stepped_supply(vdd) == stepped
+    for grid in (decks.conditions(temp_c, vdd, ramp=True), decks.band_conditions(temp_c, vdd, ramp=True)):
+        assert sorted({v for _, v in grid}) == sorted({vdd, stepped})
+        assert all(1.71 <= v <= 1.89 for _, v in grid)
+        assert sorted({t for t, _ in grid}) == [-40.0, 27.0, 105.0]
+    # the stepped supply at the corner's own temperature alone; the band curves over the whole grid
+    assert [c for c in decks.conditions(temp_c, vdd, ramp=True) if c[1] != vdd] == [(temp_c, stepped)]
+    assert len(decks.band_conditions(temp_c, vdd, ramp=True)) == 6
+
+
+def test_stepped_supply_goes_down_from_above_1v75_and_up_from_below():
+    assert decks.stepped_supply(1.75) == 1.84 and decks.stepped_supply(1.8) == 1.71
+    assert decks.stepped_supply(1.71) == 1.8 and decks.stepped_supply(1.89) == 1.8
+    # 1.76 V would step to 1.67 V
+    for outside in (1.62, 1.6245, 1.98, 1.76, 1.9, float("nan")):
+        with pytest.raises(DeckError):
+            decks.stepped_supply(outside)
 
 
 def test_check_temperature():
@@ -534,8 +562,7 @@ def one_condition(temp_c, vdd, scale):
 
 
 def test_merge_bands_fills_the_grid_in_order():
-    grid = decks.band_conditions(27, 1.8, ramp=True)
-    assert grid == [(t, v) for t in (-40.0, 27.0, 105.0) for v in (1.71, 1.8, 1.89)]
+    grid = [(t, v) for t in (-40.0, 27.0, 105.0) for v in (1.71, 1.8, 1.89)]
     parts = [one_condition(t, v, 1 + 0.001 * t + 0.1 * (v - 1.8)) for t, v in reversed(grid)]
     curves = decks.merge_bands(parts)
     assert curves.temps_c == [-40.0, 27.0, 105.0] and curves.vdds_v == [1.71, 1.8, 1.89]
@@ -778,7 +805,7 @@ def test_ramp_params_takes_every_figure_at_each_other_condition(tmp_path, fake_d
     _, corner = fake_decks
     report = {}
     ramp = decks.ramp_params(tmp_path, corner, 3, workers=2, report=report)
-    others = [(-40.0, 1.8), (105.0, 1.8), (27.0, 1.71), (27.0, 1.89)]
+    others = [(-40.0, 1.8), (105.0, 1.8), (27.0, 1.71)]
     assert [(r.temp_c, r.vdd_v) for r in ramp.condition_figures] == others
     for record in ramp.condition_figures:
         t, v = record.temp_c, record.vdd_v
@@ -796,11 +823,43 @@ def test_ramp_params_takes_every_figure_at_each_other_condition(tmp_path, fake_d
     # the band's curve at the corner's own condition is the corner's, with no deck of its own
     assert ramp.bands.freq(3, 0.9, 27.0, 1.8) == corner.bands.freq(3, 0.9, 27.0, 1.8)
     assert ramp.bands.freq(3, 0.9, 105.0, 1.71) == pytest.approx(635e6 * (1 - 0.0312 - 0.009))
-    assert report["cpu_by_kind_s"] == pytest.approx({"bands": 8 * 30.0, "pulse": 4 * 32.0, "threshold": 4 * 27.0,
-                                                     "cp_pump": 4 * 7.0, "tap": 4 * 4.0, "noise": 4 * 1.0})
-    assert report["cpu_s"]["threshold_2_tm40_v1p800"] == 13.0 and len(report["cpu_s"]) == 8 + 4 + 4 * 6
+    assert ramp.bands.temps_c == [-40.0, 27.0, 105.0] and ramp.bands.vdds_v == [1.71, 1.8]
+    assert report["cpu_by_kind_s"] == pytest.approx({"bands": 5 * 30.0, "pulse": 3 * 32.0, "threshold": 3 * 27.0,
+                                                     "cp_pump": 3 * 7.0, "tap": 3 * 4.0, "noise": 3 * 1.0})
+    assert report["cpu_s"]["threshold_2_tm40_v1p800"] == 13.0 and len(report["cpu_s"]) == 5 + 3 + 3 * 6
     ramp.to_json(tmp_path / "ramp.json")
     assert LaneParams.from_json(tmp_path / "ramp.json") == ramp
+
+
+@pytest.mark.parametrize("corner_name", sorted(CORNERS))
+def test_ramp_decks_span_the_schedule_at_every_corner(tmp_path, fake_decks, corner_name):
+    _, tt = fake_decks
+    temp_c, vdd = CORNERS[corner_name]
+    own = dataclasses.replace(tt.pulse[0], temp_c=temp_c, vdd_v=vdd)
+    corner = dataclasses.replace(tt, corner=corner_name, temp_c=temp_c, vdd_v=vdd, pulse=[own],
+                                 bands=dataclasses.replace(tt.bands, temps_c=[temp_c], vdds_v=[vdd]))
+    ramp = decks.ramp_params(tmp_path, corner, 3, workers=2)
+    points = bench.schedule(vdd)
+    stepped = points[-1][2]
+    assert stepped == decks.stepped_supply(vdd) and {p[2] for p in points} == {vdd, stepped}
+    assert ramp.bands.vdds_v == sorted({vdd, stepped})
+    assert sorted({p.vdd_v for p in ramp.pulse}) == sorted({vdd, stepped})
+    assert [(p.temp_c, p.vdd_v) for p in ramp.pulse if p.vdd_v != vdd] == [(temp_c, stepped)]
+    bench.check_reach(ramp, points)
+    for start_c in (-40.0, 105.0):
+        bench.check_reach(ramp, bench.schedule(vdd, start_c))
+
+    # without the stepped column the ramp would hold the corner's supply figures past the step
+    flat = dataclasses.replace(ramp, pulse=[p for p in ramp.pulse if p.vdd_v == vdd])
+    with pytest.raises(ValueError, match="pulse responses"):
+        bench.check_reach(flat, points)
+    grid = ramp.bands
+    k = grid.vdds_v.index(vdd)
+    narrow = dataclasses.replace(grid, vdds_v=[vdd], freq_hz=[[rows[k]] for rows in grid.freq_hz])
+    with pytest.raises(ValueError, match="band curves"):
+        bench.check_reach(dataclasses.replace(ramp, bands=narrow), points)
+    with pytest.raises(ValueError, match="reaches 125 C"):
+        bench.check_reach(ramp, [[0.0, temp_c, vdd], [1e-3, 125.0, vdd]])
 
 
 def test_ramp_params_missing_a_figure_raises(tmp_path, fake_decks):

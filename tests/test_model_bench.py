@@ -6,7 +6,7 @@ import pytest
 from benches import bringup
 from benches import model as bench
 from model import decks
-from model.params import LaneParams
+from model.params import CONDITION_FIGURES, LaneParams
 
 CASES = Path(__file__).with_name("cases")
 
@@ -35,7 +35,7 @@ class StandIns:
     """The decks and the closed loop replaced by records, with every call kept."""
 
     def __init__(self, monkeypatch, tmp_path, acquisition, training=None):
-        self.loops, self.decks = [], []
+        self.loops, self.decks, self.supplies, self.scenarios = [], [], None, {}
         self.runs = {**acquisition, "train": training or trained(), "ramp": ramped()}
         params = LaneParams.from_json(CASES / "params_tt.json")
         self.params = dataclasses.replace(params, aperture_s=None, condition_figures=[])
@@ -61,13 +61,26 @@ class StandIns:
         return dataclasses.replace(params, aperture_s=(-20e-12, 30e-12))
 
     def ramp_params(self, folder, params, band, report=None, **_):
+        """The corner's own figures copied to every condition of the ramp's decks, or to all but the
+        stepped supply where self.supplies says so."""
         self.decks.append(("ramp", band))
         Path(folder).mkdir(parents=True, exist_ok=True)
         report.update({"cpu_s": {"pulse": 5.0}, "cpu_by_kind_s": {"pulse": 5.0}, "wall_s": 5.0})
-        return params
+        grid = [c for c in decks.band_conditions(params.temp_c, params.vdd_v, ramp=True)
+                if self.supplies is None or c[1] in self.supplies]
+        temps, vdds = sorted({t for t, _ in grid}), sorted({v for _, v in grid})
+        row = params.bands.freq_hz[0][0]
+        bands = dataclasses.replace(params.bands, temps_c=temps, vdds_v=vdds,
+                                    freq_hz=[[row for _ in vdds] for _ in temps])
+        others = [c for c in decks.conditions(params.temp_c, params.vdd_v, ramp=True)[1:] if c in grid]
+        pulses = [dataclasses.replace(params.pulse[0], temp_c=t, vdd_v=v) for t, v in others]
+        figures = [decks.condition_figures(t, v, {n: getattr(params, n) for n in CONDITION_FIGURES})
+                   for t, v in others]
+        return dataclasses.replace(params, pulse=params.pulse + pulses, bands=bands, condition_figures=figures)
 
     def closed_loop(self, scenarios, params_json, folder):
         self.loops.append(sorted(scenarios))
+        self.scenarios.update(scenarios)
         return {name: self.runs[name] for name in scenarios}
 
 
@@ -137,6 +150,11 @@ def test_a_whole_run_prints_every_figure_once(monkeypatch, tmp_path, capsys):
     assert (tmp_path / "params.json").is_file() and (tmp_path / "params_ramp.json").is_file()
     assert LaneParams.from_json(tmp_path / "params.json").aperture_s == pytest.approx((-20e-12, 30e-12))
 
+    # the schedule steps to the supply of the ramp's decks, and to no other
+    ramp = LaneParams.from_json(tmp_path / "params_ramp.json")
+    assert {point[2] for point in stand_ins.scenarios["ramp"]["schedule"]} == {1.8, 1.71}
+    assert ramp.bands.vdds_v == [1.71, 1.8] and sorted({p.vdd_v for p in ramp.pulse}) == [1.71, 1.8]
+
 
 def test_training_that_never_tracks_fails_without_a_ramp(monkeypatch, tmp_path, capsys):
     stand_ins = StandIns(monkeypatch, tmp_path, {"p10": acquired(18.8), "m10": acquired(20.0)}, trained(None))
@@ -156,6 +174,25 @@ def test_a_bad_option_fails_before_any_deck(monkeypatch, tmp_path, name, value):
         bench.main()
     assert name in str(stop.value.code)
     assert stand_ins.decks == [] and stand_ins.loops == []
+
+
+@pytest.mark.parametrize("vdd", ["1.98", "1.62"])
+def test_a_supply_whose_step_leaves_the_specification_fails_before_any_deck(monkeypatch, tmp_path, vdd):
+    stand_ins = StandIns(monkeypatch, tmp_path, {"p10": acquired(18.8), "m10": acquired(20.0)})
+    monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    with pytest.raises(SystemExit) as stop:
+        bench.main()
+    assert "outside 1.71 to 1.89 V" in str(stop.value.code)
+    assert stand_ins.decks == [] and stand_ins.loops == []
+
+
+def test_ramp_decks_that_miss_the_stepped_supply_stop_before_the_ramp(monkeypatch, tmp_path):
+    stand_ins = StandIns(monkeypatch, tmp_path, {"p10": acquired(18.8), "m10": acquired(20.0)})
+    stand_ins.supplies = [1.8]
+    with pytest.raises(SystemExit) as stop:
+        bench.main()
+    assert "reaches" in str(stop.value.code) and "1.71 V" in str(stop.value.code)
+    assert stand_ins.loops == [["m10", "p10"], ["train"]]
 
 
 def test_a_figure_named_twice_is_refused():

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from benches import model as bench
+from model import decks
 from model.params import LaneParams
 
 CASES = Path(__file__).with_name("cases")
@@ -17,9 +18,19 @@ def test_default_schedule_runs_27_to_105_to_minus_40():
     assert times == pytest.approx([0.0, 20e-6, 20e-6 + 78 / 223 * 3e-3, 1.52e-3, 1.52e-3 + 10e-9, 3.02e-3])
     assert [p[1] for p in points] == pytest.approx([27.0, 27.0, 105.0, 105.0 - 1.5e-3 / 3e-3 * 223 + 78,
                                                     points[3][1] - 10e-9 * 223 / 3e-3, -40.0])
-    assert [p[2] for p in points] == pytest.approx([1.8, 1.8, 1.8, 1.8, 1.71, 1.71])
-    # up at ss
-    assert bench.schedule(1.62)[-1][2] == pytest.approx(1.71)
+    assert [p[2] for p in points] == [1.8, 1.8, 1.8, 1.8, 1.71, 1.71]
+
+
+@pytest.mark.parametrize("vdd, stepped", [(1.8, 1.71), (1.89, 1.8), (1.71, 1.8)])
+def test_schedule_steps_to_the_decks_supply(vdd, stepped):
+    for start_c in (27.0, -40.0, 105.0):
+        points = bench.schedule(vdd, start_c)
+        assert points[-1][2] == stepped == decks.stepped_supply(vdd)
+        assert {p[2] for p in points} == {vdd, stepped}
+    # a supply whose step would leave the specification runs no ramp
+    for outside in (1.62, 1.98):
+        with pytest.raises(decks.DeckError):
+            bench.schedule(outside)
 
 
 @pytest.mark.parametrize("start_c, end_c", [(-40.0, 105.0), (105.0, -40.0)])

@@ -157,7 +157,7 @@ aperture and training, then the ramp's decks and the ramp). The ramp and the BER
 the front end's noise from the `.noise` deck (at each of the ramp's temperatures and supplies for
 the ramp), 8 ps rms of random jitter on the data edges and the loop's own dither. The ramp blends
 pulse responses, tap and threshold steps, noise and pump currents taken at -40, 27 and 105 C and
-at +-5% supply, and band curves over that grid. The loop model's phase detector takes its edge
+at the supply that the ramp's step goes to, and band curves over that grid. The loop model's phase detector takes its edge
 samples the edges' design lead of 60 ps before a quarter period after the data samples, where the
 lane's edge clocks come.
 
