@@ -156,16 +156,38 @@ def condition_folder(folder, temp_c, vdd):
     return Path(folder) / f"t{temp_c:g}_v{vdd * 1000:.1f}".replace("-", "m")
 
 
+def stiff(log_path):
+    """True when ngspice stopped a run of the deck on a time step too small."""
+    return "timestep too small" in Path(log_path).read_text(errors="replace").lower()
+
+
+def run_points(where, header, temp_c, vdd, bands, vctrl_v):
+    """Every band and control voltage as a deck of its own, with Gear; the logs joined."""
+    logs = []
+    for band in bands:
+        for vc in vctrl_v:
+            name = f"vco_b{band}_v{int(round(vc * 1000))}"
+            logs.append(spice.run(condition_deck(header, temp_c, vdd, [band], [vc], gear=True), where, name))
+    return "".join(logs)
+
+
 def run_condition(folder, header, temp_c, vdd, bands, vctrl_v):
     where = condition_folder(folder, temp_c, vdd)
     try:
         log = spice.run(condition_deck(header, temp_c, vdd, bands, vctrl_v), where, "vco")
     except spice.SimulationError:
         # At ff, -40 C one run of a whole deck stopped on "timestep too small" at a band switch's
-        # source, where the same point alone ran clean; the deck is run once more with Gear.
-        if "timestep too small" not in (where / "vco.log").read_text(errors="replace").lower():
+        # source, where the same point alone ran clean; the deck is run once more with Gear. At
+        # ss_lowrc, 105 C both stopped at the rail's bandgap pnps, in a run that alone ran clean,
+        # so then each point runs as a deck of its own.
+        if not stiff(where / "vco.log"):
             raise
-        log = spice.run(condition_deck(header, temp_c, vdd, bands, vctrl_v, gear=True), where, "vco_gear")
+        try:
+            log = spice.run(condition_deck(header, temp_c, vdd, bands, vctrl_v, gear=True), where, "vco_gear")
+        except spice.SimulationError:
+            if not stiff(where / "vco_gear.log"):
+                raise
+            log = run_points(where, header, temp_c, vdd, bands, vctrl_v)
     check_temperature(log, temp_c, len(bands) * len(vctrl_v))
     return read_condition(where, bands, vctrl_v)
 

@@ -169,6 +169,11 @@ vdd = float(re.search(r"^Vdd vdd 0 (\\S+)", deck, re.M).group(1))
 if mode == "error":
     print("Error: measure  e_last  when(WHEN) : out of interval")
     sys.exit(0)
+runs = deck.count("\\ntran ")
+if mode == "stiff_always" or (mode == "stiff" and runs > 1):
+    print("doAnalyses: TRAN:  Timestep too small; time = 1.18e-08, timestep = 1.25e-23")
+    print("tran simulation(s) aborted")
+    sys.exit(0)
 bits, vc = [0, 0, 0], 0.0
 for line in deck.splitlines():
     m = re.match(r"alter vb(\\d) dc=(\\S+)", line)
@@ -220,7 +225,19 @@ def test_band_curves_fills_the_grid_in_order(stand_in):
         1e6 * (500 + 80 + 60 - 10.5 - 9), rel=2e-4)
 
 
+def test_band_curves_runs_each_point_alone_when_whole_decks_stall(stand_in):
+    folder = stand_in("stiff")
+    curves = vco_decks.band_curves(folder, [105], [1.71], bands=[1, 4], vctrl_v=[0.6, 1.2])
+    expect = 1e6 * (500 + 40 * 4 + 200 * (1.2 - 0.9) - 10.5 + 100 * (1.71 - 1.8))
+    assert np.asarray(curves.freq_hz)[0, 0, 1, 1] == pytest.approx(expect, rel=2e-4)
+    where = vco_decks.condition_folder(folder, 105, 1.71)
+    assert vco_decks.stiff(where / "vco.log") and vco_decks.stiff(where / "vco_gear.log")
+    assert sorted(p.name for p in where.glob("vco_b*_v*.sp")) == [
+        "vco_b1_v1200.sp", "vco_b1_v600.sp", "vco_b4_v1200.sp", "vco_b4_v600.sp"]
+
+
 @pytest.mark.parametrize("mode, error", [("error", spice.SimulationError),
+                                         ("stiff_always", spice.SimulationError),
                                          ("temp", spice.SimulationError),
                                          ("nodata", FileNotFoundError)])
 def test_band_curves_refuses_a_failed_run(stand_in, mode, error):
