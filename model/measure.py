@@ -460,3 +460,77 @@ def load_steps(t, v, edges, window, ripple, band=1e-3):
             raise ValueError(f"the step at {edge:.4g} s does not settle within {band * 1e3:g} mV")
         settle = max(settle, float(ts[keep][outside[-1]] - edge) if len(outside) else 0.0)
     return peak, settle
+
+
+# Ring rail dropout
+
+def _falling_sweep(vdd, v):
+    vdd, v = (np.asarray(x, dtype=float) for x in (vdd, v))
+    if vdd.ndim != 1 or vdd.shape != v.shape or len(vdd) < 3:
+        raise ValueError("a supply sweep needs at least three points of supply and rail")
+    if not (np.all(np.isfinite(vdd)) and np.all(np.isfinite(v))):
+        raise ValueError("supply sweep holds a non-finite value")
+    order = np.argsort(-vdd)
+    vdd, v = vdd[order], v[order]
+    if np.any(np.diff(vdd) >= 0):
+        raise ValueError("supply sweep repeats a supply")
+    return vdd, v
+
+
+def sensitivity_crossing(vdd, v, level=0.25):
+    """Supply at which the rail's sensitivity dv/dvdd first reaches level, sweeping down.
+
+    The sensitivity of each step sits at the step's middle supply, and the crossing is
+    interpolated between the last step below level and the first one at or above it. The sweep
+    may run either way.
+    """
+    vdd, v = _falling_sweep(vdd, v)
+    slope = np.diff(v) / np.diff(vdd)
+    middle = 0.5 * (vdd[:-1] + vdd[1:])
+    if slope[0] >= level:
+        raise ValueError(f"sensitivity is {slope[0]:.3g} at the top of the sweep, {vdd[0]:g} V")
+    above = np.nonzero(slope >= level)[0]
+    if not len(above):
+        raise ValueError(f"sensitivity never reaches {level:g} down to {vdd[-1]:g} V")
+    k = above[0]
+    s0, s1 = slope[k - 1], slope[k]
+    return float(middle[k - 1] + (level - s0) * (middle[k] - middle[k - 1]) / (s1 - s0))
+
+
+def dropout_margin_mv(sweeps, floor_v=1.71, level=0.25):
+    """Worst margin in mV of the sensitivity crossing below floor_v over the sweeps.
+
+    sweeps: {name: (vdd, vring)}. Returns (margin, name of the worst sweep); a rail whose
+    crossing lies above floor_v reads negative.
+    """
+    if not sweeps:
+        raise ValueError("no supply sweeps")
+    margins = {name: 1000 * (floor_v - sensitivity_crossing(vdd, v, level))
+               for name, (vdd, v) in sweeps.items()}
+    worst = min(margins, key=margins.get)
+    return margins[worst], worst
+
+
+def rail_span_mv(cold, hot, supply_v):
+    """Difference in mV between two rail sweeps, (vdd, vring) each, at one supply."""
+    levels = []
+    for vdd, v in (cold, hot):
+        vdd, v = _falling_sweep(vdd, v)
+        if not vdd[-1] - 1e-9 <= supply_v <= vdd[0] + 1e-9:
+            raise ValueError(f"a sweep does not reach {supply_v:g} V")
+        levels.append(np.interp(supply_v, vdd[::-1], v[::-1]))
+    return float(1000 * abs(levels[1] - levels[0]))
+
+
+def start_error_mv(t, v, supply, sweep, window):
+    """How far v sits, over the last window of a start-up run, from a DC sweep's level at the
+    run's final supply, in mV. sweep is (vdd, v)."""
+    t, v, supply = _arrays(t, v, supply)
+    if t[-1] - t[0] <= window:
+        raise ValueError("start-up run is shorter than its settled window")
+    sweep_vdd, sweep_v = _falling_sweep(*sweep)
+    final = supply[-1]
+    if not sweep_vdd[-1] <= final <= sweep_vdd[0]:
+        raise ValueError(f"final supply {final:g} V lies outside the sweep")
+    level = np.interp(final, sweep_vdd[::-1], sweep_v[::-1])
+    return 1000 * abs(_window_mean(t, v, t[-1] - window, t[-1]) - level)

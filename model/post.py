@@ -47,11 +47,23 @@ def vco(folder):
 
 
 # the ring_reg bench's band and supply steps; band 0 holds from the second band edge to BAND_END_S
-BAND_EDGES_S = (350e-9, 600e-9)
-BAND_END_S = 850e-9
-SUPPLY_EDGES_S = (1.05e-6, 1.25e-6, 1.45e-6)
+BAND_EDGES_S = (150e-9, 400e-9)
+BAND_END_S = 650e-9
+SUPPLY_EDGES_S = (800e-9, 950e-9, 1.1e-6)
 SETTLED_WINDOW_S = 50e-9
 RIPPLE_WINDOW_S = 5e-9
+
+# its dropout sweeps: band 7 on 1.35 V and band 1 on 0.9 V, each at both temperature ends
+DROPOUT_BANDS = (7, 1)
+DROPOUT_TEMPS_C = (-40, 105)
+LOWEST_SUPPLY_V = 1.71
+# its start-up runs end in band 1 on 0.9 V, as the band 1 sweep
+START_BAND = 1
+
+
+def rail_sweep(folder, band, temp_c):
+    vdd, cols = read_wrdata(folder / f"ring_reg_dc_b{band}_t{temp_c}.txt", 1)
+    return vdd, cols[:, 0].real
 
 
 def ring_reg(folder):
@@ -61,7 +73,22 @@ def ring_reg(folder):
     band = t <= BAND_END_S
     peak, settle = measure.load_steps(t[band], vring[band], BAND_EDGES_S, SETTLED_WINDOW_S,
                                       RIPPLE_WINDOW_S)
-    return {"line_step_mv": step * 1e3, "band_step_mv": peak * 1e3, "band_settle_ns": settle * 1e9}
+
+    sweeps = {(b, c): rail_sweep(folder, b, c) for b in DROPOUT_BANDS for c in DROPOUT_TEMPS_C}
+    margin, _ = measure.dropout_margin_mv(sweeps, LOWEST_SUPPLY_V)
+
+    # the start-up runs end at the corner's supply, where the rail's span is read
+    start = 0.0
+    for temp in DROPOUT_TEMPS_C:
+        ts, cols = read_wrdata(folder / f"ring_reg_start_t{temp}.txt", 3)
+        supply = cols[:, 1].real
+        start = max(start, measure.start_error_mv(ts, cols[:, 0].real, supply,
+                                                  sweeps[START_BAND, temp], SETTLED_WINDOW_S))
+    cold, hot = DROPOUT_TEMPS_C
+    span = max(measure.rail_span_mv(sweeps[b, cold], sweeps[b, hot], supply[-1])
+               for b in DROPOUT_BANDS)
+    return {"line_step_mv": step * 1e3, "band_step_mv": peak * 1e3, "band_settle_ns": settle * 1e9,
+            "dropout_margin_mv": margin, "vring_span_mv": span, "start_error_mv": start}
 
 
 BENCHES = {"ctle": ctle, "rx_input": rx_input, "slicer": slicer, "vco": vco, "ring_reg": ring_reg}

@@ -393,3 +393,95 @@ def test_load_steps_refuse_a_rail_that_never_settles():
         measure.load_steps(t, v, edges, 50e-9, 4e-9)
     with pytest.raises(ValueError):
         measure.load_steps(t, v, [], 50e-9, 4e-9)
+
+
+def kneed_rail(vdd, level=1.5, headroom=0.15, width=0.01):
+    """A rail at level with a soft knee headroom below vdd; its sensitivity
+    1 / (1 + exp((vdd - headroom - level) / width)) reaches 0.25 at level + headroom + width ln 3."""
+    return vdd - headroom - width * np.logaddexp(0, (vdd - headroom - level) / width)
+
+
+def knee_crossing(level=1.5, headroom=0.15, width=0.01):
+    return level + headroom + width * np.log(3)
+
+
+@pytest.mark.parametrize("falling", [True, False])
+def test_sensitivity_crossing_finds_the_knee_in_either_sweep_order(falling):
+    vdd = np.arange(1.89, 1.4999, -0.01)
+    if not falling:
+        vdd = vdd[::-1]
+    v = kneed_rail(vdd)
+    assert measure.sensitivity_crossing(vdd, v) == pytest.approx(knee_crossing(), abs=3e-3)
+    # a steeper rail and a rail 40 mV lower
+    assert measure.sensitivity_crossing(vdd, 0.5 * v) < knee_crossing()
+    lower = measure.sensitivity_crossing(vdd, kneed_rail(vdd, level=1.46))
+    assert lower == pytest.approx(knee_crossing(level=1.46), abs=3e-3)
+
+
+def test_dropout_margin_reads_against_the_lowest_supply():
+    vdd = np.arange(1.89, 1.4999, -0.02)
+    margin, _ = measure.dropout_margin_mv({"hot": (vdd, kneed_rail(vdd))})
+    assert margin == pytest.approx(1000 * (1.71 - knee_crossing()), abs=4)
+    assert margin > 40
+    # a rail already in dropout at 1.71 V reads negative
+    late = measure.dropout_margin_mv({"hot": (vdd, kneed_rail(vdd, headroom=0.3))})[0]
+    assert late == pytest.approx(1000 * (1.71 - knee_crossing(headroom=0.3)), abs=4)
+    assert late < -90
+
+
+@pytest.mark.parametrize("levels", [(1.50, 1.54), (1.54, 1.50)])
+def test_dropout_margin_takes_the_worst_sweep(levels):
+    vdd = np.arange(1.89, 1.4999, -0.02)
+    sweeps = {name: (vdd, kneed_rail(vdd, level=level)) for name, level in zip("ab", levels)}
+    margin, worst = measure.dropout_margin_mv(sweeps)
+    assert worst == "ab"[int(np.argmax(levels))]
+    assert margin == pytest.approx(1000 * (1.71 - knee_crossing(level=max(levels))), abs=4)
+
+
+def test_dropout_fails_without_a_crossing_or_with_a_bad_sweep():
+    vdd = np.arange(1.89, 1.4999, -0.02)
+    # regulated all the way down
+    with pytest.raises(ValueError):
+        measure.sensitivity_crossing(vdd, 1.2 + 0.01 * vdd)
+    # in dropout from the top
+    with pytest.raises(ValueError):
+        measure.sensitivity_crossing(vdd, vdd - 0.3)
+    with pytest.raises(ValueError):
+        measure.sensitivity_crossing(vdd[:2], kneed_rail(vdd[:2]))
+    with pytest.raises(ValueError):
+        measure.sensitivity_crossing(np.r_[vdd, vdd[-1]], np.r_[kneed_rail(vdd), 1.0])
+    v = kneed_rail(vdd)
+    v[5] = np.nan
+    with pytest.raises(ValueError):
+        measure.sensitivity_crossing(vdd, v)
+    with pytest.raises(ValueError):
+        measure.dropout_margin_mv({})
+
+
+@pytest.mark.parametrize("shift", [0.012, -0.020])
+def test_rail_span_reads_both_sweeps_at_one_supply(shift):
+    vdd = np.arange(1.89, 1.4999, -0.02)
+    cold = (vdd, kneed_rail(vdd))
+    # the hot rail sits shift away, on its own supply points and in the other order
+    hot_vdd = np.arange(1.50, 1.8901, 0.01)
+    hot = (hot_vdd, kneed_rail(hot_vdd, level=1.5 + shift))
+    assert measure.rail_span_mv(cold, hot, 1.8) == pytest.approx(1000 * abs(shift), abs=0.5)
+    assert measure.rail_span_mv(hot, cold, 1.71) == pytest.approx(1000 * abs(shift), abs=1)
+    with pytest.raises(ValueError):
+        measure.rail_span_mv(cold, hot, 1.95)
+
+
+def test_start_error_against_the_sweep_at_the_final_supply():
+    vdd = np.arange(1.89, 1.4999, -0.02)
+    sweep = (vdd, kneed_rail(vdd))
+    t = np.arange(0, 1.2e-6, 0.1e-9)
+    supply = np.clip(t / 1e-6, 0, 1) * 1.8
+    # a rail that comes up 3 mV high, with ripple, and one that never starts
+    started = np.where(t > 1.05e-6, 1.503, 0.5) + 2e-3 * np.sin(2 * np.pi * 1.25e9 * t)
+    assert measure.start_error_mv(t, started, supply, sweep, 50e-9) == pytest.approx(3, abs=0.1)
+    stuck = np.full_like(t, 0.3)
+    assert measure.start_error_mv(t, stuck, supply, sweep, 50e-9) == pytest.approx(1200, abs=1)
+    with pytest.raises(ValueError):
+        measure.start_error_mv(t, started, supply * 1.1, sweep, 50e-9)
+    with pytest.raises(ValueError):
+        measure.start_error_mv(t[:100], started[:100], supply[:100], sweep, 50e-9)

@@ -54,25 +54,87 @@ def test_vco_fails_on_a_short_run_or_a_hole(tmp_path):
     assert post.main(["vco", str(tmp_path)]) == 1
 
 
-def test_ring_reg_figures_from_a_folder(tmp_path, capsys):
-    t = np.arange(0, 1.65e-6, 0.1e-9)
+def kneed(vdd, level):
+    return vdd - 0.15 - 0.01 * np.logaddexp(0, (vdd - 0.15 - level) / 0.01)
+
+
+def write_rail(folder, levels=None, supply=1.71):
+    """The bench's transient, its four dropout sweeps and its two start-up runs; levels sets each
+    sweep's rail, and the start-up runs end at supply on the band 1 sweep's level."""
+    t = np.arange(0, 1.25e-6, 0.1e-9)
     v = np.full_like(t, 1.5)
-    v[(t >= 350e-9) & (t < 600e-9)] = 1.49
-    # band 3 from 850 ns, 5 mV above band 0, then the supply steps
-    v[t >= 850e-9] = 1.505
-    v[(t >= 1.05e-6) & (t < 1.25e-6)] = 1.508
-    v[t >= 1.45e-6] = 1.501
-    np.savetxt(tmp_path / "ring_reg_tran.txt", np.c_[t, v])
+    v[(t >= 150e-9) & (t < 400e-9)] = 1.49
+    # band 3 from 650 ns, 5 mV above band 0, then the supply steps
+    v[t >= 650e-9] = 1.505
+    v[(t >= 800e-9) & (t < 950e-9)] = 1.508
+    v[t >= 1.1e-6] = 1.501
+    np.savetxt(folder / "ring_reg_tran.txt", np.c_[t, v])
+    levels = levels or {}
+    vdd = np.arange(1.89, 1.5099, -0.02)
+    for band in post.DROPOUT_BANDS:
+        for temp in post.DROPOUT_TEMPS_C:
+            level = levels.get((band, temp), 1.5)
+            np.savetxt(folder / f"ring_reg_dc_b{band}_t{temp}.txt", np.c_[vdd, kneed(vdd, level)])
+    ts = np.arange(0, 1.2e-6, 0.1e-9)
+    ramp = np.clip(ts / 1e-6, 0, 1) * supply
+    for temp in post.DROPOUT_TEMPS_C:
+        settled = kneed(supply, levels.get((post.START_BAND, temp), 1.5))
+        rail = np.where(ts > 1.05e-6, settled, 0.5)
+        np.savetxt(folder / f"ring_reg_start_t{temp}.txt", np.c_[ts, rail, ramp, np.full_like(ts, 1.14)])
+
+
+def test_ring_reg_figures_from_a_folder(tmp_path, capsys):
+    write_rail(tmp_path, {(1, 105): 1.53, (7, -40): 1.49})
     assert post.main(["ring_reg", str(tmp_path)]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["line_step_mv"]) == pytest.approx(4.0, abs=0.05)
     assert float(figures["band_step_mv"]) == pytest.approx(10.0, abs=0.05)
     # an ideal step through the 5 ns average comes within 1 mV of 10 mV 2 ns after the edge
     assert float(figures["band_settle_ns"]) == pytest.approx(2.0, abs=0.5)
+    # the highest rail crosses 0.25 at 1.53 + 0.15 + 0.011 V
+    assert float(figures["dropout_margin_mv"]) == pytest.approx(1000 * (1.71 - 1.6910), abs=4)
+    # band 1 sits 30 mV apart from -40 to 105 C, and both start-up runs come up on the sweep
+    assert float(figures["vring_span_mv"]) == pytest.approx(30, abs=1)
+    assert float(figures["start_error_mv"]) == pytest.approx(0, abs=0.05)
+
+
+def test_ring_reg_reads_a_stuck_start(tmp_path, capsys):
+    write_rail(tmp_path)
+    start = tmp_path / "ring_reg_start_t-40.txt"
+    data = np.loadtxt(start)
+    data[:, 1] = 0.4
+    np.savetxt(start, data)
+    assert post.main(["ring_reg", str(tmp_path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["start_error_mv"]) > 1000
+    start.unlink()
+    assert post.main(["ring_reg", str(tmp_path)]) == 1
+
+
+def test_ring_reg_reads_a_rail_in_dropout_as_negative(tmp_path, capsys):
+    write_rail(tmp_path, {(7, 105): 1.60})
+    assert post.main(["ring_reg", str(tmp_path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["dropout_margin_mv"]) == pytest.approx(1000 * (1.71 - 1.7610), abs=4)
 
 
 def test_ring_reg_fails_on_a_missing_or_short_waveform(tmp_path):
     assert post.main(["ring_reg", str(tmp_path)]) == 1
+    write_rail(tmp_path)
     t = np.arange(0, 0.8e-6, 0.1e-9)
     np.savetxt(tmp_path / "ring_reg_tran.txt", np.c_[t, np.full_like(t, 1.5)])
+    assert post.main(["ring_reg", str(tmp_path)]) == 1
+
+
+def test_ring_reg_fails_on_a_missing_garbled_or_flat_sweep(tmp_path):
+    write_rail(tmp_path)
+    assert post.main(["ring_reg", str(tmp_path)]) == 0
+    sweep = tmp_path / "ring_reg_dc_b1_t-40.txt"
+    sweep.write_text("1.89 1.5\n1.87 oops\n")
+    assert post.main(["ring_reg", str(tmp_path)]) == 1
+    sweep.unlink()
+    assert post.main(["ring_reg", str(tmp_path)]) == 1
+    # a rail that never leaves regulation over the sweep gives no crossing
+    vdd = np.arange(1.89, 1.5099, -0.02)
+    np.savetxt(sweep, np.c_[vdd, 1.4 + 0.01 * vdd])
     assert post.main(["ring_reg", str(tmp_path)]) == 1

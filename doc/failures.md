@@ -342,6 +342,47 @@ Of the rail's 21.5 mV for a 5% step down at tt (schematic, DC), about half is th
 supply sensitivity reaching `vref` through `ib`. From an ideal 20 uA the rail moved 10 mV, which is
 the regulator's own share.
 
+### Set point with low passives
+
+At ss with 105 C, 1.71 V and low passives the rail dropped out. Its set point was a pnp's emitter
+voltage plus `ib` through a res_high_po resistor, and with the constant-gm `ib` that product goes as
+1/(uCox R), so the rail sat at 1.575 V there. The set point now comes from a bandgap core of the
+regulator's own: vref = V_EB + (R2/R1) V_T ln 8, about 1.14 V, a resistor ratio that `ib` does not
+reach, and the divider puts vring at vref/0.80. These attempts fell short on the way (schematic, DC
+sweeps of the rail under the ring at band 7 on 1.35 V and band 2 on 0.9 V unless said):
+
+- **A lower set point from the same reference still followed vdd at ss, 105 C and low passives.**
+  With vfb at 0.95 of vring and the reference mirror four times wider, the rail sat at 1.47 V at
+  1.71 V, but its sensitivity to vdd there was 0.59 on band 7. `ib` itself fell 6% from 1.89 to
+  1.71 V, because the `bias` core's PMOS gate sat at 0.23 V, and vref followed it with a slope of
+  0.3. No divider ratio mends that while the set point is `ib` through a resistor.
+- **An NMOS pair stacked on the pnps left the core's PMOS 0.28 V at -40 C.** Body effect lifted the
+  NMOS gates to 1.6 V, and the core ran with 6 mV across R1 instead of 54 mV. The core now has PMOS
+  current sources and an amplifier.
+- **With lvt core PMOS the amplifier could not raise pg far enough to turn them down.** The core ran
+  at 22 uA and vref at 1.56 V (tt, 105 C). Standard-Vt PMOS put pg inside the amplifier's range.
+- **An amplifier tail biased from pg starved as pg rose.** The tail comes from `ib`.
+- **A one-stage amplifier with its output on pg let vref move 0.16 to 0.2 of the supply change.**
+  Its offset followed pg, which follows vdd. A second stage mended the DC: vref then moved 2.5 mV
+  from 1.89 to 1.71 V.
+- **That second stage, with a current-source load and Miller compensation, rang after a supply
+  step.** A 5% step at tt moved vref 150 mV, and reference and rail rang at about 7 MHz for 400 ns
+  (transient). The Miller capacitor held pg instead of vdd, and the capacitor on pg put the second
+  pole near 2 MHz. The second stage now loads into a PMOS diode that the core mirrors, so pg follows
+  vdd at low impedance, and 2 pF on the first stage's output is the loop's one dominant pole. The
+  same step then moved vref 4 mV and the rail 4.5 mV.
+- **With R2 at l = 115 vref rose 59 mV from -40 to 105 C.** At l = 87.5 it holds within 1 mV at tt.
+- **With vfb at 0.764 of vring the rail sat at 1.54 to 1.60 V on band 2**, because the error pair
+  needs tens of mV of offset at a light load, and at tt and 105 C the rail's sensitivity reached
+  0.25 at 1.71 V. vfb is now at 0.80 of vring.
+- **The first start-up pulled pg down while vref was low.** It let go at vref near 0.8 V with the
+  amplifier's output still at 0 V, and at tt and -40 C the core sat there for more than 400 ns after
+  a 1 us supply ramp. It now lifts the amplifier's output through a follower, which leaves the
+  dominant-pole capacitor charged when the amplifier takes over.
+- **Every DC point of the rail under the ring takes gmin stepping**, about a second each, at the
+  ring's balanced operating point. The bench's dropout sweeps therefore take 30 mV steps, on band 7
+  and band 1 only.
+
 ## vco, drawn
 
 The VCO is drawn in Magic from the kit's generators by `layout/vco.tcl`: four 40 um delay cells
