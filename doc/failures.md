@@ -383,6 +383,21 @@ sweeps of the rail under the ring at band 7 on 1.35 V and band 2 on 0.9 V unless
   ring's balanced operating point. The bench's dropout sweeps therefore take 30 mV steps, on band 7
   and band 1 only.
 
+With the bandgap the rail sits at 1.47 V (band 7 on 1.35 V) to 1.53 V (band 0 on 0.9 V) at 1.71 V
+and 105 C with low passives, so the pass device has 0.18 to 0.24 V. The dropout margin reads 60.4,
+93.0, 14.8, 18.9 and 14.8 mV at tt, ss, ff, ss_lowrc and ff_hot (schematic, `ring_reg` bench). Two
+faults remain open:
+
+- **`vco_drift` at ss_lowrc still reads 1.49% for a 5% supply step** (1.89% before the bandgap).
+  On bands 0 to 2 at 0.9 V the ring moves 0.9 to 1.5% for the step down to 1.6245 V at 27 and
+  105 C, and 0.4 to 0.7% for the step up, while the rail on band 1 at 105 C falls 26 mV for the step
+  down and rises 9 mV for the step up (DC). With vfb at 0.84 of vring, about 60 mV lower, it read
+  1.32%. Below 1.71 V the rail is past its knee, and even above it the error pair's current-mode
+  loop leaves the rail a sensitivity of about 0.1 at 105 C.
+- **The rail moves 16 to 37 mV from -40 to 105 C at the corner's supply** (37 mV at ff on band 1,
+  1.89 V), while vref moves at most 14 mV. The error pair needs an offset that follows the ring's
+  load, which grows with temperature.
+
 ## vco, drawn
 
 The VCO is drawn in Magic from the kit's generators by `layout/vco.tcl`: four 40 um delay cells
