@@ -398,6 +398,45 @@ faults remain open:
   1.89 V), while vref moves at most 14 mV. The error pair needs an offset that follows the ring's
   load, which grows with temperature.
 
+### Rail span and supply step, sizing attempts
+
+At ff, 1.89 V and band 1 on 0.9 V (DC) the error pair's tail, taken from `ib`, grew from 43 to
+60 uA between -40 and 105 C while the ring's current grew from 0.31 to 0.42 mA, so M1 carried 0.29 of
+the tail at both ends. The offset that share needs, about n V_T ln(x/(1-x)) in weak inversion, grows
+with temperature, and with vref's 8 mV the rail rose 38 mV. These sizings were tried and none is
+kept:
+
+- **Mirror ratio 18** (Md, Mc and Mdx at w = 22.4): band 1 moved 27.9 mV and band 7 1.2 mV (DC,
+  ff). The rail fell 30 to 40 mV, because M1 now needs more of the tail and so a larger offset.
+- **Ratio 14**: 19.2 and -12.8 mV, but band 7 sat at 1.36 V, 80 to 95 mV below band 1 (DC, ff).
+- **Ratio 18 with R2 at l = 84**: 19.5 and -6.9 mV (DC, ff).
+- **Ratio 18 with the pass device at w = 600**: band 1 moved 30.5 mV (DC, ff).
+- **Pass device at w = 600, ratio 16, R2 at l = 86** read 21.8 mV at ff on the `ring_reg` bench
+  (band 7 -5.7 mV), with 68.1 mV of dropout margin and a band step that passes its final value once
+  and settles in 137 ns. At tt the rail on band 7 then fell 29.8 mV from -40 to 105 C, against
+  4.5 mV before, and `vco_drift` at ss_lowrc read 1.32%.
+
+Sizing cannot hold the span at every corner. With the ratio at 25 the rail's drift from -40 to
+105 C reads from -22.3 mV (ss, band 7) to +37 mV (ff, band 1), a 59 mV window. The ratio moves both
+bands down together and an R2 trim moves every corner alike, so neither narrows the window to the
+50 mV that 25 mV either way allows. vref alone drifts from -7.5 mV (ss) to +12.2 mV (ss_lowrc),
+about 25 mV at the rail. The loop's transconductance is that of one transistor,
+I_load (1 - x) / (n V_T) times the divider's 0.8, and the crossover already sits near the pole at
+the pass gate, so more DC gain needs an error amplifier with gain and its own compensation, checked
+by a loop-gain measurement rather than by the band step alone.
+
+The supply step at ss_lowrc is mostly not the rail's. At 27 C, band 2 on 0.9 V, the ring ran at
+704.05 MHz with everything on 1.71 V and 696.01 MHz (-1.14%) with everything on 1.6245 V
+(schematic, transient, with the last candidate above). With `bias` alone kept on 1.71 V it ran at
+703.74 MHz (-0.04%), and with only the `bias` copy that feeds `ib_vco` on 1.6245 V it ran at
+697.33 MHz (-0.96%). So 0.96 of the 1.14% reaches the ring through `ib_vco` and its tails. The
+step at 27 C read 1.15% with both the committed circuit and the candidate, whose rail sat about 55 mV
+lower on a wider pass device. At 105 C the candidate's rail fell 16 mV for the step instead of 25 mV,
+and band 1 moved 1.14% instead of 1.28%, about 0.015% per mV of rail. Cancelling the `ib_vco` share
+would take a rail that rises about 65 mV as vdd falls 85 mV, which would push tt (0.2% today) far
+the other way. The fix lies in the supply sensitivity of `bias` at ss, 105 C and low passives, or
+in how the ring takes its current.
+
 ## vco, drawn
 
 The VCO is drawn in Magic from the kit's generators by `layout/vco.tcl`: four 40 um delay cells
