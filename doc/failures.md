@@ -342,6 +342,101 @@ Of the rail's 21.5 mV for a 5% step down at tt (schematic, DC), about half is th
 supply sensitivity reaching `vref` through `ib`. From an ideal 20 uA the rail moved 10 mV, which is
 the regulator's own share.
 
+### Set point with low passives
+
+At ss with 105 C, 1.71 V and low passives the rail dropped out. Its set point was a pnp's emitter
+voltage plus `ib` through a res_high_po resistor, and with the constant-gm `ib` that product goes as
+1/(uCox R), so the rail sat at 1.575 V there. The set point now comes from a bandgap core of the
+regulator's own: vref = V_EB + (R2/R1) V_T ln 8, about 1.14 V, a resistor ratio that `ib` does not
+reach, and the divider puts vring at vref/0.80. These attempts fell short on the way (schematic, DC
+sweeps of the rail under the ring at band 7 on 1.35 V and band 2 on 0.9 V unless said):
+
+- **A lower set point from the same reference still followed vdd at ss, 105 C and low passives.**
+  With vfb at 0.95 of vring and the reference mirror four times wider, the rail sat at 1.47 V at
+  1.71 V, but its sensitivity to vdd there was 0.59 on band 7. `ib` itself fell 6% from 1.89 to
+  1.71 V, because the `bias` core's PMOS gate sat at 0.23 V, and vref followed it with a slope of
+  0.3. No divider ratio mends that while the set point is `ib` through a resistor.
+- **An NMOS pair stacked on the pnps left the core's PMOS 0.28 V at -40 C.** Body effect lifted the
+  NMOS gates to 1.6 V, and the core ran with 6 mV across R1 instead of 54 mV. The core now has PMOS
+  current sources and an amplifier.
+- **With lvt core PMOS the amplifier could not raise pg far enough to turn them down.** The core ran
+  at 22 uA and vref at 1.56 V (tt, 105 C). Standard-Vt PMOS put pg inside the amplifier's range.
+- **An amplifier tail biased from pg starved as pg rose.** The tail comes from `ib`.
+- **A one-stage amplifier with its output on pg let vref move 0.16 to 0.2 of the supply change.**
+  Its offset followed pg, which follows vdd. A second stage mended the DC: vref then moved 2.5 mV
+  from 1.89 to 1.71 V.
+- **That second stage, with a current-source load and Miller compensation, rang after a supply
+  step.** A 5% step at tt moved vref 150 mV, and reference and rail rang at about 7 MHz for 400 ns
+  (transient). The Miller capacitor held pg instead of vdd, and the capacitor on pg put the second
+  pole near 2 MHz. The second stage now loads into a PMOS diode that the core mirrors, so pg follows
+  vdd at low impedance, and 2 pF on the first stage's output is the loop's one dominant pole. The
+  same step then moved vref 4 mV and the rail 4.5 mV.
+- **With R2 at l = 115 vref rose 59 mV from -40 to 105 C.** At l = 87.5 it holds within 1 mV at tt.
+- **With vfb at 0.764 of vring the rail sat at 1.54 to 1.60 V on band 2**, because the error pair
+  needs tens of mV of offset at a light load, and at tt and 105 C the rail's sensitivity reached
+  0.25 at 1.71 V. vfb is now at 0.80 of vring.
+- **The first start-up pulled pg down while vref was low.** It let go at vref near 0.8 V with the
+  amplifier's output still at 0 V, and at tt and -40 C the core sat there for more than 400 ns after
+  a 1 us supply ramp. It now lifts the amplifier's output through a follower, which leaves the
+  dominant-pole capacitor charged when the amplifier takes over.
+- **Every DC point of the rail under the ring takes gmin stepping**, about a second each, at the
+  ring's balanced operating point. The bench's dropout sweeps therefore take 30 mV steps, on band 7
+  and band 1 only.
+
+With the bandgap the rail sits at 1.47 V (band 7 on 1.35 V) to 1.53 V (band 0 on 0.9 V) at 1.71 V
+and 105 C with low passives, so the pass device has 0.18 to 0.24 V. The dropout margin reads 60.4,
+93.0, 14.8, 18.9 and 14.8 mV at tt, ss, ff, ss_lowrc and ff_hot (schematic, `ring_reg` bench). Two
+faults remain open:
+
+- **`vco_drift` at ss_lowrc still reads 1.49% for a 5% supply step** (1.89% before the bandgap).
+  On bands 0 to 2 at 0.9 V the ring moves 0.9 to 1.5% for the step down to 1.6245 V at 27 and
+  105 C, and 0.4 to 0.7% for the step up, while the rail on band 1 at 105 C falls 26 mV for the step
+  down and rises 9 mV for the step up (DC). With vfb at 0.84 of vring, about 60 mV lower, it read
+  1.32%. Below 1.71 V the rail is past its knee, and even above it the error pair's current-mode
+  loop leaves the rail a sensitivity of about 0.1 at 105 C.
+- **The rail moves 16 to 37 mV from -40 to 105 C at the corner's supply** (37 mV at ff on band 1,
+  1.89 V), while vref moves at most 14 mV. The error pair needs an offset that follows the ring's
+  load, which grows with temperature.
+
+### Rail span and supply step, sizing attempts
+
+At ff, 1.89 V and band 1 on 0.9 V (DC) the error pair's tail, taken from `ib`, grew from 43 to
+60 uA between -40 and 105 C while the ring's current grew from 0.31 to 0.42 mA, so M1 carried 0.29 of
+the tail at both ends. The offset that share needs, about n V_T ln(x/(1-x)) in weak inversion, grows
+with temperature, and with vref's 8 mV the rail rose 38 mV. These sizings were tried and none is
+kept:
+
+- **Mirror ratio 18** (Md, Mc and Mdx at w = 22.4): band 1 moved 27.9 mV and band 7 1.2 mV (DC,
+  ff). The rail fell 30 to 40 mV, because M1 now needs more of the tail and so a larger offset.
+- **Ratio 14**: 19.2 and -12.8 mV, but band 7 sat at 1.36 V, 80 to 95 mV below band 1 (DC, ff).
+- **Ratio 18 with R2 at l = 84**: 19.5 and -6.9 mV (DC, ff).
+- **Ratio 18 with the pass device at w = 600**: band 1 moved 30.5 mV (DC, ff).
+- **Pass device at w = 600, ratio 16, R2 at l = 86** read 21.8 mV at ff on the `ring_reg` bench
+  (band 7 -5.7 mV), with 68.1 mV of dropout margin and a band step that passes its final value once
+  and settles in 137 ns. At tt the rail on band 7 then fell 29.8 mV from -40 to 105 C, against
+  4.5 mV before, and `vco_drift` at ss_lowrc read 1.32%.
+
+Sizing cannot hold the span at every corner. With the ratio at 25 the rail's drift from -40 to
+105 C reads from -22.3 mV (ss, band 7) to +37 mV (ff, band 1), a 59 mV window. The ratio moves both
+bands down together and an R2 trim moves every corner alike, so neither narrows the window to the
+50 mV that 25 mV either way allows. vref alone drifts from -7.5 mV (ss) to +12.2 mV (ss_lowrc),
+about 25 mV at the rail. The loop's transconductance is that of one transistor,
+I_load (1 - x) / (n V_T) times the divider's 0.8, and the crossover already sits near the pole at
+the pass gate, so more DC gain needs an error amplifier with gain and its own compensation, checked
+by a loop-gain measurement rather than by the band step alone.
+
+The supply step at ss_lowrc is mostly not the rail's. At 27 C, band 2 on 0.9 V, the ring ran at
+704.05 MHz with everything on 1.71 V and 696.01 MHz (-1.14%) with everything on 1.6245 V
+(schematic, transient, with the last candidate above). With `bias` alone kept on 1.71 V it ran at
+703.74 MHz (-0.04%), and with only the `bias` copy that feeds `ib_vco` on 1.6245 V it ran at
+697.33 MHz (-0.96%). So 0.96 of the 1.14% reaches the ring through `ib_vco` and its tails. The
+step at 27 C read 1.15% with both the committed circuit and the candidate, whose rail sat about 55 mV
+lower on a wider pass device. At 105 C the candidate's rail fell 16 mV for the step instead of 25 mV,
+and band 1 moved 1.14% instead of 1.28%, about 0.015% per mV of rail. Cancelling the `ib_vco` share
+would take a rail that rises about 65 mV as vdd falls 85 mV, which would push tt (0.2% today) far
+the other way. The fix lies in the supply sensitivity of `bias` at ss, 105 C and low passives, or
+in how the ring takes its current.
+
 ## vco, drawn
 
 The VCO is drawn in Magic from the kit's generators by `layout/vco.tcl`: four 40 um delay cells
