@@ -49,6 +49,14 @@ block benches at tt unless the entry says otherwise.
   device never overcame the weak pull-up, so start-up held the core in a low state. The start-up
   device now pulls the PMOS gates to ground until the core conducts: 16.7 uA at tt, -40 C and
   20.15 uA at 27 C, as before.
+- **At ss, 105 C and 1.71 V with low passives the core lost its current as the supply fell.** A
+  5% step down from 1.71 V moved the ring 1.49% against the 1% row, 0.96 of 1.14% of it through
+  `ib_vco` (ring on its rail at 27 C, band 2 on 0.9 V, with `bias` alone on the lower supply;
+  transient decks). The low resistors raise the core current to about 29 uA, and the PMOS diode
+  of W = 8 then needed 1.45 V of gate drive, which left XMN2 0.32 V of drain voltage at 1.89 V and
+  0.12 V at 1.63 V, in triode. The core PMOS and every output mirror are now three times as wide at
+  the same length, so the PMOS gate sits 0.2 V higher and the load diode of `ib_vco` moves 1.1 mV
+  instead of 6.3 mV from 1.71 to 1.63 V at 105 C (DC, ss_lowrc).
 
 ## rx_term
 
@@ -581,6 +589,11 @@ to an estimated 5 to 8 fF and give the bands more room at both ends. It is not d
   through band and supply steps, costs 6 to 7 CPU-minutes a corner (20 in all), the `model` benches
   rose from 110 to 122 CPU-minutes and the frequency detector's fault from 43 to 54, since every
   band-curve deck now carries the regulator and its 50 pF. Not fixed yet (`ci-time`).
+- **With the rail's bandgap core a band-curve deck stalled at ss_lowrc.** The `lane` bench's deck
+  at 105 C and 1.71 V stopped on "timestep too small" at a bandgap pnp's collector in its sixth run
+  (band 0 at 1.2 V), and the Gear rerun stopped in another run. The same point alone ran clean,
+  with vref and the rail steady (no ringing), so the stall is numerical. Where both whole decks
+  stall, each point now runs as a deck of its own.
 
 ## Logic and its stand-in
 
