@@ -39,11 +39,15 @@ Cg_ck6 ck6 vss 44f  $ slicer E1
 Cw_ck7 ck7 vss 5f
 
 * The first stage is held apart (a1 low, b1 high) so the ring leaves its balanced point with ck0
-* low, and below the rail (1.52 to 1.57 V): a kick above vring would drive current back through the
-* loads into the rail, which the regulator cannot sink. The reference's start-up node is held low
-* for the operating point only: below about -10 C the start-up clamps the reference near 1 uA, and
-* ngspice's operating point lands there.
+* low, and below the rail (1.47 to 1.54 V at 1.71 V): a kick above vring would drive current back
+* through the loads into the rail, which the regulator cannot sink. The reference's start-up node
+* is held low for the operating point only: below about -10 C the start-up clamps the reference
+* near 1 uA, and ngspice's operating point lands there.
 .ic v(xvco.a1)=0.95 v(xvco.b1)=1.45 v(xbias.kick)=0
+* At ss, -40 C with low passives, band 7 on 1.35 V found no operating point by gmin or source
+* stepping, and ngspice's transient fallback then took 15 to 20 minutes; with a guess for the rail,
+* dynamic gmin stepping converges at once, to the same frequency within 0.03%.
+.nodeset v(vring)=1.45
 .save v(ck0) v(ck4) i(vdd)
 .options klu
 

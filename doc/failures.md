@@ -594,6 +594,11 @@ to an estimated 5 to 8 fF and give the bands more room at both ends. It is not d
   (band 0 at 1.2 V), and the Gear rerun stopped in another run. The same point alone ran clean,
   with vref and the rail steady (no ringing), so the stall is numerical. Where both whole decks
   stall, each point now runs as a deck of its own.
+- **The `vco` bench took 19 minutes at ss_lowrc, -40 C** (fresh-clone run at commit bffcd56, started
+  at 02:01 UTC on 2026-12-22). Band 7 on 1.35 V found no operating point by gmin or source stepping,
+  and ngspice's transient fallback took 15 to 20 minutes in both configurations; the same run of
+  `signoff/vco.toml` was stopped there. A guess of 1.45 V for the rail (`.nodeset`) lets dynamic gmin
+  stepping converge at once, and the point reads 956.5 against 956.3 MHz by the fallback.
 
 ## Logic and its stand-in
 
