@@ -25,7 +25,7 @@ CONSUMERS = ("slicers D0 and ER, bbpd, deser", "dqfd", "slicer E0, dqfd", "dqfd"
 BIAS_OUTPUTS = ("ib_ctle", "ib_sum0", "ib_sum1", "ib_thr", "ib_dbuf", "ib_cp")
 
 VCTRL_V = (0.45, 0.6, 0.75, 0.9, 1.05, 1.2, 1.35)
-KICK_V = (0.95, 1.45)   # a1 low and b1 high, both below the rail at every corner (1.52 to 1.57 V)
+KICK_V = (0.95, 1.45)   # a1 low and b1 high, both below the rail at every corner (1.47 to 1.54 V)
 STEP = 10e-12           # 20 ps steps read the ring 0.07% slow at tt, 10 ps 0.02%
 # From the kick the third period still runs about 0.35% long, while the rail recovers the 6 mV that
 # the held nodes took from it. The period that starts at the fourth rising edge reads 0.08 to 0.09%

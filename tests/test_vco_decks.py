@@ -89,8 +89,8 @@ def test_every_ring_deck_holds_the_same_kick_below_the_rail():
     assert fixture == [("a1", "0.95"), ("b1", "1.45")]
     for bench in ("benches/vco.sp", "benches/ring_reg.sp"):
         assert kick((ROOT / bench).read_text()) == fixture
-    # the ring's rail sits at 1.52 V or more at every corner
-    assert max(float(v) for _, v in fixture) < 1.5
+    # the ring's rail sits at 1.47 V or more at every corner (band 7 on 1.35 V at 1.71 V)
+    assert max(float(v) for _, v in fixture) < 1.47
 
 
 def test_rail_bench_steps_where_its_figures_look():
