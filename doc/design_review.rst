@@ -7,7 +7,10 @@ faults below, each with its failing case. A second reading of the plan and the s
 added cases S1 to S5. The first transistor lane was then read against the plan's next stage (logic,
 model, hand-over and run budget), which added L1 to L8, and design work found D1 and D2. The lane
 that trains itself was then rerun in a fresh clone and read as a designer reads it, which added M1
-to M7. The plan was fixed as the table says, and no requirement was eased.
+to M7. The lane with the drawn VCO was read the same way and run at combinations of the
+specification's supply, temperature and passives that the three corners left out, which added N1
+to N9 and the corners ``ss_lowrc`` and ``ff_hot``. The plan was fixed as the table says, and no
+requirement was eased.
 
 "Built" means the named test or run exists and is run; "pending" means it stands in
 ``signoff/pending`` until the part it needs is built.
@@ -312,3 +315,109 @@ to M7. The plan was fixed as the table says, and no requirement was eased.
      - Dead lane at cold
      - The start-up device pulls the PMOS gates to ground until the core conducts.
      - Row ``bias_start`` of the project's configuration at -40 and 105 C at every corner.
+   * - N1
+     - At ff, 105 C and 1.71 V with low passives (``ff_hot``) the threshold DAC steps 18.7 mV a
+       code, so its start code 16 put the error threshold near 282 mV, above every summer level.
+       The sequencer counts data as present only when error samples of ones reach the threshold, so
+       it never saw data and waited in band 0; ``lock_time`` read its 80 us time-out.
+     - Dead lane at a corner of the specification's ranges
+     - While the LMS is off (coarse and fine search, acquire, wait for data) the logic holds the
+       threshold at detect code 5 and the tap at 0, and training starts from there. Code 5 lies
+       from 47 mV (ss, -40 C, where code 0 sits at +12 mV) to 77 mV (``ff_hot``), above 24 mV of
+       error slicer offset with 23 mV left for the front end's, and below the smallest main cursor
+       of about 107 mV with that offset the other way. The loop model's summers and error slicer
+       carry input offsets that a case sets.
+     - Built: every row at ``ff_hot``; logic cases with a still and a noisy idle line at +24 and
+       -24 mV of error slicer offset on the stand-ins from tt, ``ff_hot`` and ss at -40 C (none
+       declares data), and lock cases on the ``ff_hot`` and ss at -40 C stand-ins.
+       In the fresh-clone run at 03:05 UTC on 2026-12-22 (commit 147e076) the lane at ``ff_hot``
+       read 0 errors in 127 checked bits with a 201 mV eye (schematic, VCO extracted), and lock
+       took 18.4 us there (model); the logic bench ran 28 cases with none failed.
+   * - N2
+     - At ss, 105 C and 1.71 V with low passives (``ss_lowrc``) a 5% supply step moved the ring
+       1.89% against 1%. The rail's set point is the pnp's voltage plus the constant-gm current
+       through a resistor, which goes as 1/(uCox R), so the rail sat at 1.575 V and the pass
+       device ran out of headroom. The dropout row read 20.6 mV and passed, because it measured how
+       far vdd could fall before the rail fell 1% below its own level at 1.71 V, which a rail
+       already in dropout also passes.
+     - Blocks vco_supply_step at a corner of the specification's ranges
+     - ``ring_reg`` takes its set point from a bandgap core of its own (a Delta-V_BE of eight pnps
+       over res_high_po, about 1.14 V, with its own start-up), so the rail no longer rises with low
+       resistors; it sits at 1.47 to 1.53 V at 1.71 V and 105 C, leaving the pass device 0.18 to
+       0.24 V. Most of what was left of the step at ``ss_lowrc`` came through ``ib_vco``: the
+       ``bias`` core's PMOS needed 1.45 V of gate drive there and pushed its NMOS into triode below
+       1.7 V, so the core PMOS and every output mirror are three times as wide.
+     - Built: ``vco_supply_step`` and ``ring_reg_dropout`` at all five corners. The dropout margin
+       is now read as the supply at which the rail's sensitivity to vdd reaches 0.25, against
+       1.71 V, sweeping down from 1.89 V at band 7 on 1.35 V and at the bands that hold 625 MHz on
+       0.9 V, at -40 and 105 C; a rail in dropout at 1.71 V reads negative, and a sweep with no
+       crossing fails the bench.
+       In the same run the supply step read 0.48% at ``ss_lowrc`` and 0.14 to 0.39% elsewhere, and
+       the dropout margin 15.9 to 93.0 mV (schematic, VCO extracted). The rail's span from -40 to
+       105 C, a new row since the reference changed, reads 38.5 mV at ff against 25 mV and is
+       pending with its attempts; the start-up after a 1 us ramp leaves the rail within 0.25 mV.
+   * - N3
+     - ``ring_reg`` was judged stable from two band steps that settle without ringing; no loop gain
+       was taken, and its load moves about twofold between band 0 at the low clamp and band 7 at
+       the high clamp.
+     - Unproven stability
+     - The feedback tap comes out as a pair of ports, and the bench breaks the loop there with
+       Tian's probe and the real VCO as load, at both load extremes.
+     - Pending: a phase-margin row (at least 45 degrees at every corner) of the project's own
+       configuration.
+   * - N4
+     - The drawn VCO's own row is held pending for a tool reason that does not hold: a copy of the
+       configuration that listed the VCO alone, its deck including the reference and the rail,
+       was judged met on the extracted ring at 800.6 MHz.
+     - A pending row that can be met
+     - The analog configuration lists the drawn VCO alone; its deck includes the schematics of
+       ``bias`` and ``ring_reg``, and every figure of it says so.
+     - Pending: ``signoff run signoff/vco.toml`` ending ``SIGNOFF PASS``.
+   * - N5
+     - Data 10% slow that start 1 us into the first coarse window lock 42.0 us after they arrive,
+       and every retry doubles the back-off even when the search ended because the data went
+       away.
+     - Eats lock_time for late data
+     - A coarse window in which data first appear restarts; the back-off doubles only after a
+       search that had data throughout and still failed.
+     - Pending (``late-data-first-window``): logic cases with data starting a quarter, a half and
+       three quarters into the first window at +-10%, and four short bursts.
+   * - N6
+     - On the drawn VCO ck6 comes 7.7 to 8.7 ps early against half a period after ck2, and ck6's
+       own lead on its three-quarter place is not held (79 ps at ss).
+     - Eats the skew rows' margin
+     - A kit capacitor on ck6 alone (and ck4 if needed) until both sit within 5 ps at tt, ss and
+       ff; the lead row reads ck2 and ck6 each against its own place.
+     - Pending.
+   * - N7
+     - Two pending entries are not unmet figures (``edge-lead``, ``crossed-vco-band0``), and the
+       crossings left out of the corners were last run before the rail and the drawn VCO. A lane at
+       ss, -40 C and 1.71 V read an edge lead of 80.4 ps against 75.
+     - Stale records
+     - The longer lead goes to the datasheet as a design option, ``crossed-vco-band0`` closes with
+       its cause (the constant-gm current 1.5 times higher with low resistors at ss), and the
+       crossings are rerun with the lane on the drawn ring.
+     - Pending: ``doc/crossed_corners.md`` from the rerun.
+   * - N8
+     - The README's figures came from a run that did not pass (commit dd1ae9d).
+     - Misleading record
+     - The README's table and the datasheet come from one green fresh-clone run and name its
+       commit.
+     - Pending until the flow is in the run: the README's table and the datasheet name one green
+       fresh-clone run, today that at 03:05 UTC on 2026-12-22 (commit 147e076), five corners and
+       no flow.
+   * - N9
+     - Five corners and the flow would cost about 297 CPU-minutes on the machine of the review
+       against an aim of 260, and CI's limit is 120 minutes on whatever machine runs it. The DQFD
+       fault reran the ``model`` bench's acquisition at every corner, and 8 of the ramp's 28
+       condition decks ran at a supply the ramp never reaches, outside the specification at four
+       corners.
+     - Blocks CI within its limit
+     - The DQFD fault fails ``lock_time_tt``, a row of the project's own configuration on
+       ``model.lock_time_us`` at tt alone. The ramp's decks run at the corner's supply and the
+       supply its step goes to, from one rule that the ramp's schedule shares (20 decks at tt
+       where there were 28, the same figures, 113 CPU seconds less).
+     - Built: CI prints each bench run's wall time and CPU seconds. Unmet: the fresh-clone run at
+       03:05 UTC on 2026-12-22 (commit 147e076) took 326 CPU-minutes against a budget of 253 on
+       this machine (1.5 times the 179 of commit de160fe, 15 kept for the flow), and 46.7 minutes;
+       the README's CI time section gives each bench (pending, ``ci-time``).

@@ -2,8 +2,9 @@
 
 Grulock is a 1.25 Gb/s NRZ receiver lane in SKY130 at 1.8 V, built as IP for the host-facing
 retimer of an optical module. It takes the host's signal at the pads and delivers a 16-bit word
-with no reference clock. A four-stage ring VCO runs at half rate, 625 MHz, its core on a 1.55 V
-rail of its own (`ring_reg`) so that a supply step hardly moves it. A digital
+with no reference clock. A four-stage ring VCO runs at half rate, 625 MHz, its core on a rail of
+about 1.5 V from a regulator with its own bandgap reference (`ring_reg`), so that a supply step
+hardly moves it. A digital
 quadricorrelator frequency detector pulls the ring onto the data, and a half-rate bang-bang phase
 detector then tracks it, both through one charge pump. A one-tap direct DFE after a
 source-degenerated CTLE opens the eye of a 14 dB channel.
@@ -32,111 +33,152 @@ control voltage from which the transistor lane starts.
 
 ## Results
 
-| Row of the specification | Limit | Figure | Corners | Source | Run |
-|---|---|---|---|---|---|
-| 1. PRBS7 errors through the channel | 0 | 0 of 127 checked bits (231 simulated) | tt, ss, ff | schematic, VCO extracted | lane |
-| 2. Inner eye at the summer output, worst over the slicer's aperture | at least 100 mV | 354 mV (tt), 441 mV (ss, the row), 248 mV (ff); at the sampling edge 399, 549 and 257 mV | tt, ss, ff | schematic, VCO extracted | lane |
-| 3. VCO reach, lowest band's bottom | at most 560 MHz | 382 to 462 MHz | every corner, -40 and 105 C | extracted VCO, `bias` and `ring_reg` schematic | vco |
-| 3. VCO reach, highest band's top | at least 690 MHz | 740 (ss, -40 C) to 943 MHz | every corner, -40 and 105 C | extracted (as above) | vco |
-| 3. Least overlap of adjacent bands | at least 0 | 50 MHz (ff, -40 C) | every corner, -40 and 105 C | extracted (as above) | vco |
-| 4. Slicer offset sigma, untrimmed | at most 8 mV | 4.54 mV | tt, 30 mismatch samples | schematic | slicer |
-| 5. CTLE boost at 625 MHz over DC | at least 7 dB | 8.4 (ff) to 11.1 dB (ss) | every corner | schematic | ctle |
-| 6. Differential return loss, 50 to 625 MHz | below -12 dB | -20.1 dB (ss) to -28.6 dB (tt) | every corner | schematic | rx_input |
-| 7. Band search and lock from data 10% fast and slow | under 40 us | 18.2 us (tt), 18.4 us (ff), the worse of +10% and -10%; no figure at ss in this run (below) | every corner | model, with the logic in Icarus, band curves from the extracted VCO | model |
-| 8. Ramp: errors, bits, band changes, losses of lock | 0, at least 3.75 million, 0, 0 | 0, 3.775 million, 0, 0 at tt and ff; peak phase error 0.20 (tt), 0.24 UI (ff); no figure at ss in this run (below) | every corner | model estimate, see below | model |
-| Model against transistors, eye height, the model read at the lane's own sampling instants | within 20% | 3.8% (ss, row); 5.1% (tt), 3.0% (ff) | ss (the row), tt and ff printed | model and schematic, VCO extracted | lane |
-| Logic bench: failed cases, cases, cases flagged | 0, at least 4, at least 1 | 0, 13, 3 | no corners | RTL in Icarus around the model | logic |
-| Outputs unknown after reset | 0 | 0 | no corners | RTL in Icarus | logic_reset |
-| Logic routed and timed by the OpenROAD flow (eight rows) | no violation, no negative slack | not built (pending) | | | |
-| Energy per bit (stretch) | at most 40 pJ | 14.7 pJ (tt), 13.2 pJ (ss), 16.8 pJ (ff) | tt, ss, ff | schematic, VCO extracted | lane |
-| Model BER estimate (stretch) | 1e-12 | below 1e-30 at tt and ff (floored) | every corner | model estimate | model |
+Every figure below comes from `.ci/run` in a fresh clone at commit 147e076 (started on 2026-12-22
+at 03:05 UTC, empty HOME, 8 cores), from the named bench of `signoff run` on `signoff/grulock.toml`,
+unless it names another run. The five corners are those of the specification's lock: tt (1.8 V,
+27 C), ss (1.71 V, 105 C, high passives), ff (1.89 V, -40 C, low passives), and ss_lowrc and
+ff_hot (ss and ff at 1.71 V and 105 C with low passives, where a constant-gm current through a kit
+resistor gives its highest voltage). "Schematic" means the transistor netlists in ngspice,
+"extracted" the VCO's netlist extracted from its layout, and "model" the Python model with the
+logic in Icarus around it.
+
+| Row of the specification | Limit | tt | ss | ff | ss_lowrc | ff_hot | Source | Bench |
+|---|---|---|---|---|---|---|---|---|
+| 1. PRBS7 errors over checked bits (231 bits simulated) | 0 of at least 127 | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 | schematic, VCO extracted | lane |
+| 2. Inner eye at the summer output, worst over the slicer's aperture | at least 100 mV at ss and ss_lowrc | 377 mV | 455 mV | 253 mV | 175 mV | 201 mV | schematic, VCO extracted | lane |
+| 3. VCO reach, lowest band's bottom, worse of -40 and 105 C | at most 560 MHz | 413 MHz | 390 MHz | 457 MHz | 533 MHz | 455 MHz | extracted VCO, `bias` and `ring_reg` schematic | vco |
+| 3. VCO reach, highest band's top, worse of -40 and 105 C | at least 690 MHz | 784 MHz | 730 MHz | 872 MHz | 955 MHz | 870 MHz | as above | vco |
+| 3. Least overlap of adjacent bands, -40 and 105 C | at least 0 | 53 MHz | 63 MHz | 33 MHz | 78 MHz | 35 MHz | as above | vco |
+| 4. Slicer offset sigma, untrimmed, 30 mismatch samples | at most 8 mV | 4.54 mV |  |  |  |  | schematic | slicer |
+| 5. CTLE boost at 625 MHz over DC | at least 7 dB | 10.0 dB | 11.1 dB | 8.4 dB | 8.3 dB | 8.4 dB | schematic | ctle |
+| 6. Differential return loss, 50 to 625 MHz | below -12 dB | -28.6 dB | -20.1 dB | -21.5 dB | -23.9 dB | -24.3 dB | schematic | rx_input |
+| 7. Band search and lock, worse of data 10% fast and slow | under 40 us | 18.3 us | 22.3 us | 18.5 us | 17.3 us | 18.4 us | model, band curves from the extracted VCO | model |
+| 8. Ramp: errors over checked bits, band changes, losses of lock | 0 of at least 3.75 million, 0, 0 | 0 of 3.775 M, 0, 0 | 0 of 3.775 M, 0, 0 | 0 of 3.775 M, 0, 0 | 0 of 3.775 M, 0, 0 | 0 of 3.775 M, 0, 0 | model estimate (below) | model |
+| Model against the lane's eye, read at the lane's own sampling instants | within 20% at ss and ss_lowrc | 6.3% | 12.7% | 1.9% | 16.1% | 12.3% | model and schematic, VCO extracted | lane |
+| Logic bench: failed cases, cases, cases flagged | 0, at least 4, at least 1 | 0, 28, 15 |  |  |  |  | RTL in Icarus around the model | logic |
+| Outputs unknown after reset | 0 | 0 |  |  |  |  | RTL in Icarus | logic_reset |
+| Logic routed and timed by the OpenROAD flow (eight rows) | no violation, no negative slack | not built (pending) | | | | | | |
+| Energy per bit (stretch) | at most 40 pJ at tt | 15.0 pJ | 13.5 pJ | 17.0 pJ | 17.9 pJ | 18.6 pJ | schematic, VCO extracted | lane |
+| Model BER estimate (stretch) | 1e-12 | below 1e-30 | below 1e-30 | below 1e-30 | below 1e-30 | below 1e-30 | model estimate, floored at 1e-30 | model |
 
 The project's own rows:
 
-| Row | Limit | Figure | Corners | Source | Run |
-|---|---|---|---|---|---|
-| Frequency detector pull, data 5% and 20% fast and slow | at least 12.5 net events per 1000 bits, with the right sign | worst of the corners +45.6, +57.0, -41.9, -49.4 | every corner | schematic | fd_pull |
-| Deserialiser words out of place | 0 of 6 | 0 | every corner | schematic | deser |
-| VCO drift from 27 to 105 C | at most 6% | 0.78% (tt), 2.46% (ss), 0.57% (ff) | every corner | extracted VCO | vco_drift |
-| VCO drift, 105 C against -40 C with the supply 5% apart | at most 10% | 2.02% (tt), 3.07% (ss), 4.91% (ff) | every corner | extracted VCO | vco_drift |
-| VCO shift for a 5% supply step | at most 1% | 0.48% (tt), 0.68% (ss), 0.46% (ff), the ring on `ring_reg` | every corner | extracted VCO | vco_drift |
-| Bias current after a 1 us supply ramp | at least 12 uA | 14.0 uA (ss, -40 C) to 29.5 uA | every corner, -40 and 105 C | schematic | bias |
-| Ring rail's dropout margin at 105 C and 1.71 V, band 7 at 1.35 V | at least 0 | 36.0 mV (tt), 48.9 mV (ss), 24.8 mV (ff) | every corner | schematic, VCO extracted | ring_reg |
-| Ring rail's settling to 1 mV after a band change between 0 and 7 | at most 280 ns | 125 ns (tt), 158 ns (ss), 104 ns (ff) | every corner | schematic, VCO extracted | ring_reg |
-| ck4 against half a period after ck0 | within 10 ps | -2.9 ps (tt), -3.1 ps (ss), -5.0 ps (ff) | every corner | schematic, VCO extracted | lane |
-| ck6 against half a period after ck2 | within 10 ps | -7.7 ps (tt), -8.2 ps (ss), -8.3 ps (ff) | every corner | schematic, VCO extracted | lane |
-| Edges' lead, ck2 before a quarter period after ck0 | 45 to 75 ps (design 60 ps) | 61.2 ps (tt), 71.0 ps (ss), 54.4 ps (ff) | every corner | schematic, VCO extracted | lane |
+| Row | Limit | tt | ss | ff | ss_lowrc | ff_hot | Source | Bench |
+|---|---|---|---|---|---|---|---|---|
+| Frequency detector pull, net up events per 1000 bits, data 5% and 20% fast and slow | at least 12.5 with the right sign | +45.6, -49.5, +61.0, -68.5 | +45.7, -41.9, +61.0, -72.4 | +45.6, -49.4, +57.0, -49.4 | +45.7, -45.7, +60.9, -64.8 | +41.9, -49.4, +57.0, -68.5 | schematic | fd_pull |
+| Deserialiser words out of place, of 6 | 0 | 0 | 0 | 0 | 0 | 0 | schematic | deser |
+| VCO drift from 27 to 105 C | at most 6% | 0.80% | 2.39% | 0.35% | 1.95% | 0.37% | extracted VCO | vco_drift |
+| VCO drift, 105 C against -40 C with the supply 5% apart | at most 10% | 1.41% | 2.56% | 3.79% | 1.81% | 3.92% | extracted VCO | vco_drift |
+| VCO shift for a 5% supply step | at most 1% | 0.17% | 0.28% | 0.14% | 0.48% | 0.39% | extracted VCO | vco_drift |
+| Bias current 1 us after a 1 us supply ramp, worse of -40 and 105 C | at least 12 uA | 18.6 uA | 15.6 uA | 23.2 uA | 23.9 uA | 22.5 uA | schematic | bias |
+| Ring rail's dropout margin below 1.71 V (sensitivity to vdd reaching 0.25) | at least 0 | 60.2 mV | 93.0 mV | 15.9 mV | 30.4 mV | 15.9 mV | schematic, VCO extracted | ring_reg |
+| Ring rail from -40 to 105 C | within 25 mV | 17.5 mV | 21.4 mV | 38.5 mV, unmet (pending) | 19.5 mV | 22.3 mV | schematic, VCO extracted | ring_reg |
+| Ring rail 500 ns after a 1 us supply ramp, against its level | within 10 mV | 0.16 mV | 0.21 mV | 0.25 mV | 0.16 mV | 0.23 mV | schematic, VCO extracted | ring_reg |
+| Ring rail's settling to 1 mV after a band change between 0 and 7 | at most 280 ns | 133 ns | 166 ns | 106 ns | 149 ns | 142 ns | schematic, VCO extracted | ring_reg |
+| Band search and lock at tt alone, the DQFD fault's row | under 40 us | 18.3 us |  |  |  |  | model | model |
+| ck4 against half a period after ck0 | within 10 ps | -2.3 ps | -3.8 ps | -5.1 ps | -4.8 ps | -4.9 ps | schematic, VCO extracted | lane |
+| ck6 against half a period after ck2 | within 10 ps | -7.3 ps | -8.8 ps | -8.1 ps | -7.2 ps | -8.2 ps | schematic, VCO extracted | lane |
+| Edges' lead, ck2 before a quarter period after ck0 | 45 to 75 ps (design 60 ps) | 60.8 ps | 71.2 ps | 54.5 ps | 70.9 ps | 56.8 ps | schematic, VCO extracted | lane |
 
-Unless a figure names another run, it comes from the named bench of `signoff run` on
-`signoff/grulock.toml` and `signoff/vco.toml` in a fresh clone on 2026-12-21 (`.ci/run`, started
-at 17:59 UTC at commit dd1ae9d, empty HOME). That run did not pass: the `model` bench at ss stopped
-in the ramp's band-curve decks, where at -40 C and 1.62 V the drawn ring's fifth edge after the kick
-fell 0.1 ns past the decks' six periods, so rows 7 and 8 and the BER estimate have no figure at ss
-in it, and its spec group ended `ERROR`. Every other row was met but the pending ones. The
-deserialiser's and the logic's faults were caught; the frequency detector's could not be judged,
-since `lock_time` had no figure at ss without it either, so `signoff/grulock.toml` ended `SIGNOFF
-FAIL`. `signoff/vco.toml` ended `SIGNOFF OPEN`: DRC, LVS, extraction and the layout fault passed,
-and its one row is pending for the tool's reason given in the datasheet. The decks now
-hold one period more (`model/vco_decks.py`); that change was checked on the failing deck alone and
-has not had a CI run. The previous fresh-clone run that passed, at 11:37 UTC at commit 52abf8a with
-the schematic VCO, took 52 minutes 43 seconds on 8 cores and 372 CPU-minutes, against CI's aim of 30
-minutes (pending, `ci-time`). CI reads each bench run's CPU from `/proc` beside `signoff` and prints
-it with the wall time.
+The drawn VCO's own configuration, `signoff/vco.toml`, passed DRC, LVS and extraction in the same
+run, and its layout fault was caught. Its one row, the highest band's top on the extracted VCO fed
+by the schematic `bias` and `ring_reg`, read 730 MHz at its worst (ss, -40 C) against 690 MHz, and
+is held open by the tool for the reason in the pending list.
 
-At tt the lane was handed band 4, tap -2 and threshold 23 with C1 at 0.754 V, at ss band 5, tap
--2, threshold 25 and 0.887 V, and at ff band 2, tap +2 (the CTLE under-equalises there), threshold
-21 and 1.008 V. Its drawn ring started within 0.13% (tt), 0.15% (ss) and 0.03% (ff) of the model's
-band curve, which the model takes from the same extracted ring. The lane also printed no frequency
-detector event over the checked bits, no word layout error and no error sample on a 0 bit at any
-corner, fitted first post-cursors of -10.4 mV at the CTLE and +0.1 mV at the summer at tt (-16.3
-and +0.4 mV at ss), and a recovered-clock time-interval error of 176 ps peak to peak and 48 ps rms
-at tt (132 and 34 ps at ss, 90 and 24 ps at ff) against the phase model's 115, 145 and 127 ps of
-bang-bang dither. Over the slicer's aperture the eye falls 11.4% (tt), 19.8% (ss) and 3.7% (ff)
-from the sampling edge, most of it before the edge where the pulse's own slope takes it and the
-model's eye falls too; after the edge, where the kickback lands, it falls 5.5%, 3.2% and 2.5%,
-within the design review's 15%.
+`.ci/run` passed: 560 tests passed with 1 listed miss, and both configurations ended `SIGNOFF
+OPEN`, every item that failed being on the pending list: the eight flow rows, the rail's span at
+ff (38.5 mV against 25 mV) and the VCO configuration's row. All four faults were caught, the
+frequency detector's on `lock_time_tt`. An earlier fresh-clone run of this session (commit
+bffcd56) was stopped once its `vco` bench at ss_lowrc, -40 C had spent 19 minutes on one operating
+point; the fix is in the design failures, and that run's other figures equal these.
+
+At tt the lane was handed band 4, tap -2 and threshold 22 with C1 at 0.780 V, at ss band 5, tap
+-2, threshold 24 and 0.900 V, at ff band 2, tap +2 (the CTLE under-equalises there), threshold 20
+and 1.155 V, at ss_lowrc band 1, tap +9, threshold 16 and 0.762 V, and at ff_hot band 2, tap +5,
+threshold 11 and 0.935 V. Its drawn ring started within 0.12% of the model's band curve at tt and
+ff_hot, 0.06% at ss and 0.04% at ff, but 0.54% slow at ss_lowrc, beyond the 0.3% that the hand-over
+aims at; the lane still locked there with no frequency detector event. The lane also printed no
+frequency detector event over the checked bits and no error sample on a 0 bit at any corner. Its
+deserialised words matched the slicers' decisions at every bit but one, the tenth decision at ss,
+which is a settling bit before the checked ones. The recovered clock's time-interval error was 145,
+142, 19, 185 and 155 ps peak to peak (tt, ss, ff, ss_lowrc, ff_hot) against the phase model's 121,
+122, 37, 176 and 146 ps of bang-bang dither. With low passives the CTLE over-equalises (first
+post-cursors of +42.7 mV at ss_lowrc and +18.3 mV at ff_hot at its output) and the trained tap
+turns positive; at ss_lowrc the odd summer's eye over the aperture (175 mV) is the lane's least,
+against 339 mV for the even one, most of its fall lying before the sampling edge. After the edge,
+where the slicers' kickback lands, the eye falls 5.5% at tt and at most 3.0% elsewhere, within the
+design review's 15%.
 
 The odd half is sampled half a period after the even one: ck4 carries a clock-only dummy slicer and
-a small MIM trim up to ck0's load, and comes -2.9 ps (tt), -3.1 ps (ss) and -5.0 ps (ff) from half
-a period after ck0. ck6 sits within 8.3 ps of half a period after ck2, against 4.2 ps with the
-schematic VCO. The edge clocks lead their quarter places by 61.2, 71.0 and 54.4 ps against a design
-value of 60 ps. The lead moves the data samples later, toward the summer's peak, because the edge
-slicers watch the CTLE output, and the loop model samples with the same lead; the datasheet's
-section on clock phases gives the reason for its value.
+a small MIM trim up to ck0's load, and comes 2.3 to 5.1 ps early against half a period after ck0.
+ck6 comes 7.2 to 8.8 ps early against half a period after ck2 (the trim that centres it is pending).
+The edge clocks lead their quarter places by 54.5 to 71.2 ps against a design value of 60 ps. The
+lead moves the data samples later, toward the summer's peak, because the edge slicers watch the
+CTLE output, and the loop model samples with the same lead; the datasheet's section on clock phases
+gives the reason for its value.
 
 The model's eye for the agreement is read at the lane's own sampling instants, bit by bit over the
 checked bits, at the same aperture offsets and by the same rule as the lane's eye, because the
-lane's recovered clock dithers about its mean phase. Read so, the model gives 336 mV (tt), 424 mV
-(ss) and 241 mV (ff) against the lane's 354, 441 and 248 mV, so it agrees within 5.1%, 3.8% and
-3.0%. Read at the lane's mean phase alone it gives 361, 435 and 248 mV (2.1%, 1.2% and 0.1%).
+lane's recovered clock dithers about its mean phase. Read so, the model gives 354, 398, 258, 204
+and 176 mV against the lane's 377, 455, 253, 175 and 201 mV. Read at the lane's mean phase alone it
+agrees within 4.8%, 3.4% and 1.4% at tt, ss and ff, but only within 63.7% at ss_lowrc and 17.1% at
+ff_hot, where the odd half's eye falls steeply across the aperture and the instants matter.
 
 The ramp is a model estimate over 3.775 million bits with the front end's noise from the `.noise`
-deck at each of its temperatures and supplies (1.08 mV at tt and 0.88 mV at ff rms at the summer at
-the corner itself; the bench at ss stopped before it printed its own), 8 ps rms of random jitter on the data edges, and the loop's own
-bang-bang dither. The model's BER estimate uses the same noise and jitter at the phase
-the loop settles on; it is floored at 1e-30, where the estimate no longer means anything. The
-transistor lane simulates 231 bits at each corner, so it shows no error rate below about 1 in 127;
-it is no BER figure.
+deck at each of its temperatures and supplies (1.08, 1.24, 0.88, 1.09 and 1.06 mV rms at the summer
+at the five corners themselves), 8 ps rms of random jitter on the data edges, and the loop's own
+bang-bang dither. Its peak phase error was 0.21, 0.20, 0.24, 0.26 and 0.23 UI. The model's BER
+estimate uses the same noise and jitter at the phase the loop settles on; it is floored at 1e-30,
+where the estimate no longer means anything. The transistor lane simulates 231 bits at each corner,
+so it shows no error rate below about 1 in 127; it is no BER figure.
+
+## CI time
+
+CI is counted in CPU, as the architecture's run budget says. On this machine `.ci/run` of commit
+de160fe (three corners, the drawn VCO, no flow) took 32.5 minutes and 179 CPU-minutes in a fresh
+clone on 2026-12-22 at 00:20 UTC, so the budget at five corners, 1.5 times that with 15 CPU-minutes
+kept for the flow, is 253 CPU-minutes. The run above took 46.7 minutes of wall time and 326
+CPU-minutes, which is over that budget (pending, `ci-time`). Each bench's CPU, summed over its
+corners, read from `/proc` beside `signoff` by `.ci/cpu_watch.py`:
+
+| Bench | Aim at five corners (run budget) | This run |
+|---|---|---|
+| `model` | 82.5 CPU-minutes | 112.5 CPU-minutes |
+| `lane` | 79 | 103.6 |
+| `ring_reg` | 17.5 | 25.0 |
+| `fd_pull` | 17.5 | 17.0 |
+| `vco`, `vco_drift`, `deser`, `ctle`, `rx_input`, `bias` | 22.5 | 32.2 |
+| `slicer`, `logic`, `logic_reset` | 4 | 3.3 |
+| Faults (DQFD at tt, deserialiser at every corner, logic, layout) | 12 | 18.5 |
+| The VCO's analog configuration | 1.5 | 11.3 |
+| `flow` | 15 | not built |
+| `signoff` in all, both configurations | 255 | 323.9 |
+
+The `model` and `lane` benches cost 22.5 and 20.7 CPU-minutes a corner against 18.9 and 15.2 in the
+run of de160fe: every band-curve deck and the lane now carry the rail's bandgap core, and five
+corners run side by side on eight cores. The ramp's decks at two supplies saved 1.9 CPU-minutes a
+corner at tt, measured alone.
 
 ![Summer outputs at tt](doc/eye_tt.png)
 
-The summer outputs of the lane at tt in the fresh-clone run (schematic, VCO extracted), folded on
+The summer outputs of the lane at tt in the fresh-clone run named above (schematic, VCO extracted), folded on
 the sampling clocks, with the slicer's aperture shaded; `python doc/plots.py eye RUN_FOLDER
 doc/eye_tt.png` draws them from a lane run folder.
 
 ![Training on the model at tt](doc/training_tt.png)
 
-Tap, threshold and C1 against time in the `model` bench at tt of the fresh-clone run (model with the
-logic in Icarus, band curves from the extracted VCO): lock comes near 15 us and Track at 26.1 us
-(the dashed lines), the tap trains to -2 and dithers to -3 and back, the threshold trains to code 23
-and holds it, and C1 settles at 0.75 V. `python doc/plots.py training RUN_FOLDER
+Tap, threshold and C1 against time in the `model` bench at tt of the fresh-clone run named above
+(model with the logic in Icarus, band curves from the extracted VCO): the threshold is held at the
+detect code 5 and the tap at 0 through the search, lock comes near 15 us and Track at 26.2 us (the
+dashed lines), the tap trains to -2 and dithers to -3 and back, the threshold trains to code 22 and
+dithers to 23, and C1 settles at 0.78 V. `python doc/plots.py training RUN_FOLDER
 doc/training_tt.png` draws it.
 
 ![Model bathtub at tt](doc/bathtub_tt.png)
 
 The model's bathtub at tt from the same run's parameters and hand-over, with the trained tap, from
-crossing to crossing around the loop's sampling instant: 706 ps open at 1e-12 with the front end's
-noise alone (1.1 mV rms), 514 ps with 8 ps rms of random jitter and the loop's 110 ps of dither
+crossing to crossing around the loop's sampling instant: 704 ps open at 1e-12 with the front end's
+noise alone (1.1 mV rms), 505 ps with 8 ps rms of random jitter and the loop's 120 ps of dither
 added. It is an estimate of the model's, not a
 measured error rate; `python doc/plots.py bathtub RUN_FOLDER OUT 8` draws it from a `model` run
 folder.

@@ -10,41 +10,45 @@ bench that holds it, the lane included, simulates its extracted netlist (Magic, 
 with the other blocks as schematics. The training, acquisition and ramp figures come from the
 model, with the logic in Icarus around it, whose band curves come from the extracted VCO. The
 block figures were printed by `signoff sim signoff/grulock.toml BENCH --corner tt` on 2026-12-19
-and, for the blocks changed since (dfe_summer, thr_dac, slicer, bias, cp and deser), on 2026-12-20.
-The slicer's offset, the bias, ring_reg and vco rows, and the lane and model figures come from
-`signoff run` of `signoff/grulock.toml` and `signoff/vco.toml` in a fresh clone on 2026-12-21
-(started at 17:59 UTC, commit dd1ae9d).
+and, for the blocks changed since (dfe_summer, thr_dac, slicer, cp and deser), on 2026-12-20. The
+slicer's offset, the bias, ring_reg and vco rows, and the lane and model figures come from `signoff
+run` of `signoff/grulock.toml` and `signoff/vco.toml` in `.ci/run` in a fresh clone on 2026-12-22
+(started at 03:05 UTC, commit 147e076), at the five corners of the specification's lock: tt, ss
+(1.71 V, 105 C, high passives), ff (1.89 V, -40 C, low passives), and ss_lowrc and ff_hot (ss and
+ff at 1.71 V and 105 C with low passives).
 
 ## Lane
 
 The lane starts from the band, codes and C1 voltage that the logic found on the model at the same
 corner, and simulates 231 bits: the channel's flight, 64 settling bits, 127 checked bits and the
 deserialiser's latency. The error count says nothing about rates below about 1 in 127. Figures from
-the fresh-clone `signoff run` of 2026-12-21 at 17:59 UTC, commit dd1ae9d (schematic with the VCO
-extracted, and model where the row says so).
+the fresh-clone run named above (schematic with the VCO extracted, and model where the row says
+so). The words matched the slicers' decisions at every bit but one, the tenth decision at ss, a
+settling bit before the checked ones. At ss_lowrc the ring started 0.54% below the model's curve,
+beyond the 0.3% the hand-over aims at, and still locked with no frequency detector event.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| PRBS7 errors, checked bits | 0 of 127 | 0 of 127 | 0 of 127 |
-| Inner eye at the summer outputs, at the sampling edge (even, odd) | 399 mV, 418 mV | 561 mV, 549 mV | 259 mV, 257 mV |
-| Inner eye, worst over the slicer's aperture (even, odd) | 354 mV, 373 mV | 441 mV, 473 mV | 253 mV, 248 mV |
-| Fall of the eye after the sampling edge, within the aperture | 5.5% | 3.2% | 2.5% |
-| Model's noiseless eye over the aperture, at the lane's own sampling instants and tap | 336 mV | 424 mV | 241 mV |
-| Model's eye against the lane's at those instants (the row at ss) | 5.1% | 3.8% | 3.0% |
-| Model's noiseless eye over the aperture, at the lane's mean phase, and against the lane's | 361 mV, 2.1% | 435 mV, 1.2% | 248 mV, 0.1% |
-| Cursors at the CTLE output: main, first and second post-cursor | 230, -10.4, +5.1 mV | 301, -16.3, +0.8 mV | 177, +4.9, +10.0 mV |
-| Cursors at the summer output with the tap | 234, +0.1, +4.6 mV | 313, +0.4, -0.7 mV | 165, +0.8, +9.4 mV |
-| Start handed over: band, tap, threshold, C1 | 4, -2, 23, 0.754 V | 5, -2, 25, 0.887 V | 2, +2, 21, 1.008 V |
-| Ring at the start, model's band curve there, ring while checking | 623.83, 624.65, 625.24 MHz | 623.95, 624.88, 625.07 MHz | 624.82, 625.03, 624.82 MHz |
-| Sampling phase against the summer's peak: lane, model | -0.14 UI, -0.11 UI | -0.12 UI, -0.07 UI | -0.12 UI, -0.09 UI |
-| ck4 against half a period after ck0, ck6 against half a period after ck2 | -2.9 ps, -7.7 ps | -3.1 ps, -8.2 ps | -5.0 ps, -8.3 ps |
-| Edges' lead, ck2 before a quarter period after ck0 (design 60 ps) | 61.2 ps | 71.0 ps | 54.4 ps |
-| Recovered clock's time-interval error, peak to peak and rms | 176 ps, 48 ps | 132 ps, 34 ps | 90 ps, 24 ps |
-| Model's bang-bang dither, peak to peak | 115 ps | 145 ps | 127 ps |
-| BBPD up and down over the last 16 settling bits | 6.0 UI, 1.8 UI | 3.9 UI, 4.0 UI | 4.1 UI, 3.6 UI |
-| Frequency detector events while checking | 0 | 0 | 0 |
-| Word layout errors, error samples on a 0 bit | 0, 0 | 0, 0 | 0, 0 |
-| Energy per bit over the checked bits | 14.7 pJ | 13.2 pJ | 16.8 pJ |
+| Figure | tt | ss | ff | ss_lowrc | ff_hot |
+|---|---|---|---|---|---|
+| PRBS7 errors, checked bits | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 |
+| Inner eye at the summer outputs, at the sampling edge (even, odd) | 402 mV, 421 mV | 566 mV, 557 mV | 261 mV, 264 mV | 366 mV, 271 mV | 276 mV, 263 mV |
+| Inner eye, worst over the slicer's aperture (even, odd) | 380 mV, 377 mV | 455 mV, 456 mV | 253 mV, 256 mV | 339 mV, 175 mV | 262 mV, 201 mV |
+| Fall of the eye after the sampling edge, within the aperture | 5.5% | 2.3% | 3.0% | 0.0% | 0.3% |
+| Model's noiseless eye over the aperture, at the lane's own sampling instants and tap | 354 mV | 398 mV | 258 mV | 204 mV | 176 mV |
+| Model's eye against the lane's at those instants (the row at ss and ss_lowrc) | 6.3% | 12.7% | 1.9% | 16.1% | 12.3% |
+| Model's noiseless eye over the aperture, at the lane's mean phase, and against the lane's | 359 mV, 4.8% | 440 mV, 3.4% | 250 mV, 1.4% | 287 mV, 63.7% | 235 mV, 17.1% |
+| Cursors at the CTLE output: main, first and second post-cursor | 232, -10.4, +5.2 mV | 304, -14.9, +1.8 mV | 178, +4.9, +10.0 mV | 242, +42.7, +26.4 mV | 209, +18.3, +15.9 mV |
+| Cursors at the summer output with the tap | 236, +0.0, +4.4 mV | 318, +1.6, +0.3 mV | 166, +0.7, +9.4 mV | 265, +8.8, +29.0 mV | 192, -1.0, +14.5 mV |
+| Start handed over: band, tap, threshold, C1 | 4, -2, 22, 0.780 V | 5, -2, 24, 0.900 V | 2, +2, 20, 1.155 V | 1, +9, 16, 0.762 V | 2, +5, 11, 0.935 V |
+| Ring at the start, model's band curve there, ring while checking | 624.12, 624.89, 624.89 MHz | 624.31, 624.70, 625.45 MHz | 625.26, 625.00, 624.98 MHz | 621.22, 624.59, 625.03 MHz | 624.20, 624.97, 624.71 MHz |
+| Sampling phase against the summer's peak: lane, model | -0.14 UI, -0.11 UI | -0.12 UI, -0.07 UI | -0.12 UI, -0.09 UI | -0.12 UI, -0.06 UI | -0.17 UI, -0.10 UI |
+| ck4 against half a period after ck0, ck6 against half a period after ck2 | -2.3 ps, -7.3 ps | -3.8 ps, -8.8 ps | -5.1 ps, -8.1 ps | -4.8 ps, -7.2 ps | -4.9 ps, -8.2 ps |
+| Edges' lead, ck2 before a quarter period after ck0 (design 60 ps) | 60.8 ps | 71.2 ps | 54.5 ps | 70.9 ps | 56.8 ps |
+| Recovered clock's time-interval error, peak to peak and rms | 145 ps, 39 ps | 142 ps, 37 ps | 19 ps, 5 ps | 185 ps, 46 ps | 155 ps, 46 ps |
+| Model's bang-bang dither, peak to peak | 120 ps | 122 ps | 37 ps | 176 ps | 146 ps |
+| BBPD up and down over the last 16 settling bits | 5.1 UI, 2.8 UI | 4.9 UI, 3.0 UI | 4.7 UI, 2.9 UI | 5.0 UI, 2.9 UI | 4.8 UI, 3.0 UI |
+| Frequency detector events while checking | 0 | 0 | 0 | 0 | 0 |
+| Words against the slicers' decisions, error samples on a 0 bit | 0, 0 | 1, 0 | 0, 0 | 0, 0 | 0, 0 |
+| Energy per bit over the checked bits | 15.0 pJ | 13.5 pJ | 17.0 pJ | 17.9 pJ | 18.6 pJ |
 
 Until the data reach the pads the bench holds the tap at -1 code: on a silent line the schematic's
 perfectly matched slicers decide on numerical noise, and with a zero or positive tap the DFE rings
@@ -73,32 +77,43 @@ interpolated between adjacent ring phases (pending).
 The places are read from the lane's waveforms while it checks its bits (schematic with the VCO
 extracted, the same run as the lane's figures above). With the schematic VCO, ck6 came within 4.2 ps.
 
-| Place, read while checking | Design | tt | ss | ff | Row |
-|---|---|---|---|---|---|
-| ck4 against half a period after ck0 | 0 ps | -2.9 ps | -3.1 ps | -5.0 ps | within 10 ps |
-| ck6 against half a period after ck2 | 0 ps | -7.7 ps | -8.2 ps | -8.3 ps | within 10 ps |
-| ck2 before a quarter period after ck0 (the edges' lead) | 60 ps | 61.2 ps | 71.0 ps | 54.4 ps | within 15 ps of the design |
+| Place, read while checking | Design | tt | ss | ff | ss_lowrc | ff_hot | Row |
+|---|---|---|---|---|---|---|---|
+| ck4 against half a period after ck0 | 0 ps | -2.3 ps | -3.8 ps | -5.1 ps | -4.8 ps | -4.9 ps | within 10 ps |
+| ck6 against half a period after ck2 | 0 ps | -7.3 ps | -8.8 ps | -8.1 ps | -7.2 ps | -8.2 ps | within 10 ps |
+| ck2 before a quarter period after ck0 (the edges' lead) | 60 ps | 60.8 ps | 71.3 ps | 54.5 ps | 70.9 ps | 56.8 ps | 45 to 75 ps |
 
 ## Ring rail
 
-The ring core, its replica bias and its band-switch drive run from `vring`, about 1.55 V, which
-`ring_reg` makes from vdd. Its reference is its own 20 uA from `bias` through a res_high_po resistor
-onto a vertical pnp, sized so that the current's rise with temperature and the pnp's falling
-voltage cancel. An error pair's current is mirrored 25 times into an lvt pass device, and 50 pF of
-MIM on `vring` sets the loop's one dominant pole at every band. The buffers stay on vdd. With the
-rail, a 5% supply step moves the drawn ring 0.48% (tt), 0.68% (ss) and 0.46% (ff), against 1.17
-to 1.63% when the schematic ring ran from vdd. The figures come from the `ring_reg` bench, with the real VCO fed by
-`bias` and the lane's clock loads as its load (schematic with the VCO extracted, the fresh-clone
-run named under Lane). Its stability was judged from these steps, which settle without
-ringing at bands 0 and 7; no loop-gain analysis was run, and the bands between were not stepped.
+The ring core, its replica bias and its band-switch drive run from `vring`, about 1.5 V, which
+`ring_reg` makes from vdd. Its set point comes from a bandgap core of its own: an amplifier holds
+one pnp's emitter and the top of a res_high_po resistor over eight more pnps at the same voltage,
+so the core current is V_T ln 8 over that resistor, and the same current through a resistor 5.3
+times as long onto a third pnp gives vref, about 1.14 V. The rail is vref over a divider of 0.80.
+Since the set point is a ratio of like resistors, it no longer rises with low passives, as the
+first rail (the pnp's voltage plus a constant-gm current through a resistor) did by about 70 mV.
+The core has its own start-up, and `ib` only biases its amplifier. An error pair's current is
+mirrored 25 times into an lvt pass device, and 50 pF of MIM on `vring` sets the loop's one dominant
+pole at every band. The buffers stay on vdd. At 1.71 V and 105 C the rail sits at 1.47 V (band 7
+on 1.35 V) to 1.53 V (band 0 on 0.9 V), which leaves the pass device 0.18 to 0.24 V.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Rail at band 3, 0.9 V on Vctrl | 1.546 V | 1.508 V | 1.561 V |
-| Rail's change for a 5% supply step with a 10 ns edge, worse of up and down | 21.2 mV | 31.9 mV | 15.9 mV |
-| Dropout margin: how far vdd can fall below 1.71 V at 105 C, band 7 at 1.35 V, before the rail drops 1% (the row: at least 0) | 36.0 mV | 48.9 mV | 24.8 mV |
-| Peak rail step when the band switches between 0 and 7 | 79.5 mV | 72.2 mV | 79.7 mV |
-| Settling to within 1 mV after that switch (the row: at most 280 ns) | 125 ns | 158 ns | 104 ns |
+The dropout margin is read against the specification's lowest supply: vdd sweeps down from 1.89 V
+in 30 mV steps, and the margin is how far below 1.71 V the rail's sensitivity to vdd reaches 0.25,
+the worst of band 7 on 1.35 V and band 1 on 0.9 V at -40 and 105 C. A rail already in dropout at
+1.71 V reads negative. The figures come from the `ring_reg` bench, with the real VCO fed by `bias`
+and the lane's clock loads as its load, in the run named under Lane (schematic with the VCO
+extracted). Its stability was judged from the band steps, which settle without ringing at bands 0
+and 7; no loop-gain analysis was run, and the bands between were not stepped.
+
+| Figure | tt | ss | ff | ss_lowrc | ff_hot |
+|---|---|---|---|---|---|
+| Rail at band 0, 0.9 V on Vctrl, at the corner | 1.497 V | 1.495 V | 1.497 V | 1.539 V | 1.517 V |
+| Rail's change for a 5% supply step with a 10 ns edge, worse of up and down | 3.9 mV | 12.9 mV | 2.2 mV | 23.6 mV | 26.5 mV |
+| Dropout margin below 1.71 V, sensitivity to vdd reaching 0.25 (the row: at least 0) | 60.2 mV | 93.0 mV | 15.9 mV | 30.4 mV | 15.9 mV |
+| Rail from -40 to 105 C, band 7 on 1.35 V and band 1 on 0.9 V (the row: within 25 mV) | 17.5 mV | 21.4 mV | 38.5 mV | 19.5 mV | 22.3 mV |
+| Rail 500 ns after a 1 us supply ramp, against its level (the row: within 10 mV) | 0.16 mV | 0.21 mV | 0.25 mV | 0.16 mV | 0.23 mV |
+| Peak rail step when the band switches between 0 and 7 | 78.6 mV | 77.0 mV | 79.5 mV | 85.1 mV | 88.0 mV |
+| Settling to within 1 mV after that switch (the row: at most 280 ns) | 133 ns | 166 ns | 106 ns | 149 ns | 142 ns |
 
 ## Drawn VCO
 
@@ -126,17 +141,22 @@ schematic once assumed, because each node must reach three of the four cells acr
 design failures, section "vco, drawn"). To keep the bands in place the node load caps went, the
 loads grew from 3 to 4 um so that the replica loop holds the swing at ss and -40 C, and every tail
 carries 12% more current (`ib_vco` from `bias` at 22.4 uA). The bands on the `vco` bench at each
-corner's own supply, with the schematic from `signoff sim` on 2026-12-21 at 18:15 UTC and the
-extracted ring from the fresh-clone run:
+corner's own supply, with the schematic from `signoff sim` on 2026-12-21 at 18:15 UTC (before the
+rail's bandgap core and the wider `bias` mirrors, and not run at the two corners with low passives
+at 1.71 V) and the extracted ring from the fresh-clone run named at the top:
 
 | Corner, temperature | Lowest band's bottom, schematic, extracted | Highest band's top, schematic, extracted |
 |---|---|---|
-| tt, -40 C | 666 MHz, 397 MHz | 1287 MHz, 800 MHz |
-| tt, 105 C | 684 MHz, 415 MHz | 1321 MHz, 822 MHz |
-| ss, -40 C | 623 MHz, 383 MHz | 1161 MHz, 739 MHz |
-| ss, 105 C | 624 MHz, 390 MHz | 1167 MHz, 744 MHz |
-| ff, -40 C | 748 MHz, 436 MHz | 1488 MHz, 897 MHz |
-| ff, 105 C | 791 MHz, 462 MHz | 1567 MHz, 942 MHz |
+| tt, -40 C | 666 MHz, 396 MHz | 1287 MHz, 784 MHz |
+| tt, 105 C | 684 MHz, 413 MHz | 1321 MHz, 805 MHz |
+| ss, -40 C | 623 MHz, 382 MHz | 1161 MHz, 730 MHz |
+| ss, 105 C | 624 MHz, 390 MHz | 1167 MHz, 735 MHz |
+| ff, -40 C | 748 MHz, 434 MHz | 1488 MHz, 872 MHz |
+| ff, 105 C | 791 MHz, 457 MHz | 1567 MHz, 915 MHz |
+| ss_lowrc, -40 C | not run, 525 MHz | not run, 956 MHz |
+| ss_lowrc, 105 C | not run, 533 MHz | not run, 955 MHz |
+| ff_hot, -40 C | not run, 432 MHz | not run, 870 MHz |
+| ff_hot, 105 C | not run, 455 MHz | not run, 910 MHz |
 
 `signoff run signoff/vco.toml` judges the row on the highest band's top with the drawn VCO on its
 own, and holds it unmet although every figure meets it: its bench needs `bias` as the VCO's
@@ -161,19 +181,14 @@ at the supply that the ramp's step goes to, and band curves over that grid. The 
 samples the edges' design lead of 60 ps before a quarter period after the data samples, where the
 lane's edge clocks come.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Lock from data 10% fast, 10% slow | 13.5 us, 18.2 us | no figure | 13.7 us, 18.4 us |
-| Trained tap, threshold and their room to the ends (model bench) | -2, 23; 61, 23 and 40 | no figure | +2, 21; 61, 21 and 42 |
-| Ramp: errors over checked bits, band changes, losses of lock | 0 of 3.775 million, 0, 0 | no figure | 0 of 3.775 million, 0, 0 |
-| Ramp: peak phase error | 0.20 UI | no figure | 0.24 UI |
-| Front-end noise at the summer at the corner itself | 1.08 mV | no figure | 0.88 mV |
-| BER estimate at the loop's phase | below 1e-30 (floored) | no figure | below 1e-30 (floored) |
-
-At ss the `model` bench of this run stopped in the ramp's band-curve decks (the README's Results
-say why), so it printed none of these; the decks now hold one period more, which no CI run has
-checked yet.
-
+| Figure | tt | ss | ff | ss_lowrc | ff_hot |
+|---|---|---|---|---|---|
+| Lock from data 10% fast, 10% slow | 13.6 us, 18.3 us | 7.6 us, 22.3 us | 13.8 us, 18.5 us | 16.6 us, 17.3 us | 16.4 us, 18.4 us |
+| Trained tap, threshold and their room to the ends (model bench) | -2, 22; 61, 22 and 41 | -2, 24; 61, 24 and 39 | +2, 20; 61, 20 and 43 | +9, 16; 54, 16 and 47 | +5, 11; 58, 11 and 52 |
+| Ramp: errors over checked bits, band changes, losses of lock | 0 of 3.775 million, 0, 0 | 0 of 3.775 million, 0, 0 | 0 of 3.775 million, 0, 0 | 0 of 3.775 million, 0, 0 | 0 of 3.775 million, 0, 0 |
+| Ramp: peak phase error | 0.21 UI | 0.20 UI | 0.24 UI | 0.26 UI | 0.23 UI |
+| Front-end noise at the summer at the corner itself | 1.08 mV | 1.24 mV | 0.88 mV | 1.08 mV | 1.06 mV |
+| BER estimate at the loop's phase | below 1e-30 (floored) | below 1e-30 (floored) | below 1e-30 (floored) | below 1e-30 (floored) | below 1e-30 (floored) |
 
 ## Pins
 
@@ -197,8 +212,8 @@ checked yet.
 | Block | Figure | Value |
 |---|---|---|
 | rx_term | Worst differential return loss, 50 to 625 MHz, with the CTLE behind it | -28.6 dB |
-| bias | Each of eight outputs, 2 us after a 1 us supply ramp, -40 and 105 C (before `ib_vco` was made 12% larger) | 16.65 uA, 23.42 uA |
-| bias | Supply current, -40 and 105 C | 167 uA, 235 uA |
+| bias | Each output but `ib_vco` (12% larger), 1 us after a 1 us supply ramp, -40 and 105 C (fresh-clone run) | 17.04 uA, 24.13 uA |
+| bias | Supply current, -40 and 105 C (fresh-clone run) | 173 uA, 244 uA |
 | ctle | Boost at 625 MHz over DC | 10.0 dB |
 | ctle | DC gain | -1.5 dB |
 | ctle | Peak gain frequency | 2.37 GHz |
@@ -214,13 +229,13 @@ checked yet.
 | slicer | Threshold gain, supply current at 625 MHz, clock load | 0.996, 171 uA, 44 fF |
 | dbuf | Delay rising and falling | 208 ps, 204 ps |
 | dbuf | Supply current | 1.05 mA |
-| vco | Lowest and highest frequency over all bands, -40 and 105 C, on ring_reg fed from bias with the lane's clock loads (extracted, fresh-clone run) | 397 to 823 MHz |
-| vco | Least overlap of adjacent bands (extracted) | 67 MHz |
-| vco | Band and Vctrl holding 562.5 MHz (-40 C, extracted) | band 2, 0.94 V |
-| vco | Band and Vctrl holding 687.5 MHz (-40 C, extracted) | band 5, 0.95 V |
-| vco | Drift 27 to 105 C, -40 against 105 C with 5% supply, 5% supply step (band holding 625 MHz, extracted) | 0.78%, 2.02%, 0.48% |
+| vco | Lowest and highest frequency over all bands, -40 and 105 C, on ring_reg fed from bias with the lane's clock loads (extracted, fresh-clone run) | 396 to 805 MHz |
+| vco | Least overlap of adjacent bands (extracted, fresh-clone run) | 53 MHz |
+| vco | Band and Vctrl holding 562.5 MHz (-40 C, extracted, fresh-clone run) | band 2, 1.00 V |
+| vco | Band and Vctrl holding 687.5 MHz (-40 C, extracted, fresh-clone run) | band 5, 1.03 V |
+| vco | Drift 27 to 105 C, -40 against 105 C with 5% supply, 5% supply step (band holding 625 MHz, extracted, fresh-clone run) | 0.80%, 1.41%, 0.17% |
 | vco | Frequency step for one 48.6 mV pump step (band 3, with the ring on vdd, 2026-12-20) | 2.50% |
-| vco | Supply current with ring_reg and bias, band 7 at 1.35 V, -40 and 105 C (extracted) | 2.69 mA, 3.70 mA |
+| vco | Supply current with ring_reg and bias, band 7 at 1.35 V, -40 and 105 C (extracted, fresh-clone run) | 2.68 mA, 3.66 mA |
 | cp | PD pump up and down at Vctrl 0.9 V | 14.89 uA, 15.01 uA |
 | cp | FD pump up and down | 39.7 uA, 40.0 uA |
 | cp | Narrow window, wide window | 0.743 to 1.054 V, 0.427 to 1.353 V |
@@ -262,8 +277,15 @@ Every wait is a count of 1 us windows, and a window lasts the band's own number 
 while fewer than 42% of adjacent bits differ over 256 words. Fine search dwells 3 us with the
 frequency detector's pump on and the narrow window, steps toward the comparator that tripped, and
 keeps a band once C1 stays inside with the detector quiet. Acquisition waits for two quiet windows.
-Data count as present only when one even sample in sixteen is a 1 above the error threshold, so a
-silent line whose slicers toggle on noise is not taken for data. Training runs sign-sign LMS on
+Data count as present only when one adjacent pair of bits in eight differs and one even sample in
+sixteen is a 1 above the error threshold, so a silent line whose slicers toggle on noise is not
+taken for data. While the LMS is off (search, acquisition and the wait for data) the threshold is
+held at a detect code of 5 and the tap at 0, and training starts from those codes. Code 5 lies from
+43 mV (ss, -40 C) to 83 mV (`ff_hot`) at the summer, above the error slicer's offset and below the
+smallest main cursor, whatever the DAC's step at the corner; a start code of 16 put the threshold
+above every summer level at `ff_hot` and the lane never started. The logic bench holds a still and a
+noisy idle line at +24 and -24 mV of error slicer offset on stand-ins from tt, `ff_hot` and ss at
+-40 C, and none of them is taken for data. Training runs sign-sign LMS on
 the signed tap and the threshold for ten windows, and Track goes on at a quarter of the rate. Two
 active frequency-detector windows, or C1 outside the wide window for 1 us, declare loss of lock and
 restart the search. A code held at either end for ten windows sets cal_fail and keeps the band.

@@ -599,6 +599,14 @@ to an estimated 5 to 8 fF and give the bands more room at both ends. It is not d
   and ngspice's transient fallback took 15 to 20 minutes in both configurations; the same run of
   `signoff/vco.toml` was stopped there. A guess of 1.45 V for the rail (`.nodeset`) lets dynamic gmin
   stepping converge at once, and the point reads 956.5 against 956.3 MHz by the fallback.
+- **Five corners cost 326 CPU-minutes against a budget of 253** (fresh-clone run of 2026-12-22 at
+  03:05 UTC, commit 147e076; the budget is 1.5 times the 179 CPU-minutes of commit de160fe on the
+  same machine, less 15 for the flow). The `model` and `lane` benches cost 22.5 and 20.7 CPU-minutes
+  a corner against 18.9 and 15.2 at de160fe. Every band-curve deck and the lane now carry the rail's
+  bandgap core, and five corners run side by side on eight cores. The ramp's decks at two supplies
+  and the DQFD fault at tt alone saved about 2 and 17 CPU-minutes; the rest is not cut yet
+  (`ci-time`). The next levers are the deck set's band curves, which both command benches of a
+  corner run, and the VCO configuration's own `vco` bench (11.3 CPU-minutes at five corners).
 
 ## Logic and its stand-in
 
