@@ -394,7 +394,8 @@ sweeps of the rail under the ring at band 7 on 1.35 V and band 2 on 0.9 V unless
 With the bandgap the rail sits at 1.47 V (band 7 on 1.35 V) to 1.53 V (band 0 on 0.9 V) at 1.71 V
 and 105 C with low passives, so the pass device has 0.18 to 0.24 V. The dropout margin reads 60.4,
 93.0, 14.8, 18.9 and 14.8 mV at tt, ss, ff, ss_lowrc and ff_hot (schematic, `ring_reg` bench). Two
-faults remain open:
+faults were left open at that point; the first is mended by the wider `bias` mirrors (section bias,
+0.48% at ss_lowrc in the fresh-clone run at commit 147e076), the second stays open:
 
 - **`vco_drift` at ss_lowrc still reads 1.49% for a 5% supply step** (1.89% before the bandgap).
   On bands 0 to 2 at 0.9 V the ring moves 0.9 to 1.5% for the step down to 1.6245 V at 27 and
@@ -443,7 +444,7 @@ lower on a wider pass device. At 105 C the candidate's rail fell 16 mV for the s
 and band 1 moved 1.14% instead of 1.28%, about 0.015% per mV of rail. Cancelling the `ib_vco` share
 would take a rail that rises about 65 mV as vdd falls 85 mV, which would push tt (0.2% today) far
 the other way. The fix lies in the supply sensitivity of `bias` at ss, 105 C and low passives, or
-in how the ring takes its current.
+in how the ring takes its current; `bias` now has wider PMOS for it (section bias).
 
 ## vco, drawn
 
