@@ -323,9 +323,10 @@ requirement was eased.
      - Dead lane at a corner of the specification's ranges
      - While the LMS is off (coarse and fine search, acquire, wait for data) the logic holds the
        threshold at detect code 5 and the tap at 0, and training starts from there. Code 5 lies
-       from 47 mV (ss, -40 C, where code 0 sits at +12 mV) to 77 mV (``ff_hot``), above 24 mV of
-       error slicer offset with 23 mV left for the front end's, and below the smallest main cursor
-       of about 107 mV with that offset the other way. The loop model's summers and error slicer
+       from 43 mV (ss, -40 C, where code 0 sits at +7 mV) to 83 mV (``ff_hot``), above 24 mV of
+       error slicer offset with 19 mV left for the front end's, and at 107 mV with that offset the
+       other way, the smallest main cursor of the thinnest stress case and well below that of
+       ``ff_hot`` itself (about 190 mV). The loop model's summers and error slicer
        carry input offsets that a case sets.
      - Built: every row at ``ff_hot``; logic cases with a still and a noisy idle line at +24 and
        -24 mV of error slicer offset on the stand-ins from tt, ``ff_hot`` and ss at -40 C (none

@@ -8,11 +8,11 @@ module grulock_logic #(
   // Search holds the threshold here to judge data presence, and training starts from it. With the
   // error slicer's offset at 3 sigma (24 mV) either way, the level must stay clear of the idle
   // line's noise and the front end's offsets, and below the smallest main cursor (about 107 mV).
-  // The DAC's step follows 1/(uCox R), so code 5 lies at 47 mV at ss and -40 C (7.0 mV a code from
-  // +12 mV), 51 mV at tt and 77 mV at ff, 105 C, 1.71 V with low passives (18.7 mV a code from
-  // -17 mV). Less the offset it leaves 23 mV for the front end's offsets at ss, and plus the
-  // offset it reaches 101 mV at ff. Code 6 would reach 95 + 24 mV at ff, and code 4 would leave
-  // 16 mV at ss and tt.
+  // The DAC's step follows 1/(uCox R), so code 5 lies at 43 mV at ss and -40 C (7.2 mV a code from
+  // +7 mV), 51 mV at tt and 83 mV at ff, 105 C, 1.71 V with low passives (20.5 mV a code from
+  // -19 mV). Less the offset it leaves 19 mV for the front end's offsets at ss, and plus the
+  // offset it reaches 107 mV at ff, against that corner's own main cursor of about 190 mV. Code 6
+  // would reach 104 + 24 mV at ff, and code 4 would leave 12 mV at ss.
   parameter int          THR_DETECT         = 5
 ) (
   input  logic        clk_word,

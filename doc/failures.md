@@ -654,9 +654,10 @@ to an estimated 5 to 8 fF and give the bands more room at both ends. It is not d
   band 0 for good. The `model` bench printed its 80 us time-out as `lock_time_us`. At ss with low
   passives the same code sat on the main cursor. Search (coarse, fine, acquire and wait for data)
   now holds the threshold at a detect code of 5 and the tap at zero, and training starts from
-  there. Code 5 lies at 47 mV at ss and -40 C, 51 mV at tt and 77 mV at `ff_hot`, clear of the
-  error slicer's 3 sigma offset (24 mV) with 23 mV to spare, and below the smallest main cursor
-  (about 107 mV) with that offset the other way. The loop model's summers and error slicer now
+  there. On the stand-ins written after the wider `bias` mirrors, code 5 lies at 43 mV at ss and
+  -40 C, 51 mV at tt and 83 mV at `ff_hot`, clear of the error slicer's 3 sigma offset (24 mV) with
+  19 mV to spare, and at 107 mV with that offset the other way, the smallest main cursor of the
+  thinnest stress case and well below `ff_hot`'s own (about 190 mV at the summer). The loop model's summers and error slicer now
   carry an input offset. The logic bench runs a still and a toggling idle line with the error
   slicer's offset at +24 and -24 mV on stand-ins from tt, `ff_hot` and ss at -40 C, and none of
   them is taken for data. With the detect code at 2 the toggling line at +24 mV locked on noise
