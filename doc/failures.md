@@ -676,3 +676,9 @@ to an estimated 5 to 8 fF and give the bands more room at both ends. It is not d
   instants (7.5%) and 345 mV at one phase (5.9%). The model's eye falls faster with phase than the
   lane's, and its worst offset is the aperture's start (lane bench at tt, schematic, rerun from the
   waveforms of a run on 2026-12-21).
+- **At ss_lowrc the lane's ring started 0.54% below the model's band curve**, against the 0.3% the
+  hand-over aims at (621.2 against 624.6 MHz at band 1 and 0.762 V; fresh-clone run at commit
+  147e076, schematic with the VCO extracted). Its period was steady over the idle window, so the
+  ring had settled; the curve's deck reads the fourth period after its kick, and the rail's bandgap
+  core is new in both. The cause is not found and nothing is changed yet; the lane still locked with
+  no frequency detector event and read 0 errors there.
