@@ -58,6 +58,7 @@ def corner_params(folder, aperture=True, critical=False, fd_errors=decks.FD_ERRO
                            critical=critical, fd_errors=fd_errors)
     path = folder / "params.json"
     params.to_json(path)
+    (folder / "decks" / "cpu_s.json").write_text(json.dumps(report["cpu_s"], indent=1))
     log_decks(f"{label} at {name}", report["cpu_s"], time.monotonic() - started, cpu_seconds() - cpu_before)
     return params, path
 

@@ -1,6 +1,6 @@
 """Figures from the raw data that the row benches write, for signoff's post step.
 
-    python -m model.post ctle|rx_input|slicer|vco|ring_reg [folder]
+    python -m model.post ctle|rx_input|slicer|vco|vco_top|ring_reg [folder]
 
 The folder defaults to $SIGNOFF_DIR. Figures are printed as name = number; any missing or
 unreadable input exits non-zero with the reason.
@@ -38,12 +38,25 @@ def settled_frequency(t, v):
     return measure.ring_frequency(t, v, start=0.5 * (edges[2] + edges[3]), min_periods=1)
 
 
+TOP_FILE = "vco_b7_v1350.txt"
+
+
 def vco(folder):
     def frequency(path):
         t, cols = read_wrdata(path, 2)
         return settled_frequency(t, cols[:, 0])
 
     return measure.vco_figures(measure.read_vco_folder(folder, frequency))
+
+
+def vco_top(folder):
+    """The highest band's frequency at the top of the control range, from the vco_top bench."""
+    path = Path(folder) / TOP_FILE
+    t, cols = read_wrdata(path, 1)
+    try:
+        return {"high_reach_mhz": settled_frequency(t, cols[:, 0]) / 1e6}
+    except ValueError as exc:
+        raise ValueError(f"{path}: {exc}") from None
 
 
 # the ring_reg bench's band and supply steps; band 0 holds from the second band edge to BAND_END_S
@@ -91,7 +104,8 @@ def ring_reg(folder):
             "dropout_margin_mv": margin, "vring_span_mv": span, "start_error_mv": start}
 
 
-BENCHES = {"ctle": ctle, "rx_input": rx_input, "slicer": slicer, "vco": vco, "ring_reg": ring_reg}
+BENCHES = {"ctle": ctle, "rx_input": rx_input, "slicer": slicer, "vco": vco, "vco_top": vco_top,
+           "ring_reg": ring_reg}
 
 
 def main(argv):

@@ -1,7 +1,11 @@
 """Running ngspice on decks that the model writes, and reading what they wrote."""
 
+import contextlib
+import fcntl
 import os
 import subprocess
+import tempfile
+import time
 from pathlib import Path
 
 import numpy as np
@@ -30,11 +34,57 @@ OP_FALLBACK = "transient op started"
 POLL_SECONDS = 0.5  # how often the log is read while ngspice runs; no limit hangs on it
 
 
+# Under sign-off every bench runs at once, and ngspice runs that outnumber the cores thrash each
+# other's caches: 16 band-curve decks on 4 cores took 1.56 times the CPU of 4 decks, one a core. So
+# each run waits for one of as many slots as there are cores, kept as lock files that every bench
+# on the machine shares.
+SLOT_DIR = Path(tempfile.gettempdir()) / f"grulock-ngspice-{os.getuid()}"
+SLOTS_ENV = "GRULOCK_NGSPICE_SLOTS"
+SLOT_POLL_SECONDS = 0.2
+
+
+def slot_count():
+    """The cores this process may use, or $GRULOCK_NGSPICE_SLOTS where it is set."""
+    raw = os.environ.get(SLOTS_ENV)
+    if raw is None:
+        return len(os.sched_getaffinity(0))
+    try:
+        count = int(raw)
+    except ValueError:
+        count = 0
+    if count < 1:
+        raise ValueError(f"{SLOTS_ENV}={raw!r} is not a whole number of slots of at least 1")
+    return count
+
+
+@contextlib.contextmanager
+def slot(count=None, folder=None):
+    """Holds one of count slots in folder (SLOT_DIR) while the block runs, waiting for a free one."""
+    count = count or slot_count()
+    folder = Path(folder or SLOT_DIR)
+    folder.mkdir(parents=True, exist_ok=True)
+    while True:
+        for k in range(count):
+            handle = open(folder / f"slot{k}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield k
+            finally:
+                handle.close()
+            return
+        time.sleep(SLOT_POLL_SECONDS)
+
+
 def run(deck_text, folder, name="run"):
     """Write deck_text to folder/name.sp, run ngspice in batch there, return the log text.
 
     Any ngspice error or a non-zero exit raises SimulationError with the log's tail, and a failed
-    operating point raises OperatingPointError as soon as ngspice says so.
+    operating point raises OperatingPointError as soon as ngspice says so. ngspice starts once a
+    slot is free (slot()).
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -43,7 +93,7 @@ def run(deck_text, folder, name="run"):
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
     op_failed = False
-    with open(log, "w") as fh, open(log, errors="replace") as reader:
+    with slot(), open(log, "w") as fh, open(log, errors="replace") as reader:
         proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=fh,
                                 stderr=subprocess.STDOUT)
         pending = ""

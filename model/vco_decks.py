@@ -161,13 +161,54 @@ def stiff(log_path):
     return "timestep too small" in Path(log_path).read_text(errors="replace").lower()
 
 
-def run_points(where, header, temp_c, vdd, bands, vctrl_v):
-    """Every band and control voltage as a deck of its own, with Gear; the logs joined."""
+def aborted_points(log_text, points):
+    """The points of a whole deck whose transient stopped on a time step too small, in the deck's
+    order, or None unless the log shows one analysis for every point and no other error."""
+    index, aborted = -1, []
+    for line in log_text.splitlines():
+        low = line.lower()
+        if TEMP_LINE.search(line):
+            index += 1
+        elif "timestep too small" in low:
+            if index < 0:
+                return None
+            aborted.append(points[index] if index < len(points) else None)
+        elif low.startswith(("error", "fatal")):
+            return None
+    if index + 1 != len(points) or None in aborted:
+        return None
+    return sorted(set(aborted), key=points.index)
+
+
+def run_points(where, header, temp_c, vdd, points, gear=True):
+    """Each (band, control voltage) as a deck of its own; the logs joined."""
     logs = []
-    for band in bands:
-        for vc in vctrl_v:
-            name = f"vco_b{band}_v{int(round(vc * 1000))}"
-            logs.append(spice.run(condition_deck(header, temp_c, vdd, [band], [vc], gear=True), where, name))
+    for band, vc in points:
+        name = f"vco_b{band}_v{int(round(vc * 1000))}" + ("" if gear else "_trap")
+        logs.append(spice.run(condition_deck(header, temp_c, vdd, [band], [vc], gear=gear), where, name))
+    return "".join(logs)
+
+
+def rerun_aborted(where, header, temp_c, vdd, bands, vctrl_v):
+    """After a whole deck in which some runs stopped on a time step too small: those points alone,
+    with the deck's method first and with Gear where that stops too. Returns the joined logs, or
+    None where the log does not say which points stopped or a point stops both ways."""
+    whole = (where / "vco.log").read_text(errors="replace")
+    aborted = aborted_points(whole, [(b, vc) for b in bands for vc in vctrl_v])
+    if not aborted:
+        return None
+    logs = [whole]
+    for point in aborted:
+        try:
+            logs.append(run_points(where, header, temp_c, vdd, [point], gear=False))
+        except spice.SimulationError:
+            name = f"vco_b{point[0]}_v{int(round(point[1] * 1000))}_trap"
+            if not stiff(where / f"{name}.log"):
+                raise
+            try:
+                logs.append(run_points(where, header, temp_c, vdd, [point]))
+            except spice.SimulationError:
+                return None
     return "".join(logs)
 
 
@@ -176,18 +217,29 @@ def run_condition(folder, header, temp_c, vdd, bands, vctrl_v):
     try:
         log = spice.run(condition_deck(header, temp_c, vdd, bands, vctrl_v), where, "vco")
     except spice.SimulationError:
-        # At ff, -40 C one run of a whole deck stopped on "timestep too small" at a band switch's
-        # source, where the same point alone ran clean; the deck is run once more with Gear. At
-        # ss_lowrc, 105 C both stopped at the rail's bandgap pnps, in a run that alone ran clean,
-        # so then each point runs as a deck of its own.
+        # A run of a whole deck can stop on "timestep too small" where the same point alone runs
+        # clean: at tt, 27 C and 1.8 V band 2 at 0.9 V, 13 ns into the run, at a band switch's
+        # source; at ff, -40 C another. Those points run again alone, the deck's other points kept.
+        # Where the log does not say which points stopped, the whole deck runs once more with Gear,
+        # and where that stops too (ss_lowrc, 105 C, at the rail's bandgap pnps), each point runs
+        # as a deck of its own.
         if not stiff(where / "vco.log"):
             raise
-        try:
-            log = spice.run(condition_deck(header, temp_c, vdd, bands, vctrl_v, gear=True), where, "vco_gear")
-        except spice.SimulationError:
-            if not stiff(where / "vco_gear.log"):
-                raise
-            log = run_points(where, header, temp_c, vdd, bands, vctrl_v)
+        log = rerun_aborted(where, header, temp_c, vdd, bands, vctrl_v)
+        if log is not None:
+            try:
+                check_temperature(log, temp_c, len(bands) * len(vctrl_v))
+                return read_condition(where, bands, vctrl_v)
+            except (ValueError, spice.SimulationError):
+                # a point after a stopped one, sized from its period, may have run too short
+                log = None
+        if log is None:
+            try:
+                log = spice.run(condition_deck(header, temp_c, vdd, bands, vctrl_v, gear=True), where, "vco_gear")
+            except spice.SimulationError:
+                if not stiff(where / "vco_gear.log"):
+                    raise
+                log = run_points(where, header, temp_c, vdd, [(b, vc) for b in bands for vc in vctrl_v])
     check_temperature(log, temp_c, len(bands) * len(vctrl_v))
     return read_condition(where, bands, vctrl_v)
 

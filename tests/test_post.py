@@ -54,6 +54,23 @@ def test_vco_fails_on_a_short_run_or_a_hole(tmp_path):
     assert post.main(["vco", str(tmp_path)]) == 1
 
 
+def test_vco_top_reads_band_7_at_the_top(tmp_path, capsys):
+    t, v = kicked_ring(731e6, periods=9)
+    np.savetxt(tmp_path / "vco_b7_v1350.txt", np.c_[t, v])
+    assert post.main(["vco_top", str(tmp_path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["high_reach_mhz"]) == pytest.approx(731, rel=1e-4)
+
+
+def test_vco_top_fails_on_a_short_run_a_garbled_or_a_missing_file(tmp_path):
+    assert post.main(["vco_top", str(tmp_path)]) == 1
+    t, v = kicked_ring(731e6, periods=3)
+    np.savetxt(tmp_path / "vco_b7_v1350.txt", np.c_[t, v])
+    assert post.main(["vco_top", str(tmp_path)]) == 1
+    (tmp_path / "vco_b7_v1350.txt").write_text("1.0 0.0\nnot a number\n")
+    assert post.main(["vco_top", str(tmp_path)]) == 1
+
+
 def kneed(vdd, level):
     return vdd - 0.15 - 0.01 * np.logaddexp(0, (vdd - 0.15 - level) / 0.01)
 

@@ -1,6 +1,8 @@
+import fcntl
 import os
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -83,3 +85,43 @@ def test_run_passes_a_clean_log(tmp_path, monkeypatch):
 def test_run_passes_a_real_operating_point(tmp_path):
     text = spice.run("divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.op\n.end\n", tmp_path)
     assert "transient op" not in text.lower()
+
+
+# Slots
+
+def test_slot_count_follows_the_environment(monkeypatch):
+    monkeypatch.delenv(spice.SLOTS_ENV, raising=False)
+    assert spice.slot_count() == len(os.sched_getaffinity(0))
+    monkeypatch.setenv(spice.SLOTS_ENV, "3")
+    assert spice.slot_count() == 3
+    for bad in ("0", "-2", "two", ""):
+        monkeypatch.setenv(spice.SLOTS_ENV, bad)
+        with pytest.raises(ValueError):
+            spice.slot_count()
+
+
+def test_a_run_waits_for_a_free_slot(tmp_path):
+    taken = []
+
+    def third():
+        with spice.slot(2, tmp_path) as k:
+            taken.append(k)
+
+    with spice.slot(2, tmp_path) as first:
+        with spice.slot(2, tmp_path) as second:
+            assert (first, second) == (0, 1)
+            waiting = threading.Thread(target=third)
+            waiting.start()
+            waiting.join(1.0)
+            assert waiting.is_alive() and not taken
+        waiting.join()
+    assert taken == [1]
+
+
+def test_a_failed_run_gives_its_slot_back(tmp_path, monkeypatch):
+    monkeypatch.setenv(spice.SLOTS_ENV, "1")
+    monkeypatch.setattr(spice, "SLOT_DIR", tmp_path / "slots")
+    with pytest.raises(spice.SimulationError):
+        spice.run("bad deck\nXbad a 0 nosuchcell\n.op\n.end\n", tmp_path / "bad")
+    with open(tmp_path / "slots" / "slot0", "a") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)

@@ -174,8 +174,20 @@ if mode == "stiff_always" or (mode == "stiff" and runs > 1):
     print("doAnalyses: TRAN:  Timestep too small; time = 1.18e-08, timestep = 1.25e-23")
     print("tran simulation(s) aborted")
     sys.exit(0)
-bits, vc = [0, 0, 0], 0.0
+# stiff_second: a whole deck's second run stops, as does that point alone in stiff_second_trap
+# unless with Gear; other runs and every point alone run clean
+gear = "method=gear" in deck
+stop_alone = mode == "stiff_second_trap" and runs == 1 and not gear and "alter vb1 dc=1.8" in deck
+bits, vc, done = [0, 0, 0], 0.0, 0
 for line in deck.splitlines():
+    if line.startswith("wrdata ") and mode.startswith("stiff_second") and (
+            (runs > 1 and done == 2) or stop_alone):
+        print("doAnalyses: TRAN:  Timestep too small; time = 1.18e-08, timestep = 1.25e-23")
+        print("tran simulation(s) aborted")
+        np.savetxt(line.split()[1], np.c_[np.arange(3) * 1e-9, np.zeros(3)])
+        continue
+    if line.startswith("tran "):
+        done += 1
     m = re.match(r"alter vb(\\d) dc=(\\S+)", line)
     if m:
         bits[int(m.group(1))] = float(m.group(2)) > vdd / 2
@@ -234,6 +246,38 @@ def test_band_curves_runs_each_point_alone_when_whole_decks_stall(stand_in):
     assert vco_decks.stiff(where / "vco.log") and vco_decks.stiff(where / "vco_gear.log")
     assert sorted(p.name for p in where.glob("vco_b*_v*.sp")) == [
         "vco_b1_v1200.sp", "vco_b1_v600.sp", "vco_b4_v1200.sp", "vco_b4_v600.sp"]
+
+
+def test_band_curves_runs_again_only_the_point_that_stopped(stand_in):
+    folder = stand_in("stiff_second")
+    curves = vco_decks.band_curves(folder, [27], [1.8], bands=[1, 4], vctrl_v=[0.6, 1.2])
+    # the second run of the deck is band 1 at 1.2 V; alone it runs clean with the deck's own method
+    expect = 1e6 * (500 + 40 * 1 + 200 * (1.2 - 0.9) - 2.7)
+    assert np.asarray(curves.freq_hz)[0, 0, 0, 1] == pytest.approx(expect, rel=2e-4)
+    where = vco_decks.condition_folder(folder, 27, 1.8)
+    assert sorted(p.name for p in where.glob("*.sp")) == ["vco.sp", "vco_b1_v1200_trap.sp"]
+
+
+def test_band_curves_takes_gear_for_a_point_that_stops_alone(stand_in):
+    folder = stand_in("stiff_second_trap")
+    curves = vco_decks.band_curves(folder, [27], [1.8], bands=[2, 4], vctrl_v=[0.6, 1.2])
+    expect = 1e6 * (500 + 40 * 2 + 200 * (1.2 - 0.9) - 2.7)
+    assert np.asarray(curves.freq_hz)[0, 0, 0, 1] == pytest.approx(expect, rel=2e-4)
+    where = vco_decks.condition_folder(folder, 27, 1.8)
+    assert sorted(p.name for p in where.glob("*.sp")) == ["vco.sp", "vco_b2_v1200.sp", "vco_b2_v1200_trap.sp"]
+
+
+def test_aborted_points_reads_the_log_in_deck_order():
+    head = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+    stop = "doAnalyses: TRAN:  Timestep too small; time = 1e-08, timestep = 1e-23\n"
+    points = [(0, 0.6), (0, 0.9), (1, 0.6)]
+    assert vco_decks.aborted_points(head + head + stop + head, points) == [(0, 0.9)]
+    assert vco_decks.aborted_points(head + stop + head + head + stop, points) == [(0, 0.6), (1, 0.6)]
+    assert vco_decks.aborted_points(head * 3, points) == []
+    # a stop before any analysis, a run missing, another error: the log does not say
+    assert vco_decks.aborted_points(stop + head * 3, points) is None
+    assert vco_decks.aborted_points(head + head + stop, points) is None
+    assert vco_decks.aborted_points(head * 3 + "Error: no such vector\n", points) is None
 
 
 @pytest.mark.parametrize("mode, error", [("error", spice.SimulationError),

@@ -502,6 +502,14 @@ says otherwise. The schematic's top band at ss and -40 C was 720 MHz against the
   1.45 V, below the rail, a1 let the ring settle within 0.06% of that by the idle window at ss, and
   the operating point converged at tt, ss and ff (ff at band 1 and 1.02 V, where b1 held at 1.45 V
   had failed). The lane now holds a1 at 1.45 V.
+- **The drawn VCO's own configuration held its row pending.** It listed `bias` and `ring_reg` as
+  cells with no layout, and signoff holds unmet any row whose bench holds such a cell, so
+  `vco_high_reach` stood pending with a reason that blamed the tool. The configuration now lists the
+  drawn VCO alone, and its bench's deck includes the two schematics itself, which signoff inlines.
+  That bench ran the whole band table, 24 runs at each corner and temperature end (11.3
+  CPU-minutes of the fresh-clone run at commit 147e076), for a row that reads band 7 at 1.35 V; it
+  now runs that point alone (11 CPU s at tt for both ends, 783.6 MHz at -40 C against 783.6 from
+  the full table of grulock's `vco` bench, `signoff sim` on 2026-12-22).
 
 A floorplan with the fast devices of the four cells close together, as a 2 by 2 block with the
 ring's nodes facing its centre or with the tails in a row of their own, would bring a node's wire
@@ -608,6 +616,22 @@ to an estimated 5 to 8 fF and give the bands more room at both ends. It is not d
   and the DQFD fault at tt alone saved about 2 and 17 CPU-minutes; the rest is not cut yet
   (`ci-time`). The next levers are the deck set's band curves, which both command benches of a
   corner run, and the VCO configuration's own `vco` bench (11.3 CPU-minutes at five corners).
+- **A band-curve deck that stopped at one point ran again whole.** At tt, 27 C and 1.8 V the deck
+  of bands 0 to 3 stopped on "timestep too small" at band 2 on 0.9 V, 13 ns into that point's run,
+  at a band switch's source, and read every other point. The whole deck then ran again with Gear,
+  264 CPU s against 121 for one run, in the `model` and the `lane` bench alike, and Gear read the
+  ring 0.02 to 0.05% slower than the trapezoidal rule, which reads within 0.02% of a run at 5 ps
+  steps. Now only the points that stopped run again, each alone with the deck's own rule and with
+  Gear where that stops too; the whole-deck Gear run and the deck a point are left for a log that
+  does not say which points stopped.
+- **Under sign-off the ngspice runs outnumbered the cores many times over, and each run cost up to
+  half as much again.** Every bench and corner starts at once, and each command bench keeps eight
+  deck workers. Sixteen copies of one band-curve deck on four cores took 30.7 to 36.2 CPU s each,
+  against 19.3 to 23.5 s for four copies, one a core (2026-12-22, this machine): the runs evict
+  each other from the caches at every switch. Every ngspice run of the Python benches now waits
+  for one of as many slots as there are cores, lock files shared by every bench on the machine.
+  With the `model` and `lane` benches at tt, ss_lowrc and ff_hot on five cores, a lane's deck set
+  took 449 to 525 CPU s against 529 to 663 with eight workers each on eight cores.
 
 ## Logic and its stand-in
 
