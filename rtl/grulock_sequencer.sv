@@ -5,14 +5,17 @@
 // steps either way on the window comparators with the frequency detector pulling, acquire waits for
 // the frequency detector to fall quiet, and Train and Track run the LMS. Every wait is counted in
 // one-microsecond windows whose length in clk_core cycles follows the current band, because the
-// clock we count is the ring being tuned. After a failed search it waits in band 0, the slowest
-// clock for the ring and all it drives, and retries from band 7 once data are present, each wait
-// twice the last up to a cap of about 1 ms.
+// clock we count is the ring being tuned. A coarse window whose head saw no data is not judged,
+// so data that arrive partway through one wait for the next. After a failed search it waits in
+// band 0, the slowest clock for the ring and all it drives, and retries from band 7 once data are
+// present. The wait doubles up to a cap of about 1 ms after a search that had data throughout,
+// and goes back to the first wait after one that lost them.
 module grulock_sequencer #(
   // clk_core cycles in 1 us per band (band 7 in the top byte): ceil((500 + 45 * band) MHz / 8)
   parameter logic [63:0] CORE_CYCLES_PER_US     = {8'd102, 8'd97, 8'd91, 8'd85, 8'd80, 8'd74, 8'd69, 8'd63},
   parameter int          COARSE_SETTLE_CYCLES   = 8,
   parameter int          COARSE_CYCLES          = 128,
+  parameter int          COARSE_HEAD_CYCLES     = 16,
   parameter int          COARSE_MIN_TRANSITIONS = 860,
   parameter int          FD_LIMIT               = 2,
   parameter int          PRESET_CYCLES          = 8,
@@ -87,6 +90,9 @@ module grulock_sequencer #(
   logic        window_last;
   logic        window_quiet;
   logic        window_has_data;
+  logic        head_last;
+  logic        head_has_data;
+  logic        head_data;
   logic        window_in_range;
 
   logic [4:0]  windows;
@@ -100,6 +106,9 @@ module grulock_sequencer #(
   logic [10:0] wait_limit;
   logic        wait_over;
   logic [10:0] next_wait_limit;
+  logic        data_gone;
+  logic        lost_data;
+  logic        wait_doubles;
 
   // transitions, error samples of ones, and frequency detector events of this word
   assign toggles = data ^ {data[14:0], last_bit};
@@ -125,7 +134,13 @@ module grulock_sequencer #(
                                error_samples_total >= {4'b0000, window_length[7:1]};
   assign window_in_range     = !vc_seen && !vc_hi && !vc_lo;
 
+  // data in the head of the window, by the same measure
+  assign head_last = (settle == '0) && (window_timer == 8'(COARSE_HEAD_CYCLES - 1));
+  assign head_data = transitions_total >= 12'(2 * COARSE_HEAD_CYCLES) &&
+                     error_samples_total >= 11'(COARSE_HEAD_CYCLES / 2);
+
   // back-off between retries
+  assign lost_data       = data_gone || !window_has_data;
   assign wait_over       = wait_windows + 11'd1 >= wait_limit;
   assign next_wait_limit = ({1'b0, wait_limit} << 1 > 12'(BACKOFF_CAP_WINDOWS)) ? 11'(BACKOFF_CAP_WINDOWS)
                                                                                 : wait_limit << 1;
@@ -161,6 +176,9 @@ module grulock_sequencer #(
       last_step       <= StepNone;
       wait_windows    <= '0;
       wait_limit      <= 11'(BACKOFF_FIRST_WINDOWS);
+      head_has_data   <= 1'b0;
+      data_gone       <= 1'b0;
+      wait_doubles    <= 1'b0;
     end else begin
       lock_lost    <= 1'b0;
       search_retry <= 1'b0;
@@ -195,6 +213,13 @@ module grulock_sequencer #(
           vc_seen      <= vc_seen | vc_hi | vc_lo;
         end
 
+        if (head_last)
+          head_has_data <= head_data;
+
+        // a search window without data
+        if (window_last && !window_has_data && (state == Coarse || state == Fine || state == Acquire))
+          data_gone <= 1'b1;
+
         if (state == Fine && window_timer == 8'(PRESET_CYCLES) && windows == '0)
           vc_preset <= 1'b0;
 
@@ -215,6 +240,9 @@ module grulock_sequencer #(
         out_cycles <= (vc_hi || vc_lo) ? ((out_cycles == 8'hFF) ? out_cycles : out_cycles + 8'd1) : '0;
 
         case (state)
+          // A window whose head saw no data is not judged, and the next one counts afresh. Data
+          // that first appear in it would mix the idle line's toggles, about 0.5, into its density
+          // and hold a fast band.
           Coarse:
             if (window_last) begin
               if (!window_has_data) begin
@@ -223,17 +251,21 @@ module grulock_sequencer #(
                 band            <= 3'd0;
                 settle          <= 8'(COARSE_SETTLE_CYCLES);
                 wait_windows    <= '0;
-              end else if (transitions_total < 12'(COARSE_MIN_TRANSITIONS) && band != 3'd0) begin
-                band   <= band - 3'd1;
-                settle <= 8'(COARSE_SETTLE_CYCLES);
-              end else begin
-                state        <= Fine;
-                vc_preset    <= 1'b1;
-                vc_narrow    <= 1'b1;
-                fd_en        <= 1'b1;
-                windows      <= '0;
-                fine_windows <= '0;
-                last_step    <= StepNone;
+                wait_limit      <= 11'(BACKOFF_FIRST_WINDOWS);
+                wait_doubles    <= 1'b0;
+              end else if (head_has_data) begin
+                if (transitions_total < 12'(COARSE_MIN_TRANSITIONS) && band != 3'd0) begin
+                  band   <= band - 3'd1;
+                  settle <= 8'(COARSE_SETTLE_CYCLES);
+                end else begin
+                  state        <= Fine;
+                  vc_preset    <= 1'b1;
+                  vc_narrow    <= 1'b1;
+                  fd_en        <= 1'b1;
+                  windows      <= '0;
+                  fine_windows <= '0;
+                  last_step    <= StepNone;
+                end
               end
             end
 
@@ -250,6 +282,8 @@ module grulock_sequencer #(
                   fd_en           <= 1'b0;
                   settle          <= 8'(COARSE_SETTLE_CYCLES);
                   wait_windows    <= '0;
+                  wait_limit      <= lost_data ? 11'(BACKOFF_FIRST_WINDOWS) : wait_limit;
+                  wait_doubles    <= !lost_data;
                 end else if (vc_hi) begin
                   // at the top or after stepping down, this band is the nearest
                   if (band == 3'd7 || last_step == StepDown) begin
@@ -296,6 +330,8 @@ module grulock_sequencer #(
                 fd_en           <= 1'b0;
                 settle          <= 8'(COARSE_SETTLE_CYCLES);
                 wait_windows    <= '0;
+                wait_limit      <= lost_data ? 11'(BACKOFF_FIRST_WINDOWS) : wait_limit;
+                wait_doubles    <= !lost_data;
               end else if (!window_quiet) begin
                 run_windows <= '0;
               end else if (run_windows + 3'd1 >= 3'(LOCK_WINDOWS)) begin
@@ -334,6 +370,7 @@ module grulock_sequencer #(
               settle      <= 8'(COARSE_SETTLE_CYCLES);
               run_windows <= '0;
               out_cycles  <= '0;
+              data_gone   <= 1'b0;
             end
           end
 
@@ -348,7 +385,8 @@ module grulock_sequencer #(
                 band         <= 3'd7;
                 settle       <= 8'(COARSE_SETTLE_CYCLES);
                 search_retry <= 1'b1;
-                wait_limit   <= next_wait_limit;
+                data_gone    <= 1'b0;
+                wait_limit   <= wait_doubles ? next_wait_limit : wait_limit;
               end
             end
 
@@ -364,6 +402,7 @@ module grulock_sequencer #(
           settle      <= 8'(COARSE_SETTLE_CYCLES);
           run_windows <= '0;
           wait_limit  <= 11'(BACKOFF_FIRST_WINDOWS);
+          data_gone   <= 1'b0;
         end
       end
     end

@@ -4,7 +4,8 @@ from pathlib import Path
 import pytest
 
 from benches.logic import bench, harness
-from benches.logic.closed_loop import Schedule, decode
+from benches.logic.closed_loop import Schedule, decode, stop_data
+from model.loop import Controls, LoopModel
 from model.params import LaneParams
 
 CASES = Path(__file__).with_name("cases")
@@ -380,3 +381,157 @@ def test_stand_in_lock_needs_codes_off_the_ends_only(params, tap, thr, named):
     else:
         assert any(named in f for f in failed) and len(failed) == 1
     assert any("never locked" in f for f in checks(record(lock_time_us=None)))
+
+
+# data that stop and start again
+
+def test_stopped_data_idle_the_line_and_restart_the_pattern(params):
+    model = LoopModel(params, noise=False)
+    controls = Controls(band=4, vc_preset=True, vc_narrow=True, thr=5)
+    sent = [b for _ in range(50) for b in model.step_word(controls).sent]
+    assert -1 not in sent[8:]
+    until = model.time_s + 1e-6
+    stop_data(model, until)
+    idle = []
+    while model.time_s < until - 10 * model.ui_s:
+        out = model.step_word(controls)
+        idle += out.sent
+        assert not (out.fact_up or out.fact_dn)
+    assert set(idle) == {-1}
+    while model.time_s < until + 20e-9:
+        model.step_word(controls)
+    words = [model.step_word(controls) for _ in range(50)]
+    assert -1 not in [b for w in words for b in w.sent]
+    assert any(any(w.eout) for w in words)
+
+
+def test_data_stopped_until_the_past_or_on_another_model_raises(params):
+    model = LoopModel(params)
+    model.step_word(Controls())
+    with pytest.raises(ValueError):
+        stop_data(model, model.time_s)
+    with pytest.raises(RuntimeError, match="cannot stop"):
+        stop_data(object(), 1e-6)
+
+
+@pytest.mark.parametrize("gaps", [[[2e-6, 1e-6]], [[1e-6, 3e-6], [2e-6, 4e-6]], [[1e-6]], "1e-6", [["a", "b"]],
+                                  [[0.5e-6, 2e-6]]])
+def test_garbled_data_gaps_raise(gaps):
+    with pytest.raises(ValueError):
+        harness.check_scenario({"stop_words": 10, "data_start_s": 1e-6, "data_gaps": gaps})
+
+
+# data that arrive inside the first coarse window
+
+def first_dwell_record(cycles, length_us):
+    return record(dwells=[{"state": "coarse", "band": 7, "start_us": 0.0, "length_us": length_us,
+                           "core_cycles": cycles}])
+
+
+def test_first_window_place_counts_windows_back_from_the_judged_one():
+    # 15 cycles ahead of the first window, 10 ns a cycle
+    windows, at = bench.first_window_place(first_dwell_record(15 + 256, 2.71), 0.15 + 0.32)
+    assert windows == 2 and at == pytest.approx(0.25)
+    windows, at = bench.first_window_place(first_dwell_record(15 + 128, 1.43), 0.15 + 0.96)
+    assert windows == 1 and at == pytest.approx(0.75)
+    with pytest.raises(ValueError):
+        bench.first_window_place(record(dwells=[{"state": "wait_data", "band": 0, "start_us": 0.0,
+                                                 "length_us": 1.0, "core_cycles": 63}]), 0.5)
+
+
+def test_late_first_window_cases_cover_three_places_both_rates_and_stand_ins(params):
+    names = sorted(bench.LATE_FIRST_WINDOW_CASES)
+    assert len(names) == 18
+    assert "late_first_window_three_quarters_minus10" in names and "ss_cold_late_first_window_quarter_plus10" in names
+    start_s, length_s = bench.first_window(params)
+    for place, fraction in bench.FIRST_WINDOW_PLACES.items():
+        for sign in ("plus", "minus"):
+            own, scenario, _ = bench.LATE_FIRST_WINDOW_CASES[f"late_first_window_{place}_{sign}10"](params)
+            assert own is params
+            harness.check_scenario(scenario)
+            assert scenario["data_start_s"] == pytest.approx(start_s + fraction * length_s)
+            assert (scenario["data_rate_error"] > 0) == (sign == "plus")
+    assert length_s * params.bands.freq(7, params.preset_v, params.temp_c, params.vdd_v) == pytest.approx(1024)
+
+
+def test_late_first_window_checks_need_the_restart_and_the_place(params):
+    _, scenario, checks = bench.case_late_first_window("tt", "half", -0.1)(params)
+    start_us = scenario["data_start_s"] * 1e6
+    window_us = bench.first_window(params)[1] * 1e6
+    core_us = window_us / 128
+
+    def run(windows, at):
+        # the data arrive a fraction at into the first window
+        cycles = 15 + 128 * windows
+        return checks(record(dwells=[{"state": "coarse", "band": 7, "start_us": start_us - at * window_us - 15 * core_us,
+                                      "length_us": cycles * core_us, "core_cycles": cycles}]))
+
+    assert run(2, 0.5) == []
+    assert any("1 windows in band 7" in f for f in run(1, 0.5))
+    assert any("0.30 into the first coarse window" in f for f in run(2, 0.3))
+
+
+# bursts
+
+def burst_record(steady_us=53.0, lock_after_us=19.0, arrivals_late_us=1.1, fail_after_us=3.0, **changes):
+    """Bursts of the bench's burst case, each starting a search that fails, then steady data that lock."""
+    bursts, steady_s = bench.burst_times()
+    dwells, t = [{"state": "coarse", "band": 7, "start_us": 0.0}, {"state": "wait_data", "band": 0, "start_us": 1.5}], 0
+    for start, end in bursts:
+        dwells.append({"state": "coarse", "band": 7, "start_us": start * 1e6 + arrivals_late_us})
+        dwells.append({"state": "wait_data", "band": 0, "start_us": end * 1e6 + fail_after_us})
+    dwells.append({"state": "coarse", "band": 7, "start_us": steady_us + arrivals_late_us})
+    lock_us = steady_us + lock_after_us
+    result = record(lock_time_us=lock_us, lock_time_after_data_us=lock_us - 5.0, dwells=dwells,
+                    cal_fail_history=[[0.0, 0], [1.5, 1], [lock_us, 0]])
+    result.update(changes)
+    return bursts, steady_s, result
+
+
+def test_bursts_that_each_search_and_lock_soon_after_steady_data_pass():
+    bursts, steady_s, result = burst_record()
+    assert steady_s == pytest.approx(53e-6)
+    assert bench.burst_checks(result, bursts, steady_s, 2.2) == []
+    assert bench.bursts_flagged(result)
+
+
+@pytest.mark.parametrize("changes, named", [
+    ({"lock_after_us": 41.0}, "lock 41.0 us after the steady data"),
+    ({"lock_after_us": -3.0}, "during the bursts"),
+    ({"arrivals_late_us": 2.5}, "no search within 2.2 us of the data at 5.0 us"),
+    ({"fail_after_us": 8.0}, "did not end before the next data"),
+])
+def test_burst_faults_are_named(changes, named):
+    bursts, steady_s, result = burst_record(**changes)
+    failed = bench.burst_checks(result, bursts, steady_s, 2.2)
+    assert any(named in f for f in failed), failed
+
+
+def test_burst_case_that_never_locks_or_keeps_the_flag_fails():
+    bursts, steady_s, result = burst_record(lock_time_us=None)
+    assert bench.burst_checks(result, bursts, steady_s, 2.2) == ["never locked"]
+    _, _, kept = burst_record(cal_fail_history=[[0.0, 0], [1.5, 1]])
+    kept["final"] = {**kept["final"], "cal_fail": 1}
+    assert any("cal_fail still set" in f for f in bench.burst_checks(kept, bursts, steady_s, 2.2))
+    assert not bench.bursts_flagged(kept)
+
+
+def test_burst_case_gaps_follow_each_burst_to_the_next_data(params):
+    _, scenario, _ = bench.BURST_CASES["bursts_minus10"](params)
+    harness.check_scenario(scenario)
+    edges = [t for gap in scenario["data_gaps"] for t in gap]
+    assert edges == pytest.approx([10e-6, 17e-6, 22e-6, 29e-6, 34e-6, 41e-6, 46e-6, 53e-6])
+    assert scenario["data_start_s"] == pytest.approx(5e-6)
+    assert sorted(bench.BURST_CASES) == ["bursts_minus10", "ff_hot_bursts_minus10", "ss_cold_bursts_minus10"]
+    assert all(bench.CANNOT_CALIBRATE[name] is bench.bursts_flagged for name in bench.BURST_CASES)
+
+
+def test_coarse_window_where_data_first_appear_restarts(tmp_path, params):
+    start_s, length_s = bench.first_window(params)
+    result = harness.run({"data_rate_error": -0.1, "data_start_s": start_s + 0.5 * length_s, "stop_words": 1400},
+                         CASES / "params_tt.json", tmp_path / "restart.json")
+    coarse = [d for d in result["dwells"] if d["state"] == "coarse"]
+    assert [d["band"] for d in coarse[:3]] == [7, 6, 5]
+    windows, at = bench.first_window_place(result, (start_s + 0.5 * length_s) * 1e6)
+    assert windows == 2 and at == pytest.approx(0.5, abs=0.03)
+    assert not any(value for _, value in result["cal_fail_history"])

@@ -4,6 +4,7 @@ import argparse
 import copy
 import dataclasses
 import json
+import math
 import os
 import sys
 import traceback
@@ -30,6 +31,12 @@ IDLE_JUDGED_WINDOWS = 4
 ERROR_SLICER_OFFSET_V = 0.024
 BACKOFF_FIRST_WINDOWS = 2
 BACKOFF_CAP_WINDOWS = 1000
+COARSE_WINDOW_CYCLES = 128
+# the reset, its synchroniser, the gearbox and the settle ahead of the first coarse window
+FIRST_WINDOW_START_CYCLES = 15
+FIRST_WINDOW_PLACES = {"quarter": 0.25, "half": 0.5, "three_quarters": 0.75}
+PLACE_TOLERANCE = 0.05
+BAND0_WINDOW_CYCLES = 63
 
 
 # parameter copies
@@ -422,13 +429,142 @@ def case_stand_in_lock(name, error, offset_v):
                     "model_args": {"error_slicer_offset_v": offset_v}}
 
         def checks(r):
-            failed = [f for f in clean_lock_checks(r) + dwell_checks(r) if "middle half" not in f]
-            tap, thr = r["final"]["tap"], r["final"]["thr"]
-            if thr in (0, THR_TOP) or abs(tap) == TAP_TOP:
-                failed.append(f"a code at its end (tap {tap:+d}, threshold {thr})")
+            return stand_in_code_checks(clean_lock_checks(r) + dwell_checks(r), r)
+        return own, scenario, checks
+    return make
+
+
+def stand_in_code_checks(failed, r):
+    """Drops the middle-half checks of the trained codes and asks only that they stay off the DAC's ends."""
+    failed = [f for f in failed if "middle half" not in f]
+    tap, thr = r["final"]["tap"], r["final"]["thr"]
+    if thr in (0, THR_TOP) or abs(tap) == TAP_TOP:
+        failed.append(f"a code at its end (tap {tap:+d}, threshold {thr})")
+    return failed
+
+
+def stand_in_offset(name, error):
+    """The error slicer's offset of a stand-in's own lock cases: none at tt, elsewhere 3 sigma
+    against the detect level for fast data and toward it for slow."""
+    return 0.0 if name == "tt" else -math.copysign(ERROR_SLICER_OFFSET_V, error)
+
+
+# data that arrive inside the first coarse window
+
+def first_window(params):
+    """Start and length in seconds of the first coarse window after the reset, in band 7 with C1 preset."""
+    core_s = 8.0 / params.bands.freq(7, params.preset_v, params.temp_c, params.vdd_v)
+    return FIRST_WINDOW_START_CYCLES * core_s, COARSE_WINDOW_CYCLES * core_s
+
+
+def first_window_place(result, data_start_us):
+    """Windows in the first coarse dwell, and where the data arrived in the first of them as a
+    fraction of it. The dwell ends on the window that was judged."""
+    dwell = result["dwells"][0]
+    if (dwell["state"], dwell["band"]) != ("coarse", 7):
+        raise ValueError(f"the run starts in {dwell['state']} at band {dwell['band']}, not coarse at band 7")
+    window_us = COARSE_WINDOW_CYCLES * dwell["length_us"] / dwell["core_cycles"]
+    windows = round((dwell["core_cycles"] - FIRST_WINDOW_START_CYCLES) / COARSE_WINDOW_CYCLES)
+    first_start_us = dwell["start_us"] + dwell["length_us"] - windows * window_us
+    return windows, (data_start_us - first_start_us) / window_us
+
+
+def case_late_first_window(name, place, error):
+    # The window in which the data first appear restarts, and the next one, all data, is judged.
+    def make(params):
+        own = stand_in(name, params)
+        start_s, length_s = first_window(own)
+        data_start_s = start_s + FIRST_WINDOW_PLACES[place] * length_s
+        scenario = {"data_rate_error": error, "data_start_s": data_start_s, "stop_on": "track", "hold_s": 4e-6,
+                    "stop_words": 40000, "model_args": {"error_slicer_offset_v": stand_in_offset(name, error)}}
+
+        def checks(r):
+            failed = clean_lock_checks(r) + dwell_checks(r)
+            if name != "tt":
+                failed = stand_in_code_checks(failed, r)
+            windows, at = first_window_place(r, data_start_s * 1e6)
+            if abs(at - FIRST_WINDOW_PLACES[place]) > PLACE_TOLERANCE:
+                failed.append(f"data arrived {at:.2f} into the first coarse window, not {FIRST_WINDOW_PLACES[place]}")
+            if windows != 2:
+                failed.append(f"{windows} windows in band 7 before the first judgement, not the restarted one and the next")
             return failed
         return own, scenario, checks
     return make
+
+
+# bursts before steady data
+
+# Bursts of 5 us end each search in coarse search or the first fine dwell, well before it could lock.
+# Gaps of 7 us give the search up to 4 us to see the data gone (the rest of a window and a fine dwell
+# of 3) and the first wait of 2 windows time to run out, so each burst starts a search of its own.
+BURSTS = 4
+BURST_S = 5e-6
+BURST_GAP_S = 7e-6
+BURST_IDLE_S = 5e-6
+BURST_RATE_ERROR = -0.1
+
+
+def burst_times():
+    """Starts and ends in seconds of each burst, and the start of the steady data."""
+    starts = [BURST_IDLE_S + k * (BURST_S + BURST_GAP_S) for k in range(BURSTS)]
+    return [(t, t + BURST_S) for t in starts], starts[-1] + BURST_S + BURST_GAP_S
+
+
+def band0_window_us(params):
+    return BAND0_WINDOW_CYCLES * 8.0 / params.bands.freq(0, params.preset_v, params.temp_c, params.vdd_v) * 1e6
+
+
+def burst_checks(r, bursts, steady_s, retry_us):
+    failed = lock_checks(r, lock_limit_us=math.inf)
+    if r["lock_time_us"] is None:
+        return failed
+    steady_us = steady_s * 1e6
+    after_steady = r["lock_time_us"] - steady_us
+    if after_steady < 0:
+        failed.append(f"locked at {r['lock_time_us']:.1f} us, during the bursts")
+    elif after_steady > LOCK_LIMIT_US:
+        failed.append(f"lock {after_steady:.1f} us after the steady data, above {LOCK_LIMIT_US} us")
+    if r["final"]["cal_fail"]:
+        failed.append("cal_fail still set after lock")
+    if r["lock_losses"]:
+        failed.append(f"{r['lock_losses']} losses of lock")
+
+    # each arrival of data starts a search after the first wait, and each burst's search fails
+    searches = [d["start_us"] for d in r["dwells"] if d["state"] == "coarse" and d["start_us"] > 0]
+    failures = [d["start_us"] for d in r["dwells"] if d["state"] == "wait_data"]
+    arrivals = [s * 1e6 for s, _ in bursts] + [steady_us]
+    for k, arrival in enumerate(arrivals):
+        started = [t for t in searches if arrival <= t <= arrival + retry_us]
+        if not started:
+            failed.append(f"no search within {retry_us:.1f} us of the data at {arrival:.1f} us")
+        elif k < len(bursts) and not any(started[0] < t < arrivals[k + 1] for t in failures):
+            failed.append(f"the search of the burst at {arrival:.1f} us did not end before the next data")
+    return failed + trained_code_checks(r)
+
+
+def case_bursts(name):
+    def make(params):
+        own = stand_in(name, params)
+        bursts, steady_s = burst_times()
+        gaps = [[end, start] for (_, end), start in zip(bursts, [s for s, _ in bursts[1:]] + [steady_s])]
+        scenario = {"data_rate_error": BURST_RATE_ERROR, "data_start_s": bursts[0][0], "data_gaps": gaps,
+                    "stop_on": "track", "hold_s": 4e-6, "stop_words": 60000,
+                    "model_args": {"error_slicer_offset_v": stand_in_offset(name, BURST_RATE_ERROR)}}
+        # a search starts in the first window of band 0 that sees data, after the first wait
+        retry_us = 2 * band0_window_us(own) + 0.2
+
+        def checks(r):
+            failed = burst_checks(r, bursts, steady_s, retry_us)
+            return failed if name == "tt" else stand_in_code_checks(failed, r)
+        return own, scenario, checks
+    return make
+
+
+def bursts_flagged(r):
+    """cal_fail held from the idle line's failure through the bursts, and cleared by lock."""
+    raised = [t for t, v in r["cal_fail_history"] if v]
+    _, steady_s = burst_times()
+    return bool(raised) and cal_fail_between(r, raised[0], steady_s * 1e6) and not r["final"]["cal_fail"]
 
 
 def offset_label(offset_v):
@@ -438,6 +574,14 @@ def offset_label(offset_v):
 IDLE_CASES = {f"idle_{line}_{name}_{offset_label(sign * ERROR_SLICER_OFFSET_V)}":
               case_idle(name, line == "noisy", sign * ERROR_SLICER_OFFSET_V)
               for name in ("tt", "ff_hot", "ss_cold") for line in ("still", "noisy") for sign in (1, -1)}
+
+LATE_FIRST_WINDOW_CASES = {
+    f"{'' if name == 'tt' else name + '_'}late_first_window_{place}_{'plus' if error > 0 else 'minus'}10":
+    case_late_first_window(name, place, error)
+    for name in ("tt", "ff_hot", "ss_cold") for place in FIRST_WINDOW_PLACES for error in (0.1, -0.1)}
+
+BURST_CASES = {f"{'' if name == 'tt' else name + '_'}bursts_minus10": case_bursts(name)
+               for name in ("tt", "ff_hot", "ss_cold")}
 
 CASES = {
     "lock_plus10": case_lock(0.1),
@@ -457,6 +601,8 @@ CASES = {
     "ff_hot_lock_minus10": case_stand_in_lock("ff_hot", -0.1, ERROR_SLICER_OFFSET_V),
     "ss_cold_lock_plus10": case_stand_in_lock("ss_cold", 0.1, -ERROR_SLICER_OFFSET_V),
     **IDLE_CASES,
+    **LATE_FIRST_WINDOW_CASES,
+    **BURST_CASES,
 }
 
 
@@ -477,7 +623,8 @@ def training_failure_flagged(r):
 # cases where calibration cannot succeed, for a while or at all, and whether the flag showed it
 CANNOT_CALIBRATE = {"late_data": idle_line_flagged, "search_backoff": search_failure_flagged,
                     "cannot_train": training_failure_flagged,
-                    **{name: search_failure_flagged for name in IDLE_CASES}}
+                    **{name: search_failure_flagged for name in IDLE_CASES},
+                    **{name: bursts_flagged for name in BURST_CASES}}
 
 
 def run_case(name, make, params, run_dir, model, python_path):

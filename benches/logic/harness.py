@@ -36,7 +36,8 @@ def build(build_dir):
 
 SCENARIO_KEYS = {"data_rate_error", "seed", "band", "vc1", "temp_c", "vdd", "data_start_s", "model_args",
                  "stop_words", "stop_s", "stop_on", "hold_s", "schedule", "schedule_from", "rate_steps",
-                 "writes", "setup_writes", "condition_step", "trace_every", "reset_words", "stop_retries"}
+                 "writes", "setup_writes", "condition_step", "trace_every", "reset_words", "stop_retries",
+                 "data_gaps"}
 
 
 def check_scenario(scenario):
@@ -52,6 +53,13 @@ def check_scenario(scenario):
         raise ValueError(f"schedule_from must be start, lock or track, got {scenario['schedule_from']!r}")
     if "stop_retries" in scenario and (not isinstance(scenario["stop_retries"], int) or scenario["stop_retries"] < 1):
         raise ValueError(f"stop_retries must be a positive count, got {scenario['stop_retries']!r}")
+    gaps = scenario.get("data_gaps", [])
+    if not isinstance(gaps, list) or not all(isinstance(g, (list, tuple)) and len(g) == 2
+                                             and all(isinstance(t, (int, float)) for t in g) for g in gaps):
+        raise ValueError(f"data_gaps is a list of [start_s, end_s], got {gaps!r}")
+    edges = [float(t) for gap in gaps for t in gap]
+    if any(b <= a for a, b in zip(edges, edges[1:])) or any(t < scenario.get("data_start_s", 0.0) for t in edges):
+        raise ValueError(f"data gaps must follow the data's start and each other, got {gaps!r}")
     if not any(k in scenario for k in ("stop_words", "stop_s", "stop_on", "stop_retries")):
         raise ValueError("a scenario needs stop_words, stop_s, stop_on or stop_retries")
 
@@ -72,6 +80,7 @@ def run(scenario, params_json, out_json, model="model.loop", build_dir=None, pyt
     | stop_s | model time at which to stop |
     | stop_on, hold_s | stop hold_s after the first "lock" or the first "track" |
     | stop_retries | stop hold_s after this many changes from wait for data to coarse search |
+    | data_gaps | list of [start_s, end_s] in which the host sends nothing, from the start of the run |
     | schedule | list of [time_s, temp_c, vdd], interpolated linearly |
     | schedule_from | "start", "lock" or "track", the origin of schedule, rate_steps and writes |
     | rate_steps | list of [time_s, data_rate_error], for a model with set_data_rate_error |
