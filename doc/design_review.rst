@@ -381,8 +381,16 @@ requirement was eased.
      - Eats lock_time for late data
      - A coarse window in which data first appear restarts; the back-off doubles only after a
        search that had data throughout and still failed.
-     - Pending (``late-data-first-window``): logic cases with data starting a quarter, a half and
-       three quarters into the first window at +-10%, and four short bursts.
+     - Built: logic cases ``late_first_window_quarter_plus10`` to
+       ``late_first_window_three_quarters_minus10`` (data a quarter, a half and three quarters into
+       the first coarse window at +10% and -10%) on the tt stand-in, the same six with the prefix
+       ``ff_hot_`` and ``ss_cold_`` on those stand-ins, and ``bursts_minus10``,
+       ``ff_hot_bursts_minus10`` and ``ss_cold_bursts_minus10`` (four bursts of 5 us with 7 us
+       gaps before steady data 10% slow). In the logic bench of 2026-12-22 they lock 7.8 to
+       19.2 us after the data arrive and 17.5 to 19.5 us after the steady data. Run the same day
+       on the sequencer before the fix, data 10% slow that arrive half and three quarters into
+       the first window locked 40.7 and 42.0 us after them, and the doubled waits held back the
+       third burst's search and left the fourth burst without one.
    * - N6
      - On the drawn VCO ck6 comes 7.7 to 8.7 ps early against half a period after ck2, and ck6's
        own lead on its three-quarter place is not held (79 ps at ss).

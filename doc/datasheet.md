@@ -258,8 +258,8 @@ The logic is synthesisable SystemVerilog in `rtl/`, top `grulock_logic`. It runs
 deserialiser's clocks, so before lock it runs at whatever rate the band under search gives. The
 gearbox packs two 8-bit words into the 16-bit word, a self-synchronising PRBS7 checker counts errors
 on it while the lane is locked, and the sequencer runs band search, acquisition, training and
-tracking as below. Yosys synthesises it to 2475 generic cells, 374 of them flip-flops (not yet
-through the OpenROAD flow).
+tracking as below. Yosys 0.69 with read_slang synthesises it to 2583 generic cells, 379 of them
+flip-flops (2026-12-22, not yet through the OpenROAD flow).
 
 | Signal | Direction | Meaning |
 |---|---|---|
@@ -274,9 +274,14 @@ through the OpenROAD flow).
 
 Every wait is a count of 1 us windows, and a window lasts the band's own number of clk_core cycles
 (63 to 102 for bands 0 to 7, from (500 + 45 x band) MHz / 8). Coarse search steps down from band 7
-while fewer than 42% of adjacent bits differ over 256 words. Fine search dwells 3 us with the
-frequency detector's pump on and the narrow window, steps toward the comparator that tripped, and
-keeps a band once C1 stays inside with the detector quiet. Acquisition waits for two quiet windows.
+while fewer than 42% of adjacent bits differ over 256 words. It judges a window only when data were
+present over its first 32 words as well. A window in which data first appear is not judged and the
+next one counts afresh, because the idle part of such a window toggles at about 0.5 and would hold
+a band that is far too fast. Data 10% fast or slow that arrive a quarter, a half or three quarters
+into the first window lock 7.8 to 19.2 us after they arrive (logic bench of 2026-12-22, stand-ins
+from tt, `ff_hot` and ss at -40 C). Fine search dwells 3 us with the frequency detector's pump on
+and the narrow window, steps toward the comparator that tripped, and keeps a band once C1 stays
+inside with the detector quiet. Acquisition waits for two quiet windows.
 Data count as present only when one adjacent pair of bits in eight differs and one even sample in
 sixteen is a 1 above the error threshold, so a silent line whose slicers toggle on noise is not
 taken for data. While the LMS is off (search, acquisition and the wait for data) the threshold is
@@ -291,9 +296,12 @@ active frequency-detector windows, or C1 outside the wide window for 1 us, decla
 restart the search. A code held at either end for ten windows sets cal_fail and keeps the band.
 
 A search that fails (no data, or no band kept) sets cal_fail and the search-failure bit and parks the
-ring in band 0, whose clock is the slowest, to wait. The first wait lasts 2 windows and each retry
-doubles it up to 1000 windows (about 1 ms), so a host whose rate the ladder cannot reach costs a
-sweep of the bands about once a millisecond and no more. Once the wait is over, a search starts from
+ring in band 0, whose clock is the slowest, to wait. The first wait lasts 2 windows. After a search
+that had data throughout and still failed, the next wait is twice the last, up to 1000 windows
+(about 1 ms), so a host whose rate the ladder cannot reach costs a sweep of the bands about once a
+millisecond and no more. A search that ended because the data went away goes back to the first
+wait, so bursts ahead of steady data do not lengthen it. After four bursts of 5 us the lane locks
+17.5 to 19.5 us after the steady data (same run). Once the wait is over, a search starts from
 band 7 in the first window that sees data, and register 7 counts it. An idle line does not lengthen
 the wait, so a lane powered up before its host transmits locks about 17 us after the data arrive
 (logic bench, case `late_data`, RTL in Icarus around the model). Lock clears cal_fail and brings the

@@ -644,7 +644,28 @@ to an estimated 5 to 8 fF and give the bands more room at both ends. It is not d
   10% slow starting 1.0 us after the reset's release, the partly idle first window misleads the
   coarse search, the search fails at 22 us and the lane locks 41.3 us after the data arrive (42.0 us
   with the back-off). The specification's row counts from data present at the start, which locks in
-  18.8 us at tt. Not fixed yet, and listed in the pending list.
+  18.8 us at tt. The idle part of the window toggles the decisions at about 0.5 on the summer's
+  noise, so the window reads a transition density near 0.47, above the 0.42 below which the search
+  steps down, and keeps band 7 with the ring 39% fast. Fine search then runs into its time-out.
+  Coarse search now also judges data presence over the first 16 of the window's 128 clk_core
+  cycles, by the same error samples of ones at the detect code, and a window whose head saw no
+  data is not judged. The next window counts afresh. In the logic bench of 2026-12-22 (RTL in
+  Icarus around the model, stand-ins from tt, `ff_hot` and ss at -40 C), data 10% fast and 10% slow
+  that arrive a quarter, a half and three quarters into the first window lock 13.6 to 18.7 us after
+  them on the tt stand-in, 16.6 to 19.2 us on `ff_hot` and 7.8 to 17.7 us on ss at -40 C. On the
+  sequencer before the fix the same bench locked data 10% slow that arrive half and three quarters
+  into the window 40.7 and 42.0 us after them.
+- **A few short bursts before steady data lengthened the wait for it.** Every retry doubled the
+  back-off, also when the search ended only because the data went away, so each burst that a host
+  sent before its steady data grew the wait, and after nine bursts it sat at the cap of about 1 ms.
+  The sequencer now notes a search in which any window saw no data. The wait doubles only after a
+  search that had data throughout and still failed, and goes back to the first wait of 2 windows
+  after one that lost its data. In the logic bench of 2026-12-22, four bursts of 5 us with 7 us gaps
+  before steady data 10% slow each started a search within 2 windows of their arrival, and the lane
+  locked 18.4 us (tt), 19.5 us (`ff_hot`) and 17.5 us (ss, -40 C) after the steady data. On the
+  sequencer before the fix the doubled waits held back the third burst's search by 2.8 to 5.0 us
+  and left the fourth burst without one. A ladder that cannot reach the data still doubles its
+  waits from 2 windows to the cap.
 - **At ff, 105 C and 1.71 V with low passives (`ff_hot`) the lane never left its search.** The
   threshold DAC steps 18.7 mV a code there, because its unit current comes from the constant-gm
   bias and goes as 1/(uCox R), so the LMS's start code 16 put the error threshold near 282 mV, above
