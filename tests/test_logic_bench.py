@@ -476,7 +476,7 @@ def test_late_first_window_checks_need_the_restart_and_the_place(params):
 def burst_record(steady_us=53.0, lock_after_us=19.0, arrivals_late_us=1.1, fail_after_us=3.0, **changes):
     """Bursts of the bench's burst case, each starting a search that fails, then steady data that lock."""
     bursts, steady_s = bench.burst_times()
-    dwells, t = [{"state": "coarse", "band": 7, "start_us": 0.0}, {"state": "wait_data", "band": 0, "start_us": 1.5}], 0
+    dwells = [{"state": "coarse", "band": 7, "start_us": 0.0}, {"state": "wait_data", "band": 0, "start_us": 1.5}]
     for start, end in bursts:
         dwells.append({"state": "coarse", "band": 7, "start_us": start * 1e6 + arrivals_late_us})
         dwells.append({"state": "wait_data", "band": 0, "start_us": end * 1e6 + fail_after_us})
