@@ -316,6 +316,17 @@ class LoopModel:
         self.fd_pulses_dn = 0
         self.fd_net_pull = 0.0
 
+    def restart_data(self, start_s):
+        """The host falls silent now and sends again from the start of its pattern at start_s, as
+        data that first start there. The channel's tail of the bits already sent is cut off."""
+        if not start_s > self.time_s:
+            raise ValueError(f"data restart at {start_s} s, not after the model's time {self.time_s} s")
+        self.data_start_s = float(start_s)
+        self._next_edge = max(1, math.ceil(-start_s / self.ui_s))
+        self._jitter = []
+        self._jitter_base = max(0, self._next_edge - 8)
+        self._last_bit = -1
+
     # conditions
 
     def set_conditions(self, temp_c, vdd):

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from benches.logic import bench, harness
-from benches.logic.closed_loop import Schedule, decode, stop_data
+from benches.logic.closed_loop import Schedule, decode
 from model.loop import Controls, LoopModel
 from model.params import LaneParams
 
@@ -391,7 +391,7 @@ def test_stopped_data_idle_the_line_and_restart_the_pattern(params):
     sent = [b for _ in range(50) for b in model.step_word(controls).sent]
     assert -1 not in sent[8:]
     until = model.time_s + 1e-6
-    stop_data(model, until)
+    model.restart_data(until)
     idle = []
     while model.time_s < until - 10 * model.ui_s:
         out = model.step_word(controls)
@@ -405,13 +405,11 @@ def test_stopped_data_idle_the_line_and_restart_the_pattern(params):
     assert any(any(w.eout) for w in words)
 
 
-def test_data_stopped_until_the_past_or_on_another_model_raises(params):
+def test_data_restarted_in_the_past_raise(params):
     model = LoopModel(params)
     model.step_word(Controls())
     with pytest.raises(ValueError):
-        stop_data(model, model.time_s)
-    with pytest.raises(RuntimeError, match="cannot stop"):
-        stop_data(object(), 1e-6)
+        model.restart_data(model.time_s)
 
 
 @pytest.mark.parametrize("gaps", [[[2e-6, 1e-6]], [[1e-6, 3e-6], [2e-6, 4e-6]], [[1e-6]], "1e-6", [["a", "b"]],

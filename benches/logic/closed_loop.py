@@ -40,26 +40,6 @@ def decode(observe):
     }
 
 
-def stop_data(model, until_s):
-    """Idles the host's line from the model's present time to until_s, when the data start again
-    from the beginning of the pattern.
-
-    The loop model's data run from data_start_s to the end of the run, so this sets what its
-    constructor sets for data that start at until_s: the start, the edge count, the edges' jitter
-    and the last bit sent. The channel's tail of the last bits is cut off with them."""
-    names = ("data_start_s", "time_s", "ui_s", "_next_edge", "_jitter", "_jitter_base", "_last_bit")
-    missing = [name for name in names if not hasattr(model, name)]
-    if missing:
-        raise RuntimeError(f"the loop model has no {', '.join(missing)}, so its data cannot stop")
-    if not until_s > model.time_s:
-        raise ValueError(f"data stopped until {until_s} s, not after the model's time {model.time_s} s")
-    model.data_start_s = float(until_s)
-    model._next_edge = max(1, math.ceil(-until_s / model.ui_s))
-    model._jitter = []
-    model._jitter_base = max(0, model._next_edge - 8)
-    model._last_bit = -1
-
-
 class Schedule:
     """Temperature and supply interpolated linearly in a list of (time_s, temp_c, vdd) and held at
     its ends; at() is fastest when asked at rising times."""
@@ -262,7 +242,7 @@ async def run_case(dut, case):
 
         # the host stops sending, from the start of the run's time
         if data_gaps and model_t >= data_gaps[0][0]:
-            stop_data(model, data_gaps.pop(0)[1])
+            model.restart_data(data_gaps.pop(0)[1])
 
         out = model.step_word(controls)
         d, e = out.dout, out.eout
