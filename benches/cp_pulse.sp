@@ -6,6 +6,7 @@ Vvco vddvco 0 {vdd}
 Vbias vbias 0 {vdd}
 Iib vbias ib 20u
 Iibvco vbias ibvco 20u
+Iibreg vbias ibreg 20u
 
 * one up pulse at 20 ns, one dn pulse at 30 ns, then up held from 40 to 52 ns; 60 ps edges through 100 ohm
 Vup upi 0 pwl(0 0 20n 0 20.06n {vh} 20.8n {vh} 20.86n 0 40n 0 40.06n {vh} 52n {vh} 52.06n 0)
@@ -21,7 +22,8 @@ X1 up dn low low fd_en low low vctrl hi lo ib vdd 0 cp
 Vb0 band0 0 {vh}
 Vb1 band1 0 {vh}
 Vb2 band2 0 0
-Xvco vctrl band0 band1 band2 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ibvco vddvco 0 vco
+Xreg ibreg vring vddvco 0 ring_reg
+Xvco vctrl band0 band1 band2 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ibvco vring vddvco 0 vco
 C0 ck0 0 40f
 C1 ck1 0 40f
 C2 ck2 0 40f
@@ -32,7 +34,9 @@ C6 ck6 0 40f
 C7 ck7 0 40f
 
 * settled filter; the ring is kicked off its balanced point
-.ic v(vctrl)=0.9 v(x1.vc1)=0.9 v(xvco.a1)={vdd} v(xvco.b1)={vdd-0.5}
+* the ring's first stage held apart below its rail, as in the vco bench
+.ic v(vctrl)=0.9 v(x1.vc1)=0.9 v(xvco.a1)=0.95 v(xvco.b1)=1.45
+.nodeset v(vring)=1.45
 
 .control
 tran 10p 54n

@@ -371,9 +371,12 @@ requirement was eased.
        configuration that listed the VCO alone, its deck including the reference and the rail,
        was judged met on the extracted ring at 800.6 MHz.
      - A pending row that can be met
-     - The analog configuration lists the drawn VCO alone; its deck includes the schematics of
-       ``bias`` and ``ring_reg``, and every figure of it says so.
-     - Pending: ``signoff run signoff/vco.toml`` ending ``SIGNOFF PASS``.
+     - The analog configuration lists the drawn VCO alone; its bench's deck includes the
+       schematics of ``bias`` and ``ring_reg``, which signoff inlines, and every figure of it says
+       so. The deck runs the one point the row reads, band 7 at 1.35 V, where the project's
+       ``vco`` bench runs the whole band table.
+     - Built: ``signoff run signoff/vco.toml`` in CI (README, Results). At tt the bench read
+       783.6 MHz at -40 C, against 783.6 MHz from the whole table (``signoff sim``, 2026-12-22).
    * - N5
      - Data 10% slow that start 1 us into the first coarse window lock 42.0 us after they arrive,
        and every retry doubles the back-off even when the search ended because the data went

@@ -165,6 +165,11 @@ block benches at tt unless the entry says otherwise.
   NMOS pairs sat in triode and the output swung only 0.52 to 0.84 V, about the next inverter's
   threshold. The loads are now 8/0.5 um: the clamp holds 1.37 V there, and the window edges at tt
   are unchanged.
+- **The `cp_pulse` bench had stopped running.** It still fed the VCO from the supply with the port
+  list from before the ring got its own rail, and ngspice refused the instance. No row reads this
+  bench, so sign-off never ran it. It now feeds the ring from `ring_reg` and holds the first stage
+  below the rail as the other VCO benches do. At tt one 800 ps up pulse steps Vctrl by 46.3 mV and
+  the ring by 2.42% (`signoff sim` on 2026-12-22), against the 2.4% of the loop's budget.
 
 ## deser
 
