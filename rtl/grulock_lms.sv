@@ -47,8 +47,16 @@ module grulock_lms #(
   assign samples      = 5'($countones(decisions));
   assign thr_up_votes = 5'($countones(decisions & errors));
   assign tap_up_votes = 5'($countones(decisions & ~(errors ^ previous)));
-  assign thr_votes    = 5'(2 * thr_up_votes) - samples;
-  assign tap_votes    = 5'(2 * tap_up_votes) - samples;
+
+  // a word's votes reach the integrators a cycle later, for timing at the slow corner
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      thr_votes <= '0;
+      tap_votes <= '0;
+    end else if (valid) begin
+      thr_votes <= 5'(2 * thr_up_votes) - samples;
+      tap_votes <= 5'(2 * tap_up_votes) - samples;
+    end
 
   assign step    = slow ? AccWidth'(TRACK_STEP) : AccWidth'(TRAIN_STEP);
   assign thr_sum = thr_acc + AccWidth'(thr_votes);

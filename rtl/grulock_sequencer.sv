@@ -72,6 +72,9 @@ module grulock_sequencer #(
 
   logic        last_bit;
   logic [15:0] toggles;
+  logic [4:0]  word_transitions_now;
+  logic [3:0]  word_error_samples_now;
+  logic [2:0]  word_fd_events_now;
   logic [4:0]  word_transitions;
   logic [3:0]  word_error_samples;
   logic [2:0]  word_fd_events;
@@ -111,16 +114,36 @@ module grulock_sequencer #(
   logic        wait_doubles;
 
   // transitions, error samples of ones, and frequency detector events of this word
+  // A word's counts are registered and join the window's totals with the next word: counting and
+  // summing in one clk_core cycle missed 7.2 ns by 3.3 ns at ss_100C_1v60 after routing.
   assign toggles = data ^ {data[14:0], last_bit};
 
-  assign word_transitions   = 5'($countones(toggles));
-  assign word_error_samples = 4'($countones(errors & {data[14], data[12], data[10], data[8],
-                                                      data[6], data[4], data[2], data[0]}));
-  assign word_fd_events     = 3'($countones({fd_up, fd_dn}));
+  assign word_transitions_now   = 5'($countones(toggles));
+  assign word_error_samples_now = 4'($countones(errors & {data[14], data[12], data[10], data[8],
+                                                          data[6], data[4], data[2], data[0]}));
+  assign word_fd_events_now     = 3'($countones({fd_up, fd_dn}));
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      word_transitions   <= '0;
+      word_error_samples <= '0;
+      word_fd_events     <= '0;
+    end else if (valid) begin
+      word_transitions   <= word_transitions_now;
+      word_error_samples <= word_error_samples_now;
+      word_fd_events     <= word_fd_events_now;
+    end
 
   // window of 1 us in the band the ring runs, or the coarse count window
-  assign cycles_per_us       = CORE_CYCLES_PER_US[8 * clock_band +: 8];
-  assign window_length       = (state == Coarse) ? 8'(COARSE_CYCLES) : cycles_per_us;
+  // registered too, a cycle after a change of state or band, when the window has just restarted
+  assign cycles_per_us = CORE_CYCLES_PER_US[8 * clock_band +: 8];
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      window_length <= 8'(COARSE_CYCLES);
+    else
+      window_length <= (state == Coarse) ? 8'(COARSE_CYCLES) : cycles_per_us;
+
   assign window_last         = (settle == '0) && (window_timer == window_length - 8'd1);
   assign transitions_total   = transitions + 12'(word_transitions);
   assign error_samples_total = error_samples + 11'(word_error_samples);
