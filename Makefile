@@ -7,7 +7,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/grulock.toml
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv test layout layout-plot vco-netlist-check standin edge-lead lane lane-phase-offset lane-vctrl-offset ramp-edges ramp-temperature-ends crossed-corners signoff channel-plot benches clean
+.PHONY: all venv test flow flow-plot layout layout-plot vco-netlist-check standin edge-lead lane lane-phase-offset lane-vctrl-offset ramp-edges ramp-temperature-ends crossed-corners signoff channel-plot benches clean
 
 all: test
 
@@ -69,6 +69,17 @@ ramp-temperature-ends: venv layout
 signoff: venv layout
 	signoff run $(CONFIG)
 	signoff run signoff/vco.toml
+
+# the logic through the OpenROAD flow into build/flow, timed at the slow and fast corners
+flow: venv
+	flow/run.sh
+	$(PY) -m flow.reports build/flow
+
+# the committed picture of the routed logic, its five metals alone
+FLOW_GDS := build/flow/results/sky130hd/grulock_logic/base/6_final.gds
+flow-plot:
+	test -s $(FLOW_GDS) || { echo "flow-plot: no $(FLOW_GDS), run make flow first"; exit 1; }
+	$(PYTHON_EXE) doc/layout_plot.py $(FLOW_GDS) doc/logic_layout.png 600 68/20 69/20 70/20 71/20 72/20
 
 # the drawn VCO: Magic runs the script in build/layout, where it writes the cells and the GDS
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
