@@ -36,10 +36,12 @@ set_input_delay -clock clk_core -min 0.0 $register_inputs
 
 # asynchronous inputs
 # rst_n, vc_hi and vc_lo have no clock of their own. Each lands on a two-flop synchroniser, so we
-# time it against clk_core with a long arrival, which bounds its wire and buffers and keeps the
-# hold check, instead of cutting the path.
+# time it against clk_core in a window of 0 to 1.0 ns after the edge, which bounds its wire and
+# buffers and keeps the hold and removal checks, instead of cutting the path. rst_n also reaches
+# clk_word's synchroniser, half a clk_core period later, where a later arrival leaves no room
+# for the delay that its removal check needs.
 set async_inputs [get_ports {rst_n vc_hi vc_lo}]
-set_input_delay -clock clk_core -max 2.0 $async_inputs
+set_input_delay -clock clk_core -max 1.0 $async_inputs
 set_input_delay -clock clk_core -min 0.0 $async_inputs
 
 # outputs
