@@ -57,7 +57,8 @@ logic in Icarus around it.
 | Model against the lane's eye, read at the lane's own sampling instants | within 20% at ss and ss_lowrc | 6.3% | 12.7% | 1.9% | 16.1% | 12.3% | model and schematic, VCO extracted | lane |
 | Logic bench: failed cases, cases, cases flagged | 0, at least 4, at least 1 | 0, 28, 15 |  |  |  |  | RTL in Icarus around the model | logic |
 | Outputs unknown after reset | 0 | 0 |  |  |  |  | RTL in Icarus | logic_reset |
-| Logic routed and timed by the OpenROAD flow (eight rows) | no violation, no negative slack | not built (pending) | | | | | | |
+| Logic routed and timed by the OpenROAD flow: route violations, and setup and hold slack at ss_100C_1v60 and ff_n40C_1v95 (flow run below) | 0, at least 0 ns | 0; setup -3.28 ns unmet (pending) and hold 0.31 ns slow; setup 1.81 and hold 0.10 ns fast | | | | | OpenROAD flow, routed | flow |
+| The flow's derate, clk_core and clk_word periods (flow run below) | at least 5%, at most 12.8 and 6.4 ns | 5%, 7.2 ns, 3.6 ns | | | | | SDC as the timer read it | flow |
 | Energy per bit (stretch) | at most 40 pJ at tt | 15.0 pJ | 13.5 pJ | 17.0 pJ | 17.9 pJ | 18.6 pJ | schematic, VCO extracted | lane |
 | Model BER estimate (stretch) | 1e-12 | below 1e-30 | below 1e-30 | below 1e-30 | below 1e-30 | below 1e-30 | model estimate, floored at 1e-30 | model |
 
@@ -151,7 +152,7 @@ corners, read from `/proc` beside `signoff` by `.ci/cpu_watch.py`:
 | `slicer`, `logic`, `logic_reset` | 4 | 3.3 |
 | Faults (DQFD at tt, deserialiser at every corner, logic, layout) | 12 | 18.5 |
 | The VCO's analog configuration | 1.5 | 11.3 |
-| `flow` | 15 | not built |
+| `flow` | 15 | not in this run (26.7 alone, see Logic flow) |
 | `signoff` in all, both configurations | 255 | 323.9 |
 
 The `model` and `lane` benches cost 22.5 and 20.7 CPU-minutes a corner against 18.9 and 15.2 in the
@@ -196,13 +197,15 @@ each bench runs at its own corner. Open items, each with its reason, are listed 
 
 Two commands set up a fresh machine and run the work. Both need `signoff`, the project's sign-off
 tool, on the PATH, along with ngspice, Magic and netgen with the SKY130 kit under `$PDK_ROOT`,
-Icarus Verilog, Python 3.11 with `venv`, and for the tests Verilator and Yosys (with `read_slang`). Only the last line of a `signoff` run, `SIGNOFF PASS`,
+Icarus Verilog, Python 3.11 with `venv`, for the tests Verilator and Yosys (with `read_slang`), and for the logic's flow OpenROAD with its flow
+scripts under `$FLOW_HOME` and KLayout. Only the last line of a `signoff` run, `SIGNOFF PASS`,
 is a sign-off.
 
 | Command | What it does |
 |---|---|
 | `make lane` | Builds the Python environment and the VCO's layout, and runs the lane at the typical corner: the block decks, the logic around the model, then the whole transistor lane from the logic's start with PRBS7 through the channel, 64 settling and 127 checked bits (at ss alone 9.4 minutes on 2026-12-21; at tt the transistor run alone takes about 9 minutes of one core) |
 | `make test` | Builds the Python environment and runs the project's tests |
+| `make flow` | Runs the logic through the stock OpenROAD flow into `build/flow`, times the routed design at the slow and fast corners and prints the `flow` bench's figures (16 minutes and 27 CPU-minutes on two cores on 2026-12-22) |
 
 `make layout` draws the VCO into `build/layout/vco.gds` from `layout/vco.tcl` (Magic, about two
 seconds), since no GDS is committed; every target that simulates the lane or a VCO bench builds it
@@ -225,6 +228,24 @@ corner and prints the eye over the slicer's aperture against it.
 The Python environment lives in `build/venv` and takes the versions in `requirements.txt`
 (numpy, scipy, scikit-rf, matplotlib, pytest, cocotb).
 
+## Logic flow
+
+`flow/run.sh` (`make flow`, and the `flow` bench) runs the stock OpenROAD flow scripts under
+`$FLOW_HOME` on platform sky130hd with the project's `flow/config.mk` and `flow/grulock_logic.sdc`,
+from synthesis (Yosys with `read_slang`) through floorplan, placement, clock tree and routing to the
+final GDS, and writes everything under `build/flow`. The flow repairs the slow and the fast corner
+together. `flow/timing.tcl` then loads the final ODB with the flow's extracted SPEF in OpenROAD, one
+Liberty corner at a time (ss_100C_1v60, ff_n40C_1v95, and tt_025C_1v80 for area and power), and
+writes its reports to `build/flow/timing`; `flow/reports.py` reads the bench's figures from those
+reports and the router's metrics, and fails on any report, section or line it cannot read. The
+flow's `make lvs` is left out because it fails as installed.
+
+The run of the `flow` bench by `signoff sim` on 2026-12-22 at 05:36 UTC (commit c470e87) took 16.2
+minutes of wall time and 26.7 CPU-minutes (`/usr/bin/time`, two cores, two threads), against the
+15 CPU-minutes that the run budget keeps for the flow: global routing's timing repair (11.5
+CPU-minutes) and detailed routing (11.1) chase the slow corner's setup miss through 931 added
+buffers. The datasheet's section on the logic gives the area, cells, power and slack of that run.
+
 ## Layout of the project
 
 | Path | Contents |
@@ -232,10 +253,11 @@ The Python environment lives in `build/venv` and takes the versions in `requirem
 | `circuits/` | One leaf block a file, and `lane.sp`, which wires them; `circuits/gen/` holds the generators of the netlists that say they are generated |
 | `layout/` | The VCO's layout script (`vco.tcl`) and its parts, drawn in Magic from the kit's device generators |
 | `rtl/` | The logic: gearbox, PRBS7 checker, registers, sequencer and LMS, top `grulock_logic` |
+| `flow/` | The logic's OpenROAD flow: its configuration, SDC, run script, timing script and report reader |
 | `benches/` | One ngspice deck a block bench; `model.py`, `lane.py` and `vco_drift.py`, the command benches; `edge_lead.py`, the lead scan; `logic/`, the logic's closed-loop harness, its bench and reset test |
 | `model/` | The channel (scikit-rf), the block decks and their readings, the loop model, the statistical eye, the measurements and the ngspice runner |
 | `signoff/` | The sign-off configuration, its locked limits and the pending list |
-| `tests/` | Tests of the measurements, the model, the logic, the generators and CI's time report; `tests/cases/` holds the stand-in parameters and their generator, `tests/faults/` the planted faults |
+| `tests/` | Tests of the measurements, the model, the logic, the flow's report reader, the generators and CI's time report; `tests/cases/` holds the stand-in parameters and their generator, `tests/faults/` the planted faults |
 | `doc/` | Datasheet, design review table, design failures, plots and the layout's picture (`layout_plot.py`) |
 
 ## Channel

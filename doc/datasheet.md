@@ -258,8 +258,8 @@ The logic is synthesisable SystemVerilog in `rtl/`, top `grulock_logic`. It runs
 deserialiser's clocks, so before lock it runs at whatever rate the band under search gives. The
 gearbox packs two 8-bit words into the 16-bit word, a self-synchronising PRBS7 checker counts errors
 on it while the lane is locked, and the sequencer runs band search, acquisition, training and
-tracking as below. Yosys synthesises it to 2475 generic cells, 374 of them flip-flops (not yet
-through the OpenROAD flow).
+tracking as below. Its place and route in the OpenROAD flow is described at the end of this
+section.
 
 | Signal | Direction | Meaning |
 |---|---|---|
@@ -307,6 +307,42 @@ first wait back to 2 windows.
 | 3 | command | [0] restart search, [1] clear counters |
 | 4, 5, 6 | counters | checker errors, checked bits, declared losses of lock |
 | 7 | search retries | [15:0] restarts of coarse search after a failed search, saturating; cleared by reset and by the command's bit 1 |
+
+### Place and route
+
+The stock OpenROAD flow places and routes the logic on sky130hd (`make flow`) and times it after
+routing at the kit's slow and fast Liberty corners, one at a time, with the flow's extracted
+parasitics. The logic is timed at the ring's fastest band before lock, clk_word at 3.6 ns and
+clk_core at 7.2 ns, both rising at the same instant with 0.2 ns of skew between them, and with a 5%
+derate early and late. The deserialiser's word arrives within 1.0 ns of clk_word, and the
+asynchronous inputs are timed into their synchronisers within 1.0 ns of clk_core rather than cut.
+The figures below come from the `flow` bench of `signoff sim` on 2026-12-22 at 05:36 UTC (commit
+c470e87).
+
+| Figure | Value | Condition |
+|---|---|---|
+| Die | 241.8 x 241.8 um (58,455 um^2) | |
+| Cells | 3,499 | 374 flip-flops and 931 buffers added by timing repair; tap and fill cells left out |
+| Cell area | 34,091 um^2 | Tap cells included, 60% of the core |
+| Route violations | 0 | Detailed route |
+| Setup slack, slow | -3.28 ns, unmet | ss_100C_1v60 |
+| Hold slack, slow | 0.31 ns | ss_100C_1v60 |
+| Setup slack, fast | 1.81 ns | ff_n40C_1v95 |
+| Hold slack, fast | 0.10 ns | ff_n40C_1v95 |
+| Power, random data | 17.7 mW | tt_025C_1v80, clocks at the locked 156.25 and 78.125 MHz, word bits at an activity of 0.5 a clk_word cycle, detector flags at 0.05, other inputs still |
+| Power, still data | 2.78 mW | As above with every input still, so the clock trees and flip-flops alone |
+
+The setup miss at the slow corner comes from the word counts that the sequencer, the PRBS checker
+and the LMS add and decide on in one clk_core cycle (design failures, Logic through the flow), and
+the area, cell count and power will move once the RTL registers those counts. The power with random
+data is OpenSTA's estimate from toggle densities, which counts every input transition of an XOR as
+an output transition, glitches included, so it is an upper estimate; the still figure comes from
+the same routed design with every input's activity set to 0.
+
+![Routed logic](logic_layout.png)
+
+The routed logic's five metal layers, drawn from the flow's final GDS of the same run by
+`make flow-plot`.
 
 ## Channel
 

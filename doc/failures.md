@@ -682,3 +682,31 @@ to an estimated 5 to 8 fF and give the bands more room at both ends. It is not d
   ring had settled; the curve's deck reads the fourth period after its kick, and the rail's bandgap
   core is new in both. The cause is not found and nothing is changed yet; the lane still locked with
   no frequency detector event and read 0 errors there.
+
+## Logic through the flow
+
+Figures are from the `flow` bench (stock OpenROAD flow on sky130hd, timed after routing with the
+flow's extracted parasitics and a 5% derate) unless the entry says otherwise.
+
+- **The first synthesis missed setup at ss_100C_1v60 by 8.3 ns** (floorplan, clk_core at 7.2 ns).
+  The platform maps adders onto the kit's full and half adder cells, which take about 1 ns each at
+  the slow corner, and the sequencer's count of transitions ran through a chain of seven of them.
+  With adders left to ABC (`ADDER_MAP_FILE` empty) the floorplan's worst slack came to -2.96 ns.
+- **The routed logic misses setup at the slow corner by 3.28 ns** (signoff sim of the `flow` bench
+  on 2026-12-22 at 05:36 UTC, commit c470e87). The failing paths all count a word and decide on the
+  count in the same clk_core cycle: the sequencer adds the word's transitions, error samples and
+  detector events to its window counts and compares them to choose its state, the PRBS checker
+  adds the word's mismatches to its saturating 32-bit count, and the LMS adds its votes to its
+  accumulators. They are 20 to 24 cells deep, and at the slow corner an or4, xnor3 or maj3 takes
+  0.8 to 1.1 ns. Synthesis against the slow Liberty, an ABC delay target of 6.5 ns and repair free
+  to change a cell's footprint moved the floorplan's slack by under 0.2 ns. A trial on a copy of
+  the RTL outside `rtl/`, with each module's word count registered one clk_core cycle ahead, routed
+  to -0.20 ns at the slow corner, the rest being the sequencer's state decision (worst from
+  `settle` and `band` through the window's end) and rst_n's recovery at clk_word's synchroniser.
+  The fix belongs to the RTL and is pending.
+- **rst_n's recovery at clk_word's synchroniser failed in that trial** (-0.20 ns at the slow
+  corner). The SDC gave the asynchronous inputs up to 2.0 ns after clk_core's edge, and rst_n's
+  removal check at its minimum of 0 ns needs about 1.2 ns of delay cells, so half a clk_core period
+  left too little. The asynchronous inputs now arrive within 1.0 ns of the edge.
+- **OpenROAD's `report_design_area` and `report_cell_usage` take no `>>` redirection** (STA-0566
+  stopped the timing script). The script wraps them in `sta::redirect_file_append_begin`.
