@@ -35,6 +35,10 @@ if { $corner != "typical" } {
   # worst paths
   report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -fields {slew cap} -digits 3 > $out/${corner}_setup_paths.rpt
   report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -fields {slew cap} -digits 3 > $out/${corner}_hold_paths.rpt
+
+  # the gearbox's hand-over from clk_word to clk_core
+  report_checks -path_delay max -from [get_clocks clk_word] -to [get_clocks clk_core] -format full_clock_expanded -digits 3 > $out/${corner}_crossing_paths.rpt
+  report_checks -path_delay min -from [get_clocks clk_word] -to [get_clocks clk_core] -format full_clock_expanded -digits 3 >> $out/${corner}_crossing_paths.rpt
 } else {
   # Power is read with the ring locked, clk_word at 156.25 MHz and clk_core at 78.125 MHz, and random
   # data on the deserialiser's word; the register port and the comparators stay still.
