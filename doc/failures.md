@@ -701,9 +701,11 @@ flow's extracted parasitics and a 5% derate) unless the entry says otherwise.
   0.8 to 1.1 ns. Synthesis against the slow Liberty, an ABC delay target of 6.5 ns and repair free
   to change a cell's footprint moved the floorplan's slack by under 0.2 ns. A trial on a copy of
   the RTL outside `rtl/`, with each module's word count registered one clk_core cycle ahead, routed
-  to -0.20 ns at the slow corner, the rest being the sequencer's state decision (worst from
-  `settle` and `band` through the window's end) and rst_n's recovery at clk_word's synchroniser.
-  The fix belongs to the RTL and is pending.
+  to -0.20 ns at the slow corner, and to -0.10 ns once the asynchronous inputs came within 1.0 ns
+  (below). What is left is the sequencer's window end: the band's code picks the window's length in
+  clk_core cycles, the window timer is compared with it, and the state decides on the result, 13
+  cells from `band` to `fd_en`. Registering the window's length too, which changes only with the
+  band, should close it. The fix belongs to the RTL and is pending.
 - **rst_n's recovery at clk_word's synchroniser failed in that trial** (-0.20 ns at the slow
   corner). The SDC gave the asynchronous inputs up to 2.0 ns after clk_core's edge, and rst_n's
   removal check at its minimum of 0 ns needs about 1.2 ns of delay cells, so half a clk_core period
