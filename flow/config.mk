@@ -8,7 +8,7 @@ export VERILOG_FILES = $(sort $(wildcard $(GRULOCK_ROOT)/rtl/*.sv))
 export SDC_FILE = $(GRULOCK_ROOT)/flow/grulock_logic.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# The flow reads a period in the SDC as picoseconds; ABC gets clk_word's.
+# The flow would take the SDC's first period, in ns, for picoseconds, so ABC gets clk_word's here.
 export ABC_CLOCK_PERIOD_IN_PS = 3600
 
 # slow and fast corners, both repaired
