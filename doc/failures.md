@@ -704,8 +704,11 @@ flow's extracted parasitics and a 5% derate) unless the entry says otherwise.
   to -0.20 ns at the slow corner, and to -0.10 ns once the asynchronous inputs came within 1.0 ns
   (below). What is left is the sequencer's window end: the band's code picks the window's length in
   clk_core cycles, the window timer is compared with it, and the state decides on the result, 13
-  cells from `band` to `fd_en`. Registering the window's length too, which changes only with the
-  band, should close it. The fix belongs to the RTL and is pending.
+  cells from `band` to `fd_en`. With the window's length registered too, which changes only with
+  the band and the state, a second trial met every row: setup slack 0.022 ns and hold 0.287 ns at
+  the slow corner, 1.804 and 0.104 ns at the fast one, no route violation, in 8.4 minutes and 13.8
+  CPU-minutes. Its worst path then runs from the retry wait's count to its limit. Neither trial's
+  RTL was simulated, and the fix belongs to the RTL and is pending.
 - **rst_n's recovery at clk_word's synchroniser failed in that trial** (-0.20 ns at the slow
   corner). The SDC gave the asynchronous inputs up to 2.0 ns after clk_core's edge, and rst_n's
   removal check at its minimum of 0 ns needs about 1.2 ns of delay cells, so half a clk_core period
