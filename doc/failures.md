@@ -757,8 +757,16 @@ flow's extracted parasitics and a 5% derate) unless the entry says otherwise.
   cells from `band` to `fd_en`. With the window's length registered too, which changes only with
   the band and the state, a second trial met every row: setup slack 0.022 ns and hold 0.287 ns at
   the slow corner, 1.804 and 0.104 ns at the fast one, no route violation, in 8.4 minutes and 13.8
-  CPU-minutes. Its worst path then runs from the retry wait's count to its limit. Neither trial's
-  RTL was simulated, and the fix belongs to the RTL and is pending.
+  CPU-minutes. Its worst path then runs from the retry wait's count to its limit. That second
+  trial is now the RTL: the sequencer registers each word's transitions, error samples and
+  detector events and the window's length, the PRBS checker each word's mismatches, and the LMS
+  each word's votes, all with their resets, so every count joins its total one word later.
+- **Icarus counted the sequencer's registered word counts wrong.** With `$countones` written
+  inside the `always_ff` block that registers the counts, Icarus Verilog 13 stored 3 to 7 error
+  samples a word on an idle line whose error samples were all zero, so the first coarse window's
+  head saw data and the late-data case judged the window it should restart (logic bench test of
+  the restart). Verilator's lint passed it. The counts are now continuous assignments, registered
+  separately, and the logic bench's cases read as before.
 - **rst_n's recovery at clk_word's synchroniser failed in that trial** (-0.20 ns at the slow
   corner). The SDC gave the asynchronous inputs up to 2.0 ns after clk_core's edge, and rst_n's
   removal check at its minimum of 0 ns needs about 1.2 ns of delay cells, so half a clk_core period
