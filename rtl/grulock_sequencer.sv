@@ -112,6 +112,7 @@ module grulock_sequencer #(
   logic        data_gone;
   logic        lost_data;
   logic        wait_doubles;
+  logic        wait_restarts;
 
   // transitions, error samples of ones, and frequency detector events of this word
   // A word's counts are registered and join the window's totals with the next word: counting and
@@ -202,6 +203,7 @@ module grulock_sequencer #(
       head_has_data   <= 1'b0;
       data_gone       <= 1'b0;
       wait_doubles    <= 1'b0;
+      wait_restarts   <= 1'b0;
     end else begin
       lock_lost    <= 1'b0;
       search_retry <= 1'b0;
@@ -274,7 +276,7 @@ module grulock_sequencer #(
                 band            <= 3'd0;
                 settle          <= 8'(COARSE_SETTLE_CYCLES);
                 wait_windows    <= '0;
-                wait_limit      <= 11'(BACKOFF_FIRST_WINDOWS);
+                wait_restarts   <= 1'b1;
                 wait_doubles    <= 1'b0;
               end else if (head_has_data) begin
                 if (transitions_total < 12'(COARSE_MIN_TRANSITIONS) && band != 3'd0) begin
@@ -305,7 +307,7 @@ module grulock_sequencer #(
                   fd_en           <= 1'b0;
                   settle          <= 8'(COARSE_SETTLE_CYCLES);
                   wait_windows    <= '0;
-                  wait_limit      <= lost_data ? 11'(BACKOFF_FIRST_WINDOWS) : wait_limit;
+                  wait_restarts   <= lost_data;
                   wait_doubles    <= !lost_data;
                 end else if (vc_hi) begin
                   // at the top or after stepping down, this band is the nearest
@@ -353,7 +355,7 @@ module grulock_sequencer #(
                 fd_en           <= 1'b0;
                 settle          <= 8'(COARSE_SETTLE_CYCLES);
                 wait_windows    <= '0;
-                wait_limit      <= lost_data ? 11'(BACKOFF_FIRST_WINDOWS) : wait_limit;
+                wait_restarts   <= lost_data;
                 wait_doubles    <= !lost_data;
               end else if (!window_quiet) begin
                 run_windows <= '0;
@@ -361,6 +363,7 @@ module grulock_sequencer #(
                 state           <= Train;
                 cal_fail_search <= 1'b0;
                 wait_limit      <= 11'(BACKOFF_FIRST_WINDOWS);
+                wait_restarts   <= 1'b0;
                 windows         <= '0;
                 run_windows     <= '0;
                 end_windows     <= '0;
@@ -399,8 +402,14 @@ module grulock_sequencer #(
 
           // An idle line holds the wait at its end without doubling it, so a search starts in the
           // first window that sees data once the wait is over.
+          // A search that lost its data goes back to the first wait here, a cycle after it
+          // ended, which keeps the window's count out of the wait limit's path. The wait is
+          // judged only at a window's end, after the settle cycles.
           WaitData:
-            if (window_last) begin
+            if (wait_restarts) begin
+              wait_limit    <= 11'(BACKOFF_FIRST_WINDOWS);
+              wait_restarts <= 1'b0;
+            end else if (window_last) begin
               if (!wait_over) begin
                 wait_windows <= wait_windows + 11'd1;
               end else if (window_has_data) begin
@@ -417,15 +426,16 @@ module grulock_sequencer #(
         endcase
 
         if (restart) begin
-          state       <= Coarse;
-          band        <= 3'd7;
-          vc_preset   <= 1'b1;
-          vc_narrow   <= 1'b1;
-          fd_en       <= 1'b0;
-          settle      <= 8'(COARSE_SETTLE_CYCLES);
-          run_windows <= '0;
-          wait_limit  <= 11'(BACKOFF_FIRST_WINDOWS);
-          data_gone   <= 1'b0;
+          state         <= Coarse;
+          band          <= 3'd7;
+          vc_preset     <= 1'b1;
+          vc_narrow     <= 1'b1;
+          fd_en         <= 1'b0;
+          settle        <= 8'(COARSE_SETTLE_CYCLES);
+          run_windows   <= '0;
+          wait_limit    <= 11'(BACKOFF_FIRST_WINDOWS);
+          wait_restarts <= 1'b0;
+          data_gone     <= 1'b0;
         end
       end
     end
