@@ -248,23 +248,18 @@ def test_band_curves_runs_each_point_alone_when_whole_decks_stall(stand_in):
         "vco_b1_v1200.sp", "vco_b1_v600.sp", "vco_b4_v1200.sp", "vco_b4_v600.sp"]
 
 
-def test_band_curves_runs_again_only_the_point_that_stopped(stand_in):
-    folder = stand_in("stiff_second")
-    curves = vco_decks.band_curves(folder, [27], [1.8], bands=[1, 4], vctrl_v=[0.6, 1.2])
-    # the second run of the deck is band 1 at 1.2 V; alone it runs clean with the deck's own method
-    expect = 1e6 * (500 + 40 * 1 + 200 * (1.2 - 0.9) - 2.7)
+# The second run of the deck is the lower band at 1.2 V. Alone it runs clean with the deck's own
+# method, or in stiff_second_trap only with Gear.
+@pytest.mark.parametrize("mode, band, decks", [
+    ("stiff_second", 1, ["vco.sp", "vco_b1_v1200_trap.sp"]),
+    ("stiff_second_trap", 2, ["vco.sp", "vco_b2_v1200.sp", "vco_b2_v1200_trap.sp"])])
+def test_band_curves_runs_again_only_the_point_that_stopped(stand_in, mode, band, decks):
+    folder = stand_in(mode)
+    curves = vco_decks.band_curves(folder, [27], [1.8], bands=[band, 4], vctrl_v=[0.6, 1.2])
+    expect = 1e6 * (500 + 40 * band + 200 * (1.2 - 0.9) - 2.7)
     assert np.asarray(curves.freq_hz)[0, 0, 0, 1] == pytest.approx(expect, rel=2e-4)
     where = vco_decks.condition_folder(folder, 27, 1.8)
-    assert sorted(p.name for p in where.glob("*.sp")) == ["vco.sp", "vco_b1_v1200_trap.sp"]
-
-
-def test_band_curves_takes_gear_for_a_point_that_stops_alone(stand_in):
-    folder = stand_in("stiff_second_trap")
-    curves = vco_decks.band_curves(folder, [27], [1.8], bands=[2, 4], vctrl_v=[0.6, 1.2])
-    expect = 1e6 * (500 + 40 * 2 + 200 * (1.2 - 0.9) - 2.7)
-    assert np.asarray(curves.freq_hz)[0, 0, 0, 1] == pytest.approx(expect, rel=2e-4)
-    where = vco_decks.condition_folder(folder, 27, 1.8)
-    assert sorted(p.name for p in where.glob("*.sp")) == ["vco.sp", "vco_b2_v1200.sp", "vco_b2_v1200_trap.sp"]
+    assert sorted(p.name for p in where.glob("*.sp")) == decks
 
 
 def test_aborted_points_reads_the_log_in_deck_order():
