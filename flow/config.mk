@@ -20,7 +20,10 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.05
 
 # floorplan and placement
-export CORE_UTILIZATION = 40
+# At 40% the detailed router met met3 pins on the die's right edge beside the power grid's via pads
+# and spent up to 33 CPU-minutes on 24 spacing violations there; at 36% the grid falls elsewhere
+# against that edge and the flow costs about 15 CPU-minutes
+export CORE_UTILIZATION = 36
 export PLACE_DENSITY = 0.60
 
 # The kit's full and half adders take about 1 ns each at the slow corner, and the sequencer's

@@ -771,5 +771,11 @@ flow's extracted parasitics and a 5% derate) unless the entry says otherwise.
   corner). The SDC gave the asynchronous inputs up to 2.0 ns after clk_core's edge, and rst_n's
   removal check at its minimum of 0 ns needs about 1.2 ns of delay cells, so half a clk_core period
   left too little. The asynchronous inputs now arrive within 1.0 ns of the edge.
+- **The detailed router spent up to 33 CPU-minutes on 24 spacing violations** once the RTL met
+  timing (flow bench at 40% core utilisation, 2026-12-22): met3 pins on the die's right edge sat
+  against the via pads of a power-grid strap beside it (`reg_rdata`, `reg_write` against VDD), and
+  the router's stubborn-tile iterations took 18.6 minutes of wall time to clear them. The same
+  RTL at 36% utilisation routed clean in 9.0 minutes and 14.9 CPU-minutes on two cores, with
+  0.099 ns of setup slack at the slow corner.
 - **OpenROAD's `report_design_area` and `report_cell_usage` take no `>>` redirection** (STA-0566
   stopped the timing script). The script wraps them in `sta::redirect_file_append_begin`.
