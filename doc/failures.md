@@ -637,6 +637,14 @@ to an estimated 5 to 8 fF and give the bands more room at both ends. It is not d
   for one of as many slots as there are cores, lock files shared by every bench on the machine.
   With the `model` and `lane` benches at tt, ss_lowrc and ff_hot on five cores, a lane's deck set
   took 449 to 525 CPU s against 529 to 663 with eight workers each on eight cores.
+- **With ngspice slots, stopped points rerun alone and the VCO configuration's one point, CI took
+  277.8 CPU-minutes with the flow** (fresh-clone run of 2026-12-22 at 07:14 UTC, commit 5eca633,
+  37.7 minutes on 8 cores), against 326 without the flow before, and against a budget of 268 with
+  it: `lane` 96.5, `model` 79.7, `ring_reg` 21.7, `fd_pull` 18.6, `flow` 13.8, `vco` 12.9 and
+  `vco_drift` 12.1 CPU-minutes. The ramp's band curves from 0.6 to 1.2 V alone would have saved
+  about 4 CPU-minutes, but Vctrl's ripple reaches below 0.75 V and a deck's first point reads
+  0.01% differently when sized from an estimate, so the ramp's peak phase error moved from 0.207
+  to 0.201 UI at tt; that cut was not kept. Not within the budget yet (`ci-time`).
 
 ## Logic and its stand-in
 
@@ -761,6 +769,10 @@ flow's extracted parasitics and a 5% derate) unless the entry says otherwise.
   trial is now the RTL: the sequencer registers each word's transitions, error samples and
   detector events and the window's length, the PRBS checker each word's mismatches, and the LMS
   each word's votes, all with their resets, so every count joins its total one word later.
+- **The LMS fault's patch no longer applied once the votes were registered**, so that run's
+  fault check ended in an error (same CI run). The patch now matches the new lines; on a copy
+  with it applied the logic bench fails 36 of 49 cases (`signoff sim` on 2026-12-22). CI was not
+  run again after that.
 - **Icarus counted the sequencer's registered word counts wrong.** With `$countones` written
   inside the `always_ff` block that registers the counts, Icarus Verilog 13 stored 3 to 7 error
   samples a word on an idle line whose error samples were all zero, so the first coarse window's
