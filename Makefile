@@ -7,7 +7,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/grulock.toml
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv test flow flow-plot layout layout-plot vco-netlist-check standin edge-lead lane lane-phase-offset lane-vctrl-offset ramp-edges ramp-temperature-ends crossed-corners signoff channel-plot benches clean
+.PHONY: all venv test flow flow-plot layout layout-plot netlist-check vco-netlist-check standin edge-lead lane lane-phase-offset lane-vctrl-offset ramp-edges ramp-temperature-ends crossed-corners signoff channel-plot benches clean
 
 all: test
 
@@ -93,19 +93,41 @@ layout:
 layout-plot: layout
 	$(PYTHON_EXE) doc/layout_plot.py build/layout/vco.gds doc/vco_layout.png
 
-# netgen: the hand-written VCO, as it replaced its generator, against the flat netlist that the
-# generator last wrote (wire loads left out of both); later changes are the layout's own mends
+# netgen: each hand-written netlist, as it replaced its generator, against the flat netlist that the
+# generator last wrote; later changes are the blocks' own mends. The VCO's wire loads are left out
+# of both, since its layout replaced them. netgen takes the words of a $ note on an instance line
+# for the subcircuit's name, so the notes are stripped. It compares w, l and values, not junction
+# areas.
 FLAT_VCO_REV := 9e68858
 HAND_VCO_REV := f79a3bd
+FLAT_REV := 8da06d3
+HAND_REV_deser := 1491a5d
+HAND_REV_dqfd := 69cb3d5
+HAND_REV_bbpd := 9b1a03d
+HAND_REV_cp := 988ba2b
+HAND_BLOCKS := deser dqfd bbpd cp
+NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
+
+.PHONY: $(HAND_BLOCKS:%=netlist-check-%)
+netlist-check: vco-netlist-check $(HAND_BLOCKS:%=netlist-check-%)
+
 vco-netlist-check:
 	mkdir -p build/vco_netlist
 	git show $(FLAT_VCO_REV):circuits/vco.sp | sed 's/ *\$$ .*//; /^Cw_/d' > build/vco_netlist/flat.sp
 	git show $(HAND_VCO_REV):circuits/vco.sp | sed 's/ *\$$ .*//; /^Cw_/d' > build/vco_netlist/hand.sp
-	cd build/vco_netlist && netgen -batch lvs "flat.sp vco" "hand.sp vco" \
-	  $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl compare.out > netgen.log 2>&1
+	cd build/vco_netlist && netgen -batch lvs "flat.sp vco" "hand.sp vco" $(NETGEN_SETUP) compare.out > netgen.log 2>&1
 	grep -q "Circuits match uniquely" build/vco_netlist/compare.out && ! grep -q "Property errors" build/vco_netlist/compare.out \
 	  && echo "vco-netlist-check: the hand-written VCO of $(HAND_VCO_REV) equals the flat netlist of $(FLAT_VCO_REV)" \
 	  || { tail -n 20 build/vco_netlist/compare.out; exit 1; }
+
+$(HAND_BLOCKS:%=netlist-check-%): netlist-check-%:
+	mkdir -p build/netlist/$*
+	git show $(FLAT_REV):circuits/$*.sp | sed 's/ *\$$ .*//' > build/netlist/$*/flat.sp
+	git show $(HAND_REV_$*):circuits/$*.sp | sed 's/ *\$$ .*//' > build/netlist/$*/hand.sp
+	cd build/netlist/$* && netgen -batch lvs "flat.sp $*" "hand.sp $*" $(NETGEN_SETUP) compare.out > netgen.log 2>&1
+	grep -q "Circuits match uniquely" build/netlist/$*/compare.out && ! grep -q "Property errors" build/netlist/$*/compare.out \
+	  && echo "netlist-check: the hand-written $* of $(HAND_REV_$*) equals the flat netlist of $(FLAT_REV)" \
+	  || { tail -n 20 build/netlist/$*/compare.out; exit 1; }
 
 channel-plot: venv
 	$(PY) doc/plots.py channel doc/channel_loss.png

@@ -214,8 +214,10 @@ requirement was eased.
      - Five netlists are written by programs.
      - Style
      - Hand-written netlists with block-named subcircuits.
-     - VCO built: ``make vco-netlist-check`` (netgen, its devices equal to the flat netlist it
-       replaced). ``deser``, ``dqfd``, ``bbpd`` and ``cp`` pending.
+     - Built: ``make netlist-check`` (netgen, each hand-written netlist equal to the flat netlist it
+       replaced, for ``vco``, ``deser``, ``dqfd``, ``bbpd`` and ``cp``); the generators and the
+       benches they wrote are gone, and the benches of the four blocks read the same figures at tt
+       to every printed digit before and after.
    * - M1
      - The block decks of a corner ran four times in CI, once in each of ``acquire``, ``model``,
        ``ramp`` and ``lane``, and the DQFD fault reran ``acquire`` at every corner. A run that took

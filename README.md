@@ -10,8 +10,8 @@ detector then tracks it, both through one charge pump. A one-tap direct DFE afte
 source-degenerated CTLE opens the eye of a 14 dB channel.
 
 Every block is a SPICE subcircuit on the kit's devices, one a file in `circuits/`, and the lane
-(`circuits/lane.sp`) only wires them together. Nine are written by hand; `deser`, `dqfd`, `bbpd`
-and `cp` are still written by the generators in `circuits/gen/` and are to be rewritten by hand. The
+(`circuits/lane.sp`) only wires them together. Every netlist is written by hand, its repeated
+parts (a flop, a gate, a pump leg) as small subcircuits named after the block. The
 VCO is drawn in Magic from the kit's device generators by `layout/vco.tcl`, and every bench that
 holds it simulates its extracted netlist. The logic that searches the band, declares lock and trains the DFE is SystemVerilog in
 `rtl/`. A Python model in `model/` takes its parameters from short ngspice decks of the blocks at
@@ -212,8 +212,10 @@ seconds), since no GDS is committed; every target that simulates the lane or a V
 first. `make signoff` runs every check of `signoff/grulock.toml` and then of `signoff/vco.toml`, the drawn
 VCO's own configuration, at every corner, as CI does; only a run's last line `SIGNOFF PASS` is a
 sign-off, and today neither ends so because of the pending list. `make
-vco-netlist-check` shows with netgen that the hand-written VCO netlist, as it replaced its
-generator, equals the flat netlist the generator wrote.
+netlist-check` shows with netgen that each hand-written netlist (`vco`, `deser`, `dqfd`, `bbpd`
+and `cp`), as it replaced its generator, equals the flat netlist the generator last wrote. netgen
+compares widths, lengths and values but not junction areas, which were compared device by device
+when each netlist replaced its generator.
 `make lane-phase-offset` starts the ring half a UI off the data and `make lane-vctrl-offset`
 hands C1 over 1% off (the design review's R4 cases); `make ramp-edges` runs the `model` bench with
 the ramp's supply step at an edge of 0 and of 1 us (R3), and `make ramp-temperature-ends` runs it
@@ -250,14 +252,14 @@ buffers. The datasheet's section on the logic gives the area, cells, power and s
 
 | Path | Contents |
 |---|---|
-| `circuits/` | One leaf block a file, and `lane.sp`, which wires them; `circuits/gen/` holds the generators of the netlists that say they are generated |
+| `circuits/` | One leaf block a file, and `lane.sp`, which wires them |
 | `layout/` | The VCO's layout script (`vco.tcl`) and its parts, drawn in Magic from the kit's device generators |
 | `rtl/` | The logic: gearbox, PRBS7 checker, registers, sequencer and LMS, top `grulock_logic` |
 | `flow/` | The logic's OpenROAD flow: its configuration, SDC, run script, timing script and report reader |
 | `benches/` | One ngspice deck a block bench; `model.py`, `lane.py` and `vco_drift.py`, the command benches; `edge_lead.py`, the lead scan; `logic/`, the logic's closed-loop harness, its bench and reset test |
 | `model/` | The channel (scikit-rf), the block decks and their readings, the loop model, the statistical eye, the measurements and the ngspice runner |
 | `signoff/` | The sign-off configuration, its locked limits and the pending list |
-| `tests/` | Tests of the measurements, the model, the logic, the flow's report reader, the generators and CI's time report; `tests/cases/` holds the stand-in parameters and their generator, `tests/faults/` the planted faults |
+| `tests/` | Tests of the measurements, the model, the logic, the flow's report reader and CI's time report; `tests/cases/` holds the stand-in parameters and their generator, `tests/faults/` the planted faults |
 | `doc/` | Datasheet, design review table, design failures, plots and the layout's picture (`layout_plot.py`) |
 
 ## Channel

@@ -83,8 +83,8 @@ minimum-size mux and master pass gates then charge the master node to 1.01 V of 
 c0b falls, and the keeper pulls it back to 0. The same block holds at the other three crossings and
 at ss and 105 C. We propose a 3.78 um PMOS stack in the NOR and a 3.36/1.68 um load_n inverter. In a
 scratch copy this gave 0 word errors and right flags at slow and cold and at ff_rchigh, with the
-rank A hold margin unchanged (118 ps and 130 ps). The netlist is written by `circuits/gen/deser.py`,
-so the change belongs there, and the `deser` bench must then be rerun at tt, ss and ff.
+rank A hold margin unchanged (118 ps and 130 ps). The netlist was then written by a generator,
+so the change belonged there, and the `deser` bench had to be rerun at tt, ss and ff.
 
 **cp, slow and cold.** With the FD pump held up, Vctrl settled at 1.664 V (peak 1.681 V) against the
 high clamp's reference of 1.354 V. Both high comparators (clamp and window) are NMOS pairs with PMOS
@@ -95,7 +95,7 @@ inverter's threshold), and the clamp chatters instead of stopping the up leg. Th
 comparator, with the same devices, still trips at 1.300 V against its 1.283 V reference. We propose
 8/0.5 um loads for both high comparators (Mh3, Mh4, Mc3, Mc4). In a scratch copy the clamp then held
 Vctrl at 1.368 V (peak 1.485 V) at slow and cold and at 1.505 V at ff_rchigh, and the window trips
-moved by 8 mV or less. The netlist is written by `circuits/gen/cp.py`. Note that the `vco` bench
+moved by 8 mV or less. The netlist was then written by a generator. Note that the `vco` bench
 sweeps Vctrl from 0.45 to 1.35 V only, so the ring has not been simulated at 1.66 V.
 
 **vco band 0, ss_rclow.** No row fails (the low reach is 538 MHz against 560 MHz), but band 0 at 0.9
