@@ -261,7 +261,7 @@ requirement was eased.
        corner: -0.1, -0.5 and -1.4 ps for ck4, -3.2, -4.2 and -3.6 ps for ck6 and 61.6, 71.2 and
        53.9 ps of lead at tt, ss and ff in the fresh-clone run at 11:37 UTC on 2026-12-21
        (schematic), with the odd summer's eye over the aperture at 377, 449 and 243 mV. The longer
-       lead is pending (``edge-lead``).
+       lead is a design option in the datasheet.
    * - M4
      - With data beyond the ladder's reach, each retry swept the ladder again without a pause (about
        87 band changes in 300 us on the model), and software could not count the retries.
@@ -411,7 +411,9 @@ requirement was eased.
      - The longer lead goes to the datasheet as a design option, ``crossed-vco-band0`` closes with
        its cause (the constant-gm current 1.5 times higher with low resistors at ss), and the
        crossings are rerun with the lane on the drawn ring.
-     - Pending: ``doc/crossed_corners.md`` from the rerun.
+     - Built in part: the longer lead is a design option in the datasheet (Clocks), with its
+       reason, and ``edge-lead`` left the pending list. Pending: ``crossed-vco-band0`` and
+       ``doc/crossed_corners.md`` from the rerun.
    * - N8
      - The README's figures came from a run that did not pass (commit dd1ae9d).
      - Misleading record

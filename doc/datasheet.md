@@ -71,8 +71,10 @@ loop model the worst corner's eye over the slicer's aperture is 236 mV with no l
 and 279 mV at 130 ps, where it peaks (ff, with the block decks of the fresh-clone run of 2026-12-21
 at 07:07 UTC, `make edge-lead`). A lead made of buffer delay scales with the corner, though: an
 extra inverter pair ahead of ck0 and ck4 gave 100 ps at tt, 127 ps at ss and 76 ps at ff, which no
-single value holds within 15 ps. So the lead stays at 60 ps, and a longer one waits for an edge clock
-interpolated between adjacent ring phases (pending).
+single value holds within 15 ps. So the lead stays at 60 ps, which the lead row holds at every
+corner. A longer lead is a design option for a later lane: an edge clock interpolated between
+adjacent ring phases would hold it near 130 ps at every corner and gain the model about 20 mV of
+eye at the worst corner.
 
 The places are read from the lane's waveforms while it checks its bits (schematic with the VCO
 extracted, the same run as the lane's figures above). With the schematic VCO, ck6 came within 4.2 ps.
