@@ -22,7 +22,7 @@ X1 up dn low low fd_en low low vctrl hi lo ib vdd 0 cp
 Vb0 band0 0 {vh}
 Vb1 band1 0 {vh}
 Vb2 band2 0 0
-Xreg ibreg vring vddvco 0 ring_reg
+Xreg ibreg vring vfb vfb vddvco 0 ring_reg
 Xvco vctrl band0 band1 band2 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ibvco vring vddvco 0 vco
 C0 ck0 0 40f
 C1 ck1 0 40f

@@ -29,7 +29,7 @@ Cw_band0 band0 vss 5f
 Cw_band1 band1 vss 5f
 Cw_band2 band2 vss 5f
 
-Xreg ib_reg vring vdd vss ring_reg
+Xreg ib_reg vring vfb vfb vdd vss ring_reg
 Xvco vctrl band0 band1 band2 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ib_vco vring vdd vss vco
 
 * lane clock loads, wires and the consumers' gate charge

@@ -18,7 +18,7 @@ Vb1 band1 0 0
 Vb2 band2 0 0
 
 * ring rail
-Xreg ib_reg vring vdd vss ring_reg
+Xreg ib_reg vring vfb vfb vdd vss ring_reg
 
 Xvco vctrl band0 band1 band2 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ib_vco vring vdd vss vco
 

@@ -30,7 +30,7 @@ xck4trim ck4 vss sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1    $ 3.1 fF, the last 4 
 
 * clock recovery
 xdbuf ctlep ctlen dfd dfdb ib_dbuf vdd vss dbuf
-xreg ib_reg vring vdd vss ring_reg
+xreg ib_reg vring vfb vfb vdd vss ring_reg
 xvco vctrl band0 band1 band2 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ib_vco vring vdd vss vco
 xbbpd d0q d1q e0q e1q ck0 ck4 up dn vdd vss bbpd
 xdqfd dfd ck1 ck2 ck3 ck4 fup fdn vdd vss dqfd

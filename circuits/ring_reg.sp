@@ -1,5 +1,5 @@
 * Grulock ring rail, about 1.5 V from its own bandgap core, with its own decoupling
-.subckt ring_reg ib vring vdd vss
+.subckt ring_reg ib vring fb fbg vdd vss
 
 * ib mirror
 XMib ib ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2 $ 10 uA a finger, as the other blocks
@@ -48,15 +48,16 @@ XMs2 kick vref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2
 XMs3 vdd kick ax vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower, wide to charge Cax within the ramp
 
 * feedback divider
-XRfa vring vfb vss sky130_fd_pr__res_high_po w=0.5 l=45.4 $ vfb at 0.80 of vring
-XRfb vfb vtap vss sky130_fd_pr__res_high_po w=0.5 l=29.6
+* fb and fbg are joined one level up, so a bench can break the loop between them.
+XRfa vring fb vss sky130_fd_pr__res_high_po w=0.5 l=45.4 $ fb at 0.80 of vring
+XRfb fb vtap vss sky130_fd_pr__res_high_po w=0.5 l=29.6
 XRfc vtap vss vss sky130_fd_pr__res_high_po w=0.5 l=152 $ vtap at 0.67 of vring, 10 uA in all
 
 * error pair
 * M1's current is mirrored 25 times into the pass device, so vring is the loop's only
 * high-impedance node and its decoupling sets the dominant pole at every band.
 XM1 dg vref tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 $ lvt keeps the drains saturated at 1.62 V
-XM2 dx vfb tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XM2 dx fbg tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 XMdx dx dx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.7 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2 $ matches M1's drain
 
 * mirror into the pass device
@@ -91,7 +92,7 @@ Cw_an an vss 2f
 Cw_ax ax vss 2f
 Cw_e3 e3 vss 2f
 Cw_kick kick vss 1f
-Cw_vfb vfb vss 3f
+Cw_fb fb vss 3f
 Cw_vtap vtap vss 3f
 Cw_tail tail vss 3f
 Cw_dg dg vss 30f

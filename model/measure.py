@@ -534,3 +534,60 @@ def start_error_mv(t, v, supply, sweep, window):
         raise ValueError(f"final supply {final:g} V lies outside the sweep")
     level = np.interp(final, sweep_vdd[::-1], sweep_v[::-1])
     return 1000 * abs(_window_mean(t, v, t[-1] - window, t[-1]) - level)
+
+
+# Loop gain
+
+def loop_margin(freq, v_return, v_forward, i_forward):
+    """Phase margin of a loop broken with Tian's probe, from the probe's two AC runs.
+
+    The probe is a voltage source in series at the break and a current source into the break's
+    return side. With a voltage injected alone, v_return and v_forward are the two sides of the
+    break. With a unit current injected alone, i_forward is the part that flows on into the forward
+    side. Middlebrook's two ratios, Tv = -v_return / v_forward and Ti = (1 - i_forward) / i_forward,
+    give the loop gain as 1 / (1 + T) = 1 / (1 + Tv) + 1 / (1 + Ti).
+
+    Returns (phase margin in degrees, unity-gain frequency in Hz, gain at the lowest frequency in
+    dB). A loop that is not negative feedback at the lowest frequency, or whose gain does not fall
+    through unity exactly once within the sweep, has no margin.
+    """
+    freq = np.asarray(freq, dtype=float)
+    sides = [np.asarray(v, dtype=complex) for v in (v_return, v_forward, i_forward)]
+    if freq.ndim != 1 or any(v.shape != freq.shape for v in sides):
+        raise ValueError("frequency and probe vectors must be one-dimensional and of equal length")
+    if len(freq) < 3:
+        raise ValueError("a loop-gain sweep needs at least three frequencies")
+    if not all(np.all(np.isfinite(v)) for v in [freq] + sides):
+        raise ValueError("loop-gain sweep holds a non-finite value")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise ValueError("frequencies must be positive and increase")
+    v_return, v_forward, i_forward = sides
+    if np.any(v_forward == v_return) or np.any(v_forward == 0):
+        raise ValueError("the voltage injection reached neither side of the break")
+
+    inverse = v_forward / (v_forward - v_return) + i_forward
+    if np.any(inverse == 0):
+        raise ValueError("the loop gain is infinite at a point of the sweep")
+    gain = 1 / inverse - 1
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    magnitude = np.abs(gain)
+    dc_db = float(20 * np.log10(magnitude[0]))
+    if abs(phase[0]) >= 90:
+        raise ValueError(f"the loop gain's phase is {phase[0]:.1f} deg at {freq[0]:g} Hz, "
+                         "so the loop is not negative feedback there")
+    if magnitude[0] <= 1:
+        raise ValueError(f"the loop gain is {dc_db:.2f} dB at {freq[0]:g} Hz, not above unity")
+
+    above = magnitude > 1
+    cross = np.nonzero(above[:-1] != above[1:])[0]
+    if not len(cross):
+        raise ValueError(f"the loop gain never falls through unity up to {freq[-1]:g} Hz")
+    if len(cross) > 1:
+        where = ", ".join(f"{freq[k]:.4g}" for k in cross)
+        raise ValueError(f"the loop gain crosses unity {len(cross)} times, near {where} Hz")
+    k = cross[0]
+    x, y = np.log(freq[k:k + 2]), np.log(magnitude[k:k + 2])
+    at = x[0] - y[0] * (x[1] - x[0]) / (y[1] - y[0])
+    unity_hz = float(np.exp(at))
+    margin = 180 + float(np.interp(at, x, phase[k:k + 2]))
+    return margin, unity_hz, dc_db

@@ -1,6 +1,6 @@
 """Figures from the raw data that the row benches write, for signoff's post step.
 
-    python -m model.post ctle|rx_input|slicer|vco|vco_top|ring_reg [folder]
+    python -m model.post ctle|rx_input|slicer|vco|vco_top|ring_reg|ring_reg_loop [folder]
 
 The folder defaults to $SIGNOFF_DIR. Figures are printed as name = number; any missing or
 unreadable input exits non-zero with the reason.
@@ -104,8 +104,37 @@ def ring_reg(folder):
             "dropout_margin_mv": margin, "vring_span_mv": span, "start_error_mv": start}
 
 
+# the ring_reg_loop bench: band 0 below the low clamp and band 7 above the high clamp, each with a
+# voltage run and a current run of Tian's probe
+LOOP_BANDS = (0, 7)
+
+
+def ring_reg_loop(folder):
+    figures = {}
+    for band in LOOP_BANDS:
+        runs = {}
+        for run, columns in (("v", 2), ("i", 1)):
+            path = folder / f"ring_reg_loop_b{band}_{run}.txt"
+            runs[run] = read_wrdata(path, columns)
+            if runs[run][1].dtype.kind != "c":
+                raise ValueError(f"{path}: real data, an AC run writes complex")
+        freq, volts = runs["v"]
+        freq_i, amps = runs["i"]
+        if freq_i.shape != freq.shape or (abs(freq_i - freq) > 1e-6 * freq).any():
+            raise ValueError(f"band {band}: the voltage and current runs' frequencies differ")
+        try:
+            margin, unity, dc = measure.loop_margin(freq, volts[:, 0], volts[:, 1], amps[:, 0])
+        except ValueError as exc:
+            raise ValueError(f"band {band}: {exc}") from None
+        figures[band] = (margin, unity, dc)
+    return {"phase_margin_deg": min(m for m, _, _ in figures.values()),
+            **{f"phase_margin_band{b}_deg": figures[b][0] for b in LOOP_BANDS},
+            **{f"unity_gain_band{b}_mhz": figures[b][1] / 1e6 for b in LOOP_BANDS},
+            "dc_gain_db": min(d for _, _, d in figures.values())}
+
+
 BENCHES = {"ctle": ctle, "rx_input": rx_input, "slicer": slicer, "vco": vco, "vco_top": vco_top,
-           "ring_reg": ring_reg}
+           "ring_reg": ring_reg, "ring_reg_loop": ring_reg_loop}
 
 
 def main(argv):

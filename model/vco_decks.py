@@ -51,7 +51,7 @@ def fixture():
     for name in BIAS_OUTPUTS:
         lines.append(f"XL{name} {name} {name} vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 "
                      "ad=0.58 as=0.58 pd=4.58 ps=4.58\n")
-    lines.append("\n* ring rail\nXreg ib_reg vring vdd vss ring_reg\n")
+    lines.append("\n* ring rail\nXreg ib_reg vring vfb vfb vdd vss ring_reg\n")
     lines.append("\nXvco vctrl band0 band1 band2 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ib_vco vring vdd vss vco\n")
     lines.append("\n* lane clock loads, wires and the consumers' gate charge\n")
     for k, (wire, gate, who) in enumerate(zip(CLOCK_WIRES_F, CLOCK_GATES_F, CONSUMERS)):

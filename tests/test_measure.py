@@ -485,3 +485,76 @@ def test_start_error_against_the_sweep_at_the_final_supply():
         measure.start_error_mv(t, started, supply * 1.1, sweep, 50e-9)
     with pytest.raises(ValueError):
         measure.start_error_mv(t[:100], started[:100], supply[:100], sweep, 50e-9)
+
+
+def tian_runs(freq, loop, gate_f=200e-15, source_ohm=24e3):
+    """Tian's two runs on a loop of gain loop, broken between a divider of source_ohm and a gate of
+    gate_f: (v_return, v_forward) for 1 V injected, and i_forward for 1 A injected into the return side."""
+    ratio = 2j * np.pi * freq * gate_f * source_ohm
+    open_gain = -loop * (1 + ratio)
+    v_forward = 1 / (open_gain - ratio - 1)
+    return v_forward + 1, v_forward, ratio / (ratio + 1 - open_gain)
+
+
+def two_pole_loop(freq, dc=25.0, poles=(300e3, 20e6)):
+    return dc / np.prod([1 + 1j * freq / p for p in poles], axis=0)
+
+
+def two_pole_margin(dc=25.0, poles=(300e3, 20e6)):
+    """Unity-gain frequency and phase margin of two_pole_loop, from the quadratic in f^2."""
+    a, b = poles
+    x = np.roots([1 / (a * b) ** 2, 1 / a ** 2 + 1 / b ** 2, 1 - dc ** 2]).real.max()
+    unity = np.sqrt(x)
+    return unity, 180 - np.degrees(np.arctan(unity / a) + np.arctan(unity / b))
+
+
+FREQ = np.geomspace(1e3, 1e10, 141)
+
+
+@pytest.mark.parametrize("poles", [(300e3, 20e6), (300e3, 10e6), (150e3, 20e6)])
+def test_loop_margin_of_a_two_pole_loop(poles):
+    margin, unity, dc_db = measure.loop_margin(FREQ, *tian_runs(FREQ, two_pole_loop(FREQ, poles=poles)))
+    expect_unity, expect_margin = two_pole_margin(poles=poles)
+    assert margin == pytest.approx(expect_margin, abs=1)
+    assert unity == pytest.approx(expect_unity, rel=0.01)
+    assert dc_db == pytest.approx(20 * np.log10(25), abs=0.01)
+
+
+def test_loop_margin_tells_a_pole_twice_as_low():
+    margin = measure.loop_margin(FREQ, *tian_runs(FREQ, two_pole_loop(FREQ)))[0]
+    lower = measure.loop_margin(FREQ, *tian_runs(FREQ, two_pole_loop(FREQ, poles=(300e3, 10e6))))[0]
+    assert margin - lower > 10
+
+
+def test_loop_margin_needs_the_current_run():
+    # the voltage run alone reads the gate's loading of the divider as gain, and crosses unity again
+    v_return, v_forward, _ = tian_runs(FREQ, two_pole_loop(FREQ))
+    with pytest.raises(ValueError, match="2 times"):
+        measure.loop_margin(FREQ, v_return, v_forward, np.zeros_like(FREQ))
+
+
+def test_loop_margin_refuses_positive_feedback():
+    with pytest.raises(ValueError, match="not negative feedback"):
+        measure.loop_margin(FREQ, *tian_runs(FREQ, -two_pole_loop(FREQ)))
+
+
+@pytest.mark.parametrize("loop", [
+    two_pole_loop(FREQ, dc=0.5),
+    two_pole_loop(FREQ, poles=(1e9, 2e9)) * 1e3,
+    # a resonance past the crossing lifts the gain above unity again
+    two_pole_loop(FREQ, poles=(300e3, 1e12)) / (1 + 1j * FREQ / 100e6 / 40 - (FREQ / 100e6) ** 2)])
+def test_loop_margin_refuses_a_loop_without_one_crossing(loop):
+    with pytest.raises(ValueError, match="unity"):
+        measure.loop_margin(FREQ, *tian_runs(FREQ, loop))
+
+
+def test_loop_margin_refuses_a_bad_sweep():
+    runs = tian_runs(FREQ, two_pole_loop(FREQ))
+    with pytest.raises(ValueError):
+        measure.loop_margin(FREQ[::-1], *runs)
+    with pytest.raises(ValueError):
+        measure.loop_margin(FREQ[:-1], *runs)
+    broken = runs[0].copy()
+    broken[7] = np.nan
+    with pytest.raises(ValueError):
+        measure.loop_margin(FREQ, broken, *runs[1:])

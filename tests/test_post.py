@@ -155,3 +155,82 @@ def test_ring_reg_fails_on_a_missing_garbled_or_flat_sweep(tmp_path):
     vdd = np.arange(1.89, 1.5099, -0.02)
     np.savetxt(sweep, np.c_[vdd, 1.4 + 0.01 * vdd])
     assert post.main(["ring_reg", str(tmp_path)]) == 1
+
+
+LOOP_FREQ = np.geomspace(1e3, 1e10, 141)
+
+
+def write_loop(folder, band, second_pole, dc=25.0, gate_f=200e-15, source_ohm=24e3):
+    """Tian's two runs on a two-pole loop, broken between a divider and a gate, as the bench writes them."""
+    loop = dc / ((1 + 1j * LOOP_FREQ / 300e3) * (1 + 1j * LOOP_FREQ / second_pole))
+    ratio = 2j * np.pi * LOOP_FREQ * gate_f * source_ohm
+    open_gain = -loop * (1 + ratio)
+    v_forward = 1 / (open_gain - ratio - 1)
+    i_forward = ratio / (ratio + 1 - open_gain)
+    columns = [LOOP_FREQ]
+    for v in (v_forward + 1, v_forward):
+        columns += [v.real, v.imag]
+    np.savetxt(folder / f"ring_reg_loop_b{band}_v.txt", np.column_stack(columns))
+    np.savetxt(folder / f"ring_reg_loop_b{band}_i.txt", np.c_[LOOP_FREQ, i_forward.real, i_forward.imag])
+
+
+# phase margins of the loop above with its second pole at 20 and at 10 MHz
+MARGIN_20MHZ = 72.97
+MARGIN_10MHZ = 60.38
+
+
+def loop_figures(capsys):
+    return {k: float(v) for k, v in (ln.split(" = ") for ln in capsys.readouterr().out.splitlines())}
+
+
+@pytest.mark.parametrize("poles", [(20e6, 10e6), (10e6, 20e6)])
+def test_ring_reg_loop_takes_the_worse_load(tmp_path, capsys, poles):
+    write_loop(tmp_path, 0, poles[0])
+    write_loop(tmp_path, 7, poles[1])
+    assert post.main(["ring_reg_loop", str(tmp_path)]) == 0
+    figures = loop_figures(capsys)
+    margins = {20e6: MARGIN_20MHZ, 10e6: MARGIN_10MHZ}
+    for band, pole in zip((0, 7), poles):
+        assert figures[f"phase_margin_band{band}_deg"] == pytest.approx(margins[pole], abs=1)
+    assert figures["phase_margin_deg"] == pytest.approx(MARGIN_10MHZ, abs=1)
+    assert figures["phase_margin_deg"] == min(figures["phase_margin_band0_deg"],
+                                              figures["phase_margin_band7_deg"])
+    # the loop with the higher second pole crosses unity later
+    faster = 0 if poles[0] > poles[1] else 7
+    assert figures[f"unity_gain_band{faster}_mhz"] > figures[f"unity_gain_band{7 - faster}_mhz"]
+
+
+@pytest.mark.parametrize("gains", [(25.0, 20.0), (20.0, 25.0)])
+def test_ring_reg_loop_takes_the_lower_gain(tmp_path, capsys, gains):
+    write_loop(tmp_path, 0, 20e6, dc=gains[0])
+    write_loop(tmp_path, 7, 20e6, dc=gains[1])
+    assert post.main(["ring_reg_loop", str(tmp_path)]) == 0
+    assert loop_figures(capsys)["dc_gain_db"] == pytest.approx(20 * np.log10(20), abs=0.01)
+
+
+def test_ring_reg_loop_fails_on_a_missing_or_garbled_file(tmp_path, capsys):
+    assert post.main(["ring_reg_loop", str(tmp_path)]) == 1
+    write_loop(tmp_path, 0, 20e6)
+    write_loop(tmp_path, 7, 20e6)
+    assert post.main(["ring_reg_loop", str(tmp_path)]) == 0
+    capsys.readouterr()
+    current = tmp_path / "ring_reg_loop_b7_i.txt"
+    current.write_text("1e3 1e-7 2e-7\n2e3 oops 4e-7\n")
+    assert post.main(["ring_reg_loop", str(tmp_path)]) == 1
+    current.unlink()
+    assert post.main(["ring_reg_loop", str(tmp_path)]) == 1
+    # real data and a current run on other frequencies
+    np.savetxt(current, np.c_[LOOP_FREQ, np.ones_like(LOOP_FREQ)])
+    assert post.main(["ring_reg_loop", str(tmp_path)]) == 1
+    np.savetxt(current, np.c_[LOOP_FREQ[:-1], np.ones((140, 2))])
+    assert post.main(["ring_reg_loop", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_ring_reg_loop_fails_on_a_loop_that_never_crosses_unity(tmp_path, capsys):
+    write_loop(tmp_path, 0, 20e6)
+    write_loop(tmp_path, 7, 20e6, dc=0.8)
+    assert post.main(["ring_reg_loop", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "band 7" in captured.err and "unity" in captured.err

@@ -48,7 +48,7 @@ def test_deck_sets_its_own_temperature_and_supply_after_the_header():
     assert order == [("3", "450"), ("3", "900"), ("4", "450"), ("4", "900")]
     assert len([ln for ln in lines if ln.startswith("tran ")]) == 4
     assert "ib_vco vring vdd vss vco" in deck and "Iib" not in deck
-    assert "Xreg ib_reg vring vdd vss ring_reg" in lines
+    assert "Xreg ib_reg vring vfb vfb vdd vss ring_reg" in lines
     # each run is sized for the edges that the reader takes
     rises = {int(x) for x in re.findall(r"^meas tran \S+ when v\(ck0\)=0\.89775 rise=(\d+)$", deck, re.M)}
     assert rises == {vco_decks.START_PERIODS, vco_decks.START_PERIODS + vco_decks.MEASURED_PERIODS}
@@ -81,6 +81,20 @@ def test_rail_bench_carries_the_same_ring_and_loads():
     devices = lambda text: sorted(re.sub(r"\s+\$.*", "", ln).split(None, 1)[1]
                                   for ln in text.splitlines() if re.match(r"X(bias|L|reg|vco)", ln))
     assert devices(bench) == devices(fixture)
+
+
+def test_loop_bench_carries_the_same_ring_and_loads():
+    bench = (ROOT / "benches/ring_reg_loop.sp").read_text()
+    fixture = vco_decks.fixture()
+    for prefix in ("Cw_ck", "Cg_ck"):
+        assert element_values(bench, prefix) == element_values(fixture, prefix)
+    devices = lambda text: sorted(re.sub(r"\s+\$.*", "", ln).split(None, 1)[1]
+                                  for ln in text.splitlines() if re.match(r"X(bias|L|vco)", ln))
+    assert devices(bench) == devices(fixture)
+    # the rail's feedback ports on either side of the probe, and the guesses the operating point needs
+    assert re.search(r"^Xreg ib_reg \S+ fb fbg vdd vss ring_reg$", bench, re.M)
+    assert re.search(r"^Vprobe fb fbg ", bench, re.M) and re.search(r"^Iprobe 0 fb ", bench, re.M)
+    assert "v(vring)=1.45" in bench and "v(xbias.kick)=0" in bench
 
 
 def test_every_ring_deck_holds_the_same_kick_below_the_rail():

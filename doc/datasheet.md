@@ -102,8 +102,8 @@ in 30 mV steps, and the margin is how far below 1.71 V the rail's sensitivity to
 the worst of band 7 on 1.35 V and band 1 on 0.9 V at -40 and 105 C. A rail already in dropout at
 1.71 V reads negative. The figures come from the `ring_reg` bench, with the real VCO fed by `bias`
 and the lane's clock loads as its load, in the run named under Lane (schematic with the VCO
-extracted). Its stability was judged from the band steps, which settle without ringing at bands 0
-and 7; no loop-gain analysis was run, and the bands between were not stepped.
+extracted). The band steps settle without ringing at bands 0 and 7, and the bands between were
+not stepped.
 
 | Figure | tt | ss | ff | ss_lowrc | ff_hot |
 |---|---|---|---|---|---|
@@ -114,6 +114,29 @@ and 7; no loop-gain analysis was run, and the bands between were not stepped.
 | Rail 500 ns after a 1 us supply ramp, against its level (the row: within 10 mV) | 0.16 mV | 0.21 mV | 0.25 mV | 0.16 mV | 0.23 mV |
 | Peak rail step when the band switches between 0 and 7 | 78.6 mV | 77.0 mV | 79.5 mV | 85.1 mV | 88.0 mV |
 | Settling to within 1 mV after that switch (the row: at most 280 ns) | 133 ns | 166 ns | 106 ns | 149 ns | 142 ns |
+
+The rail's feedback tap comes out of `ring_reg` as two ports, `fb` from the divider and `fbg` to the
+error pair's gate, which every instance joins. The `ring_reg_loop` bench breaks the loop between
+them with Tian's probe: a voltage and a current injected at the break in two AC runs from 1 kHz to
+10 GHz, combined by Middlebrook's general feedback theorem. Its load is the same VCO, `bias` and
+clock loads as above, at band 0 with 0.30 V on Vctrl and at band 7 with 1.55 V. Those lie outside
+the charge pump's clamps at every corner (0.347 to 0.390 V and 1.354 to 1.503 V on the `cp` bench),
+so they bracket the ring's lightest and heaviest loads. The ring is linearised at its balanced
+point. At tt its rail current there, 0.224 mA at band 0 and 0.440 mA at band 7, came within 0.2% of
+the oscillating ring's mean over 10 and 20 periods of a transient. The figures were printed by
+`signoff sim signoff/grulock.toml ring_reg_loop` at each corner on 2026-12-22 (schematic rail, VCO
+extracted). The loop gain is lowest at the two 1.71 V corners with low passives, where the rail
+sits highest (1.55 and 1.53 V at band 0) and leaves the pass device 0.16 to 0.18 V.
+
+| Figure | tt | ss | ff | ss_lowrc | ff_hot |
+|---|---|---|---|---|---|
+| Phase margin, worse of the two loads (the row: at least 45 deg) | 67.4 deg | 76.3 deg | 64.7 deg | 74.7 deg | 82.5 deg |
+| Phase margin at band 0 on 0.30 V | 67.4 deg | 76.3 deg | 64.7 deg | 85.2 deg | 84.9 deg |
+| Phase margin at band 7 on 1.55 V | 71.5 deg | 77.0 deg | 68.7 deg | 74.7 deg | 82.5 deg |
+| Unity-gain frequency at band 0 | 7.48 MHz | 5.42 MHz | 9.92 MHz | 7.94 MHz | 7.41 MHz |
+| Unity-gain frequency at band 7 | 9.43 MHz | 7.08 MHz | 12.39 MHz | 11.03 MHz | 9.72 MHz |
+| Loop gain at 1 kHz, lower of the two loads | 22.8 dB | 17.9 dB | 24.0 dB | 9.9 dB | 9.8 dB |
+| Ring's rail current at its balanced point, band 0 and band 7 | 0.224, 0.440 mA | 0.220, 0.433 mA | 0.228, 0.446 mA | 0.340, 0.663 mA | 0.321, 0.634 mA |
 
 ## Drawn VCO
 
