@@ -136,7 +136,7 @@ clean:
 	rm -rf build
 
 # every block bench at the typical corner, for the datasheet
-BLOCK_BENCHES := bias rx_input ctle dfe_summer thr_dac slicer_timing dbuf ring_reg vco vco_drift bbpd cp cp_pulse dqfd fd_pull deser
+BLOCK_BENCHES := bias rx_input ctle dfe_summer thr_dac slicer_timing dbuf ring_reg ring_reg_loop vco vco_drift bbpd cp cp_pulse dqfd fd_pull deser
 benches: venv layout
 	signoff sim $(CONFIG) $(BLOCK_BENCHES) --corner tt
 

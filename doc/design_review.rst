@@ -366,8 +366,13 @@ requirement was eased.
      - Unproven stability
      - The feedback tap comes out as a pair of ports, and the bench breaks the loop there with
        Tian's probe and the real VCO as load, at both load extremes.
-     - Pending: a phase-margin row (at least 45 degrees at every corner) of the project's own
-       configuration.
+     - Built: ``ring_reg`` has the ports ``fb`` and ``fbg``, joined by every instance, and the
+       ``ring_reg_loop`` bench breaks the loop there with Tian's probe, the extracted VCO fed by
+       ``bias`` as load, band 0 at 0.30 V and band 7 at 1.55 V on Vctrl (outside every corner's
+       clamps). Row ``ring_reg_phase_margin`` (at least 45 degrees at every corner, the project's
+       own configuration): 67.4, 76.3, 64.7, 74.8 and 82.5 degrees at tt, ss, ff, ss_lowrc and
+       ff_hot (``signoff sim``, 2026-12-22, schematic rail, VCO extracted), so the regulator was
+       not changed.
    * - N4
      - The drawn VCO's own row is held pending for a tool reason that does not hold: a copy of the
        configuration that listed the VCO alone, its deck including the reference and the rail,
