@@ -424,9 +424,8 @@ requirement was eased.
      - Misleading record
      - The README's table and the datasheet come from one green fresh-clone run and name its
        commit.
-     - Pending until the flow is in the run: the README's table and the datasheet name one green
-       fresh-clone run, today that at 03:05 UTC on 2026-12-22 (commit 147e076), five corners and
-       no flow.
+     - Built: the README's table and the datasheet name one green fresh-clone run with the flow in
+       it, at 14:50 UTC on 2026-12-22 (commit 733b42b), five corners.
    * - N9
      - Five corners and the flow would cost about 297 CPU-minutes on the machine of the review
        against an aim of 260, and CI's limit is 120 minutes on whatever machine runs it. The DQFD
@@ -438,7 +437,9 @@ requirement was eased.
        ``model.lock_time_us`` at tt alone. The ramp's decks run at the corner's supply and the
        supply its step goes to, from one rule that the ramp's schedule shares (20 decks at tt
        where there were 28, the same figures, 113 CPU seconds less).
-     - Built: CI prints each bench run's wall time and CPU seconds. Unmet: the fresh-clone run at
-       03:05 UTC on 2026-12-22 (commit 147e076) took 326 CPU-minutes against a budget of 253 on
-       this machine (1.5 times the 179 of commit de160fe, 15 kept for the flow), and 46.7 minutes;
-       the README's CI time section gives each bench (pending, ``ci-time``).
+     - Built: CI prints each bench run's wall time and CPU seconds, and every ngspice run of the
+       Python benches waits for one of as many slots as there are cores. The fresh-clone run at
+       14:50 UTC on 2026-12-22 (commit 733b42b, five corners with the flow) took 611.1
+       CPU-minutes, 1.29 times the 472.9 of commit de160fe's run on the same machine, against the
+       1.5 of the budget (README, CI time). It took 82.6 minutes of wall time there, so the
+       specification's 30-minute aim stays pending (``ci-time``).

@@ -10,10 +10,11 @@ bench that holds it, the lane included, simulates its extracted netlist (Magic, 
 with the other blocks as schematics. The training, acquisition and ramp figures come from the
 model, with the logic in Icarus around it, whose band curves come from the extracted VCO. The
 block figures were printed by `signoff sim signoff/grulock.toml BENCH --corner tt` on 2026-12-19
-and, for the blocks changed since (dfe_summer, thr_dac, slicer, cp and deser), on 2026-12-20. The
-slicer's offset, the bias, ring_reg and vco rows, and the lane and model figures come from `signoff
-run` of `signoff/grulock.toml` and `signoff/vco.toml` in `.ci/run` in a fresh clone on 2026-12-22
-(started at 03:05 UTC, commit 147e076), at the five corners of the specification's lock: tt, ss
+and, for the blocks changed since (dfe_summer, thr_dac, slicer, cp and deser), on 2026-12-20; the
+charge pump's pulse step was printed again on 2026-12-22, with the ring on its rail. The slicer's
+offset, the bias, ring_reg, ring_reg_loop and vco rows, the logic's place and route, and the lane
+and model figures come from `signoff run` of `signoff/grulock.toml` and `signoff/vco.toml` in
+`.ci/run` in a fresh clone on 2026-12-22 (started at 14:50 UTC, commit 733b42b), at the five corners of the specification's lock: tt, ss
 (1.71 V, 105 C, high passives), ff (1.89 V, -40 C, low passives), and ss_lowrc and ff_hot (ss and
 ff at 1.71 V and 105 C with low passives).
 
@@ -23,32 +24,31 @@ The lane starts from the band, codes and C1 voltage that the logic found on the 
 corner, and simulates 231 bits: the channel's flight, 64 settling bits, 127 checked bits and the
 deserialiser's latency. The error count says nothing about rates below about 1 in 127. Figures from
 the fresh-clone run named above (schematic with the VCO extracted, and model where the row says
-so). The words matched the slicers' decisions at every bit but one, the tenth decision at ss, a
-settling bit before the checked ones. At ss_lowrc the ring started 0.54% below the model's curve,
+so). The words matched the slicers' decisions at every bit at every corner. At ss_lowrc the ring started 0.54% below the model's curve,
 beyond the 0.3% the hand-over aims at, and still locked with no frequency detector event.
 
 | Figure | tt | ss | ff | ss_lowrc | ff_hot |
 |---|---|---|---|---|---|
 | PRBS7 errors, checked bits | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 |
-| Inner eye at the summer outputs, at the sampling edge (even, odd) | 402 mV, 421 mV | 566 mV, 557 mV | 261 mV, 264 mV | 366 mV, 271 mV | 276 mV, 263 mV |
-| Inner eye, worst over the slicer's aperture (even, odd) | 380 mV, 377 mV | 455 mV, 456 mV | 253 mV, 256 mV | 339 mV, 175 mV | 262 mV, 201 mV |
-| Fall of the eye after the sampling edge, within the aperture | 5.5% | 2.3% | 3.0% | 0.0% | 0.3% |
-| Model's noiseless eye over the aperture, at the lane's own sampling instants and tap | 354 mV | 398 mV | 258 mV | 204 mV | 176 mV |
-| Model's eye against the lane's at those instants (the row at ss and ss_lowrc) | 6.3% | 12.7% | 1.9% | 16.1% | 12.3% |
-| Model's noiseless eye over the aperture, at the lane's mean phase, and against the lane's | 359 mV, 4.8% | 440 mV, 3.4% | 250 mV, 1.4% | 287 mV, 63.7% | 235 mV, 17.1% |
-| Cursors at the CTLE output: main, first and second post-cursor | 232, -10.4, +5.2 mV | 304, -14.9, +1.8 mV | 178, +4.9, +10.0 mV | 242, +42.7, +26.4 mV | 209, +18.3, +15.9 mV |
-| Cursors at the summer output with the tap | 236, +0.0, +4.4 mV | 318, +1.6, +0.3 mV | 166, +0.7, +9.4 mV | 265, +8.8, +29.0 mV | 192, -1.0, +14.5 mV |
-| Start handed over: band, tap, threshold, C1 | 4, -2, 22, 0.780 V | 5, -2, 24, 0.900 V | 2, +2, 20, 1.155 V | 1, +9, 16, 0.762 V | 2, +5, 11, 0.935 V |
-| Ring at the start, model's band curve there, ring while checking | 624.12, 624.89, 624.89 MHz | 624.31, 624.70, 625.45 MHz | 625.26, 625.00, 624.98 MHz | 621.22, 624.59, 625.03 MHz | 624.20, 624.97, 624.71 MHz |
+| Inner eye at the summer outputs, at the sampling edge (even, odd) | 402 mV, 421 mV | 540 mV, 548 mV | 261 mV, 264 mV | 375 mV, 262 mV | 276 mV, 263 mV |
+| Inner eye, worst over the slicer's aperture (even, odd) | 380 mV, 377 mV | 406 mV, 426 mV | 253 mV, 256 mV | 330 mV, 166 mV | 262 mV, 201 mV |
+| Fall of the eye after the sampling edge, within the aperture | 5.5% | 0.5% | 3.0% | 0.0% | 0.3% |
+| Model's noiseless eye over the aperture, at the lane's own sampling instants and tap | 354 mV | 368 mV | 258 mV | 195 mV | 176 mV |
+| Model's eye against the lane's at those instants (the row at ss and ss_lowrc) | 6.3% | 9.4% | 1.9% | 17.4% | 12.3% |
+| Model's noiseless eye over the aperture, at the lane's mean phase, and against the lane's | 359 mV, 4.8% | 436 mV, 7.5% | 250 mV, 1.4% | 279 mV, 67.7% | 235 mV, 17.1% |
+| Cursors at the CTLE output: main, first and second post-cursor | 232, -10.4, +5.2 mV | 303, -13.9, +1.6 mV | 178, +4.9, +10.0 mV | 242, +42.7, +26.4 mV | 209, +18.3, +15.9 mV |
+| Cursors at the summer output with the tap | 236, +0.0, +4.4 mV | 316, +3.8, +0.0 mV | 166, +0.7, +9.4 mV | 265, +13.3, +29.0 mV | 192, -1.0, +14.5 mV |
+| Start handed over: band, tap, threshold, C1 | 4, -2, 23, 0.780 V | 5, -2, 24, 0.900 V | 2, +2, 21, 1.155 V | 1, +8, 16, 0.762 V | 2, +5, 11, 0.935 V |
+| Ring at the start, model's band curve there, ring while checking | 624.12, 624.89, 624.89 MHz | 624.31, 624.70, 625.44 MHz | 625.26, 625.00, 624.98 MHz | 621.22, 624.59, 625.03 MHz | 624.20, 624.97, 624.71 MHz |
 | Sampling phase against the summer's peak: lane, model | -0.14 UI, -0.11 UI | -0.12 UI, -0.07 UI | -0.12 UI, -0.09 UI | -0.12 UI, -0.06 UI | -0.17 UI, -0.10 UI |
-| ck4 against half a period after ck0, ck6 against half a period after ck2 | -2.3 ps, -7.3 ps | -3.8 ps, -8.8 ps | -5.1 ps, -8.1 ps | -4.8 ps, -7.2 ps | -4.9 ps, -8.2 ps |
+| ck4 against half a period after ck0, ck6 against half a period after ck2 | -2.3 ps, -7.3 ps | -3.8 ps, -8.9 ps | -5.1 ps, -8.2 ps | -4.8 ps, -7.2 ps | -4.9 ps, -8.2 ps |
 | Edges' lead, ck2 before a quarter period after ck0 (design 60 ps) | 60.8 ps | 71.2 ps | 54.5 ps | 70.9 ps | 56.8 ps |
-| Recovered clock's time-interval error, peak to peak and rms | 145 ps, 39 ps | 142 ps, 37 ps | 19 ps, 5 ps | 185 ps, 46 ps | 155 ps, 46 ps |
+| Recovered clock's time-interval error, peak to peak and rms | 145 ps, 39 ps | 196 ps, 53 ps | 19 ps, 5 ps | 185 ps, 46 ps | 155 ps, 46 ps |
 | Model's bang-bang dither, peak to peak | 120 ps | 122 ps | 37 ps | 176 ps | 146 ps |
-| BBPD up and down over the last 16 settling bits | 5.1 UI, 2.8 UI | 4.9 UI, 3.0 UI | 4.7 UI, 2.9 UI | 5.0 UI, 2.9 UI | 4.8 UI, 3.0 UI |
+| BBPD up and down over the last 16 settling bits | 5.1 UI, 2.8 UI | 4.0 UI, 3.9 UI | 4.7 UI, 2.9 UI | 5.0 UI, 2.9 UI | 4.8 UI, 3.0 UI |
 | Frequency detector events while checking | 0 | 0 | 0 | 0 | 0 |
-| Words against the slicers' decisions, error samples on a 0 bit | 0, 0 | 1, 0 | 0, 0 | 0, 0 | 0, 0 |
-| Energy per bit over the checked bits | 15.0 pJ | 13.5 pJ | 17.0 pJ | 17.9 pJ | 18.6 pJ |
+| Words against the slicers' decisions, error samples on a 0 bit | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| Energy per bit over the checked bits | 15.0 pJ | 13.5 pJ | 17.1 pJ | 17.9 pJ | 18.6 pJ |
 
 Until the data reach the pads the bench holds the tap at -1 code: on a silent line the schematic's
 perfectly matched slicers decide on numerical noise, and with a zero or positive tap the DFE rings
@@ -82,8 +82,8 @@ extracted, the same run as the lane's figures above). With the schematic VCO, ck
 | Place, read while checking | Design | tt | ss | ff | ss_lowrc | ff_hot | Row |
 |---|---|---|---|---|---|---|---|
 | ck4 against half a period after ck0 | 0 ps | -2.3 ps | -3.8 ps | -5.1 ps | -4.8 ps | -4.9 ps | within 10 ps |
-| ck6 against half a period after ck2 | 0 ps | -7.3 ps | -8.8 ps | -8.1 ps | -7.2 ps | -8.2 ps | within 10 ps |
-| ck2 before a quarter period after ck0 (the edges' lead) | 60 ps | 60.8 ps | 71.3 ps | 54.5 ps | 70.9 ps | 56.8 ps | 45 to 75 ps |
+| ck6 against half a period after ck2 | 0 ps | -7.3 ps | -8.9 ps | -8.2 ps | -7.2 ps | -8.2 ps | within 10 ps |
+| ck2 before a quarter period after ck0 (the edges' lead) | 60 ps | 60.8 ps | 71.2 ps | 54.5 ps | 70.9 ps | 56.8 ps | 45 to 75 ps |
 
 ## Ring rail
 
@@ -126,8 +126,8 @@ the charge pump's clamps at every corner (0.347 to 0.390 V and 1.354 to 1.503 V 
 so they bracket the ring's lightest and heaviest loads. The ring is linearised at its balanced
 point. At tt its rail current there, 0.224 mA at band 0 and 0.440 mA at band 7, came within 0.2% of
 the oscillating ring's mean over 10 and 20 periods of a transient. The figures were printed by
-`signoff sim signoff/grulock.toml ring_reg_loop` at each corner on 2026-12-22 (schematic rail, VCO
-extracted). The loop gain is lowest at the two 1.71 V corners with low passives, where the rail
+`signoff sim signoff/grulock.toml ring_reg_loop` at each corner on 2026-12-22, and the fresh-clone
+run named under Lane printed the same margins (schematic rail, VCO extracted). The loop gain is lowest at the two 1.71 V corners with low passives, where the rail
 sits highest (1.55 and 1.53 V at band 0) and leaves the pass device 0.16 to 0.18 V.
 
 | Figure | tt | ss | ff | ss_lowrc | ff_hot |
@@ -209,7 +209,7 @@ lane's edge clocks come.
 | Figure | tt | ss | ff | ss_lowrc | ff_hot |
 |---|---|---|---|---|---|
 | Lock from data 10% fast, 10% slow | 13.6 us, 18.3 us | 7.6 us, 22.3 us | 13.8 us, 18.5 us | 16.6 us, 17.3 us | 16.4 us, 18.4 us |
-| Trained tap, threshold and their room to the ends (model bench) | -2, 22; 61, 22 and 41 | -2, 24; 61, 24 and 39 | +2, 20; 61, 20 and 43 | +9, 16; 54, 16 and 47 | +5, 11; 58, 11 and 52 |
+| Trained tap, threshold and their room to the ends (model bench) | -2, 23; 61, 23 and 40 | -2, 24; 61, 24 and 39 | +2, 21; 61, 21 and 42 | +8, 16; 55, 16 and 47 | +5, 11; 58, 11 and 52 |
 | Ramp: errors over checked bits, band changes, losses of lock | 0 of 3.775 million, 0, 0 | 0 of 3.775 million, 0, 0 | 0 of 3.775 million, 0, 0 | 0 of 3.775 million, 0, 0 | 0 of 3.775 million, 0, 0 |
 | Ramp: peak phase error | 0.21 UI | 0.20 UI | 0.24 UI | 0.26 UI | 0.23 UI |
 | Front-end noise at the summer at the corner itself | 1.08 mV | 1.24 mV | 0.88 mV | 1.08 mV | 1.06 mV |
@@ -259,12 +259,12 @@ lane's edge clocks come.
 | vco | Band and Vctrl holding 562.5 MHz (-40 C, extracted, fresh-clone run) | band 2, 1.00 V |
 | vco | Band and Vctrl holding 687.5 MHz (-40 C, extracted, fresh-clone run) | band 5, 1.03 V |
 | vco | Drift 27 to 105 C, -40 against 105 C with 5% supply, 5% supply step (band holding 625 MHz, extracted, fresh-clone run) | 0.80%, 1.41%, 0.17% |
-| vco | Frequency step for one 48.6 mV pump step (band 3, with the ring on vdd, 2026-12-20) | 2.50% |
+| vco | Frequency step for one 46.3 mV pump step (band 3 at 605 MHz, on ring_reg fed from bias, extracted, 2026-12-22) | 2.42% |
 | vco | Supply current with ring_reg and bias, band 7 at 1.35 V, -40 and 105 C (extracted, fresh-clone run) | 2.68 mA, 3.66 mA |
 | cp | PD pump up and down at Vctrl 0.9 V | 14.89 uA, 15.01 uA |
 | cp | FD pump up and down | 39.7 uA, 40.0 uA |
 | cp | Narrow window, wide window | 0.743 to 1.054 V, 0.427 to 1.353 V |
-| cp | Vctrl step and settling for one 800 ps up pulse | 48.6 mV, 538 ps |
+| cp | Vctrl step and settling for one 800 ps up pulse (2026-12-22) | 46.3 mV, 589 ps |
 | cp | Supply current | 146 uA |
 | bbpd | Late gives up, early gives dn, no transition is quiet | all three hold |
 | bbpd | Up share with a transition every other UI | 0.489 |
@@ -349,28 +349,25 @@ parasitics. The logic is timed at the ring's fastest band before lock, clk_word 
 clk_core at 7.2 ns, both rising at the same instant with 0.2 ns of skew between them, and with a 5%
 derate early and late. The deserialiser's word arrives within 1.0 ns of clk_word, and the
 asynchronous inputs are timed into their synchronisers within 1.0 ns of clk_core rather than cut.
-The figures below come from the `flow` bench of `signoff sim` on 2026-12-22 at 05:36 UTC (commit
-c470e87).
+The figures below come from the `flow` bench of `.ci/run` in the fresh clone at commit 733b42b
+(started on 2026-12-22 at 14:50 UTC), routed and timed by the OpenROAD flow.
 
 | Figure | Value | Condition |
 |---|---|---|
-| Die | 241.8 x 241.8 um (58,455 um^2) | |
-| Cells | 3,499 | 374 flip-flops and 931 buffers added by timing repair; tap and fill cells left out |
-| Cell area | 34,091 um^2 | Tap cells included, 60% of the core |
+| Die | 260.2 x 260.2 um (67,730 um^2) | |
+| Cells | 3,174 | 413 flip-flops and 544 buffers added by timing repair; tap and fill cells left out |
+| Cell area | 31,224 um^2 | 47% of the core |
 | Route violations | 0 | Detailed route |
-| Setup slack, slow | -3.28 ns, unmet | ss_100C_1v60 |
-| Hold slack, slow | 0.31 ns | ss_100C_1v60 |
-| Setup slack, fast | 1.81 ns | ff_n40C_1v95 |
-| Hold slack, fast | 0.10 ns | ff_n40C_1v95 |
-| Power, random data | 17.7 mW | tt_025C_1v80, clocks at the locked 156.25 and 78.125 MHz, word bits at an activity of 0.5 a clk_word cycle, detector flags at 0.05, other inputs still |
-| Power, still data | 2.78 mW | As above with every input still, so the clock trees and flip-flops alone |
+| Setup slack, slow | 0.099 ns | ss_100C_1v60 |
+| Hold slack, slow | 0.284 ns | ss_100C_1v60 |
+| Setup slack, fast | 1.798 ns | ff_n40C_1v95 |
+| Hold slack, fast | 0.097 ns | ff_n40C_1v95 |
+| Power, random data | 7.98 mW | tt_025C_1v80, clocks at the locked 156.25 and 78.125 MHz, word bits at an activity of 0.5 a clk_word cycle, detector flags at 0.05, other inputs still |
 
-The setup miss at the slow corner comes from the word counts that the sequencer, the PRBS checker
-and the LMS add and decide on in one clk_core cycle (design failures, Logic through the flow), and
-the area, cell count and power will move once the RTL registers those counts. The power with random
-data is OpenSTA's estimate from toggle densities, which counts every input transition of an XOR as
-an output transition, glitches included, so it is an upper estimate; the still figure comes from
-the same routed design with every input's activity set to 0.
+The sequencer, the PRBS checker and the LMS register their word counts before they add and decide
+on them, which is what closed the slow corner's setup (design failures, Logic through the flow).
+The power with random data is OpenSTA's estimate from toggle densities, which counts every input
+transition of an XOR as an output transition, glitches included, so it is an upper estimate.
 
 ![Routed logic](logic_layout.png)
 

@@ -645,6 +645,16 @@ to an estimated 5 to 8 fF and give the bands more room at both ends. It is not d
   about 4 CPU-minutes, but Vctrl's ripple reaches below 0.75 V and a deck's first point reads
   0.01% differently when sized from an estimate, so the ramp's peak phase error moved from 0.207
   to 0.201 UI at tt; that cut was not kept. Not within the budget yet (`ci-time`).
+- **Against a reference run on the same machine, CI's CPU met its budget on a slower machine and
+  missed it on a faster one.** On a machine of the slower kind (2026-12-22), a fresh-clone run of
+  commit de160fe took 472.9 CPU-minutes and 70.4 minutes, and one of commit 733b42b, with five
+  corners, the flow and the ring rail's loop gain, took 611.1 CPU-minutes and 82.6 minutes, 1.29
+  times as much. On the faster machine the day before the ratio was 1.55 (277.8 against 179). At
+  de160fe every command bench kept eight deck workers and the ngspice runs outnumbered the cores up
+  to four times, which that slower machine paid for more: its `model` bench cost 50.3 CPU-minutes a
+  corner there against 36.8 with the slots. A lane's deck set at tt cost 1093 CPU s alone on that
+  machine with little else running and 1226 in CI, so the slots still leave about a tenth to sharing. Nothing was cut in
+  this attempt, and the wall time is 82.6 minutes against the specification's 30-minute aim.
 
 ## Logic and its stand-in
 
