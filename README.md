@@ -108,14 +108,13 @@ output) and the trained tap turns positive; at ss_lowrc the odd summer's eye ove
 sampling edge. After the edge, where the slicers' kickback lands, the eye falls 5.5% at tt and at
 most 3.0% elsewhere, within the design review's 15%.
 
-At ss the lane read 406 mV over the aperture, against 455 mV in the fresh-clone run at commit
-5eca633, from the same hand-over and the same idle ring (624.31 MHz). Its bang-bang loop took
-another path over the settling bits (196 against 142 ps of time-interval error), and the eye at the
-sampling edge fell from 566 to 540 mV. Between the two runs the deserialiser, DQFD, BBPD and charge
-pump were rewritten by hand into subcircuits, which netgen shows equal to the flat netlists they
-replaced, and the ring rail's feedback tap came out as a pair of ports that every instance joins.
-The lane at tt and the other corners' eyes read as before. The cause of the move at ss is
-described in the design failures.
+At ss the lane read 406 mV over the aperture, against 455 mV in the fresh-clone runs at commits
+147e076 and 5eca633, from the same hand-over and the same idle ring (624.31 MHz). Its bang-bang loop
+took another path over the settling bits (196 against 142 ps of time-interval error), and the eye at
+the sampling edge fell from 566 to 540 mV. The move came with the hand-written deserialiser, DQFD,
+BBPD and charge pump, which netgen shows equal to the flat netlists they replaced: the operating
+point leaves their flops in other power-up states at ss (design failures, Lane bench). The lane at
+tt and the other corners read as in the run at 5eca633.
 
 The odd half is sampled half a period after the even one: ck4 carries a clock-only dummy slicer and
 a small MIM trim up to ck0's load, and comes 2.3 to 5.1 ps early against half a period after ck0.

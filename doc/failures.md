@@ -41,6 +41,17 @@ block benches at tt unless the entry says otherwise.
 - **The first idle run of the whole lane took over 3 minutes for 18 ns.** The channel ladder
   makes the matrix large and sparse, and the time step was held at 5 ps. The decks use KLU and let
   the step grow to 20 ps, which made a 3 ns run 2.6 times faster.
+- **The lane's eye at ss moved from 455 to 406 mV when four netlists were rewritten by hand into
+  netgen-equal subcircuits.** Lanes at ss on commit 8da06d3 (flat netlists) and da49c1c (the hand
+  netlists alone) on 2026-12-22 (`signoff sim ... lane --corner ss`) had the same hand-over, the
+  same idle ring (624.309 MHz) and the same saved nodes at the start, but the BBPD's up output
+  parted 2.3 ns after the first bit reached the pads and clk_word 7.4 ns after it. So the operating
+  point left the BBPD's and the deserialiser's flops in other power-up states: ngspice's Newton
+  path to a bistable node depends on the order of the nodes, which the hierarchy changed. The
+  bang-bang loop then took another path (time-interval error 196 against 142 ps), and the eye at
+  the sampling edge read 540 against 566 mV. At tt and the other corners the lane read as before.
+  Both are valid power-ups, and the row holds with either. A short lane shows one power-up only,
+  so a move of this size at one corner is within the lane's scatter. Nothing was changed.
 
 ## bias
 
