@@ -151,21 +151,22 @@ with nothing else running, 1.29 times the run of de160fe. On the machine of the 
 fresh-clone run of commit 5eca633 took 277.8 CPU-minutes against 179 for de160fe, 1.55 times, so
 the ratio depends on the machine (design failures, Model decks). The 30-minute aim for CI is
 missed on this machine (pending, `ci-time`). Each bench's CPU, summed over its corners, read from
-`/proc` beside `signoff` by `.ci/cpu_watch.py`:
+`/proc` beside `signoff` by `.ci/cpu_watch.py`, beside the run budget's aims, which were set in
+CPU-minutes of the faster machine of the review:
 
-| Bench | de160fe, three corners | This run, five corners |
-|---|---|---|
-| `model` | 151.0 CPU-minutes | 184.1 CPU-minutes |
-| `lane` | 103.6 | 167.0 |
-| `ring_reg`, `ring_reg_loop` | 54.9 | 64.1 |
-| `fd_pull` | 30.5 | 48.8 |
-| `vco_drift` | 28.2 | 39.2 |
-| `vco`, `deser`, `ctle`, `rx_input`, `bias` | 20.2 | 35.1 |
-| `slicer`, `logic`, `logic_reset` | 5.8 | 7.3 |
-| `flow` | not built | 26.6 |
-| Faults (DQFD, deserialiser at every corner, logic, layout) | 63.8 | 32.3 |
-| The VCO's analog configuration | 11.0 | 1.5 |
-| `signoff` in all, both configurations | 469.7 | 607.2 |
+| Bench | Aim at five corners (run budget, on the machine of the review) | de160fe, three corners | This run, five corners |
+|---|---|---|---|
+| `model` | 82.5 CPU-minutes | 151.0 CPU-minutes | 184.1 CPU-minutes |
+| `lane` | 79 | 103.6 | 167.0 |
+| `ring_reg`, `ring_reg_loop` | 17.5 | 54.9 | 64.1 |
+| `fd_pull` | 17.5 | 30.5 | 48.8 |
+| `vco_drift` | 22.5, with the next row | 28.2 | 39.2 |
+| `vco`, `deser`, `ctle`, `rx_input`, `bias` | (above) | 20.2 | 35.1 |
+| `slicer`, `logic`, `logic_reset` | 4 | 5.8 | 7.3 |
+| `flow` | 15 | not built | 26.6 |
+| Faults (DQFD, deserialiser at every corner, logic, layout) | 12 | 63.8 | 32.3 |
+| The VCO's analog configuration | 1.5 | 11.0 | 1.5 |
+| `signoff` in all, both configurations | 255 | 469.7 | 607.2 |
 
 The `model` bench costs 36.8 CPU-minutes a corner against 50.3 in the run of de160fe, where every
 bench's deck workers ran at once and outnumbered the cores up to four times; every ngspice run of
