@@ -144,8 +144,9 @@ so it shows no error rate below about 1 in 127; it is no BER figure.
 CI is counted in CPU, as the architecture's run budget says, and every CPU figure here was read on
 one machine (8 cores of the slower kind the architecture mentions). On it `.ci/run` of commit
 de160fe (three corners, the drawn VCO, no flow) took 70.4 minutes and 472.9 CPU-minutes
-(`/usr/bin/time`) in a fresh clone started on 2026-12-22 at 13:34 UTC, while a few single-thread
-ngspice runs of the design work shared the machine. The budget at five corners with the flow, 1.5
+(`/usr/bin/time`) in a fresh clone started on 2026-12-22 at 13:34 UTC. Other work shared the
+machine while it ran: a `model` bench with eight deck workers for its first few minutes, then up
+to five and later one or two single-thread ngspice runs of block benches. The budget at five corners with the flow, 1.5
 times that, is 709 CPU-minutes. The run above took 82.6 minutes of wall time and 611.1 CPU-minutes
 with nothing else running, 1.29 times the run of de160fe. On the machine of the day before, a
 fresh-clone run of commit 5eca633 took 277.8 CPU-minutes against 179 for de160fe, 1.55 times, so
