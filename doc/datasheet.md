@@ -183,11 +183,11 @@ at 1.71 V) and the extracted ring from the fresh-clone run named at the top:
 | ff_hot, -40 C | not run, 432 MHz | not run, 870 MHz |
 | ff_hot, 105 C | not run, 455 MHz | not run, 910 MHz |
 
-`signoff run signoff/vco.toml` judges the row on the highest band's top with the drawn VCO on its
-own, and holds it unmet although every figure meets it: its bench needs `bias` as the VCO's
-reference and `ring_reg` as its rail, which stay schematic, and the tool counts a row as extracted
-only when every block in the bench is drawn. The same figure is judged met by the project's
-configuration (pending, with its reason).
+`signoff run signoff/vco.toml` judges the row on the highest band's top with the drawn VCO as its
+one cell. Its bench's deck includes the schematics of `bias` and `ring_reg`, which signoff inlines,
+so the figure is the extracted VCO with a schematic reference and rail. It runs the one point the
+row reads, band 7 at 1.35 V, read 730 MHz at its worst (ss, -40 C) against 690 MHz, and the
+configuration ended `SIGNOFF PASS` in the fresh-clone run named under Lane.
 
 ![The drawn VCO](vco_layout.png)
 
