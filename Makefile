@@ -140,11 +140,11 @@ BLOCK_BENCHES := bias rx_input ctle dfe_summer thr_dac slicer_timing dbuf ring_r
 benches: venv layout
 	signoff sim $(CONFIG) $(BLOCK_BENCHES) --corner tt
 
-# each block's shortest bench at slow and cold, and fast and hot at low supply (not in CI); the
-# passives against the transistors need corners of their own (see doc/crossed_corners.md)
+# each block's shortest bench at the crossings that the five corners leave out, slow and cold and
+# fast and cold, both at the low supply (not in CI; see doc/crossed_corners.md)
 CROSSED_BENCHES := bias ctle rx_input dbuf thr_dac dfe_summer slicer_timing cp cp_pulse bbpd dqfd deser vco
 crossed-corners: venv layout
 	for b in $(CROSSED_BENCHES); do \
 	  signoff sim $(CONFIG) $$b --corner ss --at temp=-40 --at vdd=1.71 --out build/crossed/slow_cold/$$b || exit 1; \
-	  signoff sim $(CONFIG) $$b --corner ff --at temp=105 --at vdd=1.71 --out build/crossed/fast_hot/$$b || exit 1; \
+	  signoff sim $(CONFIG) $$b --corner ff --at temp=-40 --at vdd=1.71 --out build/crossed/fast_cold/$$b || exit 1; \
 	done

@@ -403,6 +403,7 @@ def evaluate(t, wave, sent, vdd, t_arrive, ring_start, aperture_s=None, first_pe
     fig["ck4_skew_ps"] = clock_skew(ck0, ck["ck4"], PERIOD / 2) * 1e12
     fig["ck6_skew_ps"] = clock_skew(ck["ck2"], ck["ck6"], PERIOD / 2) * 1e12
     fig["edge_lead_ps"] = -clock_skew(ck0, ck["ck2"], PERIOD / 4) * 1e12
+    fig["edge_lead_ck6_ps"] = -clock_skew(ck0, ck["ck6"], 3 * PERIOD / 4) * 1e12
 
     # phase of the first data crossings at the CTLE output against ck2 and ck6
     crossings = np.sort(np.concatenate([

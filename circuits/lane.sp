@@ -26,7 +26,15 @@ xe1 ctlep ctlen vss vss ck6 e1q e1qb vdd vss slicer
 * same way every cycle and its kickback lands on no signal. A dummy on the odd summer cost that
 * summer's eye at ss.
 xdummy vdd vss vss vss ck4 dummyq dummyqb vdd vss slicer    $ leaves ck4 4 ps early at tt
-xck4trim ck4 vss sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1    $ 3.1 fF, the last 4 ps; w=l=2.2 made ck4 14 ps late at ss
+xck4trim ck4 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6    $ 6.3 fF: ck4 -2.5 to +2.4 ps at tt, ss, ff (3.1 fF left ff at -5.1)
+
+* edge pair trims
+* The drawn ring brings ck6 out 7 to 9 ps early against ck2, so ck6 carries a trim of its own. A
+* trim on ck2 alone would move ck6 the wrong way, so ck2's trim is smaller and the pair's difference
+* sets ck6's place. ck2's trim also shortens the edges' lead, which is made of buffer delay and
+* grows at slow and cold: 81 ps at ss, -40 C and 1.71 V without it, 71 ps with it.
+xck2trim ck2 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3    $ 4.4 fF, lead 55 ps at tt, 51 ps at ff
+xck6trim ck6 vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1    $ 10.4 fF, ck6 -2.5 to +2.8 ps at tt, ss, ff
 
 * clock recovery
 xdbuf ctlep ctlen dfd dfdb ib_dbuf vdd vss dbuf

@@ -8,12 +8,14 @@ import numpy as np
 
 # The edges' lead: how far ck2 and ck6 come before a quarter period after ck0 and ck4 (s). The
 # edge slicers watch the CTLE output, which leads the summer, so the lead puts the data samples
-# later, toward the summer's peak. The lane's buffers give 62, 72 and 54 ps at tt, ss and ff from
-# their unequal loads (schematic lane of the fresh-clone run of 2026-12-21 at 07:07 UTC), and the
-# model must sample where the lane does. On the loop model with that run's decks the worst
+# later, toward the summer's peak. The lane's clock buffers make it from their unequal loads, so it
+# scales with the buffers' delay: before the trims on ck2 and ck6 it read 61, 71 and 55 ps at tt, ss
+# and ff and 80 ps at ss, -40 C and 1.71 V, past the row's 75 ps. The trim on ck2 takes a tenth off
+# at every corner and centres the lead at 55 ps at tt (design review N6 and N7; the lane's runs are
+# named in the datasheet). The model must sample where the lane does. On the loop model the worst
 # corner's eye over the aperture grows with the lead up to 130 ps (258 mV at ff with 60 ps, 279 mV
-# with 130 ps; make edge-lead), which the loads alone cannot give.
-EDGE_LEAD_S = 60e-12
+# with 130 ps; make edge-lead), which a lead of buffer delay cannot give at every corner.
+EDGE_LEAD_S = 55e-12
 
 
 @dataclass

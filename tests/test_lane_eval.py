@@ -378,6 +378,8 @@ def test_edge_lead_and_ck6_skew(lead, ck6_shift):
     fig, _ = lane.evaluate(t, wave, sent, VDD, t_arrive, 625e6)
     assert fig["edge_lead_ps"] == pytest.approx(lead * 1e12, abs=1)
     assert fig["ck6_skew_ps"] == pytest.approx(ck6_shift * 1e12, abs=1)
+    # ck6's own lead on its three-quarter place: ck2's lead less ck6's lateness
+    assert fig["edge_lead_ck6_ps"] == pytest.approx((lead - ck6_shift) * 1e12, abs=1)
     assert fig["ck4_skew_ps"] == pytest.approx(0, abs=1)
 
 
