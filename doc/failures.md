@@ -531,6 +531,37 @@ A floorplan with the fast devices of the four cells close together, as a 2 by 2 
 ring's nodes facing its centre or with the tails in a row of their own, would bring a node's wire
 to an estimated 5 to 8 fF and give the bands more room at both ends. It is not drawn.
 
+### Clock trims on the drawn ring
+
+With the drawn VCO, ck6 came 7.3, 8.9 and 8.2 ps early against half a period after ck2 (tt, ss, ff)
+and ck4 5.1 ps early at ff, and the edges' lead, made of buffer delay, read 80.4 ps at ss, -40 C
+and 1.71 V against the lead row's 75. The trims were sized on an idle deck of the whole lane (the
+lane bench's own deck with the transmitter at 0 V, the extracted VCO, the lane's start at each
+corner, 16 periods after 9.6 ns), which read ck4 -2.5 ps, ck6 -7.4 ps and a lead of 60.6 ps at tt
+against -2.3, -7.3 and 60.8 ps from the lane of the fresh-clone run of commit 733b42b. Sizes are
+the MIM's side (w = l, um); the figures are ck4, ck6, ck2's lead and ck6's own lead, in ps.
+
+- **ck6 trim alone, 1.5, 1.8 and 2.1 um, ck4's trim at 1.3 um.** ck6 moved 1.3 ps a fF at tt and
+  1.9 at ss, where the capacitor is high and the buffer slow: 1.5 um gave -0.1 at tt and +2.6 at
+  ss, 2.1 um +6.2 and +11.3. The lead stayed at 60.6 (tt) and 70.7 (ss), and at ss, -40 C and
+  1.71 V it read 80.8, so a ck6 trim alone cannot bring the lead inside the row there.
+- **At ff the idle deck found no operating point** with the channel replaced by two 50 ohm
+  resistors, by any stepping and at six control voltages 1 mV apart; with the lane's own channel it
+  converged at once.
+- **ck4's trim at 1.3 um** (4.4 fF, up from 3.1) left ck4 at -4.3 ps at ff, 0.7 ps inside the
+  5 ps aim; at 1.6 um (6.3 fF) it reads -2.5 at ff, +1.5 at tt and +2.4 at ss, and +7.0 at ss,
+  -40 C and 1.71 V, within the row's 10 ps.
+- **A trim on ck2 as well, 1.5 um, with ck6 at 2.1 um.** The lead fell by a tenth or more at every
+  corner (53.2 at tt, 68.2 at ss, -40 C and 1.71 V). At 1.3 um (4.4 fF) the lead reads 55.1 (tt),
+  62.3 (ss), 50.9 (ff) and 71.0 at ss, -40 C and 1.71 V, so both ends keep 4 ps or more from the
+  row's 45 and 75. ck6 then reads +0.6, +2.8 and -2.5 ps (tt, ss, ff), and ck6's own lead 54.5,
+  59.5 and 53.4 ps.
+- **Kept:** 4.4 fF on ck2, 6.3 fF on ck4 and 10.4 fF on ck6. The lead's design value moved from
+  60 to 55 ps, where the loop model samples too; on the loop model the worst corner's eye over the
+  aperture grows with the lead (258 mV at ff at 60 ps, 236 mV with none), so the shorter lead costs
+  the model a few mV there. The lane's figures with these trims are those of the fresh-clone run
+  that the README names.
+
 ## Model decks
 
 - **The first full set of block decks cost 21 CPU-minutes at tt**, against about 4 planned: four
