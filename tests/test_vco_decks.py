@@ -73,24 +73,21 @@ def test_row_bench_carries_the_same_ring_and_loads():
     assert "v(xbias.kick)=0" in bench and "v(xbias.kick)=0" in fixture
 
 
-def test_rail_bench_carries_the_same_ring_and_loads():
-    bench = (ROOT / "benches/ring_reg.sp").read_text()
+# the rail bench holds the rail as the fixture does; the loop bench opens it at its feedback ports
+@pytest.mark.parametrize("bench_file, held", [("benches/ring_reg.sp", "bias|L|reg|vco"),
+                                              ("benches/ring_reg_loop.sp", "bias|L|vco")])
+def test_rail_benches_carry_the_same_ring_and_loads(bench_file, held):
+    bench = (ROOT / bench_file).read_text()
     fixture = vco_decks.fixture()
     for prefix in ("Cw_ck", "Cg_ck"):
         assert element_values(bench, prefix) == element_values(fixture, prefix)
     devices = lambda text: sorted(re.sub(r"\s+\$.*", "", ln).split(None, 1)[1]
-                                  for ln in text.splitlines() if re.match(r"X(bias|L|reg|vco)", ln))
+                                  for ln in text.splitlines() if re.match(rf"X({held})", ln))
     assert devices(bench) == devices(fixture)
 
 
-def test_loop_bench_carries_the_same_ring_and_loads():
+def test_loop_bench_opens_the_rail_at_its_feedback_ports():
     bench = (ROOT / "benches/ring_reg_loop.sp").read_text()
-    fixture = vco_decks.fixture()
-    for prefix in ("Cw_ck", "Cg_ck"):
-        assert element_values(bench, prefix) == element_values(fixture, prefix)
-    devices = lambda text: sorted(re.sub(r"\s+\$.*", "", ln).split(None, 1)[1]
-                                  for ln in text.splitlines() if re.match(r"X(bias|L|vco)", ln))
-    assert devices(bench) == devices(fixture)
     # the rail's feedback ports on either side of the probe, and the guesses the operating point needs
     assert re.search(r"^Xreg ib_reg \S+ fb fbg vdd vss ring_reg$", bench, re.M)
     assert re.search(r"^Vprobe fb fbg ", bench, re.M) and re.search(r"^Iprobe 0 fb ", bench, re.M)
