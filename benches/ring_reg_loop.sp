@@ -37,14 +37,14 @@ Cg_ck0 ck0 vss 103.5f  $ slicers D0 and ER, bbpd, deser
 Cw_ck1 ck1 vss 10f
 Cg_ck1 ck1 vss 5.5f  $ dqfd
 Cw_ck2 ck2 vss 10f
-Cg_ck2 ck2 vss 50.9f  $ slicer E0, dqfd, trim
+Cg_ck2 ck2 vss 46.5f  $ slicer E0, dqfd
 Cw_ck3 ck3 vss 10f
 Cg_ck3 ck3 vss 2.5f  $ dqfd
 Cw_ck4 ck4 vss 15f
 Cg_ck4 ck4 vss 100.2f  $ slicer D1, bbpd, dqfd, deser, dummy slicer and trim
 Cw_ck5 ck5 vss 5f
 Cw_ck6 ck6 vss 10f
-Cg_ck6 ck6 vss 54.4f  $ slicer E1, trim
+Cg_ck6 ck6 vss 49.6f  $ slicer E1, trim
 Cw_ck7 ck7 vss 5f
 
 * operating point guesses, as in the vco bench

@@ -28,13 +28,11 @@ xe1 ctlep ctlen vss vss ck6 e1q e1qb vdd vss slicer
 xdummy vdd vss vss vss ck4 dummyq dummyqb vdd vss slicer    $ leaves ck4 4 ps early at tt
 xck4trim ck4 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6    $ 6.3 fF: ck4 -2.5 to +2.4 ps at tt, ss, ff (3.1 fF left ff at -5.1)
 
-* edge pair trims
+* edge pair trim
 * The drawn ring brings ck6 out 7 to 9 ps early against ck2, so ck6 carries a trim of its own. A
-* trim on ck2 alone would move ck6 the wrong way, so ck2's trim is smaller and the pair's difference
-* sets ck6's place. ck2's trim also shortens the edges' lead, which is made of buffer delay and
-* grows at slow and cold: 81 ps at ss, -40 C and 1.71 V without it, 71 ps with it.
-xck2trim ck2 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3    $ 4.4 fF, lead 55 ps at tt, 51 ps at ff
-xck6trim ck6 vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1    $ 10.4 fF, ck6 -2.5 to +2.8 ps at tt, ss, ff
+* trim on ck2 as well, to shorten the edges' lead at slow and cold, cost the odd summer's eye at
+* ss_lowrc (design failures, Clock trims on the drawn ring), so ck2 has none.
+xck6trim ck6 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5    $ 5.6 fF, ck6 -3.2 to +2.6 ps at tt, ss, ff
 
 * clock recovery
 xdbuf ctlep ctlen dfd dfdb ib_dbuf vdd vss dbuf

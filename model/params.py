@@ -9,13 +9,13 @@ import numpy as np
 # The edges' lead: how far ck2 and ck6 come before a quarter period after ck0 and ck4 (s). The
 # edge slicers watch the CTLE output, which leads the summer, so the lead puts the data samples
 # later, toward the summer's peak. The lane's clock buffers make it from their unequal loads, so it
-# scales with the buffers' delay: before the trims on ck2 and ck6 it read 61, 71 and 55 ps at tt, ss
-# and ff and 80 ps at ss, -40 C and 1.71 V, past the row's 75 ps. The trim on ck2 takes a tenth off
-# at every corner and centres the lead at 55 ps at tt (design review N6 and N7; the lane's runs are
-# named in the datasheet). The model must sample where the lane does. On the loop model the worst
+# scales with the buffers' delay: 61, 71 and 55 ps at tt, ss and ff, and 81 ps at ss, -40 C and
+# 1.71 V, past the lead row's 75 ps, on the drawn VCO with its trims (design failures, Clock trims
+# on the drawn ring). The model must sample where the lane does. On the loop model the worst
 # corner's eye over the aperture grows with the lead up to 130 ps (258 mV at ff with 60 ps, 279 mV
-# with 130 ps; make edge-lead), which a lead of buffer delay cannot give at every corner.
-EDGE_LEAD_S = 55e-12
+# with 130 ps; make edge-lead), which a lead of buffer delay cannot give at every corner; a trim on
+# ck2 that shortened the lead by a tenth cost the lane's odd eye at ss_lowrc.
+EDGE_LEAD_S = 60e-12
 
 
 @dataclass

@@ -18,10 +18,10 @@ CLOCK_WIRES_F = (15, 10, 10, 10, 15, 5, 10, 5)
 # slicer's phase carries 31.5 fF more than that extraction gave. ck4's dummy slicer and its MIM trim
 # took 38 and 3.1 fF, from the charge into each over a rising clock edge at tt (60 ps edges through
 # 50 ohm), where a resolving slicer took 44.6 fF: the dummy's inputs on the rails keep one side of
-# its pair off. The MIM trims on ck2, ck4 and ck6 add their values at the kit's typical density
-# (2.0 fF/um2 and 0.19 fF/um of edge): 4.4, 6.3 (in place of 3.1) and 10.4 fF.
-CLOCK_GATES_F = (103.5, 5.5, 50.9, 2.5, 100.2, 0, 54.4, 0)
-CONSUMERS = ("slicers D0 and ER, bbpd, deser", "dqfd", "slicer E0, dqfd, trim", "dqfd",
+# its pair off. The MIM trims on ck4 and ck6 add their values at the kit's typical density (2.0
+# fF/um2 and 0.19 fF/um of edge): 6.3 fF (in place of 3.1) and 5.6 fF.
+CLOCK_GATES_F = (103.5, 5.5, 46.5, 2.5, 100.2, 0, 49.6, 0)
+CONSUMERS = ("slicers D0 and ER, bbpd, deser", "dqfd", "slicer E0, dqfd", "dqfd",
              "slicer D1, bbpd, dqfd, deser, dummy slicer and trim", "", "slicer E1, trim", "")
 BIAS_OUTPUTS = ("ib_ctle", "ib_sum0", "ib_sum1", "ib_thr", "ib_dbuf", "ib_cp")
 

@@ -56,25 +56,31 @@ and the BBPD pumps C1.
 
 ## Clock phases
 
-The ring's eight buffers are equal, so each phase's place follows its load. The data pair carries
-equal loads: besides slicer D1, bbpd, dqfd and deser, ck4 drives a clock-only slicer whose inputs sit
-on the rails and a 3.1 fF MIM trim, which together match ck0's load of slicers D0 and ER, bbpd and
-deser. The dummy decides the same way every cycle and kicks back into no signal, so the odd summer
-keeps its eye (a dummy error slicer on the odd summer once cost it 134 mV at ss). ck6 carries ck2's
-load less the dqfd's gate.
+The ring's eight buffers are equal, so each phase's place follows its load and the drawn ring's
+wiring. The data pair carries equal loads: besides slicer D1, bbpd, dqfd and deser, ck4 drives a
+clock-only slicer whose inputs sit on the rails and a 6.3 fF MIM trim, which together match ck0's
+load of slicers D0 and ER, bbpd and deser. The dummy decides the same way every cycle and kicks back
+into no signal, so the odd summer keeps its eye (a dummy error slicer on the odd summer once cost
+it 134 mV at ss). The drawn ring brings ck6 out 7 to 9 ps early against ck2, so ck6 carries a
+10.4 fF MIM trim and ck2 a 4.4 fF one: ck2's trim alone would move ck6 the wrong way, so the pair's
+difference sets ck6's place. The trims were sized on an idle deck of the whole lane at tt, ss and
+ff (design failures, Clock trims on the drawn ring).
 
-The edge pair comes a design value of 60 ps before its quarter places. The edge slicers watch the
+The edge pair comes a design value of 55 ps before its quarter places. The edge slicers watch the
 CTLE output, which leads the summer, so the lead moves the data samples later in the UI, toward the
-summer's peak. It is set by the edge phases' lighter loads (ck2 56.5 fF and ck6 54 fF against
-118.5 fF on ck0 and ck4), and the loop model's phase detector samples with the same lead. On the
-loop model the worst corner's eye over the slicer's aperture is 236 mV with no lead, 258 mV at 60 ps
-and 279 mV at 130 ps, where it peaks (ff, with the block decks of the fresh-clone run of 2026-12-21
-at 07:07 UTC, `make edge-lead`). A lead made of buffer delay scales with the corner, though: an
+summer's peak. It is set by the edge phases' lighter loads (ck2 60.9 fF and ck6 64.4 fF against
+115.2 fF on ck4 and 118.5 fF on ck0, wire and gate charge), and the loop model's phase detector
+samples with the same lead. A lead made of buffer delay scales with the corner: before ck2's trim
+it read 60.8 ps at tt and 80.4 ps at ss, -40 C and 1.71 V, past the row's 75 ps. ck2's trim takes a
+tenth or more off at every corner, which centres the lead between 45 and 75 ps from ff to slow and
+cold (Crossed corners). ck6 is held against its own three-quarter place by a row of its own.
+
+A longer lead is a design option for a later lane. On the loop model the worst corner's eye over
+the slicer's aperture is 236 mV with no lead, 258 mV at 60 ps and 279 mV at 130 ps, where it peaks
+(ff, with the block decks of the fresh-clone run of 2026-12-21 at 07:07 UTC, `make edge-lead`). An
 extra inverter pair ahead of ck0 and ck4 gave 100 ps at tt, 127 ps at ss and 76 ps at ff, which no
-single value holds within 15 ps. So the lead stays at 60 ps, which the lead row holds at every
-corner. A longer lead is a design option for a later lane: an edge clock interpolated between
-adjacent ring phases would hold it near 130 ps at every corner and gain the model about 20 mV of
-eye at the worst corner.
+single value holds within 15 ps. An edge clock interpolated between adjacent ring phases would hold
+the lead near 130 ps at every corner and gain the model about 20 mV of eye at the worst corner.
 
 The places are read from the lane's waveforms while it checks its bits (schematic with the VCO
 extracted, the same run as the lane's figures above). With the schematic VCO, ck6 came within 4.2 ps.
@@ -203,7 +209,7 @@ the front end's noise from the `.noise` deck (at each of the ramp's temperatures
 the ramp), 8 ps rms of random jitter on the data edges and the loop's own dither. The ramp blends
 pulse responses, tap and threshold steps, noise and pump currents taken at -40, 27 and 105 C and
 at the supply that the ramp's step goes to, and band curves over that grid. The loop model's phase detector takes its edge
-samples the edges' design lead of 60 ps before a quarter period after the data samples, where the
+samples the edges' design lead of 55 ps before a quarter period after the data samples, where the
 lane's edge clocks come.
 
 | Figure | tt | ss | ff | ss_lowrc | ff_hot |
