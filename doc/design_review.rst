@@ -261,8 +261,8 @@ requirement was eased.
        corner: -0.1, -0.5 and -1.4 ps for ck4, -3.2, -4.2 and -3.6 ps for ck6 and 61.6, 71.2 and
        53.9 ps of lead at tt, ss and ff in the fresh-clone run at 11:37 UTC on 2026-12-21
        (schematic), with the odd summer's eye over the aperture at 377, 449 and 243 mV. The longer
-       lead is a design option in the datasheet. On the drawn VCO the trims and the lead's design
-       value moved (N6, N7): ck4's trim is now 6.3 fF, and the lead 55 ps.
+       lead is a design option in the datasheet. On the drawn VCO ck4's trim is now 6.3 fF and ck6
+       has one of its own (N6).
    * - M4
      - With data beyond the ladder's reach, each retry swept the ladder again without a pause (about
        87 band changes in 300 us on the model), and software could not count the retries.
@@ -408,14 +408,11 @@ requirement was eased.
      - Eats the skew rows' margin
      - A kit capacitor on ck6 alone (and ck4 if needed) until both sit within 5 ps at tt, ss and
        ff; the lead row reads ck2 and ck6 each against its own place.
-     - Built: MIM trims of 10.4 fF on ck6 and 4.4 fF on ck2 (the pair's difference sets ck6's
-       place, and ck2's share shortens the lead, see N7), and ck4's trim from 3.1 to 6.3 fF. The
-       lane prints ``edge_lead_ck6_ps``, held by the row ``edge_lead_ck6`` (45 to 75 ps at every
-       corner) beside ``edge_lead``, ``ck4_skew`` and ``ck6_skew``. Sized on an idle deck of the
-       whole lane (design failures, Clock trims on the drawn ring); the lane at tt then read ck4
-       +1.4 ps, ck6 +0.5 ps and leads of 55.3 and 54.8 ps (``signoff sim``, commit 3e735b8,
-       schematic, VCO extracted); the five corners' figures are in the README from the fresh-clone
-       run it names.
+     - Built: a 5.6 fF MIM trim on ck6, and ck4's trim from 3.1 to 6.3 fF, sized on an idle deck of
+       the whole lane (design failures, Clock trims on the drawn ring). The lane prints
+       ``edge_lead_ck6_ps``, held by the row ``edge_lead_ck6`` (45 to 75 ps at every corner) beside
+       ``edge_lead``, ``ck4_skew`` and ``ck6_skew``. The five corners' figures are in the README,
+       from the fresh-clone run it names.
    * - N7
      - Two pending entries are not unmet figures (``edge-lead``, ``crossed-vco-band0``), and the
        crossings left out of the corners were last run before the rail and the drawn VCO. A lane at
@@ -424,22 +421,22 @@ requirement was eased.
      - The longer lead goes to the datasheet as a design option, ``crossed-vco-band0`` closes with
        its cause (the constant-gm current 1.5 times higher with low resistors at ss), and the
        crossings are rerun with the lane on the drawn ring.
-     - Built: the longer lead is a design option in the datasheet (Clock phases), with its
-       reason. The crossings slow and cold and fast and cold, both at 1.71 V, were rerun with
-       ``make crossed-corners`` and the lane at each (commit 3e735b8, Crossed corners): 0 errors in
-       127 checked bits at both, eyes of 446 and 257 mV, and every lane row met. The lead, made of
-       buffer delay, was mended with the trim on ck2, which takes a tenth or more off at every
-       corner: 70.9 ps at slow and cold, and a design value of 55 ps at tt, where the loop model
-       now samples too. ``crossed-vco-band0`` closed with its cause: ``bias`` gives the VCO 23.9
-       against 15.6 uA at -40 C (``ss_lowrc`` against ss), so band 0 at 0.9 V runs at 609 MHz, and
-       ``ss_lowrc`` is a sign-off corner where lock and the lane hold.
+     - Built: the longer lead is a design option in the datasheet (Clock phases), with its reason.
+       The crossings slow and cold and fast and cold, both at 1.71 V, were rerun with ``make
+       crossed-corners`` and the lane at each (Crossed corners). ``crossed-vco-band0`` closed with
+       its cause: ``bias`` gives the VCO 23.9 against 15.6 uA at -40 C (``ss_lowrc`` against ss),
+       so band 0 at 0.9 V runs at 609 MHz there, and ``ss_lowrc`` is a sign-off corner where lock
+       and the lane hold. The lead at slow and cold is not mended: a trim on ck2 brought it from
+       81 to 71 ps but cost the odd summer's eye and the model's agreement at ``ss_lowrc`` (20.9%
+       against 20%), so it was taken out, and ``crossed-edge-lead`` stands in the pending list with
+       that reason.
    * - N8
      - The README's figures came from a run that did not pass (commit dd1ae9d).
      - Misleading record
      - The README's table and the datasheet come from one green fresh-clone run and name its
        commit.
      - Built: the README's table and the datasheet name one green fresh-clone run with the flow in
-       it, at 14:50 UTC on 2026-12-22 (commit 733b42b), five corners.
+       it, at 19:41 UTC on 2026-12-22 (commit 4b7707a), five corners.
    * - N9
      - Five corners and the flow would cost about 297 CPU-minutes on the machine of the review
        against an aim of 260, and CI's limit is 120 minutes on whatever machine runs it. The DQFD
@@ -454,6 +451,8 @@ requirement was eased.
      - Built: CI prints each bench run's wall time and CPU seconds, and every ngspice run of the
        Python benches waits for one of as many slots as there are cores. The fresh-clone run at
        14:50 UTC on 2026-12-22 (commit 733b42b, five corners with the flow) took 611.1
-       CPU-minutes, 1.29 times the 472.9 of commit de160fe's run on the same machine, against the
-       1.5 of the budget (README, CI time). It took 82.6 minutes of wall time there, so the
+       CPU-minutes, 1.29 times the 472.9 of commit de160fe's run on the same machine of the slower
+       kind, against the 1.5 of the budget; the run at 19:41 UTC (commit 4b7707a) took 230.3
+       CPU-minutes and 31.4 minutes of wall time on a machine of the faster kind, 1.29 times the
+       179 of de160fe's run on another machine of that kind (README, CI time). The
        specification's 30-minute aim stays pending (``ci-time``).

@@ -33,8 +33,8 @@ control voltage from which the transistor lane starts.
 
 ## Results
 
-Every figure below comes from `.ci/run` in a fresh clone at commit 733b42b (started on 2026-12-22
-at 14:50 UTC, empty HOME, 8 cores), from the named bench of `signoff run` on `signoff/grulock.toml`,
+Every figure below comes from `.ci/run` in a fresh clone at commit 4b7707a (started on 2026-12-22
+at 19:41 UTC, empty HOME, 8 cores), from the named bench of `signoff run` on `signoff/grulock.toml`,
 unless it names another run. The five corners are those of the specification's lock: tt (1.8 V,
 27 C), ss (1.71 V, 105 C, high passives), ff (1.89 V, -40 C, low passives), and ss_lowrc and
 ff_hot (ss and ff at 1.71 V and 105 C with low passives, where a constant-gm current through a kit
@@ -45,7 +45,7 @@ logic in Icarus around it.
 | Row of the specification | Limit | tt | ss | ff | ss_lowrc | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
 | 1. PRBS7 errors over checked bits (231 bits simulated) | 0 of at least 127 | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 | schematic, VCO extracted | lane |
-| 2. Inner eye at the summer output, worst over the slicer's aperture | at least 100 mV at ss and ss_lowrc | 377 mV | 406 mV | 253 mV | 166 mV | 201 mV | schematic, VCO extracted | lane |
+| 2. Inner eye at the summer output, worst over the slicer's aperture | at least 100 mV at ss and ss_lowrc | 359 mV | 401 mV | 254 mV | 171 mV | 262 mV | schematic, VCO extracted | lane |
 | 3. VCO reach, lowest band's bottom, worse of -40 and 105 C | at most 560 MHz | 413 MHz | 390 MHz | 457 MHz | 533 MHz | 455 MHz | extracted VCO, `bias` and `ring_reg` schematic | vco |
 | 3. VCO reach, highest band's top, worse of -40 and 105 C | at least 690 MHz | 784 MHz | 730 MHz | 872 MHz | 955 MHz | 870 MHz | as above | vco |
 | 3. Least overlap of adjacent bands, -40 and 105 C | at least 0 | 53 MHz | 63 MHz | 33 MHz | 78 MHz | 35 MHz | as above | vco |
@@ -54,12 +54,12 @@ logic in Icarus around it.
 | 6. Differential return loss, 50 to 625 MHz | below -12 dB | -28.6 dB | -20.1 dB | -21.5 dB | -23.9 dB | -24.3 dB | schematic | rx_input |
 | 7. Band search and lock, worse of data 10% fast and slow | under 40 us | 18.3 us | 22.3 us | 18.5 us | 17.3 us | 18.4 us | model, band curves from the extracted VCO | model |
 | 8. Ramp: errors over checked bits, band changes, losses of lock | 0 of at least 3.75 million, 0, 0 | 0 of 3.775 M, 0, 0 | 0 of 3.775 M, 0, 0 | 0 of 3.775 M, 0, 0 | 0 of 3.775 M, 0, 0 | 0 of 3.775 M, 0, 0 | model estimate (below) | model |
-| Model against the lane's eye, read at the lane's own sampling instants | within 20% at ss and ss_lowrc | 6.3% | 9.4% | 1.9% | 17.4% | 12.3% | model and schematic, VCO extracted | lane |
+| Model against the lane's eye, read at the lane's own sampling instants | within 20% at ss and ss_lowrc | 3.2% | 5.8% | 2.0% | 16.8% | 1.5% | model and schematic, VCO extracted | lane |
 | Logic bench: failed cases, cases, cases flagged | 0, at least 4, at least 1 | 0, 49, 18 |  |  |  |  | RTL in Icarus around the model | logic |
 | Outputs unknown after reset | 0 | 0 |  |  |  |  | RTL in Icarus | logic_reset |
 | Logic routed and timed by the OpenROAD flow: route violations, and setup and hold slack at ss_100C_1v60 and ff_n40C_1v95 | 0, at least 0 ns | 0; setup 0.099 and hold 0.284 ns slow; setup 1.798 and hold 0.097 ns fast | | | | | OpenROAD flow, routed | flow |
 | The flow's derate, clk_core and clk_word periods | at least 5%, at most 12.8 and 6.4 ns | 5%, 7.2 ns, 3.6 ns | | | | | SDC as the timer read it | flow |
-| Energy per bit (stretch) | at most 40 pJ at tt | 15.0 pJ | 13.5 pJ | 17.1 pJ | 17.9 pJ | 18.6 pJ | schematic, VCO extracted | lane |
+| Energy per bit (stretch) | at most 40 pJ at tt | 15.0 pJ | 13.5 pJ | 17.1 pJ | 17.9 pJ | 18.7 pJ | schematic, VCO extracted | lane |
 | Model BER estimate (stretch) | 1e-12 | below 1e-30 | below 1e-30 | below 1e-30 | below 1e-30 | below 1e-30 | model estimate, floored at 1e-30 | model |
 
 The project's own rows:
@@ -78,102 +78,102 @@ The project's own rows:
 | Ring rail's settling to 1 mV after a band change between 0 and 7 | at most 280 ns | 133 ns | 166 ns | 106 ns | 149 ns | 142 ns | schematic, VCO extracted | ring_reg |
 | Ring rail's phase margin, worse of band 0 below the low clamp and band 7 above the high clamp | at least 45 deg | 67.4 deg | 76.3 deg | 64.7 deg | 74.7 deg | 82.5 deg | schematic rail, VCO extracted | ring_reg_loop |
 | Band search and lock at tt alone, the DQFD fault's row | under 40 us | 18.3 us |  |  |  |  | model | model |
-| ck4 against half a period after ck0 | within 10 ps | -2.3 ps | -3.8 ps | -5.1 ps | -4.8 ps | -4.9 ps | schematic, VCO extracted | lane |
-| ck6 against half a period after ck2 | within 10 ps | -7.3 ps | -8.9 ps | -8.2 ps | -7.2 ps | -8.2 ps | schematic, VCO extracted | lane |
-| Edges' lead, ck2 before a quarter period after ck0 | 45 to 75 ps (design 60 ps) | 60.8 ps | 71.2 ps | 54.5 ps | 70.9 ps | 56.8 ps | schematic, VCO extracted | lane |
+| ck4 against half a period after ck0 | within 10 ps | +1.7 ps | +1.9 ps | -1.8 ps | -1.1 ps | -2.2 ps | schematic, VCO extracted | lane |
+| ck6 against half a period after ck2 | within 10 ps | 0.0 ps | +2.4 ps | -3.1 ps | -0.4 ps | -3.2 ps | schematic, VCO extracted | lane |
+| Edges' lead, ck2 before a quarter period after ck0 | 45 to 75 ps (design 60 ps) | 60.9 ps | 71.1 ps | 54.4 ps | 70.9 ps | 57.0 ps | schematic, VCO extracted | lane |
+| ck6 before three quarters of a period after ck0 | 45 to 75 ps (design 60 ps) | 60.8 ps | 68.8 ps | 57.5 ps | 71.3 ps | 60.2 ps | schematic, VCO extracted | lane |
 
 The drawn VCO's own configuration, `signoff/vco.toml`, passed DRC, LVS and extraction in the same
 run, its layout fault was caught, and it ended `SIGNOFF PASS`. Its one row, the highest band's top
 on the extracted VCO fed by the schematic `bias` and `ring_reg` that its deck includes, read 730 MHz
 at its worst (ss, -40 C) against 690 MHz.
 
-`.ci/run` passed: 611 tests passed with 1 listed miss. `signoff/grulock.toml` ended `SIGNOFF
+`.ci/run` passed: 612 tests passed with 1 listed miss. `signoff/grulock.toml` ended `SIGNOFF
 OPEN`, its one failed item, the rail's span at ff (38.5 mV against 25 mV), being on the pending
 list, and `signoff/vco.toml` ended `SIGNOFF PASS`. All four faults were caught, the frequency
 detector's on `lock_time_tt`.
 
-At tt the lane was handed band 4, tap -2 and threshold 23 with C1 at 0.780 V, at ss band 5, tap
--2, threshold 24 and 0.900 V, at ff band 2, tap +2 (the CTLE under-equalises there), threshold 21
+At tt the lane was handed band 4, tap -2 and threshold 22 with C1 at 0.780 V, at ss band 5, tap
+-2, threshold 25 and 0.900 V, at ff band 2, tap +2 (the CTLE under-equalises there), threshold 21
 and 1.155 V, at ss_lowrc band 1, tap +8, threshold 16 and 0.762 V, and at ff_hot band 2, tap +5,
-threshold 11 and 0.935 V. Its drawn ring started within 0.12% of the model's band curve at tt and
+threshold 10 and 0.935 V. Its drawn ring started within 0.12% of the model's band curve at tt and
 ff_hot, 0.06% at ss and 0.04% at ff, but 0.54% slow at ss_lowrc, beyond the 0.3% that the hand-over
 aims at; the lane still locked there with no frequency detector event. The lane also printed no
 frequency detector event over the checked bits and no error sample on a 0 bit at any corner, and
 its deserialised words matched the slicers' decisions at every bit. The recovered clock's
-time-interval error was 145, 196, 19, 185 and 155 ps peak to peak (tt, ss, ff, ss_lowrc, ff_hot)
-against the phase model's 120, 122, 37, 176 and 146 ps of bang-bang dither. With low passives the
+time-interval error was 139, 201, 25, 185 and 152 ps peak to peak (tt, ss, ff, ss_lowrc, ff_hot)
+against the phase model's 126, 146, 33, 182 and 167 ps of bang-bang dither. With low passives the
 CTLE over-equalises (first post-cursors of +42.7 mV at ss_lowrc and +18.3 mV at ff_hot at its
 output) and the trained tap turns positive; at ss_lowrc the odd summer's eye over the aperture
-(166 mV) is the lane's least, against 330 mV for the even one, most of its fall lying before the
-sampling edge. After the edge, where the slicers' kickback lands, the eye falls 5.5% at tt and at
-most 3.0% elsewhere, within the design review's 15%.
+(171 mV) is the lane's least, against 331 mV for the even one, most of its fall lying before the
+sampling edge. After the edge, where the slicers' kickback lands, the eye falls 5.3% at tt and at
+most 4.9% elsewhere, within the design review's 15%.
 
-At ss the lane read 406 mV over the aperture, against 455 mV in the fresh-clone runs at commits
-147e076 and 5eca633, from the same hand-over and the same idle ring (624.31 MHz). Its bang-bang loop
-took another path over the settling bits (196 against 142 ps of time-interval error), and the eye at
-the sampling edge fell from 566 to 540 mV. The move came with the hand-written deserialiser, DQFD,
-BBPD and charge pump, which netgen shows equal to the flat netlists they replaced: the operating
-point leaves their flops in other power-up states at ss (design failures, Lane bench). The lane at
-tt and the other corners read as in the run at 5eca633.
+At ss the lane read 401 mV over the aperture (406 mV at commit 733b42b, before the clock trims),
+against 455 mV in the fresh-clone runs at commits 147e076 and 5eca633, from the same idle ring
+(624.31 MHz). Its bang-bang loop took another path over the settling bits (201 against 142 ps of
+time-interval error), and the eye at the sampling edge fell from 566 to 539 mV. The move came with
+the hand-written deserialiser, DQFD, BBPD and charge pump, which netgen shows equal to the flat
+netlists they replaced: the operating point leaves their flops in other power-up states at ss
+(design failures, Lane bench).
 
 The odd half is sampled half a period after the even one: ck4 carries a clock-only dummy slicer and
-a small MIM trim up to ck0's load, and comes 2.3 to 5.1 ps early against half a period after ck0.
-ck6 comes 7.2 to 8.9 ps early against half a period after ck2 (the trim that centres it is pending).
-The edge clocks lead their quarter places by 54.5 to 71.2 ps against a design value of 60 ps. The
-lead moves the data samples later, toward the summer's peak, because the edge slicers watch the
-CTLE output, and the loop model samples with the same lead; the datasheet's section on clock phases
-gives the reason for its value.
+a 6.3 fF MIM trim up to ck0's load, and comes within 2.2 ps of half a period after ck0. ck6 carries
+a 5.6 fF MIM trim, since the drawn ring brings it out 7 to 9 ps early, and comes within 3.2 ps of
+half a period after ck2. The edge clocks lead their quarter places by 54.4 to 71.3 ps against a
+design value of 60 ps. The lead moves the data samples later, toward the summer's peak, because the
+edge slicers watch the CTLE output, and the loop model samples with the same lead; the datasheet's
+section on clock phases gives the reason for its value. At ss, -40 C and 1.71 V, a crossing that
+the five corners leave out, the lead reads about 81 ps against 75 (pending, `crossed-edge-lead`).
 
 The model's eye for the agreement is read at the lane's own sampling instants, bit by bit over the
 checked bits, at the same aperture offsets and by the same rule as the lane's eye, because the
-lane's recovered clock dithers about its mean phase. Read so, the model gives 354, 368, 258, 195
-and 176 mV against the lane's 377, 406, 253, 166 and 201 mV. Read at the lane's mean phase alone it
-agrees within 4.8%, 7.5% and 1.4% at tt, ss and ff, but only within 67.7% at ss_lowrc and 17.1% at
-ff_hot, where the odd half's eye falls steeply across the aperture and the instants matter.
+lane's recovered clock dithers about its mean phase. Read so, the model gives 348, 378, 259, 200
+and 258 mV against the lane's 359, 401, 254, 171 and 262 mV. Read at the lane's mean phase alone it
+agrees within 2.6%, 12.1%, 1.8% and 3.8% at tt, ss, ff and ff_hot, but only within 64.0% at
+ss_lowrc, where the odd half's eye falls steeply across the aperture and the instants matter.
 
 The ramp is a model estimate over 3.775 million bits with the front end's noise from the `.noise`
 deck at each of its temperatures and supplies (1.08, 1.24, 0.88, 1.08 and 1.06 mV rms at the summer
 at the five corners themselves), 8 ps rms of random jitter on the data edges, and the loop's own
-bang-bang dither. Its peak phase error was 0.21, 0.20, 0.24, 0.26 and 0.23 UI. The model's BER
+bang-bang dither. Its peak phase error was 0.21, 0.19, 0.25, 0.26 and 0.23 UI. The model's BER
 estimate uses the same noise and jitter at the phase the loop settles on; it is floored at 1e-30,
 where the estimate no longer means anything. The transistor lane simulates 231 bits at each corner,
 so it shows no error rate below about 1 in 127; it is no BER figure.
 
 ## CI time
 
-CI is counted in CPU, as the architecture's run budget says, and every CPU figure here was read on
-one machine (8 cores of the slower kind the architecture mentions). On it `.ci/run` of commit
-de160fe (three corners, the drawn VCO, no flow) took 70.4 minutes and 472.9 CPU-minutes
-(`/usr/bin/time`) in a fresh clone started on 2026-12-22 at 13:34 UTC. Other work shared the
-machine while it ran: a `model` bench with eight deck workers for its first few minutes, then up
-to five and later one or two single-thread ngspice runs of block benches. The budget at five corners with the flow, 1.5
-times that, is 709 CPU-minutes. The run above took 82.6 minutes of wall time and 611.1 CPU-minutes
-with nothing else running, 1.29 times the run of de160fe. On the machine of the day before, a
-fresh-clone run of commit 5eca633 took 277.8 CPU-minutes against 179 for de160fe, 1.55 times, so
-the ratio depends on the machine (design failures, Model decks). The 30-minute aim for CI is
-missed on this machine (pending, `ci-time`). Each bench's CPU, summed over its corners, read from
+CI is counted in CPU, as the architecture's run budget says. The run named above took 31.4 minutes
+of wall time and 230.3 CPU-minutes (`/usr/bin/time` around `.ci/run`) on a machine of 8 cores of
+the faster kind the architecture mentions, with nothing else running. The budget at five corners
+with the flow is 1.5 times the CPU of commit de160fe's `.ci/run` (three corners, the drawn VCO, no
+flow) on the same machine. de160fe was not run again on this machine. On a machine of the same
+kind, its fresh-clone run took 179 CPU-minutes on 2026-12-22 at 00:20 UTC, which makes this run
+1.29 times that, against the budget's 1.5; the two kinds' runs of de160fe and of the last commits stand in the same proportion (472.9 against 179, and 611.1 against 230.3, both about 2.6), which places this machine with that one. On one machine of the slower kind, de160fe took 472.9
+CPU-minutes (2026-12-22, 13:34 UTC) and commit 733b42b, with five corners and the flow, took 611.1,
+also 1.29 times. On the faster machine the run of commit 5eca633 took 277.8 CPU-minutes, 1.55
+times; the `model` bench's deck slots were cut after it (design failures, Model decks). The
+specification's 30-minute aim for CI is missed by 1.4 minutes on this machine and by more on the
+slower kind (pending, `ci-time`). Each bench's CPU below is summed over its corners, read from
 `/proc` beside `signoff` by `.ci/cpu_watch.py`, beside the run budget's aims, which were set in
 CPU-minutes of the faster machine of the review:
 
-| Bench | Aim at five corners (run budget, on the machine of the review) | de160fe, three corners | This run, five corners |
-|---|---|---|---|
-| `model` | 82.5 CPU-minutes | 151.0 CPU-minutes | 184.1 CPU-minutes |
-| `lane` | 79 | 103.6 | 167.0 |
-| `ring_reg`, `ring_reg_loop` | 17.5 | 54.9 | 64.1 |
-| `fd_pull` | 17.5 | 30.5 | 48.8 |
-| `vco_drift` | 22.5, with the next row | 28.2 | 39.2 |
-| `vco`, `deser`, `ctle`, `rx_input`, `bias` | (above) | 20.2 | 35.1 |
-| `slicer`, `logic`, `logic_reset` | 4 | 5.8 | 7.3 |
-| `flow` | 15 | not built | 26.6 |
-| Faults (DQFD, deserialiser at every corner, logic, layout) | 12 | 63.8 | 32.3 |
-| The VCO's analog configuration | 1.5 | 11.0 | 1.5 |
-| `signoff` in all, both configurations | 255 | 469.7 | 607.2 |
+| Bench | Aim at five corners (run budget, on the machine of the review) | This run, five corners |
+|---|---|---|
+| `model` | 82.5 CPU-minutes | 67.6 CPU-minutes |
+| `lane` | 79 | 76.1 |
+| `ring_reg`, `ring_reg_loop` | 17.5 | 20.5 |
+| `fd_pull` | 17.5 | 13.6 |
+| `vco_drift` | 22.5, with the next row | 11.0 |
+| `vco`, `deser`, `ctle`, `rx_input`, `bias` | (above) | 11.4 |
+| `slicer`, `logic`, `logic_reset` | 4 | 3.9 |
+| `flow` | 15 | 11.1 |
+| Faults (DQFD, deserialiser at every corner, logic, layout) | 12 | 12.1 |
+| The VCO's analog configuration | 1.5 | 0.9 |
+| `signoff` in all, both configurations | 255 | 228.5 |
 
-The `model` bench costs 36.8 CPU-minutes a corner against 50.3 in the run of de160fe, where every
-bench's deck workers ran at once and outnumbered the cores up to four times; every ngspice run of
-the Python benches now waits for one of as many slots as there are cores. The `lane` costs 33.4 a
-corner against 34.5, with the rail's bandgap core in every band-curve deck and in the lane. The
-DQFD fault now reruns the model's acquisition at tt alone.
+The `model` bench costs 13.5 CPU-minutes a corner and the `lane` 15.2. The DQFD fault reruns the
+model's acquisition at tt alone.
 
 ![Summer outputs at tt](doc/eye_tt.png)
 
@@ -194,7 +194,7 @@ doc/training_tt.png` draws it.
 
 The model's bathtub at tt from the same run's parameters and hand-over, with the trained tap, from
 crossing to crossing around the loop's sampling instant: 704 ps open at 1e-12 with the front end's
-noise alone (1.1 mV rms), 505 ps with 8 ps rms of random jitter and the loop's 120 ps of dither
+noise alone (1.1 mV rms), 501 ps with 8 ps rms of random jitter and the loop's 130 ps of dither
 added. It is an estimate of the model's, not a
 measured error rate; `python doc/plots.py bathtub RUN_FOLDER OUT 8` draws it from a `model` run
 folder.
@@ -258,7 +258,7 @@ writes its reports to `build/flow/timing`; `flow/reports.py` reads the bench's f
 reports and the router's metrics, and fails on any report, section or line it cannot read. The
 flow's `make lvs` is left out because it fails as installed.
 
-In the fresh-clone run named in Results the `flow` bench took 16.4 minutes of wall time and 26.6
+In the fresh-clone run named in Results the `flow` bench took 7.3 minutes of wall time and 11.1
 CPU-minutes, routed with no violation and met setup and hold at both corners (0.099 ns of setup
 slack at ss_100C_1v60 the least). The datasheet's section on the logic gives the area, cells, power
 and slack of that run.

@@ -14,7 +14,7 @@ and, for the blocks changed since (dfe_summer, thr_dac, slicer, cp and deser), o
 charge pump's pulse step was printed again on 2026-12-22, with the ring on its rail. The slicer's
 offset, the bias, ring_reg, ring_reg_loop and vco rows, the logic's place and route, and the lane
 and model figures come from `signoff run` of `signoff/grulock.toml` and `signoff/vco.toml` in
-`.ci/run` in a fresh clone on 2026-12-22 (started at 14:50 UTC, commit 733b42b), at the five corners of the specification's lock: tt, ss
+`.ci/run` in a fresh clone on 2026-12-22 (started at 19:41 UTC, commit 4b7707a), at the five corners of the specification's lock: tt, ss
 (1.71 V, 105 C, high passives), ff (1.89 V, -40 C, low passives), and ss_lowrc and ff_hot (ss and
 ff at 1.71 V and 105 C with low passives).
 
@@ -30,25 +30,26 @@ beyond the 0.3% the hand-over aims at, and still locked with no frequency detect
 | Figure | tt | ss | ff | ss_lowrc | ff_hot |
 |---|---|---|---|---|---|
 | PRBS7 errors, checked bits | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 |
-| Inner eye at the summer outputs, at the sampling edge (even, odd) | 402 mV, 421 mV | 540 mV, 548 mV | 261 mV, 264 mV | 375 mV, 262 mV | 276 mV, 263 mV |
-| Inner eye, worst over the slicer's aperture (even, odd) | 380 mV, 377 mV | 406 mV, 426 mV | 253 mV, 256 mV | 330 mV, 166 mV | 262 mV, 201 mV |
-| Fall of the eye after the sampling edge, within the aperture | 5.5% | 0.5% | 3.0% | 0.0% | 0.3% |
-| Model's noiseless eye over the aperture, at the lane's own sampling instants and tap | 354 mV | 368 mV | 258 mV | 195 mV | 176 mV |
-| Model's eye against the lane's at those instants (the row at ss and ss_lowrc) | 6.3% | 9.4% | 1.9% | 17.4% | 12.3% |
-| Model's noiseless eye over the aperture, at the lane's mean phase, and against the lane's | 359 mV, 4.8% | 436 mV, 7.5% | 250 mV, 1.4% | 279 mV, 67.7% | 235 mV, 17.1% |
-| Cursors at the CTLE output: main, first and second post-cursor | 232, -10.4, +5.2 mV | 303, -13.9, +1.6 mV | 178, +4.9, +10.0 mV | 242, +42.7, +26.4 mV | 209, +18.3, +15.9 mV |
-| Cursors at the summer output with the tap | 236, +0.0, +4.4 mV | 316, +3.8, +0.0 mV | 166, +0.7, +9.4 mV | 265, +13.3, +29.0 mV | 192, -1.0, +14.5 mV |
-| Start handed over: band, tap, threshold, C1 | 4, -2, 23, 0.780 V | 5, -2, 24, 0.900 V | 2, +2, 21, 1.155 V | 1, +8, 16, 0.762 V | 2, +5, 11, 0.935 V |
-| Ring at the start, model's band curve there, ring while checking | 624.12, 624.89, 624.89 MHz | 624.31, 624.70, 625.44 MHz | 625.26, 625.00, 624.98 MHz | 621.22, 624.59, 625.03 MHz | 624.20, 624.97, 624.71 MHz |
-| Sampling phase against the summer's peak: lane, model | -0.14 UI, -0.11 UI | -0.12 UI, -0.07 UI | -0.12 UI, -0.09 UI | -0.12 UI, -0.06 UI | -0.17 UI, -0.10 UI |
-| ck4 against half a period after ck0, ck6 against half a period after ck2 | -2.3 ps, -7.3 ps | -3.8 ps, -8.9 ps | -5.1 ps, -8.2 ps | -4.8 ps, -7.2 ps | -4.9 ps, -8.2 ps |
-| Edges' lead, ck2 before a quarter period after ck0 (design 60 ps) | 60.8 ps | 71.2 ps | 54.5 ps | 70.9 ps | 56.8 ps |
-| Recovered clock's time-interval error, peak to peak and rms | 145 ps, 39 ps | 196 ps, 53 ps | 19 ps, 5 ps | 185 ps, 46 ps | 155 ps, 46 ps |
-| Model's bang-bang dither, peak to peak | 120 ps | 122 ps | 37 ps | 176 ps | 146 ps |
-| BBPD up and down over the last 16 settling bits | 5.1 UI, 2.8 UI | 4.0 UI, 3.9 UI | 4.7 UI, 2.9 UI | 5.0 UI, 2.9 UI | 4.8 UI, 3.0 UI |
+| Inner eye at the summer outputs, at the sampling edge (even, odd) | 403 mV, 417 mV | 539 mV, 564 mV | 261 mV, 264 mV | 375 mV, 265 mV | 284 mV, 307 mV |
+| Inner eye, worst over the slicer's aperture (even, odd) | 359 mV, 396 mV | 401 mV, 483 mV | 254 mV, 257 mV | 331 mV, 171 mV | 262 mV, 291 mV |
+| Fall of the eye after the sampling edge, within the aperture | 5.3% | 1.2% | 2.8% | 0.0% | 4.9% |
+| Model's noiseless eye over the aperture, at the lane's own sampling instants and tap | 348 mV | 378 mV | 259 mV | 200 mV | 258 mV |
+| Model's eye against the lane's at those instants (the row at ss and ss_lowrc) | 3.2% | 5.8% | 2.0% | 16.8% | 1.5% |
+| Model's noiseless eye over the aperture, at the lane's mean phase, and against the lane's | 350 mV, 2.6% | 449 mV, 12.1% | 249 mV, 1.8% | 281 mV, 64.0% | 252 mV, 3.8% |
+| Cursors at the CTLE output: main, first and second post-cursor | 232, -10.3, +5.0 mV | 303, -14.5, +1.7 mV | 178, +4.9, +10.0 mV | 242, +42.5, +26.3 mV | 210, +17.8, +15.7 mV |
+| Cursors at the summer output with the tap | 236, +0.6, +4.5 mV | 317, +2.7, +0.1 mV | 166, +0.8, +9.4 mV | 265, +13.0, +28.9 mV | 193, -1.6, +14.3 mV |
+| Start handed over: band, tap, threshold, C1 | 4, -2, 22, 0.780 V | 5, -2, 25, 0.900 V | 2, +2, 21, 1.155 V | 1, +8, 16, 0.762 V | 2, +5, 10, 0.935 V |
+| Ring at the start, model's band curve there, ring while checking | 624.12, 624.90, 624.92 MHz | 624.31, 624.70, 625.19 MHz | 625.27, 625.00, 624.97 MHz | 621.22, 624.58, 625.03 MHz | 624.20, 624.98, 624.99 MHz |
+| Sampling phase against the summer's peak: lane, model | -0.16 UI, -0.11 UI | -0.11 UI, -0.07 UI | -0.13 UI, -0.09 UI | -0.12 UI, -0.06 UI | -0.13 UI, -0.10 UI |
+| ck4 against half a period after ck0, ck6 against half a period after ck2 | +1.7 ps, 0.0 ps | +1.9 ps, +2.4 ps | -1.8 ps, -3.1 ps | -1.1 ps, -0.4 ps | -2.2 ps, -3.2 ps |
+| Edges' lead, ck2 before a quarter period after ck0 (design 60 ps) | 60.9 ps | 71.1 ps | 54.4 ps | 70.9 ps | 57.0 ps |
+| ck6 before three quarters of a period after ck0 (design 60 ps) | 60.8 ps | 68.8 ps | 57.5 ps | 71.3 ps | 60.2 ps |
+| Recovered clock's time-interval error, peak to peak and rms | 139 ps, 31 ps | 201 ps, 55 ps | 25 ps, 6 ps | 185 ps, 46 ps | 152 ps, 36 ps |
+| Model's bang-bang dither, peak to peak | 126 ps | 146 ps | 33 ps | 182 ps | 167 ps |
+| BBPD up and down over the last 16 settling bits | 3.0 UI, 4.8 UI | 3.9 UI, 4.0 UI | 4.7 UI, 2.9 UI | 5.0 UI, 2.9 UI | 4.0 UI, 3.8 UI |
 | Frequency detector events while checking | 0 | 0 | 0 | 0 | 0 |
 | Words against the slicers' decisions, error samples on a 0 bit | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| Energy per bit over the checked bits | 15.0 pJ | 13.5 pJ | 17.1 pJ | 17.9 pJ | 18.6 pJ |
+| Energy per bit over the checked bits | 15.0 pJ | 13.5 pJ | 17.1 pJ | 17.9 pJ | 18.7 pJ |
 
 Until the data reach the pads the bench holds the tap at -1 code: on a silent line the schematic's
 perfectly matched slicers decide on numerical noise, and with a zero or positive tap the DFE rings
@@ -62,18 +63,19 @@ clock-only slicer whose inputs sit on the rails and a 6.3 fF MIM trim, which tog
 load of slicers D0 and ER, bbpd and deser. The dummy decides the same way every cycle and kicks back
 into no signal, so the odd summer keeps its eye (a dummy error slicer on the odd summer once cost
 it 134 mV at ss). The drawn ring brings ck6 out 7 to 9 ps early against ck2, so ck6 carries a
-10.4 fF MIM trim and ck2 a 4.4 fF one: ck2's trim alone would move ck6 the wrong way, so the pair's
-difference sets ck6's place. The trims were sized on an idle deck of the whole lane at tt, ss and
-ff (design failures, Clock trims on the drawn ring).
+5.6 fF MIM trim of its own; a trim on ck2 would move ck6 the wrong way. The trims were sized on an
+idle deck of the whole lane at tt, ss and ff (design failures, Clock trims on the drawn ring).
 
-The edge pair comes a design value of 55 ps before its quarter places. The edge slicers watch the
+The edge pair comes a design value of 60 ps before its quarter places. The edge slicers watch the
 CTLE output, which leads the summer, so the lead moves the data samples later in the UI, toward the
-summer's peak. It is set by the edge phases' lighter loads (ck2 60.9 fF and ck6 64.4 fF against
+summer's peak. It is set by the edge phases' lighter loads (ck2 56.5 fF and ck6 59.6 fF against
 115.2 fF on ck4 and 118.5 fF on ck0, wire and gate charge), and the loop model's phase detector
-samples with the same lead. A lead made of buffer delay scales with the corner: before ck2's trim
-it read 60.8 ps at tt and 80.4 ps at ss, -40 C and 1.71 V, past the row's 75 ps. ck2's trim takes a
-tenth or more off at every corner, which centres the lead between 45 and 75 ps from ff to slow and
-cold (Crossed corners). ck6 is held against its own three-quarter place by a row of its own.
+samples with the same lead. ck6 is held against its own three-quarter place by a row of its own.
+A lead made of buffer delay scales with the corner: at ss, -40 C and 1.71 V, a crossing that the
+five corners leave out, it reads about 81 ps against the lead row's 75 (pending, with its reason).
+A trim on ck2 that took a tenth off the lead at every corner brought it to 71 ps there, but at
+ss_lowrc the odd summer's eye fell from 179 to 147 mV and the model's agreement with the lane to
+20.9% against 20%, so it was taken out.
 
 A longer lead is a design option for a later lane. On the loop model the worst corner's eye over
 the slicer's aperture is 236 mV with no lead, 258 mV at 60 ps and 279 mV at 130 ps, where it peaks
@@ -83,13 +85,14 @@ single value holds within 15 ps. An edge clock interpolated between adjacent rin
 the lead near 130 ps at every corner and gain the model about 20 mV of eye at the worst corner.
 
 The places are read from the lane's waveforms while it checks its bits (schematic with the VCO
-extracted, the same run as the lane's figures above). With the schematic VCO, ck6 came within 4.2 ps.
+extracted, the same run as the lane's figures above). Before ck6's trim, ck6 came 7.2 to 8.9 ps early on the drawn VCO and within 4.2 ps on the schematic one.
 
 | Place, read while checking | Design | tt | ss | ff | ss_lowrc | ff_hot | Row |
 |---|---|---|---|---|---|---|---|
-| ck4 against half a period after ck0 | 0 ps | -2.3 ps | -3.8 ps | -5.1 ps | -4.8 ps | -4.9 ps | within 10 ps |
-| ck6 against half a period after ck2 | 0 ps | -7.3 ps | -8.9 ps | -8.2 ps | -7.2 ps | -8.2 ps | within 10 ps |
-| ck2 before a quarter period after ck0 (the edges' lead) | 60 ps | 60.8 ps | 71.2 ps | 54.5 ps | 70.9 ps | 56.8 ps | 45 to 75 ps |
+| ck4 against half a period after ck0 | 0 ps | +1.7 ps | +1.9 ps | -1.8 ps | -1.1 ps | -2.2 ps | within 10 ps |
+| ck6 against half a period after ck2 | 0 ps | 0.0 ps | +2.4 ps | -3.1 ps | -0.4 ps | -3.2 ps | within 10 ps |
+| ck2 before a quarter period after ck0 (the edges' lead) | 60 ps | 60.9 ps | 71.1 ps | 54.4 ps | 70.9 ps | 57.0 ps | 45 to 75 ps |
+| ck6 before three quarters of a period after ck0 | 60 ps | 60.8 ps | 68.8 ps | 57.5 ps | 71.3 ps | 60.2 ps | 45 to 75 ps |
 
 ## Ring rail
 
@@ -209,7 +212,7 @@ the front end's noise from the `.noise` deck (at each of the ramp's temperatures
 the ramp), 8 ps rms of random jitter on the data edges and the loop's own dither. The ramp blends
 pulse responses, tap and threshold steps, noise and pump currents taken at -40, 27 and 105 C and
 at the supply that the ramp's step goes to, and band curves over that grid. The loop model's phase detector takes its edge
-samples the edges' design lead of 55 ps before a quarter period after the data samples, where the
+samples the edges' design lead of 60 ps before a quarter period after the data samples, where the
 lane's edge clocks come.
 
 | Figure | tt | ss | ff | ss_lowrc | ff_hot |
@@ -355,8 +358,8 @@ parasitics. The logic is timed at the ring's fastest band before lock, clk_word 
 clk_core at 7.2 ns, both rising at the same instant with 0.2 ns of skew between them, and with a 5%
 derate early and late. The deserialiser's word arrives within 1.0 ns of clk_word, and the
 asynchronous inputs are timed into their synchronisers within 1.0 ns of clk_core rather than cut.
-The figures below come from the `flow` bench of `.ci/run` in the fresh clone at commit 733b42b
-(started on 2026-12-22 at 14:50 UTC), routed and timed by the OpenROAD flow.
+The figures below come from the `flow` bench of `.ci/run` in the fresh clone at commit 4b7707a
+(started on 2026-12-22 at 19:41 UTC), routed and timed by the OpenROAD flow.
 
 | Figure | Value | Condition |
 |---|---|---|

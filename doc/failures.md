@@ -552,15 +552,26 @@ the MIM's side (w = l, um); the figures are ck4, ck6, ck2's lead and ck6's own l
   5 ps aim; at 1.6 um (6.3 fF) it reads -2.5 at ff, +1.5 at tt and +2.4 at ss, and +7.0 at ss,
   -40 C and 1.71 V, within the row's 10 ps.
 - **A trim on ck2 as well, 1.5 um, with ck6 at 2.1 um.** The lead fell by a tenth or more at every
-  corner (53.2 at tt, 68.2 at ss, -40 C and 1.71 V). At 1.3 um (4.4 fF) the lead reads 55.1 (tt),
-  62.3 (ss), 50.9 (ff) and 71.0 at ss, -40 C and 1.71 V, so both ends keep 4 ps or more from the
-  row's 45 and 75. ck6 then reads +0.6, +2.8 and -2.5 ps (tt, ss, ff), and ck6's own lead 54.5,
-  59.5 and 53.4 ps.
-- **Kept:** 4.4 fF on ck2, 6.3 fF on ck4 and 10.4 fF on ck6. The lead's design value moved from
-  60 to 55 ps, where the loop model samples too; on the loop model the worst corner's eye over the
-  aperture grows with the lead (258 mV at ff at 60 ps, 236 mV with none), so the shorter lead costs
-  the model a few mV there. The lane's figures with these trims are those of the fresh-clone run
-  that the README names.
+  corner (53.2 at tt, 68.2 at ss, -40 C and 1.71 V). At 1.3 um (4.4 fF) the idle deck read 55.1
+  (tt), 62.3 (ss), 50.9 (ff) and 71.0 at ss, -40 C and 1.71 V, so both ends kept 4 ps or more from
+  the row's 45 and 75, and the lead's design value moved to 55 ps. The lanes at both crossings then
+  carried data with every lane row met (commit 3e735b8, `signoff sim`). But in a release run of the
+  whole configuration at commit 1a89b50 (2026-12-22, 18:21 UTC) `eye_agreement` read 20.9% at
+  ss_lowrc against 20%: the odd summer's eye over the aperture fell to 147 mV (324 mV even), and the
+  model at the lane's instants read 178 mV. The last fresh-clone run before the trims read 17.4%
+  there with a 166 mV eye. Two lanes at ss_lowrc (`signoff sim`) set the start and the lead apart: C1 handed
+  over 3% high, so that the ring started near the data rate, read 21.4%, and the lead's design value
+  back at 60 ps in the model alone read 19.5%. With no trim on ck2 and ck6's trim at 5.6 fF, the
+  lead at ss_lowrc is 70.9 ps and the lane read 15.8% with a 179 mV eye (the same with ck6's trim at
+  1.6 um). So at ss_lowrc a lead shorter by 5 ps moves the odd samples down the summer's rising edge,
+  where the model and the lane part by more, and the ck2 trim was taken out.
+- **Kept:** 6.3 fF on ck4 and 5.6 fF on ck6, no trim on ck2, and the lead's design value at 60 ps.
+  The idle deck reads ck4 +1.5 (tt), +2.4 (ss) and -2.5 ps (ff), and ck6 -0.1, +2.6 and -3.2 ps.
+  At ss, -40 C and 1.71 V the lead reads 80.8 ps, outside the lead row's 75, which the five corners
+  do not reach; it stays in the pending list with this reason. A lead that holds at every corner
+  needs an edge clock interpolated between ring phases, which also gives the longer lead that the
+  loop model prefers (datasheet, Clock phases). The lane's figures with these trims are those of the
+  fresh-clone run that the README names.
 
 ## Model decks
 
@@ -697,6 +708,12 @@ the MIM's side (w = l, um); the figures are ck4, ck6, ck2's lead and ck6's own l
   corner there against 36.8 with the slots. A lane's deck set at tt cost 1093 CPU s alone on that
   machine with little else running and 1226 in CI, so the slots still leave about a tenth to sharing. Nothing was cut in
   this attempt, and the wall time is 82.6 minutes against the specification's 30-minute aim.
+- **On a machine of the faster kind the run came to 31.4 minutes.** The fresh-clone run of commit
+  4b7707a (2026-12-22, 19:41 UTC, 8 cores, nothing else running) took 230.3 CPU-minutes, 1.29 times
+  the 179 of de160fe on another machine of that kind, so with the deck slots the ratio no longer
+  depends on the kind. The wall time is 1.4 minutes over the specification's 30-minute aim: the
+  lanes (15 to 17 minutes each) and the `model` benches (10 to 17 minutes) of five corners share
+  8 cores, so the spec group is bound by CPU. Nothing was cut in this attempt.
 
 ## Logic and its stand-in
 
