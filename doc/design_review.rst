@@ -46,10 +46,9 @@ requirement was eased.
      - Blocks ramp rows
      - Ring drift at most 1% for a 5% step (replica loop and tails from the constant-gm bias),
        pump step raised to 2.4%, and the ramp prints peak phase error with the step's edge.
-     - Built: row ``vco_supply_step`` of ``vco_drift`` at every corner (unmet, see the pending
-       list); ``model`` prints the ramp's peak phase error with the 10 ns edge, and ``make ramp-
-       edges``
-       runs 0 and 1 us.
+     - Built: row ``vco_supply_step`` of ``vco_drift`` at every corner (met since the ring's own
+       rail, 0.14 to 0.48% in the fresh-clone run of commit 4b7707a); ``model`` prints the ramp's
+       peak phase error with the 10 ns edge, and ``make ramp-edges`` runs 0 and 1 us.
    * - R4
      - The transistor lane could not settle from the state it was handed: coupling capacitors
        started 400 mV off, the channel's flight ate the settling bits, and a 1% ring error put the

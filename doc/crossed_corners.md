@@ -16,36 +16,44 @@ Each is a corner moved with `--at`. `make crossed-corners` runs each block's sho
 for the second), and the lane ran at both the same way (`signoff sim signoff/grulock.toml lane
 --corner ss --at temp=-40 --at vdd=1.71`).
 
-**The run.** Commit 3e735b8, on 2026-12-22 from 17:58 to 18:13 UTC, with the clock trims on ck2,
-ck4 and ck6 in. The block benches are schematic (transistors with junction areas and estimated
-wire loads). The `vco` bench and the lane simulate the drawn VCO's extracted netlist, fed by the
+**The runs.** The block benches ran with `make crossed-corners` at commit 3e735b8 on 2026-12-22
+from 17:58 to 18:13 UTC. Its netlists differ from the final design (commit 4b7707a) only in the
+lane's clock trims and in the clock loads of ck2 and ck6 in the VCO decks; the `vco` bench reads
+the ring at ck0, whose load did not change, and the drawn VCO's own configuration read the same
+highest band at ss and -40 C (729.913 MHz) before and after. The lane ran at each crossing with
+`signoff sim` at the final design (commit 4b7707a with docs edited after it), from 20:14 to
+20:40 UTC. The block benches are schematic (transistors with junction areas and estimated wire
+loads). The `vco` bench and the lane simulate the drawn VCO's extracted netlist, fed by the
 schematic `bias` and `ring_reg`, with the lane's clock loads. The lane first runs its block decks
 and the logic on the loop model at the crossing, and starts from the band, codes and C1 that the
 logic found there. So the lane at each crossing also ran the model's acquisition and training there.
 
 ## The lane
 
-127 checked bits each, so no error rate below about 1 in 127 is shown.
+127 checked bits each, so no error rate below about 1 in 127 is shown. Figures outside a row's
+limit are in bold; the rows bind at the five corners, not at these crossings.
 
 | Figure | Row | Slow and cold | Fast and cold |
 |---|---|---|---|
 | Bit errors in 127 checked bits | 0 | 0 | 0 |
-| Eye over the slicer's aperture | at least 100 mV (at the slow corners) | 446 mV | 257 mV |
-| Model against lane, eye | at most 20% (at the slow corners) | 3.4% | 0.5% |
-| ck4 against half a period after ck0 | within 10 ps | +7.0 ps | -1.0 ps |
-| ck6 against half a period after ck2 | within 10 ps | +5.5 ps | -1.1 ps |
-| ck2 before a quarter period after ck0 (the edges' lead) | 45 to 75 ps | 70.9 ps | 57.5 ps |
-| ck6 before three quarters of a period after ck0 | 45 to 75 ps | 65.4 ps | 58.6 ps |
-| Time-interval error, peak to peak and rms | | 94.9 ps, 26.1 ps | 145.1 ps, 36.9 ps |
+| Eye over the slicer's aperture | at least 100 mV (at the slow corners) | 457 mV | 246 mV |
+| Model against lane, eye | at most 20% (at the slow corners) | 3.2% | 8.7% |
+| ck4 against half a period after ck0 | within 10 ps | +7.0 ps | -0.5 ps |
+| ck6 against half a period after ck2 | within 10 ps | +5.1 ps | -2.5 ps |
+| ck2 before a quarter period after ck0 (the edges' lead) | 45 to 75 ps | **80.7 ps** | 61.4 ps |
+| ck6 before three quarters of a period after ck0 | 45 to 75 ps | **75.6 ps** | 63.9 ps |
+| Time-interval error, peak to peak and rms | | 121.4 ps, 34.3 ps | 125.4 ps, 35.9 ps |
 | Energy per bit | at most 40 pJ | 10.2 pJ | 13.7 pJ |
-| Handed over: band, tap, threshold, C1 | | 6, -7, 41, 0.688 V | 3, +3, 19, 0.765 V |
+| Handed over: band, tap, threshold, C1 | | 6, -7, 40, 0.688 V | 3, +3, 20, 0.765 V |
 | Ring at its start against the model's band curve | | 0.36% | 0.12% |
 
-Every row the lane holds at the five corners also holds at both crossings. Before the trims, a
-lane at slow and cold read an edge lead of 80.4 ps. The trim on ck2 took a tenth off the lead at
-every corner, and it now reads 70.9 ps there (design failures, Clock trims on the drawn ring). ck4
-comes 7.0 ps late at slow and cold. That is inside the row's 10 ps, but outside the 5 ps that the
-trims hold at tt, ss and ff, because the trim's delay grows as the buffers slow down.
+The lane carries data at both crossings. At slow and cold the edges' lead, made of buffer delay,
+reads 80.7 ps for ck2 and 75.6 ps for ck6, past the lead row's 75 ps; it stays in the pending list
+(`crossed-edge-lead`). A trim on ck2 brought it to 70.9 ps in a lane at commit 3e735b8, with a
+446 mV eye and every lane row met there, but cost the odd summer's eye and the model's agreement at
+ss_lowrc, so it was taken out (design failures, Clock trims on the drawn ring). ck4 comes 7.0 ps
+late at slow and cold, inside the row's 10 ps but outside the 5 ps that the trims hold at tt, ss
+and ff, because the trim's delay grows as the buffers slow down.
 
 ## The blocks
 
@@ -80,8 +88,7 @@ design review.
 | vco | Band and Vctrl holding 562.5 MHz | | band 3, 0.83 V | band 2, 0.63 V |
 
 `make crossed-corners` took 14.8 minutes and 14.3 CPU-minutes for both crossings. Each lane took
-11 minutes of wall time, three lanes (the two crossings and tt) and the block benches side by side
-on 8 cores.
+about 26 minutes of wall time, beside a whole sign-off run on the same 8 cores.
 
 ## Findings
 
@@ -94,7 +101,9 @@ on 8 cores.
   sits in band 0 at 0.64 to 0.65 V, below the narrow window's lower trip of about 0.70 V. The fine
   search then ends at the bottom of the ladder and acquires on the wide window, which the sequencer
   allows, and `ss_lowrc` has been a sign-off corner since: the model locks there within the row
-  from data 10% slow, and the lane carries data there (README, Results). This closes the finding.
+  from data 10% slow, and the lane carries data there (README, Results). This closes the finding;
+  the band-0 figures come from `signoff sim` of the `vco` and `bias` benches at ss_lowrc and ss on
+  2026-12-22 at commit 3e735b8.
 - **At fast and cold, 562.5 MHz sits in band 2 at 0.63 V**, also below the narrow window, and the
   least band overlap is 35.4 MHz against 62.5 MHz at slow and cold. The row holds the overlap
   above zero. The sequencer's fine search holds the band whose window C1 reaches, as at
