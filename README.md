@@ -93,6 +93,15 @@ OPEN`, its one failed item, the rail's span at ff (38.5 mV against 25 mV), being
 list, and `signoff/vco.toml` ended `SIGNOFF PASS`. All four faults were caught, the frequency
 detector's on `lock_time_tt`.
 
+The release bars were applied on 2026-12-22 to the design of commit 4b7707a (`signoff run
+--release`, outside CI, with the docs edited after that commit). `signoff/vco.toml` ended
+`SIGNOFF PASS`. `signoff/grulock.toml` (started at 20:14 UTC, 45 minutes beside two lane runs) ended
+`SIGNOFF OPEN`, with every figure equal to the fresh-clone run above. Its one open item is the ring
+rail's span at ff, which its row marks out of reach with the records of five attempts
+(`doc/attempts/ring_reg_span/`). Every other row is met. The pending list also holds two entries
+that are no row of a configuration: CI's 30-minute aim (`ci-time`) and the edges' lead at slow and
+cold, a crossing outside the five corners (`crossed-edge-lead`).
+
 At tt the lane was handed band 4, tap -2 and threshold 22 with C1 at 0.780 V, at ss band 5, tap
 -2, threshold 25 and 0.900 V, at ff band 2, tap +2 (the CTLE under-equalises there), threshold 21
 and 1.155 V, at ss_lowrc band 1, tap +8, threshold 16 and 0.762 V, and at ff_hot band 2, tap +5,
