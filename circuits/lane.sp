@@ -26,13 +26,13 @@ xe1 ctlep ctlen vss vss ck6 e1q e1qb vdd vss slicer
 * same way every cycle and its kickback lands on no signal. A dummy on the odd summer cost that
 * summer's eye at ss.
 xdummy vdd vss vss vss ck4 dummyq dummyqb vdd vss slicer    $ leaves ck4 4 ps early at tt
-xck4trim ck4 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6    $ 6.3 fF: ck4 -2.5 to +2.4 ps at tt, ss, ff (3.1 fF left ff at -5.1)
+xck4trim ck4 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6    $ 6.3 fF: ck4 -1.8 to +1.9 ps in the lane at tt, ss, ff (3.1 fF left ff at -5.1)
 
 * edge pair trim
 * The drawn ring brings ck6 out 7 to 9 ps early against ck2, so ck6 carries a trim of its own. A
 * trim on ck2 as well, to shorten the edges' lead at slow and cold, cost the odd summer's eye at
 * ss_lowrc (design failures, Clock trims on the drawn ring), so ck2 has none.
-xck6trim ck6 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5    $ 5.6 fF, ck6 -3.2 to +2.6 ps at tt, ss, ff
+xck6trim ck6 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5    $ 5.6 fF: ck6 -3.1 to +2.4 ps in the lane at tt, ss, ff
 
 * clock recovery
 xdbuf ctlep ctlen dfd dfdb ib_dbuf vdd vss dbuf

@@ -133,7 +133,8 @@ half a period after ck2. The edge clocks lead their quarter places by 54.4 to 71
 design value of 60 ps. The lead moves the data samples later, toward the summer's peak, because the
 edge slicers watch the CTLE output, and the loop model samples with the same lead; the datasheet's
 section on clock phases gives the reason for its value. At ss, -40 C and 1.71 V, a crossing that
-the five corners leave out, the lead reads about 81 ps against 75 (pending, `crossed-edge-lead`).
+the five corners leave out, the lead reads 80.7 ps against 75 (lane of `signoff sim` at commit
+4b7707a, schematic with the VCO extracted; pending, `crossed-edge-lead`).
 
 The model's eye for the agreement is read at the lane's own sampling instants, bit by bit over the
 checked bits, at the same aperture offsets and by the same rule as the lane's eye, because the

@@ -74,8 +74,11 @@ samples with the same lead. ck6 is held against its own three-quarter place by a
 A lead made of buffer delay scales with the corner: at ss, -40 C and 1.71 V, a crossing that the
 five corners leave out, it reads about 81 ps against the lead row's 75 (pending, with its reason).
 A trim on ck2 that took a tenth off the lead at every corner brought it to 71 ps there, but at
-ss_lowrc the odd summer's eye fell from 179 to 147 mV and the model's agreement with the lane to
-20.9% against 20%, so it was taken out.
+ss_lowrc the odd summer's eye fell to 147 mV and the model's agreement with the lane to 20.9%
+against 20% (release run at commit 1a89b50, schematic with the VCO extracted), against 179 mV and
+15.8% in a lane of `signoff sim` without it, so it was taken out (design failures, Clock trims on
+the drawn ring). The lead at the crossing is read from a lane of `signoff sim` at commit 4b7707a
+(Crossed corners).
 
 A longer lead is a design option for a later lane. On the loop model the worst corner's eye over
 the slicer's aperture is 236 mV with no lead, 258 mV at 60 ps and 279 mV at 130 ps, where it peaks

@@ -572,6 +572,11 @@ the MIM's side (w = l, um); the figures are ck4, ck6, ck2's lead and ck6's own l
   needs an edge clock interpolated between ring phases, which also gives the longer lead that the
   loop model prefers (datasheet, Clock phases). The lane's figures with these trims are those of the
   fresh-clone run that the README names.
+- **The first release run also stopped on the span row's attempts.** `out_of_reach` was given the
+  five attempts as sentences, and signoff read each as a file that does not exist, so the row
+  counted as an error rather than as out of reach. Each attempt is now a record of its own
+  (`doc/attempts/ring_reg_span/`), and the second release run, on the design of 4b7707a, ended
+  `SIGNOFF OPEN` with that row the one open item.
 
 ## Model decks
 
