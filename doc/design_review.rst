@@ -9,7 +9,7 @@ model, hand-over and run budget), which added L1 to L8, and design work found D1
 that trains itself was then rerun in a fresh clone and read as a designer reads it, which added M1
 to M7. The lane with the drawn VCO was read the same way and run at combinations of the
 specification's supply, temperature and passives that the three corners left out, which added N1
-to N9 and the corners ``ss_lowrc`` and ``ff_hot``. The plan was fixed as the table says, and no
+to N10 and the corners ``ss_lowrc`` and ``ff_hot``. The plan was fixed as the table says, and no
 requirement was eased.
 
 "Built" means the named test or run exists and is run; "pending" means it stands in
@@ -455,3 +455,9 @@ requirement was eased.
        CPU-minutes and 31.4 minutes of wall time on a machine of the faster kind, 1.29 times the
        179 of de160fe's run on another machine of that kind (README, CI time). The
        specification's 30-minute aim stays pending (``ci-time``).
+   * - N10
+     - Row 5 read a bench with ideal bias and a 1.0 V common mode. With the lane's, the boost at
+       ``ss_lowrc`` is under 7 dB.
+     - Misleading record
+     - The README names the bench's conditions and lists the miss.
+     - Pending: ``ctle-boost-lane``.

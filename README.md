@@ -50,7 +50,7 @@ logic in Icarus around it.
 | 3. VCO reach, highest band's top, worse of -40 and 105 C | at least 690 MHz | 784 MHz | 730 MHz | 872 MHz | 955 MHz | 870 MHz | as above | vco |
 | 3. Least overlap of adjacent bands, -40 and 105 C | at least 0 | 53 MHz | 63 MHz | 33 MHz | 78 MHz | 35 MHz | as above | vco |
 | 4. Slicer offset sigma, untrimmed, 30 mismatch samples | at most 8 mV | 4.54 mV |  |  |  |  | schematic | slicer |
-| 5. CTLE boost at 625 MHz over DC | at least 7 dB | 10.0 dB | 11.1 dB | 8.4 dB | 8.3 dB | 8.4 dB | schematic | ctle |
+| 5. CTLE boost at 625 MHz over DC | at least 7 dB | 10.0 dB | 11.1 dB | 8.4 dB | 8.3 dB in the bench, unmet with the lane's bias and pads (pending) | 8.4 dB in the bench, lower with the lane's bias and pads | schematic, `ctle` bench with an ideal 20 uA bias and a 1.0 V input common mode | ctle |
 | 6. Differential return loss, 50 to 625 MHz | below -12 dB | -28.6 dB | -20.1 dB | -21.5 dB | -23.9 dB | -24.3 dB | schematic | rx_input |
 | 7. Band search and lock, worse of data 10% fast and slow | under 40 us | 18.3 us | 22.3 us | 18.5 us | 17.3 us | 18.4 us | model, band curves from the extracted VCO | model |
 | 8. Ramp: errors over checked bits, band changes, losses of lock | 0 of at least 3.75 million, 0, 0 | 0 of 3.775 M, 0, 0 | 0 of 3.775 M, 0, 0 | 0 of 3.775 M, 0, 0 | 0 of 3.775 M, 0, 0 | 0 of 3.775 M, 0, 0 | model estimate (below) | model |
@@ -98,9 +98,10 @@ The release bars were applied on 2026-12-22 to the design of commit 4b7707a (`si
 `SIGNOFF PASS`. `signoff/grulock.toml` (started at 20:14 UTC, 45 minutes beside two lane runs) ended
 `SIGNOFF OPEN`, with every figure equal to the fresh-clone run above. Its one open item is the ring
 rail's span at ff, which its row marks out of reach with the records of five attempts
-(`doc/attempts/ring_reg_span/`). Every other row is met. The pending list also holds two entries
-that are no row of a configuration: CI's 30-minute aim (`ci-time`) and the edges' lead at slow and
-cold, a crossing outside the five corners (`crossed-edge-lead`).
+(`doc/attempts/ring_reg_span/`). Every other row is met. The pending list also holds three entries
+that are no row of a configuration: CI's 30-minute aim (`ci-time`), the edges' lead at slow and
+cold, a crossing outside the five corners (`crossed-edge-lead`), and the CTLE's boost at ss_lowrc
+with the lane's own bias and pad common mode (`ctle-boost-lane`).
 
 At tt the lane was handed band 4, tap -2 and threshold 22 with C1 at 0.780 V, at ss band 5, tap
 -2, threshold 25 and 0.900 V, at ff band 2, tap +2 (the CTLE under-equalises there), threshold 21
@@ -112,11 +113,24 @@ frequency detector event over the checked bits and no error sample on a 0 bit at
 its deserialised words matched the slicers' decisions at every bit. The recovered clock's
 time-interval error was 139, 201, 25, 185 and 152 ps peak to peak (tt, ss, ff, ss_lowrc, ff_hot)
 against the phase model's 126, 146, 33, 182 and 167 ps of bang-bang dither. With low passives the
-CTLE over-equalises (first post-cursors of +42.7 mV at ss_lowrc and +18.3 mV at ff_hot at its
+CTLE under-equalises (first post-cursors of +42.7 mV at ss_lowrc and +18.3 mV at ff_hot at its
 output) and the trained tap turns positive; at ss_lowrc the odd summer's eye over the aperture
 (171 mV) is the lane's least, against 331 mV for the even one, most of its fall lying before the
 sampling edge. After the edge, where the slicers' kickback lands, the eye falls 5.3% at tt and at
 most 4.9% elsewhere, within the design review's 15%.
+
+The boost in row 5 is the `ctle` bench's. That bench biases the CTLE from an ideal 20 uA source,
+holds both inputs at a 1.0 V common mode through 50 ohm and loads each output with 40 fF. The lane
+does none of these. Its `ib_ctle` comes from the constant-gm `bias`, whose current rises when the
+resistors are low, and `rx_term` sets the pads to 5/9 of vdd, which is 0.95 V at 1.71 V. A deck
+outside the repository drove the CTLE as the lane does, through an AC-coupled 100 ohm port into
+`rx_term`, with `bias` feeding `ib_ctle` and the lane's loads behind it. At ss_lowrc, where slow
+transistors meet low passives, the larger tail current and the lower input common mode take the
+split tails out of saturation, so the DC gain rises while the peak stays where it was, and the
+boost fails the 7 dB row. At ff_hot, where fast transistors meet their own low passives, the boost
+is lower than the bench's figure and still above 7 dB. No bench of the project reads the boost in
+the lane's conditions, so no figure for them is given here, and the miss at ss_lowrc stands in the
+pending list (`ctle-boost-lane`).
 
 At ss the lane read 401 mV over the aperture (406 mV at commit 733b42b, before the clock trims),
 against 455 mV in the fresh-clone runs at commits 147e076 and 5eca633, from the same idle ring
