@@ -226,6 +226,18 @@ block benches at tt unless the entry says otherwise.
   did not help. The lane now holds one output of the first stage only (867 iterations there), and
   the ngspice runner stops a run at that fallback, so a failed operating point is an error at once;
   the idle run then steps the held voltage by 1 mV, at most three times.
+- **On a slower machine the lane at ff found no operating point.** The fresh-clone `.ci/run` of
+  commit 0c27401 (2026-12-23, 06:01 UTC, 8 cores of an Intel Xeon at 2.00 GHz, 105 minutes and 720
+  CPU-minutes) handed the lane band 2, tap +2, threshold 21 and C1 at 1.1549 V at ff, the hand-over
+  that the fresh-clone runs of commits 4b7707a and e19902f printed to four digits on a machine of
+  the faster kind, where the operating point converged. Here the idle run failed at 1.1549, 1.1559
+  and 1.1569 V, so `signoff/grulock.toml` ended `SIGNOFF FAIL` on the lane's six rows at ff. The
+  idle deck alone on the same machine failed by every stepping method at 1.1509 to 1.1589 V in 2 mV
+  steps, and at 1.1549 V with `itl1=1000`, `gminsteps=100`, `srcsteps=100` or the default abstol,
+  and it converged by source stepping at 1.1609 V. The hand-over's last digits or ngspice's Newton
+  path differ between the two machines, and the operating point at ff sits on an edge either way.
+  Not fixed yet. A longer or wider step of the held voltage would start the ring away from the
+  hand-over, so the fix wanted is an operating point that converges at the hand-over itself.
 
 - **ck4 comes 43 ps early against half a period after ck0 at tt (49 ps at ss, 38 ps at ff).** The
   ring's CMOS buffers carry 118.5 fF on ck0 (slicers D0 and ER, bbpd, deser) and 71 fF on ck4, so
