@@ -27,10 +27,12 @@ CHECK_BITS = 127
 TAIL_BITS = 40
 TX_SWING = 0.4          # each side, behind 50 ohm: 1.6 Vppd open, 800 mVppd into 100 ohm
 TX_EDGE = 80e-12 / 0.6  # 20 to 80% in 80 ps with linear edges
-# Where ngspice finds no operating point with the ring kicked and C1 held, a 1 mV step of the held
-# voltage, 0.04% of frequency, gives Newton another start (a second resort: see the kick in deck())
-OP_TRIES = 3
-OP_STEP_V = 1e-3
+# Holds of the data buffer's outputs (dfd, dfdb, as fractions of vdd) tried in turn for the operating
+# point, None first. On the silent line the buffer rests in its linear range, both outputs near 1.43 V
+# at ff, -40 C and 1.89 V, where every enable of the frequency detector's samplers is half on; there
+# ngspice found no operating point at most control voltages. Held at opposite rails, the outputs are
+# let go at the first time step and the buffer takes them back at once.
+DBUF_HOLDS = (None, (0, 1), (1, 0))
 IDLE_SETTLE = 9.6e-9    # ring start-up from its kick: at tt its period is within 0.05% by 8 ns
 DESER_LATENCY = 12e-9   # decision to word at clk_word, rough, for the alignment window
 # Until the data reach the pads the summers' inputs are exactly zero, and the schematic's perfectly
@@ -71,8 +73,11 @@ def code_sources(name, value, bits, vdd, before=None, switch_s=None):
     return "".join(lines)
 
 
-def deck(vdd, start, vctrl, tx_pwl, tstop, tstart, saved, out, title, tap_from_s=None):
-    """A lane deck. Until tap_from_s (for the whole run when None) the tap pins hold HOLD_TAP."""
+def deck(vdd, start, vctrl, tx_pwl, tstop, tstart, saved, out, title, tap_from_s=None, dbuf_hold=None):
+    """A lane deck. Until tap_from_s (for the whole run when None) the tap pins hold HOLD_TAP.
+
+    dbuf_hold, an entry of DBUF_HOLDS, holds the data buffer's outputs for the operating point.
+    """
     ports = (["padp", "padn", "band0", "band1", "band2"] + [f"tap{i}" for i in range(6)] + ["tap_sign"]
              + [f"thr{i}" for i in range(6)] + ["vc_preset", "vc_narrow", "fd_en"] + OUTPUTS[:16]
              + ["vc_hi", "vc_lo"] + [f"ck{i}" for i in range(8)] + ["vdd", "0"])
@@ -107,7 +112,10 @@ def deck(vdd, start, vctrl, tx_pwl, tstop, tstart, saved, out, title, tap_from_s
     # rail: at 1.7 V it drove current back through the loads into the rail, and the drawn ring then
     # ran 0.4% slow at ss for more than 30 ns, past the idle window. b1 held at 1.45 V instead left
     # no operating point at ff (band 1, 1.02 V).
-    text.append(f".ic v(xlane.xvco.a1)=1.45 v(xlane.xcp.vc1)={vctrl:.6g} v(xlane.vctrl)={vctrl:.6g}\n")
+    held = f".ic v(xlane.xvco.a1)=1.45 v(xlane.xcp.vc1)={vctrl:.6g} v(xlane.vctrl)={vctrl:.6g}"
+    if dbuf_hold is not None:
+        held += f" v(xlane.dfd)={dbuf_hold[0] * vdd:.6g} v(xlane.dfdb)={dbuf_hold[1] * vdd:.6g}"
+    text.append(held + "\n")
 
     # KLU: the lane's matrix is large and sparse (with the channel's old RLGC ladder it ran 2.6 times
     # faster; it was not timed again with the rational fit).
@@ -123,20 +131,19 @@ def idle_run(folder, vdd, start, vctrl):
     and control voltage with the lane's own loads, and its ck2 edges after IDLE_SETTLE.
 
     The main run starts from the same state, so its ring keeps these edges until the data arrive.
-    Where ngspice finds no operating point, the held voltage steps by OP_STEP_V, at most OP_TRIES
-    times; the voltage that was run is returned.
+    Where ngspice finds no operating point, the next hold of DBUF_HOLDS is tried; the hold that
+    was run is returned, for the main run to start from the same state.
     """
     tstop = IDLE_SETTLE + 6 * PERIOD
-    for attempt in range(OP_TRIES):
+    for attempt, hold in enumerate(DBUF_HOLDS):
         try:
             spice.run(deck(vdd, start, vctrl, None, tstop, IDLE_SETTLE, ["v(ck0)", "v(ck2)", "v(xlane.vctrl)"],
-                           "idle.txt", "lane, transmitter idle"), folder, "idle")
+                           "idle.txt", "lane, transmitter idle", dbuf_hold=hold), folder, "idle")
             break
         except spice.OperatingPointError:
-            log(f"no operating point at band {start['band']}, vctrl {vctrl:.4f} V")
-            if attempt + 1 == OP_TRIES:
+            log(f"no operating point at band {start['band']}, vctrl {vctrl:.4f} V, data buffer held at {hold}")
+            if attempt + 1 == len(DBUF_HOLDS):
                 raise
-            vctrl += OP_STEP_V
     t, cols = spice.read_wrdata(folder / "idle.txt", 3)
     freq = measure.ring_frequency(t, cols[:, 0], min_periods=4)
     ck2 = measure.crossings(t, cols[:, 1], vdd / 2)
@@ -144,7 +151,7 @@ def idle_run(folder, vdd, start, vctrl):
         raise ValueError("no ck2 edge in the idle window")
     # With no data yet the slicers decide on a zero input, and the BBPD can pump while the ring is
     # measured, so the model's curve is read at the control voltage the ring actually had.
-    return vctrl, freq, ck2, float(np.mean(cols[:, 2]))
+    return hold, freq, ck2, float(np.mean(cols[:, 2]))
 
 
 def main():
@@ -168,7 +175,8 @@ def main():
 
     channel.write_subckt(folder / "channel.sp")
     flight = channel.flight_time(UI, edge=TX_EDGE)
-    vctrl, ring_idle, ck2, vctrl_idle = idle_run(folder, vdd, start, start["vc1_v"] * (1 + vctrl_offset))
+    vctrl = start["vc1_v"] * (1 + vctrl_offset)
+    dbuf_hold, ring_idle, ck2, vctrl_idle = idle_run(folder, vdd, start, vctrl)
     log(f"idle ring {ring_idle / 1e6:.3f} MHz, model {start['ring_hz'] / 1e6:.3f} MHz")
 
     # the transmitter start that puts the model's sampling phase of the first bit on a ck0 edge, half
@@ -189,7 +197,7 @@ def main():
         f"stop {tstop * 1e9:.1f} ns")
 
     spice.run(deck(vdd, start, vctrl, tx, tstop, 0.0, SAVED, "lane.txt", "lane, PRBS7 through the channel",
-                   tap_from_s=t_arrive), folder, "lane")
+                   tap_from_s=t_arrive, dbuf_hold=dbuf_hold), folder, "lane")
     t, cols = spice.read_wrdata(folder / "lane.txt", len(SAVED))
     wave = {name: cols[:, k] for k, name in enumerate(SAVED)}
     first_peak = t_tx + params.summer_peak_delay_s
@@ -210,6 +218,7 @@ def main():
     figures["tap_signed"] = -start["tap"] if start["tap_sign"] else start["tap"]
     figures["thr"] = start["thr"]
     figures["vctrl_start_v"] = vctrl
+    figures["op_dbuf_hold"] = DBUF_HOLDS.index(dbuf_hold)  # 0: no hold was needed
     figures["vctrl_idle_v"] = vctrl_idle
     figures["ring_model_mhz"] = params.bands.freq(start["band"], vctrl_idle, params.temp_c, params.vdd_v) / 1e6
     figures["ring_model_error_pct"] = (figures["ring_model_mhz"] / figures["ring_start_mhz"] - 1) * 100

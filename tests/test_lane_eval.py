@@ -249,11 +249,15 @@ def test_sampling_phase_against_the_first_peak_both_ways():
         assert fig["phase_ui"] == pytest.approx(phase, abs=0.01)
 
 
-def test_deck_holds_a_negative_tap_until_the_data_arrive(monkeypatch, tmp_path):
+def _headers(monkeypatch, tmp_path):
     (tmp_path / "h.spice").write_text("* header\n")
     (tmp_path / "c.spice").write_text("* cells\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "c.spice"))
+
+
+def test_deck_holds_a_negative_tap_until_the_data_arrive(monkeypatch, tmp_path):
+    _headers(monkeypatch, tmp_path)
     start = {"band": 3, "tap": 2, "tap_sign": 0, "thr": 23}
     text = lane.deck(1.8, start, 0.8, None, 20e-9, 0.0, ["v(ck0)"], "x.txt", "t", tap_from_s=9e-9)
     lines = {ln.split()[0]: ln for ln in text.splitlines() if ln.startswith(("Vtap", "Vband"))}
@@ -267,6 +271,63 @@ def test_deck_holds_a_negative_tap_until_the_data_arrive(monkeypatch, tmp_path):
     lines = {ln.split()[0]: ln for ln in text.splitlines() if ln.startswith("Vtap")}
     assert lines["Vtap0"].startswith("Vtap0 tap0 0 pwl(0 1.8 4e-08 1.8")
     assert lines["Vtap_sign"].startswith("Vtap_sign tap_sign 0 pwl(0 1.8 4e-08 1.8")
+
+
+
+def _ic_line(text):
+    lines = [ln for ln in text.splitlines() if ln.startswith(".ic")]
+    assert len(lines) == 1
+    return lines[0]
+
+
+def test_deck_holds_the_data_buffer_only_when_asked(monkeypatch, tmp_path):
+    _headers(monkeypatch, tmp_path)
+    start = {"band": 3, "tap": 2, "tap_sign": 0, "thr": 23}
+    plain = _ic_line(lane.deck(1.8, start, 0.8, None, 20e-9, 0.0, ["v(ck0)"], "x.txt", "t"))
+    assert plain == ".ic v(xlane.xvco.a1)=1.45 v(xlane.xcp.vc1)=0.8 v(xlane.vctrl)=0.8"
+    low = _ic_line(lane.deck(1.8, start, 0.8, None, 20e-9, 0.0, ["v(ck0)"], "x.txt", "t", dbuf_hold=(0, 1)))
+    assert low == plain + " v(xlane.dfd)=0 v(xlane.dfdb)=1.8"
+    high = _ic_line(lane.deck(1.89, start, 0.8, None, 20e-9, 0.0, ["v(ck0)"], "x.txt", "t", dbuf_hold=(1, 0)))
+    assert high.endswith(" v(xlane.dfd)=1.89 v(xlane.dfdb)=0")
+
+
+def _idle_stub(failures, decks):
+    """A stand-in for spice.run: the first failures runs find no operating point, the next writes a
+    ring of 625 MHz (ck0, ck2 a quarter period later) at a steady 0.8 V."""
+    def run(text, folder, name):
+        decks.append(text)
+        if len(decks) <= failures:
+            raise lane.spice.OperatingPointError("no operating point (stand-in)")
+        t = np.arange(lane.IDLE_SETTLE, lane.IDLE_SETTLE + 6 * PERIOD, 1e-12)
+        rows = np.column_stack([t, clock(t, 0.1e-9), clock(t, 0.1e-9 + PERIOD / 4), np.full_like(t, 0.8)])
+        np.savetxt(folder / "idle.txt", rows)
+        return ""
+    return run
+
+
+@pytest.mark.parametrize("failures", [0, 1, 2])
+def test_idle_run_tries_the_holds_in_order_at_the_handed_over_voltage(monkeypatch, tmp_path, failures):
+    _headers(monkeypatch, tmp_path)
+    decks = []
+    monkeypatch.setattr(lane.spice, "run", _idle_stub(failures, decks))
+    start = {"band": 3, "tap": 2, "tap_sign": 0, "thr": 23}
+    hold, freq, ck2, vctrl_idle = lane.idle_run(tmp_path, 1.8, start, 0.8)
+    assert hold == lane.DBUF_HOLDS[failures]
+    assert len(decks) == failures + 1
+    # every try holds C1 at the handed-over voltage
+    assert all("v(xlane.xcp.vc1)=0.8 " in _ic_line(d) for d in decks)
+    assert ("v(xlane.dfd)" in _ic_line(decks[-1])) == (failures > 0)
+    assert freq == pytest.approx(625e6, rel=1e-3)
+    assert vctrl_idle == pytest.approx(0.8)
+
+
+def test_idle_run_fails_when_every_hold_fails(monkeypatch, tmp_path):
+    _headers(monkeypatch, tmp_path)
+    decks = []
+    monkeypatch.setattr(lane.spice, "run", _idle_stub(len(lane.DBUF_HOLDS), decks))
+    with pytest.raises(lane.spice.OperatingPointError):
+        lane.idle_run(tmp_path, 1.8, {"band": 3, "tap": 2, "tap_sign": 0, "thr": 23}, 0.8)
+    assert len(decks) == len(lane.DBUF_HOLDS)
 
 
 # Checked decisions and the model's eye at the lane's instants
