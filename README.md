@@ -196,7 +196,7 @@ CPU-minutes of the faster machine of the review:
 | The VCO's analog configuration | 1.5 | 0.9 |
 | `signoff` in all, both configurations | 255 | 228.5 |
 
-A second fresh-clone run on the same machine, of commit e19902f (2026-12-22, 21:03 UTC; since 4b7707a only docs and comments changed), printed the same figures to every digit and took 36.2 minutes and 263.1 CPU-minutes, 1.47 times the reference: the machine's CPU time scatters by about an eighth between runs, which leaves the budget little margin. The `model` bench costs 13.5 CPU-minutes a corner and the `lane` 15.2 in the first run. A fresh-clone run of commit 0c27401 on a slower machine (2026-12-23, 06:01 UTC, 8 cores of an Intel Xeon at 2.00 GHz) took 105 minutes and 720 CPU-minutes and ended `SIGNOFF FAIL`, because the lane at ff found no operating point at its hand-over there; where that happens the lane bench now holds the data buffer's outputs for the operating point (design failures, Lane, whole). The DQFD fault reruns the
+A second fresh-clone run on the same machine, of commit e19902f (2026-12-22, 21:03 UTC; since 4b7707a only docs and comments changed), printed the same figures to every digit and took 36.2 minutes and 263.1 CPU-minutes, 1.47 times the reference: the machine's CPU time scatters by about an eighth between runs, which leaves the budget little margin. The `model` bench costs 13.5 CPU-minutes a corner and the `lane` 15.2 in the first run. A fresh-clone run of commit 0c27401 on a slower machine (2026-12-23, 06:01 UTC, 8 cores of an Intel Xeon at 2.00 GHz) took 105 minutes and 720 CPU-minutes and ended `SIGNOFF FAIL`, because the lane at ff found no operating point at its hand-over there; where that happens the lane bench now holds the data buffer's outputs for the operating point (design failures, Lane, whole). A fresh-clone run of commit c8b06f6, which brought that hold, on the same machine (2026-12-23, 12:35 UTC) took 80.0 minutes and 577 CPU-minutes: the lane at ff needed the hold and met every lane row, and `signoff/grulock.toml` ended `SIGNOFF OPEN` with `ring_reg_span` its only open row. The DQFD fault reruns the
 model's acquisition at tt alone.
 
 ![Summer outputs at tt](doc/eye_tt.png)
