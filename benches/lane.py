@@ -30,8 +30,8 @@ TX_EDGE = 80e-12 / 0.6  # 20 to 80% in 80 ps with linear edges
 # Holds of the data buffer's outputs (dfd, dfdb, as fractions of vdd) tried in turn for the operating
 # point, None first. On the silent line the buffer rests in its linear range, both outputs near 1.43 V
 # at ff, -40 C and 1.89 V, where every enable of the frequency detector's samplers is half on; there
-# ngspice found no operating point at most control voltages. Held at opposite rails, the outputs are
-# let go at the first time step and the buffer takes them back at once.
+# ngspice found no operating point at most control voltages tried near the hand-over. Held at
+# opposite rails, the outputs are let go at the first time step (design failures, Lane, whole).
 DBUF_HOLDS = (None, (0, 1), (1, 0))
 IDLE_SETTLE = 9.6e-9    # ring start-up from its kick: at tt its period is within 0.05% by 8 ns
 DESER_LATENCY = 12e-9   # decision to word at clk_word, rough, for the alignment window

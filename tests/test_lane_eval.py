@@ -273,7 +273,6 @@ def test_deck_holds_a_negative_tap_until_the_data_arrive(monkeypatch, tmp_path):
     assert lines["Vtap_sign"].startswith("Vtap_sign tap_sign 0 pwl(0 1.8 4e-08 1.8")
 
 
-
 def _ic_line(text):
     lines = [ln for ln in text.splitlines() if ln.startswith(".ic")]
     assert len(lines) == 1

@@ -236,20 +236,20 @@ block benches at tt unless the entry says otherwise.
   steps, and at 1.1549 V with `itl1=1000`, `gminsteps=100`, `srcsteps=100`, `noopiter`,
   `pivrel=1e-2`, a 1 mV offset on each leg of the idle transmitter, or the default abstol. Holding
   a1 at 1.40 V instead of 1.45 V converged at 1.1549 and 1.1569 V but not at 1.1509, 1.1529 or
-  1.1589 V, and `rshunt=1e10` at 1.1549 and 1.1589 V but not at 1.1509 or 1.1529 V, so neither was
-  a fix.
-  **Cause.** On the silent line the data buffer rests in its linear range: in an operating point
-  that converged at ff (a1 held at 1.42 V) both `dfd` and `dfdb` sat at 1.426 V (vdd 1.89 V). The
-  frequency detector's samplers take the data as the enables of their latches, so none of those
-  latches was either open or shut, and whether Newton converged turned on them. With the frequency detector cut out of the idle
-  deck, the operating point converged by gmin stepping at all four voltages tried (1.1509, 1.1529,
-  1.1549 and 1.1589 V); with the data buffer's outputs held at opposite rails it converged at
-  1.1509, 1.1529, 1.1549, 1.1569 and 1.1589 V, and at 1.1529 and 1.1569 V with the rails swapped
-  (idle decks on this machine, schematic). **Fix.** The lane bench no longer steps the held control
-  voltage. Where the operating point fails, it holds the data buffer's outputs at 0 and vdd for the operating point
-  (then vdd and 0), lets them go at the first time step, and starts the main run the same way; the
-  figure `op_dbuf_hold` says which was run (0 for none). Corners whose operating point converges as
-  before run as before. The buffer's rest level on a silent line is the circuit's and stays as it is.
+  1.1589 V, and `rshunt=1e10` at 1.1549 and 1.1589 V but not at 1.1509 or 1.1529 V, so neither was a
+  fix. **Cause.** On the silent line the data buffer rests in its linear range: in an operating
+  point that converged at ff (a1 held at 1.42 V) both `dfd` and `dfdb` sat at 1.426 V (vdd 1.89 V).
+  The frequency detector's samplers take the data as the enables of their latches, so none of those
+  latches was either open or shut, and whether Newton converged turned on them. With the frequency
+  detector cut out of the idle deck, the operating point converged by gmin stepping at all four
+  voltages tried (1.1509, 1.1529, 1.1549 and 1.1589 V); with the data buffer's outputs held at
+  opposite rails it converged at 1.1509, 1.1529, 1.1549, 1.1569 and 1.1589 V, and at 1.1529 and
+  1.1569 V with the rails swapped (idle decks on this machine, schematic). **Fix.** The lane bench
+  no longer steps the held control voltage. Where the operating point fails, it holds the data
+  buffer's outputs at 0 and vdd for the operating point (then vdd and 0), lets them go at the first
+  time step, and starts the main run the same way; the figure `op_dbuf_hold` says which was run (0
+  for none). Corners whose operating point converges as before run as before. The buffer's rest
+  level on a silent line is the circuit's and stays as it is.
 
 - **ck4 comes 43 ps early against half a period after ck0 at tt (49 ps at ss, 38 ps at ff).** The
   ring's CMOS buffers carry 118.5 fF on ck0 (slicers D0 and ER, bbpd, deser) and 71 fF on ck4, so
